@@ -19,7 +19,7 @@ rect 0 -48 92 -17
 rect 0 -17 29 17
 rect 63 -17 92 17
 rect 0 17 92 48
-rect 0 697 92 731
+rect 0 695 92 733
 rect 0 768 92 799
 rect 0 799 29 833
 rect 63 799 92 833
@@ -29,7 +29,7 @@ flabel metal1 s 0 -48 92 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
 flabel metal1 s 0 768 92 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional abutment
-flabel metal1 s 0 697 92 731 0 FreeSans 200 0 0 0 VBP
+flabel metal1 s 0 695 92 733 0 FreeSans 200 0 0 0 VBP
 port 3 nsew signal input abutment
 flabel pwell s 0 0 92 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional

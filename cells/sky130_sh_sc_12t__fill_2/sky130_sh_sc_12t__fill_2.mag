@@ -24,7 +24,7 @@ rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 184 17
 rect 0 17 184 48
-rect 0 697 184 731
+rect 0 695 184 733
 rect 0 768 184 799
 rect 0 799 29 833
 rect 63 799 121 833
@@ -35,7 +35,7 @@ flabel metal1 s 0 -48 184 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
 flabel metal1 s 0 768 184 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional abutment
-flabel metal1 s 0 697 184 731 0 FreeSans 200 0 0 0 VBP
+flabel metal1 s 0 695 184 733 0 FreeSans 200 0 0 0 VBP
 port 3 nsew signal input abutment
 flabel pwell s 0 0 184 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional

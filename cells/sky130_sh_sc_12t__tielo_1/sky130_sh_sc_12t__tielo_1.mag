@@ -108,7 +108,7 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 17 276 48
-rect 0 697 276 731
+rect 0 695 276 733
 rect 0 768 276 799
 rect 0 799 29 833
 rect 63 799 121 833
@@ -120,7 +120,7 @@ flabel metal1 s 0 -48 276 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
 flabel metal1 s 0 768 276 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional abutment
-flabel metal1 s 0 697 276 731 0 FreeSans 200 0 0 0 VBP
+flabel metal1 s 0 695 276 733 0 FreeSans 200 0 0 0 VBP
 port 3 nsew signal input abutment
 flabel pwell s 0 0 276 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional

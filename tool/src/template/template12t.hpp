@@ -35,7 +35,7 @@ struct Template {
     long pdiff_top = 3640;      // highest p-diffusion edge
     long gate_contact_y = 1530; // poly contact row (track 4)
     long vbp_y = 3570;          // VBP met1 track centre (track 10), same in every cell
-    long vbp_width = 170;
+    long vbp_width = 190;     // 0.46 um x 0.19 um clears met1.6 area even in fill_1
     long li_rail_half = 85;     // li1 strip on each rail
     long tap_contact_x = 230;   // centre column of tap contacts in a one-site tap cell
 

@@ -1,0 +1,72 @@
+# supply-hush: sky130_sh_sc_12t standard-cell library.
+#   make setup   install what this machine lacks, configure the C++ tool
+#   make         every cell, every view, the routed block and the reports
+#   make test    everything above, then every check (ctest)
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+LIB := sky130_sh_sc_12t
+BUILD := build
+JOBS ?= $(shell nproc)
+SHGEN := $(BUILD)/tool/shgen
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
+# Row cells in LEF order: physical cells last.
+LOGIC_CELLS := $(filter-out %tapvpwrvgnd_1 %fill_1 %fill_2,$(CELLS))
+SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXT := $(CELLS:%=$(BUILD)/ext/%.lvs.spice)
+
+.PHONY: all setup tool mag views lef cdl test clean
+all: views
+
+setup:
+	bash flow/setup.sh
+	cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release
+
+tool: $(SHGEN)
+$(SHGEN): $(shell find tool -name '*.cpp' -o -name '*.hpp' -o -name CMakeLists.txt)
+	@test -f $(BUILD)/tool/CMakeCache.txt || cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/tool -j $(JOBS)
+	@touch $@
+
+# Generated .mag source (committed; a test checks it equals this output).
+MAGS := $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+mag: $(MAGS)
+cells/%.mag: cells/%.spice $(SHGEN)
+	$(SHGEN) cell $< $@
+
+# GDS and extracted netlists, one Magic run per cell in its own scratch folder.
+define CELL_VIEWS
+$(BUILD)/gds/$(1).gds $(BUILD)/ext/$(1).lvs.spice $(BUILD)/ext/$(1).pex.spice &: cells/$(1)/$(1).mag flow/magic/cell_views.tcl
+	@mkdir -p $(BUILD)/gds $(BUILD)/ext $(BUILD)/scratch/$(1)
+	cd $(BUILD)/scratch/$(1) && CELL=$(1) MAG=$$(abspath $$<) OUT=$$(abspath $(BUILD)) \
+	  $(MAGIC) $$(abspath flow/magic/cell_views.tcl) </dev/null >magic.log 2>&1 \
+	  || { echo "magic failed on $(1): see $(BUILD)/scratch/$(1)/magic.log"; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_VIEWS,$(c))))
+
+lef: lib/$(LIB).lef
+lib/$(LIB).lef: $(SCHEMATICS) $(SHGEN)
+	@mkdir -p lib
+	$(SHGEN) lef $@ $(SCHEMATICS)
+
+# CDL: the hand schematics, concatenated.
+cdl: lib/$(LIB).cdl
+lib/$(LIB).cdl: $(SCHEMATICS)
+	@mkdir -p lib
+	{ echo "* $(LIB): hand-written transistor-level schematics (LVS references)"; \
+	  for f in $^; do echo; cat $$f; done; } > $@.tmp && mv $@.tmp $@
+
+views: mag $(GDS) $(EXT) lef cdl
+
+-include flow/*.mk
+
+test: all
+	cmake -S tests -B $(BUILD)/tests >/dev/null
+	cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,5 +1,6 @@
 // shgen: the library's layout generator front end.
 //   shgen template                      figures of the 12-track template with rule ids
+//   shgen max-tap-pitch                 tap cell pitch limit in um (LU.2/LU.3)
 //   shgen cell SCHEMATIC OUT.mag        one cell's .mag from its hand schematic
 //   shgen lef OUT.lef SCHEMATIC...      library LEF for the given cells
 #include <cstring>
@@ -29,6 +30,10 @@ int main(int argc, char** argv) {
         auto rules = sh::tech::RuleBook::load(sh::tech::default_magic_tech());
         auto t = sh::tmpl::Template::build(rules);
         std::string cmd = argv[1];
+        if (cmd == "max-tap-pitch") {  // um, for scripts that place taps
+            std::cout << t.max_tap_pitch / 1000.0 << "\n";
+            return 0;
+        }
         if (cmd == "template") {
             std::cout << t.describe();
             return 0;

@@ -15,9 +15,10 @@ Template Template::build(const tech::RuleBook& rb) {
     t.edge_margin = (rb.nm("difftap.3") + 1) / 2;
     // A one-site tap cell serves diffusion on both sides: LU.2/LU.3 allow
     // 15 um from any diffusion to the tap contact, so two tap contacts may be
-    // just under 2 x 15 um apart. One site of margin for the diffusion edge
-    // and the contact width keeps it strictly inside.
-    t.max_tap_pitch = 2 * kLatchupReach.nm - 2 * kSite;
+    // just under 2 x 15 um apart. One site of margin on each side for the
+    // diffusion edge and the contact width keeps it strictly inside; the
+    // result is rounded down to whole sites (tap origin to tap origin).
+    t.max_tap_pitch = (2 * kLatchupReach.nm - 2 * kSite) / kSite * kSite;
     t.check();
     return t;
 }
@@ -54,7 +55,7 @@ std::string Template::describe() const {
     o << "| lowest n-tap edge | " << um(ntap_bottom_min) << " | " << rid("difftap.10") << " = " << um(rules.nm("difftap.10")) << " |\n";
     o << "| diffusion to cell edge | " << um(edge_margin) << " | half of " << rid("difftap.3") << " = " << um(rules.nm("difftap.3")) << " |\n";
     o << "| gate contact row | " << um(gate_contact_y) << " | track 4; " << rid("licon.14") << " = " << um(rules.nm("licon.14")) << " |\n";
-    o << "| max tap-cell to tap-cell distance | " << um(max_tap_pitch) << " | " << kLatchupReach.id << " (15 um each side) |\n";
+    o << "| max tap-cell to tap-cell pitch (origin to origin) | " << um(max_tap_pitch) << " | " << kLatchupReach.id << " (15 um each side) |\n";
     return o.str();
 }
 

@@ -1,0 +1,43 @@
+// Test block for the routed-block flow: a chain of 32 inverters and four tie cells.
+// The LVS reference too; power pins are implicit (connected by block.tcl / v2spice.py).
+module block (a, y, hi0, hi1, lo0, lo1);
+  input a;
+  output y, hi0, hi1, lo0, lo1;
+  wire n0, n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12, n13, n14, n15, n16, n17, n18, n19, n20, n21, n22, n23, n24, n25, n26, n27, n28, n29, n30;
+  sky130_sh_sc_12t__inv_1 inv0 (.A(a), .Y(n0));
+  sky130_sh_sc_12t__inv_1 inv1 (.A(n0), .Y(n1));
+  sky130_sh_sc_12t__inv_1 inv2 (.A(n1), .Y(n2));
+  sky130_sh_sc_12t__inv_1 inv3 (.A(n2), .Y(n3));
+  sky130_sh_sc_12t__inv_1 inv4 (.A(n3), .Y(n4));
+  sky130_sh_sc_12t__inv_1 inv5 (.A(n4), .Y(n5));
+  sky130_sh_sc_12t__inv_1 inv6 (.A(n5), .Y(n6));
+  sky130_sh_sc_12t__inv_1 inv7 (.A(n6), .Y(n7));
+  sky130_sh_sc_12t__inv_1 inv8 (.A(n7), .Y(n8));
+  sky130_sh_sc_12t__inv_1 inv9 (.A(n8), .Y(n9));
+  sky130_sh_sc_12t__inv_1 inv10 (.A(n9), .Y(n10));
+  sky130_sh_sc_12t__inv_1 inv11 (.A(n10), .Y(n11));
+  sky130_sh_sc_12t__inv_1 inv12 (.A(n11), .Y(n12));
+  sky130_sh_sc_12t__inv_1 inv13 (.A(n12), .Y(n13));
+  sky130_sh_sc_12t__inv_1 inv14 (.A(n13), .Y(n14));
+  sky130_sh_sc_12t__inv_1 inv15 (.A(n14), .Y(n15));
+  sky130_sh_sc_12t__inv_1 inv16 (.A(n15), .Y(n16));
+  sky130_sh_sc_12t__inv_1 inv17 (.A(n16), .Y(n17));
+  sky130_sh_sc_12t__inv_1 inv18 (.A(n17), .Y(n18));
+  sky130_sh_sc_12t__inv_1 inv19 (.A(n18), .Y(n19));
+  sky130_sh_sc_12t__inv_1 inv20 (.A(n19), .Y(n20));
+  sky130_sh_sc_12t__inv_1 inv21 (.A(n20), .Y(n21));
+  sky130_sh_sc_12t__inv_1 inv22 (.A(n21), .Y(n22));
+  sky130_sh_sc_12t__inv_1 inv23 (.A(n22), .Y(n23));
+  sky130_sh_sc_12t__inv_1 inv24 (.A(n23), .Y(n24));
+  sky130_sh_sc_12t__inv_1 inv25 (.A(n24), .Y(n25));
+  sky130_sh_sc_12t__inv_1 inv26 (.A(n25), .Y(n26));
+  sky130_sh_sc_12t__inv_1 inv27 (.A(n26), .Y(n27));
+  sky130_sh_sc_12t__inv_1 inv28 (.A(n27), .Y(n28));
+  sky130_sh_sc_12t__inv_1 inv29 (.A(n28), .Y(n29));
+  sky130_sh_sc_12t__inv_1 inv30 (.A(n29), .Y(n30));
+  sky130_sh_sc_12t__inv_1 inv31 (.A(n30), .Y(y));
+  sky130_sh_sc_12t__tiehi_1 th0 (.HI(hi0));
+  sky130_sh_sc_12t__tiehi_1 th1 (.HI(hi1));
+  sky130_sh_sc_12t__tielo_1 tl0 (.LO(lo0));
+  sky130_sh_sc_12t__tielo_1 tl1 (.LO(lo1));
+endmodule

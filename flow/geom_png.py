@@ -1,0 +1,41 @@
+# Picture of one cell's layout; run as: klayout -zz -r flow/geom_png.py -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp]
+# (variables gds, png, lyp come from -rd; pya is KLayout's own module in this context)
+import os
+import sys
+import pya
+
+
+def fail(msg):
+    print("geom_png: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+if not os.path.isfile(gds):
+    fail(f"{gds}: file not found")
+view = pya.LayoutView()
+try:
+    view.load_layout(gds, True)
+except Exception as e:
+    fail(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})")
+lyp_file = globals().get("lyp", "")
+if lyp_file and os.path.isfile(lyp_file):
+    view.load_layer_props(lyp_file)
+    # The kit's properties hide some purposes; pictures show every layer present.
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current().dup()
+        lp.visible = True
+        view.set_layer_properties(it, lp)
+        it.next()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.set_config("default-text-size", "0.25")
+view.set_config("text-font", "1")
+view.set_config("apply-text-trans", "false")
+view.max_hier()
+view.zoom_fit()
+tmp = png + ".tmp.png"
+view.save_image(tmp, 900, int(900 * 1.6))
+os.replace(tmp, png)
+print(f"geom_png: wrote {png}")

@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+"""Functional agreement: the Magic-extracted netlist with parasitic C
+(build/ext/<cell>.pex.spice), simulated in ngspice, must give the outputs the behavioural
+Verilog model gives (Icarus), for the same input vectors, at corners tt and ss.
+
+Per logic cell (a cell with a .func file):
+  * Cells with inputs: a seeded random vector file (every input combination in shuffled
+    order when there are at most 32, then random vectors up to 32 or 64 in all) is stored in
+    build/func/<cell>/vectors.txt. Icarus runs the Verilog model on it twice (without and
+    with USE_POWER_PINS, supplies tied 1/0; both must agree) to give the expected outputs.
+    ngspice drives the same vectors as PWL sources (period 2 ns, 100 ps edges), each output
+    loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
+    Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
+  * Cells without inputs (tie cells): Icarus gives the constant; ngspice .op with a load
+    current of 0 and of 10 uA on each output (drawn out of a 1 output, pushed into a 0
+    output). Limits: a 1 output >= 0.95*VDD, a 0 output <= 0.05*VDD, at both loads.
+Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C; models
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>. VPWR=VPB=VDD,
+VGND=VNB=0, VBP = 0.5*VDD (a level distinct from both rails, so a VBP short would show).
+
+Exit: 0 all agree, 1 some disagreement (lines start with MISMATCH), 2 bad input or tool
+failure (one line naming the file and cause).
+"""
+import argparse
+import concurrent.futures as cf
+import os
+import random
+import re
+import subprocess
+import sys
+import time
+import zlib
+
+REPO = os.environ.get("REPO", os.getcwd())
+BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
+sys.path.insert(0, os.path.join(REPO, "flow", "func"))
+from cellfunc import FuncError, load_cell, read_subckt_pins  # noqa: E402
+
+CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
+HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
+TIE_HI_FRAC, TIE_LO_FRAC = 0.95, 0.05  # tie-cell DC limits
+TIE_LOAD = 10e-6                     # A
+VBP_FRAC = 0.5
+PERIOD, EDGE, SAMPLE_BEFORE = 2e-9, 100e-12, 10e-12
+CLOAD = "5f"
+
+
+class CheckError(Exception):
+    pass
+
+
+def run(cmd, cwd, log):
+    with open(os.path.join(cwd, log), "w") as f:
+        try:
+            r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=600)
+        except FileNotFoundError:
+            raise CheckError(f"{cmd[0]}: not found on PATH")
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"{cmd[0]} timed out in {cwd}")
+    return r.returncode
+
+
+def make_vectors(cell, seed):
+    n = len(cell.inputs)
+    if n == 0:
+        return [""]
+    rng = random.Random(zlib.crc32(cell.name.encode()) ^ seed)
+    total = 32 if n <= 4 else 64
+    vecs = []
+    if 2 ** n <= 32:
+        allv = list(range(2 ** n))
+        rng.shuffle(allv)
+        vecs += allv
+    while len(vecs) < total:
+        vecs.append(rng.randrange(2 ** n))
+    return [format(v, f"0{n}b") for v in vecs]
+
+
+def verilog_expected(cell, verilog, vecs, wdir):
+    """Outputs per vector from Icarus, as strings of 0/1 in cell.outputs order."""
+    ins, outs = cell.inputs, [o[0] for o in cell.outputs]
+    conns = [f".{p}({p})" for p in ins + outs]
+    pconns = [f".{p}(1'b{1 if p in ('VPWR', 'VPB', 'VBP') else 0})" for p in cell.power]
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
+    tb.append(f"  {cell.name} dut({', '.join(conns)}")
+    if pconns:
+        tb.append("`ifdef USE_POWER_PINS")
+        tb.append("    , " + ", ".join(pconns))
+        tb.append("`endif")
+    tb.append("  );")
+    tb.append("  integer k;")
+    if ins:
+        tb.append(f"  reg [{len(ins) - 1}:0] vec [0:{len(vecs) - 1}];")
+        tb.append("  initial begin")
+        tb.append('    $readmemb("vectors.txt", vec);')
+        tb.append(f"    for (k = 0; k < {len(vecs)}; k = k + 1) begin")
+        tb.append(f"      {{{', '.join(ins)}}} = vec[k];")
+    else:
+        tb.append("  initial begin")
+        tb.append("    for (k = 0; k < 1; k = k + 1) begin")
+    tb.append("      #10;")
+    tb.append(f'      $display("OUT %b", {{{", ".join(outs)}}});')
+    tb += ["    end", "    $finish;", "  end", "endmodule", ""]
+    with open(os.path.join(wdir, "tb.v"), "w") as f:
+        f.write("\n".join(tb))
+    results = []
+    for tag, defs in (("nopwr", []), ("pwr", ["-DUSE_POWER_PINS"])):
+        rc = run(["iverilog", "-g2012", *defs, "-o", f"tb_{tag}.vvp", "tb.v",
+                  os.path.abspath(verilog)], wdir, f"iverilog_{tag}.log")
+        if rc:
+            raise CheckError(f"{verilog}: iverilog failed for {cell.name} "
+                             f"(see {wdir}/iverilog_{tag}.log)")
+        rc = run(["vvp", "-n", f"tb_{tag}.vvp"], wdir, f"vvp_{tag}.log")
+        lines = [ln.split()[1] for ln in open(os.path.join(wdir, f"vvp_{tag}.log"))
+                 if ln.startswith("OUT ")]
+        if rc or len(lines) != len(vecs):
+            raise CheckError(f"{verilog}: vvp failed for {cell.name} (see {wdir}/vvp_{tag}.log)")
+        results.append(lines)
+    if results[0] != results[1]:
+        raise CheckError(f"{verilog}: {cell.name} model differs with and without USE_POWER_PINS")
+    for v, o in zip(vecs, results[0]):
+        if not re.fullmatch(r"[01]+", o):
+            raise CheckError(f"{verilog}: {cell.name} model gives {o} for inputs {v}")
+    return results[0]
+
+
+def bench_head(cell, netlist, corner, ext_pins):
+    vdd, temp = CORNERS[corner]
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                       "libs.tech", "combined", "sky130.lib.spice")
+    levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, "VBP": VBP_FRAC * vdd}
+    b = [f"* func check: {cell.name} at {corner} ({vdd} V, {temp} C)",
+         f'.lib "{lib}" {corner}', f'.include "{os.path.abspath(netlist)}"', f".temp {temp}"]
+    for p in ext_pins:
+        if p in levels:
+            b.append(f"V_{p} {p} 0 DC {levels[p]}")
+    b.append(f"XDUT {' '.join(ext_pins)} {cell.name}")
+    return b, vdd
+
+
+def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
+    b, vdd = bench_head(cell, netlist, corner, ext_pins)
+    tend = PERIOD * len(vecs)
+    for i, p in enumerate(cell.inputs):
+        bits = [int(v[i]) * vdd for v in vecs]
+        pts = [(0.0, bits[0])]
+        for k in range(1, len(vecs)):
+            t = k * PERIOD
+            pts += [(t, bits[k - 1]), (t + EDGE, bits[k])]
+        b.append(f"V_{p} {p} 0 PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in pts) + ")")
+    outs = [o[0] for o in cell.outputs]
+    for p in outs:
+        b.append(f"C_{p} {p} 0 {CLOAD}")
+    b += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+          f"tran 5p {tend:.4g} 0 20p",
+          "wrdata tran.txt " + " ".join(f"v({p})" for p in outs),
+          "quit", ".endc", ".end", ""]
+    with open(os.path.join(wdir, "bench.spice"), "w") as f:
+        f.write("\n".join(b))
+    rc = run(["ngspice", "-b", "bench.spice"], wdir, "ngspice.log")
+    data = read_table(os.path.join(wdir, "tran.txt"), len(outs) + 1)
+    if rc or not data:
+        raise CheckError(f"{netlist}: ngspice failed for {cell.name} {corner} "
+                         f"(see {wdir}/ngspice.log)")
+    got, volts = [], []
+    for k in range(len(vecs)):
+        t = (k + 1) * PERIOD - SAMPLE_BEFORE
+        vs = [interp(data, t, j + 1) for j in range(len(outs))]
+        volts.append(vs)
+        got.append("".join("1" if v >= HI_FRAC * vdd else "0" if v <= LO_FRAC * vdd else "X"
+                           for v in vs))
+    return got, volts
+
+
+def spice_tie(cell, netlist, corner, ext_pins, expected, wdir):
+    b, vdd = bench_head(cell, netlist, corner, ext_pins)
+    outs = [o[0] for o in cell.outputs]
+    for p, e in zip(outs, expected):
+        # Current source n+ n-: flows out of n+ into n-. Draw from a 1, push into a 0.
+        b.append(f"I_{p} {p} 0 DC 0" if e == "1" else f"I_{p} 0 {p} DC 0")
+    ctl = [".control", "op"] + [f'echo "LOAD0 {p} $&v({p})"' for p in outs]
+    ctl += [f"alter I_{p} dc={TIE_LOAD}" for p in outs] + ["op"]
+    ctl += [f'echo "LOAD1 {p} $&v({p})"' for p in outs] + ["quit", ".endc", ".end", ""]
+    with open(os.path.join(wdir, "bench.spice"), "w") as f:
+        f.write("\n".join(b + ctl))
+    rc = run(["ngspice", "-b", "bench.spice"], wdir, "ngspice.log")
+    vals = {}
+    for ln in open(os.path.join(wdir, "ngspice.log"), errors="replace"):
+        m = re.match(r"(LOAD[01]) (\S+) (\S+)", ln)
+        if m:
+            try:
+                vals[(m.group(1), m.group(2))] = float(m.group(3))
+            except ValueError:
+                pass
+    if rc or len(vals) != 2 * len(outs):
+        raise CheckError(f"{netlist}: ngspice failed for {cell.name} {corner} "
+                         f"(see {wdir}/ngspice.log)")
+    bad = []
+    for p, e in zip(outs, expected):
+        for load, amps in (("LOAD0", 0.0), ("LOAD1", TIE_LOAD)):
+            v = vals[(load, p)]
+            ok = v >= TIE_HI_FRAC * vdd if e == "1" else v <= TIE_LO_FRAC * vdd
+            lim = f">= {TIE_HI_FRAC * vdd:.3f}" if e == "1" else f"<= {TIE_LO_FRAC * vdd:.3f}"
+            line = f"{p}={v:.4f} V (load {amps * 1e6:.0f} uA, expected {e}: {lim})"
+            if not ok:
+                bad.append(line)
+            print(f"    {cell.name} {corner}: {line}", flush=True)
+    return bad
+
+
+def read_table(path, ncols):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError:
+        return None
+    rows = []
+    for ln in lines[1:]:
+        f = ln.split()
+        if len(f) == ncols:
+            rows.append([float(x) for x in f])
+    return rows
+
+
+def interp(rows, t, col):
+    lo, hi = 0, len(rows) - 1
+    if t <= rows[0][0]:
+        return rows[0][col]
+    if t >= rows[-1][0]:
+        return rows[-1][col]
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if rows[mid][0] <= t:
+            lo = mid
+        else:
+            hi = mid
+    t0, t1 = rows[lo][0], rows[hi][0]
+    a = 0.0 if t1 == t0 else (t - t0) / (t1 - t0)
+    return rows[lo][col] + a * (rows[hi][col] - rows[lo][col])
+
+
+def check_corner(cell, netlist, corner, vecs, expected, ext_pins, outdir):
+    wdir = os.path.join(outdir, cell.name, corner)
+    os.makedirs(wdir, exist_ok=True)
+    if not cell.inputs:
+        return spice_tie(cell, netlist, corner, ext_pins, expected[0], wdir)
+    got, volts = spice_tran(cell, netlist, corner, ext_pins, vecs, wdir)
+    outs = [o[0] for o in cell.outputs]
+    bad = []
+    for k, (v, e, g, vs) in enumerate(zip(vecs, expected, got, volts)):
+        if e != g:
+            detail = ", ".join(f"{p}={x:.3f} V" for p, x in zip(outs, vs))
+            bad.append(f"vector {k} {'/'.join(cell.inputs)}={v}: "
+                       f"Verilog {e}, SPICE {g} ({detail})")
+    return bad
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--lib", default="sky130_sh_sc_12t")
+    ap.add_argument("--verilog", help="default lib/<lib>.v")
+    ap.add_argument("--ext", default=os.path.join(BUILD, "ext"), help="folder of <cell>.pex.spice")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
+                    help="use PATH instead of the extracted netlist of CELL")
+    ap.add_argument("--cells", help="comma list (short names like inv_1 allowed)")
+    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--out", default=os.path.join(BUILD, "func"))
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a = ap.parse_args()
+    verilog = a.verilog or os.path.join(REPO, "lib", a.lib + ".v")
+    overrides = {}
+    for s in a.netlist:
+        c, _, p = s.partition("=")
+        overrides[c if "__" in c else f"{a.lib}__{c}"] = p
+    corners = a.corners.split(",")
+    t0 = time.time()
+    try:
+        for c in corners:
+            if c not in CORNERS:
+                raise CheckError(f"unknown corner {c} (known: {' '.join(CORNERS)})")
+        if not os.path.isfile(verilog):
+            raise CheckError(f"{verilog}: missing (run make verilog)")
+        cdir = os.path.join(REPO, "cells")
+        names = sorted(d for d in os.listdir(cdir) if d.startswith(a.lib + "__"))
+        if a.cells:
+            want = [c if "__" in c else f"{a.lib}__{c}" for c in a.cells.split(",")]
+            for w in want:
+                if w not in names:
+                    raise CheckError(f"{cdir}/{w}: no such cell")
+            names = want
+        cells = [c for c in (load_cell(os.path.join(cdir, n)) for n in names) if c.is_logic]
+        if not cells:
+            raise CheckError(f"{cdir}: no logic cell with a .func file")
+        jobs = []
+        for i, cell in enumerate(cells, 1):
+            netlist = overrides.get(cell.name, os.path.join(a.ext, cell.name + ".pex.spice"))
+            if not os.path.isfile(netlist):
+                raise CheckError(f"{netlist}: missing (run make views)")
+            ext_pins = read_subckt_pins(netlist, cell.name)
+            if sorted(ext_pins) != sorted(cell.pins):
+                raise CheckError(f"{netlist}: pins {' '.join(sorted(ext_pins))} differ from "
+                                 f"schematic pins {' '.join(sorted(cell.pins))}")
+            wdir = os.path.join(a.out, cell.name)
+            os.makedirs(wdir, exist_ok=True)
+            vecs = make_vectors(cell, a.seed)
+            with open(os.path.join(wdir, "vectors.txt"), "w") as f:
+                f.write("\n".join(vecs) + "\n")
+            expected = verilog_expected(cell, verilog, vecs, wdir)
+            print(f"[{i}/{len(cells)}] {cell.name}: {len(vecs)} vector(s), Verilog model done "
+                  f"({time.time() - t0:.1f} s)", flush=True)
+            for corner in corners:
+                jobs.append((cell, netlist, corner, vecs, expected, ext_pins))
+        failures = 0
+        with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+            futs = {pool.submit(check_corner, *j, a.out): j for j in jobs}
+            for n, fut in enumerate(cf.as_completed(futs), 1):
+                cell, netlist, corner = futs[fut][:3]
+                bad = fut.result()
+                status = "PASS" if not bad else f"FAIL ({len(bad)})"
+                print(f"[{n}/{len(jobs)}] {cell.name} {corner}: {status} "
+                      f"({time.time() - t0:.1f} s)", flush=True)
+                for b in bad:
+                    print(f"MISMATCH {cell.name} {corner} {netlist}: {b}", flush=True)
+                failures += bool(bad)
+    except (CheckError, FuncError) as e:
+        print(f"func_spice: {e}", flush=True)
+        return 2
+    print(f"func_spice: {len(jobs) - failures}/{len(jobs)} cell-corner runs agree "
+          f"({time.time() - t0:.1f} s)")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

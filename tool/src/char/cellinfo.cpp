@@ -1,0 +1,130 @@
+#include "char/cellinfo.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "netlist/spice.hpp"
+
+namespace sh::chr {
+namespace {
+
+bool read_text(const std::string& path, std::string& out) {
+    std::ifstream in(path);
+    if (!in) return false;
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    out = ss.str();
+    return true;
+}
+
+std::vector<std::string> pex_port_order(const std::string& path, const std::string& cell, const std::string& text) {
+    std::istringstream in(text);
+    std::string line, joined;
+    bool in_header = false;
+    for (int n = 1; std::getline(in, line); ++n) {
+        std::istringstream ls(line);
+        std::string k;
+        ls >> k;
+        if (in_header && k == "+") { joined += line.substr(line.find('+') + 1); continue; }
+        if (in_header) break;
+        std::string nm;
+        if ((k == ".subckt" || k == ".SUBCKT") && (ls >> nm) && nm == cell) { in_header = true; joined = line; }
+    }
+    if (!in_header) throw std::runtime_error(path + ": no .subckt " + cell);
+    std::istringstream js(joined);
+    std::vector<std::string> ports;
+    std::string t;
+    js >> t >> t;
+    while (js >> t && t.find('=') == std::string::npos) ports.push_back(t);
+    return ports;
+}
+
+double lef_area(const std::string& lef, const std::string& cell) {
+    std::ifstream in(lef);
+    if (!in) throw std::runtime_error(lef + ": cannot open LEF");
+    std::string tok, cur;
+    while (in >> tok) {
+        if (tok == "MACRO") in >> cur;
+        else if (tok == "SIZE" && cur == cell) {
+            double w, h;
+            std::string by;
+            if (!(in >> w >> by >> h) || by != "BY") throw std::runtime_error(lef + ": bad SIZE in MACRO " + cell);
+            return w * h;
+        }
+    }
+    throw std::runtime_error(lef + ": no MACRO " + cell + " with a SIZE");
+}
+
+}  // namespace
+
+bool is_pg_pin(const std::string& n) {
+    return n == "VPWR" || n == "VGND" || n == "VPB" || n == "VNB" || n == "VBP";
+}
+
+CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, const std::string& lef,
+                   const std::string& cell) {
+    CellInfo c;
+    c.name = cell;
+    c.schematic = cells_dir + "/" + cell + "/" + cell + ".spice";
+    c.func_file = cells_dir + "/" + cell + "/" + cell + ".func";
+    c.pex = ext_dir + "/" + cell + ".pex.spice";
+    auto sc = sh::netlist::read_subckt(c.schematic);
+    if (sc.name != cell) throw std::runtime_error(c.schematic + ": first .subckt is " + sc.name + ", expected " + cell);
+
+    std::set<std::string> gates, channels;
+    for (auto& d : sc.devices) {
+        gates.insert(d.g);
+        channels.insert(d.d);
+        channels.insert(d.s);
+        for (auto* t : {&d.d, &d.g, &d.s}) if (*t == "VBP") c.uses_vbp = true;
+    }
+    for (auto& p : sc.ports) {
+        if (is_pg_pin(p)) { c.pg_pins.push_back(p); continue; }
+        bool g = gates.count(p), ch = channels.count(p);
+        if (g && ch) throw std::runtime_error(c.schematic + ": pin " + p + " drives a gate and a channel (inout pins are not characterised)");
+        if (g) c.inputs.push_back(p);
+        else if (ch) c.outputs.push_back(p);
+        else throw std::runtime_error(c.schematic + ": pin " + p + " connects to no device");
+    }
+    c.kind = sc.devices.empty() ? CellKind::physical : c.inputs.empty() ? CellKind::tie : CellKind::logic;
+    if (c.kind != CellKind::physical && c.outputs.empty())
+        throw std::runtime_error(c.schematic + ": cell has devices but no output pin");
+
+    std::string sch_text, func_text, pex_text;
+    read_text(c.schematic, sch_text);
+    if (read_text(c.func_file, func_text)) {
+        std::istringstream in(func_text);
+        std::string line;
+        for (int n = 1; std::getline(in, line); ++n) {
+            auto where = c.func_file + ":" + std::to_string(n);
+            line = line.substr(0, line.find('#'));
+            if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+            auto eq = line.find('=');
+            if (eq == std::string::npos || line.find('=', eq + 1) != std::string::npos)
+                throw std::runtime_error(where + ": expected 'PIN = expression'");
+            std::string lhs = line.substr(0, eq);
+            lhs.erase(0, lhs.find_first_not_of(" \t"));
+            lhs.erase(lhs.find_last_not_of(" \t") + 1);
+            if (std::find(c.outputs.begin(), c.outputs.end(), lhs) == c.outputs.end())
+                throw std::runtime_error(where + ": '" + lhs + "' is not an output pin of " + c.schematic);
+            std::string rhs = line.substr(eq + 1);
+            rhs.erase(rhs.find_last_not_of(" \t\r") + 1);
+            c.funcs.push_back({lhs, parse_expr(rhs, where)});
+        }
+    }
+    if (c.kind != CellKind::physical) {
+        if (!read_text(c.pex, pex_text)) throw std::runtime_error(c.pex + ": cannot open extracted netlist (run `make views`)");
+        c.pex_ports = pex_port_order(c.pex, cell, pex_text);
+        for (auto& p : sc.ports)
+            if (std::find(c.pex_ports.begin(), c.pex_ports.end(), p) == c.pex_ports.end())
+                throw std::runtime_error(c.pex + ": port " + p + " of the schematic is missing");
+    }
+    c.area_um2 = lef_area(lef, cell);
+    c.input_text = sch_text + "\n--func--\n" + func_text + "\n--pex--\n" + pex_text;
+    return c;
+}
+
+}  // namespace sh::chr

@@ -1,0 +1,28 @@
+// Process/voltage/temperature corners and the NLDM grid used for every cell.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace sh::chr {
+
+struct Corner {
+    std::string name;     // e.g. tt_025C_1v80 (file and library suffix)
+    std::string section;  // section of sky130.lib.spice
+    double temp_c, vdd;
+};
+
+const std::vector<Corner>& corners();
+
+// Input slew (20-80 %, ns) and output load (pF) indices. Geometric steps of ~2.5x cover
+// a fast on-chip edge up to a badly loaded net, and loads from one small gate pin
+// (~2 fF) to ~60 pins of this library; same span as the kit's hd tables for
+// comparable drive.
+const std::vector<double>& slew_index();
+const std::vector<double>& load_index();
+
+// Delay/slew thresholds (fraction of VDD).
+constexpr double kDelayTh = 0.5, kSlewLo = 0.2, kSlewHi = 0.8;
+// Bumped whenever benches or measurements change: invalidates cached results.
+constexpr const char* kBenchVersion = "bench-3";
+
+}  // namespace sh::chr

@@ -28,10 +28,9 @@ n_magic=$(grep -c '^DRCCOUNT ' "$out/magic_drc.log")
 [ "$n_magic" -eq "$(echo "$tops" | wc -l)" ] || { echo "drc_arrays: magic reported $n_magic of $(echo "$tops" | wc -l) layouts, see $out/magic_drc.log"; exit 1; }
 grep '^DRCCOUNT ' "$out/magic_drc.log" | awk '$3 != 0 {bad=1} END {exit bad}' || fail=1
 for m in $tops; do
-  g=${m%.mag}.gds; top=$(basename "${m%.mag}")
-  [ -f "$g" ] || { echo "drc_arrays: $g was not written"; exit 1; }
-  echo "$g $top"
-done | xargs -P "${JOBS:-$(nproc)}" -n 2 sh -c \
+  [ -f "${m%.mag}.gds" ] || { echo "drc_arrays: ${m%.mag}.gds was not written"; exit 1; }
+done
+for m in $tops; do echo "${m%.mag}.gds $(basename "${m%.mag}")"; done | xargs -P "${JOBS:-$(nproc)}" -n 2 sh -c \
   'klayout -b -r "$0" -rd input="$1" -rd top_cell="$2" -rd report="${1%.gds}.lyrdb" -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 >"${1%.gds}.klayout.log" 2>&1' "$deck"
 for m in $tops; do
   r=${m%.mag}.lyrdb; top=$(basename "${m%.mag}")

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Planted faults for the func checks: make a damaged copy under build/func_fault/<kind>/,
+run the check on it, and pass (exit 0) only if the check reports the failure (exit 1 with
+the expected message). An error of the check itself (exit 2) or of making the copy fails.
+
+usage: func_faults.py KIND
+  verilog_inv   Verilog copy with inv_1's function inverted (Y = A); func_spice must
+                report MISMATCH for inv_1.
+  netlist_gate  copy of the extracted inv_1 netlist with the nfet's gate moved from its
+                input net to VGND; func_spice must report MISMATCH for inv_1.
+  ports         Verilog copy with the VBP port dropped from inv_1's port list;
+                func_verilog_ports must report it.
+  fresh         copy of the committed Verilog with one expression changed;
+                func_verilog_fresh must report the difference.
+"""
+import os
+import re
+import subprocess
+import sys
+
+REPO = os.environ.get("REPO", os.getcwd())
+BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
+LIB = "sky130_sh_sc_12t"
+INV = f"{LIB}__inv_1"
+CHECKS = os.path.join(REPO, "tests", "checks")
+
+
+def die(msg):
+    print(f"func_faults: {msg}")
+    sys.exit(1)
+
+
+def read(path):
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        die(f"{path}: cannot read ({e.strerror})")
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def invert_inv_verilog(text):
+    """Inside module INV only, turn every `~A` of an assign into `A`."""
+    m = re.search(rf"^module {INV} \(.*?^endmodule", text, re.S | re.M)
+    if not m:
+        die(f"lib/{LIB}.v: no module {INV}")
+    body = m.group(0)
+    new = re.sub(r"(assign Y = .*?)~A", r"\1A", body)
+    if new == body:
+        die(f"lib/{LIB}.v: no 'assign Y = ... ~A' in {INV} to invert")
+    return text[:m.start()] + new + text[m.end():]
+
+
+def drop_inv_vbp(text):
+    m = re.search(rf"^module {INV} \(.*?\);", text, re.S | re.M)
+    if not m or not re.search(r",\n\s*VBP\n", m.group(0)):
+        die(f"lib/{LIB}.v: no VBP port at the end of {INV}'s port list")
+    new = re.sub(r",\n\s*VBP\n", "\n", m.group(0))
+    return text[:m.start()] + new + text[m.end():]
+
+
+def move_nfet_gate(text, path):
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "nfet" in tok[5]:
+            if tok[2] == "VGND":
+                die(f"{path}: nfet gate already on VGND")
+            tok[2] = "VGND"
+            lines[i] = " ".join(tok)
+            return "\n".join(lines) + "\n"
+    die(f"{path}: no nfet instance line")
+
+
+def run(cmd):
+    print("running:", " ".join(cmd), flush=True)
+    r = subprocess.run(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(r.stdout, end="")
+    return r.returncode, r.stdout
+
+
+def main():
+    if len(sys.argv) != 2:
+        die("usage: func_faults.py verilog_inv|netlist_gate|ports|fresh")
+    kind = sys.argv[1]
+    d = os.path.join(BUILD, "func_fault", kind)
+    good_v = os.path.join(REPO, "lib", f"{LIB}.v")
+    spice = [sys.executable, os.path.join(CHECKS, "func_spice.py"), "--cells", "inv_1",
+             "--out", os.path.join(d, "run")]
+    if kind == "verilog_inv":
+        bad = os.path.join(d, f"{LIB}.v")
+        write(bad, invert_inv_verilog(read(good_v)))
+        rc, out = run(spice + ["--verilog", bad])
+        want = f"MISMATCH {INV}"
+    elif kind == "netlist_gate":
+        src = os.path.join(BUILD, "ext", f"{INV}.pex.spice")
+        bad = os.path.join(d, f"{INV}.pex.spice")
+        write(bad, move_nfet_gate(read(src), src))
+        rc, out = run(spice + ["--netlist", f"inv_1={bad}"])
+        want = f"MISMATCH {INV}"
+    elif kind == "ports":
+        bad = os.path.join(d, f"{LIB}.v")
+        write(bad, drop_inv_vbp(read(good_v)))
+        rc, out = run([sys.executable, os.path.join(CHECKS, "func_verilog_ports.py"), bad])
+        want = f"PORTS {INV}"
+    elif kind == "fresh":
+        bad = os.path.join(d, f"{LIB}.v")
+        write(bad, invert_inv_verilog(read(good_v)))
+        rc, out = run(["bash", os.path.join(CHECKS, "func_verilog_fresh.sh"), bad])
+        want = "differs from a fresh generation"
+    else:
+        die(f"unknown fault kind {kind}")
+    if rc == 1 and want in out:
+        print(f"func_faults: {kind}: planted fault caught")
+        return 0
+    die(f"{kind}: planted fault NOT caught (exit {rc}, expected 1 and '{want}')")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

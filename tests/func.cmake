@@ -1,0 +1,10 @@
+# func: behavioural Verilog (lib/sky130_sh_sc_12t.v) and its agreement with the layout.
+set(C ${CMAKE_CURRENT_SOURCE_DIR}/checks)
+sh_check(func_verilog_fresh bash ${C}/func_verilog_fresh.sh)
+sh_check(func_verilog_ports python3 ${C}/func_verilog_ports.py)
+sh_check(func_spice python3 ${C}/func_spice.py)
+# Planted faults: each passes only if the check above reports the damage.
+sh_check(func_fault_fresh python3 ${C}/func_faults.py fresh)
+sh_check(func_fault_ports python3 ${C}/func_faults.py ports)
+sh_check(func_fault_verilog_inv python3 ${C}/func_faults.py verilog_inv)
+sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)

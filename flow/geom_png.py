@@ -18,20 +18,28 @@ try:
 except Exception as e:
     fail(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})")
 lyp_file = globals().get("lyp", "")
-if lyp_file and os.path.isfile(lyp_file):
-    view.load_layer_props(lyp_file)
-    # The kit's properties hide some purposes; pictures show every layer present.
-    it = view.begin_layers()
-    while not it.at_end():
-        lp = it.current().dup()
-        lp.visible = True
-        view.set_layer_properties(it, lp)
-        it.next()
+if lyp_file:
+    if not os.path.isfile(lyp_file):
+        fail(f"{lyp_file}: layer properties file not found")
+    view.load_layer_props(lyp_file, True)  # True: layers missing from the file get defaults
+# Every layer present is shown (the kit's file hides some purposes); wide met1 rails and
+# poly are drawn hollow so the pin names under them stay readable.
+HOLLOW = {(68, 20), (68, 16), (66, 20)}
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current().dup()
+    lp.visible = True
+    if (lp.source_layer, lp.source_datatype) in HOLLOW:
+        lp.dither_pattern = 1  # outline only
+    view.set_layer_properties(it, lp)
+    it.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.set_config("default-text-size", "0.25")
-view.set_config("text-font", "1")
+view.set_config("text-font", "0")
+view.set_config("text-color", "#000000")
+view.set_config("text-lazy-rendering", "false")
 view.set_config("apply-text-trans", "false")
 view.max_hier()
 view.zoom_fit()

@@ -8,7 +8,7 @@ each of the four corners.  A cell whose XOR is empty on all five layers for some
 cell and placement is a copy: the check fails.  The closest kit cell (smallest summed
 XOR area) per cell is written to the report.
 
-usage: geom_xor.py --kit KIT.gds --report OUT.txt OURS.gds...
+usage: geom_xor.py --kit KIT.gds --report OUT.txt (OURS.gds | GDSDIR)...
 """
 import argparse
 import os
@@ -97,6 +97,16 @@ def main():
     ap.add_argument("ours", nargs="+")
     a = ap.parse_args()
     t0 = time.time()
+    ours = []
+    for p in a.ours:
+        if os.path.isdir(p):
+            found = sorted(os.path.join(p, f) for f in os.listdir(p) if f.endswith(".gds"))
+            if not found:
+                die(f"{p}: no .gds files in this folder")
+            ours += found
+        else:
+            ours.append(p)
+    a.ours = ours
 
     kit = read_layout(a.kit)
     kit_cells = []

@@ -1,6 +1,7 @@
 # Place and route the test block on the library's own SITE.
-# Environment: TECH_LEF, LIB_LEF, VERILOG, TOP, OUT (output folder), TAP_MAX (max tap-to-tap
-# distance in um, from `shgen template`), ROWS, SITES (sites per row).
+# Environment: TECH_LEF, LIB_LEF, VERILOG, TOP, OUT (output folder), TAP_MAX (max tap pitch
+# in um, from `shgen template`), ROWS, SITES (sites per row), SUPPLIES (PIN=NET pairs: the
+# implicit cell pins and the net each joins; the same list makes the LVS reference).
 # Writes $OUT/$TOP.def, $OUT/$TOP.pnr.v, $OUT/or_metrics.txt (one "key value" a line).
 proc env_or_die {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -8,7 +9,7 @@ proc env_or_die {name} {
   }
   return $::env($name)
 }
-foreach v {TECH_LEF LIB_LEF VERILOG TOP OUT TAP_MAX ROWS SITES} { set $v [env_or_die $v] }
+foreach v {TECH_LEF LIB_LEF VERILOG TOP OUT TAP_MAX ROWS SITES SUPPLIES} { set $v [env_or_die $v] }
 foreach f [list $TECH_LEF $LIB_LEF $VERILOG] {
   if {![file readable $f]} { puts stderr "block.tcl: $f: cannot read"; exit 1 }
 }
@@ -22,6 +23,7 @@ proc step {name} {
   set t0 $now
 }
 
+if {[info exists ::env(JOBS)]} { set_thread_count $::env(JOBS) }
 read_lef $TECH_LEF
 read_lef $LIB_LEF
 read_verilog $VERILOG
@@ -51,12 +53,19 @@ set row_h  [expr {[$site getHeight] / double($dbu)}]
 set fills [lsort -command {apply {{a b} {expr {[$b getWidth] - [$a getWidth]}}}} $fills]
 set fill_names [lmap m $fills {$m getName}]
 
-# Power intent: wells tie to the rails (through the tap cells), VBP is the bias net.
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
-add_global_connection -net VBP -pin_pattern {^VBP$} -power
+# Power intent from SUPPLIES; a net is a ground if the pins joining it are USE GROUND.
+foreach pair $SUPPLIES {
+  lassign [split $pair =] pin net
+  set kind -power
+  foreach lib [$db getLibs] { foreach m [$lib getMasters] { foreach mt [$m getMTerms] {
+    if {[$mt getName] eq $pin && [$mt getSigType] eq "GROUND"} { set kind -ground }
+  } } }
+  if {$pin eq $net} {
+    add_global_connection -net $net -pin_pattern "^$pin\$" $kind
+  } else {
+    add_global_connection -net $net -pin_pattern "^$pin\$"
+  }
+}
 global_connect
 step read
 
@@ -86,6 +95,7 @@ set tap_w [expr {[$tap getWidth] / double($dbu)}]
 set reach [expr {($TAP_MAX - $tap_w) / 2.0}]
 set dist [expr {floor($reach / 2.0 / $site_w) * $site_w}]
 tapcell -distance $dist -tapcell_master [$tap getName]
+global_connect
 # Verify the result rather than trust the checkerboard arithmetic.
 set reach_dbu [expr {$reach * $dbu}]
 foreach row [$block getRows] {
@@ -117,11 +127,12 @@ step tapcell
 
 # Power grid: met1 followpins on the cell rails, met2 straps joining them across rows.
 set_voltage_domain -name CORE -power VPWR -ground VGND
+# (VPWR/VGND/VBP are the library's fixed rail and track names, see the template.)
 define_pdn_grid -name grid -voltage_domains CORE -pins met2
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
 set strap_pitch [expr {floor($core_w / 2.0 / $site_w) * $site_w}]
 add_pdn_stripe -grid grid -layer met2 -width 0.8 -pitch $strap_pitch \
-  -offset [expr {2 * $site_w}] -spacing [expr {4 * $site_w}] -extend_to_boundary
+  -offset [expr {2 * $site_w}] -spacing [expr {4 * $site_w}]
 add_pdn_connect -grid grid -layers {met1 met2}
 pdngen
 
@@ -164,32 +175,30 @@ odb::dbBox_create $bp $l_met2 [expr {$vbp_x - $hw}] 0 [expr {$vbp_x + $hw}] [exp
 $bp setPlacementStatus FIRM
 step pdn
 
-place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
+# Signal pins keep clear of the VBP pin at the bottom edge.
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 \
+  -exclude bottom:[expr {$vbp_x / double($dbu) - 2}]-[expr {$vbp_x / double($dbu) + 2}]
 global_placement -density 0.6
 step global_placement
 detailed_placement
 filler_placement $fill_names
+global_connect
 check_placement
 step detailed_placement
 
 set_routing_layers -signal met1-met3
 global_route
 step global_route
-detailed_route -verbose 0 \
+detailed_route -verbose 1 \
   -output_drc $OUT/route_drc.rpt
 step detailed_route
+write_db $OUT/$TOP.odb
 
 # Figures for the report.
 set n_drv [detailed_route_num_drvs]
 lappend metrics "route_drvs $n_drv"
-set wl 0
-foreach net [$block getNets] {
-  if {[$net isSpecial]} continue
-  set w [$net getWire]
-  if {$w ne "NULL"} { set wl [expr {$wl + [$w getLength]}] }
-}
-lappend metrics "wirelength_um [format %.2f [expr {$wl / double($dbu)}]]"
-set cell_area 0; set std_area 0
+# Wirelength: report.py reads the router's own "Total wire length" line from the log.
+set cell_area 0
 array set count {}
 foreach inst [$block getInsts] {
   set m [$inst getMaster]

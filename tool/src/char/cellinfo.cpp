@@ -1,6 +1,9 @@
 #include "char/cellinfo.hpp"
 
 #include <algorithm>
+#include <functional>
+#include <map>
+#include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -58,6 +61,39 @@ double lef_area(const std::string& lef, const std::string& cell) {
     throw std::runtime_error(lef + ": no MACRO " + cell + " with a SIZE");
 }
 
+// A cell holds state if its stages feed back: channel-connected groups of nets
+// (joined through source/drain, rails excepted) form a graph gate-group -> channel-group;
+// a cycle in it is a latch or keeper. A diode-connected device is not feedback.
+std::string feedback_loop(const sh::netlist::Subckt& sc) {
+    std::map<std::string, std::string> parent;
+    std::function<std::string(const std::string&)> find = [&](const std::string& n) -> std::string {
+        auto it = parent.find(n);
+        if (it == parent.end() || it->second == n) return parent[n] = n;
+        return it->second = find(it->second);
+    };
+    for (auto& d : sc.devices)
+        if (!is_pg_pin(d.d) && !is_pg_pin(d.s)) parent[find(d.d)] = find(d.s);
+    std::map<std::string, std::set<std::string>> edges;
+    for (auto& d : sc.devices) {
+        if (is_pg_pin(d.g) || d.g == d.d || d.g == d.s) continue;
+        for (auto* ch : {&d.d, &d.s}) if (!is_pg_pin(*ch)) edges[find(d.g)].insert(find(*ch));
+    }
+    std::map<std::string, int> state;  // 1 on stack, 2 done
+    std::string hit;
+    std::function<bool(const std::string&)> dfs = [&](const std::string& n) {
+        state[n] = 1;
+        for (auto& m : edges[n]) {
+            if (state[m] == 1) { hit = m; return true; }
+            if (!state[m] && dfs(m)) return true;
+        }
+        state[n] = 2;
+        return false;
+    };
+    for (auto& [n, _] : edges)
+        if (!state[n] && dfs(n)) return "feedback loop through net " + hit;
+    return "";
+}
+
 }  // namespace
 
 bool is_pg_pin(const std::string& n) {
@@ -70,7 +106,7 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
     c.name = cell;
     c.schematic = cells_dir + "/" + cell + "/" + cell + ".spice";
     c.func_file = cells_dir + "/" + cell + "/" + cell + ".func";
-    c.pex = ext_dir + "/" + cell + ".pex.spice";
+    c.pex = std::filesystem::absolute(ext_dir + "/" + cell + ".pex.spice").string();  // decks run elsewhere
     auto sc = sh::netlist::read_subckt(c.schematic);
     if (sc.name != cell) throw std::runtime_error(c.schematic + ": first .subckt is " + sc.name + ", expected " + cell);
 
@@ -81,17 +117,7 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
         channels.insert(d.s);
         for (auto* t : {&d.d, &d.g, &d.s}) if (*t == "VBP") c.uses_vbp = true;
     }
-    for (auto& p : sc.ports) {
-        if (is_pg_pin(p)) { c.pg_pins.push_back(p); continue; }
-        bool g = gates.count(p), ch = channels.count(p);
-        if (g && ch) throw std::runtime_error(c.schematic + ": pin " + p + " drives a gate and a channel (inout pins are not characterised)");
-        if (g) c.inputs.push_back(p);
-        else if (ch) c.outputs.push_back(p);
-        else throw std::runtime_error(c.schematic + ": pin " + p + " connects to no device");
-    }
-    c.kind = sc.devices.empty() ? CellKind::physical : c.inputs.empty() ? CellKind::tie : CellKind::logic;
-    if (c.kind != CellKind::physical && c.outputs.empty())
-        throw std::runtime_error(c.schematic + ": cell has devices but no output pin");
+    c.sequential = feedback_loop(sc);
 
     std::string sch_text, func_text, pex_text;
     read_text(c.schematic, sch_text);
@@ -108,13 +134,33 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
             std::string lhs = line.substr(0, eq);
             lhs.erase(0, lhs.find_first_not_of(" \t"));
             lhs.erase(lhs.find_last_not_of(" \t") + 1);
-            if (std::find(c.outputs.begin(), c.outputs.end(), lhs) == c.outputs.end())
-                throw std::runtime_error(where + ": '" + lhs + "' is not an output pin of " + c.schematic);
+            if (!sc.has_port(lhs) || is_pg_pin(lhs))
+                throw std::runtime_error(where + ": '" + lhs + "' is not a signal pin of " + c.schematic);
             std::string rhs = line.substr(eq + 1);
             rhs.erase(rhs.find_last_not_of(" \t\r") + 1);
             c.funcs.push_back({lhs, parse_expr(rhs, where)});
         }
     }
+    for (auto& p : sc.ports) {
+        if (is_pg_pin(p)) { c.pg_pins.push_back(p); continue; }
+        if (!c.funcs.empty()) {  // the .func names the outputs; every other signal pin is an input
+            bool out = false;
+            for (auto& f : c.funcs) out |= f.pin == p;
+            (out ? c.outputs : c.inputs).push_back(p);
+            continue;
+        }
+        bool g = gates.count(p), ch = channels.count(p);
+        if (g && ch && c.sequential.empty())
+            throw std::runtime_error(c.schematic + ": pin " + p + " drives a gate and a channel; give the cell a .func naming its outputs");
+        if (g) c.inputs.push_back(p);
+        else if (ch) c.outputs.push_back(p);
+        else throw std::runtime_error(c.schematic + ": pin " + p + " connects to no device");
+    }
+    c.kind = sc.devices.empty() ? CellKind::physical : c.inputs.empty() ? CellKind::tie : CellKind::logic;
+    if (c.kind != CellKind::physical && c.outputs.empty())
+        throw std::runtime_error(c.schematic + ": cell has devices but no output pin");
+    if (!c.sequential.empty()) return c;  // not characterised: no netlist or area needed
+
     if (c.kind != CellKind::physical) {
         if (!read_text(c.pex, pex_text)) throw std::runtime_error(c.pex + ": cannot open extracted netlist (run `make views`)");
         c.pex_ports = pex_port_order(c.pex, cell, pex_text);

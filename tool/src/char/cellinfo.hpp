@@ -1,6 +1,6 @@
 // What characterization needs to know about one cell, read from its data files:
 // pin directions from the hand schematic (a signal pin on a gate is an input, one on a
-// source/drain is an output), the function from cells/<c>/<c>.func if present, the
+// source/drain is an output; with a .func, its left-hand sides are the outputs), the function from cells/<c>/<c>.func if present, the
 // extracted netlist's port order and the LEF area.
 #pragma once
 #include <string>
@@ -25,6 +25,7 @@ struct CellInfo {
     std::vector<OutputFunc> funcs;             // from .func; empty if there is none
     std::vector<std::string> pex_ports;        // .subckt port order of the extracted netlist
     bool uses_vbp = false;                     // a device terminal on VBP
+    std::string sequential;                    // non-empty: why the cell holds state (not characterised)
     double area_um2 = 0;
     std::string schematic, func_file, pex;     // paths
     std::string input_text;                    // schematic + .func + pex text, for the cache key

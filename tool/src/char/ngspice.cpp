@@ -1,0 +1,53 @@
+#include "char/ngspice.hpp"
+
+#include <cctype>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <stdexcept>
+#include <sys/wait.h>
+
+namespace sh::chr {
+namespace {
+std::string lower(std::string s) {
+    for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return s;
+}
+}  // namespace
+
+std::map<std::string, double> run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
+    std::string sp = dir + "/" + name + ".sp", log = dir + "/" + name + ".log";
+    {
+        std::ofstream o(sp);
+        o << deck;
+        if (!o) throw std::runtime_error(sp + ": cannot write deck");
+    }
+    // One thread per ngspice: parallelism comes from running jobs side by side.
+    std::string cmd = "cd '" + dir + "' && OMP_NUM_THREADS=1 ngspice -b '" + name + ".sp' >'" + name + ".log' 2>&1";
+    int rc = std::system(cmd.c_str());
+    if (rc == -1 || !WIFEXITED(rc) || WEXITSTATUS(rc) != 0)
+        throw std::runtime_error(log + ": ngspice failed (exit " + std::to_string(WIFEXITED(rc) ? WEXITSTATUS(rc) : -1) + ")");
+    std::ifstream in(log);
+    if (!in) throw std::runtime_error(log + ": ngspice wrote no log");
+    static const std::regex re(R"(^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
+    std::map<std::string, double> out;
+    std::string line;
+    bool fatal = false;
+    while (std::getline(in, line)) {
+        std::smatch m;
+        if (std::regex_search(line, m, re)) out.emplace(lower(m[1].str()), std::stod(m[2].str()));
+        if (line.find("Error: no such") != std::string::npos || line.find("fatal") != std::string::npos ||
+            line.find("Could not find") != std::string::npos)
+            fatal = true;
+    }
+    if (fatal) throw std::runtime_error(log + ": ngspice reported an error (model or netlist)");
+    return out;
+}
+
+double need(const std::map<std::string, double>& r, const std::string& key, const std::string& log) {
+    auto it = r.find(lower(key));
+    if (it == r.end()) throw std::runtime_error(log + ": measurement '" + key + "' missing (failed in ngspice)");
+    return it->second;
+}
+
+}  // namespace sh::chr

@@ -1,0 +1,16 @@
+// Running one ngspice batch deck and reading back `name = value` results.
+#pragma once
+#include <map>
+#include <string>
+
+namespace sh::chr {
+
+// Writes `deck` to DIR/NAME.sp, runs `ngspice -b`, log in DIR/NAME.log. Returns every
+// `name = number` line of the log (lower-case names: .meas results and `print` of op
+// values). Throws std::runtime_error naming the deck/log if ngspice fails.
+std::map<std::string, double> run_ngspice(const std::string& dir, const std::string& name, const std::string& deck);
+
+// Fetch a result or throw naming the log (a missing .meas means it failed in ngspice).
+double need(const std::map<std::string, double>& r, const std::string& key, const std::string& log);
+
+}  // namespace sh::chr

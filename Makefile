@@ -12,7 +12,11 @@ BUILD := build
 JOBS ?= $(shell nproc)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := $(sort $(notdir $(wildcard cells/$(LIB)__*)))
+# Cells that have a hand schematic and .func but no layout generator yet: they get no
+# .mag and no views (GDS, extraction, LEF, CDL); only the Verilog and the schematic-level
+# function check see them (flow/func.mk). Drop a cell from this list when shgen places it.
+LAYOUT_PENDING_CELLS := $(addprefix $(LIB)__,nand2_1 buf_2 dfrtp_1 dfstp_1 dfbbp_1)
+CELLS := $(filter-out $(LAYOUT_PENDING_CELLS),$(sort $(notdir $(wildcard cells/$(LIB)__*))))
 # Row cells in LEF order: physical cells last.
 LOGIC_CELLS := $(filter-out %tapvpwrvgnd_1 %fill_1 %fill_2,$(CELLS))
 SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)

@@ -1,8 +1,11 @@
 # Behavioural Verilog of every cell, generated from cells/<c>/<c>.func and the schematics
-# (committed; the check func_verilog_fresh compares it with a fresh run).
+# (committed; the check func_verilog_fresh compares it with a fresh run). It covers the
+# cells whose layout is still pending too (LAYOUT_PENDING_CELLS): their function is known.
 .PHONY: verilog
 all: verilog
 verilog: lib/$(LIB).v
-FUNCS := $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).func))
-lib/$(LIB).v: $(SCHEMATICS) $(FUNCS) flow/func/verilog_gen.py flow/func/cellfunc.py
-	python3 flow/func/verilog_gen.py $@ $(LIB) $(CELLS:%=cells/%)
+FUNC_CELLS := $(sort $(CELLS) $(LAYOUT_PENDING_CELLS))
+FUNC_SCHEMATICS := $(foreach c,$(FUNC_CELLS),cells/$(c)/$(c).spice)
+FUNCS := $(wildcard $(foreach c,$(FUNC_CELLS),cells/$(c)/$(c).func))
+lib/$(LIB).v: $(FUNC_SCHEMATICS) $(FUNCS) flow/func/verilog_gen.py flow/func/cellfunc.py
+	python3 flow/func/verilog_gen.py $@ $(LIB) $(FUNC_CELLS:%=cells/%)

@@ -4,6 +4,16 @@ functional checks so both read the cells the same way.
 
 .func grammar: lines `OUT = expr`; expr uses pin names, constants 0/1, ! (not), & (and),
 ^ (xor), | (or), parentheses; precedence ! > & > ^ > | as in Verilog. '#' starts a comment.
+
+Sequential cells add one state line before the output lines (Liberty's ff group, one line):
+  ff IQ IQ_N clocked_on=CLK next_state=D [clear=!RESET_B] [preset=!SET_B]
+     [clear_preset_var1=L|H|X clear_preset_var2=L|H|X]
+IQ, IQ_N name the state and its complement; outputs may then read them (`Q = IQ`,
+`Q_N = IQ_N`). clocked_on is PIN (rising edge) or !PIN (falling edge); next_state is an
+expression of inputs; clear (state -> 0) and preset (state -> 1) are asynchronous and are
+PIN (active high) or !PIN (active low). When both clear and preset are given,
+clear_preset_var1/2 (required) are IQ / IQ_N while both are active, as in Liberty. No
+spaces inside a key=value. Lines without a leading `ff` keyword are unchanged.
 """
 import os
 import re
@@ -121,16 +131,95 @@ def to_verilog(node, top=True):
     return s if top else f"({s})"
 
 
-class Cell:
-    """name, pins (schematic order), outputs [(pin, text, ast)], inputs, power."""
+def evaluate(node, env):
+    """Value 0/1 of an expression with pin values env {name: 0|1}."""
+    k = node[0]
+    if k == "id":
+        return env[node[1]]
+    if k == "const":
+        return int(node[1])
+    if k == "!":
+        return 1 - evaluate(node[1], env)
+    a, b = evaluate(node[1], env), evaluate(node[2], env)
+    return {"&": a & b, "|": a | b, "^": a ^ b}[k]
 
-    def __init__(self, name, pins, outputs, inputs, power):
+
+class FlipFlop:
+    """State of a sequential cell (the `ff` line). clock/clear/preset are (pin, active)
+    with active 1 for PIN (rising edge / active high) and 0 for !PIN; clear/preset None
+    when absent. next_state is an AST; var1/var2 are 'L' 'H' 'X' or None."""
+
+    def __init__(self, state, state_n, clock, next_text, next_state, clear, preset, var1, var2):
+        self.state, self.state_n, self.clock = state, state_n, clock
+        self.next_text, self.next_state = next_text, next_state
+        self.clear, self.preset, self.var1, self.var2 = clear, preset, var1, var2
+
+    @property
+    def asyncs(self):
+        """[(role, pin, active)] for clear then preset, those present."""
+        return [(r, *v) for r, v in (("clear", self.clear), ("preset", self.preset)) if v]
+
+
+class Cell:
+    """name, pins (schematic order), outputs [(pin, text, ast)], inputs, power, ff."""
+
+    def __init__(self, name, pins, outputs, inputs, power, ff=None):
         self.name, self.pins, self.outputs = name, pins, outputs
-        self.inputs, self.power = inputs, power
+        self.inputs, self.power, self.ff = inputs, power, ff
 
     @property
     def is_logic(self):
         return bool(self.outputs)
+
+    @property
+    def is_sequential(self):
+        return self.ff is not None
+
+
+_FF_KEYS = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
+            "clear_preset_var2")
+
+
+def _pin_literal(text, where, key):
+    """PIN or !PIN -> (PIN, active level)."""
+    m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", text)
+    if not m:
+        raise FuncError(f"{where}: {key} must be PIN or !PIN, got {text!r}")
+    return m.group(2), 0 if m.group(1) else 1
+
+
+def _parse_ff(ln, where):
+    tok = ln.split()
+    if len(tok) < 3 or "=" in tok[1] or "=" in tok[2]:
+        raise FuncError(f"{where}: expected 'ff STATE STATE_N key=value...'")
+    state, state_n = tok[1], tok[2]
+    kv = {}
+    for t in tok[3:]:
+        k, eq, v = t.partition("=")
+        if not eq or not v:
+            raise FuncError(f"{where}: expected key=value, got {t!r}")
+        if k not in _FF_KEYS:
+            raise FuncError(f"{where}: unknown ff key {k!r} (known: {' '.join(_FF_KEYS)})")
+        if k in kv:
+            raise FuncError(f"{where}: ff key {k} given twice")
+        kv[k] = v
+    for k in ("clocked_on", "next_state"):
+        if k not in kv:
+            raise FuncError(f"{where}: ff needs {k}=")
+    clock = _pin_literal(kv["clocked_on"], where, "clocked_on")
+    nxt = _Parser(_tokenize(kv["next_state"], where), where).parse()
+    clear = _pin_literal(kv["clear"], where, "clear") if "clear" in kv else None
+    preset = _pin_literal(kv["preset"], where, "preset") if "preset" in kv else None
+    var = [kv.get("clear_preset_var1"), kv.get("clear_preset_var2")]
+    if clear and preset and None in var:
+        raise FuncError(f"{where}: clear and preset both given: clear_preset_var1 and "
+                        "clear_preset_var2 (state while both are active) are required")
+    if not (clear and preset) and var != [None, None]:
+        raise FuncError(f"{where}: clear_preset_var* needs both clear and preset")
+    for v in var:
+        if v is not None and v not in ("L", "H", "X"):
+            raise FuncError(f"{where}: clear_preset_var must be L, H or X, got {v!r}")
+    return FlipFlop(state, state_n, clock, kv["next_state"], nxt, clear, preset, *var)
 
 
 def load_cell(cell_dir):
@@ -151,11 +240,21 @@ def load_cell(cell_dir):
             lines = f.read().splitlines()
     except OSError as e:
         raise FuncError(f"{func}: cannot read ({e.strerror})")
-    outputs = []
+    outputs, ff = [], None
     for n, ln in enumerate(lines, 1):
         where = f"{func}:{n}"
         ln = ln.split("#", 1)[0].strip()
         if not ln:
+            continue
+        if ln.split()[0] == "ff":
+            if ff:
+                raise FuncError(f"{where}: second ff line (one state per cell)")
+            if outputs:
+                raise FuncError(f"{where}: the ff line must come before the output lines")
+            ff = _parse_ff(ln, where)
+            for s in (ff.state, ff.state_n):
+                if s in pins:
+                    raise FuncError(f"{where}: state name {s} is also a pin of {spice}")
             continue
         if ln.count("=") != 1:
             raise FuncError(f"{where}: expected 'PIN = expression'")
@@ -170,11 +269,23 @@ def load_cell(cell_dir):
     outs = {o[0] for o in outputs}
     inputs = [p for p in signals if p not in outs]
     used = set().union(*(support(o[2]) for o in outputs))
+    readable = set(inputs) | ({ff.state, ff.state_n} if ff else set())
     for o in outputs:
-        bad = support(o[2]) - set(inputs)
+        bad = support(o[2]) - readable
         if bad:
-            raise FuncError(f"{func}: {o[0]} reads {' '.join(sorted(bad))}, not an input pin")
+            raise FuncError(f"{func}: {o[0]} reads {' '.join(sorted(bad))}, not an input pin"
+                            + (" or state" if ff else ""))
+    if ff:
+        ffpins = {ff.clock[0]} | support(ff.next_state) | {a[1] for a in ff.asyncs}
+        bad = ffpins - set(inputs)
+        if bad:
+            raise FuncError(f"{func}: ff reads {' '.join(sorted(bad))}, not an input pin")
+        if ff.clock[0] in support(ff.next_state) | {a[1] for a in ff.asyncs}:
+            raise FuncError(f"{func}: clock {ff.clock[0]} also used as data or control")
+        if not used & {ff.state, ff.state_n}:
+            raise FuncError(f"{func}: no output reads the state {ff.state}/{ff.state_n}")
+        used |= ffpins
     unused = [p for p in inputs if p not in used]
     if unused:
         raise FuncError(f"{func}: input pin(s) {' '.join(unused)} used by no output")
-    return Cell(name, pins, outputs, inputs, power)
+    return Cell(name, pins, outputs, inputs, power, ff)

@@ -8,6 +8,10 @@ usage: func_faults.py KIND
                 report MISMATCH for inv_1.
   netlist_gate  copy of the extracted inv_1 netlist with the nfet's gate moved from its
                 input net to VGND; func_spice must report MISMATCH for inv_1.
+  dfbbp_setreset  copy of the hand schematic of dfbbp_1 with SET_B and RESET_B swapped on
+                every device; func_spice --schematics must report MISMATCH for dfbbp_1.
+  dfrtp_dclk    copy of the hand schematic of dfrtp_1 with D and CLK swapped on every
+                device; func_spice --schematics must report MISMATCH for dfrtp_1.
   ports         Verilog copy with the VBP port dropped from inv_1's port list;
                 func_verilog_ports must report it.
   fresh         copy of the committed Verilog with one expression changed;
@@ -77,6 +81,27 @@ def move_nfet_gate(text, path):
     die(f"{path}: no nfet instance line")
 
 
+def swap_nets(text, path, a, b):
+    """Exchange nets a and b on every device line inside the subckt (the port list stays,
+    so the bench, which connects by pin name, drives the swapped wires)."""
+    out, n, inside = [], 0, False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = True
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok and tok[0][0] in "XxMm":
+            new = [b if t == a else a if t == b else t for t in tok]
+            if new != tok:
+                n += 1
+                ln = " ".join(new)
+        out.append(ln)
+    if not n:
+        die(f"{path}: no device on {a} or {b}")
+    return "\n".join(out) + "\n"
+
+
 def run(cmd):
     print("running:", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -86,7 +111,7 @@ def run(cmd):
 
 def main():
     if len(sys.argv) != 2:
-        die("usage: func_faults.py verilog_inv|netlist_gate|ports|fresh")
+        die("usage: func_faults.py verilog_inv|netlist_gate|dfbbp_setreset|dfrtp_dclk|ports|fresh")
     kind = sys.argv[1]
     d = os.path.join(BUILD, "func_fault", kind)
     good_v = os.path.join(REPO, "lib", f"{LIB}.v")
@@ -103,6 +128,17 @@ def main():
         write(bad, move_nfet_gate(read(src), src))
         rc, out = run(spice + ["--netlist", f"inv_1={bad}"])
         want = f"MISMATCH {INV}"
+    elif kind in ("dfbbp_setreset", "dfrtp_dclk"):
+        short, a, b = {"dfbbp_setreset": ("dfbbp_1", "SET_B", "RESET_B"),
+                       "dfrtp_dclk": ("dfrtp_1", "D", "CLK")}[kind]
+        cell = f"{LIB}__{short}"
+        src = os.path.join(REPO, "cells", cell, f"{cell}.spice")
+        bad = os.path.join(d, f"{cell}.spice")
+        write(bad, swap_nets(read(src), src, a, b))
+        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"), "--schematics",
+                       "--cells", short, "--corners", "tt", "--out", os.path.join(d, "run"),
+                       "--netlist", f"{short}={bad}"])
+        want = f"MISMATCH {cell}"
     elif kind == "ports":
         bad = os.path.join(d, f"{LIB}.v")
         write(bad, drop_inv_vbp(read(good_v)))

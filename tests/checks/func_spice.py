@@ -11,12 +11,22 @@ Per logic cell (a cell with a .func file):
     ngspice drives the same vectors as PWL sources (period 2 ns, 100 ps edges), each output
     loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
     Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
+  * Sequential cells (an `ff` line in the .func): 48 seeded random steps (func_seq.py), redrawn
+    until the model's outputs show capture of 0 and of 1, assertion of each asynchronous
+    control, its release (a later capture changes the output), and with clear and preset
+    both active and leaving that state by either one first. Data and controls change at
+    the start of a step, the clock at mid-step; outputs are sampled 10 ps before mid-step
+    and before the end of the step (period 2 ns).
   * Cells without inputs (tie cells): Icarus gives the constant; ngspice .op with a load
     current of 0 and of 10 uA on each output (drawn out of a 1 output, pushed into a 0
     output). Limits: a 1 output >= 0.95*VDD, a 0 output <= 0.05*VDD, at both loads.
 Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C; models
 $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>. VPWR=VPB=VDD,
 VGND=VNB=0, VBP = 0.5*VDD (a level distinct from both rails, so a VBP short would show).
+
+--schematics checks the hand schematics (cells/<c>/<c>.spice, the subckt itself is the DUT)
+instead of the extracted netlists, for every logic cell. Without it, a cell whose layout is
+still pending (no cells/<c>/<c>.mag, hence no extraction) is reported SKIP.
 
 Exit: 0 all agree, 1 some disagreement (lines start with MISMATCH), 2 bad input or tool
 failure (one line naming the file and cause).
@@ -35,6 +45,9 @@ REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 from cellfunc import FuncError, load_cell, read_subckt_pins  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from func_seq import CoverageError, covering_steps  # noqa: E402
 
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
@@ -76,8 +89,32 @@ def make_vectors(cell, seed):
     return [format(v, f"0{n}b") for v in vecs]
 
 
+def schedule(cell, vecs):
+    """Input waveforms and sample points shared by Icarus and ngspice.
+    Returns ({pin: [(t, level)...]} with the level at t=0 first, [(t, label)...])."""
+    ins = cell.inputs
+    clk = cell.ff.clock[0] if cell.ff else None
+    wave = {p: [] for p in ins}
+    samples = []
+    for k, v in enumerate(vecs):
+        t0 = k * PERIOD
+        for i, p in enumerate(ins):
+            if p == clk:
+                if k == 0:
+                    wave[p].append((0.0, 1 - cell.ff.clock[1]))
+                wave[p].append((t0 + PERIOD / 2, int(v[i])))
+            else:
+                wave[p].append((t0, int(v[i])))
+        if clk:
+            samples.append((t0 + PERIOD / 2 - SAMPLE_BEFORE, f"step {k} before clock"))
+            samples.append((t0 + PERIOD - SAMPLE_BEFORE, f"step {k} end"))
+        else:
+            samples.append((t0 + PERIOD - SAMPLE_BEFORE, f"vector {k}"))
+    return wave, samples
+
+
 def verilog_expected(cell, verilog, vecs, wdir):
-    """Outputs per vector from Icarus, as strings of 0/1 in cell.outputs order."""
+    """Outputs at each sample point from Icarus, as strings of 0/1/x in cell.outputs order."""
     ins, outs = cell.inputs, [o[0] for o in cell.outputs]
     conns = [f".{p}({p})" for p in ins + outs]
     pconns = [f".{p}(1'b{1 if p in ('VPWR', 'VPB', 'VBP') else 0})" for p in cell.power]
@@ -89,19 +126,23 @@ def verilog_expected(cell, verilog, vecs, wdir):
         tb.append("    , " + ", ".join(pconns))
         tb.append("`endif")
     tb.append("  );")
-    tb.append("  integer k;")
     if ins:
-        tb.append(f"  reg [{len(ins) - 1}:0] vec [0:{len(vecs) - 1}];")
-        tb.append("  initial begin")
-        tb.append('    $readmemb("vectors.txt", vec);')
-        tb.append(f"    for (k = 0; k < {len(vecs)}; k = k + 1) begin")
-        tb.append(f"      {{{', '.join(ins)}}} = vec[k];")
+        wave, samples = schedule(cell, vecs)
+        ev = [(int(round(t * 1e12)), 0, f"{p} = 1'b{v};") for p in ins for t, v in wave[p]]
+        ev += [(int(round(t * 1e12)), 1, f'$display("OUT %b", {{{", ".join(outs)}}});')
+               for t, _ in samples]
     else:
-        tb.append("  initial begin")
-        tb.append("    for (k = 0; k < 1; k = k + 1) begin")
-    tb.append("      #10;")
-    tb.append(f'      $display("OUT %b", {{{", ".join(outs)}}});')
-    tb += ["    end", "    $finish;", "  end", "endmodule", ""]
+        samples = [(0, "constant")]
+        ev = [(10000, 1, f'$display("OUT %b", {{{", ".join(outs)}}});')]
+    # Time 0 events run after a 1 ps start so that the model's always blocks are waiting.
+    tb.append("  initial begin")
+    now = -1
+    for t_ps, _, stmt in sorted(ev, key=lambda e: (e[0], e[1])):
+        if t_ps + 1 != now:
+            tb.append(f"    #{(t_ps + 1 - max(now, 0)) / 1000:.3f};")
+            now = t_ps + 1
+        tb.append(f"    {stmt}")
+    tb += ["    #1 $finish;", "  end", "endmodule", ""]
     with open(os.path.join(wdir, "tb.v"), "w") as f:
         f.write("\n".join(tb))
     results = []
@@ -114,15 +155,17 @@ def verilog_expected(cell, verilog, vecs, wdir):
         rc = run(["vvp", "-n", f"tb_{tag}.vvp"], wdir, f"vvp_{tag}.log")
         lines = [ln.split()[1] for ln in open(os.path.join(wdir, f"vvp_{tag}.log"))
                  if ln.startswith("OUT ")]
-        if rc or len(lines) != len(vecs):
+        if rc or len(lines) != len(samples):
             raise CheckError(f"{verilog}: vvp failed for {cell.name} (see {wdir}/vvp_{tag}.log)")
         results.append(lines)
     if results[0] != results[1]:
         raise CheckError(f"{verilog}: {cell.name} model differs with and without USE_POWER_PINS")
-    for v, o in zip(vecs, results[0]):
-        if not re.fullmatch(r"[01]+", o):
-            raise CheckError(f"{verilog}: {cell.name} model gives {o} for inputs {v}")
-    return results[0]
+    for (_, label), o in zip(samples, results[0]):
+        # A sequential model may be X where the circuit state is not determined yet;
+        # such samples are not compared. A combinational model must never give X.
+        if not re.fullmatch(r"[01]+" if not cell.ff else r"[01xX]+", o):
+            raise CheckError(f"{verilog}: {cell.name} model gives {o} at {label}")
+    return [o.lower() for o in results[0]]
 
 
 def bench_head(cell, netlist, corner, ext_pins):
@@ -141,14 +184,16 @@ def bench_head(cell, netlist, corner, ext_pins):
 
 def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
     b, vdd = bench_head(cell, netlist, corner, ext_pins)
+    wave, samples = schedule(cell, vecs)
     tend = PERIOD * len(vecs)
-    for i, p in enumerate(cell.inputs):
-        bits = [int(v[i]) * vdd for v in vecs]
-        pts = [(0.0, bits[0])]
-        for k in range(1, len(vecs)):
-            t = k * PERIOD
-            pts += [(t, bits[k - 1]), (t + EDGE, bits[k])]
-        b.append(f"V_{p} {p} 0 PWL(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in pts) + ")")
+    for p in cell.inputs:
+        pts = [(0.0, wave[p][0][1] * vdd)]
+        for (t, lv), (_, prev) in zip(wave[p][1:], wave[p]):
+            if t == 0.0:
+                pts = [(0.0, lv * vdd)]
+            elif lv != prev:
+                pts += [(t, prev * vdd), (t + EDGE, lv * vdd)]
+        b.append(f"V_{p} {p} 0 PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")")
     outs = [o[0] for o in cell.outputs]
     for p in outs:
         b.append(f"C_{p} {p} 0 {CLOAD}")
@@ -164,13 +209,12 @@ def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
         raise CheckError(f"{netlist}: ngspice failed for {cell.name} {corner} "
                          f"(see {wdir}/ngspice.log)")
     got, volts = [], []
-    for k in range(len(vecs)):
-        t = (k + 1) * PERIOD - SAMPLE_BEFORE
+    for t, _ in samples:
         vs = [interp(data, t, j + 1) for j in range(len(outs))]
         volts.append(vs)
         got.append("".join("1" if v >= HI_FRAC * vdd else "0" if v <= LO_FRAC * vdd else "X"
                            for v in vs))
-    return got, volts
+    return got, volts, samples
 
 
 def spice_tie(cell, netlist, corner, ext_pins, expected, wdir):
@@ -244,13 +288,14 @@ def check_corner(cell, netlist, corner, vecs, expected, ext_pins, outdir):
     os.makedirs(wdir, exist_ok=True)
     if not cell.inputs:
         return spice_tie(cell, netlist, corner, ext_pins, expected[0], wdir)
-    got, volts = spice_tran(cell, netlist, corner, ext_pins, vecs, wdir)
+    got, volts, samples = spice_tran(cell, netlist, corner, ext_pins, vecs, wdir)
     outs = [o[0] for o in cell.outputs]
+    per = len(samples) // len(vecs)
     bad = []
-    for k, (v, e, g, vs) in enumerate(zip(vecs, expected, got, volts)):
-        if e != g:
+    for n, ((_, label), e, g, vs) in enumerate(zip(samples, expected, got, volts)):
+        if any(a != "x" and a != b for a, b in zip(e, g)):
             detail = ", ".join(f"{p}={x:.3f} V" for p, x in zip(outs, vs))
-            bad.append(f"vector {k} {'/'.join(cell.inputs)}={v}: "
+            bad.append(f"{label} {'/'.join(cell.inputs)}={vecs[n // per]}: "
                        f"Verilog {e}, SPICE {g} ({detail})")
     return bad
 
@@ -262,6 +307,8 @@ def main():
     ap.add_argument("--ext", default=os.path.join(BUILD, "ext"), help="folder of <cell>.pex.spice")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="use PATH instead of the extracted netlist of CELL")
+    ap.add_argument("--schematics", action="store_true",
+                    help="check the hand schematics cells/<c>/<c>.spice instead of extractions")
     ap.add_argument("--cells", help="comma list (short names like inv_1 allowed)")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--out", default=os.path.join(BUILD, "func"))
@@ -292,9 +339,20 @@ def main():
         cells = [c for c in (load_cell(os.path.join(cdir, n)) for n in names) if c.is_logic]
         if not cells:
             raise CheckError(f"{cdir}: no logic cell with a .func file")
-        jobs = []
+        jobs, skipped = [], 0
         for i, cell in enumerate(cells, 1):
-            netlist = overrides.get(cell.name, os.path.join(a.ext, cell.name + ".pex.spice"))
+            cdir_c = os.path.join(cdir, cell.name)
+            if a.schematics:
+                default = os.path.join(cdir_c, cell.name + ".spice")
+            else:
+                default = os.path.join(a.ext, cell.name + ".pex.spice")
+            netlist = overrides.get(cell.name, default)
+            if (not os.path.isfile(netlist) and cell.name not in overrides and not a.schematics
+                    and not os.path.isfile(os.path.join(cdir_c, cell.name + ".mag"))):
+                print(f"[{i}/{len(cells)}] {cell.name}: SKIP (layout pending: no "
+                      f"{cell.name}.mag, so no extracted netlist)", flush=True)
+                skipped += 1
+                continue
             if not os.path.isfile(netlist):
                 raise CheckError(f"{netlist}: missing (run make views)")
             ext_pins = read_subckt_pins(netlist, cell.name)
@@ -303,14 +361,29 @@ def main():
                                  f"schematic pins {' '.join(sorted(cell.pins))}")
             wdir = os.path.join(a.out, cell.name)
             os.makedirs(wdir, exist_ok=True)
-            vecs = make_vectors(cell, a.seed)
-            with open(os.path.join(wdir, "vectors.txt"), "w") as f:
-                f.write("\n".join(vecs) + "\n")
-            expected = verilog_expected(cell, verilog, vecs, wdir)
-            print(f"[{i}/{len(cells)}] {cell.name}: {len(vecs)} vector(s), Verilog model done "
+            vfile = os.path.join(wdir, "vectors.txt")
+
+            def expect(vecs, cell=cell, wdir=wdir, vfile=vfile):
+                with open(vfile, "w") as f:
+                    f.write("\n".join(vecs) + "\n")
+                return verilog_expected(cell, verilog, vecs, wdir)
+
+            if cell.is_sequential:
+                try:
+                    vecs, expected, covered = covering_steps(cell, a.seed, expect)
+                except CoverageError as e:
+                    raise CheckError(f"{verilog}: {e}")
+                what = f"{len(vecs)} step(s) covering {'; '.join(covered)}"
+            else:
+                vecs = make_vectors(cell, a.seed)
+                expected = expect(vecs)
+                what = f"{len(vecs)} vector(s)"
+            print(f"[{i}/{len(cells)}] {cell.name}: {what}; Verilog model done "
                   f"({time.time() - t0:.1f} s)", flush=True)
             for corner in corners:
                 jobs.append((cell, netlist, corner, vecs, expected, ext_pins))
+        if not jobs:
+            raise CheckError(f"{cdir}: no cell to check ({skipped} skipped, layout pending)")
         failures = 0
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
             futs = {pool.submit(check_corner, *j, a.out): j for j in jobs}
@@ -326,8 +399,9 @@ def main():
     except (CheckError, FuncError) as e:
         print(f"func_spice: {e}", flush=True)
         return 2
-    print(f"func_spice: {len(jobs) - failures}/{len(jobs)} cell-corner runs agree "
-          f"({time.time() - t0:.1f} s)")
+    print(f"func_spice: {len(jobs) - failures}/{len(jobs)} cell-corner runs agree"
+          + (f", {skipped} cell(s) skipped (layout pending)" if skipped else "")
+          + f" ({time.time() - t0:.1f} s)")
     return 1 if failures else 0
 
 

@@ -3,6 +3,8 @@
 vice versa; each module's ports (with USE_POWER_PINS) are exactly the macro's pins; signal
 pins have the LEF direction (INPUT -> input, OUTPUT -> output); power pins (LEF USE
 POWER/GROUND, and ANALOG for the VBP bias) are ports only under `ifdef USE_POWER_PINS.
+A module without a macro is accepted (and listed as a NOTE) only while its cell's layout is
+pending, i.e. cells/<c>/<c>.mag does not exist; its ports must then be the schematic's pins.
 
 usage: func_verilog_ports.py [VERILOG] [LEF]   (defaults lib/sky130_sh_sc_12t.{v,lef})
 Exit 0 agree, 1 disagreement (lines start with PORTS), 2 missing/unreadable input.
@@ -22,6 +24,15 @@ def read(path):
     except OSError as e:
         print(f"func_verilog_ports: {path}: cannot read ({e.strerror})")
         sys.exit(2)
+
+
+def schematic_pins(path, cell):
+    for ln in read(path).splitlines():
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return [t for t in tok[2:] if "=" not in t]
+    print(f"func_verilog_ports: {path}: no .subckt {cell}")
+    sys.exit(2)
 
 
 def lef_macros(text):
@@ -66,6 +77,18 @@ def main():
     bad = []
     for name in sorted(set(macros) ^ set(mods)):
         where = lpath if name in macros else vpath
+        cdir = os.path.join(REPO, "cells", name)
+        if name in mods and os.path.isdir(cdir) and not os.path.exists(
+                os.path.join(cdir, name + ".mag")):
+            always, power, _ = mods[name]
+            pins = schematic_pins(os.path.join(cdir, name + ".spice"), name)
+            if sorted(always + power) != sorted(pins):
+                bad.append(f"{name}: Verilog ports {' '.join(sorted(always + power))} != "
+                           f"schematic pins {' '.join(sorted(pins))} (layout pending)")
+            else:
+                print(f"NOTE {name}: in {vpath} only (layout pending, no .mag); ports equal "
+                      "the schematic's")
+            continue
         bad.append(f"{name} only in {where}")
     for name in sorted(set(macros) & set(mods)):
         pins, (always, power, dirs) = macros[name], mods[name]

@@ -1,0 +1,8 @@
+# Flop timing bench (area bench): flow/bench/clk2q.py validated against the kit's Liberty.
+set(C ${CMAKE_CURRENT_SOURCE_DIR}/checks)
+sh_check(bench_kit_liberty python3 ${C}/bench_kit_liberty.py)
+# Planted fault: the clock edge moved by 0.15 ns must shift CLK->Q out of the same window
+# while the async arc (not clocked) stays in it.
+sh_check(bench_kit_liberty_planted bash ${C}/expect_fail.sh
+  -p "CLK->Q .*OUT OF WINDOW" -p "RESET_B->Q .* ok$" --
+  python3 ${C}/bench_kit_liberty.py --cells dfrtp_1 --tag planted --plant-clock-shift 0.15)

@@ -12,10 +12,9 @@ BUILD := build
 JOBS ?= $(shell nproc)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-# Cells that have a hand schematic and .func but no layout generator yet: they get no
-# .mag and no views (GDS, extraction, LEF, CDL); only the Verilog and the schematic-level
-# function check see them (flow/func.mk). Drop a cell from this list when shgen places it.
-LAYOUT_PENDING_CELLS := $(addprefix $(LIB)__,nand2_1 buf_2 dfrtp_1 dfstp_1 dfbbp_1)
+# Cells that have a hand schematic and .func but no layout yet (none now): they get no
+# .mag and no views; only the Verilog and the schematic-level function check see them.
+LAYOUT_PENDING_CELLS :=
 CELLS := $(filter-out $(LAYOUT_PENDING_CELLS),$(sort $(notdir $(wildcard cells/$(LIB)__*))))
 # Row cells in LEF order: physical cells last.
 LOGIC_CELLS := $(filter-out %tapvpwrvgnd_1 %fill_1 %fill_2,$(CELLS))
@@ -36,11 +35,18 @@ $(SHGEN): $(shell find tool -name '*.cpp' -o -name '*.hpp' -o -name CMakeLists.t
 	cmake --build $(BUILD)/tool -j $(JOBS)
 	@touch $@
 
-# Generated .mag source (committed; a test checks it equals this output).
+# Generated .mag source (committed; a test checks it equals this output) and
+# each cell's LEF MACRO, from one generator run per cell.
 MAGS := $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+MACROS := $(CELLS:%=$(BUILD)/lef/%.lef)
 mag: $(MAGS)
-cells/%.mag: cells/%.spice $(SHGEN)
-	$(SHGEN) cell $< $@
+define CELL_GEN
+cells/$(1)/$(1).mag $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).spice $(SHGEN)
+	@mkdir -p $(BUILD)/lef $(BUILD)/gen
+	$(SHGEN) cell --lef $(BUILD)/lef/$(1).lef $$< cells/$(1)/$(1).mag 2>$(BUILD)/gen/$(1).log || { cat $(BUILD)/gen/$(1).log; exit 1; }
+	@cat $(BUILD)/gen/$(1).log
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_GEN,$(c))))
 
 # GDS and extracted netlists, one Magic run per cell in its own scratch folder.
 define CELL_VIEWS
@@ -53,9 +59,9 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_VIEWS,$(c))))
 
 lef: lib/$(LIB).lef
-lib/$(LIB).lef: $(SCHEMATICS) $(SHGEN)
+lib/$(LIB).lef: $(MACROS) $(SHGEN)
 	@mkdir -p lib
-	$(SHGEN) lef $@ $(SCHEMATICS)
+	$(SHGEN) lef $@ $(MACROS)
 
 # CDL: the hand schematics, concatenated.
 cdl: lib/$(LIB).cdl

@@ -9,87 +9,91 @@ rect 0 0 276 312
 << scnmos >>
 rect 123 72 153 202
 << scpmos >>
-rect 123 528 153 728
+rect 123 476 153 676
 << ndiff >>
-rect 67 72 123 86
-rect 153 72 209 86
-rect 67 86 75 120
-rect 109 86 123 120
-rect 153 86 167 120
-rect 201 86 209 120
-rect 67 120 123 154
-rect 153 120 209 154
-rect 67 154 75 188
-rect 109 154 123 188
-rect 153 154 167 188
-rect 201 154 209 188
-rect 67 188 123 202
-rect 153 188 209 202
+rect 67 72 123 85
+rect 153 72 209 85
+rect 67 85 75 119
+rect 109 85 123 119
+rect 153 85 167 119
+rect 201 85 209 119
+rect 67 119 123 153
+rect 153 119 209 153
+rect 67 153 75 187
+rect 109 153 123 187
+rect 153 153 167 187
+rect 201 153 209 187
+rect 67 187 123 202
+rect 153 187 209 202
 << pdiff >>
-rect 67 528 123 543
-rect 153 528 209 543
-rect 67 543 75 577
-rect 109 543 123 577
-rect 153 543 167 577
-rect 201 543 209 577
-rect 67 577 123 611
-rect 153 577 209 611
-rect 67 611 75 645
-rect 109 611 123 645
-rect 153 611 167 645
-rect 201 611 209 645
-rect 67 645 123 679
-rect 153 645 209 679
-rect 67 679 75 713
-rect 109 679 123 713
-rect 153 679 167 713
-rect 201 679 209 713
-rect 67 713 123 728
-rect 153 713 209 728
+rect 67 476 123 493
+rect 153 476 209 493
+rect 67 493 75 527
+rect 109 493 123 527
+rect 153 493 167 527
+rect 201 493 209 527
+rect 67 527 123 561
+rect 153 527 209 561
+rect 67 561 75 595
+rect 109 561 123 595
+rect 153 561 167 595
+rect 201 561 209 595
+rect 67 595 123 629
+rect 153 595 209 629
+rect 67 629 75 663
+rect 109 629 123 663
+rect 153 629 167 663
+rect 201 629 209 663
+rect 67 663 123 676
+rect 153 663 209 676
 << poly >>
 rect 123 46 153 72
-rect 123 202 153 279
-rect 59 279 153 289
-rect 59 289 75 323
-rect 109 289 153 323
-rect 59 323 153 333
-rect 123 333 153 528
-rect 123 728 153 754
+rect 123 202 153 273
+rect 111 273 165 289
+rect 111 289 121 323
+rect 155 289 165 323
+rect 111 323 165 339
+rect 123 339 153 476
+rect 123 676 153 702
 << ndiffc >>
-rect 75 86 109 120
-rect 167 86 201 120
-rect 75 154 109 188
-rect 167 154 201 188
+rect 75 85 109 119
+rect 167 85 201 119
+rect 75 153 109 187
+rect 167 153 201 187
 << pdiffc >>
-rect 75 543 109 577
-rect 167 543 201 577
-rect 75 611 109 645
-rect 167 611 201 645
-rect 75 679 109 713
-rect 167 679 201 713
+rect 75 493 109 527
+rect 167 493 201 527
+rect 75 561 109 595
+rect 167 561 201 595
+rect 75 629 109 663
+rect 167 629 201 663
 << polycont >>
-rect 75 289 109 323
+rect 121 289 155 323
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
-rect 75 17 109 86
-rect 167 70 201 86
-rect 75 120 109 154
-rect 167 120 201 154
-rect 75 188 109 204
-rect 167 188 201 543
-rect 59 289 75 323
-rect 109 289 125 323
-rect 59 323 125 391
-rect 75 527 109 543
-rect 75 577 109 611
-rect 167 577 201 611
-rect 75 645 109 679
-rect 167 645 201 679
-rect 75 713 109 799
-rect 167 713 201 729
+rect 75 17 109 85
+rect 167 69 201 85
+rect 75 119 109 153
+rect 167 119 201 153
+rect 201 153 247 187
+rect 75 187 109 203
+rect 167 187 247 203
+rect 213 203 247 357
+rect 75 289 121 323
+rect 155 289 171 323
+rect 75 323 109 391
+rect 167 357 247 391
+rect 167 391 201 493
+rect 75 477 109 493
+rect 75 527 109 561
+rect 167 527 201 561
+rect 75 595 109 629
+rect 167 595 201 629
+rect 75 663 109 799
+rect 167 663 201 679
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -126,10 +130,10 @@ flabel pwell s 0 0 276 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 314 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 167 70 201 729 0 FreeSans 200 0 0 0 Y
-port 6 nsew signal output
-flabel locali s 59 289 125 391 0 FreeSans 200 0 0 0 A
-port 7 nsew signal input
+flabel locali s 75 289 109 323 0 FreeSans 200 0 0 0 A
+port 6 nsew signal input
+flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 276 816
 string LEFclass CORE

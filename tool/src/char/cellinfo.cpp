@@ -128,6 +128,12 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
             auto where = c.func_file + ":" + std::to_string(n);
             line = line.substr(0, line.find('#'));
             if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+            // A flop's `ff ...` state line (Liberty ff group): sequential
+            // characterization is not written yet, so the cell is skipped.
+            if (line.find_first_not_of(" \t") == line.find("ff ")) {
+                if (c.sequential.empty()) c.sequential = "ff state line in " + where;
+                break;  // output lines name the state variables, not pins
+            }
             auto eq = line.find('=');
             if (eq == std::string::npos || line.find('=', eq + 1) != std::string::npos)
                 throw std::runtime_error(where + ": expected 'PIN = expression'");

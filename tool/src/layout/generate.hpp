@@ -3,13 +3,14 @@
 // n device and one p device on a shared gate (inverter, tie-high, tie-low).
 #pragma once
 #include "layout/geometry.hpp"
+#include "layout/synth.hpp"
 #include "netlist/spice.hpp"
 #include "template/template12t.hpp"
 
 namespace sh::layout {
 
 // Throws std::runtime_error("<cell>: <cause>") if the schematic cannot be drawn.
-Cell generate(const netlist::Subckt& sc, const tmpl::Template& t);
+Cell generate(const netlist::Subckt& sc, const tmpl::Template& t, const SynthOptions& opt = {}, SynthReport* rep = nullptr);
 
 // Short cell name without the library prefix, e.g. "inv_1".
 std::string short_name(const std::string& cell);

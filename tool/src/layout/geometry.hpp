@@ -23,6 +23,8 @@ struct Rect {
     Rect intersect(const Rect& o) const;
 };
 
+struct Shape { Layer layer; Rect r; };
+
 enum class PinUse { signal, power, ground, bias };
 enum class PinDir { input, output, inout };
 
@@ -31,10 +33,10 @@ struct Pin {
     PinUse use = PinUse::signal;
     PinDir dir = PinDir::input;
     Layer layer = Layer::locali;
-    std::vector<Rect> shapes;  // the pin's shapes (LEF PORT); the first one carries the label
+    std::vector<Rect> shapes;  // the pin's shapes on `layer` (LEF PORT); the first one carries the label
+    std::vector<Shape> extra;  // further port shapes on other layers (met1 of a routed pin net)
+    std::vector<Shape> more_labels;  // one label on every other metal piece of the pin net
 };
-
-struct Shape { Layer layer; Rect r; };
 
 struct Cell {
     std::string name;

@@ -29,11 +29,18 @@ bool inside(const layout::Rect& a, const layout::Rect& b) {
 }
 }  // namespace
 
-std::string lef_text(const std::vector<layout::Cell>& cells, const std::string& site, long site_w, long row_h) {
+std::string lef_library(const std::vector<std::string>& macros, const std::string& site, long site_w, long row_h) {
     std::ostringstream o;
     o << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
     o << "SITE " << site << "\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE " << um(site_w) << " BY " << um(row_h) << " ;\nEND " << site << "\n\n";
-    for (auto& c : cells) {
+    for (auto& m : macros) o << m;
+    o << "END LIBRARY\n";
+    return o.str();
+}
+
+std::string lef_macro(const layout::Cell& c, const std::string& site) {
+    std::ostringstream o;
+    {
         o << "MACRO " << c.name << "\n  CLASS " << c.lef_class << " ;\n  FOREIGN " << c.name << " ;\n";
         o << "  ORIGIN 0.000 0.000 ;\n  SIZE " << um(c.width) << " BY " << um(c.height) << " ;\n";
         o << "  SYMMETRY X Y ;\n  SITE " << site << " ;\n";
@@ -52,22 +59,34 @@ std::string lef_text(const std::vector<layout::Cell>& cells, const std::string& 
             if (p.layer == Layer::metal1 && p.use != layout::PinUse::signal && p.use != layout::PinUse::bias) o << "    SHAPE ABUTMENT ;\n";
             o << "    PORT\n      LAYER " << lef_layer(p.layer) << " ;\n";
             for (auto& r : p.shapes) rect(o, r, "        ");
+            for (Layer l : {Layer::locali, Layer::metal1}) {
+                bool first = true;
+                for (auto& s : p.extra) {
+                    if (s.layer != l) continue;
+                    if (first) { o << "      LAYER " << lef_layer(l) << " ;\n"; first = false; }
+                    rect(o, s.r, "        ");
+                }
+            }
             o << "    END\n  END " << p.name << "\n";
         }
-        // Obstructions: li1 not covered by a pin shape.
+        // Obstructions: li1 and met1 not covered by a pin shape of that layer.
         std::ostringstream obs;
-        for (auto& s : c.shapes) {
-            if (s.layer != Layer::locali) continue;
-            bool pin = false;
-            for (auto& p : c.pins)
-                if (p.layer == Layer::locali)
-                    for (auto& r : p.shapes) if (inside(s.r, r)) pin = true;
-            if (!pin) rect(obs, s.r, "      ");
+        for (Layer l : {Layer::locali, Layer::metal1}) {
+            std::ostringstream part;
+            for (auto& s : c.shapes) {
+                if (s.layer != l) continue;
+                bool pin = false;
+                for (auto& p : c.pins) {
+                    if (p.layer == l) for (auto& r : p.shapes) if (inside(s.r, r)) pin = true;
+                    for (auto& e : p.extra) if (e.layer == l && inside(s.r, e.r)) pin = true;
+                }
+                if (!pin) rect(part, s.r, "      ");
+            }
+            if (!part.str().empty()) obs << "    LAYER " << lef_layer(l) << " ;\n" << part.str();
         }
-        if (!obs.str().empty()) o << "  OBS\n    LAYER li1 ;\n" << obs.str() << "  END\n";
+        if (!obs.str().empty()) o << "  OBS\n" << obs.str() << "  END\n";
         o << "END " << c.name << "\n\n";
     }
-    o << "END LIBRARY\n";
     return o.str();
 }
 

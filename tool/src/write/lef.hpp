@@ -6,5 +6,8 @@
 #include "layout/geometry.hpp"
 
 namespace sh::write {
-std::string lef_text(const std::vector<layout::Cell>& cells, const std::string& site, long site_w, long row_h);
+// One MACRO block.
+std::string lef_macro(const layout::Cell& c, const std::string& site);
+// Header, SITE and the given MACRO blocks, then END LIBRARY.
+std::string lef_library(const std::vector<std::string>& macros, const std::string& site, long site_w, long row_h);
 }

@@ -120,6 +120,11 @@ std::string mag_text(const layout::Cell& c, const std::string& site) {
         const Rect& r = p.shapes.front();
         o << "flabel " << layout::magic_name(p.layer) << " s " << u(r.x1) << " " << u(r.y1) << " " << u(r.x2) << " "
           << u(r.y2) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
+        for (auto& extra : p.more_labels) {
+            o << "flabel " << layout::magic_name(extra.layer) << " s " << u(extra.r.x1) << " " << u(extra.r.y1) << " "
+              << u(extra.r.x2) << " " << u(extra.r.y2) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
+            o << "port " << idx << " nsew " << (p.dir == layout::PinDir::input ? "signal input" : "signal output") << "\n";
+        }
         o << "port " << idx++ << " nsew ";
         switch (p.use) {
             case layout::PinUse::power: o << "power bidirectional"; break;

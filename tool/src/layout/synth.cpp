@@ -1,0 +1,375 @@
+#include "layout/synth.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <cstdio>
+#include <cstdlib>
+
+#include "layout/frame.hpp"
+#include "place/euler.hpp"
+#include "route/grid.hpp"
+
+namespace sh::layout {
+namespace {
+
+using place::Row;
+using route::col_x;
+using route::track_y;
+using tmpl::Template;
+
+constexpr long kHalf = Template::kCut / 2;   // half a licon/mcon cut
+constexpr long kNDiffBottom = 360;           // n diffusion grows up from here
+constexpr long kPDiffTop = 3380;             // p diffusion grows down from here (contacts up to track 9)
+constexpr long kHalfGate = 75;               // L = 0.15
+constexpr long kLiHalf = 85;                 // li1 node: 0.17 square
+constexpr long kM1Half = 70;                 // met1 wire: 0.14 wide
+constexpr long kLiEnd = kHalf + 80;          // li.5: li1 past the last licon
+constexpr long kPadHalfW = kHalf + 80;       // li1 pad over a poly contact, enclosure along x
+constexpr long kPolyPadHalfW = kHalf + 50;   // licon.8: poly around a poly contact
+constexpr long kPolyPadHalfH = kHalf + 80;   // licon.8a
+constexpr long kM1PadHalfW = kHalf + 60, kM1PadHalfH = kHalf + 30;  // met1.4/met1.5 around mcon
+
+[[noreturn]] void fail(const std::string& cell, const std::string& why) { throw std::runtime_error(cell + ": " + why); }
+
+bool is_rail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
+
+long dist(const Rect& a, const Rect& b) {  // Euclidean gap between rectangles (0 if touching)
+    long dx = std::max({0L, a.x1 - b.x2, b.x1 - a.x2});
+    long dy = std::max({0L, a.y1 - b.y2, b.y1 - a.y2});
+    return static_cast<long>(std::ceil(std::sqrt(double(dx) * dx + double(dy) * dy)));
+}
+
+struct Column {            // a diffusion column of one row
+    std::string net;
+    long w = 0;            // diffusion width there
+    int units = 0;
+};
+
+}  // namespace
+
+Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions& opt, SynthReport* rep) {
+    place::RowLimits lim{t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min};
+    for (auto& d : sc.devices) {
+        if (d.type == netlist::DevType::nfet && d.b != "VNB") fail(sc.name, "nfet " + d.name + " body is not VNB");
+        if (d.type == netlist::DevType::pfet && d.b != "VPB") fail(sc.name, "pfet " + d.name + " body is not VPB");
+    }
+    auto units = place::make_units(sc, lim);
+    place::PlaceOptions popt;
+    popt.deterministic_limit = opt.place_det_limit;
+    popt.no_sharing = opt.no_sharing;
+    popt.workers = opt.workers;
+    // Place, then route; a placement that cannot be routed is excluded and the
+    // cell is placed again (one site wider after two failures).
+    for (int attempt = 0;; ++attempt) {
+    auto pl = place::place_units(sc.name, units, popt);
+    try {
+
+    Cell c;
+    c.name = sc.name;
+    const int sites = pl.sites;
+    c.width = sites * Template::kSite;
+    c.height = Template::kHeight;
+    c.lef_class = "CORE";
+    draw_frame(c, t, true);
+
+    // Diffusion columns per row, keyed by column index (x = 0.23 um * c).
+    std::map<int, Column> col[2];
+    std::map<std::string, int> terminals;  // distinct terminal count per net
+    for (size_t i = 0; i < units.size(); ++i) {
+        const auto& u = units[i];
+        const auto& p = pl.at[i];
+        const int r = static_cast<int>(u.row);
+        const int cl = p.col - 1, cr = p.col + 1;
+        for (auto [cc, net] : {std::pair{cl, p.left_net(u)}, std::pair{cr, p.right_net(u)}}) {
+            auto& k = col[r][cc];
+            if (k.units && k.net != net) fail(sc.name, "placement put two nets on one diffusion column");
+            k.net = net;
+            k.w = std::max(k.w, u.w_nm);
+            ++k.units;
+        }
+    }
+    for (int r = 0; r < 2; ++r)
+        for (auto& [cc, k] : col[r]) ++terminals[k.net];
+    // Gate pieces per slot.
+    struct SlotGates { int n = -1, p = -1; };
+    std::map<int, SlotGates> slot_gates;
+    for (size_t i = 0; i < units.size(); ++i) {
+        auto& sg = slot_gates[pl.at[i].col];
+        (units[i].row == Row::n ? sg.n : sg.p) = static_cast<int>(i);
+    }
+    for (auto& [s, sg] : slot_gates) {
+        if (sg.n >= 0 && sg.p >= 0 && units[sg.n].gate == units[sg.p].gate) ++terminals[units[sg.n].gate];
+        else {
+            if (sg.n >= 0) ++terminals[units[sg.n].gate];
+            if (sg.p >= 0) ++terminals[units[sg.p].gate];
+        }
+    }
+
+    // Diffusion rectangles.
+    std::vector<Rect> diffs[2];
+    for (size_t i = 0; i < units.size(); ++i) {
+        const auto& u = units[i];
+        const int r = static_cast<int>(u.row);
+        const int cl = pl.at[i].col - 1, cr = cl + 2;
+        long x1 = col_x(cl), x2 = col_x(cr);
+        if (col[r][cl].units == 1) x1 -= kHalf + tmpl::kDiffEncLicon.nm;  // island end
+        if (col[r][cr].units == 1) x2 += kHalf + tmpl::kDiffEncLicon.nm;
+        Rect d = u.row == Row::n ? Rect{x1, kNDiffBottom, x2, kNDiffBottom + u.w_nm} : Rect{x1, kPDiffTop - u.w_nm, x2, kPDiffTop};
+        diffs[r].push_back(d);
+        c.add(u.row == Row::n ? Layer::ndiff : Layer::pdiff, d);
+    }
+
+    // Contacted columns become li1 straps.
+    route::Problem rp;
+    rp.cell = sc.name;
+    rp.cols = 2 * sites;
+    rp.deterministic_limit = opt.route_det_limit;
+    rp.use_seed = opt.route_seed;
+    rp.workers = opt.workers;
+    for (auto& p : sc.ports)
+        if (!is_rail(p) && p != "VBP" && p != "VPB" && p != "VNB") rp.ports.insert(p);
+    for (int r = 0; r < 2; ++r)
+        for (auto& [cc, k] : col[r]) {
+            const bool need = is_rail(k.net) || rp.ports.count(k.net) || terminals[k.net] >= 2;
+            if (!need) continue;
+            if (r == 0 && k.net == "VPWR") fail(sc.name, "nfet diffusion on VPWR is not supported by the template");
+            if (r == 1 && k.net == "VGND") fail(sc.name, "pfet diffusion on VGND is not supported by the template");
+            int lo = 99, hi = -1;
+            for (int tr = route::kLiTrackLo; tr <= 9; ++tr) {
+                const long y = track_y(tr);
+                const long bot = r == 0 ? kNDiffBottom : kPDiffTop - k.w, top = r == 0 ? kNDiffBottom + k.w : kPDiffTop;
+                // The shared column holds the narrower of its two fingers (they are equal by placement).
+                if (y - kHalf - tmpl::kDiffEncLiconEnd.nm >= bot && y + kHalf + tmpl::kDiffEncLiconEnd.nm <= top) {
+                    lo = std::min(lo, tr);
+                    hi = std::max(hi, tr);
+                }
+            }
+            if (hi < 0) fail(sc.name, "a diffusion of net " + k.net + " is too narrow for a contact");
+            rp.straps.push_back({k.net, cc, lo, hi, k.net == "VGND", k.net == "VPWR"});
+            for (int tr = lo; tr <= hi; ++tr)
+                c.add(r == 0 ? Layer::ndiffc : Layer::pdiffc, {col_x(cc) - kHalf, track_y(tr) - kHalf, col_x(cc) + kHalf, track_y(tr) + kHalf});
+        }
+
+    // Gate pieces and their legal contact tracks (licon.14 to every diffusion).
+    std::vector<Rect> all_diff = diffs[0];
+    all_diff.insert(all_diff.end(), diffs[1].begin(), diffs[1].end());
+    struct Piece { int slot; int unit_n = -1, unit_p = -1; };
+    std::vector<Piece> pieces;
+    for (auto& [s, sg] : slot_gates) {
+        const int cg = s;
+        auto legal = [&](int tr) {
+            Rect pc{col_x(cg) - kHalf, track_y(tr) - kHalf, col_x(cg) + kHalf, track_y(tr) + kHalf};
+            for (auto& d : all_diff) if (dist(pc, d) < t.rules.nm("licon.14")) return false;
+            return true;
+        };
+        std::vector<int> tracks;
+        for (int tr = 1; tr <= 9; ++tr) if (legal(tr)) tracks.push_back(tr);
+        if (sg.n >= 0 && sg.p >= 0 && units[sg.n].gate == units[sg.p].gate) {
+            rp.gates.push_back({units[sg.n].gate, cg, tracks, -1, false});
+            pieces.push_back({s, sg.n, sg.p});
+        } else {
+            if (sg.n >= 0) {
+                rp.gates.push_back({units[sg.n].gate, cg, tracks, -1, true});
+                pieces.push_back({s, sg.n, -1});
+            }
+            if (sg.p >= 0) {
+                rp.gates.push_back({units[sg.p].gate, cg, tracks, -1, false});
+                pieces.push_back({s, -1, sg.p});
+            }
+        }
+    }
+    if (getenv("SH_DEBUG")) {
+        for (size_t i = 0; i < units.size(); ++i)
+            fprintf(stderr, "unit %s.%d %c col %d flip %d g=%s l=%s r=%s w=%ld\n", units[i].device.c_str(), units[i].finger,
+                    units[i].row == Row::n ? 'n' : 'p', pl.at[i].col, (int)pl.at[i].flip, units[i].gate.c_str(),
+                    pl.at[i].left_net(units[i]).c_str(), pl.at[i].right_net(units[i]).c_str(), units[i].w_nm);
+        for (auto& g : rp.gates) { fprintf(stderr, "gate %s c%d lower%d:", g.net.c_str(), g.c, (int)g.lower); for (int tr : g.tracks) fprintf(stderr, " %d", tr); fprintf(stderr, "\n"); }
+        for (auto& st : rp.straps) fprintf(stderr, "strap %s c%d t%d-%d\n", st.net.c_str(), st.c, st.t_lo, st.t_hi);
+    }
+    auto sol = route::route(rp);
+
+    // Test-only damage: the named net loses its routed metal (straps and pads stay).
+    if (!opt.plant_cut.empty()) {
+        if (!sol.li.count(opt.plant_cut)) fail(sc.name, "--plant-cut: no routed net " + opt.plant_cut);
+        std::set<route::Node> keep;
+        for (auto& st : rp.straps) if (st.net == opt.plant_cut) for (int tr = st.t_lo; tr <= st.t_hi; ++tr) keep.insert({st.c, tr});
+        for (size_t k = 0; k < rp.gates.size(); ++k) if (rp.gates[k].net == opt.plant_cut) keep.insert({rp.gates[k].c, sol.gate_track[k]});
+        std::set<route::Node> li_kept;
+        for (auto& v : sol.li[opt.plant_cut]) if (keep.count(v)) li_kept.insert(v);
+        sol.li[opt.plant_cut] = li_kept;
+        std::set<std::pair<route::Node, route::Node>> e_kept;
+        for (auto& e : sol.li_edges[opt.plant_cut]) if (keep.count(e.first) && keep.count(e.second) && e.first.c == e.second.c) e_kept.insert(e);
+        sol.li_edges[opt.plant_cut] = e_kept;
+        sol.m1.erase(opt.plant_cut); sol.m1_edges.erase(opt.plant_cut); sol.via.erase(opt.plant_cut);
+    }
+
+    // Poly: gate columns and contact pads.
+    const long endcap = t.rules.nm("poly.8");
+    for (size_t k = 0; k < pieces.size(); ++k) {
+        const auto& pc = pieces[k];
+        const long x = col_x(pc.slot), y = track_y(sol.gate_track[k]);
+        long y1 = y - kPolyPadHalfH, y2 = y + kPolyPadHalfH;
+        if (pc.unit_n >= 0) y1 = std::min(y1, kNDiffBottom - endcap);
+        if (pc.unit_p >= 0) y2 = std::max(y2, kPDiffTop + endcap);
+        c.add(Layer::poly, {x - kHalfGate, y1, x + kHalfGate, y2});
+        c.add(Layer::poly, {x - kPolyPadHalfW, y - kPolyPadHalfH, x + kPolyPadHalfW, y + kPolyPadHalfH});
+        c.add(Layer::polycont, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
+        c.add(Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf});
+    }
+
+    // li1 and met1 from the routing, straps, vias.
+    std::map<std::string, std::vector<Shape>> net_shapes;
+    auto put = [&](const std::string& net, Layer l, Rect r) {
+        c.add(l, r);
+        net_shapes[net].push_back({l, r});
+    };
+    for (auto& s : rp.straps) {
+        long y1 = track_y(s.t_lo) - kLiEnd, y2 = track_y(s.t_hi) + kLiEnd;
+        if (s.to_rail_below) y1 = 0;
+        if (s.to_rail_above) y2 = Template::kHeight;
+        put(s.net, Layer::locali, {col_x(s.c) - kLiHalf, y1, col_x(s.c) + kLiHalf, y2});
+    }
+    for (size_t k = 0; k < pieces.size(); ++k) {
+        const long x = col_x(rp.gates[k].c), y = track_y(sol.gate_track[k]);
+        net_shapes[rp.gates[k].net].push_back({Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf}});
+    }
+    auto node_rect = [](const route::Node& v, long h) { return Rect{col_x(v.c) - h, track_y(v.t) - h, col_x(v.c) + h, track_y(v.t) + h}; };
+    for (auto& [net, nodes] : sol.li)
+        for (auto& v : nodes) put(net, Layer::locali, node_rect(v, kLiHalf));
+    for (auto& [net, es] : sol.li_edges)
+        for (auto& [a, b] : es) {
+            Rect ra = node_rect(a, kLiHalf), rb = node_rect(b, kLiHalf);
+            put(net, Layer::locali, {std::min(ra.x1, rb.x1), std::min(ra.y1, rb.y1), std::max(ra.x2, rb.x2), std::max(ra.y2, rb.y2)});
+        }
+    for (auto& [net, nodes] : sol.m1)
+        for (auto& v : nodes) put(net, Layer::metal1, node_rect(v, kM1Half));
+    for (auto& [net, es] : sol.m1_edges)
+        for (auto& [a, b] : es) {
+            Rect ra = node_rect(a, kM1Half), rb = node_rect(b, kM1Half);
+            put(net, Layer::metal1, {std::min(ra.x1, rb.x1), std::min(ra.y1, rb.y1), std::max(ra.x2, rb.x2), std::max(ra.y2, rb.y2)});
+        }
+    for (auto& [net, nodes] : sol.via)
+        for (auto& v : nodes) {
+            c.add(Layer::viali, node_rect(v, kHalf));
+            put(net, Layer::metal1, {col_x(v.c) - kM1PadHalfW, track_y(v.t) - kM1PadHalfH, col_x(v.c) + kM1PadHalfW, track_y(v.t) + kM1PadHalfH});
+        }
+
+    // Same-net shapes closer than the spacing rule (a detour beside a strap end)
+    // would leave a notch: fill the gap between them.
+    for (auto& [net, shapes] : net_shapes) {
+        for (Layer l : {Layer::locali, Layer::metal1}) {
+            const long space = l == Layer::locali ? t.rules.nm("li.3") : t.rules.nm("met1.2");
+            std::vector<Rect> rs;
+            for (auto& sh : shapes) if (sh.layer == l) rs.push_back(sh.r);
+            std::vector<Rect> fills;
+            for (size_t a = 0; a < rs.size(); ++a)
+                for (size_t b = a + 1; b < rs.size(); ++b) {
+                    const Rect &A = rs[a], &B = rs[b];
+                    const long ox1 = std::max(A.x1, B.x1), ox2 = std::min(A.x2, B.x2);
+                    const long oy1 = std::max(A.y1, B.y1), oy2 = std::min(A.y2, B.y2);
+                    if (ox2 > ox1 && oy2 <= oy1 && oy1 - oy2 < space) fills.push_back({ox1, oy2, ox2, oy1});
+                    if (oy2 > oy1 && ox2 <= ox1 && ox1 - ox2 < space) fills.push_back({ox2, oy1, ox1, oy2});
+                }
+            for (auto& f : fills) if (!f.empty()) { c.add(l, f); shapes.push_back({l, f}); }
+        }
+    }
+
+    // Pin directions: outputs are the left-hand sides of the cell's .func file
+    // beside its schematic; without one, a pin on diffusion is taken as an output.
+    std::set<std::string> outputs;
+    bool have_func = false;
+    {
+        std::string dir = sc.file.substr(0, sc.file.find_last_of('/') + 1);
+        std::ifstream fn(dir + sc.name + ".func");
+        std::string line;
+        while (fn && std::getline(fn, line)) {
+            have_func = true;
+            line = line.substr(0, line.find('#'));
+            auto first = line.find_first_not_of(" \t");
+            if (first == std::string::npos || line.compare(first, 3, "ff ") == 0) continue;
+            auto eq = line.find('=');
+            if (eq == std::string::npos) continue;
+            std::string lhs = line.substr(first, eq - first);
+            lhs.erase(lhs.find_last_not_of(" \t") + 1);
+            if (sc.has_port(lhs)) outputs.insert(lhs);
+        }
+    }
+    // Pins: every li1 and met1 shape of a port net; the label on an access point.
+    for (auto& port : sc.ports) {
+        if (!rp.ports.count(port)) continue;
+        Pin pin{port, PinUse::signal, PinDir::input, Layer::locali, {}, {}, {}};
+        bool drives = false;
+        for (int r = 0; r < 2; ++r) for (auto& [cc, k] : col[r]) if (k.net == port) drives = true;
+        if (have_func) drives = outputs.count(port) > 0;
+        pin.dir = drives ? PinDir::output : PinDir::input;
+        auto acc = sol.access.find(port);
+        if (acc == sol.access.end() || acc->second.empty()) fail(sc.name, "port " + port + " has no access point");
+        pin.shapes.push_back(node_rect(acc->second.front(), kLiHalf));
+        for (auto& s : net_shapes[port]) {
+            if (s.layer == Layer::locali) pin.shapes.push_back(s.r); else pin.extra.push_back(s);
+        }
+        // Label every connected piece of each layer, so each piece reads as the pin.
+        for (Layer l : {Layer::locali, Layer::metal1}) {
+            std::vector<Rect> rs;
+            for (auto& s : net_shapes[port]) if (s.layer == l) rs.push_back(s.r);
+            std::vector<int> comp(rs.size(), -1);
+            auto touch = [](const Rect& a, const Rect& b) { return a.x1 <= b.x2 && b.x1 <= a.x2 && a.y1 <= b.y2 && b.y1 <= a.y2; };
+            for (size_t i = 0; i < rs.size(); ++i) {
+                if (comp[i] >= 0) continue;
+                comp[i] = static_cast<int>(i);
+                std::vector<size_t> todo{i};
+                while (!todo.empty()) {
+                    size_t a = todo.back();
+                    todo.pop_back();
+                    for (size_t b = 0; b < rs.size(); ++b)
+                        if (comp[b] < 0 && touch(rs[a], rs[b])) { comp[b] = comp[i]; todo.push_back(b); }
+                }
+                const Rect& first = pin.shapes.front();
+                bool has_main = false;
+                for (size_t k = 0; k < rs.size(); ++k)
+                    if (comp[k] == comp[i] && l == Layer::locali && touch(rs[k], first)) has_main = true;
+                if (!has_main) pin.more_labels.push_back({l, rs[i]});
+            }
+        }
+        c.pins.push_back(pin);
+        double gate_area = 0, diff_area = 0;
+        for (auto& u : units) {
+            if (u.gate == port) gate_area += u.w_nm * 1e-3 * 0.15;
+            if (u.left == port || u.right == port) diff_area += u.w_nm * 1e-3 * 0.29;
+        }
+        if (gate_area > 0) c.gate_area.emplace_back(port, gate_area);
+        if (drives) c.diff_area.emplace_back(port, diff_area);
+    }
+    if (rep) {
+        rep->devices = static_cast<int>(sc.devices.size());
+        rep->units = static_cast<int>(units.size());
+        rep->slots = 0;
+        rep->sites = sites;
+        rep->breaks[0] = pl.breaks[0];
+        rep->breaks[1] = pl.breaks[1];
+        rep->euler_bound[0] = place::euler_break_lower_bound(units, Row::n);
+        rep->euler_bound[1] = place::euler_break_lower_bound(units, Row::p);
+        rep->place_s = pl.solve_seconds;
+        rep->route_s = sol.solve_seconds;
+        rep->place_optimal = pl.optimal;
+        rep->route_optimal = sol.optimal;
+        rep->route_seeded = sol.seeded;
+    }
+    return c;
+    } catch (const std::runtime_error& e) {
+        const std::string why = e.what();
+        if (attempt >= 3 || why.find("cannot be routed") == std::string::npos) throw;
+        std::vector<int> cols;
+        for (auto& p : pl.at) cols.push_back(p.col);
+        popt.exclude.push_back(cols);
+        if (attempt >= 1) popt.min_sites = pl.sites + 1;
+        if (getenv("SH_DEBUG")) fprintf(stderr, "synth: attempt %d failed (%s), placing again\n", attempt, why.c_str());
+    }
+    }
+}
+
+}  // namespace sh::layout

@@ -1,0 +1,29 @@
+// Generated row cells: schematic -> units -> CP-SAT placement -> CP-SAT
+// routing -> geometry on the 12-track template.
+#pragma once
+#include "layout/geometry.hpp"
+#include "netlist/spice.hpp"
+#include "place/placer.hpp"
+#include "route/router.hpp"
+#include "template/template12t.hpp"
+
+namespace sh::layout {
+
+struct SynthReport {
+    int devices = 0, units = 0, slots = 0, sites = 0;
+    int breaks[2] = {0, 0}, euler_bound[2] = {0, 0};
+    double place_s = 0, route_s = 0;
+    bool place_optimal = false, route_optimal = false, route_seeded = false;
+};
+
+struct SynthOptions {
+    double place_det_limit = 10, route_det_limit = 8;  // CP-SAT deterministic time budgets
+    int workers = 8;             // fixed, not the machine's core count: results must not depend on it
+    bool route_seed = true;      // seed routing with the constructive router
+    bool no_sharing = false;     // test-only: forbid diffusion sharing (the Euler check must catch it)
+    std::string plant_cut;       // test-only: drop the routed metal of this net
+};
+
+Cell synthesize(const netlist::Subckt& sc, const tmpl::Template& t, const SynthOptions& opt = {}, SynthReport* rep = nullptr);
+
+}  // namespace sh::layout

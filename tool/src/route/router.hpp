@@ -1,0 +1,48 @@
+// Routing of a placed cell as one CP-SAT model over the li1/met1 grid:
+// per-net node, edge and via choices, one flow per net from a root terminal
+// to every other terminal, spacing conflicts between nets as clauses, a
+// choice of poly-contact track per gate piece, and pin access (every port
+// net keeps mcon landing points that stay reachable from above).
+#pragma once
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace sh::route {
+
+struct Node { int c = 0, t = 0; bool operator<(const Node& o) const { return c != o.c ? c < o.c : t < o.t; } bool operator==(const Node& o) const { return c == o.c && t == o.t; } };
+
+// A fixed li1 strap over a column of diffusion contacts.
+struct Strap { std::string net; int c; int t_lo, t_hi; bool to_rail_below = false, to_rail_above = false; };
+
+// A poly piece that needs one contact; candidates are the legal tracks.
+struct GatePiece { std::string net; int c; std::vector<int> tracks; int pair = -1; bool lower = false; };
+
+struct Problem {
+    std::string cell;
+    int cols = 0;                        // columns 1..cols-1 are usable
+    std::vector<Strap> straps;
+    std::vector<GatePiece> gates;
+    std::set<std::string> ports;         // nets that need pin access
+    int min_access = 2;
+    double time_limit_s = 600;           // wall-clock safety net (hitting it is an error)
+    double deterministic_limit = 30;     // CP-SAT deterministic time: the real, reproducible budget
+    int workers = 8;
+    bool use_seed = true;
+};
+
+struct Solution {
+    std::map<std::string, std::set<Node>> li, m1, via;
+    std::map<std::string, std::set<std::pair<Node, Node>>> li_edges, m1_edges;
+    std::vector<int> gate_track;                      // chosen track per gate piece
+    std::map<std::string, std::vector<Node>> access;  // pin access points per port
+    double solve_seconds = 0;
+    bool optimal = false;
+    bool seeded = false;                              // the constructive router found a routing first
+};
+
+// Throws "<cell>: <cause>" if the cell cannot be routed in the time limit.
+Solution route(const Problem& p);
+
+}  // namespace sh::route

@@ -14,25 +14,27 @@ Q_N = IQ_N
 
 ## Size
 
-Size: layout pending (listed in LAYOUT_PENDING_CELLS; no LEF macro yet).
+Size: 15.180 x 4.080 um (33 sites of 0.46 x 4.08 um), area 61.9344 um^2 (LEF SIZE).
+
+Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__dfbbp_1.png` (build/ is not committed).
 
 ## Pins
 
-Layout pending: pins from the schematic, signal direction from the .func.
+Direction and use from the LEF; capacitance (pF) from Liberty.
 
 | Pin | Direction | Use | Cap tt | Cap ss |
 |---|---|---|---|---|
+| VGND | INOUT | GROUND | - | - |
+| VPWR | INOUT | POWER | - | - |
+| VBP | INPUT | ANALOG | - | - |
+| VNB | INOUT | GROUND | - | - |
+| VPB | INOUT | POWER | - | - |
 | CLK | INPUT | SIGNAL | - | - |
 | D | INPUT | SIGNAL | - | - |
 | RESET_B | INPUT | SIGNAL | - | - |
 | SET_B | INPUT | SIGNAL | - | - |
 | Q | OUTPUT | SIGNAL | - | - |
 | Q_N | OUTPUT | SIGNAL | - | - |
-| VGND | - | supply/bias | - | - |
-| VNB | - | supply/bias | - | - |
-| VPB | - | supply/bias | - | - |
-| VPWR | - | supply/bias | - | - |
-| VBP | - | supply/bias | - | - |
 
 VBP: not used (static CMOS).
 

@@ -47,7 +47,7 @@ Middle point of each Liberty table (input slew and output load given), in ps; le
 | Corner | Leakage (nW) |
 |---|---|
 | tt | 5.3083e-08 |
-| ss | 2.498e-08 |
+| ss | 2.7756e-08 |
 
 No timing arcs.
 

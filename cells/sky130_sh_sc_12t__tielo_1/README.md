@@ -46,8 +46,8 @@ Middle point of each Liberty table (input slew and output load given), in ps; le
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 5.1521e-08 |
-| ss | 2.7756e-08 |
+| tt | 6.245e-08 |
+| ss | 2.6368e-08 |
 
 No timing arcs.
 

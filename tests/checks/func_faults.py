@@ -8,10 +8,10 @@ usage: func_faults.py KIND
                 report MISMATCH for inv_1.
   netlist_gate  copy of the extracted inv_1 netlist with the nfet's gate moved from its
                 input net to VGND; func_spice must report MISMATCH for inv_1.
-  dfbbp_setreset  copy of the hand schematic of dfbbp_1 with SET_B and RESET_B swapped on
-                every device; func_spice --schematics must report MISMATCH for dfbbp_1.
-  dfrtp_dclk    copy of the hand schematic of dfrtp_1 with D and CLK swapped on every
-                device; func_spice --schematics must report MISMATCH for dfrtp_1.
+  dfbbp_setreset  copy of the extracted netlist of dfbbp_1 with SET_B and RESET_B swapped on
+                every device; func_spice must report MISMATCH for dfbbp_1.
+  dfrtp_dclk    copy of the extracted netlist of dfrtp_1 with D and CLK swapped on every
+                device; func_spice must report MISMATCH for dfrtp_1.
   ports         Verilog copy with the VBP port dropped from inv_1's port list;
                 func_verilog_ports must report it.
   fresh         copy of the committed Verilog with one expression changed;
@@ -132,10 +132,10 @@ def main():
         short, a, b = {"dfbbp_setreset": ("dfbbp_1", "SET_B", "RESET_B"),
                        "dfrtp_dclk": ("dfrtp_1", "D", "CLK")}[kind]
         cell = f"{LIB}__{short}"
-        src = os.path.join(REPO, "cells", cell, f"{cell}.spice")
-        bad = os.path.join(d, f"{cell}.spice")
+        src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
+        bad = os.path.join(d, f"{cell}.pex.spice")
         write(bad, swap_nets(read(src), src, a, b))
-        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"), "--schematics",
+        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),
                        "--cells", short, "--corners", "tt", "--out", os.path.join(d, "run"),
                        "--netlist", f"{short}={bad}"])
         want = f"MISMATCH {cell}"

@@ -430,7 +430,7 @@ Solution route(const Problem& P) {
     if (resp.status() == CpSolverStatus::INFEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (routing model infeasible)");
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
-        throw std::runtime_error(P.cell + ": cannot be routed in the template (no routing found within the solver budget)");
+        throw std::runtime_error(P.cell + ": cannot be routed in the template (solver time-out: no routing found within the budget)");
     if (sol.solve_seconds >= P.time_limit_s)
         throw std::runtime_error(P.cell + ": routing stopped on the wall-clock limit; the result would not be reproducible");
     sol.seeded = seed.has_value();

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Planted fault: the generator is asked to leave out the routed metal of one
+# inner node of a flop (--plant-cut NET). The damaged layout must fail LVS
+# (mode lvs) and, extracted, must disagree with the Verilog model (mode sim).
+# usage: gen_cut_node.sh lvs|sim CELL NET
+set -uo pipefail
+mode=${1:?usage: gen_cut_node.sh lvs|sim CELL NET}; short=${2:?}; net=${3:?}
+repo=${REPO:-$(pwd)}; build=${BUILD:-$repo/build}
+cell=sky130_sh_sc_12t__$short
+out=$build/planted/cut_$mode; rm -rf "$out"; mkdir -p "$out/cells/$cell"
+"$build/tool/shgen" cell --plant-cut "$net" "$repo/cells/$cell/$cell.spice" "$out/cells/$cell/$cell.mag" 2>"$out/gen.log" \
+  || { cat "$out/gen.log"; echo "gen_cut_node: generator failed"; exit 2; }
+"$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; lvs_rc=$?
+cat "$out/lvs.log"
+if [ "$mode" = lvs ]; then
+  [ $lvs_rc -ne 0 ] && grep -q "$cell: FAIL" "$out/lvs.log" && { echo "gen_cut_node: LVS caught the cut node $net"; exit 0; }
+  echo "gen_cut_node: LVS did NOT catch the cut node $net"; exit 1
+fi
+pex=$out/lvs/ext/$cell.pex.spice
+[ -s "$pex" ] || { echo "gen_cut_node: $pex was not extracted"; exit 2; }
+python3 "$repo/tests/checks/func_spice.py" --cells "$short" --corners tt --out "$out/sim" --netlist "$short=$pex" > "$out/sim.log" 2>&1; rc=$?
+tail -5 "$out/sim.log"
+[ $rc -eq 1 ] && grep -q "MISMATCH $cell" "$out/sim.log" && { echo "gen_cut_node: simulation caught the cut node $net"; exit 0; }
+echo "gen_cut_node: simulation did NOT catch the cut node $net (exit $rc)"; exit 1

@@ -1,0 +1,13 @@
+# Layout generator: Euler cross-check, bad input, planted faults in generated flops.
+set(C ${CMAKE_CURRENT_SOURCE_DIR}/checks)
+set(CASES ${CMAKE_CURRENT_SOURCE_DIR}/cases/gen)
+sh_check(gen_euler python3 ${C}/gen_euler.py)
+sh_check(gen_euler_planted bash -c "mkdir -p build/planted/euler && build/tool/shgen cell --no-sharing cells/sky130_sh_sc_12t__nand2_1/sky130_sh_sc_12t__nand2_1.spice build/planted/euler/nand2_1.mag 2> build/planted/euler/nand2_1.log && tests/checks/expect_fail.sh -p MISMATCH -- python3 ${C}/gen_euler.py build/planted/euler/nand2_1.log")
+sh_check(gen_bad_unknown_device ${C}/gen_bad_input.sh ${CASES}/unknown_device.spice "unknown_device.spice:[0-9]+: unknown device model")
+sh_check(gen_bad_floating_net ${C}/gen_bad_input.sh ${CASES}/floating_net.spice "floating_net.spice: net 'N1' .* is floating")
+sh_check(gen_bad_malformed ${C}/gen_bad_input.sh ${CASES}/no_ends.spice "no_ends.spice: .* has no .ends")
+sh_check(gen_bad_undrawable ${C}/gen_bad_input.sh ${CASES}/long_channel.spice "bad_long_channel: device XMN has L != 0.15")
+sh_check(gen_bad_unroutable ${C}/gen_bad_input.sh ${CASES}/gate_on_rail.spice "bad_gate_on_rail: a gate is tied to VPWR")
+sh_check(gen_bad_timeout ${C}/gen_bad_input.sh cells/sky130_sh_sc_12t__buf_2/sky130_sh_sc_12t__buf_2.spice "buf_2: cannot be routed .*solver time-out" --no-seed --route-budget 0.0001)
+sh_check(gen_cut_node_lvs ${C}/gen_cut_node.sh lvs dfrtp_1 M1)
+sh_check(gen_cut_node_sim ${C}/gen_cut_node.sh sim dfrtp_1 M1)

@@ -1,0 +1,201 @@
+# supply-hush: `sky130_sh_sc_12t`
+
+A SKY130 standard-cell library, together with the C++ tool that generates it, for mixed-signal designers.
+Its purpose is to answer one question: does a current-steered flip-flop still hold up on SKY130 once process
+spread and mismatch are added? That D flip-flop has asynchronous active-low SET_B and RESET_B, and comes in
+four topologies: static CMOS, CS-CMOS, CSL and CBL. Every cell is generated from a hand-written
+transistor schematic, drawn on a 12-track template, checked for DRC and LVS, extracted, characterised,
+and placed and routed in a real block.
+
+## Two commands
+
+On a fresh machine of the `chip` kind (the EDA tools and the PDK come with it):
+
+```
+make setup && make          # builds the tool, every cell, every view, the routed block and the reports
+make setup && make test     # all of the above, then every check (ctest); .ci/run runs this
+```
+
+`make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
+package that is missing. It then configures the C++ tool. Running it twice is harmless.
+
+## Dependencies
+
+| what | version seen | where it comes from |
+|---|---|---|
+| SKY130 PDK `sky130A` | open_pdks build in `$PDK_ROOT` (`/opt/pdk`) | machine image |
+| Magic | 8.3.629 | machine image (`magic`) |
+| Netgen | 1.5.321 | machine image |
+| ngspice | 45 | machine image |
+| KLayout | 0.30.8 (binary); Python module `klayout` 0.30.12 | machine image; pip if missing |
+| OpenROAD / OpenSTA | 26Q2 / 3.1.0 | machine image (`openroad`, `sta`) |
+| Yosys, Icarus Verilog | 0.69, 13.0 | machine image |
+| OR-Tools (CP-SAT, C++) | 9.15 | `/opt/or-tools` (machine image) |
+| Boost (Graph) | 1.83 | Debian package on the image |
+| CMake, g++ | 3.31.6, 12.4 | Debian |
+| Python 3.11 with numpy 2.x, matplotlib 3.11 | | image; `flow/setup.sh` pip-installs what is missing |
+
+The build never compiles with `-march=native`: gcc 12 miscompiles under it on some hosts.
+
+## Layout of the repository
+
+- `cells/<cell>/`: one folder per cell, as in the skywater-pdk libraries. Each holds:
+  - the hand schematic `<cell>.spice`, which is the LVS reference;
+  - the function `<cell>.func`;
+  - the generated `.mag` source;
+  - a generated `README.md` datasheet.
+- `lib/`: the library views. All are generated and committed, and a test checks that they equal what
+  `make` regenerates:
+  - `sky130_sh_sc_12t.lef` (SITE `unitsh12t` and the macros);
+  - `sky130_sh_sc_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`;
+  - `sky130_sh_sc_12t.v` (behavioural Verilog with specify blocks);
+  - `sky130_sh_sc_12t.cdl`.
+- `tool/`: the C++ tool, one CMake project, with kit data kept apart from the algorithms.
+  - `tech/`: rule values read from the kit's Magic tech file by rule id.
+  - `template/`: the 12-track template.
+  - `netlist/`: the schematic reader.
+  - `place/`: folding into fingers, the CP-SAT placer, and the Euler bound (Boost Graph).
+  - `route/`: the CP-SAT router and the negotiated-congestion seed router.
+  - `layout/`: geometry, the frame, and synthesis.
+  - `write/`: `.mag` and LEF writers.
+  - `char/`: ngspice characterisation and the Liberty writer.
+  - `cli/`: thin front ends `shgen` and `shchar`.
+- `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
+  `flow/<area>.mk` per area.
+- `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
+  `tests/cases/` holds inputs the project wrote itself.
+
+## The template (`build/tool/shgen template`)
+
+The rule values are read from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` by rule id. Every figure
+is checked, not assumed: the DRC arrays below exercise it.
+
+| figure | value (um) | from |
+|---|---|---|
+| row height (12 tracks) | 4.080 | library definition |
+| track pitch / first track | 0.340 / 0.170 | library definition |
+| SITE `unitsh12t` width (= gate pitch) | 0.460 | library definition |
+| VPWR/VGND met1 rail width | 0.480 | library definition |
+| VBP met1 track centre / width | 3.570 / 0.190 | track 10; met1.2 to the VPWR rail; met1.6 area in fill_1 |
+| nwell bottom edge / overhang | 1.900 / 0.190 | nwell.1, nwell.2a |
+| highest n-diffusion edge | 1.560 | diff/tap.9 = 0.340 |
+| lowest p-diffusion edge | 2.080 | diff/tap.8 = 0.180 |
+| highest p-tap edge | 1.770 | diff/tap.11 = 0.130 |
+| lowest n-tap edge | 2.080 | diff/tap.10 = 0.180 |
+| diffusion to cell edge | 0.135 | half of diff/tap.3 = 0.270 |
+| max tap-cell to tap-cell pitch (origin to origin) | **28.98** | LU.2 / LU.3 (diffusion within 15 um of a tap of the right type) |
+
+**Tap distance.** Place a `tapvpwrvgnd_1` at least every 28.98 um in every row, measured origin to
+origin, and within 14.49 um of each row end. This limit comes from the latch-up rules LU.2 (N-diff to
+P-tap < 15 um) and LU.3 (P-diff to N-tap < 15 um), which only Magic's `drc(full)` style checks.
+Two checks show the limit is real:
+- `drc_arrays` places a row of inverters between taps at exactly this pitch, and it is clean;
+- `latchup_limit` places the taps 1.5 times as far apart, and that must give LU errors.
+
+**Other template rules.**
+- Row cells carry no taps; the tap cell is the only well tie.
+- Implants (nsdm/psdm), npc and areaid.standardc are generated by Magic's GDS output. Magic only emits
+  areaid.standardc for cells that contain transistors, so taps and fills do not get it, exactly as with
+  the kit's cells.
+- The VBP track runs through every cell, tap and fill included, and abuts along a row. It never touches
+  the rails.
+
+## How the cells are generated (`shgen`)
+
+1. **Folding.** The hand schematic (nfet_01v8 and pfet_01v8, L = 0.15) is folded into equal fingers
+   that fit the row.
+2. **Placement.** A CP-SAT model (OR-Tools) places the fingers.
+   - It chooses each finger's gate column (0.23 um grid) and its orientation.
+   - Fingers two columns apart share diffusion and must agree on that net and on width.
+   - A diffusion break costs five columns (diff/tap.3 with licon.5a, licon.11 and poly.7 at both ends).
+   - Columns whose n and p gates are on different nets, as in transmission gates, get two poly contacts.
+     Rules keep those contacts feasible.
+   - No column cut may be crossed by more than five nets, so that the cell stays routable.
+   - The objective puts width first, then breaks, routing density and wire span.
+3. **Euler bound.** Boost Graph computes the Euler lower bound on diffusion breaks per row. The test
+   `gen_euler` asserts that the solver reaches it for every series-parallel cell.
+4. **Routing.** Routing is a second CP-SAT model on the li1/met1 grid.
+   - The grid has columns every 0.23 um and tracks every 0.34 um. li1 uses tracks 1–10, met1 tracks 1–9
+     (track 10 is VBP, which the router never touches), and mcon tracks 1–8.
+   - It chooses nodes, edges and vias per net, with one commodity flow per net to connect its terminals.
+   - The spacing rules are clauses: li.3, met1.2, mcon.2, poly.2 between poly-contact pads, and li.3
+     against the li.5 end extension of contact straps.
+   - It chooses a poly-contact track per gate piece, legal under licon.14.
+   - Every input and output keeps two pin access points where an mcon can land from above.
+   - A negotiated-congestion (PathFinder) maze router seeds the model. CP-SAT then improves on the seed
+     within a deterministic time budget and `interleave_search`, so every machine generates the same
+     layout. A placement that cannot be routed is excluded and placed again.
+5. **Bad input.** An unknown device, a floating net, a malformed netlist, a cell that cannot be drawn or
+   routed, or a solver time-out each gives one error line naming the cell and the cause, exit 1, and no
+   output.
+
+`make bench-gen` prints each cell's devices, width in sites beside its lower bound, and solve times, plus
+the whole library's generation time. It writes them to `build/reports/bench_gen.md`; the copy from the
+last run on an 8-core machine is in `doc/bench_gen.md`.
+
+## Checks (`make test`, ctest)
+
+Each check has a planted fault that it is shown to catch, registered as its own ctest.
+`tests/checks/expect_fail.sh` passes only when the check fails on the damaged copy, and fails it in the
+expected way.
+
+- **DRC (`drc_arrays`).** Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, with feol, beol
+  and offgrid on) run on four kinds of layout:
+  - every cell between two taps;
+  - an abutment array holding every ordered pair of cells (an Euler circuit), in a normal row, a mirrored
+    row above it and a normal row above that, with cells flipped in x;
+  - a row of fill with taps at the maximum pitch;
+  - a row of inverters with taps at the maximum pitch.
+
+  The report is `build/checks/drc/drc.txt`, one count per layout and per rule. Planted fault: an li1 tab
+  that breaks li.3 (`planted_drc_spacing`).
+- **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction with its hand schematic and
+  requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
+  ports. Planted faults:
+  - inv_1's only poly contact removed;
+  - a flop inner node cut by the generator (`gen_cut_node_lvs`).
+- **Function (`func_spice`).** Icarus runs the Verilog model and ngspice runs the extracted netlist
+  (with parasitic C) on the same random vectors, at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C).
+  - Outputs are sampled at the end of each vector: at or above 0.8·VDD reads 1, at or below 0.2·VDD
+    reads 0, anything between fails.
+  - Flop vectors cover capture of both data values, assertion and release of SET_B and RESET_B, and both
+    low together.
+  - The tie cells get a DC test at 0 and 10 uA load: HI ≥ 0.95·VDD and LO ≤ 0.05·VDD.
+  - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
+    swapped on dfrtp_1; a cut inner node.
+- **Liberty (`char_*`).**
+  - OpenSTA reads all three Liberty files and times a path.
+  - One arc per cell is simulated again at an off-grid slew and load and must land within 10% of the
+    bilinear interpolation of its table. Planted fault: a delay table halved.
+- **Views (`geom_*`, `func_verilog_*`, `generated_files_equal`).**
+  - The LEF is compared with the layout: size against the prBoundary, and every pin shape must sit on
+    labelled metal of its layer. Planted fault: a pin moved off its shape.
+  - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell.
+  - The committed LEF, Liberty, Verilog, CDL, `.mag` and READMEs must equal their regenerated text.
+- **Block (`block_*`).** OpenROAD places and routes a 4-row block of inverters and tie cells, with taps
+  and fill, on `unitsh12t`. The merged GDS must pass Magic DRC, the KLayout deck and netgen LVS against the
+  block netlist. The report is `build/reports/block.txt`.
+- **Generator (`gen_*`).** The Euler bound (planted fault: diffusion sharing switched off), the bad-input
+  cases, and the cut-node faults.
+- **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
+  kit's extracted flops. The report is `build/reports/clk2q_<corner>.md`.
+
+## Reading the reports
+
+All reports are rebuilt under `build/reports/` and never committed:
+- `char_summary.txt`: inv_1 against kit inv_1 at the middle table point;
+- `clk2q_tt_025C_1v80.md` and `clk2q_ss_100C_1v60.md`: our extracted flops beside the kit's SPICE and
+  its extracted layout;
+- `block.txt`;
+- `xor.txt`: the closest kit cell for each of our cells;
+- `lef_layout.txt`.
+
+Layout pictures are in `build/png/<cell>.png` (`make png`).
+
+## Conventions used in characterisation
+
+- Slews are 20–80% and delays 50–50%, as in the kit.
+- Internal power is the energy drawn from VPWR during the event minus the energy that charges the load.
+- Static cells are simulated with VBP tied to VPWR (it is unused).
+- Flops are not in the Liberty files yet. Sequential characterisation is issue #6; until then shchar skips
+  them and names them in each file's header.

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Static Vx of a sized CS-CMOS gate at tt and ss against the band and the condition
+Vx <= |VT1| + VT2 (+10 mV) predicted in build/reports/size_<cell>.md. Inputs that are high
+are driven by a sized cs_inv_1 (a real CS-CMOS high level ~Vx, not VDD), biased from
+biasmirror_1 at its IREF.
+usage: size_vx.py REPORT.md SIZED_GATE.spice DRIVER_INV.sized.spice MIRROR.spice"""
+import os, re, subprocess, sys, tempfile
+
+CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
+TOL = 0.010  # simulator/step tolerance above the condition
+
+
+def die(msg):
+    print("size_vx: " + msg); sys.exit(1)
+
+
+def subckt(path):
+    try:
+        t = open(path).read()
+    except OSError as e:
+        die(f"{path}: {e.strerror}")
+    m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)", t, re.M | re.I)
+    if not m:
+        die(f"{path}: no .subckt")
+    body = t[m.start():]
+    return m.group(1), m.group(2).split(), t
+
+
+def main():
+    if len(sys.argv) != 5:
+        die("usage: size_vx.py REPORT SIZED DRIVER MIRROR")
+    rep, gate, drv, mir = sys.argv[1:]
+    try:
+        data = re.search(r"```size-data\n(.*?)```", open(rep).read(), re.S).group(1)
+    except (OSError, AttributeError):
+        die(f"{rep}: missing or without a size-data block")
+    band, target = {}, {}
+    for line in data.splitlines():
+        f = line.split()
+        if f[0] == "band": band[(f[1], f[2])] = (float(f[3]), float(f[4]))
+        if f[0] == "target": target[f[1]] = float(f[2])
+    gname, gports, gtext = subckt(gate)
+    dname, dports, dtext = subckt(drv)
+    mname, mports, mtext = subckt(mir)
+    iref = float(re.search(r"mirror-iref:\s*([0-9.]+)u", mtext).group(1)) * 1e-6
+    xnode = re.search(r"^XM5\s+(\S+)", gtext, re.M).group(1)
+    sup = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
+    sig = [p for p in gports if p not in sup]
+    out = re.search(r"^XM3\s+\S+\s+(\S+)", gtext, re.M).group(1)
+    ins = [p for p in sig if p != out]
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    fails = 0
+    with tempfile.TemporaryDirectory() as tmp:
+        for cname, (sec, temp, vdd) in CORNERS.items():
+            d = [f"* size_vx {gname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}",
+                 gtext.split(".subckt", 1)[0] and "", mtext, dtext if dname != gname else "", gtext,
+                 f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref}", f"Xbm iref vbp 0 0 vdd vdd {mname}",
+                 f"Xdrv 0 hi 0 0 vdd vdd vbp {dname}"]
+            pr = []
+            for r in range(1 << len(ins)):
+                conn = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "VBP": "vbp", out: f"y{r}"}
+                for b, p in enumerate(ins):
+                    conn[p] = "hi" if r >> b & 1 else "0"
+                d.append(f"X{r} " + " ".join(conn[p] for p in gports) + f" {gname}")
+                pr.append(f"print v(x{r}.{xnode}) v(y{r})")
+            d += [".control", "op", *pr, ".endc", ".end"]
+            sp = os.path.join(tmp, f"{cname}.sp")
+            open(sp, "w").write("\n".join(d) + "\n")
+            p = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=tmp)
+            vals = dict((k.lower(), float(v)) for k, v in re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
+            for r in range(1 << len(ins)):
+                vx, vy = vals.get(f"v(x{r}.{xnode.lower()})"), vals.get(f"v(y{r})")
+                if vx is None or vy is None:
+                    die(f"{gate}: ngspice gave no operating point at {cname} (see {sp})")
+                state = "high" if vy > 0.5 * vx else "low"
+                lo, hi = band[(state, cname)]
+                ok = lo <= vx <= hi and vx <= target[cname] + TOL
+                print(f"{gname} {cname} inputs={r:0{len(ins)}b} out {state}: Vx = {vx:.3f} V, band {lo:.3f}..{hi:.3f}, "
+                      f"|VT1|+VT2 = {target[cname]:.3f} V: {'ok' if ok else 'FAIL'}")
+                if not lo <= vx <= hi:
+                    print(f"  FAIL: Vx outside the predicted band"); fails += 1
+                if vx > target[cname] + TOL:
+                    print(f"  FAIL: Vx exceeds |VT1|+VT2 (crowbar region)"); fails += 1
+    if fails:
+        die(f"{gate}: {fails} failure(s)")
+    print(f"size_vx: {gname}: all static states inside the band and not above |VT1|+VT2")
+
+
+main()

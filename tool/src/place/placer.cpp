@@ -9,6 +9,7 @@
 #include "ortools/sat/cp_model.h"
 #include "ortools/sat/cp_model.pb.h"
 #include "ortools/sat/sat_parameters.pb.h"
+#include "solve/reproducible.hpp"
 
 namespace sh::place {
 
@@ -184,12 +185,7 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
             }
     m.Minimize(100000 * width + 1000 * (islands[0] + islands[1]) + 200 * density + 10 * wiring - 5 * aligned);
 
-    operations_research::sat::SatParameters params;
-    params.set_max_time_in_seconds(opt.time_limit_s);
-    params.set_max_deterministic_time(opt.deterministic_limit);
-    params.set_num_workers(opt.workers);
-    params.set_interleave_search(true);  // reproducible: same result on any machine
-    params.set_random_seed(1);
+    const auto params = solve::reproducible(opt.deterministic_limit, opt.time_limit_s, opt.workers);
     auto t0 = std::chrono::steady_clock::now();
     auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
     Placement pl;

@@ -11,6 +11,7 @@
 #include "route/grid.hpp"
 #include "route/maze.hpp"
 #include "route/occupancy.hpp"
+#include "solve/reproducible.hpp"
 
 namespace sh::route {
 
@@ -417,12 +418,7 @@ Solution route(const Problem& P) {
     if (getenv("SH_DEBUG")) fprintf(stderr, "router: pads %s, maze %s\n", tracks.empty() ? "none" : "ok", seed ? "ok" : "failed");
     if (seed) hint(m, P, *seed, nets, gsel, strap_of, gates_of);
 
-    operations_research::sat::SatParameters params;
-    params.set_max_time_in_seconds(P.time_limit_s);
-    params.set_max_deterministic_time(P.deterministic_limit);
-    params.set_num_workers(P.workers);
-    params.set_interleave_search(true);  // reproducible: same result on any machine
-    params.set_random_seed(1);
+    const auto params = solve::reproducible(P.deterministic_limit, P.time_limit_s, P.workers);
     auto t0 = std::chrono::steady_clock::now();
     auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
     Solution sol;

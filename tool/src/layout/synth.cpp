@@ -35,7 +35,7 @@ constexpr long kM1PadHalfW = kHalf + 60, kM1PadHalfH = kHalf + 30;  // met1.4/me
 
 [[noreturn]] void fail(const std::string& cell, const std::string& why) { throw std::runtime_error(cell + ": " + why); }
 
-bool is_rail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
+using netlist::is_rail;
 
 long dist(const Rect& a, const Rect& b) {  // Euclidean gap between rectangles (0 if touching)
     long dx = std::max({0L, a.x1 - b.x2, b.x1 - a.x2});

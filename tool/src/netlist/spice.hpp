@@ -7,6 +7,9 @@ namespace sh::netlist {
 
 enum class DevType { nfet, pfet };
 
+// The supply rails that cell diffusion ties to directly.
+inline bool is_rail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
+
 struct Device {
     std::string name;
     DevType type;

@@ -19,9 +19,7 @@ using operations_research::sat::CpSolverStatus;
 using operations_research::sat::IntVar;
 using operations_research::sat::LinearExpr;
 
-namespace {
-bool is_rail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
-}
+using netlist::is_rail;
 
 Placement place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt) {
     const int U = static_cast<int>(units.size());

@@ -6,8 +6,6 @@
 
 namespace sh::route {
 
-bool is_rail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
-
 Occupancy Occupancy::build(const Problem& P) {
     Occupancy o;
     for (size_t i = 0; i < P.straps.size(); ++i) {

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "netlist/spice.hpp"
 #include "route/router.hpp"
 
 namespace sh::route {
@@ -23,6 +24,6 @@ struct Occupancy {
     bool allowed(const std::string& net, const Node& v) const;
 };
 
-bool is_rail(const std::string& n);
+using netlist::is_rail;
 
 }  // namespace sh::route

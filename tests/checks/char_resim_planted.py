@@ -1,26 +1,60 @@
 #!/usr/bin/env python3
-"""Planted fault for char_resim: a copy of the tt Liberty file (in $BUILD) whose first
-cell_rise table has every value halved must fail the re-simulation check."""
+"""Planted faults for char_resim, each on a copy of the tt Liberty file (in $BUILD) that
+must fail the re-simulation check:
+  halved_delay   the first combinational cell_rise table, every value halved;
+  halved_clk2q   a flop's CLK->Q cell_rise table, every value halved;
+  early_setup    a flop's setup tables lowered by 0.1 ns (optimistic setup)."""
 import os
 import re
 import subprocess
 import sys
 
 src = "lib/sky130_sh_sc_12t__tt_025C_1v80.lib"
+FLOP = "sky130_sh_sc_12t__dfrtp_1"
 dst_dir = os.path.join(os.environ.get("BUILD", "build"), "char_planted")
+NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 try:
     text = open(src).read()
 except OSError as e:
     sys.exit(f"char_resim_planted: {src}: cannot read ({e.strerror})")
-m = re.search(r"cell_rise \([^)]*\) \{.*?values\((.*?)\);", text, re.S)
-if not m:
-    sys.exit(f"char_resim_planted: {src}: no cell_rise table to damage")
-halved = re.sub(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group()) / 2:.6g}", m.group(1))
+
+
+def damage(text, pattern, start, f):
+    """Apply f to every number in the values() of the first table matching pattern at/after start."""
+    m = re.compile(pattern, re.S).search(text, start)
+    if not m:
+        sys.exit(f"char_resim_planted: {src}: no table matching {pattern!r} to damage")
+    new = re.sub(NUM, lambda n: f"{f(float(n.group())):.6g}", m.group(1))
+    return text[:m.start(1)] + new + text[m.end(1):]
+
+
+flop_at = text.find(f'cell ("{FLOP}")')
+if flop_at < 0:
+    sys.exit(f"char_resim_planted: {src}: no cell {FLOP}")
+q_at = text.find('pin ("Q")', flop_at)
+d_at = text.find('pin ("D")', flop_at)
+comb = r"timing_type : combinational;.*?cell_rise \([^)]*\) \{.*?values\((.*?)\);"
+faults = {
+    "halved_delay": damage(text, comb, 0, lambda v: v / 2),
+    "halved_clk2q": damage(text, r"timing_type : rising_edge;.*?cell_rise \([^)]*\) \{.*?values\((.*?)\);", q_at, lambda v: v / 2),
+}
+early = text
+for edge in ("rise_constraint", "fall_constraint"):
+    early = damage(early, r"timing_type : setup_rising;.*?" + edge + r" \([^)]*\) \{.*?values\((.*?)\);", d_at, lambda v: v - 0.1)
+faults["early_setup"] = early
 os.makedirs(dst_dir, exist_ok=True)
-dst = os.path.join(dst_dir, "halved_delay.lib")
-with open(dst, "w") as f:
-    f.write(text[:m.start(1)] + halved + text[m.end(1):])
-rc = subprocess.run([sys.executable, "tests/checks/char_resim.py", dst]).returncode
-if rc == 0:
-    sys.exit("char_resim_planted: re-simulation check passed on a halved delay table (should fail)")
-print("char_resim_planted: halved delay table caught")
+rc = 0
+for name, t in faults.items():
+    if t == text:
+        print(f"char_resim_planted: could not plant {name}")
+        rc = 1
+        continue
+    dst = os.path.join(dst_dir, name + ".lib")
+    with open(dst, "w") as f:
+        f.write(t)
+    if subprocess.run([sys.executable, "tests/checks/char_resim.py", dst], capture_output=True).returncode == 0:
+        print(f"char_resim_planted: re-simulation check passed on {name} (should fail)")
+        rc = 1
+    else:
+        print(f"char_resim_planted: {name} caught")
+sys.exit(rc)

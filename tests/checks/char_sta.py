@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """OpenSTA reads each Liberty file and times a path through a chain of one of its
-single-input cells; fails if sta cannot read the file or report the path.
+single-input cells; then, for every flop of the file, a register-to-register path
+(flop -> inverter chain -> the same flop) whose setup check must use the flop's
+CLK->Q arc and its library setup time, and whose hold check its hold time. Fails if sta
+cannot read the file or report the paths.
 usage: char_sta.py LIB.lib... (scratch in $BUILD/char_checks/sta)"""
 import os
 import re
@@ -62,6 +65,52 @@ def check(path, scratch):
     if not arrival > 0:
         return f"{path}: data arrival time {arrival} is not positive"
     print(f"{name}: {N} x {cell} chain, arrival {arrival:.4f} ns")
+    for fname, fc in liberty.cells(lib).items():
+        if not fc.sub("ff"):
+            continue
+        err = flop_path(path, name, fname, fc, cell, a, y, scratch)
+        if err:
+            return err
+    return None
+
+
+def flop_path(path, name, fname, fc, inv, a, y, scratch):
+    ff = fc.one("ff")
+    clk, d = ff.attrs["clocked_on"].strip('"'), ff.attrs["next_state"].strip('"')
+    q = [p.args[0] for p in fc.sub("pin") if p.attrs.get("direction") == "output"
+         and p.attrs.get("function", "").strip('"') == ff.args[0]][0]
+    asyncs = [ff.attrs[k].strip('"!') for k in ("clear", "preset") if k in ff.attrs]
+    ties = "".join(f", .{p}(1'b1)" for p in asyncs)
+    v = os.path.join(scratch, f"{fname}.v")
+    with open(v, "w") as f:
+        f.write("module regpath (clk, d, q);\n  input clk, d;\n  output q;\n  wire q0, n1, n2;\n")
+        f.write(f"  {fname} r0 (.{clk}(clk), .{d}(d), .{q}(q0){ties});\n")
+        f.write(f"  {inv} u0 (.{a}(q0), .{y}(n1));\n  {inv} u1 (.{a}(n1), .{y}(n2));\n")
+        f.write(f"  {fname} r1 (.{clk}(clk), .{d}(n2), .{q}(q){ties});\nendmodule\n")
+    tcl = os.path.join(scratch, f"{fname}.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"read_liberty {os.path.abspath(path)}\nread_verilog {v}\nlink_design regpath\n"
+                "create_clock -name clk -period 5 [get_ports clk]\nset_input_transition 0.1 [all_inputs]\n"
+                "set_input_delay 0 -clock clk [get_ports d]\nset_output_delay 0 -clock clk [get_ports q]\n"
+                "report_checks -from [get_pins r0/" + clk + "] -to [get_pins r1/" + d + "] -path_delay max -digits 4\n"
+                "report_checks -from [get_pins r0/" + clk + "] -to [get_pins r1/" + d + "] -path_delay min -digits 4\n")
+    try:
+        p = subprocess.run(["sta", "-no_splash", "-exit", tcl], capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        return f"{path}: cannot run sta ({e})"
+    out = p.stdout + p.stderr
+    with open(os.path.join(scratch, f"{fname}.log"), "w") as f:
+        f.write(out)
+    errs = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
+    if p.returncode != 0 or errs:
+        return f"{path}: sta failed on the {fname} register path (exit {p.returncode}): {errs[0] if errs else out.strip()[-200:]}"
+    need = ["library setup time", "library hold time", f"r0/{q} ({fname})", f"r1/{d} ({fname})"]
+    miss = [x for x in need if x not in out]
+    if miss:
+        return f"{path}: {fname} register path: sta report lacks {miss} (see {scratch}/{fname}.log)"
+    m = re.search(r"^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+library setup time", out, re.M)
+    setup = float(m.group(1)) if m else float("nan")
+    print(f"{name}: {fname} -> 2 x {inv} -> {fname}, setup check uses library setup time {setup:.4f}")
     return None
 
 

@@ -94,6 +94,40 @@ std::string feedback_loop(const sh::netlist::Subckt& sc) {
     return "";
 }
 
+std::string pin_of(const std::string& v, const std::string& key, const std::string& where, const sh::netlist::Subckt& sc,
+                   bool active_low) {
+    std::string p = v;
+    if (active_low) {
+        if (p.size() < 2 || p[0] != '!') throw std::runtime_error(where + ": " + key + " must be an active-low pin, '!PIN'");
+        p = p.substr(1);
+    }
+    if (!sc.has_port(p) || is_pg_pin(p)) throw std::runtime_error(where + ": " + key + "=" + v + " names no signal pin");
+    return p;
+}
+
+FlopSpec parse_ff(const std::string& line, const std::string& where, const sh::netlist::Subckt& sc) {
+    std::istringstream ls(line);
+    std::string kw;
+    FlopSpec f;
+    ls >> kw >> f.iq >> f.iqn;
+    if (f.iqn.empty() || f.iq.find('=') != std::string::npos || f.iqn.find('=') != std::string::npos)
+        throw std::runtime_error(where + ": expected 'ff IQ IQ_N key=value...'");
+    for (std::string t; ls >> t;) {
+        auto eq = t.find('=');
+        if (eq == std::string::npos) throw std::runtime_error(where + ": '" + t + "' is not key=value");
+        std::string k = t.substr(0, eq), v = t.substr(eq + 1);
+        if (k == "clocked_on") f.clock = pin_of(v, k, where, sc, false);
+        else if (k == "next_state") f.data = pin_of(v, k, where, sc, false);
+        else if (k == "clear") f.clear = pin_of(v, k, where, sc, true);
+        else if (k == "preset") f.preset = pin_of(v, k, where, sc, true);
+        else if (k == "clear_preset_var1" && (v == "L" || v == "H")) f.var1 = v;
+        else if (k == "clear_preset_var2" && (v == "L" || v == "H")) f.var2 = v;
+        else throw std::runtime_error(where + ": unsupported ff attribute '" + t + "' (a positive-edge clock pin and a data pin only)");
+    }
+    if (f.clock.empty() || f.data.empty()) throw std::runtime_error(where + ": ff line needs clocked_on=PIN and next_state=PIN");
+    return f;
+}
+
 }  // namespace
 
 bool is_pg_pin(const std::string& n) {
@@ -128,11 +162,22 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
             auto where = c.func_file + ":" + std::to_string(n);
             line = line.substr(0, line.find('#'));
             if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-            // A flop's `ff ...` state line (Liberty ff group): sequential
-            // characterization is not written yet, so the cell is skipped.
+            // A flop's `ff ...` state line (Liberty ff group); the output lines after it
+            // name the state variables.
             if (line.find_first_not_of(" \t") == line.find("ff ")) {
                 if (c.sequential.empty()) c.sequential = "ff state line in " + where;
-                break;  // output lines name the state variables, not pins
+                c.is_flop = true;
+                c.flop = parse_ff(line, where, sc);
+                continue;
+            }
+            if (c.is_flop) {
+                std::istringstream ls(line);
+                std::string pin, eqs, var, extra;
+                if (!(ls >> pin >> eqs >> var) || eqs != "=" || (ls >> extra) || (var != c.flop.iq && var != c.flop.iqn))
+                    throw std::runtime_error(where + ": expected 'PIN = " + c.flop.iq + "' or 'PIN = " + c.flop.iqn + "' after the ff line");
+                if (!sc.has_port(pin) || is_pg_pin(pin)) throw std::runtime_error(where + ": '" + pin + "' is not a signal pin of " + c.schematic);
+                c.flop.outs.push_back({pin, var == c.flop.iqn});
+                continue;
             }
             auto eq = line.find('=');
             if (eq == std::string::npos || line.find('=', eq + 1) != std::string::npos)
@@ -149,6 +194,12 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
     }
     for (auto& p : sc.ports) {
         if (is_pg_pin(p)) { c.pg_pins.push_back(p); continue; }
+        if (c.is_flop) {
+            bool out = false;
+            for (auto& o : c.flop.outs) out |= o.first == p;
+            (out ? c.outputs : c.inputs).push_back(p);
+            continue;
+        }
         if (!c.funcs.empty()) {  // the .func names the outputs; every other signal pin is an input
             bool out = false;
             for (auto& f : c.funcs) out |= f.pin == p;
@@ -165,7 +216,8 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
     c.kind = sc.devices.empty() ? CellKind::physical : c.inputs.empty() ? CellKind::tie : CellKind::logic;
     if (c.kind != CellKind::physical && c.outputs.empty())
         throw std::runtime_error(c.schematic + ": cell has devices but no output pin");
-    if (!c.sequential.empty()) return c;  // not characterised: no netlist or area needed
+    if (c.is_flop && c.flop.outs.empty()) throw std::runtime_error(c.func_file + ": ff line but no output line (Q = " + c.flop.iq + ")");
+    if (!c.sequential.empty() && !c.is_flop) return c;  // a latch without an ff line: not characterised
 
     if (c.kind != CellKind::physical) {
         if (!read_text(c.pex, pex_text)) throw std::runtime_error(c.pex + ": cannot open extracted netlist (run `make views`)");

@@ -17,6 +17,16 @@ struct OutputFunc {
     ExprP expr;  // null when the function must come from DC evaluation
 };
 
+// A positive-edge flop from the .func `ff` line (Liberty ff group):
+//   ff IQ IQ_N clocked_on=CLK next_state=D [clear=!PIN] [preset=!PIN]
+//      [clear_preset_var1=L|H clear_preset_var2=L|H]
+// and output lines `Q = IQ` / `Q_N = IQ_N`. Clear and preset are active low pins.
+struct FlopSpec {
+    std::string iq, iqn, clock, data, clear, preset;  // clear/preset: pin names, empty if absent
+    std::string var1, var2;                           // clear_preset_var1/2, empty if absent
+    std::vector<std::pair<std::string, bool>> outs;   // output pin, true if it is IQ_N
+};
+
 struct CellInfo {
     std::string name;
     CellKind kind = CellKind::physical;
@@ -25,7 +35,9 @@ struct CellInfo {
     std::vector<OutputFunc> funcs;             // from .func; empty if there is none
     std::vector<std::string> pex_ports;        // .subckt port order of the extracted netlist
     bool uses_vbp = false;                     // a device terminal on VBP
-    std::string sequential;                    // non-empty: why the cell holds state (not characterised)
+    std::string sequential;                    // non-empty: why the cell holds state
+    bool is_flop = false;                      // sequential with an `ff` line: flop benches apply
+    FlopSpec flop;
     double area_um2 = 0;
     std::string schematic, func_file, pex;     // paths
     std::string input_text;                    // schematic + .func + pex text, for the cache key

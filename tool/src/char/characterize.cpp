@@ -6,42 +6,12 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "char/deck.hpp"
 #include "char/ngspice.hpp"
+#include "char/sequential.hpp"
 
 namespace sh::chr {
 namespace {
-
-std::string fmt(double v) {
-    char b[32];
-    std::snprintf(b, sizeof b, "%.6g", v);
-    return b;
-}
-
-std::string header(const CellInfo& c, const Corner& k, const Paths& p, const char* what) {
-    std::ostringstream o;
-    o << "* " << c.name << " " << k.name << ": " << what << " (written by shchar)\n"
-      << ".lib \"" << p.spice_lib << "\" " << k.section << "\n"
-      << ".include \"" << c.pex << "\"\n"
-      << ".temp " << fmt(k.temp_c) << "\n"
-      << ".options reltol=1e-4\n";
-    return o.str();
-}
-
-// Instance `id` with its own supply source vdd<id>. VBP is tied to VPWR: no cell
-// characterised here uses it (checked in characterize()). VNB/VGND are ground.
-std::string instance(const CellInfo& c, const std::string& id, double vdd, const std::map<std::string, std::string>& sig) {
-    std::ostringstream o;
-    o << "Vdd" << id << " vdd" << id << " 0 " << fmt(vdd) << "\n";
-    o << "X" << id;
-    for (auto& p : c.pex_ports) {
-        if (p == "VGND" || p == "VNB") o << " 0";
-        else if (p == "VPWR" || p == "VPB" || p == "VBP") o << " vdd" << id;
-        else if (sig.count(p)) o << " " << sig.at(p);
-        else o << " o" << id << "_" << p;  // outputs
-    }
-    o << " " << c.name << "\n";
-    return o.str();
-}
 
 std::string when_text(const std::vector<std::string>& ins, unsigned row) {
     std::string s;
@@ -58,11 +28,20 @@ std::string job_key(const CellInfo& c, const Corner& k) {
     o << kBenchVersion << "|" << k.name << "|" << k.section << "|" << k.temp_c << "|" << k.vdd << "|";
     for (double v : slew_index()) o << v << ",";
     for (double v : load_index()) o << v << ",";
+    if (c.is_flop) {
+        o << "|flop|";
+        for (double v : constraint_slew_index()) o << v << ",";
+    }
     o << "|" << c.input_text;
     return hash_hex(o.str());
 }
 
 CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
+    if (c.is_flop) {
+        CellResult r = characterize_flop(c, k, p);
+        r.key = job_key(c, k);
+        return r;
+    }
     if (c.uses_vbp)
         throw std::runtime_error(c.schematic + ": cell uses VBP as a bias; the characteriser has no bias bench yet");
     CellResult r;
@@ -74,12 +53,12 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
 
     // --- DC bench: every input state, one instance each.
     std::ostringstream dc;
-    dc << header(c, k, p, "DC states and leakage");
+    dc << deck_header(c, k, p, "DC states and leakage");
     for (unsigned row = 0; row < rows; ++row) {
         std::map<std::string, std::string> sig;
         std::string id = "s" + std::to_string(row);
         for (size_t b = 0; b < n; ++b) sig[c.inputs[b]] = (row >> b & 1) ? "vdd" + id : "0";
-        dc << instance(c, id, V, sig);
+        dc << deck_instance(c, id, V, sig);
     }
     dc << ".control\nop\n";
     for (unsigned row = 0; row < rows; ++row) {
@@ -160,7 +139,7 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
     const size_t capS = std::min<size_t>(2, S.size() - 1);  // pin cap: moderate slew, smallest load
 
     std::ostringstream tr;
-    tr << header(c, k, p, "NLDM transient");
+    tr << deck_header(c, k, p, "NLDM transient");
     std::ostringstream meas;
     auto m = [&](const std::string& s) { meas << ".meas tran " << s << "\n"; };
     const std::string h = fmt(kDelayTh * V), lo = fmt(kSlewLo * V), hi = fmt(kSlewHi * V);
@@ -173,7 +152,7 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
                     std::map<std::string, std::string> sig;
                     for (size_t b = 0; b < n; ++b) sig[c.inputs[b]] = (vec.row0 >> b & 1) ? "vdd" + id : "0";
                     sig[c.inputs[vec.in]] = "in" + id;
-                    tr << instance(c, id, V, sig);
+                    tr << deck_instance(c, id, V, sig);
                     double T = S[si] / (kSlewHi - kSlewLo);
                     tr << "Vin" << id << " in" << id << " 0 PWL(0 0 " << fmt(t1) << "n 0 " << fmt(t1 + T) << "n " << fmt(V) << " "
                        << fmt(t2) << "n " << fmt(V) << " " << fmt(t2 + T) << "n 0)\n";

@@ -6,14 +6,11 @@
 
 #include "char/cellinfo.hpp"
 #include "char/corner.hpp"
+#include "char/deck.hpp"
 #include "char/result.hpp"
 
 namespace sh::chr {
 
-struct Paths {
-    std::string spice_lib;  // $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
-    std::string work;       // scratch folder for this job's decks and logs
-};
 
 // Cache key: bench version, corner, grid and the cell's input files.
 std::string job_key(const CellInfo& c, const Corner& k);

@@ -21,4 +21,9 @@ const std::vector<double>& load_index() {
     return v;
 }
 
+const std::vector<double>& constraint_slew_index() {
+    static const std::vector<double> v{0.025, 0.1, 0.4, 1.5};
+    return v;
+}
+
 }  // namespace sh::chr

@@ -19,10 +19,15 @@ const std::vector<Corner>& corners();
 // comparable drive.
 const std::vector<double>& slew_index();
 const std::vector<double>& load_index();
+// Constrained- and related-pin slews of the flop constraint tables (setup, hold,
+// removal; ns): 4x steps from a fast edge to a slow one. Setup moves non-linearly with
+// the data slew; three points (0.025, 0.15, 1.0) left the bilinear interpolation off by
+// more than 10 % between them.
+const std::vector<double>& constraint_slew_index();
 
 // Delay/slew thresholds (fraction of VDD).
 constexpr double kDelayTh = 0.5, kSlewLo = 0.2, kSlewHi = 0.8;
 // Bumped whenever benches or measurements change: invalidates cached results.
-constexpr const char* kBenchVersion = "bench-3";
+constexpr const char* kBenchVersion = "bench-9";
 
 }  // namespace sh::chr

@@ -22,7 +22,14 @@ std::map<std::string, double> run_ngspice(const std::string& dir, const std::str
         o << deck;
         if (!o) throw std::runtime_error(sp + ": cannot write deck");
     }
-    // One thread per ngspice: parallelism comes from running jobs side by side.
+    // One thread per ngspice: parallelism comes from running jobs side by side. ngspice
+    // takes its OpenMP thread count from `num_threads` in .spiceinit (2 if unset), not
+    // from OMP_NUM_THREADS; two threads buy ~1.25x speed for 2x the CPU.
+    {
+        std::ofstream o(dir + "/.spiceinit");
+        o << "set num_threads=1\n";
+        if (!o) throw std::runtime_error(dir + "/.spiceinit: cannot write");
+    }
     std::string cmd = "cd '" + dir + "' && OMP_NUM_THREADS=1 ngspice -b '" + name + ".sp' >'" + name + ".log' 2>&1";
     int rc = std::system(cmd.c_str());
     if (rc == -1 || !WIFEXITED(rc) || WEXITSTATUS(rc) != 0)

@@ -1,6 +1,8 @@
 #include "char/result.hpp"
 
+#include <cmath>
 #include <cstdint>
+#include <limits>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -38,7 +40,7 @@ std::string result_text(const CellResult& r) {
     for (auto& c : r.caps) o << "cap " << c.pin << " " << num(c.rise_pf) << " " << num(c.fall_pf) << "\n";
     for (auto& l : r.leaks) o << "leak " << (l.when.empty() ? "-" : l.when) << " " << num(l.nw) << "\n";
     for (auto& a : r.arcs) {
-        o << "arc " << a.from << " " << a.to << " " << a.sense << "\n";
+        o << "arc " << a.from << " " << a.to << " " << a.sense << " " << a.type << "\n";
         put_table(o, "cell_rise", a.cell_rise);
         put_table(o, "cell_fall", a.cell_fall);
         put_table(o, "rise_transition", a.rise_tr);
@@ -46,6 +48,20 @@ std::string result_text(const CellResult& r) {
         put_table(o, "rise_power", a.rise_pow);
         put_table(o, "fall_power", a.fall_pow);
     }
+    for (auto& c : r.constraints) {
+        o << "con " << c.pin << " " << c.related << " " << c.type << "\n";
+        put_table(o, "rise_constraint", c.rise);
+        put_table(o, "fall_constraint", c.fall);
+    }
+    for (auto& p : r.pulses) o << "mpw " << p.pin << " " << num(p.high) << " " << num(p.low) << "\n";
+    for (auto& p : r.in_power) {
+        o << "inpow " << p.pin << "\n";
+        put_table(o, "in_rise_power", p.rise);
+        put_table(o, "in_fall_power", p.fall);
+    }
+    // joint_max: -1 stands for infinity (more than the span searched).
+    if (r.joint_total)
+        o << "joint " << r.joint_total << " " << r.joint_fail << " " << num(std::isinf(r.joint_max) ? -1.0 : r.joint_max) << "\n";
     o << "end\n";
     return o.str();
 }
@@ -56,6 +72,7 @@ bool read_result(const std::string& path, CellResult& r) {
     r = CellResult{};
     std::string line;
     bool ended = false;
+    char last = 0;  // which record the next `table` lines belong to: a(rc), c(onstraint), i(nput power)
     for (int n = 1; std::getline(in, line); ++n) {
         std::istringstream ls(line);
         std::string k;
@@ -79,18 +96,44 @@ bool read_result(const std::string& path, CellResult& r) {
             r.leaks.push_back(l);
         } else if (k == "arc") {
             ArcResult a;
-            if (!(ls >> a.from >> a.to >> a.sense)) throw bad();
+            if (!(ls >> a.from >> a.to >> a.sense >> a.type)) throw bad();
             r.arcs.push_back(a);
+            last = 'a';
+        } else if (k == "con") {
+            Constraint c;
+            if (!(ls >> c.pin >> c.related >> c.type)) throw bad();
+            r.constraints.push_back(c);
+            last = 'c';
+        } else if (k == "mpw") {
+            PulseWidth p;
+            if (!(ls >> p.pin >> p.high >> p.low)) throw bad();
+            r.pulses.push_back(p);
+        } else if (k == "inpow") {
+            InputPower p;
+            if (!(ls >> p.pin)) throw bad();
+            r.in_power.push_back(p);
+            last = 'i';
         } else if (k == "table") {
-            if (r.arcs.empty()) throw bad();
             std::string name;
             ls >> name;
-            auto& a = r.arcs.back();
-            std::vector<double>* t = name == "cell_rise" ? &a.cell_rise : name == "cell_fall" ? &a.cell_fall
-                : name == "rise_transition" ? &a.rise_tr : name == "fall_transition" ? &a.fall_tr
-                : name == "rise_power" ? &a.rise_pow : name == "fall_power" ? &a.fall_pow : nullptr;
+            std::vector<double>* t = nullptr;
+            if (last == 'a') {
+                auto& a = r.arcs.back();
+                t = name == "cell_rise" ? &a.cell_rise : name == "cell_fall" ? &a.cell_fall
+                    : name == "rise_transition" ? &a.rise_tr : name == "fall_transition" ? &a.fall_tr
+                    : name == "rise_power" ? &a.rise_pow : name == "fall_power" ? &a.fall_pow : nullptr;
+            } else if (last == 'c') {
+                auto& c = r.constraints.back();
+                t = name == "rise_constraint" ? &c.rise : name == "fall_constraint" ? &c.fall : nullptr;
+            } else if (last == 'i') {
+                auto& p = r.in_power.back();
+                t = name == "in_rise_power" ? &p.rise : name == "in_fall_power" ? &p.fall : nullptr;
+            }
             if (!t) throw bad();
             for (double v; ls >> v;) t->push_back(v);
+        } else if (k == "joint") {
+            if (!(ls >> r.joint_total >> r.joint_fail >> r.joint_max)) throw bad();
+            if (r.joint_max < 0) r.joint_max = std::numeric_limits<double>::infinity();
         } else if (k == "end") ended = true;
         else if (!k.empty()) throw bad();
     }

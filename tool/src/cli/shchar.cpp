@@ -1,7 +1,8 @@
 // shchar: characterisation front end. Runs every (cell, corner) job not already done
 // (results cached in WORK/<corner>/<cell>.res, keyed by a hash of the inputs), in
 // parallel, then writes one Liberty file per corner.
-//   shchar --lib NAME --cells DIR --ext DIR --lef FILE --work DIR --out DIR [--jobs N] CELL...
+//   shchar --lib NAME --cells DIR --ext DIR --lef FILE --work DIR --out DIR [--jobs N] [--only-corner C] CELL...
+// --only-corner runs the jobs of one corner and writes no Liberty (bench development).
 #include <algorithm>
 #include <atomic>
 #include <chrono>
@@ -65,9 +66,9 @@ int main(int argc, char** argv) {
         if (!fs::exists(spice_lib)) throw std::runtime_error(spice_lib + ": SKY130 ngspice models not found (PDK_ROOT?)");
         for (auto& n : names) {
             CellInfo c = load_cell(opt["cells"], opt["ext"], opt["lef"], n);
-            // Sequential cells need clock/constraint benches this characteriser lacks: left
-            // out of the Liberty files (named in their header), never silently.
-            if (!c.sequential.empty()) {
+            // Flops (an `ff` line) get the flop benches; other state-holding cells have no
+            // bench: left out of the Liberty files (named in their header), never silently.
+            if (!c.sequential.empty() && !c.is_flop) {
                 std::printf("shchar: warning: %s not characterised: sequential (%s)\n", n.c_str(), c.sequential.c_str());
                 skipped.push_back(n);
                 continue;
@@ -78,6 +79,7 @@ int main(int argc, char** argv) {
         for (size_t k = 0; k < corners().size(); ++k)
             for (size_t c = 0; c < cells.size(); ++c) {
                 if (cells[c].kind == CellKind::physical) continue;
+                if (opt.count("only-corner") && corners()[k].name != opt["only-corner"]) continue;
                 std::string res = opt["work"] + "/" + corners()[k].name + "/" + cells[c].name + ".res";
                 CellResult r;
                 bool ok = false;
@@ -85,9 +87,9 @@ int main(int argc, char** argv) {
                 if (ok) results[c][k] = r;
                 else todo.push_back({c, k, res});
             }
-        std::stable_sort(todo.begin(), todo.end(), [&](const Job& a, const Job& b) {
-            return (cells[a.cell].kind == CellKind::logic) > (cells[b.cell].kind == CellKind::logic);
-        });
+        // Longest first: flops (minutes), then logic cells, then ties (seconds).
+        auto weight = [&](const Job& j) { return cells[j.cell].is_flop ? 2 : cells[j.cell].kind == CellKind::logic ? 1 : 0; };
+        std::stable_sort(todo.begin(), todo.end(), [&](const Job& a, const Job& b) { return weight(a) > weight(b); });
     } catch (const std::exception& e) {
         std::cerr << "shchar: error: " << e.what() << "\n";
         return 1;
@@ -134,6 +136,7 @@ int main(int argc, char** argv) {
         return 1;
     }
 
+    if (opt.count("only-corner")) return 0;
     try {
         // The function must not depend on the corner.
         for (size_t c = 0; c < cells.size(); ++c)

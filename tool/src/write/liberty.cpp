@@ -1,7 +1,10 @@
 #include "write/liberty.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <sstream>
+
+#include "char/sequential.hpp"
 
 namespace sh::write {
 namespace {
@@ -21,19 +24,31 @@ std::string list(const std::vector<double>& v) {
     return "\"" + s + "\"";
 }
 
+// A 2-D table (index_1 major) or, with an empty i2, a 1-D one. Empty tables are skipped.
 void table(std::ostringstream& o, const std::string& ind, const std::string& name, const std::string& tmpl,
-           const std::vector<double>& t) {
-    const auto& S = slew_index();
-    const auto& L = load_index();
+           const std::vector<double>& t, const std::vector<double>& i1, const std::vector<double>& i2) {
+    if (t.empty()) return;
+    if (t.size() == 1) {  // one value: Liberty's predefined scalar template
+        o << ind << name << " (\"scalar\") {\n" << ind << "  values(\"" << g(t[0]) << "\");\n" << ind << "}\n";
+        return;
+    }
     o << ind << name << " (\"" << tmpl << "\") {\n"
-      << ind << "  index_1(" << list(S) << ");\n"
-      << ind << "  index_2(" << list(L) << ");\n"
-      << ind << "  values(";
-    for (size_t i = 0; i < S.size(); ++i) {
-        std::vector<double> row(t.begin() + i * L.size(), t.begin() + (i + 1) * L.size());
+      << ind << "  index_1(" << list(i1) << ");\n";
+    if (i2.empty()) {
+        o << ind << "  values(" << list(t) << ");\n" << ind << "}\n";
+        return;
+    }
+    o << ind << "  index_2(" << list(i2) << ");\n" << ind << "  values(";
+    for (size_t i = 0; i < i1.size(); ++i) {
+        std::vector<double> row(t.begin() + i * i2.size(), t.begin() + (i + 1) * i2.size());
         o << (i ? ", \\\n" + ind + "         " : "") << list(row);
     }
     o << ");\n" << ind << "}\n";
+}
+
+void table(std::ostringstream& o, const std::string& ind, const std::string& name, const std::string& tmpl,
+           const std::vector<double>& t) {
+    table(o, ind, name, tmpl, t, slew_index(), load_index());
 }
 
 bool has(const CellInfo& c, const std::string& p) {
@@ -80,9 +95,22 @@ std::string liberty_text(const std::string& lib_name, const Corner& k, const std
       << "   Leakage: VPWR power per input state (nW). Pin capacitance: charge drawn from the input\n"
       << "   source over one edge / VDD, at slew " << g(S[std::min<size_t>(2, S.size() - 1)]) << " ns and load " << g(L[0]) << " pF.\n"
       << "   VBP: benches tie VBP to VPWR; no cell in this file uses VBP (it is a feed-through bias track\n"
-      << "   here), declared as an nwell-type bias pg_pin. VPB = VPWR, VNB = VGND in all benches.";
+      << "   here), declared as an nwell-type bias pg_pin. VPB = VPWR, VNB = VGND in all benches.\n"
+      << "   Flops: CLK->Q (rising_edge) and SET_B/RESET_B->Q (preset/clear) tables are indexed by the\n"
+      << "   slew of the pin that moves; when Q and Q_N switch together the event's energy is shared\n"
+      << "   evenly between them. Clock and data pins carry the energy of edges that change no output.\n"
+      << "   Setup and hold: index_1 = constrained-pin slew, index_2 = CLK slew (ns); recovery and\n"
+      << "   removal are one value at the middle slew of both pins. Slews:\n"
+      << "   " << list(constraint_slew_index()) << "; outputs loaded with " << g(kConstraintLoad) << " pF. Found by bisection to\n"
+      << "   " << g(kSearchResolution * 1000) << " ps; pass = the flop ends in the right state and, where the edge captures, CLK->Q\n"
+      << "   is at most " << g(kDegrade * 100) << " % over its value with a " << g(kSearchHi) << " ns margin (removal: the\n"
+      << "   output never crosses 50 %). Setup and hold are each found with\n"
+      << "   the other one generous (the usual independent values). Then D valid only from -setup to\n"
+      << "   +hold is checked for capture; each flop states how many pairs fail that and the largest\n"
+      << "   extra time on both sides they need (not added to the tables). A value of " << g(-kSearchLo) << " means it passes across the whole\n"
+      << "   searched span. Minimum pulse widths are 50 %-50 % at slew " << g(constraint_slew_index()[0]) << " ns, pass = right final state.";
     if (!not_characterised.empty()) {
-        o << "\n   Not in this file (sequential; no sequential benches yet):";
+        o << "\n   Not in this file (state-holding without an ff line; no bench):";
         for (auto& n : not_characterised) o << " " << n;
     }
     o << " */\n";
@@ -111,7 +139,12 @@ std::string liberty_text(const std::string& lib_name, const Corner& k, const std
       << "    index_1(" << list(S) << ");\n    index_2(" << list(L) << ");\n  }\n"
       << "  power_lut_template (\"energy_template\") {\n"
       << "    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
-      << "    index_1(" << list(S) << ");\n    index_2(" << list(L) << ");\n  }\n";
+      << "    index_1(" << list(S) << ");\n    index_2(" << list(L) << ");\n  }\n"
+      << "  power_lut_template (\"input_energy_template\") {\n"
+      << "    variable_1 : input_transition_time;\n    index_1(" << list(S) << ");\n  }\n"
+      << "  lu_table_template (\"constraint_template\") {\n"
+      << "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+      << "    index_1(" << list(constraint_slew_index()) << ");\n    index_2(" << list(constraint_slew_index()) << ");\n  }\n";
 
     for (auto& lc : cells) {
         const CellInfo& c = lc.info;
@@ -131,12 +164,49 @@ std::string liberty_text(const std::string& lib_name, const Corner& k, const std
             o << "    leakage_power () {\n      when : \"" << l.when << "\";\n      value : " << g(l.nw) << ";\n    }\n";
         }
         pg_pins(o, c);
+        if (c.is_flop) {
+            const FlopSpec& f = c.flop;
+            o << "    /* setup and hold together: " << r.joint_fail << " of " << r.joint_total
+              << " (point, D edge) pairs do not capture with D valid only from -setup to +hold";
+            if (r.joint_fail && std::isinf(r.joint_max)) o << "; the worst needs more than " << g(kWindowGrowth * 1000) << " ps more on both sides";
+            else if (r.joint_fail) o << "; the worst needs " << g(r.joint_max * 1000) << " ps more on both sides";
+            o << " */\n";
+            o << "    ff (\"" << f.iq << "\", \"" << f.iqn << "\") {\n"
+              << "      clocked_on : \"" << f.clock << "\";\n      next_state : \"" << f.data << "\";\n";
+            if (!f.clear.empty()) o << "      clear : \"!" << f.clear << "\";\n";
+            if (!f.preset.empty()) o << "      preset : \"!" << f.preset << "\";\n";
+            if (!f.var1.empty()) o << "      clear_preset_var1 : " << f.var1 << ";\n";
+            if (!f.var2.empty()) o << "      clear_preset_var2 : " << f.var2 << ";\n";
+            o << "    }\n";
+        }
+        const auto& CS = constraint_slew_index();
         for (auto& cap : r.caps) {
-            o << "    pin (\"" << cap.pin << "\") {\n      direction : input;\n"
-              << "      capacitance : " << g((cap.rise_pf + cap.fall_pf) / 2) << ";\n"
+            o << "    pin (\"" << cap.pin << "\") {\n      direction : input;\n";
+            if (c.is_flop && cap.pin == c.flop.clock) o << "      clock : true;\n";
+            o << "      capacitance : " << g((cap.rise_pf + cap.fall_pf) / 2) << ";\n"
               << "      rise_capacitance : " << g(cap.rise_pf) << ";\n      fall_capacitance : " << g(cap.fall_pf) << ";\n"
               << "      max_transition : " << g(S.back()) << ";\n"
-              << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n    }\n";
+              << "      related_power_pin : \"VPWR\";\n      related_ground_pin : \"VGND\";\n";
+            for (auto& pw : r.pulses) {
+                if (pw.pin != cap.pin) continue;
+                if (pw.high >= 0) o << "      min_pulse_width_high : " << g(pw.high) << ";\n";
+                if (pw.low >= 0) o << "      min_pulse_width_low : " << g(pw.low) << ";\n";
+            }
+            for (auto& ip : r.in_power) {
+                if (ip.pin != cap.pin) continue;
+                o << "      internal_power () {\n";
+                table(o, "        ", "rise_power", "input_energy_template", ip.rise, S, {});
+                table(o, "        ", "fall_power", "input_energy_template", ip.fall, S, {});
+                o << "      }\n";
+            }
+            for (auto& k2 : r.constraints) {
+                if (k2.pin != cap.pin) continue;
+                o << "      timing () {\n        related_pin : \"" << k2.related << "\";\n        timing_type : " << k2.type << ";\n";
+                table(o, "        ", "rise_constraint", "constraint_template", k2.rise, CS, CS);
+                table(o, "        ", "fall_constraint", "constraint_template", k2.fall, CS, CS);
+                o << "      }\n";
+            }
+            o << "    }\n";
         }
         for (auto& f : r.funcs) {
             o << "    pin (\"" << f.pin << "\") {\n      direction : output;\n      function : \"" << f.func << "\";\n"
@@ -146,7 +216,7 @@ std::string liberty_text(const std::string& lib_name, const Corner& k, const std
             for (auto& a : r.arcs) {
                 if (a.to != f.pin) continue;
                 o << "      timing () {\n        related_pin : \"" << a.from << "\";\n"
-                  << "        timing_sense : " << a.sense << ";\n        timing_type : combinational;\n";
+                  << "        timing_sense : " << a.sense << ";\n        timing_type : " << a.type << ";\n";
                 table(o, "        ", "cell_rise", "delay_template", a.cell_rise);
                 table(o, "        ", "rise_transition", "delay_template", a.rise_tr);
                 table(o, "        ", "cell_fall", "delay_template", a.cell_fall);

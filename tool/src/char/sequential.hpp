@@ -1,0 +1,28 @@
+// Flop characterisation on the extracted netlist (cells with an `ff` line):
+//  - one timing deck, an instance per (clock slew, load), that walks the flop through
+//    capture of 1 and 0, clock edges that change nothing, and assertion and release of
+//    each asynchronous pin: CLK->Q and set/reset->Q tables, internal and clock power,
+//    pin capacitance, state-dependent leakage, and the function after every event;
+//  - bisection decks, every constraint probe an instance of the same deck, for setup,
+//    hold, recovery and removal tables and minimum pulse widths, then a check that the
+//    setup and hold found for each point also hold together (the interdependence).
+// Pass criterion of a constraint: the flop ends in the right state and, where the
+// clock edge captures, CLK->Q is at most kDegrade over its value with a generous margin.
+#pragma once
+#include "char/cellinfo.hpp"
+#include "char/corner.hpp"
+#include "char/deck.hpp"
+#include "char/result.hpp"
+
+namespace sh::chr {
+
+constexpr double kDegrade = 0.10;       // allowed CLK->Q push-out at a constraint
+constexpr double kSearchResolution = 0.005;  // ns: the search stops below this bracket
+constexpr double kSearchLo = 2.0, kSearchHi = 2.5;  // ns: offsets searched in [-lo, hi]
+constexpr double kWindowGrowth = 0.3;   // ns: the most extra time the joint check searches
+constexpr double kJointResolution = 0.02;   // ns: resolution of that extra time (reported only)
+constexpr double kConstraintLoad = 0.003;    // pF on every output of a constraint probe
+
+CellResult characterize_flop(const CellInfo& c, const Corner& k, const Paths& p);
+
+}  // namespace sh::chr

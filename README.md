@@ -197,5 +197,59 @@ Layout pictures are in `build/png/<cell>.png` (`make png`).
 - Slews are 20–80% and delays 50–50%, as in the kit.
 - Internal power is the energy drawn from VPWR during the event minus the energy that charges the load.
 - Static cells are simulated with VBP tied to VPWR (it is unused).
-- Flops are not in the Liberty files yet. Sequential characterisation is issue #6; until then shchar skips
-  them and names them in each file's header.
+- Decks load only the FET part of the kit's model library: the `.param` lines, parameter files,
+  `models_global` and `models_fet` of the corner's section of `libs.tech/combined/sky130.lib.spice`,
+  by absolute path (`tool/src/char/deck.cpp`). The cells hold only nfet_01v8 and pfet_01v8, and
+  this cuts ngspice's start from about 7 s to 0.1 s with identical results (checked on a flop
+  transient). Every ngspice runs one thread (`set num_threads=1` in `.spiceinit`): parallelism
+  comes from jobs side by side.
+
+### Flops (`tool/src/char/sequential.cpp`)
+
+One ngspice session per bench drives a single extracted flop through many runs (`alter`, `tran`,
+`meas`), because loading models costs more than one transient.
+
+**Timing bench.** One run for each of the 7 x 7 (clock slew, load) points. The run walks the flop
+through these events:
+- capture of 1 and of 0 (CLK->Q rise and fall, `rising_edge`);
+- clock edges that change nothing (clock pin power);
+- data edges (data pin power);
+- assertion of SET_B and RESET_B (`preset`/`clear` arcs, indexed by that pin's slew), and their
+  release.
+
+After every event the outputs must be at the level the `.func` gives. The pin capacitance is taken at
+slew 0.06 ns. Leakage is the mean supply current over the last 1 ns of each quiet state, with a `when`
+on the inputs and Q. When Q and Q_N switch together, the event's energy is split evenly between them.
+
+**Constraints.** Setup and hold tables are 4 x 4: data slew x clock slew, each 0.025, 0.1, 0.4 and
+1.5 ns. Recovery and removal of SET_B and RESET_B are one value each, at 0.1 ns. Minimum pulse widths of
+CLK (high and low) and of SET_B and RESET_B (low) use 0.025 ns edges and are written as
+`min_pulse_width_high/low`. The outputs carry 3 fF.
+- Every value comes from a bisection to 5 ps over [-2, 2.5] ns, with all probes of a round as runs of
+  one session.
+- Pass criterion: the flop ends in the right state and, where the clock edge captures, CLK->Q is at
+  most 10 % over its value with a 2.5 ns margin.
+- Removal passes when the clock edge does not switch the output, i.e. it never crosses 50 %.
+  dfstp_1 at ss dips 0.33 V on any clock edge while SET_B is low.
+
+**Setup and hold together.** Setup is found with hold generous, and hold with setup generous: the
+usual independent values, which the tables hold. Then D valid only from -setup to +hold (opposite
+edges) is checked for capture, with the right final state as the criterion. The delay criterion is not
+used there, because the returning D edge lands during the output transition and moves CLK->Q either
+way. Where a pair fails, the smallest extra time x >= 0 on both sides that makes it capture is searched
+the same way. Each flop's Liberty cell states how many pairs fail and the largest x.
+
+The x is not added to the tables. It differs from point to point, and interpolated grown values sat 20 ps
+or more above the true border between grid points, so they failed `char_resim`. A design that clocks D
+with both setup and hold at their limits should add that x.
+
+**Cost.** About 60–90 s of one core per flop and corner (the timing session about 25 s; each bisection
+round a few seconds).
+
+**Checks.**
+- `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.
+- It also brackets one interpolated setup value: with D valid from S before the clock to H after it,
+  S + tol must pass and S - tol must fail, where tol = max(10 %, 10 ps).
+- `char_sta` times a flop -> 2 inverters -> flop path in OpenSTA for each flop. The path must use the
+  library setup and hold times.
+- Planted faults: a flop's CLK->Q table halved, and its setup lowered by 0.1 ns.

@@ -50,11 +50,14 @@ $(foreach c,$(CELLS),$(eval $(call CELL_GEN,$(c))))
 
 # GDS and extracted netlists, one Magic run per cell in its own scratch folder.
 define CELL_VIEWS
-$(BUILD)/gds/$(1).gds $(BUILD)/ext/$(1).lvs.spice $(BUILD)/ext/$(1).pex.spice &: cells/$(1)/$(1).mag flow/magic/cell_views.tcl
+# The netlist with parasitic C is put in canonical order: ext2spice's order varies between
+# runs and would move the last digits of every characterised figure.
+$(BUILD)/gds/$(1).gds $(BUILD)/ext/$(1).lvs.spice $(BUILD)/ext/$(1).pex.spice &: cells/$(1)/$(1).mag flow/magic/cell_views.tcl flow/magic/canon_pex.py
 	@mkdir -p $(BUILD)/gds $(BUILD)/ext $(BUILD)/scratch/$(1)
 	cd $(BUILD)/scratch/$(1) && CELL=$(1) MAG=$$(abspath $$<) OUT=$$(abspath $(BUILD)) \
 	  $(MAGIC) $$(abspath flow/magic/cell_views.tcl) </dev/null >magic.log 2>&1 \
 	  || { echo "magic failed on $(1): see $(BUILD)/scratch/$(1)/magic.log"; exit 1; }
+	python3 flow/magic/canon_pex.py $(BUILD)/ext/$(1).pex.spice
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_VIEWS,$(c))))
 

@@ -9,3 +9,6 @@ sh_check(char_sta_planted bash tests/checks/char_sta_planted.sh)
 # Fresh ngspice at an off-grid point vs. bilinear interpolation of the tables (10 %).
 sh_check(char_resim python3 tests/checks/char_resim.py ${CHAR_LIBS})
 sh_check(char_resim_planted python3 tests/checks/char_resim_planted.py)
+# Yosys reads each file and maps a small design with reset and set flops to the library.
+sh_check(char_yosys python3 tests/checks/char_yosys.py ${CHAR_LIBS})
+sh_check(char_yosys_planted bash tests/checks/char_yosys_planted.sh)

@@ -130,14 +130,15 @@ def cell_doc(cdir, site, macros, libs, pending):
     if not have:
         L += ["Not characterised yet (the cell is in no Liberty file).", ""]
     else:
-        L += ["Middle point of each Liberty table (input slew and output load given), in ps; "
-              "leakage in nW.", ""]
+        L += ["Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input slew "
+              "(for a constraint, the constrained pin's slew), index 2 the output load (for a "
+              "constraint, the clock's slew); a one-value table has neither.", ""]
         L += ["| Corner | Leakage (nW) |", "|---|---|"]
         L += [f"| {c} | {cells_in[c][2].get('cell_leakage_power', '-')} |" for c in have] + [""]
         per = {c: arcs(cells_in[c]) for c in have}
         keys = sorted({a[:4] for c in have for a in per[c]})
         if keys:
-            L += ["| Pin | Related | Type | Table | Slew (ns) | Load (pF) |" + "".join(f" {c} |" for c in have),
+            L += ["| Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) |" + "".join(f" {c} |" for c in have),
                   "|" + "---|" * (6 + len(have))]
             for k in keys:
                 vals = {c: next((a for a in per[c] if a[:4] == k), None) for c in have}

@@ -1,16 +1,22 @@
 #!/usr/bin/env python3
 """Writes the library's behavioural Verilog from per-cell data.
 
-usage: verilog_gen.py OUT.v LIBNAME CELL_DIR...
+usage: verilog_gen.py [--liberty TT.lib] OUT.v LIBNAME CELL_DIR...
 
 Each logic cell's function comes from cells/<c>/<c>.func, its pins from the .subckt line of
 cells/<c>/<c>.spice. Physical cells (no signal pins) become empty modules with their power
 ports. Power/bias pins are ports only under `ifdef USE_POWER_PINS, as in the kit; with them
-the outputs are X unless VPWR=1 and VGND=0. Specify paths carry placeholder delays until
-characterization provides real ones. Sequential cells (an `ff` line in the .func) get a
-state reg pair driven by a clocked always block and a level-sensitive one for clear/preset,
-and a specify block with clock-to-output and async-to-output paths and placeholder
-$setup/$hold/$recovery/$removal/$width checks whose notifier makes the state X.
+the outputs are X unless VPWR=1 and VGND=0. Sequential cells (an `ff` line in the .func)
+get a state reg pair driven by a clocked always block and a level-sensitive one for
+clear/preset, and $setup/$hold/$recovery/$removal/$width checks whose notifier makes the
+state X.
+
+Specify values come from the tt Liberty file given with --liberty (cells it lacks keep a
+placeholder of 0.1 ns, said in a comment): each path's (rise, fall) delay at input slew
+SLEW_NS and load LOAD_PF, interpolated as STA does; each timing check's limit is the
+largest value of its Liberty table (Verilog checks take one value), and limits below 0 are
+written as 0 (plain $setup/$hold/$recovery/$removal take no negative limit); $width is the
+Liberty minimum pulse width.
 Output is deterministic (make regenerates it
 byte-identical) and written via a temp file.
 """
@@ -20,10 +26,66 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cellfunc import FuncError, load_cell, support, to_verilog  # noqa: E402
 
-# Placeholder rise/fall path delay in ns (timescale 1ns/1ps).
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+import liberty  # noqa: E402
+
+
+class Timing:
+    """Specify values of one cell from a parsed Liberty file (None: placeholders)."""
+
+    def __init__(self, lib, cell):
+        self.lib, self.cell = lib, cell
+
+    def path(self, frm, to, kind):
+        """'(rise, fall)' of the arc frm -> to with timing_type kind."""
+        if self.cell is None:
+            return f"({PLACEHOLDER_DELAY}, {PLACEHOLDER_DELAY})"
+        vals = []
+        for t in self.cell.one("pin", to).sub("timing"):
+            if t.attrs.get("related_pin", "").strip('"') != frm or t.attrs.get("timing_type", "combinational") != kind:
+                continue
+            for tab in ("cell_rise", "cell_fall"):
+                g = t.sub(tab)
+                vals.append(f"{liberty.Table(self.lib, g[0]).at(SLEW_NS, LOAD_PF):.4f}" if g else None)
+        if not vals:
+            raise FuncError(f"{self.cell.args[0]}: Liberty has no {kind} arc {frm} -> {to}")
+        r, f = vals[0], vals[1]
+        # A clear arc only falls and a preset arc only rises: that one value both ways.
+        return f"({r or f}, {f or r})"
+
+    def check(self, pin, kind, floor_zero):
+        if self.cell is None:
+            return PLACEHOLDER_CHECK
+        for t in self.cell.one("pin", pin).sub("timing"):
+            if t.attrs.get("timing_type") != kind:
+                continue
+            v = []
+            for tab in ("rise_constraint", "fall_constraint"):
+                for g in t.sub(tab):
+                    if g.args and g.args[0] == "scalar":
+                        v += liberty.nums(g.attrs["values"][0].strip('"'))
+                    else:
+                        v += [x for row in liberty.Table(self.lib, g).v for x in row]
+            m = max(v)
+            return f"{max(m, 0.0) if floor_zero else m:.4f}"
+        raise FuncError(f"{self.cell.args[0]}: Liberty has no {kind} check on {pin}")
+
+    def width(self, pin, high):
+        if self.cell is None:
+            return PLACEHOLDER_CHECK
+        key = "min_pulse_width_high" if high else "min_pulse_width_low"
+        p = self.cell.one("pin", pin)
+        if key not in p.attrs:
+            raise FuncError(f"{self.cell.args[0]}: Liberty has no {key} on {pin}")
+        return f"{float(str(p.attrs[key]).strip(chr(34))):.4f}"
+
+# Placeholder rise/fall path delay and timing-check limit in ns (timescale 1ns/1ps), for
+# cells the Liberty file does not have.
 PLACEHOLDER_DELAY = "0.1"
-# Placeholder timing-check limits in ns, until characterization gives real ones.
 PLACEHOLDER_CHECK = "0.1"
+# Point of the NLDM tables the specify delays are taken at: a moderate edge into about
+# two gate loads of this library.
+SLEW_NS, LOAD_PF = 0.06, 0.005
 # Internal names used by sequential models; a cell pin of that name is an error.
 FF_INTERNAL = ("notifier", "ff_next", "ff_clear", "ff_preset", "ff_both")
 
@@ -110,39 +172,45 @@ def ff_body(cell):
     return v
 
 
-def specify_block(cell):
+def specify_block(cell, tm):
     ff = cell.ff
-    d = f"({PLACEHOLDER_DELAY}, {PLACEHOLDER_DELAY})"
     lines = []
     state = {ff.state, ff.state_n} if ff else set()
     for o in cell.outputs:
         sup = support(o[2])
         for i in cell.inputs:
             if i in sup:
-                lines.append(f"        ({i} => {o[0]}) = {d};")
+                lines.append(f"        ({i} => {o[0]}) = {tm.path(i, o[0], 'combinational')};")
         if sup & state:
-            lines.append(f"        ({edge(ff.clock)} => ({o[0]} : {to_verilog(ff.next_state)})) = {d};")
-            for _, pin, active in ff.asyncs:
-                lines.append(f"        ({edge((pin, active))} => ({o[0]} : {pin})) = {d};")
+            c = ff.clock[0]
+            lines.append(f"        ({edge(ff.clock)} => ({o[0]} : {to_verilog(ff.next_state)})) = {tm.path(c, o[0], 'rising_edge')};")
+            for kind, pin, active in ff.asyncs:
+                # The pin clears or presets the state; Q_N sees the opposite kind.
+                is_n = o[1].strip() == ff.state_n
+                arc = ("preset" if is_n else "clear") if kind == "clear" else ("clear" if is_n else "preset")
+                lines.append(f"        ({edge((pin, active))} => ({o[0]} : {pin})) = {tm.path(pin, o[0], arc)};")
     if ff:
-        c, lim = edge(ff.clock), PLACEHOLDER_CHECK
+        c = edge(ff.clock)
         data = sorted(support(ff.next_state))
         for p in data:
-            lines.append(f"        $setup({p}, {c}, {lim}, notifier);")
-            lines.append(f"        $hold({c}, {p}, {lim}, notifier);")
+            lines.append(f"        $setup({p}, {c}, {tm.check(p, 'setup_rising', True)}, notifier);")
+            lines.append(f"        $hold({c}, {p}, {tm.check(p, 'hold_rising', True)}, notifier);")
         for _, pin, active in ff.asyncs:
             release = edge((pin, 1 - active))
-            lines.append(f"        $recovery({release}, {c}, {lim}, notifier);")
-            lines.append(f"        $removal({release}, {c}, {lim}, notifier);")
-            lines.append(f"        $width({edge((pin, active))}, {lim}, 0, notifier);")
-        lines.append(f"        $width(posedge {ff.clock[0]}, {lim}, 0, notifier);")
-        lines.append(f"        $width(negedge {ff.clock[0]}, {lim}, 0, notifier);")
+            lines.append(f"        $recovery({release}, {c}, {tm.check(pin, 'recovery_rising', True)}, notifier);")
+            lines.append(f"        $removal({release}, {c}, {tm.check(pin, 'removal_rising', True)}, notifier);")
+            lines.append(f"        $width({edge((pin, active))}, {tm.width(pin, active == 1)}, 0, notifier);")
+        lines.append(f"        $width(posedge {ff.clock[0]}, {tm.width(ff.clock[0], True)}, 0, notifier);")
+        lines.append(f"        $width(negedge {ff.clock[0]}, {tm.width(ff.clock[0], False)}, 0, notifier);")
     if not lines:
         return []
-    return ["    specify"] + lines + ["    endspecify"]
+    head = ["    specify"]
+    if tm.cell is None:
+        head.append("        // placeholder values: the cell is not in the Liberty file")
+    return head + lines + ["    endspecify"]
 
 
-def module(cell):
+def module(cell, tm):
     v = []
     desc = "; ".join(f"{o[0]} = {o[1]}" for o in cell.outputs) or "physical cell, no logic"
     if cell.ff:
@@ -178,25 +246,39 @@ def module(cell):
         v.append(f"    assign {o[0]} = {to_verilog(o[2])};")
     if cell.power:
         v.append("`endif")
-    v += specify_block(cell)
+    v += specify_block(cell, tm)
     v.append("endmodule")
     v.append("`endcelldefine")
     return v
 
 
 def main(argv):
-    if len(argv) < 4:
-        sys.exit("usage: verilog_gen.py OUT.v LIBNAME CELL_DIR...")
-    out, lib, dirs = argv[1], argv[2], argv[3:]
+    args = argv[1:]
+    libpath = None
+    if args[:1] == ["--liberty"]:
+        if len(args) < 2:
+            sys.exit("usage: verilog_gen.py [--liberty TT.lib] OUT.v LIBNAME CELL_DIR...")
+        libpath, args = args[1], args[2:]
+    if len(args) < 3:
+        sys.exit("usage: verilog_gen.py [--liberty TT.lib] OUT.v LIBNAME CELL_DIR...")
+    out, lib, dirs = args[0], args[1], args[2:]
+    try:
+        plib = liberty.parse(libpath) if libpath else None
+        lcells = liberty.cells(plib) if plib else {}
+    except (liberty.LibertyError, OSError) as e:
+        sys.exit(f"verilog_gen: {libpath}: {e}")
     try:
         cells = [load_cell(d) for d in sorted(dirs, key=lambda d: os.path.basename(d.rstrip("/")))]
-        modules = [module(c) for c in cells]
-    except FuncError as e:
+        modules = [module(c, Timing(plib, lcells.get(c.name))) for c in cells]
+    except (FuncError, liberty.LibertyError) as e:
         sys.exit(f"verilog_gen: {e}")
+    timing_note = (f"// Specify values: {os.path.basename(libpath)}, delays at {SLEW_NS} ns slew and {LOAD_PF} pF;"
+                   if libpath else "// Specify delays are placeholders.")
     text = [
         f"// {lib}: behavioural Verilog models.",
         "// Generated by flow/func/verilog_gen.py from cells/*/*.func and the cell schematics;",
-        "// do not edit (run `make verilog`). Specify delays are placeholders.",
+        "// do not edit (run `make verilog`).",
+        timing_note,
         "`timescale 1ns / 1ps",
         "`default_nettype none",
     ]

@@ -164,9 +164,16 @@ expected way.
   - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
     swapped on dfrtp_1; a cut inner node.
 - **Liberty (`char_*`).**
-  - OpenSTA reads all three Liberty files and times a path.
+  - OpenSTA reads all three Liberty files. It times a path through an inverter chain, and for each flop a
+    flop -> 2 inverters -> flop path whose checks use the library setup and hold times. Planted faults: a
+    truncated file, and a missing template.
   - One arc per cell is simulated again at an off-grid slew and load and must land within 10% of the
-    bilinear interpolation of its table. Planted fault: a delay table halved.
+    bilinear interpolation of its table. For each flop this covers CLK->Q and one setup value at an
+    off-grid slew pair. Planted faults: a delay table halved, a flop's CLK->Q halved, and a flop's setup
+    lowered by 0.1 ns.
+  - Yosys reads each file and maps a counter with asynchronous reset and a register with asynchronous
+    set (`tests/cases/char/yosys_map.v`) onto the library, with no generic cell left. Planted fault: the
+    ff groups removed.
 - **Views (`geom_*`, `func_verilog_*`, `generated_files_equal`).**
   - The LEF is compared with the layout: size against the prBoundary, and every pin shape must sit on
     labelled metal of its layer. Planted fault: a pin moved off its shape.

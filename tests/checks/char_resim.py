@@ -11,7 +11,8 @@ S + tol before the clock must pass and S - tol must fail, S the interpolated tab
 and tol = max(10 % of S, 10 ps) (the search resolution is 5 ps). Pass is the Liberty
 header's criterion: the flop ends in the captured state and CLK->Q is at most 10 % over
 its value with a 2.5 ns setup. Each flop is its own ngspice run (runs in parallel).
-usage: char_resim.py LIB.lib...   (one ngspice run per library file)"""
+usage: char_resim.py [--only CELL] LIB.lib...   (--only: that cell alone, for the planted
+faults; decks of one library run side by side)"""
 import math
 import os
 import re
@@ -191,7 +192,7 @@ def flop_verdict(fc, got, sp):
     return bad
 
 
-def check(path):
+def check(path, only=None):
     lib = liberty.parse(path)
     name = lib.args[0]
     corner = name.split("__")[-1]
@@ -202,6 +203,8 @@ def check(path):
     meas, expect, included = [], [], set()
     flop_checks, flop_decks = [], []
     for cname, c in liberty.cells(lib).items():
+        if only and cname != only:
+            continue
         if c.sub("ff"):  # a deck of its own: one big deck costs far more than several small ones
             pex, ports = pex_ports(cname)
             fdeck, fmeas = deck[:3] + [f'.include "{os.path.abspath(pex)}"'], []
@@ -308,13 +311,16 @@ def check(path):
 
 
 def main():
-    if len(sys.argv) < 2:
-        print("usage: char_resim.py LIB.lib...", file=sys.stderr)
+    args, only = sys.argv[1:], None
+    if args[:1] == ["--only"] and len(args) >= 2:
+        only, args = args[1], args[2:]
+    if not args:
+        print("usage: char_resim.py [--only CELL] LIB.lib...", file=sys.stderr)
         return 2
     bad = []
-    for path in sys.argv[1:]:
+    for path in args:
         try:
-            bad += check(path)
+            bad += check(path, only)
         except (liberty.LibertyError, OSError, KeyError) as e:
             bad.append(f"{path}: {e}")
     for b in bad:

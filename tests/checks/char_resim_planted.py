@@ -34,6 +34,9 @@ if flop_at < 0:
 q_at = text.find('pin ("Q")', flop_at)
 d_at = text.find('pin ("D")', flop_at)
 comb = r"timing_type : combinational;.*?cell_rise \([^)]*\) \{.*?values\((.*?)\);"
+first_comb = re.compile(r'cell \("([^"]+)"\)((?:(?!\n  cell \().)*?)timing_type : combinational;', re.S).search(text)
+if not first_comb:
+    sys.exit(f"char_resim_planted: {src}: no combinational cell")
 faults = {
     "halved_delay": damage(text, comb, 0, lambda v: v / 2),
     "halved_clk2q": damage(text, r"timing_type : rising_edge;.*?cell_rise \([^)]*\) \{.*?values\((.*?)\);", q_at, lambda v: v / 2),
@@ -52,7 +55,8 @@ for name, t in faults.items():
     dst = os.path.join(dst_dir, name + ".lib")
     with open(dst, "w") as f:
         f.write(t)
-    if subprocess.run([sys.executable, "tests/checks/char_resim.py", dst], capture_output=True).returncode == 0:
+    cell = first_comb.group(1) if name == "halved_delay" else FLOP  # re-simulate the damaged cell only
+    if subprocess.run([sys.executable, "tests/checks/char_resim.py", "--only", cell, dst], capture_output=True).returncode == 0:
         print(f"char_resim_planted: re-simulation check passed on {name} (should fail)")
         rc = 1
     else:

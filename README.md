@@ -48,7 +48,10 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   `make` regenerates:
   - `sky130_sh_sc_12t.lef` (SITE `unitsh12t` and the macros);
   - `sky130_sh_sc_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`;
-  - `sky130_sh_sc_12t.v` (behavioural Verilog with specify blocks);
+  - `sky130_sh_sc_12t.v` (behavioural Verilog with specify blocks). Its path delays come from the tt
+    Liberty file at 0.06 ns and 5 fF. Each timing check takes the largest value of its table, with a floor
+    of 0. Icarus (`-gspecify`) uses the path delays but does not support the timing checks; it warns and
+    ignores them.
   - `sky130_sh_sc_12t.cdl`.
 - `tool/`: the C++ tool, one CMake project, with kit data kept apart from the algorithms.
   - `tech/`: rule values read from the kit's Magic tech file by rule id.

@@ -5,9 +5,9 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 | Cell | Function | Size (um) | Sites | Area (um^2) | tt delay (ps) |
 |---|---|---|---|---|---|
 | [sky130_sh_sc_12t__buf_2](../cells/sky130_sh_sc_12t__buf_2/README.md) | `X = A` | 3.220 x 4.080 | 7 | 13.1376 | 156.7 |
-| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 15.180 x 4.080 | 33 | 61.9344 | - |
-| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 12.420 x 4.080 | 27 | 50.6736 | - |
-| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 12.880 x 4.080 | 28 | 52.5504 | - |
+| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 15.180 x 4.080 | 33 | 61.9344 | 546.1 |
+| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 12.420 x 4.080 | 27 | 50.6736 | 423.9 |
+| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 12.880 x 4.080 | 28 | 52.5504 | 382.2 |
 | [sky130_sh_sc_12t__fill_1](../cells/sky130_sh_sc_12t__fill_1/README.md) | `-` | 0.460 x 4.080 | 1 | 1.8768 | - |
 | [sky130_sh_sc_12t__fill_2](../cells/sky130_sh_sc_12t__fill_2/README.md) | `-` | 0.920 x 4.080 | 2 | 3.7536 | - |
 | [sky130_sh_sc_12t__inv_1](../cells/sky130_sh_sc_12t__inv_1/README.md) | `Y = !A` | 1.380 x 4.080 | 3 | 5.6304 | 113.4 |

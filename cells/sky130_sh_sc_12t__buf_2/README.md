@@ -47,14 +47,14 @@ From the hand schematic `sky130_sh_sc_12t__buf_2.spice` (6 devices).
 
 ## Timing and power
 
-Middle point of each Liberty table (input slew and output load given), in ps; leakage in nW.
+Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input slew (for a constraint, the constrained pin's slew), index 2 the output load (for a constraint, the clock's slew); a one-value table has neither.
 
 | Corner | Leakage (nW) |
 |---|---|
 | tt | 0.48733 |
 | ss | 2.946 |
 
-| Pin | Related | Type | Table | Slew (ns) | Load (pF) | tt | ss |
+| Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
 | X | A | combinational | cell_fall | 0.15 | 0.0075 | 156.7 | 203.2 |
 | X | A | combinational | cell_rise | 0.15 | 0.0075 | 138.5 | 195.4 |

@@ -43,14 +43,14 @@ From the hand schematic `sky130_sh_sc_12t__inv_1.spice` (2 devices).
 
 ## Timing and power
 
-Middle point of each Liberty table (input slew and output load given), in ps; leakage in nW.
+Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input slew (for a constraint, the constrained pin's slew), index 2 the output load (for a constraint, the clock's slew); a one-value table has neither.
 
 | Corner | Leakage (nW) |
 |---|---|
 | tt | 0.25555 |
 | ss | 1.3587 |
 
-| Pin | Related | Type | Table | Slew (ns) | Load (pF) | tt | ss |
+| Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | cell_fall | 0.15 | 0.0075 | 82.8 | 113.7 |
 | Y | A | combinational | cell_rise | 0.15 | 0.0075 | 113.4 | 132.5 |

@@ -46,14 +46,14 @@ From the hand schematic `sky130_sh_sc_12t__nand2_1.spice` (4 devices).
 
 ## Timing and power
 
-Middle point of each Liberty table (input slew and output load given), in ps; leakage in nW.
+Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input slew (for a constraint, the constrained pin's slew), index 2 the output load (for a constraint, the clock's slew); a one-value table has neither.
 
 | Corner | Leakage (nW) |
 |---|---|
 | tt | 0.19548 |
 | ss | 1.1215 |
 
-| Pin | Related | Type | Table | Slew (ns) | Load (pF) | tt | ss |
+| Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
 | Y | A | combinational | cell_fall | 0.15 | 0.0075 | 107.8 | 152.0 |
 | Y | A | combinational | cell_rise | 0.15 | 0.0075 | 124.8 | 147.9 |

@@ -42,7 +42,7 @@ From the hand schematic `sky130_sh_sc_12t__tielo_1.spice` (2 devices).
 
 ## Timing and power
 
-Middle point of each Liberty table (input slew and output load given), in ps; leakage in nW.
+Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input slew (for a constraint, the constrained pin's slew), index 2 the output load (for a constraint, the clock's slew); a one-value table has neither.
 
 | Corner | Leakage (nW) |
 |---|---|

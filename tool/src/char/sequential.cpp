@@ -39,6 +39,7 @@ struct Run {
     double load = 0;                   // pF on every output
     double tstop = 0;                  // ns
     std::vector<std::string> meas;     // `meas tran ...` bodies, names unique over the deck
+    double maxstep_ns = 0;             // 0: the accuracy class's step ceiling
 };
 
 std::string sec(double ns) {
@@ -90,7 +91,8 @@ std::map<std::string, double> run_multi(const CellInfo& c, const Corner& k, cons
     for (size_t r = 0; r < runs.size(); ++r) {
         for (auto& in : c.inputs) d << "alter @vs_" << in << "[pwl] = [ " << pwl_values(in, runs[r].drv.at(in), V) << " ]\n";
         for (auto& o : c.outputs) d << "alter cl_" << o << " = " << fmt(runs[r].load * 1e-12) << "\n";
-        d << "tran 1e-12 " << sec(runs[r].tstop) << " 0 " << (tab ? "5e-11" : "1e-10") << "\n";
+        d << "tran 1e-12 " << sec(runs[r].tstop) << " 0 "
+          << (runs[r].maxstep_ns > 0 ? sec(runs[r].maxstep_ns) : tab ? "5e-11" : "1e-10") << "\n";
         for (auto& m : runs[r].meas) d << "meas tran " << m << "\n";
         d << "destroy all\n";
     }
@@ -196,12 +198,33 @@ void timing_bench(const CellInfo& c, const Corner& k, const Paths& p, CellResult
                     m("q_" + sx + " FIND " + supply() + " AT=" + ts);
                     if (si == capS && li == 0) m("c_" + sx + " INTEG i(vs_" + ev.pin + ") FROM=" + ts + " TO=" + te);
                 }
-                // Leakage: the mean supply current over the last 1 ns of a quiet slot.
-                if (si == 0 && li == 0)
-                    m("l_" + sx + " AVG " + supply() + " FROM=" + sec(start(si, li, e) + slot(si, li) - 1.0) + " TO=" + te);
             }
             runs.push_back(run);
         }
+    // Leakage: for the first time each quiet state is reached (fastest run), the events up
+    // to it, then kLeakSettle of nothing and the mean supply current over its last 100 ns.
+    // Internal nodes of series stacks settle through leakage: 2 ns after RESET_B falls,
+    // dfrtp_1 still draws 37 nA; after 1 us, 0.58 nA; its DC operating point is 0.53 nA.
+    std::vector<size_t> leak_events;
+    {
+        std::map<std::string, bool> lv;
+        for (auto& in : c.inputs) lv[in] = !(in == f.clock || in == f.data);
+        std::set<std::string> seen;
+        for (size_t e = 0; e < seq.size(); ++e) {
+            lv[seq[e].pin] = seq[e].rise;
+            if (!seen.insert(state_when(c, lv, seq[e].q)).second) continue;
+            leak_events.push_back(e);
+            Run run;
+            run.load = L[0];
+            for (auto& in : c.inputs) run.drv[in].v0 = !(in == f.clock || in == f.data);
+            for (size_t x = 0; x <= e; ++x) run.drv[seq[x].pin].edges.push_back({t50(0, 0, x), ramp_of(S[0])});
+            double end = start(0, 0, e + 1) + kLeakSettle;
+            run.tstop = end + 0.1;
+            run.maxstep_ns = 2.0;
+            run.meas.push_back("l_" + std::to_string(e) + " AVG " + supply() + " FROM=" + sec(end - 100.0) + " TO=" + sec(end));
+            runs.push_back(run);
+        }
+    }
     auto res = run_multi(c, k, p, "flop_timing", "flop timing: CLK->Q, set/reset->Q, power, capacitance, leakage", runs,
                          Accuracy::tables);
     const std::string log = p.work + "/flop_timing.log";
@@ -230,7 +253,6 @@ void timing_bench(const CellInfo& c, const Corner& k, const Paths& p, CellResult
             bool prev = false;
             std::map<std::string, bool> lv;
             for (auto& in : c.inputs) lv[in] = !(in == f.clock || in == f.data);
-            std::set<std::string> seen_when;
             for (size_t e = 0; e < seq.size(); ++e) {
                 const Event& ev = seq[e];
                 std::string sx = std::to_string(e) + "_" + id;
@@ -285,10 +307,8 @@ void timing_bench(const CellInfo& c, const Corner& k, const Paths& p, CellResult
                     t[si] = energy;
                 }
                 prev = ev.q;
-                if (si == 0 && li == 0) {
-                    std::string w = state_when(c, lv, ev.q);
-                    if (seen_when.insert(w).second) r.leaks.push_back({w, -need(res, "l_" + sx, log) * V * 1e9});
-                }
+                if (si == 0 && li == 0 && std::count(leak_events.begin(), leak_events.end(), e))
+                    r.leaks.push_back({state_when(c, lv, ev.q), -need(res, "l_" + std::to_string(e), log) * V * 1e9});
             }
         }
     for (auto& key : order) {

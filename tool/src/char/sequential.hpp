@@ -22,6 +22,7 @@ constexpr double kSearchLo = 2.0, kSearchHi = 2.5;  // ns: offsets searched in [
 constexpr double kWindowGrowth = 0.3;   // ns: the most extra time the joint check searches
 constexpr double kJointResolution = 0.02;   // ns: resolution of that extra time (reported only)
 constexpr double kConstraintLoad = 0.003;    // pF on every output of a constraint probe
+constexpr double kLeakSettle = 2000.0;  // ns of quiet before a state's leakage is read
 
 CellResult characterize_flop(const CellInfo& c, const Corner& k, const Paths& p);
 

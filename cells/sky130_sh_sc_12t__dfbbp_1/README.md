@@ -83,8 +83,8 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 3.1853 |
-| ss | 11.102 |
+| tt | 0.73478 |
+| ss | 4.534 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|

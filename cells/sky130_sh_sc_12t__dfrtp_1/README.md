@@ -74,8 +74,8 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 9.9044 |
-| ss | 27.597 |
+| tt | 0.63863 |
+| ss | 4.0529 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|

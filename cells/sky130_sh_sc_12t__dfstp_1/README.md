@@ -74,8 +74,8 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 2.2417 |
-| ss | 5.6352 |
+| tt | 0.55916 |
+| ss | 3.5843 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|

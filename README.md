@@ -253,8 +253,9 @@ The x is not added to the tables. It differs from point to point, and interpolat
 or more above the true border between grid points, so they failed `char_resim`. A design that clocks D
 with both setup and hold at their limits should add that x.
 
-**Cost.** About 60–90 s of one core per flop and corner (the timing session about 25 s; each bisection
-round a few seconds).
+**Cost.** Measured with 8 jobs side by side on 8 cores, one flop and corner takes 130–290 s of wall
+time. tt is the fastest corner, and dfbbp_1 at ff the slowest. The whole `shchar` run for the library
+takes 5.4 min. About half of each flop job is the constraint bisection.
 
 **Checks.**
 - `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.

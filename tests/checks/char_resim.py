@@ -104,12 +104,11 @@ def flop_bench(lib, cname, c, ports, vdd, k, deck, meas, cl):
     # Setup: the larger of the rise/fall tables at an off-grid point.
     dtg = {x.attrs.get("timing_type"): x for x in c.one("pin", data).sub("timing")}
     cands = []
-    for edge, other in (("rise_constraint", "fall_constraint"), ("fall_constraint", "rise_constraint")):
+    for edge in ("rise_constraint", "fall_constraint"):
         st = liberty.Table(lib, dtg["setup_rising"].one(edge))
-        ht = liberty.Table(lib, dtg["hold_rising"].one(other))
         ds, cs = mid(st.i1, len(st.i1) - 3), mid(st.i2, 0)
-        cands.append((abs(st.at(ds, cs)), edge, st.at(ds, cs), ht.at(ds, cs), ds, cs))
-    _, edge, s_tab, h_tab, ds, cs = max(cands)
+        cands.append((abs(st.at(ds, cs)), edge, st.at(ds, cs), ds, cs))
+    _, edge, s_tab, ds, cs = max(cands)
     tol = max(0.1 * abs(s_tab), 0.010)
     inst = []
 
@@ -152,7 +151,7 @@ def flop_bench(lib, cname, c, ports, vdd, k, deck, meas, cl):
         meas.append(f".meas tran sd{stag} TRIG v({n2[clk]}) VAL={h:g} TD={tc - 2}n RISE=1 TARG v({n2[q]}) VAL={h:g} TD={tc - 2}n "
                     f"{'RISE' if new else 'FALL'}=1")
         meas.append(f".meas tran sf{stag} FIND v({n2[q]}) AT=20n")
-    return {"cell": cname, "tag": f"f{k}", "tabs": tabs, "slew": slew, "load": load, "setup": s_tab, "hold": h_tab, "tol": tol,
+    return {"cell": cname, "tag": f"f{k}", "tabs": tabs, "slew": slew, "load": load, "setup": s_tab, "tol": tol,
             "edge": edge, "ds": ds, "cs": cs, "new": new, "vdd": vdd, "tstop": 26.0}
 
 
@@ -182,7 +181,7 @@ def flop_verdict(fc, got, sp):
         return final_ok(lab) and d is not None and ref is not None and d <= 1.1 * ref
 
     verdict = {lab: held_ok(lab) for lab in ("g", "p", "x")}
-    line = (f"{cname} setup ({fc['edge']}, hold {fc['hold']:.4f} ns) @ D slew {fc['ds']:.4g} ns, CLK slew {fc['cs']:.4g} ns: table {fc['setup']:.4f} ns; "
+    line = (f"{cname} setup ({fc['edge']}) @ D slew {fc['ds']:.4g} ns, CLK slew {fc['cs']:.4g} ns: table {fc['setup']:.4f} ns; "
             f"+{fc['tol'] * 1000:.0f} ps {'passes' if verdict['p'] else 'FAILS'}, "
             f"-{fc['tol'] * 1000:.0f} ps {'fails' if not verdict['x'] else 'PASSES'}")
     good = verdict["g"] and verdict["p"] and not verdict["x"]

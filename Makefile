@@ -41,7 +41,8 @@ MAGS := $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
 MACROS := $(CELLS:%=$(BUILD)/lef/%.lef)
 mag: $(MAGS)
 define CELL_GEN
-cells/$(1)/$(1).mag $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).spice $(SHGEN)
+# (the .func names the outputs, so it sets the LEF pin directions)
+cells/$(1)/$(1).mag $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).spice $(wildcard cells/$(1)/$(1).func) $(SHGEN)
 	@mkdir -p $(BUILD)/lef $(BUILD)/gen
 	$(SHGEN) cell --lef $(BUILD)/lef/$(1).lef $$< cells/$(1)/$(1).mag 2>$(BUILD)/gen/$(1).log || { cat $(BUILD)/gen/$(1).log; exit 1; }
 	@cat $(BUILD)/gen/$(1).log

@@ -1,9 +1,10 @@
-# CS-CMOS sizing (area size): shsize extracts VT of M1/M2 at tt/ss/ff, sizes M3/M4/M5 so that
-# the static Vx sits on |VT1| + VT2 at tt, and writes a report per gate plus the sized
-# schematic copy study/cs/<cell>.sized.spice (committed; generated_equal-style check in tests).
+# CS-CMOS sizing: shsize extracts VT of M1/M2 at tt/ss/ff, sizes M3/M4/M5 so that the static
+# Vx sits on |VT1| + VT2 at each diode's binding corner, and writes a report per gate plus
+# the library cell's schematic cells/<cell>/<cell>.spice from the hand-written topology
+# study/cs/<gate>.spice (committed; generated_files_equal checks it).
 SHSIZE := $(BUILD)/tool/shsize
 CS_GATES := cs_inv_1 cs_nand2_1
-CS_MIRROR := study/cs/biasmirror_1.spice
+CS_MIRROR := cells/$(LIB)__biasmirror_1/$(LIB)__biasmirror_1.spice
 SIZE_REPORTS := $(CS_GATES:%=$(BUILD)/reports/size_%.md)
 
 .PHONY: size
@@ -14,7 +15,22 @@ $(SHSIZE): $(SHGEN)
 	@test -x $@ || cmake --build $(BUILD)/tool -j $(JOBS) --target shsize
 	@touch $@
 
-$(BUILD)/reports/size_%.md study/cs/%.sized.spice &: study/cs/%.spice $(CS_MIRROR) $(SHSIZE)
-	@mkdir -p $(BUILD)/reports $(BUILD)/size/$*
-	$(SHSIZE) --mirror $(CS_MIRROR) --work $(BUILD)/size/$* --report $(BUILD)/reports/size_$*.md \
-	  --sized study/cs/$*.sized.spice $<
+define CS_SIZE
+$(BUILD)/reports/size_$(1).md cells/$(LIB)__$(1)/$(LIB)__$(1).spice &: study/cs/$(1).spice $(CS_MIRROR) $(SHSIZE)
+	@mkdir -p $(BUILD)/reports $(BUILD)/size/$(1) cells/$(LIB)__$(1)
+	$(SHSIZE) --mirror $(CS_MIRROR) --work $(BUILD)/size/$(1) --report $(BUILD)/reports/size_$(1).md \
+	  --sized cells/$(LIB)__$(1)/$(LIB)__$(1).spice --name $(LIB)__$(1) $$<
+endef
+$(foreach g,$(CS_GATES),$(eval $(call CS_SIZE,$(g))))
+
+# CS-CMOS flops: the library's static flop (topology) with every gate made a CS gate of the
+# sized cs_inv_1 / cs_nand2_1 (flow/cs/cs_flop.py; committed, generated_files_equal checks it).
+CS_FLOPS := dfrtp_1 dfstp_1 dfbbp_1
+CS_INV_SCH := cells/$(LIB)__cs_inv_1/$(LIB)__cs_inv_1.spice
+CS_NAND2_SCH := cells/$(LIB)__cs_nand2_1/$(LIB)__cs_nand2_1.spice
+define CS_FLOP
+cells/$(LIB)__cs_$(1)/$(LIB)__cs_$(1).spice: cells/$(LIB)__$(1)/$(LIB)__$(1).spice $(CS_INV_SCH) $(CS_NAND2_SCH) flow/cs/cs_flop.py
+	@mkdir -p $$(@D)
+	python3 flow/cs/cs_flop.py $$< $(CS_INV_SCH) $(CS_NAND2_SCH) $$@ $(LIB)__cs_$(1)
+endef
+$(foreach f,$(CS_FLOPS),$(eval $(call CS_FLOP,$(f))))

@@ -5,6 +5,30 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+// sky130_sh_sc_12t__biasmirror_1: physical cell, no logic
+`celldefine
+module sky130_sh_sc_12t__biasmirror_1 (
+    IREF
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    input  IREF;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+`endif
+endmodule
+`endcelldefine
+
 // sky130_sh_sc_12t__buf_2: X = A
 `celldefine
 module sky130_sh_sc_12t__buf_2 (
@@ -34,6 +58,77 @@ module sky130_sh_sc_12t__buf_2 (
 `endif
     specify
         (A => X) = (0.0989, 0.1130);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cs_inv_1: Y = !A
+`celldefine
+module sky130_sh_sc_12t__cs_inv_1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cs_nand2_1: Y = !(A & B)
+`celldefine
+module sky130_sh_sc_12t__cs_nand2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~(A & B)) : 1'bx;
+`else
+    assign Y = ~(A & B);
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+        (B => Y) = (0.1, 0.1);
     endspecify
 endmodule
 `endcelldefine

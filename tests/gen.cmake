@@ -6,8 +6,8 @@ sh_check(gen_euler_planted bash -c "mkdir -p build/planted/euler && build/tool/s
 sh_check(gen_bad_unknown_device ${C}/gen_bad_input.sh ${CASES}/unknown_device.spice "unknown_device.spice:[0-9]+: unknown device model")
 sh_check(gen_bad_floating_net ${C}/gen_bad_input.sh ${CASES}/floating_net.spice "floating_net.spice: net 'N1' .* is floating")
 sh_check(gen_bad_malformed ${C}/gen_bad_input.sh ${CASES}/no_ends.spice "no_ends.spice: .* has no .ends")
-sh_check(gen_bad_undrawable ${C}/gen_bad_input.sh ${CASES}/long_channel.spice "bad_long_channel: device XMN has L != 0.15")
+sh_check(gen_bad_undrawable ${C}/gen_bad_input.sh ${CASES}/offgrid_length.spice "bad_offgrid_length: device XMN has L = 0.155")
 sh_check(gen_bad_unroutable ${C}/gen_bad_input.sh ${CASES}/gate_on_rail.spice "bad_gate_on_rail: a gate is tied to VPWR")
 sh_check(gen_bad_timeout ${C}/gen_bad_input.sh cells/sky130_sh_sc_12t__buf_2/sky130_sh_sc_12t__buf_2.spice "buf_2: cannot be routed .*solver time-out" --no-seed --route-budget 0.0001)
-sh_check(gen_cut_node_lvs ${C}/gen_cut_node.sh lvs dfrtp_1 M1)
-sh_check(gen_cut_node_sim ${C}/gen_cut_node.sh sim dfrtp_1 M1)
+# One damaged generation, caught by LVS and by simulation against the Verilog model.
+sh_check(gen_cut_node ${C}/gen_cut_node.sh both dfrtp_1 M1)

@@ -1,10 +1,17 @@
-# CS-CMOS sizing checks (area size).
+# CS-CMOS sizing and bias checks (issue 4), all on extracted netlists.
+set(X build/ext/sky130_sh_sc_12t)
 foreach(cell cs_inv_1 cs_nand2_1)
-  # Sized schematic at tt/ss: Vx in both static states inside the band of the shsize report
-  # and not above |VT1|+VT2.
+  # tt/ss: Vx in both static states inside the band of the shsize report and not above
+  # |VT1|+VT2; high inputs driven by an extracted cs_inv_1, bias from an extracted mirror.
   sh_check(size_vx_${cell} python3 tests/checks/size_vx.py build/reports/size_${cell}.md
-    study/cs/${cell}.sized.spice study/cs/cs_inv_1.sized.spice study/cs/biasmirror_1.spice)
+    ${X}__${cell}.pex.spice ${X}__cs_inv_1.pex.spice ${X}__biasmirror_1.pex.spice)
   sh_check(size_vx_planted_${cell} bash tests/checks/size_vx_planted.sh ${cell})
 endforeach()
-sh_check(size_mirror python3 tests/checks/size_mirror.py study/cs/biasmirror_1.spice study/cs/cs_inv_1.sized.spice)
+sh_check(size_mirror python3 tests/checks/size_mirror.py ${X}__biasmirror_1.pex.spice ${X}__cs_inv_1.pex.spice
+  cells/sky130_sh_sc_12t__cs_inv_1/sky130_sh_sc_12t__cs_inv_1.spice)
 sh_check(size_mirror_planted bash tests/checks/size_mirror_planted.sh)
+# Removing the only contact of an M5 gate finger must fail LVS.
+sh_check(gen_no_vbp_contact tests/checks/gen_no_vbp_contact.sh cs_inv_1)
+# Reduced-swing outputs (cells with a .swing) are accepted by every logic input of the library.
+sh_check(swing_accept python3 tests/checks/swing_accept.py)
+sh_check(swing_accept_planted bash tests/checks/swing_accept_planted.sh)

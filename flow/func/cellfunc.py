@@ -14,6 +14,10 @@ expression of inputs; clear (state -> 0) and preset (state -> 1) are asynchronou
 PIN (active high) or !PIN (active low). When both clear and preset are given,
 clear_preset_var1/2 (required) are IQ / IQ_N while both are active, as in Liberty. No
 spaces inside a key=value. Lines without a leading `ff` keyword are unchanged.
+
+A bias cell has no logic: its .func holds one line `analog PIN...` naming its analog pins
+(e.g. the bias mirror's reference-current input IREF); they become plain inputs of an
+empty model.
 """
 import os
 import re
@@ -240,11 +244,17 @@ def load_cell(cell_dir):
             lines = f.read().splitlines()
     except OSError as e:
         raise FuncError(f"{func}: cannot read ({e.strerror})")
-    outputs, ff = [], None
+    outputs, ff, analog = [], None, []
     for n, ln in enumerate(lines, 1):
         where = f"{func}:{n}"
         ln = ln.split("#", 1)[0].strip()
         if not ln:
+            continue
+        if ln.split()[0] == "analog":
+            bad = [p for p in ln.split()[1:] if p not in signals]
+            if bad or len(ln.split()) < 2:
+                raise FuncError(f"{where}: 'analog' needs signal pins of {spice}" + (f" (not: {' '.join(bad)})" if bad else ""))
+            analog += ln.split()[1:]
             continue
         if ln.split()[0] == "ff":
             if ff:
@@ -264,6 +274,10 @@ def load_cell(cell_dir):
         if any(o[0] == lhs for o in outputs):
             raise FuncError(f"{where}: output {lhs} defined twice")
         outputs.append((lhs, rhs, _Parser(_tokenize(rhs, where), where).parse()))
+    if analog:
+        if outputs or ff or set(analog) != set(signals):
+            raise FuncError(f"{func}: a bias cell lists every signal pin as analog and has no logic")
+        return Cell(name, pins, [], analog, power)
     if not outputs:
         raise FuncError(f"{func}: no 'PIN = expression' line")
     outs = {o[0] for o in outputs}

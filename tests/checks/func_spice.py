@@ -8,7 +8,8 @@ Per logic cell (a cell with a .func file):
     order when there are at most 32, then random vectors up to 32 or 64 in all) is stored in
     build/func/<cell>/vectors.txt. Icarus runs the Verilog model on it twice (without and
     with USE_POWER_PINS, supplies tied 1/0; both must agree) to give the expected outputs.
-    ngspice drives the same vectors as PWL sources (period 2 ns, 100 ps edges), each output
+    ngspice drives the same vectors as PWL sources (period 2 ns, 10 ns for a cell biased from
+    VBP, 100 ps edges), each output
     loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
     Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
   * Sequential cells (an `ff` line in the .func): 48 seeded random steps (func_seq.py), redrawn
@@ -23,6 +24,10 @@ Per logic cell (a cell with a .func file):
 Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C; models
 $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>. VPWR=VPB=VDD,
 VGND=VNB=0, VBP = 0.5*VDD (a level distinct from both rails, so a VBP short would show).
+A cell biased from VBP (a device terminal on VBP: the low-noise families) gets VBP from an
+extracted biasmirror_1 fed its IREF instead, as in a row; its outputs are judged against the
+swing stated in cells/<c>/<c>.swing (lines `CORNER PIN VOL_MAX VOH_MIN`, volts): 1 if
+v >= VOH_MIN, 0 if v <= VOL_MAX, X between.
 
 --schematics checks the hand schematics (cells/<c>/<c>.spice, the subckt itself is the DUT)
 instead of the extracted netlists, for every logic cell. Without it, a cell whose layout is
@@ -54,7 +59,18 @@ HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
 TIE_HI_FRAC, TIE_LO_FRAC = 0.95, 0.05  # tie-cell DC limits
 TIE_LOAD = 10e-6                     # A
 VBP_FRAC = 0.5
+MIRROR = "sky130_sh_sc_12t__biasmirror_1"   # the row bias cell (extracted netlist in --ext)
+CORNER_NAMES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 PERIOD, EDGE, SAMPLE_BEFORE = 2e-9, 100e-12, 10e-12
+# A biased cell's rising edge is IB-limited (~C * Vx / IB: a few ns at 10 uA): longer steps.
+BIASED_PERIOD = 10e-9
+# Step ceiling: 20 ps resolves the 100 ps input edges of a static cell; a biased cell's
+# edges are ns long, and its longer steps would cost 5x the time points at 20 ps.
+MAX_STEP, BIASED_MAX_STEP = 20e-12, 100e-12
+
+
+def period_of(cell):
+    return BIASED_PERIOD if uses_vbp(cell) else PERIOD
 CLOAD = "5f"
 
 
@@ -96,6 +112,7 @@ def schedule(cell, vecs):
     clk = cell.ff.clock[0] if cell.ff else None
     wave = {p: [] for p in ins}
     samples = []
+    PERIOD = period_of(cell)
     for k, v in enumerate(vecs):
         t0 = k * PERIOD
         for i, p in enumerate(ins):
@@ -168,13 +185,61 @@ def verilog_expected(cell, verilog, vecs, wdir):
     return [o.lower() for o in results[0]]
 
 
-def bench_head(cell, netlist, corner, ext_pins):
+def uses_vbp(cell):
+    """True if a device of the hand schematic has a terminal on VBP (a biased cell)."""
+    path = os.path.join(REPO, "cells", cell.name, cell.name + ".spice")
+    for ln in open(path):
+        f = ln.split()
+        if f and f[0][0] in "xXmM" and "VBP" in f[1:5]:
+            return True
+    return False
+
+
+def stated_swing(cell, corner):
+    """{pin: (VOL_MAX, VOH_MIN)} from cells/<c>/<c>.swing, or None for a full-swing cell."""
+    path = os.path.join(REPO, "cells", cell.name, cell.name + ".swing")
+    if not os.path.exists(path):
+        return None
+    sw = {}
+    for n, ln in enumerate(open(path), 1):
+        f = ln.split("#", 1)[0].split()
+        if not f:
+            continue
+        if len(f) != 4 or f[1] not in [o[0] for o in cell.outputs]:
+            raise CheckError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
+        if f[0] == CORNER_NAMES[corner]:
+            sw[f[1]] = (float(f[2]), float(f[3]))
+    missing = [o[0] for o in cell.outputs if o[0] not in sw]
+    if missing:
+        raise CheckError(f"{path}: no swing for {' '.join(missing)} at {CORNER_NAMES[corner]}")
+    return sw
+
+
+def mirror_iref():
+    path = os.path.join(REPO, "cells", MIRROR, MIRROR + ".spice")
+    m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(path).read())
+    if not m:
+        raise CheckError(f"{path}: no 'mirror-iref:' header")
+    return float(m.group(1)) * 1e-6
+
+
+def bench_head(cell, netlist, corner, ext_pins, mnet):
     vdd, temp = CORNERS[corner]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                        "libs.tech", "combined", "sky130.lib.spice")
     levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, "VBP": VBP_FRAC * vdd}
     b = [f"* func check: {cell.name} at {corner} ({vdd} V, {temp} C)",
          f'.lib "{lib}" {corner}', f'.include "{os.path.abspath(netlist)}"', f".temp {temp}"]
+    if uses_vbp(cell):
+        # VBP from the row's bias cell (extracted, or its schematic in --schematics mode: a
+        # schematic's single wide M5 and the layout's fingers differ in narrow-width effects,
+        # so the two are not mixed), fed its reference current.
+        if not os.path.isfile(mnet):
+            raise CheckError(f"{mnet}: missing (run make views)")
+        del levels["VBP"]
+        conn = {"IREF": "iref", "VBP": "VBP", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+        b += [f'.include "{os.path.abspath(mnet)}"', f"I_REF VPWR iref {mirror_iref():g}",
+              "XBIAS " + " ".join(conn[p] for p in read_subckt_pins(mnet, MIRROR)) + f" {MIRROR}"]
     for p in ext_pins:
         if p in levels:
             b.append(f"V_{p} {p} 0 DC {levels[p]}")
@@ -182,10 +247,10 @@ def bench_head(cell, netlist, corner, ext_pins):
     return b, vdd
 
 
-def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
-    b, vdd = bench_head(cell, netlist, corner, ext_pins)
+def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir, mnet):
+    b, vdd = bench_head(cell, netlist, corner, ext_pins, mnet)
     wave, samples = schedule(cell, vecs)
-    tend = PERIOD * len(vecs)
+    tend = period_of(cell) * len(vecs)
     for p in cell.inputs:
         pts = [(0.0, wave[p][0][1] * vdd)]
         for (t, lv), (_, prev) in zip(wave[p][1:], wave[p]):
@@ -198,7 +263,7 @@ def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
     for p in outs:
         b.append(f"C_{p} {p} 0 {CLOAD}")
     b += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran 5p {tend:.4g} 0 20p",
+          f"tran 5p {tend:.4g} 0 {(BIASED_MAX_STEP if uses_vbp(cell) else MAX_STEP):.3g}",
           "wrdata tran.txt " + " ".join(f"v({p})" for p in outs),
           "quit", ".endc", ".end", ""]
     with open(os.path.join(wdir, "bench.spice"), "w") as f:
@@ -208,17 +273,18 @@ def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir):
     if rc or not data:
         raise CheckError(f"{netlist}: ngspice failed for {cell.name} {corner} "
                          f"(see {wdir}/ngspice.log)")
+    sw = stated_swing(cell, corner) or {p: (LO_FRAC * vdd, HI_FRAC * vdd) for p in outs}
     got, volts = [], []
     for t, _ in samples:
         vs = [interp(data, t, j + 1) for j in range(len(outs))]
         volts.append(vs)
-        got.append("".join("1" if v >= HI_FRAC * vdd else "0" if v <= LO_FRAC * vdd else "X"
-                           for v in vs))
+        got.append("".join("1" if v >= sw[p][1] else "0" if v <= sw[p][0] else "X"
+                           for p, v in zip(outs, vs)))
     return got, volts, samples
 
 
-def spice_tie(cell, netlist, corner, ext_pins, expected, wdir):
-    b, vdd = bench_head(cell, netlist, corner, ext_pins)
+def spice_tie(cell, netlist, corner, ext_pins, expected, wdir, mnet):
+    b, vdd = bench_head(cell, netlist, corner, ext_pins, mnet)
     outs = [o[0] for o in cell.outputs]
     for p, e in zip(outs, expected):
         # Current source n+ n-: flows out of n+ into n-. Draw from a 1, push into a 0.
@@ -283,12 +349,12 @@ def interp(rows, t, col):
     return rows[lo][col] + a * (rows[hi][col] - rows[lo][col])
 
 
-def check_corner(cell, netlist, corner, vecs, expected, ext_pins, outdir):
+def check_corner(cell, netlist, corner, vecs, expected, ext_pins, outdir, mnet):
     wdir = os.path.join(outdir, cell.name, corner)
     os.makedirs(wdir, exist_ok=True)
     if not cell.inputs:
-        return spice_tie(cell, netlist, corner, ext_pins, expected[0], wdir)
-    got, volts, samples = spice_tran(cell, netlist, corner, ext_pins, vecs, wdir)
+        return spice_tie(cell, netlist, corner, ext_pins, expected[0], wdir, mnet)
+    got, volts, samples = spice_tran(cell, netlist, corner, ext_pins, vecs, wdir, mnet)
     outs = [o[0] for o in cell.outputs]
     per = len(samples) // len(vecs)
     bad = []
@@ -386,7 +452,9 @@ def main():
             raise CheckError(f"{cdir}: no cell to check ({skipped} skipped, layout pending)")
         failures = 0
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
-            futs = {pool.submit(check_corner, *j, a.out): j for j in jobs}
+            mnet = (os.path.join(cdir, MIRROR, MIRROR + ".spice") if a.schematics
+                    else os.path.join(a.ext, MIRROR + ".pex.spice"))
+            futs = {pool.submit(check_corner, *j, a.out, mnet): j for j in jobs}
             for n, fut in enumerate(cf.as_completed(futs), 1):
                 cell, netlist, corner = futs[fut][:3]
                 bad = fut.result()

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # Planted fault: the generator is asked to leave out the routed metal of one
 # inner node of a flop (--plant-cut NET). The damaged layout must fail LVS
-# (mode lvs) and, extracted, must disagree with the Verilog model (mode sim).
-# usage: gen_cut_node.sh lvs|sim CELL NET
+# (mode lvs) and, extracted, must disagree with the Verilog model (mode sim); mode both
+# checks both on one generation (the generation is the expensive part).
+# usage: gen_cut_node.sh lvs|sim|both CELL NET
 set -uo pipefail
-mode=${1:?usage: gen_cut_node.sh lvs|sim CELL NET}; short=${2:?}; net=${3:?}
+mode=${1:?usage: gen_cut_node.sh lvs|sim|both CELL NET}; short=${2:?}; net=${3:?}
 repo=${REPO:-$(pwd)}; build=${BUILD:-$repo/build}
 cell=sky130_sh_sc_12t__$short
 out=$build/planted/cut_$mode; rm -rf "$out"; mkdir -p "$out/cells/$cell"
@@ -12,9 +13,10 @@ out=$build/planted/cut_$mode; rm -rf "$out"; mkdir -p "$out/cells/$cell"
   || { cat "$out/gen.log"; echo "gen_cut_node: generator failed"; exit 2; }
 "$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; lvs_rc=$?
 cat "$out/lvs.log"
-if [ "$mode" = lvs ]; then
-  [ $lvs_rc -ne 0 ] && grep -q "$cell: FAIL" "$out/lvs.log" && { echo "gen_cut_node: LVS caught the cut node $net"; exit 0; }
-  echo "gen_cut_node: LVS did NOT catch the cut node $net"; exit 1
+if [ "$mode" != sim ]; then
+  [ $lvs_rc -ne 0 ] && grep -q "$cell: FAIL" "$out/lvs.log" || { echo "gen_cut_node: LVS did NOT catch the cut node $net"; exit 1; }
+  echo "gen_cut_node: LVS caught the cut node $net"
+  [ "$mode" = lvs ] && exit 0
 fi
 pex=$out/lvs/ext/$cell.pex.spice
 [ -s "$pex" ] || { echo "gen_cut_node: $pex was not extracted"; exit 2; }

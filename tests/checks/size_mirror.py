@@ -1,42 +1,76 @@
 #!/usr/bin/env python3
-"""biasmirror_1 DC test: VBP and the current mirrored into each of N sized cs_inv_1 gates
-(N = 1, 8 and 64; 64 = one mirror per ~64 gates, a row segment of a small block) at
-tt/ss/ff. Limits: every gate's IB within 15 % of IREF * W5/W_diode (M5 is a current
-source, CLM included); VPWR - VBP between 0.5 V and 1.5 V (the diode on, not collapsed);
-VBP equal within 2 mV for N = 1, 8, 64 (the gates draw no DC gate current).
-usage: size_mirror.py MIRROR.spice GATE.sized.spice"""
+"""biasmirror_1 DC test: VBP and the current mirrored into each of N CS-CMOS inverters
+(N = 1, 8 and 64, every other one with its output low; 64 is the library's stated maximum per bias cell, one row segment of a
+block) at tt/ss/ff. The mirror and the gate may be extracted netlists (ports are connected by
+name). Limits (README): every gate's IB within 10 % of the IB stated in the gate's schematic
+(`cs-ib:`), M5's headroom loss included; VPWR - VBP between 0.5 V and 1.5 V (the diode on, not
+collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw no DC gate current).
+usage: size_mirror.py MIRROR.spice GATE.spice GATE_SCHEMATIC.spice"""
 import os, re, subprocess, sys, tempfile
 
 CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60), ("ff", -40, 1.95)]
 NS = (1, 8, 64)
+IB_TOL = 0.10
+MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
 
 
 def die(m):
     print("size_mirror: " + m); sys.exit(1)
 
 
-mir, gate = sys.argv[1:3]
-try:
-    mt, gt = open(mir).read(), open(gate).read()
-except OSError as e:
-    die(f"{e.filename}: {e.strerror}")
-mname = re.search(r"^\.subckt\s+(\S+)", mt, re.M | re.I).group(1)
-gname = re.search(r"^\.subckt\s+(\S+)", gt, re.M | re.I).group(1)
-iref = float(re.search(r"mirror-iref:\s*([0-9.]+)u", mt).group(1)) * 1e-6
-wd = float(re.search(r"^\S+\s+VBP\s+VBP\s+VPWR\s+\S+\s+\S+\s+w=([0-9.]+)", mt, re.M).group(1))
-w5 = float(re.search(r"^XM5\s.*?w=([0-9.]+)", gt, re.M).group(1))
-ib = iref * w5 / wd
+def read(path):
+    try:
+        return open(path).read()
+    except OSError as e:
+        die(f"{path}: {e.strerror}")
+
+
+def subckt(path, text):
+    m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)", text, re.M | re.I)
+    if not m:
+        die(f"{path}: no .subckt")
+    return m.group(1), [p for p in m.group(2).split() if "=" not in p]
+
+
+def value(path, text, key):
+    m = re.search(key + r":\s*([0-9.]+)u", text)
+    if not m:
+        die(f"{path}: no '{key}:' header")
+    return float(m.group(1)) * 1e-6
+
+
+if len(sys.argv) != 4:
+    die("usage: size_mirror.py MIRROR GATE GATE_SCHEMATIC")
+mir, gate, gsch = sys.argv[1:]
+mt, gt = read(mir), read(gate)
+mname, mports = subckt(mir, mt)
+gname, gports = subckt(gate, gt)
+iref = value(MIRROR_SCHEMATIC, read(MIRROR_SCHEMATIC), "mirror-iref")
+ib = value(gsch, read(gsch), "cs-ib")
 lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+def inst(name, ports, conn, sub):
+    try:
+        return f"{name} " + " ".join(conn[p] for p in ports) + f" {sub}"
+    except KeyError as e:
+        die(f"{sub}: unexpected port {e.args[0]}")
+
+
 fails = 0
 with tempfile.TemporaryDirectory() as tmp:
     for sec, temp, vdd in CORNERS:
         d = [f"* size_mirror {sec}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, gt, f"Vdd vdd 0 {vdd}"]
         pr = []
         for n in NS:
-            d += [f"Iref{n} vdd iref{n} {iref}", f"Xbm{n} iref{n} vbp{n} 0 0 vdd vdd {mname}"]
+            d += [f"Iref{n} vdd iref{n} {iref}",
+                  inst(f"Xbm{n}", mports, {"IREF": f"iref{n}", "VBP": f"vbp{n}", "VGND": "0", "VNB": "0",
+                                           "VPB": "vdd", "VPWR": "vdd"}, mname)]
             pr.append(f"print v(vbp{n})")
             for k in range(n):
-                d += [f"Vm{n}_{k} vdd p{n}_{k} 0", f"X{n}_{k} 0 y{n}_{k} 0 0 vdd p{n}_{k} vbp{n} {gname}"]
+                d += [f"Vm{n}_{k} vdd p{n}_{k} 0",
+                      inst(f"X{n}_{k}", gports, {"A": "0" if k % 2 == 0 else "vdd", "Y": f"y{n}_{k}", "VGND": "0", "VNB": "0", "VPB": "vdd",
+                                                 "VPWR": f"p{n}_{k}", "VBP": f"vbp{n}"}, gname)]
                 pr.append(f"print i(vm{n}_{k})")
         d += [".control", "op", *pr, ".endc", ".end"]
         sp = os.path.join(tmp, f"{sec}.sp")
@@ -50,10 +84,10 @@ with tempfile.TemporaryDirectory() as tmp:
             vb[n] = v[f"v(vbp{n})"]
             cur = [abs(v[f"i(vm{n}_{k})"]) for k in range(n)]
             lo, hi = min(cur), max(cur)
-            ok_i = all(abs(c / ib - 1) <= 0.15 for c in cur)
+            ok_i = all(abs(c / ib - 1) <= IB_TOL for c in cur)
             ok_v = 0.5 <= vdd - vb[n] <= 1.5
             print(f"{sec} N={n}: VBP = {vb[n]:.3f} V (VPWR-VBP {vdd - vb[n]:.3f}), IB {lo*1e6:.2f}..{hi*1e6:.2f} uA "
-                  f"(nominal {ib*1e6:.2f}): {'ok' if ok_i and ok_v else 'FAIL'}")
+                  f"(stated {ib*1e6:.2f} +-{IB_TOL*100:.0f} %): {'ok' if ok_i and ok_v else 'FAIL'}")
             fails += (not ok_i) + (not ok_v)
         if max(vb.values()) - min(vb.values()) > 0.002:
             print(f"{sec}: FAIL: VBP depends on the number of gates"); fails += 1

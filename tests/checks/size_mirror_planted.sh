@@ -1,9 +1,20 @@
 #!/usr/bin/env bash
-# Planted fault: two more diode pfets in parallel in the mirror (copies of the diode line),
-# so every gate gets ~1/3 of its IB; size_mirror.py must fail. Damaged copy in build/.
+# Planted fault: the mirror's diode pfet (every finger of it) tripled in the extracted
+# netlist, so every gate gets ~1/3 of its IB; size_mirror.py must fail. Damaged copy in build/.
 set -euo pipefail
+m=sky130_sh_sc_12t__biasmirror_1; g=sky130_sh_sc_12t__cs_inv_1
 d=$BUILD/checks/size/planted_mirror; mkdir -p "$d"
-sed -E '/^(\S+)(\s+VBP\s+VBP\s+VPWR.*)$/ { p; s//\1B\2/; p; s/^(\S+)B/\1C/ }' study/cs/biasmirror_1.spice > "$d/biasmirror_1.spice"
-[ "$(grep -Ec '\sVBP\s+VBP\s+VPWR' "$d/biasmirror_1.spice")" = 3 ]
+python3 - "$BUILD/ext/$m.pex.spice" "$d/$m.pex.spice" <<'PY'
+import re, sys
+out, n = [], 0
+for line in open(sys.argv[1]):
+    out.append(line)
+    f = line.split()
+    if len(f) > 5 and f[0][0] in "xX" and "pfet" in f[5] and f[1] == f[2] == "VBP" and f[3] == "VPWR":
+        out += [f[0] + "B " + line.split(None, 1)[1], f[0] + "C " + line.split(None, 1)[1]]
+        n += 1
+assert n, "no diode pfet found"
+open(sys.argv[2], "w").write("".join(out))
+PY
 exec bash tests/checks/expect_fail.sh -p "IB .*FAIL" -- \
-  python3 tests/checks/size_mirror.py "$d/biasmirror_1.spice" study/cs/cs_inv_1.sized.spice
+  python3 tests/checks/size_mirror.py "$d/$m.pex.spice" "$BUILD/ext/$g.pex.spice" "cells/$g/$g.spice"

@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Static Vx of a sized CS-CMOS gate at tt and ss against the band and the condition
-Vx <= |VT1| + VT2 (+10 mV) predicted in build/reports/size_<cell>.md. Inputs that are high
-are driven by a sized cs_inv_1 (a real CS-CMOS high level ~Vx, not VDD), biased from
-biasmirror_1 at its IREF.
-usage: size_vx.py REPORT.md SIZED_GATE.spice DRIVER_INV.sized.spice MIRROR.spice"""
+"""Static Vx of a CS-CMOS gate at tt and ss against the band and the condition
+Vx <= |VT1| + VT2 (+10 mV) predicted in build/reports/size_<cell>.md. The gate, the driver
+and the mirror may be schematics or extracted netlists (ports are read from each .subckt
+line; node X is the drain of the pfet whose gate is VBP, i.e. M5). Inputs that are high are
+driven by a CS-CMOS inverter (a real CS high level ~Vx, not VDD); everything is biased from
+one biasmirror_1 fed its IREF.
+usage: size_vx.py REPORT.md GATE.spice DRIVER_INV.spice MIRROR.spice"""
 import os, re, subprocess, sys, tempfile
 
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010  # simulator/step tolerance above the condition
+SUPPLIES = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
+# IREF is stated in the mirror's hand schematic (the netlist given may be extracted).
+MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
 
 
 def die(msg):
@@ -22,8 +27,16 @@ def subckt(path):
     m = re.search(r"^\.subckt\s+(\S+)\s+([^\n]*)", t, re.M | re.I)
     if not m:
         die(f"{path}: no .subckt")
-    body = t[m.start():]
-    return m.group(1), m.group(2).split(), t
+    return m.group(1), [p for p in m.group(2).split() if "=" not in p], t
+
+
+def m5_drain(path, text):
+    """X: the non-VPWR diffusion of the pfet gated by VBP (M5 or one of its fingers)."""
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "xXmM" and "pfet" in f[5] and f[2] == "VBP":
+            return f[3] if f[1] == "VPWR" else f[1]
+    die(f"{path}: no pfet with its gate on VBP (M5)")
 
 
 def main():
@@ -42,20 +55,31 @@ def main():
     gname, gports, gtext = subckt(gate)
     dname, dports, dtext = subckt(drv)
     mname, mports, mtext = subckt(mir)
-    iref = float(re.search(r"mirror-iref:\s*([0-9.]+)u", mtext).group(1)) * 1e-6
-    xnode = re.search(r"^XM5\s+(\S+)", gtext, re.M).group(1)
-    sup = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
-    sig = [p for p in gports if p not in sup]
-    out = re.search(r"^XM3\s+\S+\s+(\S+)", gtext, re.M).group(1)
+    m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(MIRROR_SCHEMATIC).read())
+    if not m:
+        die(f"{MIRROR_SCHEMATIC}: no 'mirror-iref:' header")
+    iref = float(m.group(1)) * 1e-6
+    xnode = m5_drain(gate, gtext)
+    m = re.search(r"output `(\S+)`", open(rep).read())
+    if not m:
+        die(f"{rep}: no output named")
+    out = m.group(1)
+    sig = [p for p in gports if p not in SUPPLIES]
+    if out not in sig:
+        die(f"{gate}: output {out} is not a port")
     ins = [p for p in sig if p != out]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         for cname, (sec, temp, vdd) in CORNERS.items():
             d = [f"* size_vx {gname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}",
-                 gtext.split(".subckt", 1)[0] and "", mtext, dtext if dname != gname else "", gtext,
-                 f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref}", f"Xbm iref vbp 0 0 vdd vdd {mname}",
-                 f"Xdrv 0 hi 0 0 vdd vdd vbp {dname}"]
+                 mtext, dtext if dname != gname else "", gtext,
+                 f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref}",
+                 f"Xbm " + " ".join({"IREF": "iref", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd",
+                                      "VBP": "vbp"}[p] for p in mports) + f" {mname}",
+                 # the driver inverter: input low, output high at its own Vx
+                 f"Xdrv " + " ".join({"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "VBP": "vbp",
+                                      "A": "0", "Y": "hi"}[p] for p in dports) + f" {dname}"]
             pr = []
             for r in range(1 << len(ins)):
                 conn = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "VBP": "vbp", out: f"y{r}"}

@@ -152,6 +152,7 @@ CellInfo load_cell(const std::string& cells_dir, const std::string& ext_dir, con
         for (auto* t : {&d.d, &d.g, &d.s}) if (*t == "VBP") c.uses_vbp = true;
     }
     c.sequential = feedback_loop(sc);
+    if (c.uses_vbp) return c;  // biased from VBP: no bias bench yet, left out by shchar (named)
 
     std::string sch_text, func_text, pex_text;
     read_text(c.schematic, sch_text);

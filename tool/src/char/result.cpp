@@ -11,9 +11,11 @@
 namespace sh::chr {
 namespace {
 
+// Full precision: a Liberty written from cached results must equal one written from a
+// fresh run (seven digits here once moved the fifth printed digit in the Liberty files).
 std::string num(double v) {
     char b[32];
-    std::snprintf(b, sizeof b, "%.6e", v);
+    std::snprintf(b, sizeof b, "%.17g", v);
     return b;
 }
 

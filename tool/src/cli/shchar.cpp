@@ -68,6 +68,11 @@ int main(int argc, char** argv) {
             CellInfo c = load_cell(opt["cells"], opt["ext"], opt["lef"], n);
             // Flops (an `ff` line) get the flop benches; other state-holding cells have no
             // bench: left out of the Liberty files (named in their header), never silently.
+            if (c.uses_vbp) {
+                std::printf("shchar: warning: %s not characterised: biased from VBP (no bias bench yet)\n", n.c_str());
+                skipped.push_back(n);
+                continue;
+            }
             if (!c.sequential.empty() && !c.is_flop) {
                 std::printf("shchar: warning: %s not characterised: sequential (%s)\n", n.c_str(), c.sequential.c_str());
                 skipped.push_back(n);

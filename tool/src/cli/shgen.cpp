@@ -4,7 +4,7 @@
 //   shgen cell [options] SCHEMATIC OUT.mag one cell's .mag from its hand schematic
 //   shgen lef OUT.lef MACRO.lef...         library LEF from per-cell MACRO files (cell --lef)
 //   shgen bench OUT.md SCHEMATIC...        generation statistics per cell (make bench-gen)
-// Test-only options of `cell`: --plant-cut NET, --no-sharing, --no-seed,
+// Test-only options of `cell`: --plant-cut NET, --plant-no-vbp-contact, --no-sharing, --no-seed,
 // --route-budget S (CP-SAT deterministic seconds).
 #include <chrono>
 #include <cmath>
@@ -28,7 +28,7 @@ namespace {
 const char* kSite = "unitsh12t";
 
 int usage() {
-    std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--plant-cut NET] [--no-sharing] [--no-seed] "
+    std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--plant-cut NET] [--plant-no-vbp-contact] [--no-sharing] [--no-seed] "
                  "[--route-budget S] SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
     return 2;
 }
@@ -80,8 +80,10 @@ int main(int argc, char** argv) {
                 std::string a = argv[i];
                 if (a == "--plant-cut" && i + 1 < argc) opt.plant_cut = argv[++i];
                 else if (a == "--no-sharing") opt.no_sharing = true;
+                else if (a == "--plant-no-vbp-contact") opt.plant_no_vbp_contact = true;
                 else if (a == "--no-seed") opt.route_seed = false;
                 else if (a == "--route-budget" && i + 1 < argc) opt.route_det_limit = std::stod(argv[++i]);
+                else if (a == "--place-budget" && i + 1 < argc) opt.place_det_limit = std::stod(argv[++i]);
                 else if (a == "--lef" && i + 1 < argc) lef_out = argv[++i];
                 else if (a.rfind("--", 0) == 0) return usage();
                 else pos.push_back(a);

@@ -1,5 +1,5 @@
 // shsize: sizes a CS-CMOS gate (M3, M4, M5) so that its static Vx sits on |VT1| + VT2.
-//   shsize --mirror MIRROR.spice --work DIR --report OUT.md [--sized OUT.spice] [--lib SPICE_LIB] GATE.spice
+//   shsize --mirror MIRROR.spice --work DIR --report OUT.md [--sized OUT.spice [--name CELL]] [--lib SPICE_LIB] GATE.spice
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -36,7 +36,7 @@ int main(int argc, char** argv) {
         else gate = a;
     }
     if (gate.empty() || !opt.count("mirror") || !opt.count("work") || !opt.count("report")) {
-        std::cerr << "usage: shsize --mirror MIRROR.spice --work DIR --report OUT.md [--sized OUT.spice] [--lib LIB] GATE.spice\n";
+        std::cerr << "usage: shsize --mirror MIRROR.spice --work DIR --report OUT.md [--sized OUT.spice [--name CELL]] [--lib LIB] GATE.spice\n";
         return 2;
     }
     try {
@@ -54,7 +54,7 @@ int main(int argc, char** argv) {
         fs::create_directories(so.work);
         auto r = sh::size::size_gate(g, m, so);
         write_atomic(opt["report"], sh::size::report_md(g, m, r));
-        if (opt.count("sized")) write_atomic(opt["sized"], sh::size::sized_schematic(g, r));
+        if (opt.count("sized")) write_atomic(opt["sized"], sh::size::sized_schematic(g, r, opt.count("name") ? opt["name"] : ""));
     } catch (const std::exception& e) {
         std::cerr << "shsize: " << e.what() << "\n";
         return 1;

@@ -24,7 +24,6 @@ using tmpl::Template;
 constexpr long kHalf = Template::kCut / 2;   // half a licon/mcon cut
 constexpr long kNDiffBottom = 360;           // n diffusion grows up from here
 constexpr long kPDiffTop = 3380;             // p diffusion grows down from here (contacts up to track 9)
-constexpr long kHalfGate = 75;               // L = 0.15
 constexpr long kLiHalf = 85;                 // li1 node: 0.17 square
 constexpr long kM1Half = 70;                 // met1 wire: 0.14 wide
 constexpr long kLiEnd = kHalf + 80;          // li.5: li1 past the last licon
@@ -52,7 +51,7 @@ struct Column {            // a diffusion column of one row
 }  // namespace
 
 Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions& opt, SynthReport* rep) {
-    place::RowLimits lim{t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min};
+    place::RowLimits lim{t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min, t.rules.nm("licon.11")};
     for (auto& d : sc.devices) {
         if (d.type == netlist::DevType::nfet && d.b != "VNB") fail(sc.name, "nfet " + d.name + " body is not VNB");
         if (d.type == netlist::DevType::pfet && d.b != "VPB") fail(sc.name, "pfet " + d.name + " body is not VPB");
@@ -83,7 +82,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         const auto& u = units[i];
         const auto& p = pl.at[i];
         const int r = static_cast<int>(u.row);
-        const int cl = p.col - 1, cr = p.col + 1;
+        const int cl = p.col - u.h, cr = p.col + u.h;
         for (auto [cc, net] : {std::pair{cl, p.left_net(u)}, std::pair{cr, p.right_net(u)}}) {
             auto& k = col[r][cc];
             if (k.units && k.net != net) fail(sc.name, "placement put two nets on one diffusion column");
@@ -114,7 +113,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     for (size_t i = 0; i < units.size(); ++i) {
         const auto& u = units[i];
         const int r = static_cast<int>(u.row);
-        const int cl = pl.at[i].col - 1, cr = cl + 2;
+        const int cl = pl.at[i].col - u.h, cr = pl.at[i].col + u.h;
         long x1 = col_x(cl), x2 = col_x(cr);
         if (col[r][cl].units == 1) x1 -= kHalf + tmpl::kDiffEncLicon.nm;  // island end
         if (col[r][cr].units == 1) x2 += kHalf + tmpl::kDiffEncLicon.nm;
@@ -124,6 +123,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     }
 
     // Contacted columns become li1 straps.
+    std::vector<int> vbp_mcons;  // columns with an mcon onto the VBP track
     route::Problem rp;
     rp.cell = sc.name;
     rp.cols = 2 * sites;
@@ -134,10 +134,11 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         if (!is_rail(p) && p != "VBP" && p != "VPB" && p != "VNB") rp.ports.insert(p);
     for (int r = 0; r < 2; ++r)
         for (auto& [cc, k] : col[r]) {
-            const bool need = is_rail(k.net) || rp.ports.count(k.net) || terminals[k.net] >= 2;
+            const bool need = is_rail(k.net) || rp.ports.count(k.net) || terminals[k.net] >= 2 || k.net == "VBP";
             if (!need) continue;
             if (r == 0 && k.net == "VPWR") fail(sc.name, "nfet diffusion on VPWR is not supported by the template");
-            if (r == 1 && k.net == "VGND") fail(sc.name, "pfet diffusion on VGND is not supported by the template");
+            if (r == 0 && k.net == "VBP" && std::none_of(col[1].begin(), col[1].end(), [](auto& e) { return e.second.net == "VBP"; }))
+                fail(sc.name, "nfet diffusion on VBP needs a pfet diffusion on VBP to reach the track");
             int lo = 99, hi = -1;
             for (int tr = route::kLiTrackLo; tr <= 9; ++tr) {
                 const long y = track_y(tr);
@@ -149,7 +150,11 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
                 }
             }
             if (hi < 0) fail(sc.name, "a diffusion of net " + k.net + " is too narrow for a contact");
-            rp.straps.push_back({k.net, cc, lo, hi, k.net == "VGND", k.net == "VPWR"});
+            // A p column on VGND runs down to the rail (the placer keeps gates off its sides);
+            // a p column on VBP runs up to the VBP track, where an mcon joins it.
+            const bool p_vbp = r == 1 && k.net == "VBP";
+            rp.straps.push_back({k.net, cc, lo, p_vbp ? route::kLiTrackHi : hi, k.net == "VGND", k.net == "VPWR"});
+            if (p_vbp) vbp_mcons.push_back(cc);
             for (int tr = lo; tr <= hi; ++tr)
                 c.add(r == 0 ? Layer::ndiffc : Layer::pdiffc, {col_x(cc) - kHalf, track_y(tr) - kHalf, col_x(cc) + kHalf, track_y(tr) + kHalf});
         }
@@ -159,6 +164,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     all_diff.insert(all_diff.end(), diffs[1].begin(), diffs[1].end());
     struct Piece { int slot; int unit_n = -1, unit_p = -1; };
     std::vector<Piece> pieces;
+    std::vector<std::pair<int, int>> vbp_stubs;  // VBP gate column, contact track
     for (auto& [s, sg] : slot_gates) {
         const int cg = s;
         auto legal = [&](int tr) {
@@ -168,6 +174,19 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         };
         std::vector<int> tracks;
         for (int tr = 1; tr <= 9; ++tr) if (legal(tr)) tracks.push_back(tr);
+        // A gate on VBP: contact below its p diffusion, li1 straight up the gate column to the
+        // VBP track (only long gates leave room between their contact columns), mcon there.
+        // It is a one-terminal strap of its own net for the router (fixed metal to keep clear of).
+        if ((sg.p >= 0 && units[sg.p].gate == "VBP") || (sg.n >= 0 && units[sg.n].gate == "VBP")) {
+            if (sg.n >= 0 || units[sg.p].h < 2)
+                fail(sc.name, "a VBP gate must be a pfet with L >= 0.3 alone in its column");
+            if (tracks.empty()) fail(sc.name, "VBP gate at column " + std::to_string(cg) + " has no contact track");
+            const int tr = tracks.back();
+            vbp_stubs.push_back({cg, tr});
+            rp.straps.push_back({"VBP~" + std::to_string(vbp_stubs.size()), cg, tr, route::kLiTrackHi, false, false});
+            vbp_mcons.push_back(cg);
+            continue;
+        }
         if (sg.n >= 0 && sg.p >= 0 && units[sg.n].gate == units[sg.p].gate) {
             rp.gates.push_back({units[sg.n].gate, cg, tracks, -1, false});
             pieces.push_back({s, sg.n, sg.p});
@@ -207,17 +226,29 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         sol.m1.erase(opt.plant_cut); sol.m1_edges.erase(opt.plant_cut); sol.via.erase(opt.plant_cut);
     }
 
-    // Poly: gate columns and contact pads.
+    // Poly: gate columns (as wide as the gate is long) and contact pads.
     const long endcap = t.rules.nm("poly.8");
+    for (auto [cg, tr] : vbp_stubs) pieces.push_back({cg, -1, slot_gates[cg].p});
     for (size_t k = 0; k < pieces.size(); ++k) {
         const auto& pc = pieces[k];
-        const long x = col_x(pc.slot), y = track_y(sol.gate_track[k]);
-        long y1 = y - kPolyPadHalfH, y2 = y + kPolyPadHalfH;
-        if (pc.unit_n >= 0) y1 = std::min(y1, kNDiffBottom - endcap);
-        if (pc.unit_p >= 0) y2 = std::max(y2, kPDiffTop + endcap);
-        c.add(Layer::poly, {x - kHalfGate, y1, x + kHalfGate, y2});
+        const bool stub = k >= rp.gates.size();
+        const long x = col_x(pc.slot), y = track_y(stub ? vbp_stubs[k - rp.gates.size()].second : sol.gate_track[k]);
+        const long ln = pc.unit_n >= 0 ? units[pc.unit_n].l_nm : 0, lp = pc.unit_p >= 0 ? units[pc.unit_p].l_nm : 0;
+        if (ln == 0 || lp == 0 || ln == lp) {  // one gate length: one poly column through the pad
+            const long half = std::max(ln, lp) / 2;
+            long y1 = y - kPolyPadHalfH, y2 = y + kPolyPadHalfH;
+            if (ln) y1 = std::min(y1, kNDiffBottom - endcap);
+            if (lp) y2 = std::max(y2, kPDiffTop + endcap);
+            c.add(Layer::poly, {x - half, y1, x + half, y2});
+        } else {  // each row's gate body as wide as its own L, from its end cap to the pad centre
+            const long hn = ln / 2, hp = lp / 2;
+            c.add(Layer::poly, {x - hn, std::min(y - kPolyPadHalfH, kNDiffBottom - endcap), x + hn, y});
+            c.add(Layer::poly, {x - hp, y, x + hp, std::max(y + kPolyPadHalfH, kPDiffTop + endcap)});
+        }
         c.add(Layer::poly, {x - kPolyPadHalfW, y - kPolyPadHalfH, x + kPolyPadHalfW, y + kPolyPadHalfH});
-        c.add(Layer::polycont, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
+        // Test-only damage: the first VBP gate loses its only poly contact (LVS must see it).
+        if (!(stub && opt.plant_no_vbp_contact && k == rp.gates.size()))
+            c.add(Layer::polycont, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
         c.add(Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf});
     }
 
@@ -233,7 +264,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         if (s.to_rail_above) y2 = Template::kHeight;
         put(s.net, Layer::locali, {col_x(s.c) - kLiHalf, y1, col_x(s.c) + kLiHalf, y2});
     }
-    for (size_t k = 0; k < pieces.size(); ++k) {
+    for (size_t k = 0; k < rp.gates.size(); ++k) {
         const long x = col_x(rp.gates[k].c), y = track_y(sol.gate_track[k]);
         net_shapes[rp.gates[k].net].push_back({Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf}});
     }
@@ -257,6 +288,14 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             c.add(Layer::viali, node_rect(v, kHalf));
             put(net, Layer::metal1, {col_x(v.c) - kM1PadHalfW, track_y(v.t) - kM1PadHalfH, col_x(v.c) + kM1PadHalfW, track_y(v.t) + kM1PadHalfH});
         }
+
+    // mcon and met1 pad joining VBP li1 (stubs and p diffusion straps) to the VBP track.
+    for (int cc : vbp_mcons) {
+        const long x = col_x(cc), y = track_y(route::kLiTrackHi);
+        if (y != t.vbp_y) fail(sc.name, "VBP track is not on li1 track " + std::to_string(route::kLiTrackHi));
+        c.add(Layer::viali, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
+        c.add(Layer::metal1, {x - kM1PadHalfW, y - kM1PadHalfH, x + kM1PadHalfW, y + kM1PadHalfH});
+    }
 
     // Same-net shapes closer than the spacing rule (a detour beside a strap end)
     // would leave a notch: fill the gap between them.
@@ -338,7 +377,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         c.pins.push_back(pin);
         double gate_area = 0, diff_area = 0;
         for (auto& u : units) {
-            if (u.gate == port) gate_area += u.w_nm * 1e-3 * 0.15;
+            if (u.gate == port) gate_area += u.w_nm * 1e-3 * u.l_nm * 1e-3;
             if (u.left == port || u.right == port) diff_area += u.w_nm * 1e-3 * 0.29;
         }
         if (gate_area > 0) c.gate_area.emplace_back(port, gate_area);

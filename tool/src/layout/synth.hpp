@@ -22,6 +22,7 @@ struct SynthOptions {
     bool route_seed = true;      // seed routing with the constructive router
     bool no_sharing = false;     // test-only: forbid diffusion sharing (the Euler check must catch it)
     std::string plant_cut;       // test-only: drop the routed metal of this net
+    bool plant_no_vbp_contact = false;  // test-only: the first VBP gate loses its poly contact
 };
 
 Cell synthesize(const netlist::Subckt& sc, const tmpl::Template& t, const SynthOptions& opt = {}, SynthReport* rep = nullptr);

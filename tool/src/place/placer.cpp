@@ -13,6 +13,8 @@
 
 namespace sh::place {
 
+constexpr int kColNm = 230;  // gate column pitch
+
 using operations_research::sat::BoolVar;
 using operations_research::sat::CpModelBuilder;
 using operations_research::sat::CpSolverStatus;
@@ -24,34 +26,46 @@ using netlist::is_rail;
 Placement place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt) {
     const int U = static_cast<int>(units.size());
     if (U == 0) throw std::runtime_error(cell + ": no devices to place");
-    int count[2] = {0, 0};
-    for (auto& u : units) ++count[static_cast<int>(u.row)];
-    // First gate at column 3 keeps diffusion half a diff/tap.3 from the cell edge;
-    // the right edge needs 2 * sites >= last gate column + 3 for the same reason.
-    const int cmax = 3 + 5 * std::max(count[0], count[1]);
+    // First gate at column h + 2 keeps diffusion half a diff/tap.3 from the cell edge;
+    // the right edge needs 2 * sites >= last gate column + h + 2 for the same reason.
+    int span[2] = {0, 0};
+    bool any_long = false;
+    for (auto& u : units) {
+        span[static_cast<int>(u.row)] += 2 * u.h + 3;
+        any_long = any_long || u.h > 1;
+    }
+    // A long gate keeps the other row's gates away from its columns, so with long gates the
+    // two rows may need to sit side by side rather than stacked.
+    const int cmax = 3 + (any_long ? span[0] + span[1] : std::max(span[0], span[1]));
     CpModelBuilder m;
     std::vector<IntVar> pos;
     std::vector<BoolVar> flip;
     for (int i = 0; i < U; ++i) {
-        pos.push_back(m.NewIntVar({3, cmax}));
+        pos.push_back(m.NewIntVar({units[i].h + 2, cmax}));
         flip.push_back(m.NewBoolVar());
     }
     const int smax = (cmax + 4) / 2;
     IntVar width = m.NewIntVar({3, smax});
-    for (int i = 0; i < U; ++i) m.AddLessOrEqual(pos[i] + 3, LinearExpr(width) * 2);
+    for (int i = 0; i < U; ++i) m.AddLessOrEqual(pos[i] + units[i].h + 2, LinearExpr(width) * 2);
     std::vector<BoolVar> has_left(U);
     std::vector<std::vector<BoolVar>> left_partners(U);
     for (int i = 0; i < U; ++i)
         for (int j = i + 1; j < U; ++j) {
             if (units[i].row != units[j].row) {
-                m.AddNotEqual(pos[i], pos[j] + 1);  // poly of the two rows would come within poly.2
-                m.AddNotEqual(pos[j], pos[i] + 1);
+                // Poly of the two rows: gate bodies closer than poly.2 are not allowed.
+                for (int d = 1; d * kColNm < opt.poly_space_nm + (units[i].l_nm + units[j].l_nm) / 2; ++d) {
+                    m.AddNotEqual(pos[i], pos[j] + d);
+                    m.AddNotEqual(pos[j], pos[i] + d);
+                }
+                // A long gate shares its column with no gate of the other row.
+                if ((units[i].h > 1 || units[j].h > 1) && units[i].gate != units[j].gate) m.AddNotEqual(pos[i], pos[j]);
                 continue;
             }
+            const int hh = units[i].h + units[j].h;  // gate to gate when sharing diffusion
             BoolVar before = m.NewBoolVar();  // i left of j
-            m.AddGreaterOrEqual(pos[j], pos[i] + 2).OnlyEnforceIf(before);
-            m.AddGreaterOrEqual(pos[i], pos[j] + 2).OnlyEnforceIf(before.Not());
-            for (int d : {3, 4}) {
+            m.AddGreaterOrEqual(pos[j], pos[i] + hh).OnlyEnforceIf(before);
+            m.AddGreaterOrEqual(pos[i], pos[j] + hh).OnlyEnforceIf(before.Not());
+            for (int d : {hh + 1, hh + 2}) {
                 m.AddNotEqual(pos[j], pos[i] + d);
                 m.AddNotEqual(pos[i], pos[j] + d);
             }
@@ -61,8 +75,9 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
             if (i == j || units[i].row != units[j].row) continue;
             // a: unit j stands right next to unit i, sharing diffusion.
             BoolVar a = m.NewBoolVar();
-            m.AddEquality(pos[j], pos[i] + 2).OnlyEnforceIf(a);
-            m.AddNotEqual(pos[j], pos[i] + 2).OnlyEnforceIf(a.Not());
+            const int hh = units[i].h + units[j].h;
+            m.AddEquality(pos[j], pos[i] + hh).OnlyEnforceIf(a);
+            m.AddNotEqual(pos[j], pos[i] + hh).OnlyEnforceIf(a.Not());
             if (units[i].w_nm != units[j].w_nm || opt.no_sharing) { m.FixVariable(a, false); continue; }
             for (int fi = 0; fi < 2; ++fi)
                 for (int fj = 0; fj < 2; ++fj) {
@@ -90,8 +105,8 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
     for (int i = 0; i < U; ++i) {
         const Unit& u = units[i];
         terms[u.gate].push_back(LinearExpr(pos[i]));
-        terms[u.left].push_back(pos[i] - 1 + 2 * flip[i]);
-        terms[u.right].push_back(pos[i] + 1 - 2 * flip[i]);
+        terms[u.left].push_back(pos[i] - u.h + 2 * u.h * flip[i]);
+        terms[u.right].push_back(pos[i] + u.h - 2 * u.h * flip[i]);
     }
     LinearExpr wiring;
     std::vector<std::pair<IntVar, IntVar>> spans;
@@ -161,6 +176,38 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
         }
         if (units[i].w_nm > opt.narrow_w_nm) m.FixVariable(split[i], false);
     }
+    // A p diffusion column on VGND reaches the rail through a li1 strap down the whole cell
+    // (crossing the n row and the poly-contact band): no gate within one column of it, so
+    // no poly pad touches the strap, and the n row holds only VGND (or nothing) there.
+    for (int i = 0; i < U; ++i) {
+        const Unit& u = units[i];
+        if (u.row != Row::p) continue;
+        for (int side = 0; side < 2; ++side) {  // 0: the unit's `left` net, 1: its `right`
+            if ((side ? u.right : u.left) != "VGND") continue;
+            if (u.h < 2)
+                throw std::runtime_error(cell + ": pfet " + u.device + " on VGND needs L >= 0.3 (its poly contact would touch the VGND strap)");
+            // Column of that terminal: pos -/+ h, mirrored by flip.
+            for (int fl = 0; fl < 2; ++fl) {
+                const int sgn = (side == 0) == (fl == 0) ? -1 : 1;
+                BoolVar when = fl ? flip[i] : flip[i].Not();
+                LinearExpr x = pos[i] + sgn * u.h;
+                for (int k = 0; k < U; ++k) {
+                    if (k == i) continue;
+                    BoolVar right = m.NewBoolVar();
+                    m.AddGreaterOrEqual(pos[k], x + 2).OnlyEnforceIf({when, right});
+                    m.AddLessOrEqual(pos[k], x - 2).OnlyEnforceIf({when, right.Not()});
+                    if (units[k].row != Row::n) continue;
+                    for (int fk = 0; fk < 2; ++fk)
+                        for (int sk = 0; sk < 2; ++sk) {
+                            const Unit& v = units[k];
+                            if ((sk ? v.right : v.left) == "VGND") continue;
+                            const int sg = (sk == 0) == (fk == 0) ? -1 : 1;
+                            m.AddNotEqual(pos[k] + sg * v.h, x).OnlyEnforceIf({when, fk ? flip[k] : flip[k].Not()});
+                        }
+                }
+            }
+        }
+    }
     // Earlier placements that could not be routed.
     for (auto& bad : opt.exclude) {
         std::vector<BoolVar> differs;
@@ -189,7 +236,10 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
     Placement pl;
     pl.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
-        throw std::runtime_error(cell + ": placement found no solution in " + std::to_string(opt.time_limit_s) + " s");
+        throw std::runtime_error(cell + (resp.status() == CpSolverStatus::INFEASIBLE
+                                             ? std::string(": placement is infeasible (no legal placement exists)")
+                                             : ": placement found no solution within its deterministic budget of " +
+                                                   std::to_string(opt.deterministic_limit)));
     pl.optimal = resp.status() == CpSolverStatus::OPTIMAL;
     if (pl.solve_seconds >= opt.time_limit_s)
         throw std::runtime_error(cell + ": placement stopped on the wall-clock limit; the result would not be reproducible");

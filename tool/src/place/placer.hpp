@@ -37,6 +37,7 @@ struct PlaceOptions {
     int min_sites = 0;                        // widen the cell on a retry
     bool no_sharing = false;                  // test-only: every finger its own island
     int max_density = 5;                      // nets crossing any column cut
+    long poly_space_nm = 210;                 // poly.2
 };
 
 // Throws "<cell>: <cause>" when no placement is found in the time limit.

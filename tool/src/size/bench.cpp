@@ -102,7 +102,11 @@ std::vector<std::vector<StaticPoint>> static_points(const CsGate& g, const Mirro
     o << subckt_text(m.sub, "mirror");
     for (size_t v = 0; v < variants.size(); ++v) o << subckt_text(g.sub, "var" + std::to_string(v), variants[v]);
     o << "Vdd vdd 0 " << fmt(k.vdd) << "\nIref vdd iref " << fmt(m.iref) << "\n";
-    o << "Xbm iref vbp 0 0 vdd vdd mirror\n";
+    o << "Xbm";  // ports by name: the mirror cell's port order is its own
+    const std::map<std::string, std::string> bm{{"IREF", "iref"}, {"VBP", "vbp"}, {"VGND", "0"},
+                                                {"VNB", "0"},       {"VPB", "vdd"}, {"VPWR", "vdd"}};
+    for (auto& p : m.sub.ports) o << " " << bm.at(p);
+    o << " mirror\n";
     // One supply ammeter per instance gives IB (the only static current path is M5).
     for (size_t v = 0; v < variants.size(); ++v)
         for (unsigned r = 0; r < rows; ++r) {

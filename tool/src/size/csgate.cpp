@@ -104,6 +104,7 @@ Mirror read_mirror(const std::string& path) {
     if (!found) throw std::runtime_error(path + ": no diode-connected pfet VPWR->VBP");
     for (const char* p : {"IREF", "VBP", "VGND", "VNB", "VPB", "VPWR"})
         if (!m.sub.has_port(p)) throw std::runtime_error(path + std::string(": port ") + p + " missing");
+    if (m.sub.ports.size() != 6) throw std::runtime_error(path + ": ports other than IREF VBP VGND VNB VPB VPWR");
     return m;
 }
 

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <regex>
 #include <sstream>
+#include <tuple>
 
 namespace sh::size {
 namespace {
@@ -50,24 +51,33 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
     o << "\n## Bias current and M5\n\nIB = " << f("%.1f", g.ib * 1e6) << " uA (chosen in the schematic header `cs-ib`, "
       << "with its justification there). The bias mirror's diode " << m.diode_dev().name << " is "
       << geom({m.diode_dev().w_um, m.diode_dev().l_um}) << " at IREF = " << f("%.1f", m.iref * 1e6)
-      << " uA; M5 mirrors it at the same L, W5 = W_diode * IB / IREF: M5 = **" << geom(r.m5) << "**.\n\n"
-      << "## Sizing M3 and M4 (at tt)\n\nStatic operating points of the whole gate (inputs at 0 / VDD, biased from\n"
+      << " uA; M5 mirrors it at the same L. W5 starts at W_diode * IB / IREF and is widened until the gate draws\n"
+      << "IB at tt in its sized static states (mean of both): the condition leaves M5 only VDD - Vx of headroom\n"
+      << "(" << f("%.2f", r.vt[0].vdd - r.vt[0].vx_target) << " V at tt), and M5's channel-length modulation against the diode (VSD = VSG) costs\n"
+      << "about 10 % of IB there. M5 = **" << geom(r.m5) << "**.\n\n"
+      << "## Sizing M3 and M4\n\nStatic operating points of the whole gate (inputs at 0 / VDD, biased from\n"
       << "biasmirror_1) for each candidate geometry; a fine sweep (0.01 um steps) inside the bracketing pair\n"
-      << "picks the geometry whose Vx is closest to the tt target " << f("%.3f", r.vt[0].vx_target) << " V.\n\n"
-      << "Admissible: IB >= 95 % of nominal (M5 still a current source; a weaker diode only raises Vx by pushing\n"
-      << "M5 into triode, which is no longer CS-CMOS). If the target lies beyond the admissible range, the\n"
-      << "closest admissible geometry is taken and the shortfall is reported below.\n\n"
+      << "picks the geometry whose Vx is closest to the target of the sizing corner.\n\n"
+      << "Each diode is sized at its **binding corner**: the corner where its state's Vx stands highest above\n"
+      << "that corner's own |VT1| + VT2. Above the condition the core crowbars during a transition (supply\n"
+      << "current spikes: the noise this family exists to remove); below it only hysteresis and delay are\n"
+      << "added. Sizing starts at tt and moves to the worst corner while any corner exceeds its target by more\n"
+      << "than 5 mV; so Vx sits on the condition at the binding corner and below it at the others.\n"
+      << "Binding corner: M3 (out low) " << K[r.corner3].name << ", M4 (out high) " << K[r.corner4].name << ".\n\n"
+      << "Admissible: IB >= 80 % of nominal (below that M5 is in triode and no longer a current source).\n\n"
+      << "Sweep at tt (first pass):\n\n"
       << "| candidate W/L | Vx out low, M3 = candidate (IB) | Vx out high, M4 = candidate (IB) |\n|---|---|---|\n";
     for (size_t i = 0; i < r.sweep3.size(); ++i)
         o << "| " << geom(r.sweep3[i].g) << " | " << f("%.3f", r.sweep3[i].vx) << " (" << f("%.2f", r.sweep3[i].ib * 1e6)
           << " uA) | " << f("%.3f", r.sweep4[i].vx) << " (" << f("%.2f", r.sweep4[i].ib * 1e6) << " uA) |\n";
-    o << "\nChosen: M3 = **" << geom(r.m3) << "** (Vx out low " << f("%.3f", r.tt_low) << " V), M4 = **" << geom(r.m4)
-      << "** (Vx out high " << f("%.3f", r.tt_high) << " V); tt target " << f("%.3f", r.vt[0].vx_target) << " V.\n";
-    for (auto [st, v] : {std::pair<const char*, double>{"out low", r.tt_low}, {"out high", r.tt_high}})
-        if (std::fabs(v - r.vt[0].vx_target) > 0.01)
-            o << "\n**Target not reached (" << st << "):** Vx = " << f("%.3f", v) << " V vs " << f("%.3f", r.vt[0].vx_target)
-              << " V. The headroom VDD - Vx left to M5 at the target is " << f("%.3f", r.vt[0].vdd - r.vt[0].vx_target)
-              << " V, less than M5 needs to stay saturated at this IB.\n";
+    o << "\nChosen: M3 = **" << geom(r.m3) << "** (Vx out low " << f("%.3f", r.tt_low) << " V at " << K[r.corner3].name
+      << ", target " << f("%.3f", r.vt[r.corner3].vx_target) << " V), M4 = **" << geom(r.m4) << "** (Vx out high "
+      << f("%.3f", r.tt_high) << " V at " << K[r.corner4].name << ", target " << f("%.3f", r.vt[r.corner4].vx_target)
+      << " V).\n";
+    for (auto [st, v, k] : {std::tuple<const char*, double, size_t>{"out low", r.tt_low, r.corner3}, {"out high", r.tt_high, r.corner4}})
+        if (std::fabs(v - r.vt[k].vx_target) > 0.01)
+            o << "\n**Target not reached (" << st << "):** Vx = " << f("%.3f", v) << " V vs " << f("%.3f", r.vt[k].vx_target)
+              << " V at " << K[k].name << ".\n";
     o << "\n## Vx of the sized gate\n\n"
       << "Input combinations with the output low: " << r.low_rows.size() << ", high: " << r.high_rows.size()
       << ". Predicted band per state and corner = the simulated Vx range over those combinations, widened by a\n"
@@ -86,8 +96,9 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
     }
     o << "\nBand over corners: out low " << f("%.3f", lmin - r.margin) << ".." << f("%.3f", lmax + r.margin)
       << " V, out high " << f("%.3f", hmin - r.margin) << ".." << f("%.3f", hmax + r.margin) << " V.\n\n"
-      << "Only tt is sized onto the condition; at ss and ff the table shows how far Vx moves from that corner's\n"
-      << "own target (the diode VGS and VT1+VT2 track the process only partly).\n\n"
+      << "Away from the binding corner Vx falls below that corner's own target: the diode's VGS at IB and\n"
+      << "|VT1| + VT2 do not track across corners (at ss the diode loses mobility at 100 C while the VTs fall).\n"
+      << "The high output level equals Vx out high, so it is lowest at ff.\n\n"
       << "## Data\n\n```size-data\n";
     o << "cell " << c << "\nmargin " << f("%.4f", r.margin) << "\n";
     o << "size M3 " << g.dev("M3").name << " " << geom(r.m3) << "\nsize M4 " << g.dev("M4").name << " " << geom(r.m4)
@@ -102,8 +113,11 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
     return o.str();
 }
 
-std::string sized_schematic(const CsGate& g, const SizeResult& r) {
+std::string sized_schematic(const CsGate& g, const SizeResult& r, const std::string& name) {
     std::string t = g.text;
+    if (!name.empty())
+        t = std::regex_replace(t, std::regex("^(\\.subckt\\s+)" + g.sub.name + "\\b", std::regex::multiline | std::regex::icase),
+                               "$1" + name);
     auto set = [&](const std::string& dev, const Geom& gm) {
         std::regex re("(^" + dev + "\\s[^\\n]*?)\\bw=\\S+\\s+l=\\S+", std::regex::multiline | std::regex::icase);
         t = std::regex_replace(t, re, "$1w=" + f("%.2f", gm.w) + " l=" + f("%.2f", gm.l));
@@ -112,7 +126,8 @@ std::string sized_schematic(const CsGate& g, const SizeResult& r) {
     set(g.dev("M4").name, r.m4);
     set(g.dev("M5").name, r.m5);
     return "* GENERATED by shsize from " + g.sub.file + " (do not edit): M3 " + geom(r.m3) + ", M4 " + geom(r.m4) + ", M5 " +
-           geom(r.m5) + ", Vx target at tt " + f("%.3f", r.vt[0].vx_target) + " V.\n" + t;
+           geom(r.m5) + ", sized at " + chr::corners()[r.corner3].name + " (M3) and " + chr::corners()[r.corner4].name +
+           " (M4).\n" + t;
 }
 
 }  // namespace sh::size

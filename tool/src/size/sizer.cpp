@@ -50,14 +50,19 @@ double mean_ib(const std::vector<StaticPoint>& pts, const std::vector<unsigned>&
     return s / rows.size();
 }
 
-// The admissible geometry (M5 still a current source: IB >= kIbMin of nominal) whose Vx is
-// closest to the target.
-constexpr double kIbMin = 0.95;
+// The admissible geometry whose Vx is closest to the target. Admissible: IB >= kIbMin of
+// nominal. On SKY130 the target leaves M5 only VDD - Vx ~ 0.26 V at tt, and M5's channel-length
+// modulation alone costs ~10 % of IB there (L = 0.5 mirror, diode at VSD ~ 0.7 V); W5 is
+// widened afterwards to restore IB (step 4b). A candidate below 80 % means M5 is pushed into
+// triode, which no W5 correction makes a current source again.
+constexpr double kIbMin = 0.80;
+// W5 on a 0.04 um grid, so that it folds into equal fingers on the 5 nm grid (<= 1 % of IB).
+double round_w5(double w) { return std::round(w / 0.04) * 0.04; }
 size_t closest(const std::vector<double>& vx, const std::vector<double>& ib, double ib_nom, double target) {
     size_t b = vx.size();
     for (size_t i = 0; i < vx.size(); ++i)
         if (ib[i] >= kIbMin * ib_nom && (b == vx.size() || std::fabs(vx[i] - target) < std::fabs(vx[b] - target))) b = i;
-    if (b == vx.size()) throw std::runtime_error("no candidate keeps M5 in saturation (IB below 95 % of nominal everywhere)");
+    if (b == vx.size()) throw std::runtime_error("no candidate keeps M5 a current source (IB below 80 % of nominal everywhere)");
     return b;
 }
 
@@ -100,66 +105,110 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
                      cell.c_str(), K[c].name.c_str(), R.vt.back().vt1_at, R.vt.back().vsb1, R.vt.back().vt2,
                      R.vt.back().vx_target, el());
     }
-    const double target = R.vt[0].vx_target;  // sizing corner: tt (first)
 
     // 2. M5 mirrors the bias-mirror diode at the same L: W5 = Wd * IB / IREF.
     const auto& d = m.diode_dev();
-    R.m5 = {round2(d.w_um * g.ib / m.iref), d.l_um};
+    R.m5 = {round_w5(d.w_um * g.ib / m.iref), d.l_um};
     if (R.m5.w < 0.42) throw std::runtime_error(g.sub.file + ": IB too small for the mirror (W5 < 0.42 um)");
 
     auto variant = [&](const Geom& a3, const Geom& a4) {
         return Overrides{{g.dev("M3").name, a3}, {g.dev("M4").name, a4}, {g.dev("M5").name, R.m5}};
     };
-    // 3. Coarse sweep at tt: variant k has M3 = M4 = candidate k.
-    auto cand = coarse_candidates();
-    std::vector<Overrides> vars;
-    for (auto& c : cand) vars.push_back(variant(c, c));
-    auto pts = static_points(g, m, vars, K[0], o.work, cell + "_sweep", o.lib);
-    // Output state of each input combination, from the middle candidate.
-    const auto& mid = pts[cand.size() / 2];
-    for (unsigned r = 0; r < mid.size(); ++r)
-        (mid[r].vout > 0.5 * mid[r].vx ? R.high_rows : R.low_rows).push_back(r);
-    if (R.low_rows.empty() || R.high_rows.empty())
-        throw std::runtime_error(g.sub.file + ": output never low or never high in the static states");
-    std::vector<double> v3, v4, i3, i4;  // low state: M3 is the diode; high state: M4
-    for (auto& p : pts) {
-        v3.push_back(mean_vx(p, R.low_rows)), v4.push_back(mean_vx(p, R.high_rows));
-        i3.push_back(mean_ib(p, R.low_rows)), i4.push_back(mean_ib(p, R.high_rows));
+    auto mean_state = [&](const std::vector<StaticPoint>& p, bool low, bool ib) {
+        return ib ? mean_ib(p, low ? R.low_rows : R.high_rows) : mean_vx(p, low ? R.low_rows : R.high_rows);
+    };
+    // Output state of each input combination, from a mid-size variant at tt.
+    {
+        auto p = static_points(g, m, {variant({0.42, 0.5}, {0.42, 0.5})}, K[0], o.work, cell + "_states", o.lib)[0];
+        for (unsigned r = 0; r < p.size(); ++r) (p[r].vout > 0.5 * p[r].vx ? R.high_rows : R.low_rows).push_back(r);
+        if (R.low_rows.empty() || R.high_rows.empty())
+            throw std::runtime_error(g.sub.file + ": output never low or never high in the static states");
     }
-    std::fprintf(stderr, "%s: coarse sweep %zu geometries at tt done (%.1f s)\n", cell.c_str(), cand.size(), el());
-    for (size_t i = 0; i < cand.size(); ++i)
-        R.sweep3.push_back({cand[i], v3[i], i3[i]}), R.sweep4.push_back({cand[i], v4[i], i4[i]});
-    // Refine between the closest admissible candidate and its neighbour towards the target.
-    auto pair_of = [&](const std::vector<double>& v, const std::vector<double>& ib) {
+
+    // 3-4. Coarse then fine sweep at corner k: the geometry whose Vx in `low` (M3 the diode) or
+    // high (M4 the diode) state is closest to that corner's own target.
+    auto size_state = [&](size_t k, bool low, const std::string& tag, Geom other, bool keep_sweep, double* vx_at) {
+        const double target = R.vt[k].vx_target;
+        auto cand = coarse_candidates();
+        std::vector<Overrides> vars;
+        for (auto& c : cand) vars.push_back(variant(c, c));
+        auto pts = static_points(g, m, vars, K[k], o.work, cell + "_sweep_" + tag, o.lib);
+        std::vector<double> v, ib;
+        for (auto& p : pts) v.push_back(mean_state(p, low, false)), ib.push_back(mean_state(p, low, true));
+        if (keep_sweep) {  // the first pass's tt sweep goes into the report
+            auto& sw = low ? R.sweep3 : R.sweep4;
+            for (size_t i = 0; i < cand.size(); ++i) sw.push_back({cand[i], v[i], ib[i]});
+        }
         size_t c = closest(v, ib, g.ib, target);
         size_t nb = (v[c] > target) ? std::min(c + 1, v.size() - 1) : (c ? c - 1 : 0);  // Vx falls along the list
-        return refine(cand[std::min(c, nb)], cand[std::max(c, nb)]);
+        auto fine = refine(cand[std::min(c, nb)], cand[std::max(c, nb)]);
+        vars.clear();
+        for (auto& f : fine) vars.push_back(low ? variant(f, other) : variant(other, f));
+        pts = static_points(g, m, vars, K[k], o.work, cell + "_fine_" + tag, o.lib);
+        v.clear(), ib.clear();
+        for (auto& p : pts) v.push_back(mean_state(p, low, false)), ib.push_back(mean_state(p, low, true));
+        size_t b = closest(v, ib, g.ib, target);
+        *vx_at = v[b];
+        return fine[b];
     };
-    auto f3 = pair_of(v3, i3), f4 = pair_of(v4, i4);
+    // Vx per state and corner of the current sizing.
+    auto evaluate = [&](const std::string& tag) {
+        std::vector<std::future<std::vector<StaticPoint>>> fp;
+        for (size_t c = 0; c < K.size(); ++c)
+            fp.push_back(std::async(std::launch::async, [&, c] {
+                return static_points(g, m, {variant(R.m3, R.m4)}, K[c], o.work, cell + "_" + tag + "_" + K[c].name, o.lib)[0];
+            }));
+        std::vector<std::vector<StaticPoint>> out;
+        for (auto& f : fp) out.push_back(f.get());
+        return out;
+    };
 
-    // 4. Fine sweep (0.01 um steps), pick the closest admissible.
-    vars.clear();
-    size_t nf = std::max(f3.size(), f4.size());
-    for (size_t i = 0; i < nf; ++i) vars.push_back(variant(f3[std::min(i, f3.size() - 1)], f4[std::min(i, f4.size() - 1)]));
-    pts = static_points(g, m, vars, K[0], o.work, cell + "_fine", o.lib);
-    std::vector<double> w3, w4, j3, j4;
-    for (size_t i = 0; i < f3.size(); ++i) w3.push_back(mean_vx(pts[i], R.low_rows)), j3.push_back(mean_ib(pts[i], R.low_rows));
-    for (size_t i = 0; i < f4.size(); ++i) w4.push_back(mean_vx(pts[i], R.high_rows)), j4.push_back(mean_ib(pts[i], R.high_rows));
-    size_t c3 = closest(w3, j3, g.ib, target), c4 = closest(w4, j4, g.ib, target);
-    R.m3 = f3[c3];
-    R.m4 = f4[c4];
-    R.tt_low = w3[c3], R.tt_high = w4[c4];
-    std::fprintf(stderr, "%s: M3 %.2f/%.2f (Vx low %.3f), M4 %.2f/%.2f (Vx high %.3f), M5 %.2f/%.2f (%.1f s)\n", cell.c_str(),
-                 R.m3.w, R.m3.l, R.tt_low, R.m4.w, R.m4.l, R.tt_high, R.m5.w, R.m5.l, el());
+    // Each state's diode is sized at its binding corner: the corner where that state's Vx
+    // stands highest above the corner's own target (above it the core crowbars, below it only
+    // hysteresis and delay are added), so that no corner exceeds the condition. Start at tt;
+    // move to the worst corner while one exceeds by more than kExceed. M5 is widened after
+    // each step so that IB at tt is the chosen IB: the target leaves M5 little headroom and
+    // its channel-length modulation costs ~10 % of IB there.
+    constexpr double kExceed = 0.005;
+    R.m3 = R.m4 = {0.42, 0.5};
+    size_t k3 = 0, k4 = 0;
+    std::vector<std::vector<StaticPoint>> at;
+    for (int it = 0;; ++it) {
+        if (it >= 8) throw std::runtime_error(g.sub.file + ": sizing does not converge");
+        const std::string tag = std::to_string(it + 1);
+        double v3 = 0, v4 = 0;
+        // The two states side by side (each sweep holds the other diode at its last size).
+        auto f3 = std::async(std::launch::async, size_state, k3, true, "low" + tag, R.m4, it == 0, &v3);
+        auto f4 = std::async(std::launch::async, size_state, k4, false, "high" + tag, R.m3, it == 0, &v4);
+        R.m3 = f3.get();
+        R.m4 = f4.get();
+        std::fprintf(stderr, "%s: pass %d: M3 %.2f/%.2f (Vx low %.3f at %s), M4 %.2f/%.2f (Vx high %.3f at %s), M5 %.2f/%.2f (%.1f s)\n",
+                     cell.c_str(), it + 1, R.m3.w, R.m3.l, v3, K[k3].name.c_str(), R.m4.w, R.m4.l, v4, K[k4].name.c_str(),
+                     R.m5.w, R.m5.l, el());
+        at = evaluate("pass" + tag);
+        // 4b. W5 for the chosen IB at tt (mean over both states).
+        const double ib_tt = 0.5 * (mean_state(at[0], true, true) + mean_state(at[0], false, true));
+        const Geom w5{round_w5(R.m5.w * g.ib / ib_tt), R.m5.l};
+        size_t n3 = k3, n4 = k4;
+        double e3 = kExceed, e4 = kExceed;
+        for (size_t c = 0; c < K.size(); ++c) {
+            const double d3 = mean_state(at[c], true, false) - R.vt[c].vx_target;
+            const double d4 = mean_state(at[c], false, false) - R.vt[c].vx_target;
+            if (d3 > e3) e3 = d3, n3 = c;
+            if (d4 > e4) e4 = d4, n4 = c;
+        }
+        std::fprintf(stderr, "%s: pass %d: IB at tt %.2f uA; binding corners low %s, high %s\n", cell.c_str(), it + 1,
+                     ib_tt * 1e6, K[n3].name.c_str(), K[n4].name.c_str());
+        const bool w5_same = std::fabs(w5.w - R.m5.w) < 1e-9;
+        if (w5_same && n3 == k3 && n4 == k4) break;
+        R.m5 = w5, k3 = n3, k4 = n4;
+    }
+    R.corner3 = k3, R.corner4 = k4;
+    R.tt_low = mean_state(at[k3], true, false), R.tt_high = mean_state(at[k4], false, false);
 
     // 5. The sized gate at every corner.
-    std::vector<std::future<std::vector<std::vector<StaticPoint>>>> fp;
-    for (size_t c = 0; c < K.size(); ++c)
-        fp.push_back(std::async(std::launch::async, [&, c] {
-            return static_points(g, m, {variant(R.m3, R.m4)}, K[c], o.work, cell + "_sized_" + K[c].name, o.lib);
-        }));
     for (size_t c = 0; c < K.size(); ++c) {
-        auto p = fp[c].get()[0];
+        const auto& p = at[c];
         auto state = [&](const std::vector<unsigned>& rows) {
             StateVx s{1e9, -1e9, 0};
             for (unsigned r : rows) s.lo = std::min(s.lo, p[r].vx), s.hi = std::max(s.hi, p[r].vx), s.ib += p[r].ib / rows.size();

@@ -27,7 +27,8 @@ struct SizeResult {
     Geom m3, m4, m5;
     struct Cand { Geom g; double vx, ib; };
     std::vector<Cand> sweep3, sweep4;             // tt candidates: geometry, Vx, IB
-    double tt_low = 0, tt_high = 0;               // Vx of the chosen M3 / M4 at tt
+    size_t corner3 = 0, corner4 = 0;              // binding (sizing) corner of M3 / M4
+    double tt_low = 0, tt_high = 0;               // Vx of the chosen M3 / M4 at its binding corner
     std::vector<unsigned> low_rows, high_rows;    // input combinations per output state
     std::vector<StateVx> low, high;               // per corner
     double margin = 0.025;                        // band margin (V)

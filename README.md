@@ -62,7 +62,8 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   - `layout/`: geometry, the frame, and synthesis.
   - `write/`: `.mag` and LEF writers.
   - `char/`: ngspice characterisation and the Liberty writer.
-  - `cli/`: thin front ends `shgen` and `shchar`.
+  - `size/`: CS-CMOS sizing (VT extraction, the Vx condition, M3/M4/M5).
+  - `cli/`: thin front ends `shgen`, `shchar` and `shsize`.
 - `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
   `flow/<area>.mk` per area.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
@@ -105,8 +106,10 @@ Two checks show the limit is real:
 
 ## How the cells are generated (`shgen`)
 
-1. **Folding.** The hand schematic (nfet_01v8 and pfet_01v8, L = 0.15) is folded into equal fingers
-   that fit the row.
+1. **Folding.** The hand schematic (nfet_01v8 and pfet_01v8) is folded into equal fingers that fit
+   the row. A gate longer than 0.15 um spans more columns (see the CS-CMOS section below). A pfet on VGND
+   (CS-CMOS M3) reaches the rail through a li1 strap down the cell, so no gate may stand within one
+   column of that strap. A pfet gated by VBP is contacted to the VBP track.
 2. **Placement.** A CP-SAT model (OR-Tools) places the fingers.
    - It chooses each finger's gate column (0.23 um grid) and its orientation.
    - Fingers two columns apart share diffusion and must agree on that net and on width.
@@ -136,6 +139,55 @@ Two checks show the limit is real:
 the whole library's generation time. It writes them to `build/reports/bench_gen.md`; the copy from the
 last run on an 8-core machine is in `doc/bench_gen.md`.
 
+## Low-noise cells: CS-CMOS (issue 4)
+
+CS-CMOS (ref. 000 in `../shared/references/`) keeps the CMOS core of a gate, with its pull-up pfets'
+sources on a node X. A pfet M5 on VBP sources a constant IB into X. In each static state IB leaves
+through a diode-connected device gated by the gate's own output: M3 (pfet X -> VGND) when the output is
+low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx, not VDD.
+
+- **Cells.** `cs_inv_1`, `cs_nand2_1` and the row bias cell `biasmirror_1`. The CS flops (`cs_dfrtp_1`,
+  `cs_dfstp_1`, `cs_dfbbp_1`) have schematics from `flow/cs/cs_flop.py` that pass the functional check
+  at tt and ss, but the generator cannot yet place and route them (see issue 4's note), so they are not
+  in `cells/` yet.
+- **Topology and sizing.** The hand-written topologies are `study/cs/cs_inv_1.spice` and
+  `cs_nand2_1.spice`. `shsize` (`tool/src/size/`, run by `flow/size.mk`) writes the library cell's
+  schematic from each topology, with sized M3, M4 and M5, and a report
+  (`build/reports/size_<gate>.md`). It works in four steps:
+  1. It extracts VT of M1 (against its source-body bias) and of M2 at their own W/L from ngspice runs
+     at tt, ss and ff.
+  2. It solves the condition Vx = |VT1(VDD - Vx)| + VT2 per corner: 1.536 / 1.390 / 1.663 V for the
+     inverter at tt / ss / ff.
+  3. It sizes each diode at its **binding corner**: the corner where that state's Vx stands highest above
+     the corner's own condition. Above the condition the core crowbars during a transition, which is the
+     noise this family removes; below it only hysteresis and delay are added. Both diodes bind at ss.
+     So Vx sits on the condition at ss and below it at tt and ff (the diode's VGS and |VT1| + VT2 do not
+     track across corners).
+  4. It widens M5 until the gate draws IB at tt. The condition leaves M5 only VDD - Vx ~ 0.26 V, where
+     its channel-length modulation against the mirror's diode costs ~10 % of IB.
+- **Sizes (both gates).** M3 0.42/0.40 (inverter) and 0.42/0.39 (NAND2), M4 0.42/1.95, M5 4.48/0.50.
+  The generator draws long gates (L on a 0.01 um grid; a gate of length L spans
+  ceil((L/2 + licon.11 + licon/2) / 0.23 um) columns to each contact).
+- **IB = 10 uA per gate.** The reason is in the topology header: ~C·Vx/IB ≈ 0.5 ns output rise at a few
+  fF. Static current per gate is IB, about 18 uW at tt.
+- **Bias.** `biasmirror_1` takes a reference current IREF of 10 uA into its IREF pin. An nfet 1:1 mirror
+  feeds the diode pfet MPD (4.00/0.50), which sets VBP on the row's met1 VBP track. Every M5 has the
+  same L. Each M5 finger's gate is contacted below its diffusion, with li1 straight up the gate column
+  to an mcon on the VBP track. Only gates of L >= 0.3 leave room for that li1 between their contacts.
+  The row's single bias cell drives the track through abutment.
+- **Limits (`size_mirror`).** Up to 64 CS gates per bias cell. Each gate's IB must be within 10 % of
+  the stated 10 uA at tt, ss and ff. VPWR - VBP must be between 0.5 and 1.5 V. VBP must agree within
+  2 mV for 1, 8 and 64 gates.
+- **Stated swing (`cells/<c>/<c>.swing`).** VOL <= 0.05 V at tt and ss. VOH >= 1.15 V at tt and
+  >= 1.30 V at ss.
+  - Measured on the extracted inverter: 1.244 V at tt and 1.381 V at ss.
+  - Every logic input of the library accepts these levels (`swing_accept`). A static inverter driven at
+    1.15 V draws 3.4 uA at tt (its pfet is not fully off), and a static nand2 draws 5.1 uA. At ss the
+    figures are 0.09 and 0.14 uA.
+- **Function.** CS cells are simulated with VBP from an extracted `biasmirror_1` fed IREF. Vectors
+  last 10 ns, because the rising edge is IB-limited, with a 100 ps step ceiling. Outputs are judged
+  against the stated swing.
+
 ## Checks (`make test`, ctest)
 
 Each check has a planted fault that it is shown to catch, registered as its own ctest.
@@ -156,7 +208,8 @@ expected way.
   requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
   ports. Planted faults:
   - inv_1's only poly contact removed;
-  - a flop inner node cut by the generator (`gen_cut_node_lvs`).
+  - a flop inner node cut by the generator (`gen_cut_node`, which also checks the cut in simulation);
+  - the only poly contact of one M5 finger of cs_inv_1 left out by the generator (`gen_no_vbp_contact`).
 - **Function (`func_spice`).** Icarus runs the Verilog model and ngspice runs the extracted netlist
   (with parasitic C) on the same random vectors, at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C).
   - Outputs are sampled at the end of each vector: at or above 0.8·VDD reads 1, at or below 0.2·VDD
@@ -182,6 +235,13 @@ expected way.
     labelled metal of its layer. Planted fault: a pin moved off its shape.
   - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell.
   - The committed LEF, Liberty, Verilog, CDL, `.mag` and READMEs must equal their regenerated text.
+- **CS-CMOS (`size_*`, `swing_*`).** These checks run on extracted netlists.
+  - `size_vx_<gate>`: at tt and ss, Vx in both static states must stay inside the band from the shsize
+    report and at most 10 mV above |VT1| + VT2. High inputs are driven by an extracted cs_inv_1, and the
+    bias comes from an extracted biasmirror_1. Planted fault: M3 and M4 made 4x longer.
+  - `size_mirror`: the bias cell's DC limits (above). Planted fault: the diode tripled.
+  - `swing_accept`: every combinational logic cell is driven at the weakest stated swing and must give
+    valid levels. Planted fault: a stated VOH of 0.75 V.
 - **Block (`block_*`).** OpenROAD places and routes a 4-row block of inverters and tie cells, with taps
   and fill, on `unitsh12t`. The merged GDS must pass Magic DRC, the KLayout deck and netgen LVS against the
   block netlist. The report is `build/reports/block.txt`.

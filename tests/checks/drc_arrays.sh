@@ -3,6 +3,7 @@
 # every row cell between two taps, on the abutment array (all ordered pairs,
 # normal, mirrored and x-flipped rows) and on tap rows at the maximum tap pitch.
 # usage: drc_arrays.sh CELLDIR OUTDIR      (CELLDIR: cells/ or a damaged copy)
+#        DRC_ONLY=REGEX drc_arrays.sh ...   planted-fault runs: only the layouts named by REGEX
 # Writes OUTDIR/drc.txt; exit 0 only if every count is zero.
 set -uo pipefail
 celldir=$(cd "${1:?usage: drc_arrays.sh CELLDIR OUTDIR}" && pwd) || exit 1; out=${2:?usage: drc_arrays.sh CELLDIR OUTDIR}
@@ -13,6 +14,9 @@ pitch=$("$build/tool/shgen" max-tap-pitch) || { echo "drc_arrays: $build/tool/sh
 rm -rf "$out"; mkdir -p "$out"; out=$(cd "$out" && pwd)
 python3 "$repo/flow/arrays/make_arrays.py" "$celldir" "$out" "$pitch" >/dev/null || exit 1
 tops=$(ls "$out"/sandwich_*.mag "$out"/abut.mag "$out"/taprow_fill.mag "$out"/taprow_inv.mag)
+# DRC_ONLY (planted-fault runs only): check just the layouts whose names match this regex.
+[ -n "${DRC_ONLY:-}" ] && tops=$(echo "$tops" | grep -E "/(${DRC_ONLY})\.mag$")
+[ -n "$tops" ] || { echo "drc_arrays: no layout to check (DRC_ONLY='${DRC_ONLY:-}')"; exit 1; }
 cellpath=$(ls -d "$celldir"/*/)
 ( cd "$out" && TOPS="$tops" CELLPATH="$cellpath" magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/drc_report.tcl" \

@@ -217,37 +217,44 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
-rect 489 17 523 629
-rect 627 17 661 85
+rect 167 17 201 85
+rect 305 17 339 629
 rect 1455 17 1489 85
-rect 167 69 201 85
+rect 627 69 661 85
 rect 1363 69 1397 85
-rect 29 85 167 119
-rect 29 119 63 289
+rect 581 85 627 119
+rect 661 85 799 119
+rect 937 85 1363 119
 rect 167 119 201 135
-rect 627 119 661 135
+rect 489 119 523 153
+rect 581 119 661 135
+rect 765 119 799 153
 rect 1363 119 1397 153
 rect 1455 119 1489 153
-rect 753 153 1363 187
+rect 581 135 615 289
+rect 397 153 523 187
+rect 765 153 845 187
 rect 397 187 431 221
+rect 811 187 845 221
 rect 1363 187 1397 203
 rect 1455 187 1489 203
 rect 105 221 121 255
-rect 155 221 305 255
+rect 155 221 213 255
 rect 381 221 397 255
 rect 431 221 447 255
-rect 615 221 1271 255
-rect 397 255 431 289
-rect 29 289 109 323
-rect 259 289 431 323
+rect 811 221 1213 255
+rect 397 255 431 357
+rect 811 255 845 493
+rect 1179 255 1213 493
+rect 489 289 615 323
 rect 1397 289 1409 323
 rect 1443 289 1459 323
-rect 75 323 109 493
-rect 259 323 293 425
+rect 489 323 523 493
 rect 719 341 753 357
 rect 903 341 937 357
 rect 1087 341 1121 357
 rect 1271 341 1305 357
+rect 75 357 213 391
 rect 703 357 719 391
 rect 753 357 769 391
 rect 887 357 903 391
@@ -256,30 +263,27 @@ rect 1071 357 1087 391
 rect 1121 357 1137 391
 rect 1255 357 1271 391
 rect 1305 357 1321 391
+rect 75 391 109 493
 rect 719 391 753 697
 rect 903 391 937 697
 rect 1087 391 1121 697
 rect 1271 391 1305 697
-rect 167 425 293 459
-rect 167 459 201 493
-rect 397 459 431 561
-rect 811 459 845 493
-rect 1179 459 1213 493
+rect 167 477 201 493
 rect 627 477 661 493
 rect 995 477 1029 493
 rect 1363 477 1397 493
+rect 201 493 213 527
+rect 431 493 523 527
 rect 75 527 109 561
 rect 167 527 201 561
+rect 489 527 523 629
 rect 627 527 661 561
 rect 811 527 845 561
 rect 995 527 1029 561
 rect 1179 527 1213 561
 rect 1363 527 1397 561
-rect 63 561 75 595
-rect 293 561 431 595
 rect 75 595 109 629
 rect 167 595 201 629
-rect 305 595 339 629
 rect 627 595 661 629
 rect 811 595 845 629
 rect 995 595 1029 629
@@ -334,17 +338,14 @@ rect 1225 -17 1259 17
 rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
-rect 397 153 431 187
-rect 719 153 753 187
-rect 305 221 339 255
-rect 581 221 615 255
-rect 1271 221 1305 255
+rect 489 85 523 119
+rect 903 85 937 119
+rect 213 221 247 255
 rect 1363 289 1397 323
-rect 397 425 431 459
-rect 811 425 845 459
-rect 1179 425 1213 459
-rect 29 561 63 595
-rect 259 561 293 595
+rect 213 357 247 391
+rect 397 357 431 391
+rect 213 493 247 527
+rect 397 493 431 527
 rect 719 697 753 731
 rect 903 697 937 731
 rect 1087 697 1121 731
@@ -387,68 +388,50 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 rect 0 17 1564 48
-rect 385 147 443 153
-rect 707 147 765 153
-rect 385 153 397 187
-rect 431 153 443 156
-rect 707 153 719 156
-rect 753 153 765 187
-rect 431 156 719 184
-rect 431 184 443 187
-rect 707 184 719 187
-rect 385 187 443 193
-rect 707 187 765 193
-rect 293 215 351 221
-rect 569 215 627 221
-rect 1259 215 1317 221
-rect 293 221 305 255
-rect 339 221 351 224
-rect 569 221 581 224
-rect 615 221 627 255
-rect 1259 221 1271 255
-rect 1305 221 1317 224
-rect 339 224 581 252
-rect 1305 224 1394 252
-rect 339 252 351 255
-rect 569 252 581 255
-rect 1305 252 1317 255
+rect 477 79 535 85
+rect 891 79 949 85
+rect 477 85 489 119
+rect 523 85 535 88
+rect 891 85 903 88
+rect 937 85 949 119
+rect 523 88 903 116
+rect 523 116 535 119
+rect 891 116 903 119
+rect 477 119 535 125
+rect 891 119 949 125
+rect 201 215 259 221
+rect 201 221 213 255
+rect 247 221 259 224
+rect 247 224 1394 252
+rect 247 252 259 255
 rect 1366 252 1394 283
-rect 293 255 351 261
-rect 569 255 627 261
-rect 1259 255 1317 261
+rect 201 255 259 261
 rect 1351 283 1409 289
 rect 1351 289 1363 323
 rect 1397 289 1409 323
 rect 1351 323 1409 329
-rect 385 419 443 425
-rect 799 419 857 425
-rect 1167 419 1225 425
-rect 385 425 397 459
-rect 431 425 443 428
-rect 799 425 811 428
-rect 845 425 857 428
-rect 1167 425 1179 428
-rect 1213 425 1225 459
-rect 431 428 811 456
-rect 845 428 1179 456
-rect 431 456 443 459
-rect 799 456 811 459
-rect 845 456 857 459
-rect 1167 456 1179 459
-rect 385 459 443 465
-rect 799 459 857 465
-rect 1167 459 1225 465
-rect 17 555 75 561
-rect 247 555 305 561
-rect 17 561 29 595
-rect 63 561 75 564
-rect 247 561 259 564
-rect 293 561 305 595
-rect 63 564 259 592
-rect 63 592 75 595
-rect 247 592 259 595
-rect 17 595 75 601
-rect 247 595 305 601
+rect 201 351 259 357
+rect 385 351 443 357
+rect 201 357 213 391
+rect 247 357 259 360
+rect 385 357 397 360
+rect 431 357 443 391
+rect 247 360 397 388
+rect 247 388 259 391
+rect 385 388 397 391
+rect 201 391 259 397
+rect 385 391 443 397
+rect 201 487 259 493
+rect 385 487 443 493
+rect 201 493 213 527
+rect 247 493 259 496
+rect 385 493 397 496
+rect 431 493 443 527
+rect 247 496 397 524
+rect 247 524 259 527
+rect 385 524 397 527
+rect 201 527 259 533
+rect 385 527 443 533
 rect 707 691 765 695
 rect 891 691 949 695
 rect 1075 691 1133 695
@@ -495,20 +478,20 @@ flabel pwell s 0 0 1564 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 1602 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 305 221 339 255 0 FreeSans 200 0 0 0 A
+flabel locali s 213 221 247 255 0 FreeSans 200 0 0 0 A
 flabel locali s 1393 289 1459 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
-flabel locali s 581 221 615 255 0 FreeSans 200 0 0 0 A
-port 6 nsew signal input
-flabel metal1 s 308 224 336 252 0 FreeSans 200 0 0 0 A
-port 6 nsew signal input
-flabel metal1 s 1274 224 1302 252 0 FreeSans 200 0 0 0 A
+flabel metal1 s 216 224 244 252 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
 port 6 nsew signal input
-flabel locali s 167 425 201 459 0 FreeSans 200 0 0 0 Y
+flabel locali s 75 357 109 391 0 FreeSans 200 0 0 0 Y
 flabel locali s 1363 69 1397 203 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 s 400 156 428 184 0 FreeSans 200 0 0 0 Y
+flabel locali s 381 221 447 255 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
+flabel metal1 s 216 360 244 388 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
+flabel metal1 s 492 88 520 116 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 port 7 nsew signal output
 << properties >>

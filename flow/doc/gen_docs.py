@@ -50,7 +50,42 @@ def worst_delay(cellgroup):
     return max(d) if d else None
 
 
-def cell_doc(cdir, site, macros, libs, pending):
+def swing_lines(cdir, cell):
+    """Stated output swing from cells/<c>/<c>.swing (CORNER PIN VOL_MAX VOH_MIN), or []."""
+    path = os.path.join(cdir, cell + ".swing")
+    if not os.path.exists(path):
+        return []
+    rows = []
+    for n, ln in enumerate(read_text(path).splitlines(), 1):
+        f = ln.split("#", 1)[0].split()
+        if not f:
+            continue
+        if len(f) != 4:
+            raise DocError(f"{path}:{n}: expected 'CORNER PIN VOL_MAX VOH_MIN'")
+        rows.append(f"| {f[0]} | {f[1]} | {f[2]} | {f[3]} |")
+    return ["Stated output swing (`" + cell + ".swing`), judged by the functional check and "
+            "accepted by every logic input of the library (`swing_accept`):", "",
+            "| Corner | Pin | VOL max (V) | VOH min (V) |", "|---|---|---|---|"] + rows + [""]
+
+
+def sizing_lines(report):
+    """Vx per state and IB per corner from a shsize report (schematic level), or []."""
+    if not report or not os.path.exists(report):
+        return []
+    rows = []
+    for ln in read_text(report).splitlines():
+        f = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if len(f) == 7 and f[0].count("_") == 2 and f[0][:2] in ("tt", "ss", "ff"):
+            rows.append(f"| {f[0]} | {f[1]} | {f[2]} | {f[3]} | {abs(float(f[6])):.2f} |")
+    if not rows:
+        raise DocError(f"{report}: no per-corner Vx table")
+    return [f"Static operating points from the sizing run (`{os.path.basename(report)}`, schematic level, "
+            "inputs at 0 / VDD, bias from biasmirror_1): Vx is the high output level; the static "
+            "supply current is IB in both states.", "",
+            "| Corner | Vx target (V) | Vx out low (V) | Vx out high (V) | IB (uA) |", "|---|---|---|---|---|"] + rows + [""]
+
+
+def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
     cell = os.path.basename(os.path.normpath(cdir))
     desc, spins, devs = schematic.parse(os.path.join(cdir, cell + ".spice"), cell)
     funcs = func_lines(os.path.join(cdir, cell + ".func"))
@@ -125,6 +160,10 @@ def cell_doc(cdir, site, macros, libs, pending):
               "Devices other than nfet_01v8/pfet_01v8: " + ", ".join(x["name"] for x in flagged) + ".", "",
               read_text(jf).strip(), ""]
 
+    short = cell.split("__", 1)[-1]
+    bias = swing_lines(cdir, cell) + sizing_lines(os.path.join(size_dir, f"size_{short}.md") if size_dir else None)
+    if bias:
+        L += ["## Bias and output swing", ""] + bias
     L += ["## Timing and power", ""]
     have = [c for c in libs if cells_in[c] is not None]
     if not have:
@@ -182,6 +221,7 @@ def main():
     ap.add_argument("--pending", default="")
     ap.add_argument("--index", required=True)
     ap.add_argument("--libname", default="sky130_sh_sc_12t")
+    ap.add_argument("--size-reports", help="folder of shsize reports size_<gate>.md")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args()
     try:
@@ -193,7 +233,7 @@ def main():
         docs, infos = [], []
         dirs = sorted(a.cells, key=os.path.basename)
         for n, d in enumerate(dirs, 1):
-            cell, text, info = cell_doc(d, site, macros, libs, set(a.pending.split()))
+            cell, text, info = cell_doc(d, site, macros, libs, set(a.pending.split()), a.size_reports)
             print(f"docs: cell {n} of {len(dirs)}: {cell}")
             docs.append((os.path.join(d, "README.md"), text))
             infos.append(info)

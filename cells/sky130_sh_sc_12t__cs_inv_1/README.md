@@ -44,6 +44,23 @@ From the hand schematic `sky130_sh_sc_12t__cs_inv_1.spice` (5 devices).
 | XM4 | sky130_fd_pr__nfet_01v8 | X | Y | VGND | VNB | 0.42 | 1.95 |  |
 | XM5 | sky130_fd_pr__pfet_01v8 | X | VBP | VPWR | VPB | 4.48 | 0.50 |  |
 
+## Bias and output swing
+
+Stated output swing (`sky130_sh_sc_12t__cs_inv_1.swing`), judged by the functional check and accepted by every logic input of the library (`swing_accept`):
+
+| Corner | Pin | VOL max (V) | VOH min (V) |
+|---|---|---|---|
+| tt_025C_1v80 | Y | 0.05 | 1.15 |
+| ss_100C_1v60 | Y | 0.05 | 1.30 |
+
+Static operating points from the sizing run (`size_cs_inv_1.md`, schematic level, inputs at 0 / VDD, bias from biasmirror_1): Vx is the high output level; the static supply current is IB in both states.
+
+| Corner | Vx target (V) | Vx out low (V) | Vx out high (V) | IB (uA) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.536 | 1.459..1.459 | 1.254..1.254 | 10.00 |
+| ss_100C_1v60 | 1.390 | 1.391..1.391 | 1.387..1.387 | 9.37 |
+| ff_n40C_1v95 | 1.663 | 1.501..1.501 | 1.140..1.140 | 10.12 |
+
 ## Timing and power
 
 Not characterised yet (the cell is in no Liberty file).

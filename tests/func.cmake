@@ -10,6 +10,9 @@ sh_check(func_fault_verilog_inv python3 ${C}/func_faults.py verilog_inv)
 sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
 # The hand schematics themselves (cells/<c>/<c>.spice as the DUT) against the Verilog, at tt
 # and ss: proves the schematics of cells whose layout is still pending, flops included.
-sh_check(func_schematics python3 ${C}/func_spice.py --schematics --out ${BUILD}/func_schematics)
+# The hand schematics at tt only: LVS ties each to its layout, whose extraction func_spice
+# checks at tt and ss; this run catches a wrong schematic before layout (and for
+# layout-pending cells).
+sh_check(func_schematics python3 ${C}/func_spice.py --schematics --corners tt --out ${BUILD}/func_schematics)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)

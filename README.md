@@ -219,6 +219,9 @@ expected way.
   - The tie cells get a DC test at 0 and 10 uA load: HI ≥ 0.95·VDD and LO ≤ 0.05·VDD.
   - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
     swapped on dfrtp_1; a cut inner node.
+  - `func_schematics` runs the same vectors on the hand schematics, at tt only. LVS ties each schematic
+    to its layout, and the layout's extraction is checked at both corners. This run catches a wrong
+    schematic before its layout exists.
 - **Liberty (`char_*`).**
   - OpenSTA reads all three Liberty files. It times a path through an inverter chain, and for each flop a
     flop -> 2 inverters -> flop path whose checks use the library setup and hold times. Planted faults: a

@@ -15,3 +15,8 @@ sh_check(gen_no_vbp_contact tests/checks/gen_no_vbp_contact.sh cs_inv_1)
 # Reduced-swing outputs (cells with a .swing) are accepted by every logic input of the library.
 sh_check(swing_accept python3 tests/checks/swing_accept.py)
 sh_check(swing_accept_planted bash tests/checks/swing_accept_planted.sh)
+# A row of every cell (one biasmirror_1, taps and fill in the middle): the VBP track is one net
+# driven by the single bias cell. Planted fault: one empty site after cs_inv_1 breaks it.
+sh_check(vbp_row python3 tests/checks/vbp_row.py cells build/checks/vbp_row)
+sh_check(vbp_row_planted tests/checks/expect_fail.sh -p "FAIL: the VBP track is broken" --
+  python3 tests/checks/vbp_row.py cells build/checks/vbp_row_gap --gap-after cs_inv_1)

@@ -245,6 +245,9 @@ expected way.
   - `size_mirror`: the bias cell's DC limits (above). Planted fault: the diode tripled.
   - `swing_accept`: every combinational logic cell is driven at the weakest stated swing and must give
     valid levels. Planted fault: a stated VOH of 0.75 V.
+  - `vbp_row`: a row of every cell, with one biasmirror_1 and with taps and fill in the middle, is
+    extracted by Magic. Every cell's VBP must be one net, driven by the single bias cell. Planted fault:
+    an empty site after cs_inv_1.
 - **Block (`block_*`).** OpenROAD places and routes a 4-row block of inverters and tie cells, with taps
   and fill, on `unitsh12t`. The merged GDS must pass Magic DRC, the KLayout deck and netgen LVS against the
   block netlist. The report is `build/reports/block.txt`.

@@ -28,6 +28,9 @@ TOL = 0.10
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
 SPICE_LIB = os.path.join(PDK, "libs.tech", "combined", "sky130.lib.spice")
 
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
+import kitmodels  # noqa: E402
+
 
 def eval_func(text, vals):
     """Liberty function (! & ^ | parentheses, 0/1) evaluated for a dict of pin values."""
@@ -198,7 +201,8 @@ def check(path, only=None):
     section = corner.split("_")[0]
     oc = lib.one("operating_conditions")
     vdd, temp = float(oc.attrs["voltage"]), float(oc.attrs["temperature"])
-    deck = [f"* re-simulation of {name}", f'.lib "{SPICE_LIB}" {section}', f".temp {temp:g}"]
+    deck = [f"* re-simulation of {name}", *kitmodels.fet_models(section, SPICE_LIB), f".temp {temp:g}"]
+    head_len = len(deck)  # title, models and temperature: shared by the per-flop decks
     meas, expect, included = [], [], set()
     flop_checks, flop_decks = [], []
     for cname, c in liberty.cells(lib).items():
@@ -206,7 +210,7 @@ def check(path, only=None):
             continue
         if c.sub("ff"):  # a deck of its own: one big deck costs far more than several small ones
             pex, ports = pex_ports(cname)
-            fdeck, fmeas = deck[:3] + [f'.include "{os.path.abspath(pex)}"'], []
+            fdeck, fmeas = deck[:head_len] + [f'.include "{os.path.abspath(pex)}"'], []
             m = re.search(r"outputs loaded\s+with ([0-9.eE+-]+) pF", open(path).read())
             if not m:
                 return [f"{path}: the header does not state the constraint probes' load"]

@@ -54,6 +54,9 @@ from cellfunc import FuncError, load_cell, read_subckt_pins  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from func_seq import CoverageError, covering_steps  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
+import kitmodels  # noqa: E402
+
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
 TIE_HI_FRAC, TIE_LO_FRAC = 0.95, 0.05  # tie-cell DC limits
@@ -229,7 +232,7 @@ def bench_head(cell, netlist, corner, ext_pins, mnet):
                        "libs.tech", "combined", "sky130.lib.spice")
     levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, "VBP": VBP_FRAC * vdd}
     b = [f"* func check: {cell.name} at {corner} ({vdd} V, {temp} C)",
-         f'.lib "{lib}" {corner}', f'.include "{os.path.abspath(netlist)}"', f".temp {temp}"]
+         *kitmodels.fet_models(corner, lib), f'.include "{os.path.abspath(netlist)}"', f".temp {temp}"]
     if uses_vbp(cell):
         # VBP from the row's bias cell (extracted, or its schematic in --schematics mode: a
         # schematic's single wide M5 and the layout's fingers differ in narrow-width effects,

@@ -8,6 +8,9 @@ collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw no DC gate cu
 usage: size_mirror.py MIRROR.spice GATE.spice GATE_SCHEMATIC.spice"""
 import os, re, subprocess, sys, tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
+import kitmodels  # noqa: E402
+
 CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60), ("ff", -40, 1.95)]
 NS = (1, 8, 64)
 IB_TOL = 0.10
@@ -60,7 +63,7 @@ def inst(name, ports, conn, sub):
 fails = 0
 with tempfile.TemporaryDirectory() as tmp:
     for sec, temp, vdd in CORNERS:
-        d = [f"* size_mirror {sec}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, gt, f"Vdd vdd 0 {vdd}"]
+        d = [f"* size_mirror {sec}", *kitmodels.fet_models(sec, lib), f".temp {temp}", mt, gt, f"Vdd vdd 0 {vdd}"]
         pr = []
         for n in NS:
             d += [f"Iref{n} vdd iref{n} {iref}",

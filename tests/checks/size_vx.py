@@ -8,6 +8,9 @@ one biasmirror_1 fed its IREF.
 usage: size_vx.py REPORT.md GATE.spice DRIVER_INV.spice MIRROR.spice"""
 import os, re, subprocess, sys, tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
+import kitmodels  # noqa: E402
+
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010  # simulator/step tolerance above the condition
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
@@ -72,7 +75,7 @@ def main():
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         for cname, (sec, temp, vdd) in CORNERS.items():
-            d = [f"* size_vx {gname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}",
+            d = [f"* size_vx {gname} {cname}", *kitmodels.fet_models(sec, lib), f".temp {temp}",
                  mtext, dtext if dname != gname else "", gtext,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref}",
                  f"Xbm " + " ".join({"IREF": "iref", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd",

@@ -27,6 +27,9 @@ BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
+import kitmodels  # noqa: E402
+
 LIB = "sky130_sh_sc_12t"
 MIRROR = LIB + "__biasmirror_1"
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
@@ -95,7 +98,7 @@ def main():
             voh = min(v[1] for v in levels)
             print(f"{corner}: inputs at logic 0 = {vol:.3f} V, logic 1 = {voh:.3f} V (weakest stated swing)")
             mnet = os.path.join(a.ext, MIRROR + ".pex.spice")
-            deck = [f"* swing_accept {corner}", f'.lib "{lib}" {sec}', f".temp {temp}",
+            deck = [f"* swing_accept {corner}", *kitmodels.fet_models(sec, lib), f".temp {temp}",
                     f'.include "{os.path.abspath(mnet)}"', f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
                     "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
                                        "VPWR": "vdd"}[p] for p in read_subckt_pins(mnet, MIRROR)) + f" {MIRROR}",

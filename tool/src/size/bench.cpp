@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "char/deck.hpp"
 #include "char/ngspice.hpp"
 
 namespace sh::size {
@@ -18,8 +19,10 @@ std::string fmt(double v) {
     return b;
 }
 
+// Only the FET models of the corner's section (chr::fet_models): the full library takes ~7 s
+// to load per run, the FETs 0.1 s, with identical results.
 std::string head(const chr::Corner& k, const std::string& lib, const std::string& what) {
-    return "* " + what + " at " + k.name + " (written by shsize)\n.lib \"" + lib + "\" " + k.section + "\n.temp " +
+    return "* " + what + " at " + k.name + " (written by shsize)\n" + chr::fet_models(lib, k.section) + ".temp " +
            fmt(k.temp_c) + "\n.options reltol=1e-5\n";
 }
 

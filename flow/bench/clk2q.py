@@ -49,6 +49,8 @@ import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "func"))
 import cellfunc  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+import kitmodels  # noqa: E402
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 # Kit pin-name convention: pin -> (role, active level / edge)
@@ -241,7 +243,10 @@ def build_deck(a, pins, r, corner, loads, shift):
                        "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(lib):
         raise BenchError(f"{lib}: model library not found (PDK_ROOT?)")
-    L = [f"* clk2q bench: {a.cell} {a.corner}", f'.lib "{lib}" {section}',
+    # FET models only (fast) unless the netlist uses the kit's special devices.
+    with open(a.netlist) as f:
+        models = [f'.lib "{lib}" {section}'] if "special_" in f.read() else kitmodels.fet_models(section, lib)
+    L = [f"* clk2q bench: {a.cell} {a.corner}", *models,
          f'.include "{os.path.abspath(a.netlist)}"', f".temp {temp:g}",
          f"Vdd vdd 0 {vdd:g}"]
     vbp_label = ""

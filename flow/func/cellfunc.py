@@ -303,3 +303,36 @@ def load_cell(cell_dir):
     if unused:
         raise FuncError(f"{func}: input pin(s) {' '.join(unused)} used by no output")
     return Cell(name, pins, outputs, inputs, power, ff)
+
+
+def uses_vbp(cell_dir):
+    """True if a device of the cell's hand schematic has a terminal on VBP (a biased cell)."""
+    name = os.path.basename(os.path.normpath(cell_dir))
+    path = os.path.join(cell_dir, name + ".spice")
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise FuncError(f"{path}: cannot read ({e.strerror})")
+    return any(f and f[0][0] in "xXmM" and "VBP" in f[1:5] for f in (ln.split() for ln in lines))
+
+
+def read_swing(cell_dir, outputs, path=None):
+    """The stated output swing of a reduced-swing cell, cells/<c>/<c>.swing (lines
+    `CORNER PIN VOL_MAX VOH_MIN`, volts): {corner: {pin: (vol_max, voh_min)}}, or None when
+    the cell has no .swing (full swing). `path` overrides the file (test-only)."""
+    name = os.path.basename(os.path.normpath(cell_dir))
+    path = path or os.path.join(cell_dir, name + ".swing")
+    if not os.path.exists(path):
+        return None
+    sw = {}
+    for n, ln in enumerate(open(path), 1):
+        f = ln.split("#", 1)[0].split()
+        if not f:
+            continue
+        try:
+            if len(f) != 4 or f[1] not in outputs:
+                raise ValueError
+            sw.setdefault(f[0], {})[f[1]] = (float(f[2]), float(f[3]))
+        except ValueError:
+            raise FuncError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
+    return sw

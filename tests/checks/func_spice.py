@@ -49,7 +49,8 @@ import zlib
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
-from cellfunc import FuncError, load_cell, read_subckt_pins  # noqa: E402
+from cellfunc import FuncError, load_cell, read_subckt_pins, read_swing  # noqa: E402
+from cellfunc import uses_vbp as cellfunc_uses_vbp  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from func_seq import CoverageError, covering_steps  # noqa: E402
@@ -189,33 +190,19 @@ def verilog_expected(cell, verilog, vecs, wdir):
 
 
 def uses_vbp(cell):
-    """True if a device of the hand schematic has a terminal on VBP (a biased cell)."""
-    path = os.path.join(REPO, "cells", cell.name, cell.name + ".spice")
-    for ln in open(path):
-        f = ln.split()
-        if f and f[0][0] in "xXmM" and "VBP" in f[1:5]:
-            return True
-    return False
+    return cellfunc_uses_vbp(os.path.join(REPO, "cells", cell.name))
 
 
 def stated_swing(cell, corner):
-    """{pin: (VOL_MAX, VOH_MIN)} from cells/<c>/<c>.swing, or None for a full-swing cell."""
-    path = os.path.join(REPO, "cells", cell.name, cell.name + ".swing")
-    if not os.path.exists(path):
+    """{pin: (VOL_MAX, VOH_MIN)} at this corner, or None for a full-swing cell."""
+    sw = read_swing(os.path.join(REPO, "cells", cell.name), [o[0] for o in cell.outputs])
+    if sw is None:
         return None
-    sw = {}
-    for n, ln in enumerate(open(path), 1):
-        f = ln.split("#", 1)[0].split()
-        if not f:
-            continue
-        if len(f) != 4 or f[1] not in [o[0] for o in cell.outputs]:
-            raise CheckError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
-        if f[0] == CORNER_NAMES[corner]:
-            sw[f[1]] = (float(f[2]), float(f[3]))
-    missing = [o[0] for o in cell.outputs if o[0] not in sw]
+    at = sw.get(CORNER_NAMES[corner], {})
+    missing = [o[0] for o in cell.outputs if o[0] not in at]
     if missing:
-        raise CheckError(f"{path}: no swing for {' '.join(missing)} at {CORNER_NAMES[corner]}")
-    return sw
+        raise CheckError(f"cells/{cell.name}/{cell.name}.swing: no swing for {' '.join(missing)} at {CORNER_NAMES[corner]}")
+    return at
 
 
 def mirror_iref():

@@ -25,7 +25,7 @@ import tempfile
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
-from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins  # noqa: E402
+from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins, read_swing, uses_vbp  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
@@ -38,29 +38,6 @@ HI_FRAC, LO_FRAC = 0.8, 0.2
 
 class CheckError(Exception):
     pass
-
-
-def read_swing(cell_dir, name, outputs, override=None):
-    path = override or os.path.join(cell_dir, name + ".swing")
-    if not os.path.exists(path):
-        return None
-    sw = {}
-    for n, ln in enumerate(open(path), 1):
-        f = ln.split("#", 1)[0].split()
-        if not f:
-            continue
-        if len(f) != 4 or f[0] not in CORNERS or f[1] not in outputs:
-            raise CheckError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
-        sw.setdefault(f[0], {})[f[1]] = (float(f[2]), float(f[3]))
-    return sw
-
-
-def uses_vbp(cell_dir, name):
-    for ln in open(os.path.join(cell_dir, name + ".spice")):
-        f = ln.split()
-        if f and f[0][0] in "xXmM" and "VBP" in f[1:5]:
-            return True
-    return False
 
 
 def main():
@@ -78,7 +55,7 @@ def main():
             c = load_cell(d)
             if not c.is_logic:
                 continue
-            sw = read_swing(d, name, [o[0] for o in c.outputs], override.get(name))
+            sw = read_swing(d, [o[0] for o in c.outputs], override.get(name))
             if sw:
                 swings[name] = sw
             if not c.is_sequential and c.inputs:
@@ -109,7 +86,7 @@ def main():
                 if not os.path.isfile(net):
                     raise CheckError(f"{net}: missing (run make views)")
                 deck.append(f'.include "{os.path.abspath(net)}"')
-                biased = uses_vbp(os.path.join(cdir, c.name), c.name)
+                biased = uses_vbp(os.path.join(cdir, c.name))
                 own = swings.get(c.name, {}).get(corner)
                 for combo in itertools.product((0, 1), repeat=len(c.inputs)):
                     k = len(cases)

@@ -50,7 +50,8 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 
 - `cells/<cell>/`: one folder per cell, as in the skywater-pdk libraries. Each holds:
   - the hand schematic `<cell>.spice`, which is the LVS reference;
-  - the function `<cell>.func`;
+  - the function `<cell>.func` (a bias cell lists its analog pins there: `analog IREF`);
+  - for a reduced-swing cell, its stated output swing `<cell>.swing`;
   - the generated `.mag` source;
   - a generated `README.md` datasheet.
 - `lib/`: the library views. All are generated and committed, and a test checks that they equal what
@@ -74,7 +75,9 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   - `size/`: CS-CMOS sizing (VT extraction, the Vx condition, M3/M4/M5).
   - `cli/`: thin front ends `shgen`, `shchar` and `shsize`.
 - `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
-  `flow/<area>.mk` per area.
+  `flow/<area>.mk` per area. `flow/cs/cs_flop.py` writes a CS-CMOS flop schematic from a static one.
+- `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
+- `doc/`: generator statistics, the library index, and `doc/wip/` (work in progress, not built).
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
 

@@ -20,5 +20,8 @@ It is not applied: it makes two CS gates in a row routable, but not yet a flop.
 - cs_dfrtp_1 (80 units) still finds no placement: not in 10 or 60 deterministic seconds, and not with
   the density limit raised to 9 (at 10 s).
 
+`size_vx_flop.py` is a drafted check (not registered: no CS flop layout exists yet). It reads the
+Vx of every gate inside an extracted CS flop through held states and compares it with the sizing bands.
+
 **Next step.** Give the placer a constructive feasible start (a hint), for example the gates laid out
 one after another, each gate's devices together.

@@ -19,10 +19,13 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 `make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
-**How long CI takes.** Measured with `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 2,3`)
-of this 8-core machine, at commit 8b36ee4: 43 min 30 s of wall time and 80.5 min of user CPU. The
-build took 22.3 min: the CP-SAT layout of the 14 cells is about 14 min of it, and characterisation
-8 min. The 58 checks took 21.2 min. The longest were `drc_arrays` (446 s) and `func_spice` (437 s).
+**How long CI takes.** I ran `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`) of this
+8-core machine, at commit 88a284b. It took 40 min 2 s of wall time and 74 min of user CPU:
+- the build took 20.7 min (the CP-SAT layout of the 14 cells is about 14 min of it, and
+  characterisation 8 min);
+- the 58 checks took 19.3 min.
+
+An earlier run at 8b36ee4, on 2 other cores, took 43 min 30 s.
 Three things keep a run inside the 60-minute limit:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`);
 - planted faults re-run only what they damage;

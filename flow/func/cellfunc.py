@@ -336,3 +336,18 @@ def read_swing(cell_dir, outputs, path=None):
         except ValueError:
             raise FuncError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
     return sw
+
+
+MIRROR = "sky130_sh_sc_12t__biasmirror_1"  # the row bias cell
+
+
+def mirror_iref(cells_dir):
+    """IREF (A) stated in the bias cell's hand schematic (`* mirror-iref: 10u`)."""
+    path = os.path.join(cells_dir, MIRROR, MIRROR + ".spice")
+    try:
+        m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(path).read())
+    except OSError as e:
+        raise FuncError(f"{path}: cannot read ({e.strerror})")
+    if not m:
+        raise FuncError(f"{path}: no 'mirror-iref:' header")
+    return float(m.group(1)) * 1e-6

@@ -50,7 +50,7 @@ REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 from cellfunc import FuncError, load_cell, read_subckt_pins, read_swing  # noqa: E402
-from cellfunc import uses_vbp as cellfunc_uses_vbp  # noqa: E402
+from cellfunc import uses_vbp as cellfunc_uses_vbp, mirror_iref  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from func_seq import CoverageError, covering_steps  # noqa: E402
@@ -205,14 +205,6 @@ def stated_swing(cell, corner):
     return at
 
 
-def mirror_iref():
-    path = os.path.join(REPO, "cells", MIRROR, MIRROR + ".spice")
-    m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(path).read())
-    if not m:
-        raise CheckError(f"{path}: no 'mirror-iref:' header")
-    return float(m.group(1)) * 1e-6
-
-
 def bench_head(cell, netlist, corner, ext_pins, mnet):
     vdd, temp = CORNERS[corner]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
@@ -228,7 +220,7 @@ def bench_head(cell, netlist, corner, ext_pins, mnet):
             raise CheckError(f"{mnet}: missing (run make views)")
         del levels["VBP"]
         conn = {"IREF": "iref", "VBP": "VBP", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
-        b += [f'.include "{os.path.abspath(mnet)}"', f"I_REF VPWR iref {mirror_iref():g}",
+        b += [f'.include "{os.path.abspath(mnet)}"', f"I_REF VPWR iref {mirror_iref(os.path.join(REPO, 'cells')):g}",
               "XBIAS " + " ".join(conn[p] for p in read_subckt_pins(mnet, MIRROR)) + f" {MIRROR}"]
     for p in ext_pins:
         if p in levels:

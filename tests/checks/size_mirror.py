@@ -10,11 +10,12 @@ import os, re, subprocess, sys, tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
+from cellfunc import FuncError, mirror_iref  # noqa: E402
 
 CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60), ("ff", -40, 1.95)]
 NS = (1, 8, 64)
 IB_TOL = 0.10
-MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
 
 
 def die(m):
@@ -48,7 +49,10 @@ mir, gate, gsch = sys.argv[1:]
 mt, gt = read(mir), read(gate)
 mname, mports = subckt(mir, mt)
 gname, gports = subckt(gate, gt)
-iref = value(MIRROR_SCHEMATIC, read(MIRROR_SCHEMATIC), "mirror-iref")
+try:
+    iref = mirror_iref("cells")
+except FuncError as e:
+    die(str(e))
 ib = value(gsch, read(gsch), "cs-ib")
 lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 

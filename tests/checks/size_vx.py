@@ -10,12 +10,12 @@ import os, re, subprocess, sys, tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
+from cellfunc import FuncError, mirror_iref  # noqa: E402  (IREF: the mirror's hand schematic)
 
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010  # simulator/step tolerance above the condition
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
-# IREF is stated in the mirror's hand schematic (the netlist given may be extracted).
-MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
 
 
 def die(msg):
@@ -58,10 +58,10 @@ def main():
     gname, gports, gtext = subckt(gate)
     dname, dports, dtext = subckt(drv)
     mname, mports, mtext = subckt(mir)
-    m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(MIRROR_SCHEMATIC).read())
-    if not m:
-        die(f"{MIRROR_SCHEMATIC}: no 'mirror-iref:' header")
-    iref = float(m.group(1)) * 1e-6
+    try:
+        iref = mirror_iref("cells")
+    except FuncError as e:
+        die(str(e))
     xnode = m5_drain(gate, gtext)
     m = re.search(r"output `(\S+)`", open(rep).read())
     if not m:

@@ -25,7 +25,7 @@ import tempfile
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
-from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins, read_swing, uses_vbp  # noqa: E402
+from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins, read_swing, uses_vbp, mirror_iref  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
@@ -62,10 +62,7 @@ def main():
                 cells.append(c)
         if not swings:
             raise CheckError(f"{cdir}: no cell states a reduced swing (.swing)")
-        m = re.search(r"mirror-iref:\s*([0-9.]+)u", open(os.path.join(cdir, MIRROR, MIRROR + ".spice")).read())
-        if not m:
-            raise CheckError(f"{cdir}/{MIRROR}: no 'mirror-iref:' header")
-        iref = float(m.group(1)) * 1e-6
+        iref = mirror_iref(cdir)
         fails = 0
         for corner, (sec, temp, vdd) in CORNERS.items():
             levels = [s[corner][p] for s in swings.values() for p in s.get(corner, {})]

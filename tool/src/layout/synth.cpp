@@ -61,6 +61,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     popt.deterministic_limit = opt.place_det_limit;
     popt.no_sharing = opt.no_sharing;
     popt.workers = opt.workers;
+    popt.poly_space_nm = t.rules.nm("poly.2");
     // Place, then route; a placement that cannot be routed is excluded and the
     // cell is placed again (one site wider after two failures).
     for (int attempt = 0;; ++attempt) {

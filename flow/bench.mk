@@ -13,10 +13,16 @@ KIT_SC_MAG := $(PDK_ROOT)/$(PDK)/libs.ref/$(KIT_SC)/mag
 BENCH_PY := flow/bench/clk2q.py flow/func/cellfunc.py flow/bench.mk
 FLOPS := $(sort $(foreach f,$(shell grep -l '^[[:space:]]*ff[[:space:]]' cells/$(LIB)__*/*.func 2>/dev/null),$(notdir $(patsubst %/,%,$(dir $(f))))))
 KIT_SUBCKTS := $(shell grep -o '^\.subckt $(KIT_SC)__[^ ]*' $(KIT_SC_SPICE) 2>/dev/null | cut -d' ' -f2)
-kitof = $(KIT_SC)__$(lastword $(subst __, ,$(1)))
+# The kit cell of the same function: our name after '__' without a style prefix (cs_, csl_, cbl_).
+kitof = $(KIT_SC)__$(patsubst cs_%,%,$(patsubst csl_%,%,$(patsubst cbl_%,%,$(lastword $(subst __, ,$(1))))))
 # The DUT netlist of our flop $(1): extraction, schematic, or empty.
 bench_net = $(if $(filter $(1),$(CELLS)),$(BUILD)/ext/$(1).pex.spice,$(wildcard cells/$(1)/$(1).spice))
 bench_src = $(if $(filter $(1),$(CELLS)),extracted,schematic)
+# A CS flop (a gate on VBP): VBP from the extracted bias cell (fed its stated IREF), as in a
+# row, and a 20 ns clock cycle, since its rising edges are IB-limited (a 5 ns cycle is too short).
+MIRROR_CELL := $(LIB)__biasmirror_1
+bench_vbp = $(if $(shell grep -lE '^X\S+ \S+ VBP ' cells/$(1)/$(1).spice 2>/dev/null),--vbp cell=$(BUILD)/ext/$(MIRROR_CELL).pex.spice:$(MIRROR_CELL) --step 20)
+bench_vbp_dep = $(if $(call bench_vbp,$(1)),$(BUILD)/ext/$(MIRROR_CELL).pex.spice)
 
 .PHONY: clk2q
 clk2q: $(foreach k,$(BENCH_CORNERS),$(BUILD)/reports/clk2q_$(k).md)
@@ -24,11 +30,11 @@ all: clk2q
 
 # $(1) corner, $(2) our flop (only flops with a netlist; the others get a note in the report)
 define BENCH_OURS
-$(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(2).func) $(BENCH_PY)
+$(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(2).func) $(BENCH_PY) $(call bench_vbp_dep,$(2))
 	@mkdir -p $$(@D)
 	@rm -f $$(basename $$@).skip
 	python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) \
-	  --source $(call bench_src,$(2)) --func cells/$(2) --out $$@ \
+	  --source $(call bench_src,$(2)) --func cells/$(2) --out $$@ $(call bench_vbp,$(2)) \
 	  --work $(BENCH_DIR)/$(1)/work/$(2) >$$(basename $$@).log 2>&1 \
 	  && tail -1 $$(basename $$@).log || { tail -1 $$(basename $$@).log; exit 1; }
 endef

@@ -44,6 +44,10 @@ view.set_config("apply-text-trans", "false")
 view.max_hier()
 view.zoom_fit()
 tmp = png + ".tmp.png"
-view.save_image(tmp, 900, int(900 * 1.6))
+# The picture follows the cell's aspect (a composed flop is ~15 times wider than high):
+# 150 pixels per um, 6000 at most across.
+box = view.cellview(0).layout().top_cell().dbbox()
+scale = min(150.0, 6000.0 / max(box.width(), 1e-3))
+view.save_image(tmp, max(300, int(box.width() * scale) + 60), max(300, int(box.height() * scale) + 60))
 os.replace(tmp, png)
 print(f"geom_png: wrote {png}")

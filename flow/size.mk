@@ -34,3 +34,17 @@ cells/$(LIB)__cs_$(1)/$(LIB)__cs_$(1).spice: cells/$(LIB)__$(1)/$(LIB)__$(1).spi
 	python3 flow/cs/cs_flop.py $$< $(CS_INV_SCH) $(CS_NAND2_SCH) $$@ $(LIB)__cs_$(1)
 endef
 $(foreach f,$(CS_FLOPS),$(eval $(call CS_FLOP,$(f))))
+
+# CS flops' operating points on the extracted netlist (Vx of every gate per held state, static
+# current), for their datasheets; the ctest size_vx_<flop> checks the same run against the bands.
+CS_FLOP_REPORTS := $(CS_FLOPS:%=$(BUILD)/reports/cs_flop_cs_%.md)
+all: $(CS_FLOP_REPORTS)
+define CS_FLOP_REPORT
+$(BUILD)/reports/cs_flop_cs_$(1).md: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
+    $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md flow/cs/flop_vx.py
+	@mkdir -p $$(@D)
+	python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
+	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $$@ >$$@.log 2>&1 \
+	  || { cat $$@.log; exit 1; }
+endef
+$(foreach f,$(CS_FLOPS),$(eval $(call CS_FLOP_REPORT,$(f))))

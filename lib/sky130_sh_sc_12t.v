@@ -62,6 +62,217 @@ module sky130_sh_sc_12t__buf_2 (
 endmodule
 `endcelldefine
 
+// sky130_sh_sc_12t__cs_dfbbp_1: IQ <= D on posedge CLK, clear !RESET_B, preset !SET_B, both active: IQ=L IQ_N=L; Q = IQ; Q_N = IQ_N
+`celldefine
+module sky130_sh_sc_12t__cs_dfbbp_1 (
+    Q,
+    Q_N,
+    CLK,
+    D,
+    RESET_B,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    output Q_N;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0 && ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1 || ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    reg ff_both;  // both were active: releasing them together is a race
+    initial ff_both = 1'b0;
+    always @(ff_clear or ff_preset) begin
+        case ({ff_clear, ff_preset})
+            2'b10: begin IQ = 1'b0; IQ_N = 1'b1; end
+            2'b01: begin IQ = 1'b1; IQ_N = 1'b0; end
+            2'b11: begin IQ = 1'b0; IQ_N = 1'b0; end
+            2'b00: if (ff_both) begin IQ = 1'bx; IQ_N = 1'bx; end
+            default: begin IQ = 1'bx; IQ_N = 1'bx; end
+        endcase
+        ff_both = (ff_clear === 1'b1 && ff_preset === 1'b1);
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+    assign Q_N = pwrgood ? (IQ_N) : 1'bx;
+`else
+    assign Q = IQ;
+    assign Q_N = IQ_N;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        (posedge CLK => (Q_N : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q_N : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cs_dfrtp_1: IQ <= D on posedge CLK, clear !RESET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__cs_dfrtp_1 (
+    Q,
+    CLK,
+    D,
+    RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_clear) begin
+        if (ff_clear === 1'b1) begin IQ = 1'b0; IQ_N = 1'b1; end
+        else if (ff_clear !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cs_dfstp_1: IQ <= D on posedge CLK, preset !SET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__cs_dfstp_1 (
+    Q,
+    CLK,
+    D,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_preset) begin
+        if (ff_preset === 1'b1) begin IQ = 1'b1; IQ_N = 1'b0; end
+        else if (ff_preset !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
 // sky130_sh_sc_12t__cs_inv_1: Y = !A
 `celldefine
 module sky130_sh_sc_12t__cs_inv_1 (

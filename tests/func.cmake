@@ -16,3 +16,5 @@ sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
 sh_check(func_schematics python3 ${C}/func_spice.py --schematics --corners tt --out ${BUILD}/func_schematics)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)
+# CS-CMOS: the extracted cs_dfbbp_1 (VBP from an extracted biasmirror_1) with SET_B and RESET_B swapped.
+sh_check(func_fault_cs_dfbbp_setreset python3 ${C}/func_faults.py cs_dfbbp_setreset)

@@ -246,10 +246,10 @@ port 5 nsew power bidirectional
 flabel locali s 121 221 155 255 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
 flabel locali s 443 221 477 255 0 FreeSans 200 0 0 0 X
+port 7 nsew signal output
 flabel locali s 443 545 477 679 0 FreeSans 200 0 0 0 X
 port 7 nsew signal output
 flabel metal1 s 446 224 474 252 0 FreeSans 200 0 0 0 X
-port 7 nsew signal output
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 644 816

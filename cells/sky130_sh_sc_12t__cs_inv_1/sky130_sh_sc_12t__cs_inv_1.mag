@@ -479,12 +479,13 @@ port 4 nsew ground bidirectional
 flabel nwell s -38 380 1602 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel locali s 213 221 247 255 0 FreeSans 200 0 0 0 A
+port 6 nsew signal input
 flabel locali s 1393 289 1459 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
 flabel metal1 s 216 224 244 252 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
-port 6 nsew signal input
 flabel locali s 75 357 109 391 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
 flabel locali s 1363 69 1397 203 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 flabel locali s 381 221 447 255 0 FreeSans 200 0 0 0 Y
@@ -492,7 +493,6 @@ port 7 nsew signal output
 flabel metal1 s 216 360 244 388 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 flabel metal1 s 492 88 520 116 0 FreeSans 200 0 0 0 Y
-port 7 nsew signal output
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1564 816

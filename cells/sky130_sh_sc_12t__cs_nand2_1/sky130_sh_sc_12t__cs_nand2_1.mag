@@ -503,12 +503,12 @@ port 6 nsew signal input
 flabel locali s 765 425 799 459 0 FreeSans 200 0 0 0 B
 port 7 nsew signal input
 flabel locali s 489 493 523 527 0 FreeSans 200 0 0 0 Y
+port 8 nsew signal output
 flabel locali s 673 69 707 203 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel locali s 673 545 707 679 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel metal1 s 492 428 520 456 0 FreeSans 200 0 0 0 Y
-port 8 nsew signal output
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1748 816

@@ -1324,28 +1324,28 @@ port 6 nsew signal input
 flabel locali s 2237 153 2271 187 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
 flabel locali s 627 493 661 527 0 FreeSans 200 0 0 0 RESET_B
+port 8 nsew signal input
 flabel locali s 1853 493 1919 527 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
 flabel metal1 s 630 496 658 524 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-port 8 nsew signal input
 flabel locali s 1593 289 1627 323 0 FreeSans 200 0 0 0 SET_B
+port 9 nsew signal input
 flabel locali s 2727 221 2793 255 0 FreeSans 200 0 0 0 SET_B
 port 9 nsew signal input
 flabel metal1 s 1596 292 1624 320 0 FreeSans 200 0 0 0 SET_B
 port 9 nsew signal input
-port 9 nsew signal input
 flabel locali s 1271 493 1305 527 0 FreeSans 200 0 0 0 Q
+port 10 nsew signal output
 flabel locali s 1271 69 1305 203 0 FreeSans 200 0 0 0 Q
 port 10 nsew signal output
 flabel metal1 s 1274 428 1302 456 0 FreeSans 200 0 0 0 Q
 port 10 nsew signal output
-port 10 nsew signal output
 flabel locali s 811 289 845 323 0 FreeSans 200 0 0 0 Q_N
+port 11 nsew signal output
 flabel locali s 811 545 845 679 0 FreeSans 200 0 0 0 Q_N
 port 11 nsew signal output
 flabel metal1 s 814 292 842 320 0 FreeSans 200 0 0 0 Q_N
-port 11 nsew signal output
 port 11 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 3036 816

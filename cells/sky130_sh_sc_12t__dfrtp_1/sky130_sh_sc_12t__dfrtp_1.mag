@@ -1048,22 +1048,22 @@ port 5 nsew power bidirectional
 flabel locali s 2375 221 2409 255 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
 flabel locali s 765 493 799 527 0 FreeSans 200 0 0 0 D
+port 7 nsew signal input
 flabel locali s 811 69 845 135 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
 flabel metal1 s 768 224 796 252 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-port 7 nsew signal input
 flabel locali s 1041 493 1075 527 0 FreeSans 200 0 0 0 RESET_B
+port 8 nsew signal input
 flabel locali s 1669 221 1735 255 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
 flabel metal1 s 1044 496 1072 524 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-port 8 nsew signal input
 flabel locali s 1133 221 1167 255 0 FreeSans 200 0 0 0 Q
+port 9 nsew signal output
 flabel locali s 1179 545 1213 679 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 flabel metal1 s 1136 224 1164 252 0 FreeSans 200 0 0 0 Q
-port 9 nsew signal output
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2484 816

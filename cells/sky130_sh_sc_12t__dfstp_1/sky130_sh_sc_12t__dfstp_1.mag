@@ -1124,22 +1124,22 @@ port 5 nsew power bidirectional
 flabel locali s 2053 357 2087 391 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
 flabel locali s 2053 85 2087 119 0 FreeSans 200 0 0 0 D
+port 7 nsew signal input
 flabel locali s 2329 613 2363 679 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
 flabel metal1 s 2056 88 2084 116 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-port 7 nsew signal input
 flabel locali s 1087 493 1121 527 0 FreeSans 200 0 0 0 SET_B
+port 8 nsew signal input
 flabel locali s 1485 493 1551 527 0 FreeSans 200 0 0 0 SET_B
 port 8 nsew signal input
 flabel metal1 s 1090 496 1118 524 0 FreeSans 200 0 0 0 SET_B
 port 8 nsew signal input
-port 8 nsew signal input
 flabel locali s 627 425 661 459 0 FreeSans 200 0 0 0 Q
+port 9 nsew signal output
 flabel locali s 719 69 753 203 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 flabel metal1 s 630 224 658 252 0 FreeSans 200 0 0 0 Q
-port 9 nsew signal output
 port 9 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2576 816

@@ -167,10 +167,10 @@ port 6 nsew signal input
 flabel locali s 259 289 293 323 0 FreeSans 200 0 0 0 B
 port 7 nsew signal input
 flabel locali s 167 357 201 391 0 FreeSans 200 0 0 0 Y
+port 8 nsew signal output
 flabel locali s 167 545 201 679 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel metal1 s 170 360 198 388 0 FreeSans 200 0 0 0 Y
-port 8 nsew signal output
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 368 816

@@ -3,7 +3,7 @@
 
   clk2q.py --netlist FILE --cell NAME --corner tt_025C_1v80 --out RESULT.csv
            [--source extracted|schematic|kit] [--func CELL_DIR] [--vbp SPEC]
-           [--slew 0.1] [--loads 5,15] [--work DIR] [--plant-clock-shift NS]
+           [--slew 0.1] [--loads 5,15] [--step 5] [--work DIR] [--plant-clock-shift NS]
 
 Measures, at every load, for every output (Q, Q_N):
   * clock-to-output, rise and fall: 50 % of the clock's active edge to 50 % of the output;
@@ -25,7 +25,8 @@ the .subckt pin order does not matter. Any other pin is an error.
   VOLTS                 VBP tied to that voltage
   frac=F                VBP tied to F * VDD of the corner (default frac=0.5)
   cell=FILE:CELL[:PIN]  a bias-cell netlist: subckt CELL from FILE, its pin PIN (default
-                        VBP) drives the DUT's VBP; its VPWR/VPB/VGND/VNB by name.
+                        VBP) drives the DUT's VBP; its VPWR/VPB/VGND/VNB by name, an IREF
+                        pin fed the current the bias cell's schematic states (mirror-iref).
 The VBP voltage reached is reported (column vbp_v).
 
 Corners: NAME like tt_025C_1v80 = model section tt, 25 C, 1.80 V (n40C = -40 C); models
@@ -52,6 +53,7 @@ import cellfunc  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
 import kitmodels  # noqa: E402
 
+REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 # Kit pin-name convention: pin -> (role, active level / edge)
 NAME_ROLES = {"CLK": ("clock", 1), "CLK_N": ("clock", 0), "D": ("data", 1),
@@ -209,6 +211,17 @@ def schedule(r):
     return w, arcs, len(steps) * STEP
 
 
+def out_high(a, outs, vdd):
+    """High level of each output: VDD, or the VOH stated in the cell's .swing at this corner
+    (reduced-swing CS-CMOS outputs). Output slews are 20-80 % of it."""
+    try:
+        sw = cellfunc.read_swing(a.func, outs) if a.func else None
+    except cellfunc.FuncError as e:
+        raise BenchError(str(e))
+    at = (sw or {}).get(a.corner, {})
+    return {o: at[o][1] if o in at else vdd for o in outs}
+
+
 def bias_lines(spec, vdd, where):
     """(netlist lines, include files, label) driving net vbp."""
     if spec.startswith("cell="):
@@ -220,15 +233,22 @@ def bias_lines(spec, vdd, where):
         pins = subckt_pins(f, c)
         if pin not in pins:
             raise BenchError(f"{f}: bias cell {c} has no pin {pin}")
-        nets = []
+        nets, lines = [], []
         for p in pins:
             if p == pin:
                 nets.append("vbp")
             elif p in SUPPLY:
                 nets.append(SUPPLY[p])
+            elif p == "IREF":  # the mirror's reference current, as its schematic states it
+                try:
+                    iref = cellfunc.mirror_iref(os.path.join(REPO, "cells"))
+                except cellfunc.FuncError as e:
+                    raise BenchError(str(e))
+                lines.append(f"Iref vdd iref {iref:g}")
+                nets.append("iref")
             else:
-                raise BenchError(f"{f}: bias cell {c} pin {p} is neither {pin} nor a supply")
-        return [f"Xbias {' '.join(nets)} {c}"], [f], f"cell {c}:{pin}"
+                raise BenchError(f"{f}: bias cell {c} pin {p} is neither {pin}, IREF nor a supply")
+        return lines + [f"Xbias {' '.join(nets)} {c}"], [f], f"cell {c}:{pin}"
     try:
         v = vdd * float(spec[5:]) if spec.startswith("frac=") else float(spec)
     except ValueError:
@@ -278,6 +298,7 @@ def build_deck(a, pins, r, corner, loads, shift):
                 nets.append(f"in_{p}")
         L.append(f"Xdut{li} {' '.join(nets)} {a.cell}")
         L += [f"Cl{li}_{o} o{li}_{o} 0 {cl:g}f" for o in outs]
+    high = out_high(a, outs, vdd)
     meas, plan = [], []
     for ai, (name, trig, t, tcheck, tedge, exp) in enumerate(arcs):
         tnode = "ref_clk" if trig == clk else f"in_{trig}"
@@ -287,6 +308,7 @@ def build_deck(a, pins, r, corner, loads, shift):
                 node = f"o{li}_{o}"
                 tag = f"m{ai}_{li}_{o}".lower()
                 lo, hi = (0.2, 0.8) if oe == "rise" else (0.8, 0.2)
+                lo, hi = lo * high[o] / vdd, hi * high[o] / vdd
                 meas += [
                     f"meas tran d_{tag} TRIG v({tnode}) VAL={vdd/2:g} {tedge.upper()}=1 TD={tw:g}n "
                     f"TARG v({node}) VAL={vdd/2:g} {oe.upper()}=1 TD={tw:g}n",
@@ -296,7 +318,8 @@ def build_deck(a, pins, r, corner, loads, shift):
                 plan.append((tag, name, trig, o, oe, loads[li]))
     if "VBP" in pins:
         meas.append(f"meas tran vbp_end FIND v(vbp) AT={tend - 0.1:g}n")
-    L += [".control", "set ngbehavior=hsa", f"tran 1p {tend:g}n 0 5p"] + meas + [
+    # Step ceiling 5 ps at the 5 ns cycle, scaled with --step (a slow cell's edges are slower).
+    L += [".control", "set ngbehavior=hsa", f"tran 1p {tend:g}n 0 {STEP:g}p"] + meas + [
         "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", plan, vbp_label, vdd, arcs
 
@@ -313,6 +336,7 @@ def run(a):
     except ValueError:
         raise BenchError(f"--loads {a.loads}: expected fF values like 5,15")
     deck, plan, vbp_label, vdd, arcs = build_deck(a, pins, r, corner, loads, a.plant_clock_shift)
+    high = out_high(a, sorted({row[3] for row in plan}), vdd)
     os.makedirs(a.work, exist_ok=True)
     with open(os.path.join(a.work, "bench.spice"), "w") as f:
         f.write(deck)
@@ -341,7 +365,7 @@ def run(a):
     vbp_v = f"{vals['vbp_end']:.4f}" if "vbp_end" in vals else ""
     for tag, name, trig, o, oe, cl in plan:
         d, s, v = vals.get(f"d_{tag}"), vals.get(f"s_{tag}"), vals.get(f"v_{tag}")
-        settled = v is not None and (v > 0.9 * vdd if oe == "rise" else v < 0.1 * vdd)
+        settled = v is not None and (v > 0.9 * high[o] if oe == "rise" else v < 0.1 * vdd)
         if d is None or s is None or not settled or d <= 0:
             raise DutError(f"{a.netlist}: {a.cell} {a.corner}: {o} did not {oe} after "
                            f"{trig} ({name}, load {cl:g} fF; see {log})")
@@ -361,6 +385,7 @@ def run(a):
 
 
 def main():
+    global STEP, D_AT, CLK_AT, CLK_OFF, ASYNC_AT, REL_AT
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--cell", required=True)
@@ -373,8 +398,15 @@ def main():
     ap.add_argument("--slew", type=float, default=0.1, help="input 20-80 %% time, ns")
     ap.add_argument("--loads", default="5,15", help="fF, comma separated")
     ap.add_argument("--work", help="scratch folder (default: next to --out)")
+    ap.add_argument("--step", type=float, default=STEP,
+                    help="clock cycle, ns; every bench time scales with it (IB-limited CS-CMOS cells)")
     ap.add_argument("--plant-clock-shift", type=float, default=0.0, help=argparse.SUPPRESS)
     a = ap.parse_args()
+    if a.step <= 0:
+        print(f"clk2q: error: --step {a.step}: must be positive", file=sys.stderr)
+        return 2
+    k = a.step / STEP
+    STEP, D_AT, CLK_AT, CLK_OFF, ASYNC_AT, REL_AT = (k * t for t in (STEP, D_AT, CLK_AT, CLK_OFF, ASYNC_AT, REL_AT))
     if a.source is None:
         a.source = "extracted" if a.netlist.endswith(".pex.spice") else "schematic"
     if a.work is None:

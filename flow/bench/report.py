@@ -5,7 +5,7 @@
             [--kit-lib sky130_fd_sc_hd] CELL...
 
 Reads, per our CELL (e.g. sky130_sh_sc_12t__dfrtp_1, kit counterpart: the same name after
-'__' in --kit-lib):
+'__' in --kit-lib, without a style prefix cs_/csl_/cbl_):
   DIR/ours/CELL.csv     bench result of our cell (source: extracted or schematic)
   DIR/ours/CELL.skip    one-line note when our cell was not benched (netlist missing)
   DIR/kit/KIT.csv       the kit cell from the kit's SPICE netlist (pre-layout)
@@ -27,6 +27,18 @@ KEY = ("arc", "from", "to", "edge", "load_ff")
 class ReportError(Exception):
     pass
 
+
+# Style prefixes of the low-noise families: their kit counterpart is the plain function.
+STYLES = ("cs_", "csl_", "cbl_")
+
+
+def kit_function(cell):
+    """'sky130_sh_sc_12t__cs_dfbbp_1' -> 'dfbbp_1': the kit cell of the same function."""
+    f = cell.split("__", 1)[-1]
+    for s in STYLES:
+        if f.startswith(s):
+            return f[len(s):]
+    return f
 
 def read(path):
     try:
@@ -83,7 +95,7 @@ def main():
         if not a.cells:
             md.append("No flops in the library.")
         for cell in a.cells:
-            kit = f"{a.kit_lib}__{cell.split('__', 1)[-1]}"
+            kit = f"{a.kit_lib}__{kit_function(cell)}"
             ours, why = load(os.path.join(a.dir, "ours"), cell)
             if ours is None:
                 md += [f"## {cell}", "", f"Skipped: {why}", ""]

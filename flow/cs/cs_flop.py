@@ -100,6 +100,14 @@ def main():
             f"* {os.path.relpath(nand)} (two). Transmission gates unchanged.",
             "* cs-ib: 10u  (per gate, as in the sized CS gates)",
             f".subckt {name} {' '.join(ports)}"]
+    # The CS flops are wider than the tap pitch, so the generator draws them with tap columns
+    # inside (LU.2/LU.3): the wells are tied to the rails in the cell, which has no VPB/VNB pins.
+    well = {"VPB": "VPWR", "VNB": "VGND"}
+    lines = [" ".join(f[:4] + [well.get(f[4], f[4])] + f[5:]) if f[0][0] in "xX" else " ".join(f)
+             for f in (ln.split() for ln in lines)]
+    head[-1] = f".subckt {name} {' '.join(p for p in ports if p not in well)}"
+    head.insert(-1, "* Wells: tied to the rails inside the cell by its tap columns (it is wider than the tap")
+    head.insert(-1, "* pitch), so bodies are on VPWR/VGND and there are no VPB/VNB pins.")
     tmp = out + ".tmp"
     with open(tmp, "w") as fo:
         fo.write("\n".join(head + lines + [".ends", ""]))

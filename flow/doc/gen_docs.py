@@ -85,6 +85,29 @@ def sizing_lines(report):
             "| Corner | Vx target (V) | Vx out low (V) | Vx out high (V) | IB (uA) |", "|---|---|---|---|---|"] + rows + [""]
 
 
+def flop_lines(report):
+    """Operating points of a CS flop from flow/cs/flop_vx.py (extracted), or []."""
+    if not report or not os.path.exists(report):
+        return []
+    m = re.search(r"```flop-data\n(.*?)```", read_text(report), re.S)
+    if not m:
+        raise DocError(f"{report}: no flop-data block")
+    gates, rows = None, []
+    for ln in m.group(1).splitlines():
+        f = ln.split()
+        if f and f[0] == "gates":
+            gates = int(f[1])
+        elif f and f[0] == "corner" and len(f) == 8:
+            lo1, lo2, hi1, hi2, i1, i2 = map(float, f[2:])
+            rows.append(f"| {f[1]} | {lo1:.3f}..{lo2:.3f} | {hi1:.3f}..{hi2:.3f} | {i1:.1f}..{i2:.1f} |")
+    if not gates or not rows:
+        raise DocError(f"{report}: flop-data block without gates or corners")
+    return [f"Static operating points on the extracted layout (`{os.path.basename(report)}`): {gates} CS gates, "
+            "each drawing IB; bias from an extracted biasmirror_1; ranges over held states (reset/set, "
+            "capture 0 and 1, clock high and low). Vx out high is the high level of that gate's output.", "",
+            "| Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |", "|---|---|---|---|"] + rows + [""]
+
+
 def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
     cell = os.path.basename(os.path.normpath(cdir))
     desc, spins, devs = schematic.parse(os.path.join(cdir, cell + ".spice"), cell)
@@ -161,7 +184,8 @@ def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
               read_text(jf).strip(), ""]
 
     short = cell.split("__", 1)[-1]
-    bias = swing_lines(cdir, cell) + sizing_lines(os.path.join(size_dir, f"size_{short}.md") if size_dir else None)
+    bias = (swing_lines(cdir, cell) + sizing_lines(os.path.join(size_dir, f"size_{short}.md") if size_dir else None)
+            + flop_lines(os.path.join(size_dir, f"cs_flop_{short}.md") if size_dir else None))
     if bias:
         L += ["## Bias and output swing", ""] + bias
     L += ["## Timing and power", ""]

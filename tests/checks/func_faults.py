@@ -10,6 +10,8 @@ usage: func_faults.py KIND
                 input net to VGND; func_spice must report MISMATCH for inv_1.
   dfbbp_setreset  copy of the extracted netlist of dfbbp_1 with SET_B and RESET_B swapped on
                 every device; func_spice must report MISMATCH for dfbbp_1.
+  cs_dfbbp_setreset  the same for the CS-CMOS cs_dfbbp_1 (biased from an extracted
+                biasmirror_1); func_spice must report MISMATCH for cs_dfbbp_1.
   dfrtp_dclk    copy of the extracted netlist of dfrtp_1 with D and CLK swapped on every
                 device; func_spice must report MISMATCH for dfrtp_1.
   ports         Verilog copy with the VBP port dropped from inv_1's port list;
@@ -111,7 +113,7 @@ def run(cmd):
 
 def main():
     if len(sys.argv) != 2:
-        die("usage: func_faults.py verilog_inv|netlist_gate|dfbbp_setreset|dfrtp_dclk|ports|fresh")
+        die("usage: func_faults.py verilog_inv|netlist_gate|dfbbp_setreset|cs_dfbbp_setreset|dfrtp_dclk|ports|fresh")
     kind = sys.argv[1]
     d = os.path.join(BUILD, "func_fault", kind)
     good_v = os.path.join(REPO, "lib", f"{LIB}.v")
@@ -128,9 +130,10 @@ def main():
         write(bad, move_nfet_gate(read(src), src))
         rc, out = run(spice + ["--netlist", f"inv_1={bad}"])
         want = f"MISMATCH {INV}"
-    elif kind in ("dfbbp_setreset", "dfrtp_dclk"):
+    elif kind in ("dfbbp_setreset", "dfrtp_dclk", "cs_dfbbp_setreset"):
         short, a, b = {"dfbbp_setreset": ("dfbbp_1", "SET_B", "RESET_B"),
-                       "dfrtp_dclk": ("dfrtp_1", "D", "CLK")}[kind]
+                       "dfrtp_dclk": ("dfrtp_1", "D", "CLK"),
+                       "cs_dfbbp_setreset": ("cs_dfbbp_1", "SET_B", "RESET_B")}[kind]
         cell = f"{LIB}__{short}"
         src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
         bad = os.path.join(d, f"{cell}.pex.spice")

@@ -8,8 +8,8 @@ Per logic cell (a cell with a .func file):
     order when there are at most 32, then random vectors up to 32 or 64 in all) is stored in
     build/func/<cell>/vectors.txt. Icarus runs the Verilog model on it twice (without and
     with USE_POWER_PINS, supplies tied 1/0; both must agree) to give the expected outputs.
-    ngspice drives the same vectors as PWL sources (period 2 ns, 10 ns for a cell biased from
-    VBP, 100 ps edges), each output
+    ngspice drives the same vectors as PWL sources (period 2 ns; for a cell biased from VBP
+    10 ns, or 20 ns for a flop; 100 ps edges), each output
     loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
     Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
   * Sequential cells (an `ff` line in the .func): 48 seeded random steps (func_seq.py), redrawn
@@ -67,14 +67,18 @@ MIRROR = "sky130_sh_sc_12t__biasmirror_1"   # the row bias cell (extracted netli
 CORNER_NAMES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 PERIOD, EDGE, SAMPLE_BEFORE = 2e-9, 100e-12, 10e-12
 # A biased cell's rising edge is IB-limited (~C * Vx / IB: a few ns at 10 uA): longer steps.
-BIASED_PERIOD = 10e-9
+# A biased flop's clock-to-Q passes several such edges (3-6 ns at ss): 20 ns steps, so the
+# output is settled half a step after the clock edge.
+BIASED_PERIOD, BIASED_FLOP_PERIOD = 10e-9, 20e-9
 # Step ceiling: 20 ps resolves the 100 ps input edges of a static cell; a biased cell's
 # edges are ns long, and its longer steps would cost 5x the time points at 20 ps.
 MAX_STEP, BIASED_MAX_STEP = 20e-12, 100e-12
 
 
 def period_of(cell):
-    return BIASED_PERIOD if uses_vbp(cell) else PERIOD
+    if not uses_vbp(cell):
+        return PERIOD
+    return BIASED_FLOP_PERIOD if cell.ff else BIASED_PERIOD
 CLOAD = "5f"
 
 
@@ -219,7 +223,8 @@ def bench_head(cell, netlist, corner, ext_pins, mnet):
         if not os.path.isfile(mnet):
             raise CheckError(f"{mnet}: missing (run make views)")
         del levels["VBP"]
-        conn = {"IREF": "iref", "VBP": "VBP", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+        # Its wells on the rails (as the row's taps tie them): the DUT may have no VPB/VNB pins.
+        conn = {"IREF": "iref", "VBP": "VBP", "VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
         b += [f'.include "{os.path.abspath(mnet)}"', f"I_REF VPWR iref {mirror_iref(os.path.join(REPO, 'cells')):g}",
               "XBIAS " + " ".join(conn[p] for p in read_subckt_pins(mnet, MIRROR)) + f" {MIRROR}"]
     for p in ext_pins:

@@ -56,7 +56,7 @@ def main():
     tcl = os.path.join(out, "extract.tcl")
     with open(tcl, "w") as f:
         f.write("".join(f"addpath {os.path.join(celldir, c)}\n" for c in cells))
-        f.write(f"addpath {out}\nload vbp_row\nextract all\next2spice lvs\next2spice hierarchy on\n"
+        f.write(f"addpath {out}\nload vbp_row\nextract do local\nextract all\next2spice lvs\next2spice hierarchy on\n"
                 f"ext2spice -o {out}/vbp_row.spice\nquit -noprompt\n")
     rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, tcl], cwd=out, capture_output=True,

@@ -5,7 +5,8 @@
 //   shgen lef OUT.lef MACRO.lef...         library LEF from per-cell MACRO files (cell --lef)
 //   shgen bench OUT.md SCHEMATIC...        generation statistics per cell (make bench-gen)
 // Test-only options of `cell`: --plant-cut NET, --plant-no-vbp-contact, --no-sharing, --no-seed,
-// --route-budget S (CP-SAT deterministic seconds).
+// --route-budget S (CP-SAT deterministic seconds), --access-track NET=T (route the cell as a slice:
+// one access point of NET on track T).
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -29,7 +30,7 @@ const char* kSite = "unitsh12t";
 
 int usage() {
     std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--plant-cut NET] [--plant-no-vbp-contact] [--no-sharing] [--no-seed] "
-                 "[--route-budget S] SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
+                 "[--route-budget S] [--access-track NET=T]... SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
     return 2;
 }
 
@@ -39,6 +40,7 @@ std::string report_line(const std::string& name, const sh::layout::SynthReport& 
       << r.breaks[0] << "/" << r.breaks[1] << " (Euler bound " << r.euler_bound[0] << "/" << r.euler_bound[1]
       << "); place " << r.place_s << " s" << (r.place_optimal ? "" : " (not proven optimal)") << ", route "
       << r.route_s << " s" << (r.route_optimal ? "" : " (not proven optimal)") << (r.route_seeded ? ", seeded" : ", unseeded");
+    if (r.slices) o << "; composed of " << r.slices << " slices joined on met2, " << r.taps << " tap columns";
     return o.str();
 }
 
@@ -85,6 +87,12 @@ int main(int argc, char** argv) {
                 else if (a == "--route-budget" && i + 1 < argc) opt.route_det_limit = std::stod(argv[++i]);
                 else if (a == "--place-budget" && i + 1 < argc) opt.place_det_limit = std::stod(argv[++i]);
                 else if (a == "--lef" && i + 1 < argc) lef_out = argv[++i];
+                else if (a == "--access-track" && i + 1 < argc) {  // NET=T: as a slice of a composed cell sees it
+                    std::string v = argv[++i];
+                    auto eq = v.find('=');
+                    if (eq == std::string::npos) return usage();
+                    opt.access_track[v.substr(0, eq)] = std::stoi(v.substr(eq + 1));
+                }
                 else if (a.rfind("--", 0) == 0) return usage();
                 else pos.push_back(a);
             }
@@ -121,7 +129,7 @@ int main(int argc, char** argv) {
                 if (sc.devices.empty()) continue;
                 sh::layout::SynthReport r;
                 auto c = sh::layout::generate(sc, t, {}, &r);
-                sh::place::RowLimits lim{t.ndiff_top_max - 360, 3380 - t.pdiff_bottom_min};
+                const sh::place::RowLimits lim = sh::layout::row_limits(t);
                 int lb = width_lower_bound(sh::place::make_units(sc, lim));
                 double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
                 std::fprintf(stderr, "[%d/%d] %s  %.1f s elapsed\n", i - 2, total, sc.name.c_str(), el);

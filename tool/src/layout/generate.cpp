@@ -2,6 +2,7 @@
 
 #include "layout/frame.hpp"
 #include "layout/synth.hpp"
+#include "layout/compose.hpp"
 
 #include <algorithm>
 #include <stdexcept>
@@ -37,9 +38,11 @@ Rect contact_column(Cell& c, Layer cut, long x, long y_lo, long y_hi, long end_e
     return Rect{x - kHalfCut, ys.front() - kHalfCut - tmpl::kLiEncLicon.nm, x + kHalfCut, ys.back() + kHalfCut + tmpl::kLiEncLicon.nm};
 }
 
-Cell tap_cell(const netlist::Subckt& sc, const Template& t) {
+}  // namespace
+
+Cell tap_cell(const std::string& name, const Template& t) {
     Cell c;
-    c.name = sc.name;
+    c.name = name;
     c.width = Template::kSite;
     c.height = Template::kHeight;
     c.lef_class = "CORE WELLTAP";
@@ -59,6 +62,8 @@ Cell tap_cell(const netlist::Subckt& sc, const Template& t) {
     c.add(Layer::locali, ln);
     return c;
 }
+
+namespace {
 
 Cell fill_cell(const netlist::Subckt& sc, const Template& t, int sites) {
     Cell c;
@@ -80,8 +85,9 @@ std::string short_name(const std::string& cell) {
 Cell generate(const netlist::Subckt& sc, const Template& t, const SynthOptions& opt, SynthReport* rep) {
     const std::string s = short_name(sc.name);
     Cell c;
-    if (s.rfind("tapvpwrvgnd_", 0) == 0) c = tap_cell(sc, t);
+    if (s.rfind("tapvpwrvgnd_", 0) == 0) c = tap_cell(sc.name, t);
     else if (s.rfind("fill_", 0) == 0) c = fill_cell(sc, t, std::stoi(s.substr(5)));
+    else if (needs_slices(sc, t)) c = compose(sc, t, opt, rep);
     else c = synthesize(sc, t, opt, rep);
     if (c.lef_class != "CORE" && !sc.devices.empty()) fail(sc.name, "physical-only cell has devices");
     // The schematic's port list and the drawn pins must agree.

@@ -21,6 +21,8 @@ const char* magic_name(Layer l) {
         case Layer::locali: return "locali";
         case Layer::viali: return "viali";
         case Layer::metal1: return "metal1";
+        case Layer::via1: return "via1";
+        case Layer::metal2: return "metal2";
     }
     return "?";
 }

@@ -11,6 +11,7 @@ enum class Layer {
     ndiff, pdiff, psubdiff, nsubdiff, poly,          // active plane
     ndiffc, pdiffc, psubdiffcont, nsubdiffcont, polycont,  // licon1 cuts
     locali, viali, metal1,
+    via1, metal2,                                    // only in composed cells (slices joined on met2)
 };
 const char* magic_name(Layer l);
 

@@ -50,8 +50,34 @@ struct Column {            // a diffusion column of one row
 
 }  // namespace
 
+std::set<std::string> func_outputs(const netlist::Subckt& sc, bool* have_func) {
+    // Pin directions: outputs are the left-hand sides of the cell's .func file
+    // beside its schematic; without one, a pin on diffusion is taken as an output.
+    std::set<std::string> outputs;
+    *have_func = false;
+    std::string dir = sc.file.substr(0, sc.file.find_last_of('/') + 1);
+    std::ifstream fn(dir + sc.name + ".func");
+    std::string line;
+    while (fn && std::getline(fn, line)) {
+        *have_func = true;
+        line = line.substr(0, line.find('#'));
+        auto first = line.find_first_not_of(" \t");
+        if (first == std::string::npos || line.compare(first, 3, "ff ") == 0) continue;
+        auto eq = line.find('=');
+        if (eq == std::string::npos) continue;
+        std::string lhs = line.substr(first, eq - first);
+        lhs.erase(lhs.find_last_not_of(" \t") + 1);
+        if (sc.has_port(lhs)) outputs.insert(lhs);
+    }
+    return outputs;
+}
+
+place::RowLimits row_limits(const Template& t) {
+    return {t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min, t.rules.nm("licon.11")};
+}
+
 Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions& opt, SynthReport* rep) {
-    place::RowLimits lim{t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min, t.rules.nm("licon.11")};
+    const place::RowLimits lim = row_limits(t);
     for (auto& d : sc.devices) {
         if (d.type == netlist::DevType::nfet && d.b != "VNB") fail(sc.name, "nfet " + d.name + " body is not VNB");
         if (d.type == netlist::DevType::pfet && d.b != "VPB") fail(sc.name, "pfet " + d.name + " body is not VPB");
@@ -131,6 +157,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     rp.deterministic_limit = opt.route_det_limit;
     rp.use_seed = opt.route_seed;
     rp.workers = opt.workers;
+    rp.access_track = opt.access_track;
     for (auto& p : sc.ports)
         if (!is_rail(p) && p != "VBP" && p != "VPB" && p != "VNB") rp.ports.insert(p);
     for (int r = 0; r < 2; ++r)
@@ -211,6 +238,18 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         for (auto& st : rp.straps) fprintf(stderr, "strap %s c%d t%d-%d\n", st.net.c_str(), st.c, st.t_lo, st.t_hi);
     }
     auto sol = route::route(rp);
+    if (getenv("SH_DEBUG"))
+        for (auto& [net, nodes] : sol.li) {
+            fprintf(stderr, "routed %s li:", net.c_str());
+            for (auto& v : nodes) fprintf(stderr, " %d,%d", v.c, v.t);
+            fprintf(stderr, " m1:");
+            for (auto& v : sol.m1[net]) fprintf(stderr, " %d,%d", v.c, v.t);
+            fprintf(stderr, " via:");
+            for (auto& v : sol.via[net]) fprintf(stderr, " %d,%d", v.c, v.t);
+            fprintf(stderr, " access:");
+            for (auto& v : sol.access[net]) fprintf(stderr, " %d,%d", v.c, v.t);
+            fprintf(stderr, "\n");
+        }
 
     // Test-only damage: the named net loses its routed metal (straps and pads stay).
     if (!opt.plant_cut.empty()) {
@@ -305,39 +344,31 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             const long space = l == Layer::locali ? t.rules.nm("li.3") : t.rules.nm("met1.2");
             std::vector<Rect> rs;
             for (auto& sh : shapes) if (sh.layer == l) rs.push_back(sh.r);
-            std::vector<Rect> fills;
-            for (size_t a = 0; a < rs.size(); ++a)
-                for (size_t b = a + 1; b < rs.size(); ++b) {
-                    const Rect &A = rs[a], &B = rs[b];
-                    const long ox1 = std::max(A.x1, B.x1), ox2 = std::min(A.x2, B.x2);
-                    const long oy1 = std::max(A.y1, B.y1), oy2 = std::min(A.y2, B.y2);
-                    if (ox2 > ox1 && oy2 <= oy1 && oy1 - oy2 < space) fills.push_back({ox1, oy2, ox2, oy1});
-                    if (oy2 > oy1 && ox2 <= ox1 && ox1 - ox2 < space) fills.push_back({ox2, oy1, ox1, oy2});
+            // Repeated until nothing changes: two fills may leave a notch between them.
+            for (size_t done = 0; done < rs.size();) {
+                const size_t before = rs.size();
+                std::vector<Rect> fills;
+                for (size_t a = 0; a < before; ++a)
+                    for (size_t b = std::max(a + 1, done); b < before; ++b) {
+                        const Rect &A = rs[a], &B = rs[b];
+                        const long ox1 = std::max(A.x1, B.x1), ox2 = std::min(A.x2, B.x2);
+                        const long oy1 = std::max(A.y1, B.y1), oy2 = std::min(A.y2, B.y2);
+                        if (ox2 > ox1 && oy2 <= oy1 && oy1 - oy2 < space) fills.push_back({ox1, oy2, ox2, oy1});
+                        if (oy2 > oy1 && ox2 <= ox1 && ox1 - ox2 < space) fills.push_back({ox2, oy1, ox1, oy2});
+                    }
+                done = before;
+                for (auto& f : fills) {
+                    if (f.empty() || std::find_if(rs.begin(), rs.end(), [&](const Rect& r) { return r.x1 <= f.x1 && r.y1 <= f.y1 && r.x2 >= f.x2 && r.y2 >= f.y2; }) != rs.end()) continue;
+                    c.add(l, f);
+                    shapes.push_back({l, f});
+                    rs.push_back(f);
                 }
-            for (auto& f : fills) if (!f.empty()) { c.add(l, f); shapes.push_back({l, f}); }
+            }
         }
     }
 
-    // Pin directions: outputs are the left-hand sides of the cell's .func file
-    // beside its schematic; without one, a pin on diffusion is taken as an output.
-    std::set<std::string> outputs;
     bool have_func = false;
-    {
-        std::string dir = sc.file.substr(0, sc.file.find_last_of('/') + 1);
-        std::ifstream fn(dir + sc.name + ".func");
-        std::string line;
-        while (fn && std::getline(fn, line)) {
-            have_func = true;
-            line = line.substr(0, line.find('#'));
-            auto first = line.find_first_not_of(" \t");
-            if (first == std::string::npos || line.compare(first, 3, "ff ") == 0) continue;
-            auto eq = line.find('=');
-            if (eq == std::string::npos) continue;
-            std::string lhs = line.substr(first, eq - first);
-            lhs.erase(lhs.find_last_not_of(" \t") + 1);
-            if (sc.has_port(lhs)) outputs.insert(lhs);
-        }
-    }
+    const std::set<std::string> outputs = func_outputs(sc, &have_func);
     // Pins: every li1 and met1 shape of a port net; the label on an access point.
     for (auto& port : sc.ports) {
         if (!rp.ports.count(port)) continue;

@@ -1,6 +1,9 @@
 // Generated row cells: schematic -> units -> CP-SAT placement -> CP-SAT
 // routing -> geometry on the 12-track template.
 #pragma once
+#include <map>
+#include <set>
+#include <string>
 #include "layout/geometry.hpp"
 #include "netlist/spice.hpp"
 #include "place/placer.hpp"
@@ -13,6 +16,7 @@ struct SynthReport {
     int devices = 0, units = 0, slots = 0, sites = 0;
     int breaks[2] = {0, 0}, euler_bound[2] = {0, 0};
     double place_s = 0, route_s = 0;
+    int slices = 0, taps = 0;  // composed cells: slices in the row, tap columns among them
     bool place_optimal = false, route_optimal = false, route_seeded = false;
 };
 
@@ -23,7 +27,14 @@ struct SynthOptions {
     bool no_sharing = false;     // test-only: forbid diffusion sharing (the Euler check must catch it)
     std::string plant_cut;       // test-only: drop the routed metal of this net
     bool plant_no_vbp_contact = false;  // test-only: the first VBP gate loses its poly contact
+    std::map<std::string, int> access_track;  // nets reached from outside (a slice): one access point on this track
 };
+
+// Finger widths the template's rows hold (for folding devices into units).
+place::RowLimits row_limits(const tmpl::Template& t);
+
+// Output pins named by the .func file beside the schematic (have_func: whether one exists).
+std::set<std::string> func_outputs(const netlist::Subckt& sc, bool* have_func);
 
 Cell synthesize(const netlist::Subckt& sc, const tmpl::Template& t, const SynthOptions& opt = {}, SynthReport* rep = nullptr);
 

@@ -317,11 +317,16 @@ private:
         routed.erase(n);
     }
     bool access_ok(const std::string& n, const Node& v) const {
-        if (v.t > kViaTrackHi || O.licon.count(v) || pads.count(v)) return false;
+        if (v.t > kViaTrackHi || O.licon.count(v) || pads.count(v) || !P.access_on(n, v.t)) return false;
         for (int c = v.c - 1; c <= v.c + 1; ++c) if (others(m1_use, {c, v.t}, n)) return false;
         for (int dc = -1; dc <= 1; ++dc)
             for (int dt = -1; dt <= 1; ++dt)
                 if ((dc || dt) && via_use.count({v.c + dc, v.t + dt}) && !via_use.at({v.c + dc, v.t + dt}).empty()) return false;
+        // Access points of a net joined from outside (mcon + via1) keep clear of other nets' points.
+        for (auto& [n2, pts] : sol.access) {
+            if (n2 == n || !(P.access_track.count(n) || P.access_track.count(n2))) continue;
+            for (auto& w : pts) if (std::abs(w.c - v.c) <= 1 && std::abs(w.t - v.t) <= 1) return false;
+        }
         return true;
     }
     // Chooses the port's access points, growing short li1 stubs when too few exist.
@@ -329,16 +334,17 @@ private:
         for (int round = 0; round < 8; ++round) {
             std::vector<Node> acc;
             for (auto& v : sol.li[n]) if (access_ok(n, v)) acc.push_back(v);
-            if (static_cast<int>(acc.size()) >= P.min_access) {
+            const int want = P.access_count(n);
+            if (static_cast<int>(acc.size()) >= want) {
                 // Spread the chosen points: prefer different tracks.
                 std::vector<Node> pick;
                 std::set<int> tracks;
-                for (auto& v : acc) if (static_cast<int>(pick.size()) < P.min_access && !tracks.count(v.t)) { pick.push_back(v); tracks.insert(v.t); }
-                for (auto& v : acc) if (static_cast<int>(pick.size()) < P.min_access && std::find(pick.begin(), pick.end(), v) == pick.end()) pick.push_back(v);
+                for (auto& v : acc) if (static_cast<int>(pick.size()) < want && !tracks.count(v.t)) { pick.push_back(v); tracks.insert(v.t); }
+                for (auto& v : acc) if (static_cast<int>(pick.size()) < want && std::find(pick.begin(), pick.end(), v) == pick.end()) pick.push_back(v);
                 sol.access[n] = pick;
                 return true;
             }
-            // Grow a short li1 stub (breadth first, up to four nodes) to the
+            // Grow a short li1 stub (breadth first, up to four nodes, or twelve to reach a wanted track) to the
             // nearest free spot that is accessible from above.
             bool grown = false;
             auto free_li = [&](const Node& w) {
@@ -348,7 +354,9 @@ private:
             std::map<Node, Node> from;
             std::vector<Node> frontier(sol.li[n].begin(), sol.li[n].end());
             for (auto& v : frontier) from[v] = v;
-            for (int depth = 0; depth < 4 && !grown; ++depth) {
+            // A net wanted on one track may need a longer stub to reach it.
+            const int max_depth = P.access_track.count(n) ? 12 : 4;
+            for (int depth = 0; depth < max_depth && !grown; ++depth) {
                 std::vector<Node> next;
                 for (auto& v : frontier) {
                     for (Node w : {Node{v.c, v.t + 1}, Node{v.c, v.t - 1}, Node{v.c + 1, v.t}, Node{v.c - 1, v.t}}) {

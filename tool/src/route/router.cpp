@@ -132,6 +132,14 @@ void prune_unreachable(const Problem& P, Solution& s, std::map<std::string, std:
     }
     for (auto& [n, nodes] : s.m1)
         if (!s.li.count(n)) nodes.clear();
+    // A via whose met1 leads nowhere (flow up and straight back down, which the model allows
+    // when stopped before optimality) would leave a lone pad below met1.6: drop it.
+    for (auto& [n, vias] : s.via)
+        for (auto& v : std::set<Node>(vias)) {
+            bool used = false;
+            for (auto& [a, b] : s.m1_edges[n]) used = used || a == v || b == v;
+            if (!used) { vias.erase(v); s.m1[n].erase(v); }
+        }
 }
 
 }  // namespace
@@ -283,7 +291,7 @@ Solution route(const Problem& P) {
     for (auto& [n, nv] : nets) {
         if (!P.ports.count(n)) continue;
         for (auto& [v, b] : nv.li) {
-            if (v.t > kViaTrackHi || licon.count(v)) continue;
+            if (v.t > kViaTrackHi || licon.count(v) || !P.access_on(n, v.t)) continue;
             BoolVar a = m.NewBoolVar();
             m.AddImplication(a, b);
             if (auto g = gate_at.find(v); g != gate_at.end())  // not on a chosen poly contact
@@ -304,11 +312,24 @@ Solution route(const Problem& P) {
                 }
             nv.acc[v] = a;
         }
-        if (static_cast<int>(nv.acc.size()) < P.min_access)
-            throw std::runtime_error(P.cell + ": port " + n + " has fewer than " + std::to_string(P.min_access) + " possible access points");
+        if (static_cast<int>(nv.acc.size()) < P.access_count(n))
+            throw std::runtime_error(P.cell + ": cannot be routed in the template (port " + n + " has fewer than " +
+                                     std::to_string(P.access_count(n)) + " possible access points)");
         LinearExpr sum;
         for (auto& [v, a] : nv.acc) sum += a;
-        m.AddEquality(sum, P.min_access);
+        m.AddEquality(sum, P.access_count(n));
+    }
+    // A net joined from outside gets an mcon and via1 on its access point: no other net's
+    // access point beside it or diagonal (mcon.2, met1.2 and met2.2 between the via pads).
+    for (auto& [n, nv] : nets) {
+        if (!P.access_track.count(n)) continue;
+        for (auto& [v, a] : nv.acc)
+            for (auto& [n2, nv2] : nets) {
+                if (n2 == n) continue;
+                for (int dc = -1; dc <= 1; ++dc)
+                    for (int dt = -1; dt <= 1; ++dt)
+                        if (auto o = nv2.acc.find({v.c + dc, v.t + dt}); o != nv2.acc.end()) m.AddBoolOr({a.Not(), o->second.Not()});
+            }
     }
 
     // Connectivity: one commodity per net from its first terminal.
@@ -322,7 +343,7 @@ Solution route(const Problem& P) {
             for (auto& [t, b] : gsel[i]) { g.nodes.push_back({P.gates[i].c, t}); g.choose.push_back(b); }
             groups.push_back(g);
         }
-        const int acc_n = P.ports.count(n) ? P.min_access : 0;
+        const int acc_n = P.ports.count(n) ? P.access_count(n) : 0;
         const int K = static_cast<int>(groups.size()) - 1 + acc_n;
         std::map<Node, LinearExpr> bal_li, bal_m1;  // inflow - outflow
         auto flows = [&](std::map<Edge, BoolVar>& es, std::map<Edge, IntVar>& fs, std::map<Node, LinearExpr>& bal, int weight) {

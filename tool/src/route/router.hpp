@@ -26,6 +26,14 @@ struct Problem {
     std::vector<GatePiece> gates;
     std::set<std::string> ports;         // nets that need pin access
     int min_access = 2;
+    // Nets joined from outside on one met1 track (slices of a composed cell): exactly one
+    // access point, on that track, instead of min_access anywhere.
+    std::map<std::string, int> access_track;
+    int access_count(const std::string& net) const { return access_track.count(net) ? 1 : min_access; }
+    bool access_on(const std::string& net, int t) const {
+        auto it = access_track.find(net);
+        return it == access_track.end() || it->second == t;
+    }
     double time_limit_s = 600;           // wall-clock safety net (hitting it is an error)
     double deterministic_limit = 30;     // CP-SAT deterministic time: the real, reproducible budget
     int workers = 8;

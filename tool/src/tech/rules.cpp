@@ -34,6 +34,13 @@ const Want kWanted[] = {
     {"mcon.2", "mcon.2", "spacing mcon"},
     {"met1.1", "met1.1", "width *m1"},
     {"met1.2", "met1.2", "spacing allm1"},
+    // via1 and met2: only composed cells (slices joined on met2) use them.
+    {"via1.pad", "via.1a + 2 * via.4a", "width v1/m1"},
+    {"via1.m1.dir", "via.5a - via.4a", "surround v1/m1"},
+    {"via1.m2.dir", "met2.5 - met2.4", "surround v1/m2"},
+    {"met2.1", "met2.1", "width allm2"},
+    {"met2.2", "met2.2", "spacing allm2"},
+    {"met2.6", "met2.6", "area allm2"},
 };
 
 std::vector<std::pair<int, std::string>> statements(const std::string& path) {

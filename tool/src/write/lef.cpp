@@ -18,6 +18,7 @@ const char* lef_layer(Layer l) {
         case Layer::pwell: return "pwell";
         case Layer::locali: return "li1";
         case Layer::metal1: return "met1";
+        case Layer::metal2: return "met2";
         default: return nullptr;
     }
 }
@@ -59,7 +60,7 @@ std::string lef_macro(const layout::Cell& c, const std::string& site) {
             if (p.layer == Layer::metal1 && p.use != layout::PinUse::signal && p.use != layout::PinUse::bias) o << "    SHAPE ABUTMENT ;\n";
             o << "    PORT\n      LAYER " << lef_layer(p.layer) << " ;\n";
             for (auto& r : p.shapes) rect(o, r, "        ");
-            for (Layer l : {Layer::locali, Layer::metal1}) {
+            for (Layer l : {Layer::locali, Layer::metal1, Layer::metal2}) {
                 bool first = true;
                 for (auto& s : p.extra) {
                     if (s.layer != l) continue;
@@ -71,7 +72,7 @@ std::string lef_macro(const layout::Cell& c, const std::string& site) {
         }
         // Obstructions: li1 and met1 not covered by a pin shape of that layer.
         std::ostringstream obs;
-        for (Layer l : {Layer::locali, Layer::metal1}) {
+        for (Layer l : {Layer::locali, Layer::metal1, Layer::metal2}) {
             std::ostringstream part;
             for (auto& s : c.shapes) {
                 if (s.layer != l) continue;

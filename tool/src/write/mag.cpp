@@ -72,7 +72,7 @@ long u(long nm) {
 
 std::string mag_text(const layout::Cell& c, const std::string& site) {
     // Planes of Magic's sky130A tech and their types, lowest priority first.
-    std::vector<Typed> well, active, li, m1;
+    std::vector<Typed> well, active, li, m1, m2;
     auto gates = [&](Layer diff, const char* type) {
         for (auto& d : c.on(diff))
             for (auto& p : c.on(Layer::poly)) {
@@ -91,18 +91,20 @@ std::string mag_text(const layout::Cell& c, const std::string& site) {
             case Layer::locali: li.push_back({t, s.r, 0}); break;
             case Layer::viali: li.push_back({t, s.r, 2}); m1.push_back({"", s.r, 2}); break;
             case Layer::metal1: m1.push_back({t, s.r, 0}); break;
+            case Layer::via1: m1.push_back({t, s.r, 3}); m2.push_back({"", s.r, 2}); break;  // over a viali: stacked
+            case Layer::metal2: m2.push_back({t, s.r, 0}); break;
         }
     }
     gates(Layer::ndiff, "scnmos");
     gates(Layer::pdiff, "scpmos");
     std::map<std::string, std::vector<Rect>> by_type;
-    for (auto* plane : {&well, &active, &li, &m1})
+    for (auto* plane : {&well, &active, &li, &m1, &m2})
         for (auto& [type, r] : decompose(*plane))
             if (!type.empty()) by_type[type].push_back(r);
     // Section order as Magic writes it.
     const char* order[] = {"nwell", "pwell", "scnmos", "scpmos", "ndiff", "pdiff", "psubdiff", "nsubdiff",
                            "poly", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
-                           "locali", "viali", "metal1"};
+                           "locali", "viali", "metal1", "via1", "metal2"};
     std::ostringstream o;
     o << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
     for (const char* t : order) {
@@ -117,25 +119,26 @@ std::string mag_text(const layout::Cell& c, const std::string& site) {
     o << "<< labels >>\n";
     int idx = 1;
     for (auto& p : c.pins) {
-        const Rect& r = p.shapes.front();
-        o << "flabel " << layout::magic_name(p.layer) << " s " << u(r.x1) << " " << u(r.y1) << " " << u(r.x2) << " "
-          << u(r.y2) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
-        for (auto& extra : p.more_labels) {
-            o << "flabel " << layout::magic_name(extra.layer) << " s " << u(extra.r.x1) << " " << u(extra.r.y1) << " "
-              << u(extra.r.x2) << " " << u(extra.r.y2) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
-            o << "port " << idx << " nsew " << (p.dir == layout::PinDir::input ? "signal input" : "signal output") << "\n";
-        }
-        o << "port " << idx++ << " nsew ";
+        // Magic reads a "port" line as belonging to the label just before it: every label of
+        // the pin, the main one first, is followed by its own port line.
+        std::string use;
         switch (p.use) {
-            case layout::PinUse::power: o << "power bidirectional"; break;
-            case layout::PinUse::ground: o << "ground bidirectional"; break;
-            case layout::PinUse::bias: o << "signal input"; break;
+            case layout::PinUse::power: use = "power bidirectional"; break;
+            case layout::PinUse::ground: use = "ground bidirectional"; break;
+            case layout::PinUse::bias: use = "signal input"; break;
             case layout::PinUse::signal:
-                o << "signal " << (p.dir == layout::PinDir::input ? "input" : p.dir == layout::PinDir::output ? "output" : "bidirectional");
+                use = std::string("signal ") + (p.dir == layout::PinDir::input ? "input" : p.dir == layout::PinDir::output ? "output" : "bidirectional");
                 break;
         }
-        if (p.layer == Layer::metal1 && p.use != layout::PinUse::signal) o << " abutment";
-        o << "\n";
+        if (p.layer == Layer::metal1 && p.use != layout::PinUse::signal) use += " abutment";
+        auto label = [&](Layer l, const Rect& r) {
+            o << "flabel " << layout::magic_name(l) << " s " << u(r.x1) << " " << u(r.y1) << " " << u(r.x2) << " "
+              << u(r.y2) << " 0 FreeSans 200 0 0 0 " << p.name << "\n";
+            o << "port " << idx << " nsew " << use << "\n";
+        };
+        label(p.layer, p.shapes.front());
+        for (auto& extra : p.more_labels) label(extra.layer, extra.r);
+        ++idx;
     }
     o << "<< properties >>\n";
     o << "string FIXED_BBOX 0 0 " << u(c.width) << " " << u(c.height) << "\n";

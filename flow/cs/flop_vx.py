@@ -9,7 +9,10 @@ gate is an inverter or a NAND2 by the number of other pfets on X (its pull-ups).
 biased from an extracted biasmirror_1, is taken through held states (reset, set, capture 1
 and 0 with the clock low and high, each held 20 ns) and every X and N is read at the end of
 each hold: the state of each gate (N above half of Vx: output high) picks the band.
-usage: size_vx_flop.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md"""
+usage: flop_vx.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md [--report OUT.md]
+Check (no --report): exit 1 if a gate's Vx is off its band. With --report it writes the measured
+operating points (Vx per state, static current, per corner) for the cell's datasheet and exits 0
+whatever the Vx (the check is the ctest size_vx_<cell>); exit 2 on bad input either way."""
 import os
 import re
 import subprocess
@@ -23,7 +26,7 @@ MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasm
 
 
 def die(msg):
-    print("size_vx_flop: " + msg); sys.exit(2)
+    print("flop_vx: " + msg); sys.exit(2)
 
 
 def read(path):
@@ -75,10 +78,41 @@ def gates(path, text):
     return out
 
 
+def write_report(path, fname, ngates, nstates, points, iref):
+    """Datasheet figures of a CS flop (read by flow/doc/gen_docs.py): a table and a data block."""
+    L = [f"# CS flop operating points: {fname} (extracted)", "",
+         f"{ngates} CS gates; bias from an extracted biasmirror_1 fed {iref * 1e6:g} uA; {nstates} held states "
+         "(reset/set where present, capture 0 and 1 with the clock high and low), each held "
+         f"{HOLD * 1e9:g} ns. Vx is read on every gate's node X; the static current is the flop's own supply "
+         "current (the mirror's not included).", "",
+         "| Corner | Vx out low (V) | Vx out high (V) | Static current (uA) | Per gate (uA) |",
+         "|---|---|---|---|---|"]
+    for c, lo1, lo2, hi1, hi2, i1, i2 in points:
+        L.append(f"| {c} | {lo1:.3f}..{lo2:.3f} | {hi1:.3f}..{hi2:.3f} | {i1:.1f}..{i2:.1f} | "
+                 f"{i1 / ngates:.2f}..{i2 / ngates:.2f} |")
+    L += ["", "```flop-data", f"gates {ngates}"]
+    for c, lo1, lo2, hi1, hi2, i1, i2 in points:
+        L.append(f"corner {c} {lo1:.4f} {lo2:.4f} {hi1:.4f} {hi2:.4f} {i1:.2f} {i2:.2f}")
+    L += ["```", ""]
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("\n".join(L))
+    os.replace(tmp, path)
+
+
 def main():
-    if len(sys.argv) != 5:
-        die("usage: size_vx_flop.py FLOP MIRROR REPORT_INV REPORT_NAND2")
-    flop, mir, rinv, rnand = sys.argv[1:]
+    args = sys.argv[1:]
+    report = None
+    if "--report" in args:
+        i = args.index("--report")
+        if i + 1 >= len(args):
+            die("--report needs a file")
+        report = args[i + 1]
+        del args[i:i + 2]
+    if len(args) != 4:
+        die("usage: flop_vx.py FLOP MIRROR REPORT_INV REPORT_NAND2 [--report OUT.md]")
+    flop, mir, rinv, rnand = args
+    points = []
     ft, mt = read(flop), read(mir)
     fname, fports = subckt(flop, ft)
     mname, mports = subckt(mir, mt)
@@ -103,11 +137,13 @@ def main():
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         for cname, (sec, temp, vdd) in CORNERS.items():
-            d = [f"* size_vx_flop {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, ft,
+            d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, ft,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
                  "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
                                     "VPWR": "vdd"}[p] for p in mports) + f" {mname}"]
-            conn = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "VBP": "vbp"}
+            # The flop has its own supply source, so its static current is read apart from the mirror's.
+            d.append(f"Vddf vddf 0 {vdd}")
+            conn = {"VGND": "0", "VNB": "0", "VPB": "vddf", "VPWR": "vddf", "VBP": "vbp"}
             for p in fports:
                 if p in ("CLK", "D", "RESET_B", "SET_B"):
                     pts = []
@@ -122,7 +158,7 @@ def main():
             d.append("Xf " + " ".join(conn[p] for p in fports) + f" {fname}")
             probes = [f"v(xf.{x})" for x, _, _ in gs] + [f"v(xf.{n})" if n not in fports else f"v({conn[n]})"
                                                         for _, n, _ in gs]
-            meas = []
+            meas = [f"meas tran istat{k} find i(Vddf) at={(k + 1) * HOLD - 0.1e-9:.4g}" for k in range(len(seq))]
             for k in range(len(seq)):
                 for j, pr in enumerate(probes):
                     meas.append(f"meas tran p{k}_{j} find {pr} at={(k + 1) * HOLD - 0.1e-9:.4g}")
@@ -130,7 +166,7 @@ def main():
             sp = os.path.join(tmp, f"{cname}.sp")
             open(sp, "w").write("\n".join(d) + "\n")
             p = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=tmp)
-            vals = dict((k.lower(), float(v)) for k, v in re.findall(r"^(p\d+_\d+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
+            vals = dict((k.lower(), float(v)) for k, v in re.findall(r"^(p\d+_\d+|istat\d+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
             ng = len(gs)
             for k, (label, _) in enumerate(seq):
                 for j, (x, n, kind) in enumerate(gs):
@@ -146,11 +182,24 @@ def main():
                         why = "outside the predicted band" if not lo <= vx <= hi else "Vx exceeds |VT1|+VT2"
                         print(f"  FAIL {fname} {cname} {label}: gate {n} ({kind}, out {state}) Vx = {vx:.3f} V, "
                               f"band {lo:.3f}..{hi:.3f}, |VT1|+VT2 {t[cname]:.3f}: {why}")
-            print(f"{fname} {cname}: {ng} gates x {len(seq)} held states checked")
+            vxs = {st: [vals[f"p{k}_{j}"] for k in range(len(seq)) for j in range(ng)
+                        if (vals[f"p{k}_{j + ng}"] > 0.5 * vals[f"p{k}_{j}"]) == (st == "high")] for st in ("low", "high")}
+            ist = [-vals[f"istat{k}"] for k in range(len(seq)) if f"istat{k}" in vals]
+            if len(ist) != len(seq):
+                die(f"{flop}: ngspice gave no supply current at {cname} (see the deck: {sp})")
+            points.append((cname, min(vxs["low"]), max(vxs["low"]), min(vxs["high"]), max(vxs["high"]),
+                           min(ist) * 1e6, max(ist) * 1e6))
+            print(f"{fname} {cname}: {ng} gates x {len(seq)} held states checked; Vx out low "
+                  f"{min(vxs['low']):.3f}..{max(vxs['low']):.3f} V, out high {min(vxs['high']):.3f}..{max(vxs['high']):.3f} V; "
+                  f"static current {min(ist) * 1e6:.1f}..{max(ist) * 1e6:.1f} uA ({ng} gates x IB)")
+    if report:
+        write_report(report, fname, len(gs), len(seq), points, iref)
+        print(f"flop_vx: wrote {report}")
+        return 0
     if fails:
-        print(f"size_vx_flop: {fname}: {fails} failure(s)")
+        print(f"flop_vx: {fname}: {fails} failure(s)")
         return 1
-    print(f"size_vx_flop: {fname}: every gate's Vx inside its band and not above |VT1|+VT2")
+    print(f"flop_vx: {fname}: every gate's Vx inside its band and not above |VT1|+VT2")
     return 0
 
 

@@ -80,7 +80,7 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
   `flow/<area>.mk` per area. `flow/cs/cs_flop.py` writes a CS-CMOS flop schematic from a static one.
 - `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
-- `doc/`: generator statistics, the library index, and `doc/wip/` (work in progress, not built).
+- `doc/`: generator statistics and the library index.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
 
@@ -146,7 +146,25 @@ Two checks show the limit is real:
    - A negotiated-congestion (PathFinder) maze router seeds the model. CP-SAT then improves on the seed
      within a deterministic time budget and `interleave_search`, so every machine generates the same
      layout. A placement that cannot be routed is excluded and placed again.
-5. **Bad input.** An unknown device, a floating net, a malformed netlist, a cell that cannot be drawn or
+5. **Composed cells.** A cell of more than 40 fingers (the CS-CMOS flops, ~70) is too large for one
+   placement and routing model, so `tool/src/layout/compose.cpp` draws it as slices.
+   - **Cutting.** The schematic is cut at its logic nodes, the nets that drive a gate. A slice holds the
+     devices joined by other nets: series stacks and a CS gate's node X. It also holds the pull-up and
+     pull-down that drive one node, or the two devices of a transmission gate.
+   - **Order.** The slices are ordered along the row by a deterministic local search. It first minimises
+     the number of nets crossing a slice, then the met2 length.
+   - **Joining.** Each slice is synthesised as a row cell (steps 1–4, with smaller solver budgets). Every
+     net that leaves a slice gets exactly one access point, on a met1 track assigned to that net
+     (left-edge assignment over tracks 1–8). The router keeps other nets' access points off its eight
+     neighbours. The slices abut, and each such net is joined by an mcon, via1 and a horizontal met2
+     wire on its track (via.5a and met2.5 enclosure along the wire). The cell's LEF therefore has met2
+     obstructions.
+   - **Taps.** A cell wider than the tap pitch (LU.2/LU.3: 28.98 um) cannot rely on the row's tap cells,
+     so it carries tap columns between slices. Each diffusion is within half the tap pitch of one.
+     This is the one exception to "no taps inside row cells", and it cannot be avoided at that width.
+     Such a cell ties its wells to the rails, like the tap cell, so it has no VPB/VNB pins. Its
+     schematic puts the bodies on VPWR/VGND (`flow/cs/cs_flop.py` says so in its header).
+6. **Bad input.** An unknown device, a floating net, a malformed netlist, a cell that cannot be drawn or
    routed, or a solver time-out each gives one error line naming the cell and the cause, exit 1, and no
    output.
 
@@ -161,10 +179,11 @@ sources on a node X. A pfet M5 on VBP sources a constant IB into X. In each stat
 through a diode-connected device gated by the gate's own output: M3 (pfet X -> VGND) when the output is
 low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx, not VDD.
 
-- **Cells.** `cs_inv_1`, `cs_nand2_1` and the row bias cell `biasmirror_1`. The CS flops (`cs_dfrtp_1`,
-  `cs_dfstp_1`, `cs_dfbbp_1`) have schematics from `flow/cs/cs_flop.py` that pass the functional check
-  at tt and ss, but the generator cannot yet place and route them (see issue 4's note), so they are not
-  in `cells/` yet.
+- **Cells.** `cs_inv_1`, `cs_nand2_1`, the row bias cell `biasmirror_1`, and the flops `cs_dfrtp_1`,
+  `cs_dfstp_1` and `cs_dfbbp_1`. `flow/cs/cs_flop.py` writes each flop's schematic from the static flop
+  of the same function. Every static gate of that flop becomes a CS gate with the sized cs_inv_1 or
+  cs_nand2_1 M3/M4/M5; transmission gates are kept. The generator composes the flops from slices
+  (above). They are wide, because every gate carries a 1.95 um long M4 and a 4.48 um wide M5.
 - **Topology and sizing.** The hand-written topologies are `study/cs/cs_inv_1.spice` and
   `cs_nand2_1.spice`. `shsize` (`tool/src/size/`, run by `flow/size.mk`) writes the library cell's
   schematic from each topology, with sized M3, M4 and M5, and a report
@@ -200,8 +219,12 @@ low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx,
     1.15 V draws 3.4 uA at tt (its pfet is not fully off), and a static nand2 draws 5.1 uA. At ss the
     figures are 0.09 and 0.14 uA.
 - **Function.** CS cells are simulated with VBP from an extracted `biasmirror_1` fed IREF. Vectors
-  last 10 ns, because the rising edge is IB-limited, with a 100 ps step ceiling. Outputs are judged
-  against the stated swing.
+  last 10 ns (20 ns for a flop), because the rising edge is IB-limited, with a 100 ps step ceiling.
+  Outputs are judged against the stated swing. Planted fault (`func_fault_cs_dfbbp_setreset`): SET_B
+  and RESET_B swapped in the extracted cs_dfbbp_1.
+- **Flop timing.** `make clk2q` benches the CS flops with VBP from the extracted bias cell and a 20 ns
+  cycle (`clk2q.py --step 20`). Their output slews are taken between 20 % and 80 % of the stated VOH.
+  Each is compared with the kit cell of the same function (cs_dfbbp_1 with sky130_fd_sc_hd__dfbbp_1).
 
 ## Checks (`make test`, ctest)
 
@@ -257,6 +280,12 @@ expected way.
   - `size_vx_<gate>`: at tt and ss, Vx in both static states must stay inside the band from the shsize
     report and at most 10 mV above |VT1| + VT2. High inputs are driven by an extracted cs_inv_1, and the
     bias comes from an extracted biasmirror_1. Planted fault: M3 and M4 made 4x longer.
+  - `size_vx_<flop>` (cs_dfrtp_1, cs_dfstp_1, cs_dfbbp_1): `flow/cs/flop_vx.py` finds every CS gate of
+    the extracted flop by topology (an M5 drain X, its M3 and pull-ups). It holds the flop in each state
+    (reset, set, capture 0 and 1 with the clock high and low) at tt and ss, with the bias from an
+    extracted biasmirror_1. Every gate's Vx must be inside the inverter's or NAND2's band for the state
+    of its output, and not above |VT1| + VT2. Planted fault (`size_vx_planted_cs_dfbbp_1`): one gate's
+    M3 and M4 made 4x longer.
   - `size_mirror`: the bias cell's DC limits (above). Planted fault: the diode tripled.
   - `swing_accept`: every combinational logic cell is driven at the weakest stated swing and must give
     valid levels. Planted fault: a stated VOH of 0.75 V.

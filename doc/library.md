@@ -6,6 +6,9 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 |---|---|---|---|---|---|
 | [sky130_sh_sc_12t__biasmirror_1](../cells/sky130_sh_sc_12t__biasmirror_1/README.md) | `analog IREF` | 6.440 x 4.080 | 14 | 26.2752 | - |
 | [sky130_sh_sc_12t__buf_2](../cells/sky130_sh_sc_12t__buf_2/README.md) | `X = A` | 3.220 x 4.080 | 7 | 13.1376 | 156.7 |
+| [sky130_sh_sc_12t__cs_dfbbp_1](../cells/sky130_sh_sc_12t__cs_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 72.680 x 4.080 | 158 | 296.5344 | - |
+| [sky130_sh_sc_12t__cs_dfrtp_1](../cells/sky130_sh_sc_12t__cs_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 61.640 x 4.080 | 134 | 251.4912 | - |
+| [sky130_sh_sc_12t__cs_dfstp_1](../cells/sky130_sh_sc_12t__cs_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 61.640 x 4.080 | 134 | 251.4912 | - |
 | [sky130_sh_sc_12t__cs_inv_1](../cells/sky130_sh_sc_12t__cs_inv_1/README.md) | `Y = !A` | 7.820 x 4.080 | 17 | 31.9056 | - |
 | [sky130_sh_sc_12t__cs_nand2_1](../cells/sky130_sh_sc_12t__cs_nand2_1/README.md) | `Y = !(A & B)` | 8.740 x 4.080 | 19 | 35.6592 | - |
 | [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 15.180 x 4.080 | 33 | 61.9344 | 546.1 |

@@ -76,7 +76,8 @@ lib/$(LIB).cdl: $(SCHEMATICS)
 
 views: mag $(GDS) $(EXT) lef cdl
 
--include flow/*.mk
+# doc.mk last: its rule lists the reports the other areas define (SIZE_REPORTS, CS_FLOP_REPORTS).
+-include $(filter-out flow/doc.mk,$(wildcard flow/*.mk)) flow/doc.mk
 
 test: all
 	cmake -S tests -B $(BUILD)/tests >/dev/null

@@ -110,6 +110,13 @@ Stated output swing (`sky130_sh_sc_12t__cs_dfbbp_1.swing`), judged by the functi
 | ss_100C_1v60 | Q | 0.05 | 1.30 |
 | ss_100C_1v60 | Q_N | 0.05 | 1.30 |
 
+Static operating points on the extracted layout (`cs_flop_cs_dfbbp_1.md`): 8 CS gates, each drawing IB; bias from an extracted biasmirror_1; ranges over held states (reset/set, capture 0 and 1, clock high and low). Vx out high is the high level of that gate's output.
+
+| Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
+|---|---|---|---|
+| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 77.9..78.5 |
+| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 74.2..74.5 |
+
 ## Timing and power
 
 Not characterised yet (the cell is in no Liberty file).

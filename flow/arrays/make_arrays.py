@@ -2,10 +2,13 @@
 """Writes hierarchical Magic test layouts from the library's cells:
 
   sandwich_<cell>.mag   tap | cell | tap, for every row cell
-  abut.mag              every cell next to every other (all ordered pairs,
+  abut_<k>.mag          every cell next to every other (all ordered pairs,
                         also cells flipped in x), in a normal row, a mirrored
                         row above it sharing VPWR, and a normal row above that
-                        sharing VGND; taps added where the latch-up reach needs them
+                        sharing VGND; taps added where the latch-up reach needs them.
+                        The pair sequence is cut into pieces of about CHUNK_UM of row
+                        (consecutive pieces share one cell, so every pair stays in one
+                        piece), each its own layout: the DRC runs them side by side.
   taprow_fill.mag       tap | fill ... | tap with the taps at the library's maximum distance
   taprow_inv.mag        the same span filled with inverters (real diffusion)
   taprow_far.mag        inverters with the taps one tap-pitch-and-a-half apart
@@ -21,6 +24,7 @@ import sys
 LIB = "sky130_sh_sc_12t"
 TAP = f"{LIB}__tapvpwrvgnd_1"
 UNIT = 0.005  # um per .mag unit (magscale 1 2)
+CHUNK_UM = 400  # row length of one abutment piece (DRC time grows faster than the length)
 
 
 def die(msg):
@@ -95,7 +99,10 @@ def main():
     if len(sys.argv) != 4:
         die("usage: make_arrays.py CELLDIR OUTDIR MAX_TAP_PITCH_UM")
     celldir, outdir, max_um = sys.argv[1], sys.argv[2], float(sys.argv[3])
-    names = sorted(d for d in os.listdir(celldir) if d.startswith(LIB + "__"))
+    # A cell folder without a .mag is layout-pending (the Makefile's LAYOUT_PENDING_CELLS): make
+    # draws every other cell's .mag before any test runs.
+    names = sorted(d for d in os.listdir(celldir) if d.startswith(LIB + "__")
+                   and os.path.exists(os.path.join(celldir, d, d + ".mag")))
     if TAP not in names:
         die(f"{celldir}: no {TAP}")
     sizes = {n: cell_size(os.path.join(celldir, n, n + ".mag")) for n in names}
@@ -110,11 +117,20 @@ def main():
         w.place(TAP, x, 0)
         w.write(os.path.join(outdir, f"sandwich_{c}.mag"))
     seq = euler_pairs(names)
-    w = Writer(sizes)
-    row(w, seq, 0, False, max_pitch)
-    row(w, seq, height, True, max_pitch, flip_x=True)       # mirrored row, shares VPWR
-    row(w, seq, 2 * height, False, max_pitch)               # normal row above, shares VGND
-    w.write(os.path.join(outdir, "abut.mag"))
+    chunk = int(round(CHUNK_UM / UNIT))
+    pieces, start, run = [], 0, 0
+    for i in range(1, len(seq)):
+        run += sizes[seq[i]][0]
+        if run >= chunk or i == len(seq) - 1:
+            pieces.append(seq[start:i + 1])  # shares seq[i] with the next piece
+            start, run = i, 0
+    for k, piece in enumerate(pieces):
+        w = Writer(sizes)
+        row(w, piece, 0, False, max_pitch)
+        row(w, piece, height, True, max_pitch, flip_x=True)       # mirrored row, shares VPWR
+        row(w, piece, 2 * height, False, max_pitch)               # normal row above, shares VGND
+        w.write(os.path.join(outdir, f"abut_{k}.mag"))
+    print(f"abut: {len(seq) - 1} ordered pairs in {len(pieces)} pieces")
     # Rows with the taps at the maximum stated distance (tap origin to tap origin).
     tap_w = sizes[TAP][0]
     for name, filler, span in (("taprow_fill", f"{LIB}__fill_1", max_pitch),

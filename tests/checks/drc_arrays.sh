@@ -13,14 +13,17 @@ deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 pitch=$("$build/tool/shgen" max-tap-pitch) || { echo "drc_arrays: $build/tool/shgen: cannot read the tap pitch"; exit 1; }
 rm -rf "$out"; mkdir -p "$out"; out=$(cd "$out" && pwd)
 python3 "$repo/flow/arrays/make_arrays.py" "$celldir" "$out" "$pitch" >/dev/null || exit 1
-tops=$(ls "$out"/sandwich_*.mag "$out"/abut.mag "$out"/taprow_fill.mag "$out"/taprow_inv.mag)
+tops=$(ls "$out"/sandwich_*.mag "$out"/abut_*.mag "$out"/taprow_fill.mag "$out"/taprow_inv.mag)
 # DRC_ONLY (planted-fault runs only): check just the layouts whose names match this regex.
 [ -n "${DRC_ONLY:-}" ] && tops=$(echo "$tops" | grep -E "/(${DRC_ONLY})\.mag$")
 [ -n "$tops" ] || { echo "drc_arrays: no layout to check (DRC_ONLY='${DRC_ONLY:-}')"; exit 1; }
 cellpath=$(ls -d "$celldir"/*/)
-( cd "$out" && TOPS="$tops" CELLPATH="$cellpath" magic -dnull -noconsole \
-    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/drc_report.tcl" \
-    </dev/null >magic_drc.log 2>&1 ) || { echo "drc_arrays: magic failed, see $out/magic_drc.log"; exit 1; }
+# One Magic per layout, JOBS side by side; their logs are joined in layout order.
+export CELLPATH="$cellpath" repo out
+echo "$tops" | xargs -P "${JOBS:-$(nproc)}" -I{} sh -c 'n=$(basename {} .mag); cd "$out" && TOPS={} magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/drc_report.tcl" </dev/null >"magic_drc_$n.log" 2>&1' \
+  || { echo "drc_arrays: magic failed, see $out/magic_drc_*.log"; exit 1; }
+for m in $tops; do cat "$out/magic_drc_$(basename "$m" .mag).log"; done > "$out/magic_drc.log"
 fail=0
 report="$out/drc.txt"
 {

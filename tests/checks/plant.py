@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Makes a damaged copy of the cell folder for a planted-fault test.
 
-  plant.py spacing SRC DST   inv_1: a li1 tab on the output strip brings it
-                             within 0.11 um of the input pad (li.3 is 0.17 um)
+  plant.py spacing SRC DST   inv_1: a lone li1 tab 0.11 um left of the input's li1
+                             (li.3 is 0.17 um)
   plant.py contact SRC DST   inv_1: the only poly contact (gate node A) becomes
                              plain poly and li1, so A no longer reaches the gates
 """
@@ -40,9 +40,10 @@ def main():
     path = f"{dst}/{cell}/{cell}.mag"
     text = open(path).read()
     if kind == "spacing":
-        y = label_rect(text, "Y")
         a = label_rect(text, "A")
-        tab = (y[0] - 20, a[1], y[0], a[3])  # 0.10 um wider toward the input pad
+        # A lone li1 tab, wide (li.1) and large (li.6) enough on its own, 0.11 um left of
+        # the input's li1: the one rule it breaks is li.3.
+        tab = (a[0] - 22 - 34, a[1], a[0] - 22, a[1] + 68)
         text = add_rects(text, "locali", [tab])
     else:
         m = re.search(r"<< polycont >>\n((?:rect .*\n)+)", text)

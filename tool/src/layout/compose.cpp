@@ -6,7 +6,9 @@
 #include <cstdlib>
 #include <future>
 #include <map>
+#include <cmath>
 #include <numeric>
+#include <optional>
 #include <set>
 #include <stdexcept>
 
@@ -32,7 +34,7 @@ bool supply_like(const std::string& n) { return is_rail(n) || n == "VBP" || n ==
 const int kTrackPreference[] = {5, 4, 6, 3, 7, 2, 8, 1};
 constexpr int kMet2Tracks = 8;
 constexpr double kSlicePlaceBudget = 3, kSliceRouteBudget = 3;  // CP-SAT deterministic seconds
-constexpr int kSliceWorkers = 2;
+constexpr int kSliceWorkers = 1;
 
 struct Group {
     std::vector<int> devs;          // schematic device indices
@@ -204,6 +206,34 @@ Subckt slice_subckt(const Subckt& sc, const Group& g, int index, const std::set<
 
 Rect shift(Rect r, long dx) { return {r.x1 + dx, r.y1, r.x2 + dx, r.y2}; }
 
+bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 && b.x1 <= a.x2 && a.y1 <= b.y2 && b.y1 <= a.y2; }
+
+long gap(const Rect& a, const Rect& b) {  // Euclidean gap between rectangles (0 if touching)
+    const long dx = std::max({0L, a.x1 - b.x2, b.x1 - a.x2}), dy = std::max({0L, a.y1 - b.y2, b.y1 - a.y2});
+    return static_cast<long>(std::ceil(std::sqrt(double(dx) * dx + double(dy) * dy)));
+}
+
+// li1 to add at an access node so that its li1 piece reaches li.6's area: nothing if other
+// li1 already joins the node (a strap or a wire), else the node grown one way (right, left,
+// up, down) with li.3 to every other li1 shape; empty optional if no way is clear.
+std::optional<Rect> landing(const Cell& c, const Rect& node, long space, long min_area) {
+    std::vector<Rect> li = c.on(Layer::locali);
+    for (auto& r : li)
+        if (touch(r, node) && !(r.x1 >= node.x1 && r.x2 <= node.x2 && r.y1 >= node.y1 && r.y2 <= node.y2))
+            return node;  // joined to more li1: the node itself is drawn already
+    const long w = node.w(), h = node.h();
+    const long need = ((min_area + w - 1) / w + 4) / 5 * 5;  // length for li.6's area, on the 5 nm grid
+    const long grow = std::max(0L, need - h);
+    for (const Rect cand : {Rect{node.x1, node.y1, node.x2 + grow, node.y2}, Rect{node.x1 - grow, node.y1, node.x2, node.y2},
+                            Rect{node.x1, node.y1, node.x2, node.y2 + grow}, Rect{node.x1, node.y1 - grow, node.x2, node.y2}}) {
+        bool ok = true;
+        for (auto& r : li)
+            if (!touch(r, node) && gap(cand, r) < space) { ok = false; break; }
+        if (ok) return cand;
+    }
+    return std::nullopt;
+}
+
 }  // namespace
 
 bool needs_slices(const Subckt& sc, const tmpl::Template& t) {
@@ -348,6 +378,15 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             if (yy != route::track_y(track.at(n))) fail(sc.name, "slice " + std::to_string(k) + " reaches net " + n + " off its met2 track");
             y = yy;
             c.add(Layer::viali, {x - cut / 2, yy - cut / 2, x + cut / 2, yy + cut / 2});
+            // The access node may be a lone li1 landing (reached on met1 inside the slice): then
+            // it is grown to li.6's area, toward whichever side keeps li.3 from other li1.
+            const Rect node{x - cut / 2, yy - cut / 2, x + cut / 2, yy + cut / 2};
+            if (const auto li = landing(c, node, t.rules.nm("li.3"), t.rules.nm("li.6"))) {
+                c.add(Layer::locali, *li);
+                met2_of[n].push_back({Layer::locali, *li});
+            } else {
+                fail(sc.name, "the li1 landing of net " + n + " in slice " + std::to_string(k) + " cannot reach li.6 area");
+            }
             c.add(Layer::via1, {x - v1 / 2, yy - v1 / 2, x + v1 / 2, yy + v1 / 2});
             // met2.5/via.5a: the extra enclosure along x (the met2 wire's direction).
             Rect m1pad{x - v1 / 2 - m1_dir, yy - v1 / 2, x + v1 / 2 + m1_dir, yy + v1 / 2};
@@ -392,12 +431,12 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             }
         }
         if (pin.shapes.empty()) fail(sc.name, "port " + port + " is in no slice");
-        // The via pads and the met2 wire are port shapes too: each met1 pad and the met2 (one
-        // piece: the wire through its pads) carries the pin's label, so it reads as the pin.
+        // The via stacks and the met2 wire are port shapes too: each li1 landing, met1 pad and
+        // the met2 (one piece: the wire through its pads) carries the pin's label.
         bool met2_labelled = false;
         for (auto& s : met2_of[port]) {
             pin.extra.push_back(s);
-            if (s.layer == Layer::metal1) pin.more_labels.push_back(s);
+            if (s.layer != Layer::metal2) pin.more_labels.push_back(s);  // li1 landing, met1 pad
             else if (!met2_labelled) { pin.more_labels.push_back(s); met2_labelled = true; }
         }
         pin.dir = (have_func ? outputs.count(port) > 0 : drives) ? PinDir::output : PinDir::input;

@@ -3,6 +3,7 @@
 #include "layout/frame.hpp"
 #include "layout/synth.hpp"
 #include "layout/compose.hpp"
+#include "layout/holes.hpp"
 
 #include <algorithm>
 #include <stdexcept>
@@ -90,6 +91,10 @@ Cell generate(const netlist::Subckt& sc, const Template& t, const SynthOptions& 
     else if (needs_slices(sc, t)) c = compose(sc, t, opt, rep);
     else c = synthesize(sc, t, opt, rep);
     if (c.lef_class != "CORE" && !sc.devices.empty()) fail(sc.name, "physical-only cell has devices");
+    // A net routed as a ring (a solution stopped before optimality) can leave a hole below
+    // met1.7 / met2.7: filled with the same net's metal.
+    fill_small_holes(c, Layer::metal1, t.rules.nm("met1.7"));
+    fill_small_holes(c, Layer::metal2, t.rules.nm("met2.7"));
     // The schematic's port list and the drawn pins must agree.
     for (auto& port : sc.ports) {
         bool have = std::any_of(c.pins.begin(), c.pins.end(), [&](const Pin& p) { return p.name == port; });

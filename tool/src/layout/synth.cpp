@@ -24,6 +24,7 @@ using tmpl::Template;
 constexpr long kHalf = Template::kCut / 2;   // half a licon/mcon cut
 constexpr long kNDiffBottom = 360;           // n diffusion grows up from here
 constexpr long kPDiffTop = 3380;             // p diffusion grows down from here (contacts up to track 9)
+constexpr int kLowContactTrack = 3;          // short fingers keep tracks 3 to 6 legal for poly contacts
 constexpr long kLiHalf = 85;                 // li1 node: 0.17 square
 constexpr long kM1Half = 70;                 // met1 wire: 0.14 wide
 constexpr long kLiEnd = kHalf + 80;          // li.5: li1 past the last licon
@@ -76,8 +77,20 @@ place::RowLimits row_limits(const Template& t) {
     return {t.ndiff_top_max - kNDiffBottom, kPDiffTop - t.pdiff_bottom_min, t.rules.nm("licon.11")};
 }
 
+// Shorter fingers, for a cell whose rows leave too narrow a band for its poly contacts (a CSL
+// NAND3: twelve 1.00 um n stack fingers under 1.00 um load fingers leave tracks 4-5 only, and
+// neighbouring gates need contact tracks two apart, poly.2): n fingers low enough for track 3
+// and p fingers high enough for track 6 (licon.14 to the diffusion), so tracks 3 to 6 are legal.
+place::RowLimits short_finger_limits(const Template& t) {
+    const long reach = t.rules.nm("licon.14") + kHalf;
+    const place::RowLimits full = row_limits(t);
+    return {std::min(full.n_max_w, (track_y(kLowContactTrack) - reach - kNDiffBottom) / 5 * 5),
+            std::min(full.p_max_w, (kPDiffTop - (track_y(kLowContactTrack + 3) + reach)) / 5 * 5), full.licon_to_gate};
+}
+
 Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions& opt, SynthReport* rep) {
-    const place::RowLimits lim = row_limits(t);
+    place::RowLimits lim = row_limits(t);
+    bool refolded = false;
     for (auto& d : sc.devices) {
         if (d.type == netlist::DevType::nfet && d.b != "VNB") fail(sc.name, "nfet " + d.name + " body is not VNB");
         if (d.type == netlist::DevType::pfet && d.b != "VPB") fail(sc.name, "pfet " + d.name + " body is not VPB");
@@ -135,8 +148,9 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         }
     }
 
-    // Diffusion rectangles.
+    // Diffusion rectangles (and which unit each belongs to).
     std::vector<Rect> diffs[2];
+    std::vector<std::pair<size_t, Rect>> diff_of_unit;
     for (size_t i = 0; i < units.size(); ++i) {
         const auto& u = units[i];
         const int r = static_cast<int>(u.row);
@@ -146,6 +160,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         if (col[r][cr].units == 1) x2 += kHalf + tmpl::kDiffEncLicon.nm;
         Rect d = u.row == Row::n ? Rect{x1, kNDiffBottom, x2, kNDiffBottom + u.w_nm} : Rect{x1, kPDiffTop - u.w_nm, x2, kPDiffTop};
         diffs[r].push_back(d);
+        diff_of_unit.push_back({i, d});
         c.add(u.row == Row::n ? Layer::ndiff : Layer::pdiff, d);
     }
 
@@ -198,6 +213,16 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         auto legal = [&](int tr) {
             Rect pc{col_x(cg) - kHalf, track_y(tr) - kHalf, col_x(cg) + kHalf, track_y(tr) + kHalf};
             for (auto& d : all_diff) if (dist(pc, d) < t.rules.nm("licon.14")) return false;
+            // A long gate's body runs at full width from its diffusion to the pad: it must keep
+            // poly.4 from every other diffusion it passes (the other row's, beside the column).
+            for (int ui : {sg.n, sg.p}) {
+                if (ui < 0 || units[ui].l_nm <= 150) continue;
+                const long h = units[ui].l_nm / 2, y = track_y(tr);
+                const Rect body = units[ui].row == Row::n ? Rect{col_x(cg) - h, kNDiffBottom, col_x(cg) + h, y}
+                                                          : Rect{col_x(cg) - h, y, col_x(cg) + h, kPDiffTop};
+                for (auto& [uj, d] : diff_of_unit)
+                    if (uj != static_cast<size_t>(ui) && dist(body, d) < t.rules.nm("poly.4")) return false;
+            }
             return true;
         };
         std::vector<int> tracks;
@@ -433,6 +458,18 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     return c;
     } catch (const std::runtime_error& e) {
         const std::string why = e.what();
+        // Out of placements with the widest fingers and the contact band is what failed:
+        // fold into shorter fingers (once) and start over.
+        if (attempt >= 3 && !refolded && why.find("no legal set of poly-contact tracks") != std::string::npos) {
+            refolded = true;
+            lim = short_finger_limits(t);
+            units = place::make_units(sc, lim);
+            popt.exclude.clear();
+            popt.min_sites = 0;
+            attempt = -1;
+            if (getenv("SH_DEBUG")) fprintf(stderr, "synth: no poly-contact band, folding into shorter fingers\n");
+            continue;
+        }
         if (attempt >= 3 || why.find("cannot be routed") == std::string::npos) throw;
         std::vector<int> cols;
         for (auto& p : pl.at) cols.push_back(p.col);

@@ -162,6 +162,8 @@ private:
     bool li_ok(const std::string& n, const Node& v) const {
         if (v.c < 1 || v.c > P.cols - 1 || v.t < kLiTrackLo || v.t > kLiTrackHi) return false;
         if (!O.allowed(n, v) || !free_for(li, v, n)) return false;
+        // Diagonally past a strap end (see Occupancy::diag_needs): kept clear in the seed.
+        if (O.diag_needs.count(v) && !li.count(v)) return false;
         return free_for(li, {v.c - 1, v.t}, n) && free_for(li, {v.c + 1, v.t}, n);
     }
     bool m1_ok(const std::string&, const Node& v) const {

@@ -22,6 +22,7 @@ Occupancy Occupancy::build(const Problem& P) {
         auto reserve = [&](int t) {
             if (t < kLiTrackLo || t > kLiTrackHi) return;
             for (int c = s.c - 1; c <= s.c + 1; ++c) o.reserved_for[{c, t}].insert(s.net);
+            for (int c : {s.c - 1, s.c + 1}) o.diag_needs[{c, t}].push_back({s.c, t});
         };
         if (!s.to_rail_below) reserve(s.t_lo - 1);
         if (!s.to_rail_above) reserve(s.t_hi + 1);

@@ -16,6 +16,9 @@ namespace sh::route {
 struct Occupancy {
     std::map<Node, std::string> fixed;                 // strap (and rail-extension) nodes
     std::map<Node, std::set<std::string>> reserved_for; // only these nets may use the node
+    // Beside a strap end, diagonally past it: li1 there comes within li.3 of the end
+    // extension unless the strap's own continuation (the value) is li1 of the same net.
+    std::map<Node, std::vector<Node>> diag_needs;
     std::set<Node> licon;
     std::map<std::string, std::vector<int>> straps_of, gates_of;
     std::set<std::string> nets;                        // routed nets (no rails)

@@ -221,6 +221,15 @@ Solution route(const Problem& P) {
             }
             for (int t = kM1TrackLo; t <= kM1TrackHi; ++t) nv.m1[{c, t}] = m.NewBoolVar();
         }
+        for (auto& [v, b] : nv.li) {
+            auto d = occ.diag_needs.find(v);
+            if (d == occ.diag_needs.end() || fixed.count(v)) continue;
+            for (auto& w : d->second) {
+                auto it = nv.li.find(w);
+                if (it == nv.li.end()) m.FixVariable(b, false);
+                else m.AddImplication(b, it->second);
+            }
+        }
         for (auto& [v, b] : nv.li)
             if (v.t <= kViaTrackHi && !licon.count(v)) nv.via[v] = m.NewBoolVar();
         auto add_edges = [&](std::map<Node, BoolVar>& nodes, std::map<Edge, BoolVar>& es) {

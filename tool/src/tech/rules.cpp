@@ -1,5 +1,6 @@
 #include "tech/rules.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -41,6 +42,10 @@ const Want kWanted[] = {
     {"met2.1", "met2.1", "width allm2"},
     {"met2.2", "met2.2", "spacing allm2"},
     {"met2.6", "met2.6", "area allm2"},
+    {"li.6", "li.6", "area allli,*obsli 56100"},
+    // Hole areas: stated only in the message ("... holes > 0.14um^2"), read from there in nm^2.
+    {"met1.7", "met1.7", "m1_hole_empty"},
+    {"met2.7", "met2.7", "m2_hole_empty"},
 };
 
 std::vector<std::pair<int, std::string>> statements(const std::string& path) {
@@ -89,15 +94,25 @@ RuleBook RuleBook::load(const std::string& path) {
         bool found = false;
         for (auto& [n, s] : drc) {
             if (s.find(tag) == std::string::npos || s.find(w.must_contain) == std::string::npos) continue;
-            // value: last integer token before the quoted message
+            // value: last integer token before the quoted message; an area rule (area TYPES
+            // AREA WIDTH) gives its first, the area in nm^2
             std::string head = s.substr(0, s.find('"'));
             std::istringstream is(head);
             std::string tok; int val = -1;
+            const bool area = head.find_first_not_of(" \t") != std::string::npos &&
+                              head.compare(head.find_first_not_of(" \t"), 5, "area ") == 0;
             while (is >> tok) {
-                if (tok.find_first_not_of("0123456789") == std::string::npos) val = std::stoi(tok);
+                if (tok.find_first_not_of("0123456789") == std::string::npos) {
+                    val = std::stoi(tok);
+                    if (area) break;
+                }
+            }
+            std::string msg = s.substr(s.find('"'));
+            if (const auto u = msg.find("um^2"); head.find("cifmaxwidth") != std::string::npos && u != std::string::npos) {
+                const auto b = msg.find_last_not_of("0123456789.", u - 1);
+                val = static_cast<int>(std::lround(std::stod(msg.substr(b + 1, u - b - 1)) * 1e6));
             }
             if (val < 0) continue;
-            std::string msg = s.substr(s.find('"'));
             rb.rules_[w.key] = Rule{w.id, val, path + ":" + std::to_string(n), msg};
             found = true;
             break;

@@ -9,7 +9,7 @@ namespace sh::tech {
 
 struct Rule {
     std::string id;      // kit rule id, e.g. "nwell.2a"
-    int value_nm = 0;    // value in nanometres (areas in nm^2/1000 as the kit writes them)
+    int value_nm = 0;    // value in nanometres (areas in nm^2, as the kit writes them)
     std::string source;  // file:line it was read from
     std::string text;    // the kit's message for the rule
 };

@@ -18,10 +18,12 @@ kitof = $(KIT_SC)__$(patsubst cs_%,%,$(patsubst csl_%,%,$(patsubst cbl_%,%,$(las
 # The DUT netlist of our flop $(1): extraction, schematic, or empty.
 bench_net = $(if $(filter $(1),$(CELLS)),$(BUILD)/ext/$(1).pex.spice,$(wildcard cells/$(1)/$(1).spice))
 bench_src = $(if $(filter $(1),$(CELLS)),extracted,schematic)
-# A CS flop (a gate on VBP): VBP from the extracted bias cell (fed its stated IREF), as in a
-# row, and a 20 ns clock cycle, since its rising edges are IB-limited (a 5 ns cycle is too short).
+# A flop with a gate on VBP (CS, CSL): VBP from the extracted bias cell (fed its stated IREF),
+# as in a row.
 MIRROR_CELL := $(LIB)__biasmirror_1
-bench_vbp = $(if $(shell grep -lE '^X\S+ \S+ VBP ' cells/$(1)/$(1).spice 2>/dev/null),--vbp cell=$(BUILD)/ext/$(MIRROR_CELL).pex.spice:$(MIRROR_CELL) --step 20)
+bench_vbp = $(if $(shell grep -lE '^X\S+ \S+ VBP ' cells/$(1)/$(1).spice 2>/dev/null),--vbp cell=$(BUILD)/ext/$(MIRROR_CELL).pex.spice:$(MIRROR_CELL))
+# A reduced-swing flop (a .swing file: CS, CSL, CBL) has bias-limited rising edges: 20 ns cycle.
+bench_step = $(if $(wildcard cells/$(1)/$(1).swing),--step 20)
 bench_vbp_dep = $(if $(call bench_vbp,$(1)),$(BUILD)/ext/$(MIRROR_CELL).pex.spice)
 
 .PHONY: clk2q
@@ -34,7 +36,7 @@ $(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(
 	@mkdir -p $$(@D)
 	@rm -f $$(basename $$@).skip
 	python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) \
-	  --source $(call bench_src,$(2)) --func cells/$(2) --out $$@ $(call bench_vbp,$(2)) \
+	  --source $(call bench_src,$(2)) --func cells/$(2) --out $$@ $(call bench_vbp,$(2)) $(call bench_step,$(2)) \
 	  --work $(BENCH_DIR)/$(1)/work/$(2) >$$(basename $$@).log 2>&1 \
 	  && tail -1 $$(basename $$@).log || { tail -1 $$(basename $$@).log; exit 1; }
 endef
@@ -63,7 +65,7 @@ $(BENCH_DIR)/kitext/$(1).pex.spice: $(KIT_SC_MAG)/$(1).mag flow/bench/kit_extrac
 endef
 
 BENCH_FLOPS := $(foreach f,$(FLOPS),$(if $(call bench_net,$(f)),$(f)))
-BENCH_KITS := $(filter $(KIT_SUBCKTS),$(foreach f,$(FLOPS),$(call kitof,$(f))))
+BENCH_KITS := $(sort $(filter $(KIT_SUBCKTS),$(foreach f,$(FLOPS),$(call kitof,$(f)))))
 $(foreach k,$(BENCH_CORNERS),$(foreach f,$(BENCH_FLOPS),$(eval $(call BENCH_OURS,$(k),$(f)))))
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(BENCH_KITS),$(eval $(call BENCH_KIT,$(k),$(c)))))
 $(foreach c,$(BENCH_KITS),$(eval $(call BENCH_KITEXT,$(c))))

@@ -13,8 +13,16 @@ sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
 # The hand schematics at tt only: LVS ties each to its layout, whose extraction func_spice
 # checks at tt and ss; this run catches a wrong schematic before layout (and for
 # layout-pending cells).
-sh_check(func_schematics python3 ${C}/func_spice.py --schematics --corners tt --out ${BUILD}/func_schematics)
+# Only the layout-pending cells: a cell with a layout is tied to its schematic by LVS, and its
+# extraction is checked at tt and ss by func_spice.
+sh_check(func_schematics python3 ${C}/func_spice.py --schematics --pending-only --corners tt --out ${BUILD}/func_schematics)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)
 # CS-CMOS: the extracted cs_dfbbp_1 (VBP from an extracted biasmirror_1) with SET_B and RESET_B swapped.
 sh_check(func_fault_cs_dfbbp_setreset python3 ${C}/func_faults.py cs_dfbbp_setreset)
+# CSL and CBL (issue 5): SET_B and RESET_B swapped in each extracted *_dfbbp_1, and a weakened
+# load (4x longer) in the extracted inverter, whose high level then misses the stated swing.
+foreach(fam csl cbl)
+  sh_check(func_fault_${fam}_dfbbp_setreset python3 ${C}/func_faults.py ${fam}_dfbbp_setreset)
+  sh_check(func_fault_${fam}_weak_load python3 ${C}/func_faults.py ${fam}_weak_load)
+endforeach()

@@ -11,3 +11,6 @@ sh_check(gen_bad_unroutable ${C}/gen_bad_input.sh ${CASES}/gate_on_rail.spice "b
 sh_check(gen_bad_timeout ${C}/gen_bad_input.sh cells/sky130_sh_sc_12t__buf_2/sky130_sh_sc_12t__buf_2.spice "buf_2: cannot be routed .*solver time-out" --no-seed --route-budget 0.0001)
 # One damaged generation, caught by LVS and by simulation against the Verilog model.
 sh_check(gen_cut_node ${C}/gen_cut_node.sh both dfrtp_1 M1)
+# CSL (issue 5): the only poly contact of one current-source finger on VBP left out must fail
+# LVS. (CBL's counterpart, its tie-low node cut, waits for the CBL layouts.)
+sh_check(gen_no_vbp_contact_csl ${C}/gen_no_vbp_contact.sh csl_inv_1)

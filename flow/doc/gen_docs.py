@@ -64,7 +64,8 @@ def swing_lines(cdir, cell):
             raise DocError(f"{path}:{n}: expected 'CORNER PIN VOL_MAX VOH_MIN'")
         rows.append(f"| {f[0]} | {f[1]} | {f[2]} | {f[3]} |")
     return ["Stated output swing (`" + cell + ".swing`), judged by the functional check and "
-            "accepted by every logic input of the library (`swing_accept`):", "",
+            "accepted by every logic input of the library (`swing_accept`). The outputs are not "
+            "restored to full swing: the high level is the family's (the VOH below), not VPWR.", "",
             "| Corner | Pin | VOL max (V) | VOH min (V) |", "|---|---|---|---|"] + rows + [""]
 
 
@@ -106,6 +107,29 @@ def flop_lines(report):
             "each drawing IB; bias from an extracted biasmirror_1; ranges over held states (reset/set, "
             "capture 0 and 1, clock high and low). Vx out high is the high level of that gate's output.", "",
             "| Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |", "|---|---|---|---|"] + rows + [""]
+
+
+def lowswing_lines(report):
+    """Operating points of a CSL or CBL cell from flow/lowswing/operating_points.py (extracted), or []."""
+    if not report or not os.path.exists(report):
+        return []
+    m = re.search(r"```lowswing-data\n(.*?)```", read_text(report), re.S)
+    if not m:
+        raise DocError(f"{report}: no lowswing-data block")
+    rows = []
+    for ln in m.group(1).splitlines():
+        f = ln.split()
+        if len(f) != 7 or f[0] != "corner":
+            raise DocError(f"{report}: bad lowswing-data line '{ln}'")
+        vol, vh1, vh2, i1, i2 = map(float, f[2:])
+        rows.append(f"| {f[1]} | {vol:.3f} | {vh1:.3f}..{vh2:.3f} | {i1:.2f}..{i2:.2f} |")
+    if not rows:
+        raise DocError(f"{report}: empty lowswing-data block")
+    return [f"Static operating points on the extracted layout (`{os.path.basename(report)}`): bias from an "
+            "extracted biasmirror_1 (VBP; a CBL cell does not use it), inputs at 0 / VDD, every held "
+            "state (every input combination, or reset/set and capture 0/1 with the clock high and low). "
+            "The static current is the cell's own supply current in those states.", "",
+            "| Corner | VOL max (V) | VOH (V) | Static current (uA) |", "|---|---|---|---|"] + rows + [""]
 
 
 def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
@@ -185,7 +209,8 @@ def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
 
     short = cell.split("__", 1)[-1]
     bias = (swing_lines(cdir, cell) + sizing_lines(os.path.join(size_dir, f"size_{short}.md") if size_dir else None)
-            + flop_lines(os.path.join(size_dir, f"cs_flop_{short}.md") if size_dir else None))
+            + flop_lines(os.path.join(size_dir, f"cs_flop_{short}.md") if size_dir else None)
+            + lowswing_lines(os.path.join(size_dir, f"lowswing_{short}.md") if size_dir else None))
     if bias:
         L += ["## Bias and output swing", ""] + bias
     L += ["## Timing and power", ""]

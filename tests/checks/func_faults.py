@@ -12,6 +12,13 @@ usage: func_faults.py KIND
                 every device; func_spice must report MISMATCH for dfbbp_1.
   cs_dfbbp_setreset  the same for the CS-CMOS cs_dfbbp_1 (biased from an extracted
                 biasmirror_1); func_spice must report MISMATCH for cs_dfbbp_1.
+  csl_dfbbp_setreset, cbl_dfbbp_setreset  the same for the CSL and CBL dfbbp_1 (on the hand
+                schematic while the cell's layout is pending).
+  csl_weak_load, cbl_weak_load  copy of the extracted csl_inv_1 / cbl_inv_1 (its hand schematic
+                while its layout is pending) with the load
+                pfet (the one device from VPWR to Y) made 4x longer, so its current, and
+                with it the high level (the diode's VGS at that current), drops below the
+                stated swing; func_spice must report MISMATCH for that cell.
   dfrtp_dclk    copy of the extracted netlist of dfrtp_1 with D and CLK swapped on every
                 device; func_spice must report MISMATCH for dfrtp_1.
   ports         Verilog copy with the VBP port dropped from inv_1's port list;
@@ -104,6 +111,26 @@ def swap_nets(text, path, a, b):
     return "\n".join(out) + "\n"
 
 
+def weaken_load(text, path):
+    """Make every pfet between VPWR and Y (the family's load) 4x longer."""
+    out, n = [], 0
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and len(tok) > 5 and "pfet" in tok[5] and {tok[1], tok[3]} == {"VPWR", "Y"}:
+            new = []
+            for t in tok:
+                m = re.fullmatch(r"(l=)([0-9.eE+-]+)(u?)", t, re.I)
+                new.append(f"{m.group(1)}{float(m.group(2)) * 4:g}{m.group(3)}" if m else t)
+            if new == tok:
+                die(f"{path}: load pfet line without l=: {ln.strip()}")
+            n += 1
+            ln = " ".join(new)
+        out.append(ln)
+    if not n:
+        die(f"{path}: no pfet between VPWR and Y")
+    return "\n".join(out) + "\n"
+
+
 def run(cmd):
     print("running:", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -113,7 +140,8 @@ def run(cmd):
 
 def main():
     if len(sys.argv) != 2:
-        die("usage: func_faults.py verilog_inv|netlist_gate|dfbbp_setreset|cs_dfbbp_setreset|dfrtp_dclk|ports|fresh")
+        die("usage: func_faults.py verilog_inv|netlist_gate|dfbbp_setreset|cs_dfbbp_setreset|csl_dfbbp_setreset|"
+            "cbl_dfbbp_setreset|csl_weak_load|cbl_weak_load|dfrtp_dclk|ports|fresh")
     kind = sys.argv[1]
     d = os.path.join(BUILD, "func_fault", kind)
     good_v = os.path.join(REPO, "lib", f"{LIB}.v")
@@ -130,13 +158,28 @@ def main():
         write(bad, move_nfet_gate(read(src), src))
         rc, out = run(spice + ["--netlist", f"inv_1={bad}"])
         want = f"MISMATCH {INV}"
-    elif kind in ("dfbbp_setreset", "dfrtp_dclk", "cs_dfbbp_setreset"):
-        short, a, b = {"dfbbp_setreset": ("dfbbp_1", "SET_B", "RESET_B"),
-                       "dfrtp_dclk": ("dfrtp_1", "D", "CLK"),
-                       "cs_dfbbp_setreset": ("cs_dfbbp_1", "SET_B", "RESET_B")}[kind]
+    elif kind in ("csl_weak_load", "cbl_weak_load"):
+        short = kind.split("_")[0] + "_inv_1"
         cell = f"{LIB}__{short}"
         src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
-        bad = os.path.join(d, f"{cell}.pex.spice")
+        if not os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
+            src = os.path.join(REPO, "cells", cell, f"{cell}.spice")  # layout pending: the hand schematic
+        bad = os.path.join(d, os.path.basename(src))
+        write(bad, weaken_load(read(src), src))
+        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),
+                       "--cells", short, "--out", os.path.join(d, "run"), "--netlist", f"{short}={bad}"])
+        want = f"MISMATCH {cell}"
+    elif kind in ("dfbbp_setreset", "dfrtp_dclk", "cs_dfbbp_setreset", "csl_dfbbp_setreset", "cbl_dfbbp_setreset"):
+        short, a, b = {"dfbbp_setreset": ("dfbbp_1", "SET_B", "RESET_B"),
+                       "dfrtp_dclk": ("dfrtp_1", "D", "CLK"),
+                       "cs_dfbbp_setreset": ("cs_dfbbp_1", "SET_B", "RESET_B"),
+                       "csl_dfbbp_setreset": ("csl_dfbbp_1", "SET_B", "RESET_B"),
+                       "cbl_dfbbp_setreset": ("cbl_dfbbp_1", "SET_B", "RESET_B")}[kind]
+        cell = f"{LIB}__{short}"
+        src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
+        if not os.path.exists(src) and not os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
+            src = os.path.join(REPO, "cells", cell, f"{cell}.spice")  # layout pending: the hand schematic
+        bad = os.path.join(d, os.path.basename(src))
         write(bad, swap_nets(read(src), src, a, b))
         rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),
                        "--cells", short, "--corners", "tt", "--out", os.path.join(d, "run"),

@@ -9,7 +9,7 @@ Per logic cell (a cell with a .func file):
     build/func/<cell>/vectors.txt. Icarus runs the Verilog model on it twice (without and
     with USE_POWER_PINS, supplies tied 1/0; both must agree) to give the expected outputs.
     ngspice drives the same vectors as PWL sources (period 2 ns; for a cell biased from VBP
-    10 ns, or 20 ns for a flop; 100 ps edges), each output
+    or of reduced swing (a .swing file) 10 ns, or 20 ns for a flop; 100 ps edges), each output
     loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
     Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
   * Sequential cells (an `ff` line in the .func): 48 seeded random steps (func_seq.py), redrawn
@@ -29,7 +29,9 @@ extracted biasmirror_1 fed its IREF instead, as in a row; its outputs are judged
 swing stated in cells/<c>/<c>.swing (lines `CORNER PIN VOL_MAX VOH_MIN`, volts): 1 if
 v >= VOH_MIN, 0 if v <= VOL_MAX, X between.
 
---schematics checks the hand schematics (cells/<c>/<c>.spice, the subckt itself is the DUT)
+--schematics checks the hand schematics (cells/<c>/<c>.spice, the subckt itself is the DUT);
+with --pending-only, only those of cells whose layout is pending (the others' extractions, tied
+to their schematics by LVS, are what func_spice checks).
 instead of the extracted netlists, for every logic cell. Without it, a cell whose layout is
 still pending (no cells/<c>/<c>.mag, hence no extraction) is reported SKIP.
 
@@ -75,8 +77,14 @@ BIASED_PERIOD, BIASED_FLOP_PERIOD = 10e-9, 20e-9
 MAX_STEP, BIASED_MAX_STEP = 20e-12, 100e-12
 
 
+def slow_edges(cell):
+    """A low-noise cell (biased from VBP, or reduced-swing like CBL): its rising edges are
+    limited by one gate's bias current, so it gets the longer steps."""
+    return uses_vbp(cell) or os.path.exists(os.path.join(REPO, "cells", cell.name, cell.name + ".swing"))
+
+
 def period_of(cell):
-    if not uses_vbp(cell):
+    if not slow_edges(cell):
         return PERIOD
     return BIASED_FLOP_PERIOD if cell.ff else BIASED_PERIOD
 CLOAD = "5f"
@@ -250,7 +258,7 @@ def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir, mnet):
     for p in outs:
         b.append(f"C_{p} {p} 0 {CLOAD}")
     b += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran 5p {tend:.4g} 0 {(BIASED_MAX_STEP if uses_vbp(cell) else MAX_STEP):.3g}",
+          f"tran 5p {tend:.4g} 0 {(BIASED_MAX_STEP if slow_edges(cell) else MAX_STEP):.3g}",
           "wrdata tran.txt " + " ".join(f"v({p})" for p in outs),
           "quit", ".endc", ".end", ""]
     with open(os.path.join(wdir, "bench.spice"), "w") as f:
@@ -362,6 +370,8 @@ def main():
                     help="use PATH instead of the extracted netlist of CELL")
     ap.add_argument("--schematics", action="store_true",
                     help="check the hand schematics cells/<c>/<c>.spice instead of extractions")
+    ap.add_argument("--pending-only", action="store_true",
+                    help="with --schematics: only the cells whose layout is pending (no .mag)")
     ap.add_argument("--cells", help="comma list (short names like inv_1 allowed)")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--out", default=os.path.join(BUILD, "func"))
@@ -395,6 +405,11 @@ def main():
         jobs, skipped = [], 0
         for i, cell in enumerate(cells, 1):
             cdir_c = os.path.join(cdir, cell.name)
+            if a.schematics and a.pending_only and os.path.isfile(os.path.join(cdir_c, cell.name + ".mag")):
+                print(f"[{i}/{len(cells)}] {cell.name}: SKIP (has a layout: its extraction, tied to this "
+                      "schematic by LVS, is checked by func_spice)", flush=True)
+                skipped += 1
+                continue
             if a.schematics:
                 default = os.path.join(cdir_c, cell.name + ".spice")
             else:

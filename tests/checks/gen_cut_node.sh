@@ -8,7 +8,7 @@ set -uo pipefail
 mode=${1:?usage: gen_cut_node.sh lvs|sim|both CELL NET}; short=${2:?}; net=${3:?}
 repo=${REPO:-$(pwd)}; build=${BUILD:-$repo/build}
 cell=sky130_sh_sc_12t__$short
-out=$build/planted/cut_$mode; rm -rf "$out"; mkdir -p "$out/cells/$cell"
+out=$build/planted/cut_${mode}_${short}_$net; rm -rf "$out"; mkdir -p "$out/cells/$cell"
 "$build/tool/shgen" cell --plant-cut "$net" "$repo/cells/$cell/$cell.spice" "$out/cells/$cell/$cell.mag" 2>"$out/gen.log" \
   || { cat "$out/gen.log"; echo "gen_cut_node: generator failed"; exit 2; }
 "$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; lvs_rc=$?

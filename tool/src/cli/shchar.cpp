@@ -73,6 +73,13 @@ int main(int argc, char** argv) {
                 skipped.push_back(n);
                 continue;
             }
+            // A reduced-swing cell (a stated swing, cells/<c>/<c>.swing: CBL) has no bench for
+            // levels other than the rails yet: left out and named, like the VBP-biased cells.
+            if (fs::exists(fs::path(opt["cells"]) / n / (n + ".swing"))) {
+                std::printf("shchar: warning: %s not characterised: reduced swing (no bench for its levels yet)\n", n.c_str());
+                skipped.push_back(n);
+                continue;
+            }
             if (!c.sequential.empty() && !c.is_flop) {
                 std::printf("shchar: warning: %s not characterised: sequential (%s)\n", n.c_str(), c.sequential.c_str());
                 skipped.push_back(n);

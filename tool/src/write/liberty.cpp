@@ -110,7 +110,7 @@ std::string liberty_text(const std::string& lib_name, const Corner& k, const std
       << "   extra time on both sides they need (not added to the tables). A value of " << g(-kSearchLo) << " means it passes across the whole\n"
       << "   searched span. Minimum pulse widths are 50 %-50 % at slew " << g(constraint_slew_index()[0]) << " ns, pass = right final state.";
     if (!not_characterised.empty()) {
-        o << "\n   Not in this file (biased from VBP, or state-holding without an ff line: no bench yet):";
+        o << "\n   Not in this file (biased from VBP, of reduced swing, or state-holding without an ff line: no bench yet):";
         for (auto& n : not_characterised) o << " " << n;
     }
     o << " */\n";

@@ -29,7 +29,7 @@ An earlier run at 8b36ee4, on 2 other cores, took 43 min 30 s.
 Three things keep a run inside the 60-minute limit:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`);
 - planted faults re-run only what they damage;
-- `func_schematics` runs at tt only.
+- `func_schematics` runs at tt only, and only on the layout-pending cells.
 
 ## Dependencies
 
@@ -72,14 +72,19 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   - `netlist/`: the schematic reader.
   - `place/`: folding into fingers, the CP-SAT placer, and the Euler bound (Boost Graph).
   - `route/`: the CP-SAT router and the negotiated-congestion seed router.
-  - `layout/`: geometry, the frame, and synthesis.
+  - `layout/`: geometry, the frame, synthesis, composition from slices, and the fill of metal holes
+    below met1.7/met2.7 (`holes.cpp`).
   - `write/`: `.mag` and LEF writers.
   - `char/`: ngspice characterisation and the Liberty writer.
   - `size/`: CS-CMOS sizing (VT extraction, the Vx condition, M3/M4/M5).
   - `cli/`: thin front ends `shgen`, `shchar` and `shsize`.
 - `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
-  `flow/<area>.mk` per area. `flow/cs/cs_flop.py` writes a CS-CMOS flop schematic from a static one.
+  `flow/<area>.mk` per area. `flow/cs/cs_flop.py` writes a CS-CMOS flop schematic from a static one;
+  `flow/lowswing/nand_flop.py` writes a CSL or CBL flop from its gate-level description
+  (`flow/lowswing/<function>.gates`) and the family's gates.
 - `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
+- `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
+  the script `csl_cbl_check.py` that reproduces its tables at schematic level).
 - `doc/`: generator statistics and the library index.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
@@ -146,6 +151,12 @@ Two checks show the limit is real:
    - A negotiated-congestion (PathFinder) maze router seeds the model. CP-SAT then improves on the seed
      within a deterministic time budget and `interleave_search`, so every machine generates the same
      layout. A placement that cannot be routed is excluded and placed again.
+   - **Shorter fingers.** Neighbouring gates need poly-contact tracks two apart (poly.2). Tall fingers in
+     both rows can leave a single legal track between them (licon.14): a CSL NAND3's stack under its
+     1.00 um load fingers. When every placement of a cell has failed on that, the cell is folded again
+     with n fingers low enough for track 3 and p fingers high enough for track 6 (`short_finger_limits`
+     in `layout/synth.cpp`), and placed afresh. Cells that route with full fingers never reach this step,
+     so their layouts do not change.
 5. **Composed cells.** A cell of more than 40 fingers (the CS-CMOS flops, ~70) is too large for one
    placement and routing model, so `tool/src/layout/compose.cpp` draws it as slices.
    - **Cutting.** The schematic is cut at its logic nodes, the nets that drive a gate. A slice holds the
@@ -226,6 +237,54 @@ low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx,
   cycle (`clk2q.py --step 20`). Their output slews are taken between 20 % and 80 % of the stated VOH.
   Each is compared with the kit cell of the same function (cs_dfbbp_1 with sky130_fd_sc_hd__dfbbp_1).
 
+## Low-noise cells: CSL and CBL (issue 5)
+
+The two rival families, sized for SKY130 in `study/csl/csl_cbl_notes.md` (schematic level, kit FET models,
+bias from biasmirror_1). Both are a single nfet pull-down network on the output with a load from VPWR and
+a long diode-connected nfet (0.42/1.50) that takes the load current while the output is high. Each gate
+draws its load current in both states, so the supply current does not follow the logic.
+
+- **CSL** (current-steering logic, ref 000 Sec. II-A): the load is a pfet current source on VBP,
+  4.00/0.50, the same W/L as biasmirror_1's diode, so IB = IREF = 10 uA from the row's bias cell and
+  track. `csl_inv_1`, `csl_nand2_1`.
+- **CBL** (current-balanced logic, ref 000 Sec. II-B): a pseudo-NMOS gate. The load is a pfet 0.42/1.10
+  with its gate held low; the balancing nfet M3 (the diode) takes the load current when the pull-down M2
+  turns off, so iD2 + iD3 stays constant. M3 is matched to M2 in current, not in W/L: an M3 equal to M2
+  leaves no valid high level. The load's gate is on a tie-low node TL inside the cell (a diode-connected
+  pfet and an nfet, as in tielo_1), because no gate of the library is tied to a rail directly. CBL does
+  not use VBP (the track runs through for abutment); the price is a load current that follows the corner
+  (about 5.5 uA at ss and 15 uA at ff for 10 uA at tt). `cbl_inv_1`, `cbl_nand2_1`.
+- **Sizes.** Pull-down W 2.00 (inverter) and 3.00 per stack device (NAND2), L 0.15: VOL about 10 mV and
+  the input threshold about 0.72 V. The diode's L of 1.50 sets VOH about 0.35 V above the family's VIH.
+- **Stated swing (`.swing`).** VOL <= 0.05 V; VOH >= 1.10 V at tt; VOH >= 1.20 V (CSL) and >= 1.00 V
+  (CBL) at ss. The outputs are not restored to full swing. `swing_accept` shows every logic input of
+  the library accepts the weakest of these levels (a static gate driven at a reduced high level draws a
+  crowbar current, which it prints). At ff, outside the stated corners, a CSL high level of about 1.06 V
+  leaves a static inverter only ~0.03 V above its VIH (`study/csl/csl_cbl_notes.md`, section (d)).
+- **Flops (`csl_dfrtp_1`, `csl_dfstp_1`, `csl_dfbbp_1` and the CBL three).** A reduced-swing family has
+  no rail-to-rail clock for a transmission gate, so the flops are the 6-NAND edge-triggered structure
+  of the 7474 (`flow/lowswing/dfbbp.gates`), with SET_B and RESET_B on the NANDs and each output from a
+  family inverter. Both low gives Q = Q_N = 0, as dfbbp_1's function states. `nand_flop.py` builds them
+  from the family's inverter and NAND2 and the NAND3 of `study/<family>/` (stack W 2.00: the 4.00 of the
+  first study leaves no poly-contact band in the row, and 2.00 keeps VOL <= 36 mV and VIH <= 0.86 V at
+  all corners). 8 gates for dfbbp, 7 for the others, as in the CS flops.
+- **Layout status.** `csl_inv_1` is in the library with its layout (DRC, LVS, extraction checks). The
+  other nine are in `LAYOUT_PENDING_CELLS`: their schematics are checked (`func_schematics`, the faults
+  below) and their Verilog is generated, but they have no layout in the library yet. The Makefile says
+  why for each:
+  - the flops route (csl_dfbbp_1 is 228 sites, 104.9 um, with short fingers), but each costs about
+    16 CPU-minutes to generate, which the 2-core CI budget does not hold;
+  - csl_nand2_1 routes only with short fingers, and then misses the Euler bound on breaks (6/4 against
+    1/0), which `gen_euler` rejects;
+  - cbl_inv_1 and cbl_nand2_1 pass LVS, but Magic finds poly.4 where the load's long gate runs down to
+    its poly-contact pad beside the n diffusion: the contact-track legality checks the gate body only
+    down to the track, not to the pad's far edge.
+- **Not characterised** in the Liberty files (no bench for reduced levels yet): they are named in each
+  file's header.
+- **Operating points.** `flow/lowswing/operating_points.py` holds every extracted CSL and CBL cell in
+  each state at tt, ss and ff, with VBP from an extracted biasmirror_1, and reads the output levels and
+  the cell's own supply current (`build/reports/lowswing_<cell>.md`, in the datasheets).
+
 ## Checks (`make test`, ctest)
 
 Each check has a planted fault that it is shown to catch, registered as its own ctest.
@@ -257,9 +316,10 @@ expected way.
   - The tie cells get a DC test at 0 and 10 uA load: HI ≥ 0.95·VDD and LO ≤ 0.05·VDD.
   - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
     swapped on dfrtp_1; a cut inner node.
-  - `func_schematics` runs the same vectors on the hand schematics, at tt only. LVS ties each schematic
-    to its layout, and the layout's extraction is checked at both corners. This run catches a wrong
-    schematic before its layout exists.
+  - `func_schematics` runs the same vectors on the hand schematics of the layout-pending cells, at tt
+    only. A cell with a layout is left to LVS, which ties its schematic to the layout, and to
+    `func_spice`, which checks the extraction at both corners. This run catches a wrong schematic
+    before its layout exists.
 - **Liberty (`char_*`).**
   - OpenSTA reads all three Liberty files. It times a path through an inverter chain, and for each flop a
     flop -> 2 inverters -> flop path whose checks use the library setup and hold times. Planted faults: a
@@ -299,11 +359,21 @@ expected way.
   cases, and the cut-node faults.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
   kit's extracted flops. The report is `build/reports/clk2q_<corner>.md`.
+- **CSL and CBL (issue 5).** csl_inv_1 goes through every check above (DRC, LVS, LEF, XOR, `func_spice`
+  on the extraction at tt and ss judged against the stated swing, `swing_accept`, `vbp_row`); the
+  layout-pending cells through `func_schematics` and `swing_accept` (as drivers).
+  Planted faults, each caught:
+  - `func_fault_{csl,cbl}_weak_load`: the load pfet of the inverter (extracted csl_inv_1; cbl_inv_1's
+    hand schematic) made 4x longer; its high level falls below the stated swing;
+  - `func_fault_{csl,cbl}_dfbbp_setreset`: SET_B and RESET_B swapped in the flop (on its hand schematic
+    while its layout is pending);
+  - `gen_no_vbp_contact_csl`: one CSL load finger's only poly contact left out fails LVS;
 
 ## Reading the reports
 
 All reports are rebuilt under `build/reports/` and never committed:
 - `char_summary.txt`: inv_1 against kit inv_1 at the middle table point;
+- `lowswing_<cell>.md`: each CSL and CBL cell's output levels and static current per held state;
 - `clk2q_tt_025C_1v80.md` and `clk2q_ss_100C_1v60.md`: our extracted flops beside the kit's SPICE and
   its extracted layout;
 - `block.txt`;

@@ -1,5 +1,12 @@
 # CSL and CBL for sky130_sh_sc_12t: topologies, sizing, measurements
 
+> **Since these tables were made:** the NAND3 stacks went from W 4.00 to 2.00 (the reason and the
+> margins measured at 2.00 are in the headers of `csl_nand3_1.spice` and `cbl_nand3_1.spice`), and the
+> library's flops (`flow/lowswing/*.gates`) add a family inverter on each output and put the CBL
+> loads' gates on an in-cell tie-low node. The tables below, and `csl_cbl_results.md`, are the first
+> study's (NAND3 W 4.00, six-NAND3 flop, CBL load gate on VGND); rerunning the script now gives the
+> W 2.00 figures.
+
 Files: `study/csl/csl_{inv,nand2,nand3}_1.spice`, `study/cbl/cbl_{inv,nand2,nand3}_1.spice`,
 level restorer `study/csl/csl2cmos_1.spice`, check script `study/csl/csl_cbl_check.py`
 (the brief named `study/csl_cbl_check.py` / `study/csl_cbl_notes.md`; new files were to be made

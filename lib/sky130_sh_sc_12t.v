@@ -57,7 +57,289 @@ module sky130_sh_sc_12t__buf_2 (
     assign X = A;
 `endif
     specify
-        (A => X) = (0.0989, 0.1130);
+        (A => X) = (0.0989, 0.1131);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cbl_dfbbp_1: IQ <= D on posedge CLK, clear !RESET_B, preset !SET_B, both active: IQ=L IQ_N=L; Q = IQ; Q_N = IQ_N
+`celldefine
+module sky130_sh_sc_12t__cbl_dfbbp_1 (
+    Q,
+    Q_N,
+    CLK,
+    D,
+    RESET_B,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    output Q_N;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0 && ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1 || ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    reg ff_both;  // both were active: releasing them together is a race
+    initial ff_both = 1'b0;
+    always @(ff_clear or ff_preset) begin
+        case ({ff_clear, ff_preset})
+            2'b10: begin IQ = 1'b0; IQ_N = 1'b1; end
+            2'b01: begin IQ = 1'b1; IQ_N = 1'b0; end
+            2'b11: begin IQ = 1'b0; IQ_N = 1'b0; end
+            2'b00: if (ff_both) begin IQ = 1'bx; IQ_N = 1'bx; end
+            default: begin IQ = 1'bx; IQ_N = 1'bx; end
+        endcase
+        ff_both = (ff_clear === 1'b1 && ff_preset === 1'b1);
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+    assign Q_N = pwrgood ? (IQ_N) : 1'bx;
+`else
+    assign Q = IQ;
+    assign Q_N = IQ_N;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        (posedge CLK => (Q_N : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q_N : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cbl_dfrtp_1: IQ <= D on posedge CLK, clear !RESET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__cbl_dfrtp_1 (
+    Q,
+    CLK,
+    D,
+    RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_clear) begin
+        if (ff_clear === 1'b1) begin IQ = 1'b0; IQ_N = 1'b1; end
+        else if (ff_clear !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cbl_dfstp_1: IQ <= D on posedge CLK, preset !SET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__cbl_dfstp_1 (
+    Q,
+    CLK,
+    D,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_preset) begin
+        if (ff_preset === 1'b1) begin IQ = 1'b1; IQ_N = 1'b0; end
+        else if (ff_preset !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cbl_inv_1: Y = !A
+`celldefine
+module sky130_sh_sc_12t__cbl_inv_1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__cbl_nand2_1: Y = !(A & B)
+`celldefine
+module sky130_sh_sc_12t__cbl_nand2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~(A & B)) : 1'bx;
+`else
+    assign Y = ~(A & B);
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+        (B => Y) = (0.1, 0.1);
     endspecify
 endmodule
 `endcelldefine
@@ -344,6 +626,288 @@ module sky130_sh_sc_12t__cs_nand2_1 (
 endmodule
 `endcelldefine
 
+// sky130_sh_sc_12t__csl_dfbbp_1: IQ <= D on posedge CLK, clear !RESET_B, preset !SET_B, both active: IQ=L IQ_N=L; Q = IQ; Q_N = IQ_N
+`celldefine
+module sky130_sh_sc_12t__csl_dfbbp_1 (
+    Q,
+    Q_N,
+    CLK,
+    D,
+    RESET_B,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    output Q_N;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0 && ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1 || ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    reg ff_both;  // both were active: releasing them together is a race
+    initial ff_both = 1'b0;
+    always @(ff_clear or ff_preset) begin
+        case ({ff_clear, ff_preset})
+            2'b10: begin IQ = 1'b0; IQ_N = 1'b1; end
+            2'b01: begin IQ = 1'b1; IQ_N = 1'b0; end
+            2'b11: begin IQ = 1'b0; IQ_N = 1'b0; end
+            2'b00: if (ff_both) begin IQ = 1'bx; IQ_N = 1'bx; end
+            default: begin IQ = 1'bx; IQ_N = 1'bx; end
+        endcase
+        ff_both = (ff_clear === 1'b1 && ff_preset === 1'b1);
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+    assign Q_N = pwrgood ? (IQ_N) : 1'bx;
+`else
+    assign Q = IQ;
+    assign Q_N = IQ_N;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        (posedge CLK => (Q_N : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.1, 0.1);
+        (negedge SET_B => (Q_N : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__csl_dfrtp_1: IQ <= D on posedge CLK, clear !RESET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__csl_dfrtp_1 (
+    Q,
+    CLK,
+    D,
+    RESET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  RESET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_clear = ~RESET_B;
+    always @(posedge CLK) begin
+        if (ff_clear === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_clear === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_clear) begin
+        if (ff_clear === 1'b1) begin IQ = 1'b0; IQ_N = 1'b1; end
+        else if (ff_clear !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge RESET_B => (Q : RESET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1, notifier);
+        $width(negedge RESET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__csl_dfstp_1: IQ <= D on posedge CLK, preset !SET_B; Q = IQ
+`celldefine
+module sky130_sh_sc_12t__csl_dfstp_1 (
+    Q,
+    CLK,
+    D,
+    SET_B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VBP
+`endif
+);
+    output Q;
+    input  CLK;
+    input  D;
+    input  SET_B;
+    reg IQ, IQ_N;
+    reg notifier;  // toggled by a timing-check violation: state becomes X
+    wire ff_next = D;
+    wire ff_preset = ~SET_B;
+    always @(posedge CLK) begin
+        if (ff_preset === 1'b0) begin
+            IQ <= ff_next;
+            IQ_N <= ~ff_next;
+        end else if (!(ff_preset === 1'b1)) begin
+            IQ <= 1'bx;  // unknown control at the clock edge
+            IQ_N <= 1'bx;
+        end
+    end
+    always @(ff_preset) begin
+        if (ff_preset === 1'b1) begin IQ = 1'b1; IQ_N = 1'b0; end
+        else if (ff_preset !== 1'b0) begin IQ = 1'bx; IQ_N = 1'bx; end
+    end
+    always @(notifier) begin
+        IQ = 1'bx;
+        IQ_N = 1'bx;
+    end
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Q = pwrgood ? (IQ) : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (posedge CLK => (Q : D)) = (0.1, 0.1);
+        (negedge SET_B => (Q : SET_B)) = (0.1, 0.1);
+        $setup(D, posedge CLK, 0.1, notifier);
+        $hold(posedge CLK, D, 0.1, notifier);
+        $recovery(posedge SET_B, posedge CLK, 0.1, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.1, notifier);
+        $width(negedge SET_B, 0.1, 0, notifier);
+        $width(posedge CLK, 0.1, 0, notifier);
+        $width(negedge CLK, 0.1, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__csl_inv_1: Y = !A
+`celldefine
+module sky130_sh_sc_12t__csl_inv_1 (
+    Y,
+    A
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~A) : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_sh_sc_12t__csl_nand2_1: Y = !(A & B)
+`celldefine
+module sky130_sh_sc_12t__csl_nand2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB,
+    VBP
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    input  VBP;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (~(A & B)) : 1'bx;
+`else
+    assign Y = ~(A & B);
+`endif
+    specify
+        // placeholder values: the cell is not in the Liberty file
+        (A => Y) = (0.1, 0.1);
+        (B => Y) = (0.1, 0.1);
+    endspecify
+endmodule
+`endcelldefine
+
 // sky130_sh_sc_12t__dfbbp_1: IQ <= D on posedge CLK, clear !RESET_B, preset !SET_B, both active: IQ=L IQ_N=L; Q = IQ; Q_N = IQ_N
 `celldefine
 module sky130_sh_sc_12t__dfbbp_1 (
@@ -412,22 +976,22 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3584, 0.3853);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3518, 0.3518);
-        (negedge SET_B => (Q : SET_B)) = (0.4462, 0.4462);
-        (posedge CLK => (Q_N : D)) = (0.4978, 0.4807);
-        (negedge RESET_B => (Q_N : RESET_B)) = (0.4638, 0.4638);
-        (negedge SET_B => (Q_N : SET_B)) = (0.1972, 0.1972);
-        $setup(D, posedge CLK, 0.6367, notifier);
-        $hold(posedge CLK, D, 0.2895, notifier);
+        (posedge CLK => (Q : D)) = (0.2998, 0.3596);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3600, 0.3600);
+        (negedge SET_B => (Q : SET_B)) = (0.4951, 0.4951);
+        (posedge CLK => (Q_N : D)) = (0.5030, 0.4568);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.5063, 0.5063);
+        (negedge SET_B => (Q_N : SET_B)) = (0.2178, 0.2178);
+        $setup(D, posedge CLK, 0.6191, notifier);
+        $hold(posedge CLK, D, 0.2192, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1665, notifier);
-        $width(negedge RESET_B, 0.2767, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1006, notifier);
+        $width(negedge RESET_B, 0.2958, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3950, notifier);
-        $width(negedge SET_B, 0.2527, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3335, notifier);
+        $width(negedge SET_B, 0.2910, 0, notifier);
         $width(posedge CLK, 0.1904, 0, notifier);
-        $width(negedge CLK, 0.2048, 0, notifier);
+        $width(negedge CLK, 0.1713, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -485,15 +1049,15 @@ module sky130_sh_sc_12t__dfrtp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3410, 0.3699);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3276, 0.3276);
-        $setup(D, posedge CLK, 0.6499, notifier);
-        $hold(posedge CLK, D, 0.3335, notifier);
+        (posedge CLK => (Q : D)) = (0.3265, 0.3745);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3387, 0.3387);
+        $setup(D, posedge CLK, 0.5532, notifier);
+        $hold(posedge CLK, D, 0.2632, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge RESET_B, posedge CLK, 0.1313, notifier);
-        $width(negedge RESET_B, 0.2288, 0, notifier);
-        $width(posedge CLK, 0.1617, 0, notifier);
-        $width(negedge CLK, 0.1856, 0, notifier);
+        $width(negedge RESET_B, 0.2335, 0, notifier);
+        $width(posedge CLK, 0.1521, 0, notifier);
+        $width(negedge CLK, 0.1713, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -551,15 +1115,15 @@ module sky130_sh_sc_12t__dfstp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3293, 0.3142);
-        (negedge SET_B => (Q : SET_B)) = (0.3077, 0.3077);
-        $setup(D, posedge CLK, 0.6103, notifier);
-        $hold(posedge CLK, D, 0.2764, notifier);
+        (posedge CLK => (Q : D)) = (0.3342, 0.3489);
+        (negedge SET_B => (Q : SET_B)) = (0.3238, 0.3238);
+        $setup(D, posedge CLK, 0.5356, notifier);
+        $hold(posedge CLK, D, 0.2720, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.4785, notifier);
-        $width(negedge SET_B, 0.1617, 0, notifier);
-        $width(posedge CLK, 0.1665, 0, notifier);
-        $width(negedge CLK, 0.2000, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3950, notifier);
+        $width(negedge SET_B, 0.1665, 0, notifier);
+        $width(posedge CLK, 0.1713, 0, notifier);
+        $width(negedge CLK, 0.1952, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -634,7 +1198,7 @@ module sky130_sh_sc_12t__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        (A => Y) = (0.0641, 0.0467);
+        (A => Y) = (0.0641, 0.0466);
     endspecify
 endmodule
 `endcelldefine
@@ -669,8 +1233,8 @@ module sky130_sh_sc_12t__nand2_1 (
     assign Y = ~(A & B);
 `endif
     specify
-        (A => Y) = (0.0724, 0.0634);
-        (B => Y) = (0.0801, 0.0659);
+        (A => Y) = (0.0724, 0.0633);
+        (B => Y) = (0.0802, 0.0659);
     endspecify
 endmodule
 `endcelldefine

@@ -84,18 +84,18 @@ rect 521 663 577 676
 rect 169 46 199 72
 rect 399 46 429 72
 rect 491 46 521 72
-rect 169 156 199 205
+rect 169 156 199 273
 rect 399 200 429 273
 rect 491 200 521 409
-rect 157 205 211 221
-rect 157 221 167 255
-rect 201 221 211 255
-rect 157 255 211 271
-rect 169 271 199 548
+rect 157 273 211 289
 rect 387 273 441 289
+rect 157 289 167 323
+rect 201 289 211 323
 rect 387 289 397 323
 rect 431 289 441 323
+rect 157 323 211 339
 rect 387 323 441 339
+rect 169 339 199 548
 rect 399 339 429 508
 rect 479 409 533 425
 rect 479 425 489 459
@@ -126,7 +126,7 @@ rect 351 629 385 663
 rect 443 629 477 663
 rect 535 629 569 663
 << polycont >>
-rect 167 221 201 255
+rect 167 289 201 323
 rect 397 289 431 323
 rect 489 425 523 459
 << locali >>
@@ -143,25 +143,30 @@ rect 351 17 385 85
 rect 535 17 569 85
 rect 213 69 247 85
 rect 443 69 477 85
-rect 247 85 293 119
 rect 121 119 155 135
-rect 213 119 293 135
+rect 213 119 247 153
 rect 351 119 385 153
 rect 443 119 477 153
 rect 535 119 569 153
-rect 259 135 293 289
+rect 213 153 293 187
+rect 259 187 293 289
 rect 351 187 385 203
 rect 443 187 477 221
 rect 535 187 569 203
-rect 121 221 167 255
-rect 201 221 217 255
-rect 121 255 155 323
-rect 213 289 397 323
-rect 431 289 523 323
-rect 213 323 247 561
-rect 489 323 523 425
+rect 167 221 201 289
+rect 151 289 167 323
+rect 201 289 217 323
+rect 259 289 397 323
+rect 431 289 477 323
+rect 167 323 201 391
+rect 259 323 293 493
+rect 443 323 477 357
+rect 443 357 523 391
+rect 489 391 523 425
 rect 473 425 489 459
 rect 523 425 539 459
+rect 213 493 293 527
+rect 213 527 247 561
 rect 443 527 477 561
 rect 121 545 155 561
 rect 351 545 385 561
@@ -243,7 +248,7 @@ flabel pwell s 0 0 644 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 682 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 121 221 155 255 0 FreeSans 200 0 0 0 A
+flabel locali s 167 221 201 255 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
 flabel locali s 443 221 477 255 0 FreeSans 200 0 0 0 X
 port 7 nsew signal output

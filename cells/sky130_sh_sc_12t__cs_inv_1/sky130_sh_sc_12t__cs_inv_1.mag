@@ -121,21 +121,21 @@ rect 1338 663 1405 676
 << poly >>
 rect 219 46 609 72
 rect 1411 46 1441 72
-rect 219 156 609 221
+rect 219 156 609 289
 rect 1411 202 1441 273
 rect 111 205 165 221
 rect 111 221 121 255
 rect 155 221 165 255
-rect 219 221 397 238
-rect 431 221 609 238
-rect 374 238 397 255
-rect 431 238 454 255
 rect 111 255 165 271
-rect 374 255 454 592
 rect 123 271 153 476
 rect 1399 273 1453 289
+rect 219 289 397 306
+rect 431 289 609 306
 rect 1399 289 1409 323
 rect 1443 289 1453 323
+rect 374 306 397 323
+rect 431 306 454 323
+rect 374 323 454 592
 rect 1399 323 1453 339
 rect 686 341 786 357
 rect 870 341 970 357
@@ -192,7 +192,7 @@ rect 1179 629 1213 663
 rect 1363 629 1397 663
 << polycont >>
 rect 121 221 155 255
-rect 397 221 431 255
+rect 397 289 431 323
 rect 1409 289 1443 323
 rect 719 357 753 391
 rect 903 357 937 391
@@ -222,33 +222,30 @@ rect 305 17 339 629
 rect 1455 17 1489 85
 rect 627 69 661 85
 rect 1363 69 1397 85
-rect 581 85 627 119
-rect 661 85 799 119
 rect 937 85 1363 119
 rect 167 119 201 135
-rect 489 119 523 153
-rect 581 119 661 135
-rect 765 119 799 153
+rect 535 119 569 153
+rect 627 119 661 153
 rect 1363 119 1397 153
 rect 1455 119 1489 153
-rect 581 135 615 289
-rect 397 153 523 187
-rect 765 153 845 187
-rect 397 187 431 221
-rect 811 187 845 221
+rect 397 153 569 187
+rect 627 153 1213 187
+rect 397 187 431 289
+rect 627 187 661 221
+rect 811 187 845 493
+rect 1179 187 1213 493
 rect 1363 187 1397 203
 rect 1455 187 1489 203
 rect 105 221 121 255
 rect 155 221 213 255
-rect 381 221 397 255
-rect 431 221 447 255
-rect 811 221 1213 255
-rect 397 255 431 357
-rect 811 255 845 493
-rect 1179 255 1213 493
+rect 581 221 661 255
+rect 581 255 615 289
+rect 381 289 397 323
+rect 431 289 447 323
 rect 489 289 615 323
 rect 1397 289 1409 323
 rect 1443 289 1459 323
+rect 397 323 431 357
 rect 489 323 523 493
 rect 719 341 753 357
 rect 903 341 937 357
@@ -338,7 +335,7 @@ rect 1225 -17 1259 17
 rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
-rect 489 85 523 119
+rect 535 85 569 119
 rect 903 85 937 119
 rect 213 221 247 255
 rect 1363 289 1397 323
@@ -388,16 +385,16 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1564 17
 rect 0 17 1564 48
-rect 477 79 535 85
+rect 523 79 581 85
 rect 891 79 949 85
-rect 477 85 489 119
-rect 523 85 535 88
+rect 523 85 535 119
+rect 569 85 581 88
 rect 891 85 903 88
 rect 937 85 949 119
-rect 523 88 903 116
-rect 523 116 535 119
+rect 569 88 903 116
+rect 569 116 581 119
 rect 891 116 903 119
-rect 477 119 535 125
+rect 523 119 581 125
 rect 891 119 949 125
 rect 201 215 259 221
 rect 201 221 213 255
@@ -488,11 +485,11 @@ flabel locali s 75 357 109 391 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 flabel locali s 1363 69 1397 203 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
-flabel locali s 381 221 447 255 0 FreeSans 200 0 0 0 Y
+flabel locali s 381 289 447 323 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 flabel metal1 s 216 360 244 388 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
-flabel metal1 s 492 88 520 116 0 FreeSans 200 0 0 0 Y
+flabel metal1 s 538 88 566 116 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1564 816

@@ -126,9 +126,14 @@ rect 1614 663 1681 676
 rect 127 46 517 72
 rect 721 46 751 72
 rect 813 46 843 72
-rect 127 156 517 493
+rect 127 156 517 221
 rect 721 200 751 273
 rect 813 200 843 409
+rect 127 221 305 238
+rect 339 221 517 238
+rect 283 238 305 255
+rect 339 238 361 255
+rect 283 255 361 592
 rect 709 273 763 289
 rect 709 289 719 323
 rect 753 289 763 323
@@ -159,11 +164,6 @@ rect 845 425 855 459
 rect 617 459 671 475
 rect 801 459 855 475
 rect 629 475 659 508
-rect 127 493 305 510
-rect 339 493 517 510
-rect 283 510 305 527
-rect 339 510 361 527
-rect 283 527 361 592
 rect 283 676 361 702
 rect 629 676 659 702
 rect 721 676 751 702
@@ -203,6 +203,7 @@ rect 1271 629 1305 663
 rect 1455 629 1489 663
 rect 1639 629 1673 663
 << polycont >>
+rect 305 221 339 255
 rect 719 289 753 323
 rect 995 357 1029 391
 rect 1179 357 1213 391
@@ -210,7 +211,6 @@ rect 1363 357 1397 391
 rect 1547 357 1581 391
 rect 627 425 661 459
 rect 811 425 845 459
-rect 305 493 339 527
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -237,20 +237,23 @@ rect 213 17 247 629
 rect 857 17 891 85
 rect 535 69 569 85
 rect 673 69 707 85
-rect 569 85 581 119
 rect 75 119 109 135
-rect 535 119 569 135
+rect 535 119 569 289
 rect 673 119 707 153
 rect 857 119 891 153
 rect 673 187 707 221
 rect 857 187 891 203
+rect 289 221 305 255
+rect 339 221 443 255
+rect 489 289 569 323
 rect 703 289 719 323
-rect 753 289 845 323
+rect 753 289 799 323
+rect 489 323 523 561
+rect 765 323 799 391
 rect 995 341 1029 357
 rect 1179 341 1213 357
 rect 1363 341 1397 357
 rect 1547 341 1581 357
-rect 811 357 845 425
 rect 979 357 995 391
 rect 1029 357 1045 391
 rect 1163 357 1179 391
@@ -263,7 +266,7 @@ rect 995 391 1029 697
 rect 1179 391 1213 697
 rect 1363 391 1397 697
 rect 1547 391 1581 697
-rect 611 425 627 459
+rect 581 425 627 459
 rect 661 425 811 459
 rect 845 425 861 459
 rect 1087 459 1121 493
@@ -271,17 +274,18 @@ rect 1455 459 1489 493
 rect 903 477 937 493
 rect 1271 477 1305 493
 rect 1639 477 1673 493
-rect 289 493 305 527
-rect 339 493 489 527
-rect 581 527 615 561
 rect 673 527 707 561
 rect 903 527 937 561
 rect 1087 527 1121 561
 rect 1271 527 1305 561
 rect 1455 527 1489 561
 rect 1639 527 1673 561
+rect 581 545 615 561
 rect 765 545 799 561
+rect 489 561 535 595
+rect 569 561 581 595
 rect 799 561 811 595
+rect 489 595 523 629
 rect 581 595 615 629
 rect 673 595 707 629
 rect 765 595 799 629
@@ -291,7 +295,7 @@ rect 1271 595 1305 629
 rect 1455 595 1489 629
 rect 1639 595 1673 629
 rect 397 613 431 629
-rect 431 629 581 663
+rect 431 629 523 663
 rect 213 663 247 679
 rect 397 663 431 679
 rect 581 663 615 679
@@ -346,13 +350,12 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 581 85 615 119
+rect 443 221 477 255
 rect 673 221 707 255
 rect 1087 425 1121 459
 rect 1455 425 1489 459
-rect 489 493 523 527
-rect 581 493 615 527
 rect 673 493 707 527
+rect 535 561 569 595
 rect 811 561 845 595
 rect 995 697 1029 731
 rect 1179 697 1213 731
@@ -400,55 +403,46 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1748 17
 rect 0 17 1748 48
-rect 569 79 627 85
-rect 569 85 581 119
-rect 615 85 627 88
-rect 615 88 1624 116
-rect 615 116 627 119
-rect 1596 116 1624 428
-rect 569 119 627 125
+rect 431 215 489 221
 rect 661 215 719 221
-rect 661 221 673 255
+rect 431 221 443 255
+rect 477 221 489 224
+rect 661 221 673 224
 rect 707 221 719 255
+rect 477 224 673 252
+rect 477 252 489 255
+rect 661 252 673 255
+rect 431 255 489 261
 rect 661 255 719 261
-rect 676 261 704 428
+rect 676 261 704 487
 rect 1075 419 1133 425
 rect 1443 419 1501 425
 rect 1075 425 1087 459
 rect 1121 425 1133 428
 rect 1443 425 1455 428
-rect 1489 425 1501 428
-rect 492 428 704 456
+rect 1489 425 1501 459
 rect 1121 428 1455 456
-rect 1489 428 1624 456
-rect 492 456 520 487
-rect 676 456 704 487
 rect 1121 456 1133 459
 rect 1443 456 1455 459
-rect 1489 456 1501 459
-rect 1596 456 1624 564
 rect 1075 459 1133 465
 rect 1443 459 1501 465
-rect 477 487 535 493
-rect 569 487 627 493
+rect 1090 465 1118 564
 rect 661 487 719 493
-rect 477 493 489 527
-rect 523 493 535 527
-rect 569 493 581 527
-rect 615 493 627 527
 rect 661 493 673 527
 rect 707 493 719 527
-rect 477 527 535 533
-rect 569 527 627 533
 rect 661 527 719 533
-rect 584 533 612 564
+rect 523 555 581 561
 rect 799 555 857 561
+rect 523 561 535 595
+rect 569 561 581 564
 rect 799 561 811 564
 rect 845 561 857 564
-rect 584 564 811 592
-rect 845 564 1624 592
+rect 569 564 811 592
+rect 845 564 1118 592
+rect 569 592 581 595
 rect 799 592 811 595
 rect 845 592 857 595
+rect 523 595 581 601
 rect 799 595 857 601
 rect 983 691 1041 695
 rect 1167 691 1225 695
@@ -500,15 +494,15 @@ flabel nwell s -38 380 1786 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
-flabel locali s 765 425 799 459 0 FreeSans 200 0 0 0 B
+flabel locali s 581 425 615 459 0 FreeSans 200 0 0 0 B
 port 7 nsew signal input
-flabel locali s 489 493 523 527 0 FreeSans 200 0 0 0 Y
+flabel locali s 351 221 385 255 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel locali s 673 69 707 203 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel locali s 673 545 707 679 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
-flabel metal1 s 492 428 520 456 0 FreeSans 200 0 0 0 Y
+flabel metal1 s 446 224 474 252 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1748 816

@@ -485,9 +485,12 @@ rect 1823 69 1857 85
 rect 1961 69 1995 85
 rect 2145 69 2179 85
 rect 2283 69 2317 85
+rect 293 85 305 119
 rect 523 85 627 119
+rect 937 85 949 119
+rect 1225 85 1317 119
 rect 1535 85 1547 119
-rect 1765 85 1823 119
+rect 1811 85 1823 119
 rect 167 119 201 153
 rect 259 119 293 153
 rect 397 119 431 135
@@ -498,120 +501,104 @@ rect 811 119 845 221
 rect 949 119 983 153
 rect 1041 119 1075 153
 rect 1133 119 1167 153
-rect 1317 119 1351 153
+rect 1225 119 1259 153
+rect 1317 119 1351 135
 rect 1409 119 1443 153
-rect 1501 119 1581 135
+rect 1501 119 1535 135
 rect 1639 119 1673 135
 rect 1823 119 1857 135
 rect 1961 119 1995 153
 rect 2053 119 2087 135
-rect 2145 119 2179 221
+rect 2145 119 2179 357
 rect 2283 119 2317 153
 rect 2375 119 2409 135
-rect 1547 135 1581 221
-rect 121 153 167 187
-rect 293 153 339 187
-rect 1259 153 1351 187
-rect 2237 153 2317 187
-rect 121 187 201 203
-rect 259 187 339 203
-rect 949 187 983 221
+rect 75 153 167 187
+rect 75 187 109 289
+rect 167 187 201 203
+rect 259 187 293 203
+rect 949 187 983 203
 rect 1041 187 1075 203
 rect 1133 187 1167 221
-rect 2237 187 2271 289
-rect 121 203 155 357
-rect 305 203 339 221
-rect 305 221 523 255
-rect 707 221 753 255
-rect 937 221 983 255
+rect 351 221 627 255
+rect 661 221 753 255
 rect 1225 221 1455 255
-rect 1489 221 1505 255
+rect 1489 221 1593 255
 rect 1669 221 1685 255
-rect 1719 221 1765 255
-rect 1857 221 1903 255
-rect 1991 221 2007 255
-rect 2041 221 2053 255
+rect 1719 221 1735 255
+rect 1903 221 2007 255
+rect 2041 221 2057 255
 rect 2313 221 2329 255
-rect 2363 221 2409 255
-rect 489 255 523 357
+rect 2363 221 2455 255
+rect 351 255 385 289
 rect 1225 255 1259 289
-rect 1455 255 1489 289
-rect 1731 255 1765 289
-rect 1869 255 1903 289
-rect 2375 255 2409 323
+rect 1685 255 1719 289
+rect 1777 255 1811 289
+rect 2421 255 2455 323
+rect 75 289 155 323
 rect 197 289 213 323
-rect 247 289 351 323
+rect 247 289 385 323
 rect 565 289 581 323
 rect 615 289 765 323
 rect 799 289 903 323
 rect 937 289 1259 323
-rect 1455 289 1639 323
-rect 1731 289 1811 323
-rect 1869 289 2087 323
-rect 2237 289 2317 323
-rect 1777 323 1811 425
-rect 2053 323 2087 357
-rect 2283 323 2317 357
+rect 1443 289 1719 323
+rect 1777 289 2087 323
+rect 2283 289 2329 323
+rect 121 323 155 357
+rect 1317 323 1351 357
+rect 2053 323 2087 425
+rect 2283 323 2317 425
 rect 121 357 201 391
-rect 293 357 431 391
-rect 489 357 857 391
-rect 949 357 1087 391
+rect 397 357 845 391
+rect 1071 357 1087 391
 rect 1121 357 1225 391
-rect 1259 357 1317 391
-rect 1409 357 1455 391
-rect 1489 357 1719 391
-rect 2053 357 2317 391
+rect 1259 357 1351 391
+rect 1439 357 1455 391
+rect 1489 357 1535 391
+rect 1777 357 1995 391
 rect 167 391 201 493
-rect 397 391 431 425
-rect 949 391 983 425
-rect 1409 391 1443 425
-rect 1685 391 1719 425
-rect 1961 391 1995 493
-rect 2099 391 2133 425
-rect 2283 391 2317 561
-rect 397 425 615 459
-rect 903 425 983 459
-rect 1259 425 1443 459
-rect 2083 425 2099 459
-rect 2133 425 2149 459
-rect 581 459 615 493
+rect 397 391 431 493
+rect 811 391 845 425
+rect 1087 391 1121 425
+rect 1317 391 1351 425
+rect 1501 391 1535 425
+rect 1777 391 1811 493
+rect 1961 391 1995 425
+rect 903 425 1121 459
+rect 1317 425 1363 459
+rect 1455 425 1501 459
+rect 2053 425 2099 459
+rect 2133 425 2317 459
 rect 903 459 937 493
-rect 1133 459 1167 493
-rect 1363 459 1397 493
-rect 1593 459 1627 561
+rect 1179 459 1213 561
+rect 1455 459 1489 493
+rect 1961 459 1995 561
+rect 2283 459 2317 561
 rect 167 493 305 527
 rect 339 493 443 527
 rect 477 493 493 527
-rect 581 493 673 527
+rect 569 493 673 527
 rect 707 493 723 527
 rect 857 493 937 527
 rect 979 493 995 527
-rect 1029 493 1041 527
-rect 1133 493 1213 527
+rect 1029 493 1087 527
 rect 1347 493 1363 527
-rect 1397 493 1413 527
+rect 1397 493 1489 527
 rect 1761 493 1777 527
-rect 1811 493 1995 527
+rect 1811 493 1827 527
 rect 167 527 201 629
-rect 443 527 477 561
-rect 765 527 799 561
 rect 857 527 891 629
-rect 1179 527 1213 561
-rect 1961 527 1995 561
 rect 2145 527 2179 561
 rect 1271 545 1305 561
 rect 2053 545 2087 561
 rect 2375 545 2409 561
-rect 719 561 799 595
-rect 1501 561 1639 595
-rect 351 595 385 629
+rect 443 595 477 629
 rect 627 595 661 629
 rect 719 595 753 629
 rect 949 595 983 629
 rect 1179 595 1213 629
 rect 1271 595 1305 629
 rect 1409 595 1443 629
-rect 1501 595 1535 629
 rect 1639 595 1673 629
 rect 1823 595 1857 629
 rect 1961 595 1995 629
@@ -620,10 +607,13 @@ rect 2145 595 2179 629
 rect 2283 595 2317 629
 rect 2375 595 2409 629
 rect 259 613 293 629
+rect 351 613 385 629
 rect 535 613 569 629
 rect 1041 613 1075 629
+rect 1501 613 1535 629
 rect 1731 613 1765 629
 rect 385 629 535 663
+rect 1535 629 1639 663
 rect 167 663 201 679
 rect 259 663 293 799
 rect 351 663 385 679
@@ -701,37 +691,36 @@ rect 2145 -17 2179 17
 rect 2237 -17 2271 17
 rect 2329 -17 2363 17
 rect 2421 -17 2455 17
+rect 305 85 339 119
+rect 903 85 937 119
 rect 1547 85 1581 119
-rect 1731 85 1765 119
+rect 1777 85 1811 119
 rect 489 153 523 187
 rect 1225 153 1259 187
 rect 1409 153 1443 187
 rect 1961 153 1995 187
-rect 673 221 707 255
+rect 2283 153 2317 187
+rect 627 221 661 255
 rect 811 221 845 255
-rect 903 221 937 255
 rect 1133 221 1167 255
-rect 1547 221 1581 255
-rect 1823 221 1857 255
-rect 2053 221 2087 255
-rect 2145 221 2179 255
-rect 351 289 385 323
-rect 1639 289 1673 323
-rect 259 357 293 391
-rect 857 357 891 391
-rect 1317 357 1351 391
-rect 1961 357 1995 391
-rect 1133 425 1167 459
-rect 1225 425 1259 459
-rect 1593 425 1627 459
-rect 1685 425 1719 459
-rect 1777 425 1811 459
-rect 765 493 799 527
-rect 1041 493 1075 527
+rect 1593 221 1627 255
+rect 1777 221 1811 255
+rect 1869 221 1903 255
+rect 1317 289 1351 323
+rect 1409 289 1443 323
+rect 2329 289 2363 323
+rect 2145 357 2179 391
+rect 811 425 845 459
+rect 1179 425 1213 459
+rect 1363 425 1397 459
+rect 1501 425 1535 459
+rect 1961 425 1995 459
+rect 535 493 569 527
+rect 1087 493 1121 527
 rect 2145 493 2179 527
-rect 351 561 385 595
 rect 443 561 477 595
 rect 627 561 661 595
+rect 719 561 753 595
 rect 949 561 983 595
 rect 1409 561 1443 595
 rect 1639 561 1673 595
@@ -794,189 +783,184 @@ rect 2271 -17 2329 17
 rect 2363 -17 2421 17
 rect 2455 -17 2484 17
 rect 0 17 2484 48
+rect 293 79 351 85
+rect 891 79 949 85
 rect 1535 79 1593 85
-rect 1719 79 1777 85
+rect 1765 79 1823 85
+rect 293 85 305 119
+rect 339 85 351 88
+rect 891 85 903 88
+rect 937 85 949 119
 rect 1535 85 1547 119
 rect 1581 85 1593 88
-rect 1719 85 1731 88
-rect 1765 85 1777 119
-rect 676 88 1348 116
-rect 1581 88 1731 116
-rect 1872 88 2084 116
-rect 676 116 704 156
-rect 1320 116 1348 292
+rect 1765 85 1777 88
+rect 1811 85 1823 88
+rect 339 88 903 116
+rect 1581 88 1777 116
+rect 1811 88 2222 116
+rect 339 116 351 119
+rect 891 116 903 119
 rect 1581 116 1593 119
-rect 1719 116 1731 119
-rect 1872 116 1900 156
-rect 2056 116 2084 215
+rect 1765 116 1777 119
+rect 1811 116 1823 119
+rect 2194 116 2222 292
+rect 293 119 351 125
+rect 891 119 949 125
 rect 1535 119 1593 125
-rect 1719 119 1777 125
+rect 1765 119 1823 125
 rect 477 147 535 153
 rect 1213 147 1271 153
 rect 1397 147 1455 153
 rect 1949 147 2007 153
-rect 477 153 489 156
+rect 2271 147 2329 153
+rect 477 153 489 187
 rect 523 153 535 187
 rect 1213 153 1225 156
 rect 1259 153 1271 187
-rect 1397 153 1409 187
+rect 1397 153 1409 156
 rect 1443 153 1455 156
 rect 1949 153 1961 187
 rect 1995 153 2007 187
-rect 170 156 489 184
-rect 584 156 704 184
+rect 2271 153 2283 187
+rect 2317 153 2329 156
 rect 1044 156 1225 184
+rect 1320 156 1409 184
 rect 1443 156 1900 184
-rect 170 184 198 428
-rect 477 184 489 187
-rect 584 184 612 224
+rect 2317 156 2360 187
 rect 1044 184 1072 428
 rect 1213 184 1225 187
+rect 1320 184 1348 283
+rect 1397 184 1409 187
 rect 1443 184 1455 187
+rect 1872 184 1900 215
 rect 477 187 535 193
 rect 1213 187 1271 193
 rect 1397 187 1455 193
 rect 1949 187 2007 193
-rect 1412 193 1440 360
-rect 1964 193 1992 351
-rect 661 215 719 221
+rect 2271 187 2360 193
+rect 492 193 520 224
+rect 1964 193 1992 419
+rect 2332 193 2360 283
+rect 615 215 673 221
 rect 799 215 857 221
-rect 891 215 949 221
 rect 1121 215 1179 221
-rect 1535 215 1593 221
-rect 1811 215 1869 221
-rect 2041 215 2099 221
-rect 2133 215 2191 221
+rect 1581 215 1639 221
+rect 1765 215 1823 221
+rect 1857 215 1915 221
+rect 615 221 627 255
 rect 661 221 673 255
-rect 707 221 719 255
 rect 799 221 811 224
 rect 845 221 857 255
-rect 891 221 903 255
-rect 937 221 949 255
 rect 1121 221 1133 255
-rect 1167 221 1179 255
-rect 1535 221 1547 255
+rect 1167 221 1179 224
 rect 1581 221 1593 255
-rect 1811 221 1823 224
+rect 1627 221 1639 224
+rect 1765 221 1777 224
+rect 1811 221 1823 255
 rect 1857 221 1869 255
-rect 2041 221 2053 255
-rect 2087 221 2099 255
-rect 2133 221 2145 255
-rect 2179 221 2191 255
-rect 262 224 612 252
+rect 1903 221 1915 255
+rect 446 224 520 252
 rect 768 224 811 255
-rect 1642 224 1823 252
-rect 262 252 290 351
-rect 1642 252 1670 283
-rect 1811 252 1823 255
-rect 661 255 719 261
+rect 1167 224 1210 255
+rect 1627 224 1777 252
+rect 446 252 474 555
+rect 1627 252 1639 255
+rect 1765 252 1777 255
+rect 615 255 673 261
 rect 768 255 857 261
-rect 891 255 949 261
-rect 1121 255 1179 261
-rect 1535 255 1593 261
-rect 1811 255 1869 261
-rect 2041 255 2099 261
-rect 2133 255 2191 261
-rect 676 261 704 292
-rect 768 261 796 487
-rect 906 261 934 292
-rect 1136 261 1164 419
-rect 1550 261 1578 360
-rect 2148 261 2176 428
-rect 339 283 397 289
-rect 1627 283 1685 289
-rect 339 289 351 323
-rect 385 289 397 292
-rect 1627 289 1639 323
-rect 1673 289 1685 323
-rect 385 292 704 320
-rect 860 292 934 320
-rect 1228 292 1348 320
-rect 385 320 397 323
-rect 630 320 658 555
-rect 860 320 888 351
-rect 1228 320 1256 419
-rect 339 323 397 329
-rect 1627 323 1685 329
-rect 247 351 305 357
-rect 845 351 903 357
-rect 1305 351 1363 357
-rect 1949 351 2007 357
-rect 247 357 259 391
-rect 293 357 305 391
-rect 845 357 857 391
-rect 891 357 903 391
-rect 1305 357 1317 391
-rect 1351 357 1363 360
-rect 1949 357 1961 391
-rect 1995 357 2007 391
-rect 1351 360 1440 388
-rect 1550 360 1624 388
-rect 1688 360 1900 388
-rect 1351 388 1363 391
-rect 1412 388 1440 555
-rect 1596 388 1624 419
-rect 1688 388 1716 419
-rect 1872 388 1900 428
-rect 247 391 305 397
-rect 845 391 903 397
-rect 1305 391 1363 397
-rect 1949 391 2007 397
-rect 1121 419 1179 425
-rect 1213 419 1271 425
-rect 1581 419 1639 425
-rect 1673 419 1731 425
-rect 1765 419 1823 425
-rect 1121 425 1133 459
+rect 1121 255 1210 261
+rect 1581 255 1639 261
+rect 1765 255 1823 261
+rect 1857 255 1915 261
+rect 630 261 658 555
+rect 768 261 796 360
+rect 1182 261 1210 419
+rect 1305 283 1363 289
+rect 1397 283 1455 289
+rect 2317 283 2375 289
+rect 1305 289 1317 323
+rect 1351 289 1363 323
+rect 1397 289 1409 323
+rect 1443 289 1455 323
+rect 2317 289 2329 323
+rect 2363 289 2375 323
+rect 2194 292 2268 320
+rect 2240 320 2268 564
+rect 1305 323 1363 329
+rect 1397 323 1455 329
+rect 2317 323 2375 329
+rect 1412 329 1440 360
+rect 2133 351 2191 357
+rect 2133 357 2145 391
+rect 2179 357 2191 391
+rect 722 360 796 388
+rect 1274 360 1440 388
+rect 722 388 750 555
+rect 1274 388 1302 496
+rect 2133 391 2191 397
+rect 2148 397 2176 487
+rect 799 419 857 425
+rect 1167 419 1225 425
+rect 1351 419 1409 425
+rect 1489 419 1547 425
+rect 1949 419 2007 425
+rect 799 425 811 459
+rect 845 425 857 428
 rect 1167 425 1179 459
 rect 1213 425 1225 459
-rect 1259 425 1271 459
-rect 1581 425 1593 459
-rect 1627 425 1639 459
-rect 1673 425 1685 459
-rect 1719 425 1731 459
-rect 1765 425 1777 459
-rect 1811 425 1823 459
-rect 170 428 382 456
-rect 952 428 1072 456
-rect 1872 428 2176 456
-rect 354 456 382 555
-rect 952 456 980 555
-rect 2148 456 2176 487
-rect 1121 459 1179 465
-rect 1213 459 1271 465
-rect 1581 459 1639 465
-rect 1673 459 1731 465
-rect 1765 459 1823 465
-rect 1780 465 1808 496
-rect 753 487 811 493
-rect 1029 487 1087 493
+rect 1351 425 1363 459
+rect 1397 425 1409 428
+rect 1489 425 1501 459
+rect 1535 425 1547 428
+rect 1949 425 1961 459
+rect 1995 425 2007 459
+rect 845 428 888 459
+rect 998 428 1072 456
+rect 1397 428 1440 459
+rect 1535 428 1624 456
+rect 998 456 1026 496
+rect 1535 456 1547 459
+rect 1596 456 1624 496
+rect 799 459 888 465
+rect 1167 459 1225 465
+rect 1351 459 1440 465
+rect 1489 459 1547 465
+rect 1949 459 2007 465
+rect 860 465 888 496
+rect 1412 465 1440 555
+rect 1504 465 1532 632
+rect 523 487 581 493
+rect 1075 487 1133 493
 rect 2133 487 2191 493
-rect 753 493 765 527
-rect 799 493 811 527
-rect 1029 493 1041 527
+rect 523 493 535 527
+rect 569 493 581 527
 rect 1075 493 1087 527
-rect 2133 493 2145 527
+rect 1121 493 1133 496
+rect 2133 493 2145 496
 rect 2179 493 2191 527
-rect 1550 496 1808 524
-rect 1550 524 1578 632
-rect 753 527 811 533
-rect 1029 527 1087 533
+rect 860 496 1026 524
+rect 1121 496 1302 524
+rect 1596 496 2145 524
+rect 952 524 980 555
+rect 1121 524 1133 527
+rect 2133 524 2145 527
+rect 523 527 581 533
+rect 1075 527 1133 533
 rect 2133 527 2191 533
-rect 1044 533 1072 564
-rect 339 555 397 561
+rect 538 533 566 632
 rect 431 555 489 561
 rect 615 555 673 561
+rect 707 555 765 561
 rect 937 555 995 561
 rect 1397 555 1455 561
 rect 1627 555 1685 561
 rect 1811 555 1869 561
-rect 339 561 351 595
-rect 385 561 397 595
 rect 431 561 443 595
-rect 477 561 489 564
+rect 477 561 489 595
 rect 615 561 627 595
 rect 661 561 673 595
+rect 707 561 719 595
+rect 753 561 765 595
 rect 937 561 949 595
 rect 983 561 995 595
 rect 1397 561 1409 595
@@ -984,25 +968,20 @@ rect 1443 561 1455 595
 rect 1627 561 1639 595
 rect 1673 561 1685 564
 rect 1811 561 1823 564
-rect 1857 561 1869 595
-rect 477 564 566 592
-rect 1044 564 1348 592
+rect 1857 561 1869 564
 rect 1673 564 1823 592
-rect 477 592 489 595
-rect 538 592 566 632
-rect 1320 592 1348 632
+rect 1857 564 2268 592
 rect 1673 592 1685 595
 rect 1811 592 1823 595
-rect 339 595 397 601
+rect 1857 592 1869 595
 rect 431 595 489 601
 rect 615 595 673 601
+rect 707 595 765 601
 rect 937 595 995 601
 rect 1397 595 1455 601
 rect 1627 595 1685 601
 rect 1811 595 1869 601
-rect 952 601 980 632
-rect 538 632 980 660
-rect 1320 632 1578 660
+rect 538 632 1532 660
 rect 0 695 2484 733
 rect 0 768 2484 799
 rect 0 799 29 833
@@ -1045,19 +1024,19 @@ flabel pwell s 0 0 2484 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 2522 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 2375 221 2409 255 0 FreeSans 200 0 0 0 CLK
+flabel locali s 2421 221 2455 255 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
-flabel locali s 765 493 799 527 0 FreeSans 200 0 0 0 D
+flabel locali s 719 561 753 595 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
 flabel locali s 811 69 845 135 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel metal1 s 768 224 796 252 0 FreeSans 200 0 0 0 D
+flabel metal1 s 722 360 750 388 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 1041 493 1075 527 0 FreeSans 200 0 0 0 RESET_B
+flabel locali s 1087 493 1121 527 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
 flabel locali s 1669 221 1735 255 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel metal1 s 1044 496 1072 524 0 FreeSans 200 0 0 0 RESET_B
+flabel metal1 s 1090 496 1118 524 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
 flabel locali s 1133 221 1167 255 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output

@@ -507,22 +507,24 @@ rect 1915 69 1949 85
 rect 2007 69 2041 85
 rect 2145 69 2179 85
 rect 2329 69 2363 85
-rect 523 85 569 119
-rect 1305 85 1363 119
+rect 523 85 535 119
+rect 1167 85 1179 119
 rect 1547 85 1639 119
 rect 1673 85 1823 119
 rect 2041 85 2053 119
+rect 2363 85 2455 119
 rect 75 119 109 135
 rect 167 119 201 153
 rect 305 119 339 135
 rect 397 119 431 153
-rect 489 119 569 135
+rect 489 119 523 135
 rect 627 119 661 153
 rect 719 119 753 153
 rect 857 119 891 153
+rect 949 119 983 289
 rect 1041 119 1075 153
-rect 1179 119 1213 153
-rect 1271 119 1305 289
+rect 1179 119 1213 135
+rect 1271 119 1305 153
 rect 1455 119 1489 135
 rect 1547 119 1581 153
 rect 1639 119 1673 135
@@ -531,119 +533,102 @@ rect 1915 119 1949 153
 rect 2007 119 2041 135
 rect 2145 119 2179 153
 rect 2237 119 2271 135
-rect 2329 119 2363 153
-rect 535 135 569 153
-rect 891 153 937 187
-rect 1133 153 1213 187
+rect 2329 119 2363 135
+rect 2421 119 2455 153
 rect 627 187 661 203
 rect 719 187 753 221
-rect 857 187 937 203
+rect 857 187 891 221
 rect 1041 187 1075 203
-rect 1133 187 1167 289
-rect 903 203 937 289
-rect 109 221 121 255
+rect 105 221 121 255
 rect 155 221 443 255
-rect 477 221 493 255
-rect 1397 221 1409 255
+rect 477 221 535 255
+rect 1213 221 1409 255
 rect 1443 221 1777 255
 rect 1811 221 1827 255
 rect 1945 221 1961 255
-rect 1995 221 2011 255
-rect 2087 221 2283 255
-rect 2317 221 2333 255
+rect 1995 221 2007 255
+rect 2191 221 2283 255
+rect 2317 221 2547 255
 rect 1777 255 1811 289
 rect 1961 255 1995 289
-rect 2283 255 2317 289
-rect 259 289 305 323
-rect 569 289 673 323
-rect 707 289 723 323
-rect 995 289 1167 323
-rect 1271 289 1351 323
-rect 1409 289 1455 323
-rect 1577 289 1593 323
+rect 2191 255 2225 289
+rect 2513 255 2547 629
+rect 535 289 673 323
+rect 707 289 983 323
+rect 1075 289 1305 323
+rect 1409 289 1593 323
 rect 1627 289 1639 323
-rect 1777 289 1961 323
+rect 1777 289 2041 323
 rect 2083 289 2099 323
-rect 2133 289 2225 323
-rect 2283 289 2547 323
-rect 167 323 201 493
-rect 259 323 293 425
+rect 2133 289 2149 323
+rect 167 323 201 357
+rect 443 323 477 425
 rect 535 323 569 357
-rect 673 323 707 357
-rect 995 323 1029 357
-rect 1317 323 1351 357
-rect 1409 323 1443 425
-rect 1593 323 1627 493
-rect 2099 323 2133 357
-rect 2191 323 2225 425
-rect 2513 323 2547 561
+rect 903 323 937 357
+rect 1271 323 1305 357
+rect 1409 323 1443 357
+rect 2007 323 2041 357
+rect 2099 323 2133 425
+rect 2283 323 2317 425
+rect 167 357 247 391
 rect 335 357 351 391
-rect 385 357 477 391
+rect 385 357 401 391
 rect 519 357 535 391
 rect 569 357 585 391
-rect 673 357 903 391
-rect 937 357 1029 391
-rect 1071 357 1087 391
-rect 1121 357 1137 391
-rect 1301 357 1317 391
-rect 1351 357 1367 391
-rect 1765 357 1869 391
-rect 1903 357 1949 391
-rect 2053 357 2133 391
+rect 627 357 811 391
+rect 887 357 903 391
+rect 937 357 953 391
+rect 995 357 1087 391
+rect 1121 357 1213 391
+rect 1305 357 1317 391
+rect 1351 357 1443 391
+rect 1581 357 1731 391
+rect 1823 357 1869 391
+rect 1903 357 1919 391
 rect 2359 357 2375 391
-rect 2409 357 2425 391
-rect 443 391 477 493
-rect 765 391 799 425
-rect 1087 391 1121 493
-rect 1915 391 1949 493
-rect 2053 391 2087 459
-rect 2375 391 2409 493
-rect 259 425 385 459
-rect 661 425 707 459
+rect 2409 357 2455 391
+rect 213 391 247 493
+rect 351 391 385 493
+rect 627 391 661 425
+rect 903 391 937 425
+rect 995 391 1029 493
+rect 1179 391 1213 425
+rect 1731 391 1765 425
+rect 1823 391 1857 561
+rect 2421 391 2455 425
+rect 75 425 121 459
+rect 569 425 661 459
 rect 749 425 765 459
-rect 799 425 815 459
-rect 1363 425 1443 459
+rect 799 425 937 459
+rect 1179 425 1535 459
 rect 1669 425 1685 459
-rect 1719 425 1823 459
-rect 2175 425 2191 459
+rect 1719 425 1765 459
+rect 1915 425 2191 459
 rect 2225 425 2241 459
-rect 351 459 385 561
-rect 673 459 707 493
-rect 903 459 937 561
-rect 1179 459 1213 493
-rect 1363 459 1397 561
-rect 167 493 213 527
+rect 2283 425 2363 459
+rect 75 459 109 629
+rect 1501 459 1535 493
+rect 2329 459 2363 629
+rect 197 493 213 527
 rect 247 493 259 527
-rect 427 493 443 527
+rect 351 493 443 527
 rect 477 493 615 527
-rect 673 493 753 527
 rect 979 493 995 527
-rect 1029 493 1087 527
-rect 1179 493 1225 527
-rect 1259 493 1275 527
-rect 1489 493 1501 527
+rect 1029 493 1045 527
+rect 1209 493 1225 527
+rect 1259 493 1271 527
+rect 1363 493 1409 527
+rect 1485 493 1501 527
 rect 1535 493 1551 527
-rect 1593 493 1639 527
-rect 1823 493 1995 527
-rect 2375 493 2421 527
 rect 581 527 615 561
 rect 719 527 753 561
+rect 1363 527 1397 629
 rect 1639 527 1673 561
-rect 1823 527 1857 561
-rect 1961 527 1995 561
 rect 2145 527 2179 561
-rect 2237 527 2271 561
 rect 811 545 845 561
 rect 1731 545 1765 561
 rect 2053 545 2087 561
-rect 351 561 431 595
-rect 581 561 627 595
-rect 937 561 983 595
-rect 1133 561 1179 595
-rect 1455 561 1547 595
-rect 2237 561 2363 595
-rect 2421 561 2547 595
-rect 75 595 109 629
+rect 1857 561 1869 595
 rect 167 595 201 629
 rect 397 595 431 629
 rect 581 595 615 629
@@ -651,20 +636,21 @@ rect 719 595 753 629
 rect 811 595 845 629
 rect 949 595 983 629
 rect 1133 595 1167 629
-rect 1363 595 1397 629
-rect 1455 595 1489 629
+rect 1547 595 1581 629
 rect 1639 595 1673 629
 rect 1731 595 1765 629
 rect 1823 595 1857 629
 rect 2053 595 2087 629
 rect 2145 595 2179 629
-rect 2329 595 2363 629
-rect 2421 595 2455 629
 rect 259 613 293 629
 rect 489 613 523 629
 rect 1041 613 1075 629
 rect 1271 613 1305 629
+rect 1455 613 1489 629
+rect 2421 613 2455 629
 rect 293 629 397 663
+rect 1489 629 1581 663
+rect 2455 629 2547 663
 rect 75 663 109 679
 rect 167 663 201 679
 rect 259 663 293 679
@@ -744,46 +730,50 @@ rect 2237 -17 2271 17
 rect 2329 -17 2363 17
 rect 2421 -17 2455 17
 rect 2513 -17 2547 17
-rect 1363 85 1397 119
+rect 535 85 569 119
+rect 949 85 983 119
+rect 1133 85 1167 119
 rect 2053 85 2087 119
 rect 167 153 201 187
 rect 397 153 431 187
-rect 535 153 569 187
+rect 1271 153 1305 187
 rect 1547 153 1581 187
 rect 1915 153 1949 187
 rect 2145 153 2179 187
-rect 2329 153 2363 187
-rect 75 221 109 255
+rect 2421 153 2455 187
+rect 535 221 569 255
 rect 719 221 753 255
-rect 1363 221 1397 255
-rect 2053 221 2087 255
+rect 857 221 891 255
+rect 1179 221 1213 255
+rect 2007 221 2041 255
 rect 167 289 201 323
-rect 305 289 339 323
-rect 535 289 569 323
-rect 903 289 937 323
-rect 1455 289 1489 323
+rect 443 289 477 323
+rect 1041 289 1075 323
 rect 1639 289 1673 323
-rect 1961 289 1995 323
+rect 2191 289 2225 323
+rect 2283 289 2317 323
+rect 811 357 845 391
+rect 1271 357 1305 391
+rect 1547 357 1581 391
 rect 1731 357 1765 391
-rect 627 425 661 459
-rect 903 425 937 459
-rect 1179 425 1213 459
-rect 1823 425 1857 459
+rect 2007 357 2041 391
+rect 121 425 155 459
+rect 443 425 477 459
+rect 535 425 569 459
+rect 2421 425 2455 459
 rect 259 493 293 527
-rect 1087 493 1121 527
-rect 1455 493 1489 527
+rect 719 493 753 527
+rect 1271 493 1305 527
+rect 1409 493 1443 527
 rect 1639 493 1673 527
 rect 2145 493 2179 527
-rect 2237 493 2271 527
-rect 2421 493 2455 527
-rect 75 561 109 595
 rect 167 561 201 595
-rect 627 561 661 595
-rect 903 561 937 595
-rect 1179 561 1213 595
-rect 1363 561 1397 595
+rect 397 561 431 595
+rect 581 561 615 595
+rect 949 561 983 595
+rect 1133 561 1167 595
 rect 1547 561 1581 595
-rect 1961 561 1995 595
+rect 1869 561 1903 595
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -844,240 +834,265 @@ rect 2363 -17 2421 17
 rect 2455 -17 2513 17
 rect 2547 -17 2576 17
 rect 0 17 2576 48
-rect 1351 79 1409 85
+rect 523 79 581 85
+rect 937 79 995 85
+rect 1121 79 1179 85
 rect 2041 79 2099 85
-rect 1351 85 1363 119
-rect 1397 85 1409 88
+rect 523 85 535 88
+rect 569 85 581 88
+rect 937 85 949 88
+rect 983 85 995 88
+rect 1121 85 1133 88
+rect 1167 85 1179 119
 rect 2041 85 2053 119
 rect 2087 85 2099 88
-rect 78 88 658 116
-rect 1397 88 1670 116
-rect 2087 88 2268 116
-rect 78 116 106 215
-rect 630 116 658 156
-rect 1397 116 1409 119
-rect 1642 116 1670 283
+rect 32 88 535 116
+rect 569 88 949 116
+rect 983 88 1133 116
+rect 2087 88 2314 116
+rect 32 116 60 564
+rect 523 116 535 119
+rect 569 116 581 119
+rect 937 116 949 119
+rect 983 116 995 119
+rect 1121 116 1133 119
 rect 2087 116 2099 119
-rect 2240 116 2268 487
-rect 1351 119 1409 125
+rect 2286 116 2314 283
+rect 523 119 581 125
+rect 937 119 995 125
+rect 1121 119 1179 125
 rect 2041 119 2099 125
 rect 155 147 213 153
 rect 385 147 443 153
-rect 523 147 581 153
+rect 1259 147 1317 153
 rect 1535 147 1593 153
 rect 1903 147 1961 153
 rect 2133 147 2191 153
-rect 2317 147 2375 153
+rect 2409 147 2467 153
 rect 155 153 167 187
 rect 201 153 213 187
-rect 385 153 397 156
+rect 385 153 397 187
 rect 431 153 443 187
-rect 523 153 535 187
-rect 569 153 581 187
-rect 1535 153 1547 187
+rect 1259 153 1271 187
+rect 1305 153 1317 187
+rect 1535 153 1547 156
 rect 1581 153 1593 187
 rect 1903 153 1915 156
-rect 1949 153 1961 156
-rect 2133 153 2145 187
+rect 1949 153 1961 187
+rect 2133 153 2145 156
 rect 2179 153 2191 187
-rect 2317 153 2329 187
-rect 2363 153 2375 187
-rect 308 156 397 184
-rect 630 156 1072 184
-rect 1826 156 1915 184
-rect 1949 156 2038 184
-rect 308 184 336 283
-rect 385 184 397 187
-rect 1044 184 1072 224
-rect 1826 184 1854 419
+rect 2409 153 2421 187
+rect 2455 153 2467 187
+rect 538 156 1210 184
+rect 1458 156 1547 184
+rect 1734 156 1915 184
+rect 2010 156 2145 184
+rect 538 184 566 215
+rect 1182 184 1210 215
+rect 1458 184 1486 360
+rect 1535 184 1547 187
+rect 1734 184 1762 351
 rect 1903 184 1915 187
-rect 1949 184 1961 187
 rect 2010 184 2038 215
+rect 2133 184 2145 187
 rect 155 187 213 193
 rect 385 187 443 193
-rect 523 187 581 193
+rect 1259 187 1317 193
 rect 1535 187 1593 193
 rect 1903 187 1961 193
 rect 2133 187 2191 193
-rect 2317 187 2375 193
+rect 2409 187 2467 193
 rect 170 193 198 283
-rect 538 193 566 283
-rect 1550 193 1578 292
-rect 2148 193 2176 292
-rect 2332 193 2360 564
-rect 63 215 121 221
+rect 400 193 428 224
+rect 1274 193 1302 351
+rect 1918 193 1946 292
+rect 2424 193 2452 360
+rect 523 215 581 221
 rect 707 215 765 221
-rect 1351 215 1409 221
-rect 2010 215 2099 221
-rect 63 221 75 255
-rect 109 221 121 255
+rect 845 215 903 221
+rect 1167 215 1225 221
+rect 1995 215 2053 221
+rect 523 221 535 255
+rect 569 221 581 255
 rect 707 221 719 224
 rect 753 221 765 255
-rect 1351 221 1363 224
-rect 1397 221 1409 255
-rect 2010 221 2053 252
-rect 2087 221 2099 255
+rect 845 221 857 255
+rect 891 221 903 255
+rect 1167 221 1179 255
+rect 1213 221 1225 255
+rect 1995 221 2007 255
+rect 2041 221 2053 255
+rect 400 224 474 252
 rect 630 224 719 252
-rect 1044 224 1363 252
-rect 630 252 658 419
+rect 446 252 474 283
+rect 630 252 658 496
 rect 707 252 719 255
-rect 1351 252 1363 255
-rect 2041 252 2053 255
-rect 63 255 121 261
+rect 523 255 581 261
 rect 707 255 765 261
-rect 1351 255 1409 261
-rect 2041 255 2099 261
+rect 845 255 903 261
+rect 1167 255 1225 261
+rect 1995 255 2053 261
+rect 860 261 888 292
 rect 155 283 213 289
-rect 293 283 351 289
-rect 523 283 581 289
-rect 891 283 949 289
-rect 1443 283 1501 289
+rect 431 283 489 289
+rect 1029 283 1087 289
 rect 1627 283 1685 289
-rect 1949 283 2007 289
+rect 2179 283 2237 289
+rect 2271 283 2329 289
 rect 155 289 167 323
 rect 201 289 213 323
-rect 293 289 305 323
-rect 339 289 351 323
-rect 523 289 535 292
-rect 569 289 581 323
-rect 891 289 903 323
-rect 937 289 949 323
-rect 1443 289 1455 323
-rect 1489 289 1501 292
+rect 431 289 443 323
+rect 477 289 489 323
+rect 1029 289 1041 323
+rect 1075 289 1087 323
 rect 1627 289 1639 323
 rect 1673 289 1685 323
-rect 1949 289 1961 323
-rect 1995 289 2007 292
-rect 400 292 535 320
-rect 1489 292 1578 320
-rect 1995 292 2176 320
-rect 400 320 428 360
-rect 523 320 535 323
-rect 1489 320 1501 323
-rect 1995 320 2007 323
-rect 2148 320 2176 487
+rect 2179 289 2191 292
+rect 2225 289 2237 323
+rect 2271 289 2283 323
+rect 2317 289 2329 323
+rect 722 292 888 320
+rect 1918 292 2191 320
+rect 722 320 750 428
+rect 2179 320 2191 323
 rect 155 323 213 329
-rect 293 323 351 329
-rect 523 323 581 329
-rect 891 323 949 329
-rect 1443 323 1501 329
+rect 431 323 489 329
+rect 1029 323 1087 329
 rect 1627 323 1685 329
-rect 1949 323 2007 329
-rect 906 329 934 419
+rect 2179 323 2237 329
+rect 2271 323 2329 329
+rect 1044 329 1072 360
+rect 1642 329 1670 487
+rect 799 351 857 357
+rect 1259 351 1317 357
+rect 1535 351 1593 357
 rect 1719 351 1777 357
-rect 1719 357 1731 360
+rect 1995 351 2053 357
+rect 799 357 811 391
+rect 845 357 857 360
+rect 1259 357 1271 391
+rect 1305 357 1317 391
+rect 1535 357 1547 391
+rect 1581 357 1593 391
+rect 1719 357 1731 391
 rect 1765 357 1777 391
-rect 170 360 428 388
-rect 1458 360 1731 388
-rect 170 388 198 555
-rect 1458 388 1486 428
-rect 1719 388 1731 391
+rect 1995 357 2007 391
+rect 2041 357 2053 391
+rect 308 360 566 388
+rect 845 360 1072 388
+rect 1412 360 1486 388
+rect 2332 360 2452 388
+rect 308 388 336 428
+rect 538 388 566 419
+rect 845 388 857 391
+rect 1412 388 1440 428
+rect 2332 388 2360 428
+rect 799 391 857 397
+rect 1259 391 1317 397
+rect 1535 391 1593 397
 rect 1719 391 1777 397
-rect 615 419 673 425
-rect 891 419 949 425
-rect 1167 419 1225 425
-rect 1811 419 1869 425
-rect 615 425 627 459
-rect 661 425 673 459
-rect 891 425 903 459
-rect 937 425 949 459
-rect 1167 425 1179 428
-rect 1213 425 1225 428
-rect 1811 425 1823 428
-rect 1857 425 1869 459
-rect 998 428 1179 456
-rect 1213 428 1486 456
-rect 1550 428 1823 456
-rect 998 456 1026 496
-rect 1167 456 1179 459
-rect 1213 456 1225 459
-rect 1550 456 1578 555
-rect 1811 456 1823 459
-rect 615 459 673 465
-rect 891 459 949 465
-rect 1167 459 1225 465
-rect 1811 459 1869 465
+rect 1995 391 2053 397
+rect 1550 397 1578 555
+rect 2010 397 2038 428
+rect 109 419 167 425
+rect 431 419 489 425
+rect 523 419 581 425
+rect 2409 419 2467 425
+rect 109 425 121 459
+rect 155 425 167 428
+rect 431 425 443 459
+rect 477 425 489 459
+rect 523 425 535 459
+rect 569 425 581 459
+rect 2409 425 2421 459
+rect 2455 425 2467 428
+rect 155 428 336 456
+rect 722 428 842 456
+rect 1182 428 1440 456
+rect 2010 428 2176 456
+rect 2240 428 2360 456
+rect 2455 428 2498 459
+rect 155 456 167 459
+rect 814 456 842 564
+rect 1182 456 1210 555
+rect 1412 456 1440 487
+rect 2148 456 2176 487
+rect 2240 456 2268 564
+rect 109 459 167 465
+rect 431 459 489 465
+rect 523 459 581 465
+rect 2409 459 2498 465
+rect 446 465 474 555
+rect 2470 465 2498 632
 rect 247 487 305 493
-rect 1075 487 1133 493
-rect 1443 487 1501 493
+rect 707 487 765 493
+rect 1259 487 1317 493
+rect 1397 487 1455 493
 rect 1627 487 1685 493
 rect 2133 487 2191 493
-rect 2225 487 2283 493
-rect 2409 487 2467 493
 rect 247 493 259 527
-rect 293 493 305 496
-rect 1075 493 1087 527
-rect 1121 493 1133 496
-rect 1443 493 1455 496
-rect 1489 493 1501 527
+rect 293 493 305 527
+rect 707 493 719 496
+rect 753 493 765 527
+rect 1259 493 1271 527
+rect 1305 493 1317 527
+rect 1397 493 1409 527
+rect 1443 493 1455 527
 rect 1627 493 1639 527
 rect 1673 493 1685 496
 rect 2133 493 2145 527
 rect 2179 493 2191 527
-rect 2225 493 2237 527
-rect 2271 493 2283 527
-rect 2409 493 2421 527
-rect 2455 493 2467 527
-rect 293 496 1026 524
-rect 1121 496 1455 524
+rect 630 496 719 524
 rect 1673 496 2084 524
-rect 293 524 305 527
-rect 1121 524 1133 527
-rect 1443 524 1455 527
+rect 707 524 719 527
 rect 1673 524 1685 527
 rect 2056 524 2084 564
 rect 247 527 305 533
-rect 1075 527 1133 533
-rect 1443 527 1501 533
+rect 707 527 765 533
+rect 1259 527 1317 533
+rect 1397 527 1455 533
 rect 1627 527 1685 533
 rect 2133 527 2191 533
-rect 2225 527 2283 533
-rect 2409 527 2467 533
-rect 1642 533 1670 632
-rect 2424 533 2452 632
-rect 63 555 121 561
+rect 262 533 290 632
+rect 1274 533 1302 632
 rect 155 555 213 561
-rect 615 555 673 561
-rect 891 555 949 561
-rect 1167 555 1225 561
-rect 1351 555 1409 561
+rect 385 555 474 561
+rect 569 555 627 561
+rect 937 555 995 561
+rect 1121 555 1210 561
 rect 1535 555 1593 561
-rect 1949 555 2007 561
-rect 63 561 75 595
-rect 109 561 121 595
-rect 155 561 167 595
+rect 1857 555 1915 561
+rect 155 561 167 564
 rect 201 561 213 595
-rect 615 561 627 595
-rect 661 561 673 564
-rect 891 561 903 564
-rect 937 561 949 595
-rect 1167 561 1179 595
-rect 1213 561 1225 564
-rect 1351 561 1363 564
-rect 1397 561 1409 595
+rect 385 561 397 595
+rect 431 561 474 592
+rect 569 561 581 595
+rect 615 561 627 564
+rect 937 561 949 564
+rect 983 561 995 595
+rect 1121 561 1133 595
+rect 1167 561 1210 592
 rect 1535 561 1547 595
 rect 1581 561 1593 595
-rect 1949 561 1961 595
-rect 1995 561 2007 595
-rect 661 564 903 592
-rect 1213 564 1363 592
-rect 2056 564 2360 592
-rect 661 592 673 595
-rect 891 592 903 595
-rect 1213 592 1225 595
-rect 1351 592 1363 595
-rect 63 595 121 601
+rect 1857 561 1869 595
+rect 1903 561 1915 595
+rect 32 564 167 592
+rect 615 564 949 592
+rect 2056 564 2268 592
+rect 155 592 167 595
+rect 431 592 443 595
+rect 615 592 627 595
+rect 937 592 949 595
+rect 1167 592 1179 595
 rect 155 595 213 601
-rect 615 595 673 601
-rect 891 595 949 601
-rect 1167 595 1225 601
-rect 1351 595 1409 601
+rect 385 595 443 601
+rect 569 595 627 601
+rect 937 595 995 601
+rect 1121 595 1179 601
 rect 1535 595 1593 601
-rect 1949 595 2007 601
-rect 78 601 106 632
-rect 1964 601 1992 632
-rect 78 632 1670 660
-rect 1964 632 2452 660
+rect 1857 595 1915 601
+rect 1872 601 1900 632
+rect 262 632 2498 660
 rect 0 695 2576 733
 rect 0 768 2576 799
 rect 0 799 29 833
@@ -1121,7 +1136,7 @@ flabel pwell s 0 0 2576 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 2614 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 2053 357 2087 391 0 FreeSans 200 0 0 0 CLK
+flabel locali s 1915 425 1949 459 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
 flabel locali s 2053 85 2087 119 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
@@ -1129,15 +1144,11 @@ flabel locali s 2329 613 2363 679 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
 flabel metal1 s 2056 88 2084 116 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 1087 493 1121 527 0 FreeSans 200 0 0 0 SET_B
+flabel locali s 995 425 1029 459 0 FreeSans 200 0 0 0 SET_B
 port 8 nsew signal input
-flabel locali s 1485 493 1551 527 0 FreeSans 200 0 0 0 SET_B
-port 8 nsew signal input
-flabel metal1 s 1090 496 1118 524 0 FreeSans 200 0 0 0 SET_B
-port 8 nsew signal input
-flabel locali s 627 425 661 459 0 FreeSans 200 0 0 0 Q
+flabel locali s 719 221 753 255 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
-flabel locali s 719 69 753 203 0 FreeSans 200 0 0 0 Q
+flabel locali s 719 545 753 679 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 flabel metal1 s 630 224 658 252 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output

@@ -76,12 +76,12 @@ rect 155 -17 213 17
 rect 247 -17 276 17
 rect 75 17 109 85
 rect 167 69 201 85
+rect 201 85 247 119
 rect 75 119 109 153
-rect 167 119 201 153
+rect 167 119 247 153
 rect 201 153 247 187
 rect 75 187 109 203
-rect 167 187 247 203
-rect 213 203 247 255
+rect 167 187 201 203
 rect 105 357 121 391
 rect 155 357 201 391
 rect 167 391 201 493
@@ -128,7 +128,7 @@ flabel pwell s 0 0 276 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 314 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 LO
+flabel locali s 213 85 247 119 0 FreeSans 200 0 0 0 LO
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 276 816

@@ -58,7 +58,9 @@ def main():
             sw = read_swing(d, [o[0] for o in c.outputs], override.get(name))
             if sw:
                 swings[name] = sw
-            if not c.is_sequential and c.inputs:
+            # Receivers: the laid-out combinational cells (a layout-pending cell, with no .mag and
+            # so no extraction, still counts as a driver through its stated swing).
+            if not c.is_sequential and c.inputs and os.path.exists(os.path.join(d, name + ".mag")):
                 cells.append(c)
         if not swings:
             raise CheckError(f"{cdir}: no cell states a reduced swing (.swing)")

@@ -258,8 +258,9 @@ draws its load current in both states, so the supply current does not follow the
   the input threshold about 0.72 V. The diode's L of 1.50 sets VOH about 0.35 V above the family's VIH.
 - **Stated swing (`.swing`).** VOL <= 0.05 V; VOH >= 1.10 V at tt; VOH >= 1.20 V (CSL) and >= 1.00 V
   (CBL) at ss. The outputs are not restored to full swing. `swing_accept` shows every logic input of
-  the library accepts the weakest of these levels (a static gate driven at a reduced high level draws a
-  crowbar current, which it prints). At ff, outside the stated corners, a CSL high level of about 1.06 V
+  the library accepts the weakest of these levels. A static gate driven at a reduced high level draws a
+  crowbar current, which it prints: at 1.10 V (tt) inv_1 draws 5.4 uA and nand2_1 8.2 uA, at 1.00 V
+  (ss) 2.9 and 4.4 uA. Only laid-out cells are receivers; a layout-pending cell counts as a driver. At ff, outside the stated corners, a CSL high level of about 1.06 V
   leaves a static inverter only ~0.03 V above its VIH (`study/csl/csl_cbl_notes.md`, section (d)).
 - **Flops (`csl_dfrtp_1`, `csl_dfstp_1`, `csl_dfbbp_1` and the CBL three).** A reduced-swing family has
   no rail-to-rail clock for a transmission gate, so the flops are the 6-NAND edge-triggered structure

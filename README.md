@@ -19,14 +19,23 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 `make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
-**How long CI takes.** I ran `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`) of this
-8-core machine, at commit 88a284b. It took 40 min 2 s of wall time and 74 min of user CPU:
-- the build took 20.7 min (the CP-SAT layout of the 14 cells is about 14 min of it, and
-  characterisation 8 min);
-- the 58 checks took 19.3 min.
+**How long CI takes: over the 60-minute limit on 2 cores (open problem).**
+- **At 88a284b** (14 cells, no CS flops): `.ci/run` on a fresh clone pinned to 2 cores
+  (`taskset -c 0,1`) of this 8-core machine took 40 min 2 s of wall time and 74 min of user CPU.
+- **Now** (the three CS flops, csl_inv_1, and nine layout-pending CSL/CBL cells): on 6 cores,
+  `make` took 1415 s of wall time and 3879 s of CPU, and the 68 checks 808 s and 3665 s. That is
+  126 CPU-minutes in all, more than 2 cores give in 60 minutes.
+- A 2-core run of an intermediate state, with four CSL/CBL cells laid out, was still at check 30 of 69
+  after 82 minutes when I stopped it.
 
-An earlier run at 8b36ee4, on 2 other cores, took 43 min 30 s.
-Three things keep a run inside the 60-minute limit:
+The largest items:
+- the CS flops' layout, about 270 CPU-s each;
+- characterisation;
+- func_spice 596 s;
+- the flop SET_B/RESET_B planted faults, 230–430 s each;
+- char_resim 429 s.
+
+What keeps it from being worse:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`);
 - planted faults re-run only what they damage;
 - `func_schematics` runs at tt only, and only on the layout-pending cells.

@@ -31,9 +31,8 @@ package that is missing. It then configures the C++ tool. Running it twice is ha
 The largest items:
 - the CS flops' layout, about 270 CPU-s each;
 - characterisation;
-- func_spice 596 s;
-- the flop SET_B/RESET_B planted faults, 230–430 s each;
-- char_resim 429 s.
+- in the 6-core test run: func_spice 549 s, char_resim 529 s (400 s for its planted fault),
+  drc_arrays 447 s, func_schematics 356 s, and about 180 s for each flop SET_B/RESET_B planted fault.
 
 What keeps it from being worse:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`);

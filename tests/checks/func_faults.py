@@ -131,6 +131,14 @@ def weaken_load(text, path):
     return "\n".join(out) + "\n"
 
 
+def dut_netlist(cell):
+    """The netlist a fault is planted in: the cell's extraction, or its hand schematic while its
+    layout is pending (no .mag, so no extraction)."""
+    if os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
+        return os.path.join(BUILD, "ext", f"{cell}.pex.spice")
+    return os.path.join(REPO, "cells", cell, f"{cell}.spice")
+
+
 def run(cmd):
     print("running:", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -161,9 +169,7 @@ def main():
     elif kind in ("csl_weak_load", "cbl_weak_load"):
         short = kind.split("_")[0] + "_inv_1"
         cell = f"{LIB}__{short}"
-        src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
-        if not os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
-            src = os.path.join(REPO, "cells", cell, f"{cell}.spice")  # layout pending: the hand schematic
+        src = dut_netlist(cell)
         bad = os.path.join(d, os.path.basename(src))
         write(bad, weaken_load(read(src), src))
         rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),
@@ -176,9 +182,7 @@ def main():
                        "csl_dfbbp_setreset": ("csl_dfbbp_1", "SET_B", "RESET_B"),
                        "cbl_dfbbp_setreset": ("cbl_dfbbp_1", "SET_B", "RESET_B")}[kind]
         cell = f"{LIB}__{short}"
-        src = os.path.join(BUILD, "ext", f"{cell}.pex.spice")
-        if not os.path.exists(src) and not os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
-            src = os.path.join(REPO, "cells", cell, f"{cell}.spice")  # layout pending: the hand schematic
+        src = dut_netlist(cell)
         bad = os.path.join(d, os.path.basename(src))
         write(bad, swap_nets(read(src), src, a, b))
         rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),

@@ -10,6 +10,17 @@ export PDK_ROOT PDK
 LIB := sky130_sh_sc_12t
 BUILD := build
 JOBS ?= $(shell nproc)
+# Independent targets side by side on every core (the README's commands stay `make`, `make test`).
+# Every job has its own scratch folder; every ngspice runs one thread.
+MAKEFLAGS += -j$(JOBS)
+# Cost of every stage (CPU and wall), read by flow/machine/cost_report.py into
+# build/reports/ci_cost.md. SH_COST_DIR tells scripts that run their own steps (block) where.
+COST_DIR := $(abspath $(BUILD))/cost
+export SH_COST_DIR := $(COST_DIR)
+COST = python3 $(CURDIR)/flow/machine/run_stage.py $(COST_DIR)
+# The layout generator peaks at 4.5 GB (dfbbp_1): at most one generator job per 5 GiB of memory.
+GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / (5 * 1048576)); print (n < 1 ? 1 : n)}' /proc/meminfo)
+GEN_SLOT := flow/machine/slot.sh $(BUILD)/slots/gen $(GEN_SLOTS)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # Cells that have a hand schematic and .func but no layout yet: they get no .mag and no
@@ -30,17 +41,17 @@ SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXT := $(CELLS:%=$(BUILD)/ext/%.lvs.spice)
 
-.PHONY: all setup tool mag views lef cdl test clean
+.PHONY: all setup tool mag views lef cdl test cost clean
 all: views
 
 setup:
-	bash flow/setup.sh
+	$(COST) setup -- bash flow/setup.sh
 	cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release
 
 tool: $(SHGEN)
 $(SHGEN): $(shell find tool -name '*.cpp' -o -name '*.hpp' -o -name CMakeLists.txt)
 	@test -f $(BUILD)/tool/CMakeCache.txt || cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/tool -j $(JOBS)
+	$(COST) tool -- cmake --build $(BUILD)/tool -j $(JOBS)
 	@touch $@
 
 # Generated .mag source (committed; a test checks it equals this output) and
@@ -52,7 +63,8 @@ define CELL_GEN
 # (the .func names the outputs, so it sets the LEF pin directions)
 cells/$(1)/$(1).mag $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).spice $(wildcard cells/$(1)/$(1).func) $(SHGEN)
 	@mkdir -p $(BUILD)/lef $(BUILD)/gen
-	$(SHGEN) cell --lef $(BUILD)/lef/$(1).lef $$< cells/$(1)/$(1).mag 2>$(BUILD)/gen/$(1).log || { cat $(BUILD)/gen/$(1).log; exit 1; }
+	$(GEN_SLOT) $(COST) gen/$(1) -- \
+	  $(SHGEN) cell --lef $(BUILD)/lef/$(1).lef $$< cells/$(1)/$(1).mag 2>$(BUILD)/gen/$(1).log || { cat $(BUILD)/gen/$(1).log; exit 1; }
 	@cat $(BUILD)/gen/$(1).log
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_GEN,$(c))))
@@ -64,7 +76,7 @@ define CELL_VIEWS
 $(BUILD)/gds/$(1).gds $(BUILD)/ext/$(1).lvs.spice $(BUILD)/ext/$(1).pex.spice &: cells/$(1)/$(1).mag flow/magic/cell_views.tcl flow/magic/canon_pex.py
 	@mkdir -p $(BUILD)/gds $(BUILD)/ext $(BUILD)/scratch/$(1)
 	cd $(BUILD)/scratch/$(1) && CELL=$(1) MAG=$$(abspath $$<) OUT=$$(abspath $(BUILD)) \
-	  $(MAGIC) $$(abspath flow/magic/cell_views.tcl) </dev/null >magic.log 2>&1 \
+	  $(COST) views/$(1) -- $(MAGIC) $$(abspath flow/magic/cell_views.tcl) </dev/null >magic.log 2>&1 \
 	  || { echo "magic failed on $(1): see $(BUILD)/scratch/$(1)/magic.log"; exit 1; }
 	python3 flow/magic/canon_pex.py $(BUILD)/ext/$(1).pex.spice
 endef
@@ -73,7 +85,7 @@ $(foreach c,$(CELLS),$(eval $(call CELL_VIEWS,$(c))))
 lef: lib/$(LIB).lef
 lib/$(LIB).lef: $(MACROS) $(SHGEN)
 	@mkdir -p lib
-	$(SHGEN) lef $@ $(MACROS)
+	$(COST) lef -- $(SHGEN) lef $@ $(MACROS)
 
 # CDL: the hand schematics, concatenated.
 cdl: lib/$(LIB).cdl
@@ -88,9 +100,19 @@ views: mag $(GDS) $(EXT) lef cdl
 # LS_REPORTS).
 -include $(filter-out flow/doc.mk,$(wildcard flow/*.mk)) flow/doc.mk
 
+# After the checks: the cost table (every stage's CPU and wall time, the projection for the
+# whole brief), then ctest's summary line again, so that the run ends with it.
 test: all
 	cmake -S tests -B $(BUILD)/tests >/dev/null
-	cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS)
+	@set -o pipefail; mkdir -p $(BUILD)/reports; \
+	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS)) 2>&1 | tee $(BUILD)/reports/ctest.txt; rc=$$?; \
+	  python3 flow/machine/cost_report.py --cost $(COST_DIR) --make-pid $$PPID --shell-pid $$$$ \
+	    --out $(BUILD)/reports/ci_cost.md && cat $(BUILD)/reports/ci_cost.md; \
+	  grep -E '^[0-9]+% tests passed' $(BUILD)/reports/ctest.txt | tail -1; exit $$rc
+
+# The cost table from the stages recorded so far (`make test` writes and prints it at its end).
+cost:
+	@python3 flow/machine/cost_report.py --cost $(COST_DIR) --out $(BUILD)/reports/ci_cost.md && cat $(BUILD)/reports/ci_cost.md
 
 clean:
 	rm -rf $(BUILD)

@@ -35,7 +35,7 @@ define BENCH_OURS
 $(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(2).func) $(BENCH_PY) $(call bench_vbp_dep,$(2))
 	@mkdir -p $$(@D)
 	@rm -f $$(basename $$@).skip
-	python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) \
+	$(COST) bench/$(1)/$(2) -- python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) \
 	  --source $(call bench_src,$(2)) --func cells/$(2) --out $$@ $(call bench_vbp,$(2)) $(call bench_step,$(2)) \
 	  --work $(BENCH_DIR)/$(1)/work/$(2) >$$(basename $$@).log 2>&1 \
 	  && tail -1 $$(basename $$@).log || { tail -1 $$(basename $$@).log; exit 1; }
@@ -45,12 +45,12 @@ endef
 define BENCH_KIT
 $(BENCH_DIR)/$(1)/kit/$(2).csv: $(KIT_SC_SPICE) $(BENCH_PY)
 	@mkdir -p $$(@D)
-	python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) --source kit --out $$@ \
+	$(COST) bench/$(1)/kit_$(2) -- python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) --source kit --out $$@ \
 	  --work $(BENCH_DIR)/$(1)/work/kit_$(2) >$$(basename $$@).log 2>&1 \
 	  && tail -1 $$(basename $$@).log || { tail -1 $$(basename $$@).log; exit 1; }
 $(BENCH_DIR)/$(1)/kitext/$(2).csv: $(BENCH_DIR)/kitext/$(2).pex.spice $(BENCH_PY)
 	@mkdir -p $$(@D)
-	python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) --source kit --out $$@ \
+	$(COST) bench/$(1)/kitext_$(2) -- python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) --source kit --out $$@ \
 	  --work $(BENCH_DIR)/$(1)/work/kitext_$(2) >$$(basename $$@).log 2>&1 \
 	  && tail -1 $$(basename $$@).log || { tail -1 $$(basename $$@).log; exit 1; }
 endef
@@ -59,7 +59,7 @@ define BENCH_KITEXT
 $(BENCH_DIR)/kitext/$(1).pex.spice: $(KIT_SC_MAG)/$(1).mag flow/bench/kit_extract.tcl
 	@mkdir -p $$(@D) $(BENCH_DIR)/kitext/scratch_$(1)
 	cd $(BENCH_DIR)/kitext/scratch_$(1) && CELL=$(1) MAGDIR=$(KIT_SC_MAG) OUT=$$(abspath $$@).tmp \
-	  $(MAGIC) $$(abspath flow/bench/kit_extract.tcl) </dev/null >magic.log 2>&1 \
+	  $(COST) bench/kit_extract/$(1) -- $(MAGIC) $$(abspath flow/bench/kit_extract.tcl) </dev/null >magic.log 2>&1 \
 	  && test -s $$(abspath $$@).tmp && mv $$(abspath $$@).tmp $$(abspath $$@) \
 	  || { echo "kit extraction failed for $(1): see $(BENCH_DIR)/kitext/scratch_$(1)/magic.log"; exit 1; }
 endef
@@ -82,7 +82,7 @@ $(BUILD)/reports/clk2q_$(1).md $(BUILD)/reports/clk2q_$(1).csv &: flow/bench/rep
 	@$(foreach f,$(FLOPS),$(if $(filter $(call kitof,$(f)),$(BENCH_KITS)),,\
 	  echo "the kit has no $(call kitof,$(f))" >$(BENCH_DIR)/$(1)/kit/$(call kitof,$(f)).skip; \
 	  echo "the kit has no $(call kitof,$(f))" >$(BENCH_DIR)/$(1)/kitext/$(call kitof,$(f)).skip;))
-	python3 flow/bench/report.py --corner $(1) --dir $(BENCH_DIR)/$(1) --kit-lib $(KIT_SC) \
+	$(COST) report/clk2q_$(1) -- python3 flow/bench/report.py --corner $(1) --dir $(BENCH_DIR)/$(1) --kit-lib $(KIT_SC) \
 	  --md $(BUILD)/reports/clk2q_$(1).md --csv $(BUILD)/reports/clk2q_$(1).csv $(FLOPS)
 endef
 $(foreach k,$(BENCH_CORNERS),$(eval $(call BENCH_REPORT,$(k))))

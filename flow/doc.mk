@@ -11,6 +11,6 @@ DOC_SRC := $(wildcard $(foreach c,$(DOC_CELLS),cells/$(c)/$(c).spice cells/$(c)/
 all: docs
 docs: doc/library.md $(DOC_READMES)
 doc/library.md $(DOC_READMES) &: lib/$(LIB).lef $(DOC_LIBS) $(DOC_SRC) $(SIZE_REPORTS) $(CS_FLOP_REPORTS) $(LS_REPORTS)
-	python3 flow/doc/gen_docs.py --lef lib/$(LIB).lef --libname $(LIB) \
+	$(COST) docs -- python3 flow/doc/gen_docs.py --lef lib/$(LIB).lef --libname $(LIB) \
 	  --lib tt=lib/$(LIB)__tt_025C_1v80.lib --lib ss=lib/$(LIB)__ss_100C_1v60.lib \
 	  --size-reports $(BUILD)/reports --pending "$(LAYOUT_PENDING_CELLS)" --index doc/library.md $(DOC_CELLS:%=cells/%)

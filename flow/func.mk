@@ -10,4 +10,4 @@ FUNC_SCHEMATICS := $(foreach c,$(FUNC_CELLS),cells/$(c)/$(c).spice)
 FUNCS := $(wildcard $(foreach c,$(FUNC_CELLS),cells/$(c)/$(c).func))
 # Specify values from the tt Liberty file (cells it lacks keep placeholders).
 lib/$(LIB).v: $(FUNC_SCHEMATICS) $(FUNCS) flow/func/verilog_gen.py flow/func/cellfunc.py flow/char/liberty.py lib/$(LIB)__tt_025C_1v80.lib
-	python3 flow/func/verilog_gen.py --liberty lib/$(LIB)__tt_025C_1v80.lib $@ $(LIB) $(FUNC_CELLS:%=cells/%)
+	$(COST) verilog -- python3 flow/func/verilog_gen.py --liberty lib/$(LIB)__tt_025C_1v80.lib $@ $(LIB) $(FUNC_CELLS:%=cells/%)

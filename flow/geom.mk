@@ -11,7 +11,7 @@ all: png
 png: $(PNGS)
 $(BUILD)/png/%.png: $(BUILD)/gds/%.gds flow/geom_png.py
 	@mkdir -p $(@D)
-	@klayout -zz -r flow/geom_png.py -rd gds=$< -rd png=$@ \
+	@$(COST) png/$* -- klayout -zz -r flow/geom_png.py -rd gds=$< -rd png=$@ \
 	  $(if $(wildcard $(GEOM_LYP)),-rd lyp=$(GEOM_LYP)) >/dev/null \
 	  && test -s $@ || { echo "png: klayout failed on $<"; rm -f $@; exit 1; }
 	@echo "png: $@"

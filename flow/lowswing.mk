@@ -21,7 +21,7 @@ define LS_REPORT
 $(BUILD)/reports/lowswing_$(1).md: $(BUILD)/ext/$(LIB)__$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
     cells/$(LIB)__$(1)/$(LIB)__$(1).func flow/lowswing/operating_points.py
 	@mkdir -p $$(@D)
-	python3 flow/lowswing/operating_points.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice cells/$(LIB)__$(1) \
+	$(COST) report/lowswing_$(1) -- python3 flow/lowswing/operating_points.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice cells/$(LIB)__$(1) \
 	  --report $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }
 endef
 $(foreach c,$(LS_CELLS),$(eval $(call LS_REPORT,$(c))))

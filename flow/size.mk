@@ -18,7 +18,7 @@ $(SHSIZE): $(SHGEN)
 define CS_SIZE
 $(BUILD)/reports/size_$(1).md cells/$(LIB)__$(1)/$(LIB)__$(1).spice &: study/cs/$(1).spice $(CS_MIRROR) $(SHSIZE)
 	@mkdir -p $(BUILD)/reports $(BUILD)/size/$(1) cells/$(LIB)__$(1)
-	$(SHSIZE) --mirror $(CS_MIRROR) --work $(BUILD)/size/$(1) --report $(BUILD)/reports/size_$(1).md \
+	$(COST) size/$(1) -- $(SHSIZE) --mirror $(CS_MIRROR) --work $(BUILD)/size/$(1) --report $(BUILD)/reports/size_$(1).md \
 	  --sized cells/$(LIB)__$(1)/$(LIB)__$(1).spice --name $(LIB)__$(1) $$<
 endef
 $(foreach g,$(CS_GATES),$(eval $(call CS_SIZE,$(g))))
@@ -43,7 +43,7 @@ define CS_FLOP_REPORT
 $(BUILD)/reports/cs_flop_cs_$(1).md: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
     $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md flow/cs/flop_vx.py
 	@mkdir -p $$(@D)
-	python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
+	$(COST) report/cs_flop_$(1) -- python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
 	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $$@ >$$@.log 2>&1 \
 	  || { cat $$@.log; exit 1; }
 endef

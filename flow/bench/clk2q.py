@@ -52,6 +52,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import cellfunc  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
+import hang_guard  # noqa: E402
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -344,10 +346,10 @@ def run(a):
     try:
         with open(log, "w") as lf:
             # One thread per ngspice: make runs several benches side by side.
-            p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=a.work, stdout=lf,
-                               stderr=subprocess.STDOUT, timeout=600,
+            p = hang_guard.run(["ngspice", "-b", "bench.spice"], f"ngspice for {a.cell} {a.corner} in {a.work}", cwd=a.work,
+                               stdout=lf, stderr=subprocess.STDOUT,
                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except (OSError, subprocess.TimeoutExpired) as e:
+    except OSError as e:
         raise BenchError(f"ngspice: cannot run ({e})")
     vals = {}
     for ln in open(log, errors="replace"):
@@ -429,4 +431,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hang_guard.exit_on_fault(main))

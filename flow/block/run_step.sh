@@ -7,7 +7,12 @@ name=$1 log=$2 out=$3; shift 3
 rm -f "$out"
 echo "block: $name ..."
 start=$(date +%s%N)
-"$@" >"$log" 2>&1
+# The cost table (flow/machine/cost_report.py) has each step as block/NAME.
+if [ -n "${SH_COST_DIR:-}" ]; then
+  python3 "$(dirname "$0")/../machine/run_stage.py" "$SH_COST_DIR" "block/$name" -- "$@" >"$log" 2>&1
+else
+  "$@" >"$log" 2>&1
+fi
 rc=$?
 end=$(date +%s%N)
 secs=$(awk -v a="$start" -v b="$end" 'BEGIN { printf "%.2f", (b - a) / 1e9 }')

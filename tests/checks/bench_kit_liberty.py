@@ -24,6 +24,8 @@ REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 import liberty  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "machine"))
+from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
 
 KIT = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
@@ -60,6 +62,9 @@ def bench(cell, a):
     if a.plant_clock_shift:
         cmd += ["--plant-clock-shift", str(a.plant_clock_shift)]
     p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode == MACHINE_FAULT_EXIT:  # a hang guard stopped the bench: not a result
+        print(p.stdout.strip().splitlines()[-1], flush=True)
+        sys.exit(MACHINE_FAULT_EXIT)
     if p.returncode != 0:
         return cell, None, (p.stderr.strip().splitlines() or ["clk2q failed"])[-1]
     with open(out, newline="") as f:

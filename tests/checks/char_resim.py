@@ -30,6 +30,8 @@ SPICE_LIB = os.path.join(PDK, "libs.tech", "combined", "sky130.lib.spice")
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
+import hang_guard  # noqa: E402
 
 
 def eval_func(text, vals):
@@ -263,7 +265,10 @@ def check(path, only=None):
     if not expect and not flop_checks:
         print(f"{name}: no cell with a timing arc")
         return []
-    scratch = os.path.join(BUILD, "char_checks", "resim")
+    # One scratch folder per checked file and cell: planted copies carry the same library name
+    # and run side by side with this check under ctest -j.
+    tag = os.path.splitext(os.path.basename(path))[0] + (f"_{only}" if only else "")
+    scratch = os.path.join(BUILD, "char_checks", "resim", tag)
     os.makedirs(scratch, exist_ok=True)
     sp = os.path.join(scratch, name + ".sp")
     decks = []
@@ -283,11 +288,7 @@ def check(path, only=None):
             return [f"{path_sp}: cannot run ngspice ({e})"]
     got = {}
     for path_sp, pr in procs:
-        try:
-            out, _ = pr.communicate(timeout=900)
-        except subprocess.TimeoutExpired:
-            pr.kill()
-            return [f"{path_sp}: ngspice timed out"]
+        out, _ = hang_guard.communicate(pr, f"ngspice on {path_sp}")
         with open(path_sp[:-3] + ".log", "w") as f:
             f.write(out)
         got.update({m.group(1).lower(): float(m.group(2))
@@ -332,4 +333,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hang_guard.exit_on_fault(main))

@@ -9,6 +9,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
+from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
+
 src = "lib/sky130_sh_sc_12t__tt_025C_1v80.lib"
 FLOP = "sky130_sh_sc_12t__dfrtp_1"
 dst_dir = os.path.join(os.environ.get("BUILD", "build"), "char_planted")
@@ -56,7 +59,11 @@ for name, t in faults.items():
     with open(dst, "w") as f:
         f.write(t)
     cell = first_comb.group(1) if name == "halved_delay" else FLOP  # re-simulate the damaged cell only
-    if subprocess.run([sys.executable, "tests/checks/char_resim.py", "--only", cell, dst], capture_output=True).returncode == 0:
+    got = subprocess.run([sys.executable, "tests/checks/char_resim.py", "--only", cell, dst], capture_output=True, text=True)
+    if got.returncode == MACHINE_FAULT_EXIT:  # a hang guard stopped it: neither a catch nor a miss
+        print(f"char_resim_planted: {name}: {got.stdout.strip()}")
+        sys.exit(MACHINE_FAULT_EXIT)
+    if got.returncode == 0:
         print(f"char_resim_planted: re-simulation check passed on {name} (should fail)")
         rc = 1
     else:

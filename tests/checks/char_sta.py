@@ -12,6 +12,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", "."), "flow", "char"))
 import liberty  # noqa: E402
+sys.path.insert(0, os.path.join(os.environ.get("REPO", "."), "flow", "machine"))
+import hang_guard  # noqa: E402
 
 N = 4  # chain length
 
@@ -46,8 +48,8 @@ def check(path, scratch):
                 "set_input_transition 0.1 [get_ports a]\nset_load 0.005 [get_ports y]\n"
                 "report_checks -path_delay max -digits 4\n")
     try:
-        p = subprocess.run(["sta", "-no_splash", "-exit", tcl], capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
+        p = hang_guard.run(["sta", "-no_splash", "-exit", tcl], f"sta on {tcl}", capture_output=True, text=True)
+    except OSError as e:
         return f"{path}: cannot run sta ({e})"
     out = p.stdout + p.stderr
     with open(os.path.join(scratch, "sta.log"), "w") as f:
@@ -95,8 +97,8 @@ def flop_path(path, name, fname, fc, inv, a, y, scratch):
                 "report_checks -from [get_pins r0/" + clk + "] -to [get_pins r1/" + d + "] -path_delay max -digits 4\n"
                 "report_checks -from [get_pins r0/" + clk + "] -to [get_pins r1/" + d + "] -path_delay min -digits 4\n")
     try:
-        p = subprocess.run(["sta", "-no_splash", "-exit", tcl], capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as e:
+        p = hang_guard.run(["sta", "-no_splash", "-exit", tcl], f"sta on {tcl}", capture_output=True, text=True)
+    except OSError as e:
         return f"{path}: cannot run sta ({e})"
     out = p.stdout + p.stderr
     with open(os.path.join(scratch, f"{fname}.log"), "w") as f:
@@ -120,9 +122,9 @@ def main():
         return 2
     base = os.path.join(os.environ.get("BUILD", "build"), "char_checks", "sta")
     bad = 0
-    for i, path in enumerate(sys.argv[1:]):
+    for path in sys.argv[1:]:
         try:
-            err = check(path, os.path.join(base, str(i)))
+            err = check(path, os.path.join(base, os.path.splitext(os.path.basename(path))[0]))
         except liberty.LibertyError as e:
             err = str(e)
         if err:
@@ -132,4 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hang_guard.exit_on_fault(main))

@@ -8,6 +8,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
+import hang_guard  # noqa: E402
+
 DESIGN = os.path.join(os.environ.get("REPO", "."), "tests", "cases", "char", "yosys_map.v")
 NEED = ("__dfrtp_1", "__dfstp_1")
 
@@ -19,8 +22,8 @@ def check(path, scratch):
               f"dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; stat; write_verilog -noattr {out}")
     env = dict(os.environ, TMPDIR="/tmp")  # yosys-abc hangs with a long TMPDIR
     try:
-        p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300, env=env)
-    except (OSError, subprocess.TimeoutExpired) as e:
+        p = hang_guard.run(["yosys", "-p", script], f"yosys on {path}", capture_output=True, text=True, env=env)
+    except OSError as e:
         return f"{path}: cannot run yosys ({e})"
     with open(os.path.join(scratch, "yosys.log"), "w") as f:
         f.write(p.stdout + p.stderr)
@@ -49,8 +52,8 @@ def main():
         return 2
     base = os.path.join(os.environ.get("BUILD", "build"), "char_checks", "yosys")
     bad = 0
-    for i, path in enumerate(sys.argv[1:]):
-        err = check(path, os.path.join(base, str(i)))
+    for path in sys.argv[1:]:
+        err = check(path, os.path.join(base, os.path.splitext(os.path.basename(path))[0]))
         if err:
             print("FAIL " + err)
             bad += 1
@@ -59,4 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hang_guard.exit_on_fault(main))

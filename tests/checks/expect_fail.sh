@@ -11,6 +11,8 @@ shift || { echo "expect_fail: missing -- CHECK"; exit 2; }
 log=$(mktemp); trap 'rm -f "$log"' EXIT
 "$@" >"$log" 2>&1; rc=$?
 cat "$log"
+# A hang guard stopped the check (flow/machine/hang_guard.py): the machine failed, not the input.
+[ $rc -ne 75 ] || { echo "expect_fail: machine fault in the check (exit 75): not a catch"; exit 75; }
 [ $rc -ne 0 ] || { echo "expect_fail: the check passed on a damaged input: planted fault NOT caught"; exit 1; }
 for p in "${pats[@]}"; do
   grep -Eq -- "$p" "$log" || { echo "expect_fail: check failed but without '$p' in its output"; exit 1; }

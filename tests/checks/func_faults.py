@@ -36,6 +36,8 @@ BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 LIB = "sky130_sh_sc_12t"
 INV = f"{LIB}__inv_1"
 CHECKS = os.path.join(REPO, "tests", "checks")
+sys.path.insert(0, os.path.join(REPO, "flow", "machine"))
+from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
 
 
 def die(msg):
@@ -201,6 +203,9 @@ def main():
         want = "differs from a fresh generation"
     else:
         die(f"unknown fault kind {kind}")
+    if rc == MACHINE_FAULT_EXIT:  # a hang guard stopped the check: neither a catch nor a miss
+        print(f"func_faults: {kind}: machine fault in the check (exit {rc}): not a catch")
+        return rc
     if rc == 1 and want in out:
         print(f"func_faults: {kind}: planted fault caught")
         return 0

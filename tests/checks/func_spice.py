@@ -59,6 +59,8 @@ from func_seq import CoverageError, covering_steps  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
+import hang_guard  # noqa: E402
 
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
@@ -97,11 +99,9 @@ class CheckError(Exception):
 def run(cmd, cwd, log):
     with open(os.path.join(cwd, log), "w") as f:
         try:
-            r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=600)
+            r = hang_guard.run(cmd, f"{cmd[0]} in {cwd}", cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise CheckError(f"{cmd[0]}: not found on PATH")
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"{cmd[0]} timed out in {cwd}")
     return r.returncode
 
 
@@ -476,4 +476,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hang_guard.exit_on_fault(main))

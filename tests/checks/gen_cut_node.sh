@@ -22,5 +22,6 @@ pex=$out/lvs/ext/$cell.pex.spice
 [ -s "$pex" ] || { echo "gen_cut_node: $pex was not extracted"; exit 2; }
 python3 "$repo/tests/checks/func_spice.py" --cells "$short" --corners tt --out "$out/sim" --netlist "$short=$pex" > "$out/sim.log" 2>&1; rc=$?
 tail -5 "$out/sim.log"
+[ $rc -ne 75 ] || { echo "gen_cut_node: machine fault in the simulation (exit 75): not a catch"; exit 75; }
 [ $rc -eq 1 ] && grep -q "MISMATCH $cell" "$out/sim.log" && { echo "gen_cut_node: simulation caught the cut node $net"; exit 0; }
 echo "gen_cut_node: simulation did NOT catch the cut node $net (exit $rc)"; exit 1

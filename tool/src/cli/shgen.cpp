@@ -20,6 +20,7 @@
 #include "netlist/spice.hpp"
 #include "place/euler.hpp"
 #include "place/units.hpp"
+#include "solve/hang_guard.hpp"
 #include "tech/rules.hpp"
 #include "template/template12t.hpp"
 #include "write/lef.hpp"
@@ -147,6 +148,9 @@ int main(int argc, char** argv) {
             return 0;
         }
         return usage();
+    } catch (const sh::solve::MachineFault& e) {  // the guard, not the cell: no output written
+        std::cerr << "shgen: " << e.what() << "\n";
+        return sh::solve::kMachineFaultExit;
     } catch (const std::exception& e) {
         std::cerr << "shgen: error: " << e.what() << "\n";
         return 1;

@@ -9,6 +9,7 @@
 #include "ortools/sat/cp_model.h"
 #include "ortools/sat/cp_model.pb.h"
 #include "ortools/sat/sat_parameters.pb.h"
+#include "solve/hang_guard.hpp"
 #include "solve/reproducible.hpp"
 
 namespace sh::place {
@@ -235,14 +236,14 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
     auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
     Placement pl;
     pl.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    // First: a solve stopped by the guard says nothing about the cell.
+    solve::check_hang_guard("placement of " + cell, pl.solve_seconds, opt.time_limit_s);
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(cell + (resp.status() == CpSolverStatus::INFEASIBLE
                                              ? std::string(": placement is infeasible (no legal placement exists)")
                                              : ": placement found no solution within its deterministic budget of " +
                                                    std::to_string(opt.deterministic_limit)));
     pl.optimal = resp.status() == CpSolverStatus::OPTIMAL;
-    if (pl.solve_seconds >= opt.time_limit_s)
-        throw std::runtime_error(cell + ": placement stopped on the wall-clock limit; the result would not be reproducible");
     for (int i = 0; i < U; ++i)
         pl.at.push_back({static_cast<int>(SolutionIntegerValue(resp, pos[i])), SolutionBooleanValue(resp, flip[i])});
     pl.sites = static_cast<int>(SolutionIntegerValue(resp, width));

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "place/units.hpp"
+#include "solve/hang_guard.hpp"
 
 namespace sh::place {
 
@@ -29,7 +30,7 @@ struct Placement {
 };
 
 struct PlaceOptions {
-    double time_limit_s = 600;          // wall-clock safety net (hitting it is an error)
+    double time_limit_s = solve::hang_guard_s();  // hang guard only: hitting it is a machine fault
     double deterministic_limit = 10;    // CP-SAT deterministic time: the reproducible budget
     int workers = 8;
     long narrow_w_nm = 420;                   // widest finger that leaves tracks 3 and 7 to poly contacts
@@ -40,7 +41,8 @@ struct PlaceOptions {
     long poly_space_nm = 210;                 // poly.2
 };
 
-// Throws "<cell>: <cause>" when no placement is found in the time limit.
+// Throws "<cell>: <cause>" when no placement is found in the deterministic budget,
+// solve::MachineFault when the hang guard stopped the solver.
 Placement place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt);
 
 }  // namespace sh::place

@@ -11,6 +11,7 @@
 #include "route/grid.hpp"
 #include "route/maze.hpp"
 #include "route/occupancy.hpp"
+#include "solve/hang_guard.hpp"
 #include "solve/reproducible.hpp"
 
 namespace sh::route {
@@ -453,12 +454,12 @@ Solution route(const Problem& P) {
     auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
     Solution sol;
     sol.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    // First: a solve stopped by the guard says nothing about the cell.
+    solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s);
     if (resp.status() == CpSolverStatus::INFEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (routing model infeasible)");
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (solver time-out: no routing found within the budget)");
-    if (sol.solve_seconds >= P.time_limit_s)
-        throw std::runtime_error(P.cell + ": routing stopped on the wall-clock limit; the result would not be reproducible");
     sol.seeded = seed.has_value();
     sol.optimal = resp.status() == CpSolverStatus::OPTIMAL;
     for (auto& [n, nv] : nets) {

@@ -8,6 +8,7 @@
 #include <set>
 #include <string>
 #include <vector>
+#include "solve/hang_guard.hpp"
 
 namespace sh::route {
 
@@ -34,7 +35,7 @@ struct Problem {
         auto it = access_track.find(net);
         return it == access_track.end() || it->second == t;
     }
-    double time_limit_s = 600;           // wall-clock safety net (hitting it is an error)
+    double time_limit_s = solve::hang_guard_s();   // hang guard only: hitting it is a machine fault
     double deterministic_limit = 30;     // CP-SAT deterministic time: the real, reproducible budget
     int workers = 8;
     bool use_seed = true;

@@ -1,6 +1,6 @@
 // CP-SAT settings shared by the placer and the router: a deterministic time
 // budget with interleaved search, so a layout is the same on any machine; the
-// wall-clock limit is only a safety net (callers treat hitting it as an error).
+// wall-clock limit is only the hang guard (hang_guard.hpp: hitting it is a machine fault).
 #pragma once
 #include "ortools/sat/sat_parameters.pb.h"
 

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""The cost table CI prints at its end: build/reports/ci_cost.md.
+
+usage: cost_report.py --cost DIR --out FILE [--make-pid PID --shell-pid PID]
+
+Reads the records run_stage.py wrote (DIR/<stage>.tsv: wall, user, sys, exit) and gives:
+  * the whole run's wall and CPU time, from the kernel's account of `make` and of the shell
+    that ran ctest (/proc/<pid>/stat: children's user + sys time, process start), so stages
+    that no record covers still count;
+  * CPU and wall per kind of stage (tool build, generation, Magic views, characterisation per
+    corner, benches, block, checks, ...) and every stage on its own line;
+  * a projection for the whole brief (its 27 cells, then the next release's scan flops and a 2x
+    drive of each flop) from the measured per-cell costs. A cell not measured yet costs what
+    its model cell cost (the rule is printed beside it); the checks grow with the library, so
+    their measured cost is scaled by the ratio of projected to measured per-cell cost.
+A record's stage names its kind by its first part: gen/<cell>, views/<cell>, char/<corner>/<cell>,
+bench/<corner>/<cell>, png/<cell>, check/<name>, block/<step>, report/<name>, size/<gate>, ...
+"""
+import argparse
+import glob
+import os
+import sys
+
+LIB = "sky130_sh_sc_12t"
+BUDGET_MIN, BUDGET_CORES = 60, 2  # the brief: CI within 60 minutes on 2 cores
+# The brief's cells (issue 13 moves this list into spec/) and the next release.
+STYLES = ("", "cs_", "csl_", "cbl_")
+FLOPS = ("dfrtp_1", "dfstp_1", "dfbbp_1")
+BRIEF = (["inv_1", "nand2_1", "buf_2", "tiehi_1", "tielo_1", "tapvpwrvgnd_1", "fill_1", "fill_2",
+          "biasmirror_1"] + [s + g for s in STYLES[1:] for g in ("inv_1", "nand2_1")]
+         + [s + f for s in STYLES for f in FLOPS])
+NEXT = ["<winning style> s" + f for f in FLOPS] + [s + f[:-1] + "2" for s in STYLES for f in FLOPS]
+# Kinds of stage whose records are per cell (the cell is the last part of the stage name).
+PER_CELL = ("gen", "views", "char", "bench", "png")
+KIND_TITLE = {
+    "setup": "setup (tools check, pip)", "tool": "C++ tool build", "gen": "layout generation (shgen cell)",
+    "views": "Magic views (GDS, extraction)", "lef": "library LEF", "size": "CS-CMOS sizing (shsize)",
+    "char": "characterisation (shchar)", "bench": "flop timing bench (clk2q)", "block": "routed block",
+    "report": "reports", "docs": "datasheets and index", "verilog": "Verilog model", "png": "layout pictures",
+    "check": "checks (ctest)",
+}
+
+
+class Rec:
+    def __init__(self, line, path):
+        f = line.rstrip("\n").split("\t")
+        if len(f) < 5:
+            raise ValueError(f"{path}: malformed cost record")
+        self.stage = f[0]
+        self.wall, self.user, self.sys = float(f[1]), float(f[2]), float(f[3])
+        self.exit = int(f[4])
+        self.cpu = self.user + self.sys
+        parts = self.stage.split("/")
+        self.kind = parts[0]
+        # A library cell's own stage: gen/, views/, png/<cell>; char/, bench/<corner>/<cell>
+        # (not the kit's cells on the bench, nor char/liberty, which writes the files).
+        per_cell = len(parts) == (3 if self.kind in ("char", "bench") else 2)
+        self.cell = parts[-1] if self.kind in PER_CELL and per_cell and parts[-1].startswith(LIB + "__") else None
+        self.corner = parts[1] if self.kind in ("char", "bench") and len(parts) == 3 else None
+
+
+def read_records(costdir):
+    recs = []
+    for path in sorted(glob.glob(os.path.join(costdir, "**", "*.tsv"), recursive=True)):
+        with open(path) as f:
+            line = f.readline()
+        recs.append(Rec(line, path))
+    return recs
+
+
+def proc_times(pid):
+    """(children CPU s, own CPU s, age s) of a live process, from /proc."""
+    with open(f"/proc/{pid}/stat") as f:
+        rest = f.read().rsplit(")", 1)[1].split()
+    tick = os.sysconf("SC_CLK_TCK")
+    # After the ')': state is field 3; utime 14, stime 15, cutime 16, cstime 17, starttime 22.
+    utime, stime, cutime, cstime = (int(rest[i - 3]) for i in (14, 15, 16, 17))
+    start = int(rest[22 - 3]) / tick
+    with open("/proc/uptime") as f:
+        up = float(f.read().split()[0])
+    return (cutime + cstime) / tick, (utime + stime) / tick, up - start
+
+
+def short(cell):
+    return cell[len(LIB) + 2:] if cell.startswith(LIB + "__") else cell
+
+
+def model_of(name, measured):
+    """The measured cell whose cost stands for `name`, and the rule used (None if none)."""
+    if name in measured:
+        return name, "measured"
+    base = name.replace("<winning style> s", "cs_") if name.startswith("<winning") else name
+    rule = []
+    if name.startswith("<winning"):
+        rule.append("scan flop as the CS flop of its function (no scan mux yet: a lower bound)")
+    if base.endswith("_2") and base[:-1] + "1" != base:
+        base = base[:-1] + "1"
+        rule.append("2x drive as its 1x")
+    if base in measured:
+        return base, "; ".join(rule) or "measured"
+    for s in ("csl_", "cbl_"):
+        if base.startswith(s) and "cs_" + base[len(s):] in measured:
+            rule.append(f"{s[:-1].upper()} as the CS-CMOS cell of its function (not laid out yet)")
+            return "cs_" + base[len(s):], "; ".join(rule)
+    return None, "no measured model"
+
+
+def fmt_min(s):
+    return f"{s / 60:.1f}"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cost", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--make-pid", type=int)
+    ap.add_argument("--shell-pid", type=int)
+    a = ap.parse_args()
+    try:
+        recs = read_records(a.cost)
+    except (OSError, ValueError) as e:
+        print(f"cost_report: {e}", file=sys.stderr)
+        return 2
+    if not recs:
+        print(f"cost_report: {a.cost}: no cost records (run make)", file=sys.stderr)
+        return 2
+    L = ["# CI cost", ""]
+    ncpu = os.cpu_count() or 1
+    L.append(f"Machine: {len(os.sched_getaffinity(0))} usable cores of {ncpu}; `make -j` runs jobs side by side. "
+             "CPU is user + sys of the stage and every process it waited for.")
+    L.append("")
+    run_cpu = run_wall = None
+    if a.make_pid:
+        try:
+            c_make, own, age = proc_times(a.make_pid)
+            c_shell = proc_times(a.shell_pid)[0] if a.shell_pid else 0.0
+            run_cpu, run_wall = c_make + own + c_shell, age
+        except (OSError, IndexError, ValueError) as e:
+            L.append(f"(whole-run figures unavailable: {e})")
+    rec_cpu = sum(r.cpu for r in recs)
+    if run_cpu is not None:
+        L.append(f"**This `make test` run: {run_wall:.0f} s wall ({fmt_min(run_wall)} min), {run_cpu:.0f} CPU-s "
+                 f"({fmt_min(run_cpu)} CPU-min).** The stages below account for {rec_cpu:.0f} CPU-s of it "
+                 "(records of earlier runs included where a stage was up to date).")
+    else:
+        L.append(f"Recorded stages: {rec_cpu:.0f} CPU-s ({fmt_min(rec_cpu)} CPU-min).")
+    L.append(f"Budget: {BUDGET_MIN} min on {BUDGET_CORES} cores, at most {BUDGET_MIN * BUDGET_CORES} CPU-min "
+             "with perfect overlap.")
+    failed = [r for r in recs if r.exit != 0]
+    if failed:
+        L.append("")
+        L.append("Stages that exited non-zero: " + ", ".join(f"{r.stage} ({r.exit})" for r in failed) + ".")
+
+    # By kind.
+    kinds = {}
+    for r in recs:
+        kinds.setdefault(r.kind, []).append(r)
+    L += ["", "## By kind of stage", "", "| kind | stages | CPU s | wall s (sum) | longest stage (wall s) |",
+          "|---|---|---|---|---|"]
+    for k in sorted(kinds, key=lambda k: -sum(r.cpu for r in kinds[k])):
+        rs = kinds[k]
+        top = max(rs, key=lambda r: r.wall)
+        L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
+                 f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) |")
+    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | |")
+
+    corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
+    if corners:
+        L += ["", "## Characterisation per corner", "", "| corner | cells | CPU s | wall s (sum) | slowest cell (CPU s) |",
+              "|---|---|---|---|---|"]
+        for c in corners:
+            rs = [r for r in recs if r.kind == "char" and r.corner == c]
+            top = max(rs, key=lambda r: r.cpu)
+            L.append(f"| {c} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | {sum(r.wall for r in rs):.0f} | "
+                     f"{short(top.cell)} ({top.cpu:.0f}) |")
+
+    # Per cell.
+    cells = {}
+    for r in recs:
+        if r.cell:
+            cells.setdefault(short(r.cell), {}).setdefault(r.kind, 0.0)
+            cells[short(r.cell)][r.kind] += r.cpu
+    for r in recs:  # per-cell reports named after the cell (lowswing_<c>, cs_flop_<c>, size/<gate>)
+        for pre in ("report/lowswing_", "report/cs_flop_", "size/"):
+            if r.stage.startswith(pre):
+                c = r.stage[len(pre):]
+                c = "cs_" + c if pre == "report/cs_flop_" else c
+                if c in cells:
+                    cells[c]["report"] = cells[c].get("report", 0.0) + r.cpu
+    cols = ("gen", "views", "char", "bench", "png", "report")
+    L += ["", "## Per cell (CPU s; a cell without gen is layout-pending: its schematic is benched)", "", "| cell | " + " | ".join(cols) + " | total |",
+          "|---|" + "---|" * (len(cols) + 1)]
+    for c in sorted(cells, key=lambda c: -sum(cells[c].values())):
+        L.append(f"| {c} | " + " | ".join(f"{cells[c].get(k, 0):.0f}" for k in cols)
+                 + f" | {sum(cells[c].values()):.0f} |")
+
+    # Projection. A cell counts as measured once it is laid out (a generation record); a
+    # layout-pending cell's schematic bench counts with the rest.
+    per_cell = {c: sum(v.values()) for c, v in cells.items() if "gen" in v}
+    measured_cells = sum(per_cell.values())
+    checks = sum(r.cpu for r in recs if r.kind == "check")
+    fixed = rec_cpu - measured_cells - checks
+    L += ["", "## Projection for the whole brief", "",
+          "Each cell costs what it cost here, or what its model cell cost (rule given). Checks grow with "
+          "the library: their measured cost times (projected per-cell cost / measured per-cell cost). "
+          "Everything else (tool, LEF, Liberty assembly, block, reports, docs) as measured.", "",
+          "| cell | model | rule | CPU s |", "|---|---|---|---|"]
+    proj = {}
+    for group, names in (("brief", BRIEF), ("next", NEXT)):
+        for n in names:
+            m, rule = model_of(n, per_cell)
+            cost = per_cell.get(m, 0.0) if m else 0.0
+            proj.setdefault(group, []).append((n, m, rule, cost))
+            L.append(f"| {n} | {m or '-'} | {rule} | {cost:.0f} |")
+    brief_cells = sum(x[3] for x in proj["brief"])
+    next_cells = sum(x[3] for x in proj["next"])
+    scale_b = brief_cells / measured_cells if measured_cells else 1.0
+    scale_n = (brief_cells + next_cells) / measured_cells if measured_cells else 1.0
+    tot_b = fixed + brief_cells + checks * scale_b
+    tot_n = fixed + brief_cells + next_cells + checks * scale_n
+    L += ["", "| library | per-cell CPU s | checks CPU s | other CPU s | total CPU-min | 2-core wall, perfect overlap (min) |",
+          "|---|---|---|---|---|---|",
+          f"| measured here ({len(per_cell)} cells) | {measured_cells:.0f} | {checks:.0f} | {fixed:.0f} | "
+          f"{fmt_min(rec_cpu)} | {rec_cpu / 60 / BUDGET_CORES:.1f} |",
+          f"| the brief ({len(BRIEF)} cells) | {brief_cells:.0f} | {checks * scale_b:.0f} | {fixed:.0f} | "
+          f"{fmt_min(tot_b)} | {tot_b / 60 / BUDGET_CORES:.1f} |",
+          f"| with the next release ({len(BRIEF) + len(NEXT)} cells) | {brief_cells + next_cells:.0f} | "
+          f"{checks * scale_n:.0f} | {fixed:.0f} | {fmt_min(tot_n)} | {tot_n / 60 / BUDGET_CORES:.1f} |"]
+
+    L += ["", "## Every stage", "", "| stage | wall s | CPU s | exit |", "|---|---|---|---|"]
+    for r in sorted(recs, key=lambda r: (r.kind, -r.cpu)):
+        L.append(f"| {r.stage} | {r.wall:.1f} | {r.cpu:.1f} | {r.exit} |")
+    L.append("")
+    tmp = a.out + ".part"
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    with open(tmp, "w") as f:
+        f.write("\n".join(L))
+    os.replace(tmp, a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

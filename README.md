@@ -89,7 +89,9 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `flow/`: the Magic, OpenROAD and KLayout scripts, the bench and report scripts, and one
   `flow/<area>.mk` per area. `flow/cs/cs_flop.py` writes a CS-CMOS flop schematic from a static one;
   `flow/lowswing/nand_flop.py` writes a CSL or CBL flop from its gate-level description
-  (`flow/lowswing/<function>.gates`) and the family's gates.
+  (`flow/lowswing/<function>.gates`) and the family's gates. `flow/machine/` is about the machine the
+  run is on: the hang guard (`hang_guard.py`), the per-stage cost record (`run_stage.py`) and its table
+  (`cost_report.py`), and the slots that bound memory-heavy jobs (`slot.sh`).
 - `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
 - `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
   the script `csl_cbl_check.py` that reproduces its tables at schematic level).
@@ -184,8 +186,9 @@ Two checks show the limit is real:
      Such a cell ties its wells to the rails, like the tap cell, so it has no VPB/VNB pins. Its
      schematic puts the bodies on VPWR/VGND (`flow/cs/cs_flop.py` says so in its header).
 6. **Bad input.** An unknown device, a floating net, a malformed netlist, a cell that cannot be drawn or
-   routed, or a solver time-out each gives one error line naming the cell and the cause, exit 1, and no
-   output.
+   routed, or a solver that spends its deterministic budget without a solution each gives one error line
+   naming the cell and the cause, exit 1, and no output. A solver stopped by the hang guard (below,
+   "No result depends on seconds") is a machine fault instead: exit 75, no output, the stage named.
 
 `make bench-gen` prints each cell's devices, width in sites beside its lower bound, and solve times, plus
 the whole library's generation time. It writes them to `build/reports/bench_gen.md`; the copy from the
@@ -361,6 +364,15 @@ expected way.
   - `vbp_row`: a row of every cell, with one biasmirror_1 and with taps and fill in the middle, is
     extracted by Magic. Every cell's VBP must be one net, driven by the single bias cell. Planted fault:
     an empty site after cs_inv_1.
+- **Machine (`machine_*`).** No result depends on seconds (see "No result depends on seconds").
+  - `machine_no_wall_limits`: no subprocess timeout, ctest TIMEOUT, `timeout` command or solver wall
+    limit is written anywhere in the flow, the checks, the tool or CI outside the hang guard. Planted
+    cases (`tests/cases/machine_planted/`: a subprocess timeout, a ctest TIMEOUT, a solver's wall limit)
+    must each be found.
+  - A slow machine planted (`machine_fault_*`): the guard set to 1 ms or 10 ms, far below what the work
+    takes, on the generator (`shgen cell inv_1`), `func_spice`, the clk2q bench, `char_resim`, and a
+    planted-fault harness (`func_faults.py dfrtp_dclk`). Each must end as a machine fault naming its
+    stage (exit 75), with no PASS, FAIL, MISMATCH or "caught" verdict and no output file written.
 - **Block (`block_*`).** OpenROAD places and routes a 4-row block of inverters and tie cells, with taps
   and fill, on `unitsh12t`. The merged GDS must pass Magic DRC, the KLayout deck and netgen LVS against the
   block netlist. The report is `build/reports/block.txt`.
@@ -442,9 +454,10 @@ The x is not added to the tables. It differs from point to point, and interpolat
 or more above the true border between grid points, so they failed `char_resim`. A design that clocks D
 with both setup and hold at their limits should add that x.
 
-**Cost.** Measured with 8 jobs side by side on 8 cores, one flop and corner takes 130–290 s of wall
-time. tt is the fastest corner, and dfbbp_1 at ff the slowest. The whole `shchar` run for the library
-takes 5.4 min. About half of each flop job is the constraint bisection.
+**Cost.** `make` runs one job per cell and corner (`shchar --only-corner C CELL`, one ngspice thread),
+flops first, side by side with every other job; the Liberty rule then finds every result cached and
+only writes the three files. The cost table (`build/reports/ci_cost.md`) gives each job's CPU time and
+the sum per corner. About half of each flop job is the constraint bisection.
 
 **Checks.**
 - `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.

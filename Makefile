@@ -17,6 +17,9 @@ MAKEFLAGS += -j$(JOBS)
 # build/reports/ci_cost.md. SH_COST_DIR tells scripts that run their own steps (block) where.
 COST_DIR := $(abspath $(BUILD))/cost
 export SH_COST_DIR := $(COST_DIR)
+ifndef SH_RUN_START
+export SH_RUN_START := $(shell date +%s)
+endif
 COST = python3 $(CURDIR)/flow/machine/run_stage.py $(COST_DIR)
 # The layout generator peaks at 4.5 GB (dfbbp_1): at most one generator job per 5 GiB of memory.
 GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / (5 * 1048576)); print (n < 1 ? 1 : n)}' /proc/meminfo)

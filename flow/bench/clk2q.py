@@ -54,6 +54,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
 import hang_guard  # noqa: E402
+from ngspice_threads import one_thread  # noqa: E402
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -343,6 +344,7 @@ def run(a):
     with open(os.path.join(a.work, "bench.spice"), "w") as f:
         f.write(deck)
     log = os.path.join(a.work, "ngspice.log")
+    one_thread(a.work)
     try:
         with open(log, "w") as lf:
             # One thread per ngspice: make runs several benches side by side.

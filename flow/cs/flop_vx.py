@@ -19,6 +19,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
+from ngspice_threads import one_thread  # noqa: E402
+
 CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010
 HOLD = 20e-9
@@ -136,6 +139,7 @@ def main():
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
+        one_thread(tmp)
         for cname, (sec, temp, vdd) in CORNERS.items():
             d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, ft,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",

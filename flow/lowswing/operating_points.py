@@ -20,6 +20,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
+from ngspice_threads import one_thread  # noqa: E402
+
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
@@ -86,6 +89,7 @@ def main():
     seq = held_states(cell, ports)
     rows, data = [], []
     with tempfile.TemporaryDirectory() as tmp:
+        one_thread(tmp)
         for corner, (sec, temp, vdd) in CORNERS.items():
             try:
                 models = kitmodels.fet_models(sec)

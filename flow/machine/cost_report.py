@@ -21,6 +21,8 @@ import glob
 import os
 import sys
 
+from hang_guard import MACHINE_FAULT_EXIT
+
 LIB = "sky130_sh_sc_12t"
 BUDGET_MIN, BUDGET_CORES = 60, 2  # the brief: CI within 60 minutes on 2 cores
 # The brief's cells (issue 13 moves this list into spec/) and the next release.
@@ -146,10 +148,13 @@ def main():
         L.append(f"Recorded stages: {rec_cpu:.0f} CPU-s ({fmt_min(rec_cpu)} CPU-min).")
     L.append(f"Budget: {BUDGET_MIN} min on {BUDGET_CORES} cores, at most {BUDGET_MIN * BUDGET_CORES} CPU-min "
              "with perfect overlap.")
-    failed = [r for r in recs if r.exit != 0]
+    faults = [r for r in recs if r.exit == MACHINE_FAULT_EXIT]
+    failed = [r for r in recs if r.exit not in (0, MACHINE_FAULT_EXIT)]
+    if faults:
+        L += ["", "**Machine faults** (a hang guard stopped the stage: the machine was too slow or too loaded; "
+              "these say nothing about the library, and the run is void): " + ", ".join(r.stage for r in faults) + "."]
     if failed:
-        L.append("")
-        L.append("Stages that exited non-zero: " + ", ".join(f"{r.stage} ({r.exit})" for r in failed) + ".")
+        L += ["", "Stages that failed: " + ", ".join(f"{r.stage} (exit {r.exit})" for r in failed) + "."]
 
     # By kind.
     kinds = {}

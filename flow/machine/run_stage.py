@@ -6,7 +6,8 @@ usage: run_stage.py COSTDIR STAGE -- CMD [ARG...]
 Writes COSTDIR/STAGE.tsv (STAGE may hold '/': gen/<cell>, char/<corner>/<cell>, check/<name>):
 one line `stage  wall_s  user_s  sys_s  exit  start_epoch`. CPU is the kernel's account of
 CMD and every descendant it waited for (getrusage RUSAGE_CHILDREN), so a check that runs
-ngspice side by side counts all of them. Exits with CMD's status, stdio untouched.
+ngspice side by side counts all of them. Exits with CMD's status, stdio untouched; when the
+Makefile set SH_RUN_START, a progress line (elapsed, stage, wall, CPU) goes to stderr.
 cost_report.py reads the records into build/reports/ci_cost.md.
 """
 import os
@@ -41,6 +42,16 @@ def main(argv):
     with open(tmp, "w") as f:
         f.write(line)
     os.replace(tmp, path)
+    # Progress of a long `make`: the Makefile exports when the run started.
+    run_start = os.environ.get("SH_RUN_START")
+    if run_start and not stage.startswith("check/"):
+        try:
+            el = time.time() - float(run_start)
+            print(f"[{el:6.0f} s] {stage}: {'done' if rc == 0 else f'exit {rc}'} in {wall:.1f} s, "
+                  f"{after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.1f} CPU-s",
+                  file=sys.stderr, flush=True)
+        except ValueError:
+            pass
     return rc if rc >= 0 else 128 - rc  # killed by a signal: the shell's convention
 
 

@@ -32,6 +32,7 @@ sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "ch
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
 import hang_guard  # noqa: E402
+from ngspice_threads import one_thread  # noqa: E402
 
 
 def eval_func(text, vals):
@@ -270,6 +271,7 @@ def check(path, only=None):
     tag = os.path.splitext(os.path.basename(path))[0] + (f"_{only}" if only else "")
     scratch = os.path.join(BUILD, "char_checks", "resim", tag)
     os.makedirs(scratch, exist_ok=True)
+    one_thread(scratch)
     sp = os.path.join(scratch, name + ".sp")
     decks = []
     if expect:
@@ -282,7 +284,7 @@ def check(path, only=None):
         with open(path_sp, "w") as f:
             f.write("\n".join(lines))
         try:
-            procs.append((path_sp, subprocess.Popen(["ngspice", "-b", path_sp], stdout=subprocess.PIPE,
+            procs.append((path_sp, subprocess.Popen(["ngspice", "-b", os.path.abspath(path_sp)], cwd=scratch, stdout=subprocess.PIPE,
                                                     stderr=subprocess.STDOUT, text=True)))
         except OSError as e:
             return [f"{path_sp}: cannot run ngspice ({e})"]

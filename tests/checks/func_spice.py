@@ -61,6 +61,7 @@ sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "ch
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
 import hang_guard  # noqa: E402
+from ngspice_threads import one_thread  # noqa: E402
 
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
@@ -263,6 +264,7 @@ def spice_tran(cell, netlist, corner, ext_pins, vecs, wdir, mnet):
           "quit", ".endc", ".end", ""]
     with open(os.path.join(wdir, "bench.spice"), "w") as f:
         f.write("\n".join(b))
+    one_thread(wdir)
     rc = run(["ngspice", "-b", "bench.spice"], wdir, "ngspice.log")
     data = read_table(os.path.join(wdir, "tran.txt"), len(outs) + 1)
     if rc or not data:
@@ -289,6 +291,7 @@ def spice_tie(cell, netlist, corner, ext_pins, expected, wdir, mnet):
     ctl += [f'echo "LOAD1 {p} $&v({p})"' for p in outs] + ["quit", ".endc", ".end", ""]
     with open(os.path.join(wdir, "bench.spice"), "w") as f:
         f.write("\n".join(b + ctl))
+    one_thread(wdir)
     rc = run(["ngspice", "-b", "bench.spice"], wdir, "ngspice.log")
     vals = {}
     for ln in open(os.path.join(wdir, "ngspice.log"), errors="replace"):

@@ -8,6 +8,9 @@ collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw no DC gate cu
 usage: size_mirror.py MIRROR.spice GATE.spice GATE_SCHEMATIC.spice"""
 import os, re, subprocess, sys, tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "machine"))
+from ngspice_threads import one_thread  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
@@ -66,6 +69,7 @@ def inst(name, ports, conn, sub):
 
 fails = 0
 with tempfile.TemporaryDirectory() as tmp:
+    one_thread(tmp)
     for sec, temp, vdd in CORNERS:
         d = [f"* size_mirror {sec}", *kitmodels.fet_models(sec, lib), f".temp {temp}", mt, gt, f"Vdd vdd 0 {vdd}"]
         pr = []

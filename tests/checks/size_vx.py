@@ -8,6 +8,9 @@ one biasmirror_1 fed its IREF.
 usage: size_vx.py REPORT.md GATE.spice DRIVER_INV.spice MIRROR.spice"""
 import os, re, subprocess, sys, tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "machine"))
+from ngspice_threads import one_thread  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "char"))
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
@@ -74,6 +77,7 @@ def main():
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
+        one_thread(tmp)
         for cname, (sec, temp, vdd) in CORNERS.items():
             d = [f"* size_vx {gname} {cname}", *kitmodels.fet_models(sec, lib), f".temp {temp}",
                  mtext, dtext if dname != gname else "", gtext,

@@ -22,6 +22,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "machine"))
+from ngspice_threads import one_thread  # noqa: E402
+
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
@@ -99,6 +102,7 @@ def main():
                     prints += [f"print i(vs{k})"] + [f"print v(o{k}_{o[0]})" for o in c.outputs]
             deck += [".control", "op", *prints, ".endc", ".end"]
             with tempfile.TemporaryDirectory() as tmp:
+                one_thread(tmp)
                 sp = os.path.join(tmp, "accept.sp")
                 open(sp, "w").write("\n".join(deck) + "\n")
                 p = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=tmp)

@@ -19,25 +19,57 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 `make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
-**How long CI takes: over the 60-minute limit on 2 cores (open problem).**
-- **At 88a284b** (14 cells, no CS flops): `.ci/run` on a fresh clone pinned to 2 cores
-  (`taskset -c 0,1`) of this 8-core machine took 40 min 2 s of wall time and 74 min of user CPU.
-- **Now** (the three CS flops, csl_inv_1, and nine layout-pending CSL/CBL cells): on 6 cores,
-  `make` took 1415 s of wall time and 3879 s of CPU, and the 68 checks 808 s and 3665 s. That is
-  126 CPU-minutes in all, more than 2 cores give in 60 minutes.
-- A 2-core run of an intermediate state, with four CSL/CBL cells laid out, was still at check 30 of 69
-  after 82 minutes when I stopped it.
+**How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
+8-core machine (`taskset -c 0,1`), at 68c1575: **green, 75/75 checks, 27.9 min of wall time,
+55.3 CPU-minutes** (user + sys, the kernel's account of every process). Before this (741fffc), the
+same run was red after 83 minutes and 151 CPU-minutes.
 
-The largest items:
-- the CS flops' layout, about 270 CPU-s each;
-- characterisation;
-- in the 6-core test run: func_spice 549 s, char_resim 529 s (400 s for its planted fault),
-  drc_arrays 447 s, func_schematics 356 s, and about 180 s for each flop SET_B/RESET_B planted fault.
+- **`make` and `make test` run in parallel**: `-j` from `nproc` (the Makefile sets it; the two commands
+  stay as they are), every job in its own scratch folder, one thread per ngspice. Layout generator jobs
+  hold one of `GEN_SLOTS` slots (one per 5 GiB of memory: the generator peaks at 4.5 GB on dfbbp_1),
+  `flow/machine/slot.sh`. Characterisation is one make job per cell and corner, flops first.
+- **The cost table.** `make test` ends by printing `build/reports/ci_cost.md` (then ctest's summary line
+  again): CPU and wall time of every stage (setup, tool build, each cell's generation, Magic views,
+  characterisation per cell and corner with a sum per corner, each bench, the block steps, the reports,
+  each check), the whole run's wall and CPU from the kernel, and a projection for the whole brief from
+  the measured per-cell costs. `make cost` rewrites it from the records so far (`build/cost/`).
+- **Where the 55 CPU-minutes go** (that 2-core run): layout generation 1500 CPU-s (dfbbp_1 369,
+  dfstp_1 264, the CS flops 157–185 each), the 75 checks 819 (drc_arrays 174 s of wall time the
+  longest), characterisation 640 (208 / 206 / 227 at tt / ss / ff; dfbbp_1 69–82 per corner), the
+  clk2q benches 121, the tool build 83, CS sizing 64.
+- **Projection** (same table): the brief's 27 cells about 87 CPU-minutes, 43 min on 2 cores with
+  perfect overlap; with the next release (scan flops, a 2x drive of each flop; 42 cells) about
+  168 CPU-minutes, 84 min: over the budget. Cells not laid out yet are costed as the CS-CMOS cell of the
+  same function, and the low-noise cells have no characterisation yet, so both figures are low.
 
-What keeps it from being worse:
-- every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`);
+What keeps it down:
+- every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`)
+  and runs one thread (below);
 - planted faults re-run only what they damage;
 - `func_schematics` runs at tt only, and only on the layout-pending cells.
+
+## No result depends on seconds
+
+Work is bounded by counts everywhere: vectors and steps in the benches, bisection rounds in
+characterisation, CP-SAT's deterministic time in the generator. A loaded or slow machine takes longer
+but gives the same layouts, Liberty files and verdicts.
+
+- **The one hang guard.** A wall-clock limit stays only to stop a tool that hangs:
+  `SH_HANG_GUARD_S`, 7200 s for one tool run by default (a whole CI run has 3600 s). It sits in
+  `flow/machine/hang_guard.py` (ngspice in `func_spice`, the clk2q bench and `char_resim`, Yosys in
+  `char_yosys`, OpenSTA in `char_sta`) and `tool/src/solve/hang_guard.hpp` (the generator's CP-SAT
+  placement and routing). Hitting it is a **machine fault**: one line
+  `machine fault: <stage> still running after the N s hang guard ...`, exit 75, no output written,
+  never a failed cell or a check verdict. A planted-fault harness that sees exit 75 reports a machine
+  fault, not a catch. The cost table lists machine faults apart from failures.
+- **ctest has no TIMEOUT.** `machine_no_wall_limits` fails on any subprocess timeout, ctest TIMEOUT,
+  `timeout` command or solver wall limit written outside the guard.
+- **One thread per ngspice.** ngspice takes its OpenMP thread count from `num_threads` in the
+  `.spiceinit` of the folder it runs in (2 when unset), not from OMP_NUM_THREADS. Every bench writes
+  that file (`flow/machine/ngspice_threads.py`; `tool/src/char/ngspice.cpp`). With two threads each,
+  side by side on every core, their idle threads spin: the 75 checks took 1708 CPU-s on 8 cores with
+  two threads each, and 726 CPU-s on 6 cores with one (func_spice 160 s of wall time before, 24 s after;
+  same verdicts, and every committed figure unchanged).
 
 ## Dependencies
 

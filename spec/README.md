@@ -1,0 +1,21 @@
+# spec/: the brief as data
+
+What the library promises, in one place. The Makefile (`flow/spec.mk`), the C++ tool
+(`tool/src/spec/`), the Python flow and checks (`flow/spec/spec.py`) and CMake (`tests/spec.cmake`)
+read these files; nothing else writes a corner name, a cell list or a limit. `make unmet` compares
+them with what the build made and what this run's checks found (`build/reports/unmet.txt`).
+
+Every file: one row a line, columns split on whitespace, `#` starts a comment, `-` is an empty column.
+A last column may be free text after `|`.
+
+| file | one row is |
+|---|---|
+| `library.txt` | a figure of the template or the library (`name value unit | source`) |
+| `corners.txt` | a PVT corner: model section, temperature, VDD, the kit RC rules it is paired with in the block flow, its role, and what runs at it |
+| `cells.txt` | a cell of the brief or of the next release: style, function, kind, release, the views not built yet |
+| `views.txt` | a view: the checks that must have passed for a cell to have it |
+| `usecases.txt` | a use case of the brief: the checks that show it met |
+| `faults.txt` | a planted fault the brief names: the check that must catch it |
+| `figures.txt` | a figure with its limit: the checks that hold it, or where it is measured |
+| `swings.txt` | a reduced-swing cell's stated output levels per corner |
+| `block.txt` | the routed block's constraints: SDC values and timing derates |

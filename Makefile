@@ -7,7 +7,12 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
-LIB := sky130_sh_sc_12t
+# The brief as data (spec/, read by flow/spec/spec.py): library name, corners, cells, limits.
+SPEC := python3 flow/spec/spec.py
+LIB := $(shell $(SPEC) lib)
+ifeq ($(LIB),)
+$(error spec/library.txt: no library name (run `$(SPEC) lib` to see why))
+endif
 BUILD := build
 JOBS ?= $(shell nproc)
 # Independent targets side by side on every core (the README's commands stay `make`, `make test`).
@@ -26,18 +31,14 @@ GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / (5 * 1048576)); print (n < 
 GEN_SLOT := flow/machine/slot.sh $(BUILD)/slots/gen $(GEN_SLOTS)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-# Cells that have a hand schematic and .func but no layout yet: they get no .mag and no
-# views; only the Verilog and the schematic-level function check see them. Issue 5:
-#  - the CSL and CBL flops route (csl_dfbbp_1: 228 sites) but cost ~16 CPU-minutes each to
-#    generate, which the 2-core CI budget does not hold;
-#  - csl_nand2_1 routes only with short fingers, and its placement then misses the Euler bound
-#    on breaks (6/4 against 1/0), which gen_euler rejects;
-#  - cbl_inv_1 and cbl_nand2_1 draw the load's long gate (L 1.10) down to its poly contact pad,
-#    within poly.4 of the n diffusion beside it (Magic drc(full)); the contact-track legality in
-#    layout/synth.cpp checks the gate body only to the track, not to the pad's far edge.
-LAYOUT_PENDING_CELLS := $(foreach f,csl cbl,$(foreach g,dfrtp dfstp dfbbp,$(LIB)__$(f)_$(g)_1)) \
-  $(LIB)__csl_nand2_1 $(LIB)__cbl_inv_1 $(LIB)__cbl_nand2_1
-CELLS := $(filter-out $(LAYOUT_PENDING_CELLS),$(sort $(notdir $(wildcard cells/$(LIB)__*))))
+# The cells come from the spec (spec/cells.txt): those whose layout is built, and the brief's
+# cells whose layout is still pending (a hand schematic and .func, no .mag and no views; only the
+# Verilog and the schematic-level function check see them; why, in the spec and `make unmet`).
+CELLS := $(sort $(shell $(SPEC) cells --with mag --full))
+LAYOUT_PENDING_CELLS := $(sort $(shell $(SPEC) cells --release brief --without mag --full))
+ifeq ($(CELLS),)
+$(error spec/cells.txt: no cell with a layout (run `$(SPEC) cells --with mag` to see why))
+endif
 # Row cells in LEF order: physical cells last.
 LOGIC_CELLS := $(filter-out %tapvpwrvgnd_1 %fill_1 %fill_2,$(CELLS))
 SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
@@ -108,10 +109,19 @@ views: mag $(GDS) $(EXT) lef cdl
 test: all
 	cmake -S tests -B $(BUILD)/tests >/dev/null
 	@set -o pipefail; mkdir -p $(BUILD)/reports; \
-	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS)) 2>&1 | tee $(BUILD)/reports/ctest.txt; rc=$$?; \
+	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS) --output-junit $(abspath $(BUILD))/reports/ctest.xml) 2>&1 \
+	    | tee $(BUILD)/reports/ctest.txt; rc=$$?; \
 	  python3 flow/machine/cost_report.py --cost $(COST_DIR) --make-pid $$PPID --shell-pid $$$$ \
 	    --out $(BUILD)/reports/ci_cost.md && cat $(BUILD)/reports/ci_cost.md; \
 	  grep -E '^[0-9]+% tests passed' $(BUILD)/reports/ctest.txt | tail -1; exit $$rc
+
+# The unmet list: what the brief (spec/) asks that this build and the last `make test` do not meet
+# (flow/spec/unmet.py). `make release` refuses while it holds a row.
+.PHONY: unmet release
+unmet:
+	@python3 flow/spec/unmet.py --out $(BUILD)/reports/unmet.txt
+release:
+	@python3 flow/spec/unmet.py --out $(BUILD)/reports/unmet.txt --release
 
 # The cost table from the stages recorded so far (`make test` writes and prints it at its end).
 cost:

@@ -21,7 +21,10 @@ import os
 import re
 import sys
 
-LIB = "sky130_sh_sc_12t"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
+
+LIB = spec.load().lib
 TAP = f"{LIB}__tapvpwrvgnd_1"
 UNIT = 0.005  # um per .mag unit (magscale 1 2)
 CHUNK_UM = 400  # row length of one abutment piece (DRC time grows faster than the length)
@@ -99,10 +102,11 @@ def main():
     if len(sys.argv) != 4:
         die("usage: make_arrays.py CELLDIR OUTDIR MAX_TAP_PITCH_UM")
     celldir, outdir, max_um = sys.argv[1], sys.argv[2], float(sys.argv[3])
-    # A cell folder without a .mag is layout-pending (the Makefile's LAYOUT_PENDING_CELLS): make
-    # draws every other cell's .mag before any test runs.
-    names = sorted(d for d in os.listdir(celldir) if d.startswith(LIB + "__")
-                   and os.path.exists(os.path.join(celldir, d, d + ".mag")))
+    # The cells whose layout the spec says is built; a missing .mag fails.
+    try:
+        names = spec.laid_out(celldir)
+    except spec.SpecError as e:
+        die(f"FAIL {e}")
     if TAP not in names:
         die(f"{celldir}: no {TAP}")
     sizes = {n: cell_size(os.path.join(celldir, n, n + ".mag")) for n in names}

@@ -23,15 +23,16 @@ import sys
 
 from hang_guard import MACHINE_FAULT_EXIT
 
-LIB = "sky130_sh_sc_12t"
-BUDGET_MIN, BUDGET_CORES = 60, 2  # the brief: CI within 60 minutes on 2 cores
-# The brief's cells (issue 13 moves this list into spec/) and the next release.
-STYLES = ("", "cs_", "csl_", "cbl_")
-FLOPS = ("dfrtp_1", "dfstp_1", "dfbbp_1")
-BRIEF = (["inv_1", "nand2_1", "buf_2", "tiehi_1", "tielo_1", "tapvpwrvgnd_1", "fill_1", "fill_2",
-          "biasmirror_1"] + [s + g for s in STYLES[1:] for g in ("inv_1", "nand2_1")]
-         + [s + f for s in STYLES for f in FLOPS])
-NEXT = ["<winning style> s" + f for f in FLOPS] + [s + f[:-1] + "2" for s in STYLES for f in FLOPS]
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
+
+SPEC = spec.load()
+LIB = SPEC.lib
+BRIEF = [c.short for c in SPEC.cells if c.release == "brief"]
+NEXT = [c.short for c in SPEC.cells if c.release == "next"]
+# CI's budget: the spec's figure ci_2core_wall (minutes) on 2 cores.
+BUDGET_MIN = next(float(f[2]) for f in SPEC.figures if f[0] == "ci_2core_wall")
+BUDGET_CORES = 2
 # Kinds of stage whose records are per cell (the cell is the last part of the stage name).
 PER_CELL = ("gen", "views", "char", "bench", "png")
 KIND_TITLE = {
@@ -91,9 +92,9 @@ def model_of(name, measured):
     """The measured cell whose cost stands for `name`, and the rule used (None if none)."""
     if name in measured:
         return name, "measured"
-    base = name.replace("<winning style> s", "cs_") if name.startswith("<winning") else name
+    base = "cs_" + name[len("win_s"):] if name.startswith("win_s") else name
     rule = []
-    if name.startswith("<winning"):
+    if name.startswith("win_s"):
         rule.append("scan flop as the CS flop of its function (no scan mux yet: a lower bound)")
     if base.endswith("_2") and base[:-1] + "1" != base:
         base = base[:-1] + "1"
@@ -137,6 +138,9 @@ def main():
             c_make, own, age = proc_times(a.make_pid)
             c_shell = proc_times(a.shell_pid)[0] if a.shell_pid else 0.0
             run_cpu, run_wall = c_make + own + c_shell, age
+            # The totals the unmet list compares with the CI-time figure (flow/spec/unmet.py).
+            with open(os.path.join(a.cost, "run_total.tsv"), "w") as f:
+                f.write(f"{len(os.sched_getaffinity(0))}\t{run_wall:.1f}\t{run_cpu:.1f}\n")
         except (OSError, IndexError, ValueError) as e:
             L.append(f"(whole-run figures unavailable: {e})")
     rec_cpu = sum(r.cpu for r in recs)

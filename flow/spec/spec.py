@@ -52,8 +52,9 @@ class Corner:
 
 
 class Cell:
-    def __init__(self, lib, f, where):
+    def __init__(self, lib, f, where, why=""):
         self.short, self.style, self.function, self.kind, self.release = f[:5]
+        self.why = why  # why the pending views are not built
         self.name = f"{lib}__{self.short}"
         if self.kind not in KINDS:
             raise SpecError(f"{where}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
@@ -79,7 +80,7 @@ class Spec:
         p = os.path.join(d, "corners.txt")
         self.corners = [Corner(r, f"{p}:{i}") for i, r, _ in rows(p, 7)]
         p = os.path.join(d, "cells.txt")
-        self.cells = [Cell(self.lib, r, f"{p}:{i}") for i, r, _ in rows(p, 6)]
+        self.cells = [Cell(self.lib, r, f"{p}:{i}", t) for i, r, t in rows(p, 6, text=True)]
         self.views = {r[0]: r[1].split(",") for _, r, _ in rows(os.path.join(d, "views.txt"), 2)}
         missing = set(VIEWS) - set(self.views)
         if missing:
@@ -111,11 +112,25 @@ class Spec:
         raise SpecError(f"{self.dir}/cells.txt: no cell {name}")
 
 
+def laid_out(celldir, s=None):
+    """Full names of the spec's cells whose layout is built, sorted. Every one must have
+    CELLDIR/<cell>/<cell>.mag: a missing one is a SpecError naming it (never a silent skip)."""
+    s = s or load()
+    names = sorted(c.name for c in s.cells if c.has("mag"))
+    missing = [n for n in names if not os.path.isfile(os.path.join(celldir, n, n + ".mag"))]
+    if missing:
+        raise SpecError(f"{celldir}/{missing[0]}/{missing[0]}.mag: missing, but spec/cells.txt says its "
+                        f"layout is built" + (f" ({len(missing) - 1} more)" if len(missing) > 1 else ""))
+    return names
+
+
 _cached = None
 
 
-def load(root=ROOT):
+def load(root=None):
+    """The spec under ROOT/spec, or under $SH_SPEC_ROOT/spec (a planted copy for a test)."""
     global _cached
+    root = root or os.environ.get("SH_SPEC_ROOT") or ROOT
     if root != ROOT:
         return Spec(root)
     if _cached is None:
@@ -141,7 +156,7 @@ def main(argv):
             pos.append(args[i])
             i += 1
     try:
-        s = load(os.environ.get("SH_SPEC_ROOT", ROOT))
+        s = load()
         if cmd == "lib":
             out = [s.lib]
         elif cmd == "corners":

@@ -9,6 +9,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lefparse  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "spec"))
+import spec  # noqa: E402
 
 
 def main(cells_dir, lef):
@@ -27,7 +29,21 @@ def main(cells_dir, lef):
         print(f"doc_readmes: {cells_dir}: no cell folders")
         return 1
     bad = 0
+    try:
+        s = spec.load()
+        want = sorted(c.name for c in s.cells if c.has("datasheet"))
+    except spec.SpecError as e:
+        print(f"doc_readmes: {e}")
+        return 1
+    for cell in want:
+        if cell not in cells:
+            print(f"doc_readmes: {cells_dir}/{cell}: missing, but spec/cells.txt says its datasheet is built")
+            bad += 1
     for cell in cells:
+        if cell not in want:
+            print(f"doc_readmes: {cells_dir}/{cell}: a cell folder whose datasheet spec/cells.txt does not list")
+            bad += 1
+            continue
         path = os.path.join(cells_dir, cell, "README.md")
         try:
             text = open(path).read()
@@ -39,10 +55,15 @@ def main(cells_dir, lef):
             print(f"doc_readmes: {path}: does not start with the heading '# {cell}'")
             bad += 1
         size = re.search(r"^Size: ([\d.]+) x ([\d.]+) um \((\d+) sites", text, re.M)
-        if cell not in macros:
+        if not s.cell(cell).has("lef"):
             if not re.search(r"^Size: layout pending", text, re.M):
-                print(f"doc_readmes: {path}: no LEF macro for {cell}, but the README does not say 'layout pending'")
+                print(f"doc_readmes: {path}: spec/cells.txt has {cell}'s LEF pending, but the README does not "
+                      "say 'layout pending'")
                 bad += 1
+            continue
+        if cell not in macros:
+            print(f"doc_readmes: {lef}: no MACRO {cell}, but spec/cells.txt says its LEF view is built")
+            bad += 1
             continue
         w, h = macros[cell].size
         if not size:

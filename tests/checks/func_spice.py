@@ -59,6 +59,8 @@ from func_seq import CoverageError, covering_steps  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
 import hang_guard  # noqa: E402
 from ngspice_threads import one_thread  # noqa: E402
@@ -408,9 +410,11 @@ def main():
         jobs, skipped = [], 0
         for i, cell in enumerate(cells, 1):
             cdir_c = os.path.join(cdir, cell.name)
-            if a.schematics and a.pending_only and os.path.isfile(os.path.join(cdir_c, cell.name + ".mag")):
-                print(f"[{i}/{len(cells)}] {cell.name}: SKIP (has a layout: its extraction, tied to this "
-                      "schematic by LVS, is checked by func_spice)", flush=True)
+            # Whether the layout exists is the spec's word, never inferred from a missing file.
+            laid_out = spec.load().cell(cell.name).has("mag")
+            if a.schematics and a.pending_only and laid_out:
+                print(f"[{i}/{len(cells)}] {cell.name}: not run here (has a layout: its extraction, tied to "
+                      "this schematic by LVS, is checked by func_spice)", flush=True)
                 skipped += 1
                 continue
             if a.schematics:
@@ -418,14 +422,14 @@ def main():
             else:
                 default = os.path.join(a.ext, cell.name + ".pex.spice")
             netlist = overrides.get(cell.name, default)
-            if (not os.path.isfile(netlist) and cell.name not in overrides and not a.schematics
-                    and not os.path.isfile(os.path.join(cdir_c, cell.name + ".mag"))):
-                print(f"[{i}/{len(cells)}] {cell.name}: SKIP (layout pending: no "
-                      f"{cell.name}.mag, so no extracted netlist)", flush=True)
+            if not laid_out and cell.name not in overrides and not a.schematics:
+                print(f"[{i}/{len(cells)}] {cell.name}: not run (spec/cells.txt: layout pending, so no "
+                      "extracted netlist; in the unmet list)", flush=True)
                 skipped += 1
                 continue
             if not os.path.isfile(netlist):
-                raise CheckError(f"{netlist}: missing (run make views)")
+                raise CheckError(f"{netlist}: missing, but spec/cells.txt says the layout of "
+                                 f"{cell.name} is built (run make views)")
             ext_pins = read_subckt_pins(netlist, cell.name)
             if sorted(ext_pins) != sorted(cell.pins):
                 raise CheckError(f"{netlist}: pins {' '.join(sorted(ext_pins))} differ from "
@@ -454,7 +458,7 @@ def main():
             for corner in corners:
                 jobs.append((cell, netlist, corner, vecs, expected, ext_pins))
         if not jobs:
-            raise CheckError(f"{cdir}: no cell to check ({skipped} skipped, layout pending)")
+            raise CheckError(f"{cdir}: no cell to check ({skipped} not run: layout pending in the spec)")
         failures = 0
         with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
             mnet = (os.path.join(cdir, MIRROR, MIRROR + ".spice") if a.schematics
@@ -469,11 +473,11 @@ def main():
                 for b in bad:
                     print(f"MISMATCH {cell.name} {corner} {netlist}: {b}", flush=True)
                 failures += bool(bad)
-    except (CheckError, FuncError) as e:
+    except (CheckError, FuncError, spec.SpecError) as e:
         print(f"func_spice: {e}", flush=True)
         return 2
     print(f"func_spice: {len(jobs) - failures}/{len(jobs)} cell-corner runs agree"
-          + (f", {skipped} cell(s) skipped (layout pending)" if skipped else "")
+          + (f", {skipped} cell(s) not run (layout pending in the spec)" if skipped else "")
           + f" ({time.time() - t0:.1f} s)")
     return 1 if failures else 0
 

@@ -14,6 +14,8 @@ import re
 import sys
 
 REPO = os.environ.get("REPO", os.getcwd())
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 LIB = "sky130_sh_sc_12t"
 
 
@@ -78,15 +80,14 @@ def main():
     for name in sorted(set(macros) ^ set(mods)):
         where = lpath if name in macros else vpath
         cdir = os.path.join(REPO, "cells", name)
-        if name in mods and os.path.isdir(cdir) and not os.path.exists(
-                os.path.join(cdir, name + ".mag")):
+        if name in mods and os.path.isdir(cdir) and not spec.load().cell(name).has("lef"):
             always, power, _ = mods[name]
             pins = schematic_pins(os.path.join(cdir, name + ".spice"), name)
             if sorted(always + power) != sorted(pins):
                 bad.append(f"{name}: Verilog ports {' '.join(sorted(always + power))} != "
                            f"schematic pins {' '.join(sorted(pins))} (layout pending)")
             else:
-                print(f"NOTE {name}: in {vpath} only (layout pending, no .mag); ports equal "
+                print(f"NOTE {name}: in {vpath} only (spec/cells.txt: LEF pending); ports equal "
                       "the schematic's")
             continue
         bad.append(f"{name} only in {where}")

@@ -19,6 +19,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lefparse  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "spec"))
+import spec  # noqa: E402
 
 try:
     import klayout.db as db
@@ -186,6 +188,13 @@ def main():
         die(f"{a.lef}: no MACRO")
     gds = {f[:-4] for f in os.listdir(a.gdsdir) if f.endswith(".gds")}
     errs = []
+    try:
+        want = [c.name for c in spec.load().cells if c.has("lef")]
+    except spec.SpecError as e:
+        die(str(e))
+    for n in want:
+        if n not in macros:
+            errs.append(f"{a.lef}: no MACRO {n}, but spec/cells.txt says its LEF view is built")
     for n in sorted(gds - set(macros)):
         errs.append(f"{a.gdsdir}/{n}.gds: no MACRO {n} in {a.lef}")
     names = sorted(macros)

@@ -15,6 +15,9 @@ import os
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "spec"))
+import spec  # noqa: E402
+
 try:
     import klayout.db as db
 except ImportError:
@@ -103,6 +106,14 @@ def main():
             found = sorted(os.path.join(p, f) for f in os.listdir(p) if f.endswith(".gds"))
             if not found:
                 die(f"{p}: no .gds files in this folder")
+            try:
+                want = [c.name for c in spec.load().cells if c.has("mag")]
+            except spec.SpecError as e:
+                die(str(e))
+            lost = [n for n in want if not os.path.isfile(os.path.join(p, n + ".gds"))]
+            if lost:
+                die(f"FAIL {p}/{lost[0]}.gds: missing, but spec/cells.txt says its layout is built"
+                    + (f" ({len(lost) - 1} more)" if len(lost) > 1 else ""))
             ours += found
         else:
             ours.append(p)

@@ -13,12 +13,20 @@ setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 rm -rf "$out"; mkdir -p "$out/gds" "$out/ext"; out=$(cd "$out" && pwd)
 ports() { awk 'tolower($1)==".subckt"{for(i=3;i<=NF;i++) if($i !~ /=/) print $i; exit}' "$1" | sort | tr '\n' ' '; }
 devices() { awk 'tolower($1)==".subckt"{s=1;next} tolower($1)==".ends"{s=0} s && /^[XxMm]/' "$1" | wc -l; }
-fail=0; n=0; cells=$(ls "$celldir"); total=$(echo "$cells" | wc -w)
+# The cells come from the spec: every cell whose layout it says is built must be here.
+cells=$(python3 "$repo/flow/spec/spec.py" cells --with mag --full) || exit 2
+pending=$(python3 "$repo/flow/spec/spec.py" cells --release brief --without mag --full) || exit 2
+fail=0
+for c in $pending; do echo "$c: not checked (spec/cells.txt: layout pending; in the unmet list)"; done
+for d in "$celldir"/*/; do
+  d=$(basename "$d")
+  grep -qw -- "$d" <<<"$cells $pending" || { echo "$d: FAIL a cell folder that spec/cells.txt does not list"; fail=1; }
+done
+n=0; total=$(echo "$cells" | wc -w)
 for c in $cells; do
   n=$((n+1))
   mag="$celldir/$c/$c.mag"; ref="$repo/cells/$c/$c.spice"
-  # No .mag: a layout-pending cell (LAYOUT_PENDING_CELLS); make draws every other cell first.
-  [ -f "$mag" ] || { echo "[$n/$total] $c: SKIP (layout pending: no $c.mag)"; continue; }
+  [ -f "$mag" ] || { echo "[$n/$total] $c: FAIL $mag missing, but spec/cells.txt says its layout is built"; fail=1; continue; }
   [ -f "$ref" ] || { echo "lvs_cells: $ref: hand schematic missing"; fail=1; continue; }
   mkdir -p "$out/scratch/$c"
   ( cd "$out/scratch/$c" && CELL=$c MAG=$mag OUT=$out magic -dnull -noconsole \

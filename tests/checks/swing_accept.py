@@ -32,6 +32,8 @@ from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins, read_swin
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 
 LIB = "sky130_sh_sc_12t"
 MIRROR = LIB + "__biasmirror_1"
@@ -63,7 +65,7 @@ def main():
                 swings[name] = sw
             # Receivers: the laid-out combinational cells (a layout-pending cell, with no .mag and
             # so no extraction, still counts as a driver through its stated swing).
-            if not c.is_sequential and c.inputs and os.path.exists(os.path.join(d, name + ".mag")):
+            if not c.is_sequential and c.inputs and spec.load().cell(name).has("mag"):
                 cells.append(c)
         if not swings:
             raise CheckError(f"{cdir}: no cell states a reduced swing (.swing)")

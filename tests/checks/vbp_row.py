@@ -36,9 +36,12 @@ def main():
     a = ap.parse_args()
     celldir, out = os.path.abspath(a.celldir), os.path.abspath(a.outdir)
     os.makedirs(out, exist_ok=True)
-    # Layout-pending cells (no .mag: LAYOUT_PENDING_CELLS) have nothing to place.
-    cells = sorted(d for d in os.listdir(celldir) if d.startswith(LIB + "__")
-                   and os.path.exists(os.path.join(celldir, d, d + ".mag")))
+    # The cells whose layout the spec says is built (layout-pending ones have nothing to place);
+    # a missing .mag fails.
+    try:
+        cells = ma.spec.laid_out(celldir)
+    except ma.spec.SpecError as e:
+        die(f"FAIL {e}", 1)
     sizes = {c: ma.cell_size(os.path.join(celldir, c, c + ".mag")) for c in cells}
     if MIRROR not in cells:
         die(f"{celldir}/{MIRROR}: missing (a row needs its bias cell)")

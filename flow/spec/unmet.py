@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""The unmet list: every row of the brief (spec/) that this build and this run's checks do not
+meet, one line each with the reason, then `unmet: N`. Computed, never typed: a cell's view counts
+only when its file exists and every check views.txt names for it passed in this run.
+
+usage: unmet.py [--root DIR] [--ctest-xml FILE] [--cost FILE] [--out FILE] [--release]
+
+--root: where spec/, cells/ and lib/ are (default: the repository). --ctest-xml: this run's
+ctest results (JUnit, `ctest --output-junit`; default build/reports/ctest.xml); without it no
+check ran, and nothing that needs one is met. --cost: the run's totals from cost_report.py
+(default build/cost/run_total.tsv), for the CI-time figure. --release: exit 1 ("release
+refused") while the list holds a row. Exit 2 on a malformed spec or results file.
+"""
+import argparse
+import os
+import re
+import sys
+import xml.etree.ElementTree as ET
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402
+
+REPO = spec.ROOT
+
+
+def read(path):
+    try:
+        with open(path, errors="replace") as f:
+            return f.read()
+    except OSError:
+        return None
+
+
+def check_results(path):
+    """{check name: 'passed' | 'failed' | 'not run'} from ctest's JUnit file, or None."""
+    if not os.path.isfile(path):
+        return None
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise spec.SpecError(f"{path}: not a ctest JUnit file ({e})")
+    out = {}
+    for tc in root.iter("testcase"):
+        st = tc.get("status", "")
+        if tc.find("failure") is not None or tc.find("error") is not None or st == "fail":
+            out[tc.get("name")] = "failed"
+        elif tc.find("skipped") is not None or st in ("disabled", "notrun"):
+            out[tc.get("name")] = "not run"
+        else:
+            out[tc.get("name")] = "passed"
+    return out
+
+
+class Views:
+    """Where each view of a cell is looked for."""
+
+    def __init__(self, root, s):
+        self.root, self.s = root, s
+        lib = s.lib
+        self.lef = read(os.path.join(root, "lib", lib + ".lef")) or ""
+        self.cdl = read(os.path.join(root, "lib", lib + ".cdl")) or ""
+        self.verilog = read(os.path.join(root, "lib", lib + ".v")) or ""
+        self.libs = {c.name: read(os.path.join(root, "lib", f"{lib}__{c.name}.lib")) or ""
+                     for c in s.corners_for("char")}
+
+    def missing(self, cell, view):
+        """Why the view does not exist, or None when it does."""
+        d = os.path.join(self.root, "cells", cell.name)
+        n = cell.name
+        if view == "schematic":
+            return None if os.path.isfile(os.path.join(d, n + ".spice")) else f"no cells/{n}/{n}.spice"
+        if view == "mag":
+            return None if os.path.isfile(os.path.join(d, n + ".mag")) else f"no cells/{n}/{n}.mag"
+        if view == "datasheet":
+            return None if os.path.isfile(os.path.join(d, "README.md")) else f"no cells/{n}/README.md"
+        if view == "cdl":
+            return None if re.search(rf"^\.subckt {n}\s", self.cdl, re.M | re.I) else "not in the CDL"
+        if view == "lef":
+            return None if re.search(rf"^MACRO {n}\s*$", self.lef, re.M) else "no LEF MACRO"
+        if view == "liberty":
+            lost = [k for k, t in self.libs.items() if f'cell ("{n}")' not in t]
+            return f"no Liberty cell at {', '.join(lost)}" if lost else None
+        if view == "verilog":
+            m = re.search(rf"^module {n}\b.*?^endmodule", self.verilog, re.M | re.S)
+            if not m:
+                return "no Verilog module"
+            if cell.kind in ("logic", "flop") and "specify" not in m.group(0):
+                return "Verilog module without specify"
+            return None
+        raise spec.SpecError(f"unknown view {view}")
+
+
+def ci_time(path, limit_min):
+    """(measured text, over the limit?) for the 2-core CI figure, from cost_report's totals."""
+    t = read(path)
+    if not t:
+        return "not measured (no cost totals: run make test)", True
+    try:
+        cores, wall, cpu = (float(x) for x in t.split()[:3])
+    except ValueError:
+        raise spec.SpecError(f"{path}: expected `cores wall_s cpu_s`")
+    if cores <= 2:
+        est, how = wall / 60, f"{wall / 60:.1f} min measured on {cores:g} cores"
+    else:  # 2 cores cannot do better than the CPU time shared perfectly
+        est, how = max(cpu / 2, wall) / 60, f"at least {max(cpu / 2, wall) / 60:.1f} min on 2 cores ({cpu / 60:.1f} CPU-min on {cores:g} cores)"
+    return how, est > limit_min
+
+
+def unmet_rows(root, s, results, cost):
+    rows = []
+    ran = results or {}
+
+    def checks_short(names):
+        """The checks of `names` that did not pass in this run, with why."""
+        bad = []
+        for c in names:
+            st = ran.get(c, "not run" if results is not None else "not run (no ctest results)")
+            if c not in ran and results is not None:
+                st = "not built (no such check)"
+            if st != "passed":
+                bad.append(f"{c} {st}")
+        return bad
+
+    views = Views(root, s)
+    known = {c.name for c in s.cells}
+    cdir = os.path.join(root, "cells")
+    for d in sorted(os.listdir(cdir)) if os.path.isdir(cdir) else []:
+        if d not in known:
+            rows.append(f"cell {d}: a cell folder that spec/cells.txt does not list")
+    for c in s.cells:
+        if c.pending == set(spec.VIEWS):
+            rows.append(f"cell {c.short} ({c.release}): not built | {c.why or 'no reason given'}")
+            continue
+        if c.pending:
+            pend = [v for v in spec.VIEWS if v in c.pending]
+            rows.append(f"cell {c.short}: {', '.join(pend)} not built | {c.why or 'no reason given'}")
+        for v in spec.VIEWS:
+            if v in c.pending:
+                continue
+            why = views.missing(c, v)
+            if why:
+                rows.append(f"cell {c.short}: {v} missing ({why}), but spec/cells.txt says it is built")
+                continue
+            bad = checks_short(s.views[v])
+            if bad:
+                rows.append(f"cell {c.short}: {v} not proven: {'; '.join(bad)}")
+    for uid, checks, text in s.usecases:
+        bad = checks_short(checks)
+        if bad:
+            rows.append(f"use case {uid}: not met: {'; '.join(bad)} | {text}")
+    for name, check, text in s.faults:
+        bad = checks_short([check])
+        if bad:
+            rows.append(f"planted fault {name}: {bad[0]} | {text}")
+    for name, op, limit, unit, how, text in s.figures:
+        if how.startswith("measure:"):
+            if how == "measure:ci_2core_wall":
+                got, over = ci_time(cost, float(limit))
+            else:
+                got, over = f"no measurement named {how}", True
+            if over:
+                rows.append(f"figure {name}: {got}, limit {op} {limit} {unit} | {text}")
+            continue
+        bad = checks_short(how.split(","))
+        if bad:
+            rows.append(f"figure {name} ({op} {limit} {unit}): not held: {'; '.join(bad)} | {text}")
+    return rows
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--root", default=REPO)
+    ap.add_argument("--ctest-xml")
+    ap.add_argument("--cost")
+    ap.add_argument("--out")
+    ap.add_argument("--release", action="store_true")
+    a = ap.parse_args()
+    build = os.environ.get("BUILD", os.path.join(REPO, "build"))
+    xml = a.ctest_xml or os.path.join(build, "reports", "ctest.xml")
+    cost = a.cost or os.path.join(build, "cost", "run_total.tsv")
+    try:
+        s = spec.load(os.path.abspath(a.root))
+        results = check_results(xml)
+        rows = unmet_rows(os.path.abspath(a.root), s, results, cost)
+    except spec.SpecError as e:
+        print(f"unmet: {e}", file=sys.stderr)
+        return 2
+    head = [f"# Unmet: what the brief (spec/) asks that this build and run do not meet",
+            f"# checks from {xml}" + ("" if results is not None else " (missing: no check ran)")]
+    text = "\n".join(head + rows + [f"unmet: {len(rows)}"]) + "\n"
+    if a.out:
+        os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+        with open(a.out + ".part", "w") as f:
+            f.write(text)
+        os.replace(a.out + ".part", a.out)
+    sys.stdout.write(text)
+    if a.release and rows:
+        print(f"release refused: the unmet list holds {len(rows)} row(s)")
+        return 1
+    if a.release:
+        print("release: the unmet list is empty")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,6 +13,8 @@ import sys
 
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 LINE = re.compile(r"^(\S+): (\d+) devices, \d+ fingers, (\d+) sites; breaks n/p (\d+)/(\d+) \(Euler bound (\d+)/(\d+)\)")
 
 
@@ -26,6 +28,12 @@ def main():
     if not logs:
         print(f"gen_euler: no generator logs in {BUILD}/gen (run make mag)")
         return 1
+    if not sys.argv[1:]:  # every cell the spec says is laid out has its generator log
+        lost = [c.name for c in spec.load().cells
+                if c.has("mag") and not os.path.isfile(os.path.join(BUILD, "gen", c.name + ".log"))]
+        if lost:
+            print(f"gen_euler: FAIL {BUILD}/gen/{lost[0]}.log: missing, but spec/cells.txt says its layout is built")
+            return 1
     checked = fails = 0
     for log in logs:
         for line in open(log):

@@ -16,6 +16,9 @@ make setup && make          # builds the tool, every cell, every view, the route
 make setup && make test     # all of the above, then every check (ctest); .ci/run runs this
 ```
 
+`make unmet` prints what the brief asks that this build and the last `make test` do not meet (below,
+"What the library promises"); `.ci/run` prints it last. `make release` refuses while it holds a row.
+
 `make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
@@ -47,6 +50,30 @@ What keeps it down:
   and runs one thread (below);
 - planted faults re-run only what they damage;
 - `func_schematics` runs at tt only, and only on the layout-pending cells.
+
+## What the library promises: `spec/` and the unmet list
+
+`spec/` is the brief as data, one file a concept (`spec/README.md`): the library's template figures,
+the corners (section, temperature, VDD, the kit RC rules each is paired with in the block flow, and
+which steps run at each), every cell of the brief and of the next release with its style, function,
+kind and the views not built yet (with why), the checks that prove each view, the use cases, the
+planted faults, the figures with their limits, the block's constraints and the stated swings.
+`flow/spec/spec.py` is its one reader; the Makefile, the C++ tool, the scripts and CMake all ask it.
+
+- **Nothing is skipped silently.** The cell lists of the Makefile and of every check that loops over
+  cells come from `spec/cells.txt`. A cell whose layout the spec says is built but whose `.mag` (or
+  GDS, LEF macro, generator log, datasheet) is missing fails the check, naming it; a pending view is
+  the spec's word, never inferred from a missing file. `spec_mag_removed` plants a removed `.mag` and
+  shows lvs_cells and the array builder fail on it, and pass once a spec copy marks the cell not built.
+- **The unmet list** (`flow/spec/unmet.py`, `make unmet`, `build/reports/unmet.txt`): for every cell,
+  each pending view with why, and each view the spec says is built whose file is missing or one of whose
+  checks (`spec/views.txt`) did not pass in this run (read from ctest's JUnit results,
+  `build/reports/ctest.xml`); every use case, planted fault and figure whose checks did not all pass
+  (a check that does not exist yet is a row: "not built"); the CI time on 2 cores against its 60
+  minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); and cell folders
+  the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
+  (`unmet_release` shows it refuses, allows a planted spec whose every row is met, and refuses again
+  when one check of that spec fails).
 
 ## No result depends on seconds
 
@@ -128,6 +155,7 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
   the script `csl_cbl_check.py` that reproduces its tables at schematic level).
 - `doc/`: generator statistics and the library index.
+- `spec/`: the brief as data (above); `flow/spec/`: its reader and the unmet list.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
 

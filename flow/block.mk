@@ -1,5 +1,6 @@
 # Routed test block: OpenROAD place and route on the library's SITE, Magic merge to GDS,
-# Magic + KLayout DRC, Magic extraction + netgen LVS, summary in build/reports/block.txt.
+# Magic + KLayout DRC, Magic extraction + netgen LVS, timing at every characterised corner with
+# the constraints of spec/block.txt, summary in build/reports/block.txt.
 .PHONY: block
 all: block
 block: $(BUILD)/reports/block.txt
@@ -14,6 +15,13 @@ BLOCK_SITES ?= 60
 BLOCK_SUPPLIES := VPWR=VPWR VGND=VGND VBP=VBP VPB=VPWR VNB=VGND
 TECH_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_STEP := $(BLOCK_SRC)/run_step.sh
+# Timing corners: those with a Liberty file (uses `char`), each with the kit's OpenRCX rules it
+# is paired with in spec/corners.txt; passed to sta.tcl as NAME|LIBERTY|RULES words.
+BLOCK_CORNERS := $(shell python3 flow/spec/spec.py corners --use char)
+BLOCK_RCS := $(shell python3 flow/spec/spec.py corners --use char --field rc)
+BLOCK_LIBERTY := $(BLOCK_CORNERS:%=lib/$(LIB)__%.lib)
+BLOCK_RULES := $(BLOCK_RCS:%=$(PDK_ROOT)/$(PDK)/libs.tech/openlane/rules.openrcx.$(PDK).%.calibre)
+BLOCK_STA_CORNERS := $(join $(BLOCK_CORNERS:%=%|),$(join $(BLOCK_LIBERTY:%=%|),$(BLOCK_RULES)))
 
 $(BLOCK_DIR)/$(BLOCK_TOP).def: $(BLOCK_SRC)/$(BLOCK_TOP).v $(BLOCK_SRC)/block.tcl lib/$(LIB).lef $(SHGEN)
 	@mkdir -p $(BLOCK_DIR)
@@ -57,7 +65,20 @@ $(BLOCK_DIR)/lvs.out: $(BLOCK_DIR)/$(BLOCK_TOP).lvs.spice $(BLOCK_DIR)/$(BLOCK_T
 	  netgen -batch lvs "$(BLOCK_DIR)/$(BLOCK_TOP).lvs.spice $(BLOCK_TOP)" \
 	  "$(BLOCK_DIR)/$(BLOCK_TOP).ref.spice $(BLOCK_TOP)" $(BLOCK_SRC)/lvs_setup.tcl $@
 
-$(BUILD)/reports/block.txt: $(BLOCK_DIR)/drc_magic.rpt $(BLOCK_DIR)/drc_klayout.lyrdb $(BLOCK_DIR)/lvs.out $(BLOCK_SRC)/report.py
+# The SDC the timing reads, from the spec alone.
+$(BLOCK_DIR)/$(BLOCK_TOP).sdc: spec/block.txt $(BLOCK_SRC)/sdc.py flow/spec/spec.py
+	@mkdir -p $(BLOCK_DIR)
+	@python3 $(BLOCK_SRC)/sdc.py $@
+
+# used.json: what OpenROAD reports it used at each corner, with the slacks and rule violations.
+$(BLOCK_DIR)/used.json: $(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_DIR)/$(BLOCK_TOP).sdc $(BLOCK_LIBERTY) $(BLOCK_RULES) \
+  $(BLOCK_SRC)/sta.tcl spec/corners.txt
+	@test -n "$(BLOCK_CORNERS)" || { echo "block: spec/corners.txt gives no corner with a Liberty (uses char)" >&2; exit 1; }
+	@ODB=$(BLOCK_DIR)/$(BLOCK_TOP).odb SDC=$(BLOCK_DIR)/$(BLOCK_TOP).sdc OUT=$(BLOCK_DIR) \
+	  CORNERS="$(BLOCK_STA_CORNERS)" \
+	  $(BLOCK_STEP) sta $(BLOCK_DIR)/sta.log $@ openroad -exit -no_splash $(BLOCK_SRC)/sta.tcl
+
+$(BUILD)/reports/block.txt: $(BLOCK_DIR)/drc_magic.rpt $(BLOCK_DIR)/drc_klayout.lyrdb $(BLOCK_DIR)/lvs.out $(BLOCK_DIR)/used.json $(BLOCK_SRC)/report.py
 	@python3 $(BLOCK_SRC)/report.py $(BLOCK_DIR) $@
 	@cat $@
 

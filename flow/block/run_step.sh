@@ -17,7 +17,7 @@ rc=$?
 end=$(date +%s%N)
 secs=$(awk -v a="$start" -v b="$end" 'BEGIN { printf "%.2f", (b - a) / 1e9 }')
 if [ $rc -ne 0 ] || [ ! -s "$out" ]; then
-  err=$(grep -m1 -E '^(block|merge|drc_magic|extract)\.tcl:.*|v2spice.py:|^Error' "$log" | grep -v ' done (' || true)
+  err=$(grep -m1 -E '^(block|merge|drc_magic|extract|sta)\.tcl:.*|v2spice.py:|^Error' "$log" | grep -v ' done (' || true)
   echo "block: $name failed (exit $rc${err:+: $err}); see $log" >&2
   rm -f "$out"
   exit 1

@@ -407,7 +407,19 @@ expected way.
     stage (exit 75), with no PASS, FAIL, MISMATCH or "caught" verdict and no output file written.
 - **Block (`block_*`).** OpenROAD places and routes a 4-row block of inverters and tie cells, with taps
   and fill, on `unitsh12t`. The merged GDS must pass Magic DRC, the KLayout deck and netgen LVS against the
-  block netlist. The report is `build/reports/block.txt`.
+  block netlist. The block is then timed (`flow/block/sta.tcl`) at every corner with a Liberty file: one
+  OpenSTA scene a corner, with that corner's Liberty and the parasitics OpenRCX extracts with the kit RC
+  rules `spec/corners.txt` pairs it with; the SDC (`build/block/block.sdc`, virtual clock `clk`, IO delays,
+  max transition, capacitance and fanout, early/late derates) is written from `spec/block.txt` by
+  `flow/block/sdc.py`. What OpenROAD reports it used goes to `build/block/used.json` (OpenSTA's
+  `write_sdc`, its units, per corner the Liberty, the P/V/T of its delay calculation, the RC rules file
+  OpenRCX read, the parasitics' annotation), with the worst setup and hold slack and the design-rule
+  violations per corner. The report is `build/reports/block.txt`.
+  - `block_spec`: every key of `spec/block.txt` and every corner's RC pair, Liberty, VDD and temperature
+    equal what `used.json` records; each difference is named. `block_spec_planted`: copies of the spec
+    under `build/planted/block_spec/`, each with one value one step (one unit in its last digit) above or
+    below, an RC pair moved to each neighbouring kit RC corner, must each fail `block_spec` naming that
+    value alone (32 cases; the one real run is compared, nothing is placed or routed again).
 - **Generator (`gen_*`).** The Euler bound (planted fault: diffusion sharing switched off), the bad-input
   cases, and the cut-node faults.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
@@ -429,7 +441,7 @@ All reports are rebuilt under `build/reports/` and never committed:
 - `lowswing_<cell>.md`: each CSL and CBL cell's output levels and static current per held state;
 - `clk2q_tt_025C_1v80.md` and `clk2q_ss_100C_1v60.md`: our extracted flops beside the kit's SPICE and
   its extracted layout;
-- `block.txt`;
+- `block.txt`: the routed block's figures, checks, and per corner its worst slacks and rule violations;
 - `xor.txt`: the closest kit cell for each of our cells;
 - `lef_layout.txt`.
 

@@ -1,6 +1,6 @@
 # spec/: the brief as data
 
-What the library promises, in one place. The Makefile (`flow/spec.mk`), the C++ tool
+What the library promises, in one place. The Makefile, the C++ tool
 (`tool/src/spec/`), the Python flow and checks (`flow/spec/spec.py`) and CMake (`tests/spec.cmake`)
 read these files; nothing else writes a corner name, a cell list or a limit. `make unmet` compares
 them with what the build made and what this run's checks found (`build/reports/unmet.txt`).

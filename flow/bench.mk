@@ -1,16 +1,18 @@
 # Flop timing bench (area bench): clock-to-Q (and SET_B/RESET_B-to-Q) of our flops beside
-# the kit's, one common ngspice bench (flow/bench/clk2q.py), corners tt and ss.
+# the kit's, one common ngspice bench (flow/bench/clk2q.py), at the corners spec/corners.txt
+# marks `bench`.
 #   make clk2q  ->  $(BUILD)/reports/clk2q_<corner>.md and .csv
 # Our flops: every cell whose .func has an `ff` line. DUT: the extraction
 # $(BUILD)/ext/<c>.pex.spice when the cell has a layout (in CELLS), else the hand schematic
 # (flagged 'schematic'); a flop with neither is skipped with a note. Kit: its SPICE netlist
 # (pre-layout) and its own layout extracted with C (build only; nothing copied to the repo).
-BENCH_CORNERS := tt_025C_1v80 ss_100C_1v60
+include flow/spec.mk
+BENCH_CORNERS := $(call spec_corners,bench)
 BENCH_DIR := $(BUILD)/bench
 KIT_SC := sky130_fd_sc_hd
 KIT_SC_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/$(KIT_SC)/spice/$(KIT_SC).spice
 KIT_SC_MAG := $(PDK_ROOT)/$(PDK)/libs.ref/$(KIT_SC)/mag
-BENCH_PY := flow/bench/clk2q.py flow/func/cellfunc.py flow/bench.mk
+BENCH_PY := flow/bench/clk2q.py flow/func/cellfunc.py flow/bench.mk spec/corners.txt
 FLOPS := $(sort $(foreach f,$(shell grep -l '^[[:space:]]*ff[[:space:]]' cells/$(LIB)__*/*.func 2>/dev/null),$(notdir $(patsubst %/,%,$(dir $(f))))))
 KIT_SUBCKTS := $(shell grep -o '^\.subckt $(KIT_SC)__[^ ]*' $(KIT_SC_SPICE) 2>/dev/null | cut -d' ' -f2)
 # The kit cell of the same function: our name after '__' without a style prefix (cs_, csl_, cbl_).
@@ -22,8 +24,9 @@ bench_src = $(if $(filter $(1),$(CELLS)),extracted,schematic)
 # as in a row.
 MIRROR_CELL := $(LIB)__biasmirror_1
 bench_vbp = $(if $(shell grep -lE '^X\S+ \S+ VBP ' cells/$(1)/$(1).spice 2>/dev/null),--vbp cell=$(BUILD)/ext/$(MIRROR_CELL).pex.spice:$(MIRROR_CELL))
-# A reduced-swing flop (a .swing file: CS, CSL, CBL) has bias-limited rising edges: 20 ns cycle.
-bench_step = $(if $(wildcard cells/$(1)/$(1).swing),--step 20)
+# A reduced-swing flop (rows in spec/swings.txt: CS, CSL, CBL) has bias-limited rising edges:
+# 20 ns cycle.
+bench_step = $(if $(filter $(1),$(SPEC_SWING_CELLS)),--step 20)
 bench_vbp_dep = $(if $(call bench_vbp,$(1)),$(BUILD)/ext/$(MIRROR_CELL).pex.spice)
 
 .PHONY: clk2q
@@ -32,7 +35,8 @@ all: clk2q
 
 # $(1) corner, $(2) our flop (only flops with a netlist; the others get a note in the report)
 define BENCH_OURS
-$(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(2).func) $(BENCH_PY) $(call bench_vbp_dep,$(2))
+$(BENCH_DIR)/$(1)/ours/$(2).csv: $(call bench_net,$(2)) $(wildcard cells/$(2)/$(2).func) $(BENCH_PY) $(call bench_vbp_dep,$(2)) \
+    spec/swings.txt
 	@mkdir -p $$(@D)
 	@rm -f $$(basename $$@).skip
 	$(COST) bench/$(1)/$(2) -- python3 flow/bench/clk2q.py --netlist $$< --cell $(2) --corner $(1) \

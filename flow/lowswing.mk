@@ -13,13 +13,14 @@ endef
 $(foreach f,$(LS_FAMILIES),$(foreach g,$(LS_FLOPS),$(eval $(call LS_FLOP,$(f),$(g)))))
 
 # Operating points of every CSL and CBL cell with a layout, on its extraction (output levels and the cell's own
-# static current in every held state, tt/ss/ff), for the datasheets and the issue's figures.
+# static current in every held state, at the corners spec/corners.txt marks `ops`), for the datasheets
+# and the issue's figures.
 LS_CELLS := $(patsubst $(LIB)__%,%,$(filter $(foreach f,$(LS_FAMILIES),$(LIB)__$(f)_%),$(CELLS)))
 LS_REPORTS := $(LS_CELLS:%=$(BUILD)/reports/lowswing_%.md)
 all: $(LS_REPORTS)
 define LS_REPORT
 $(BUILD)/reports/lowswing_$(1).md: $(BUILD)/ext/$(LIB)__$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
-    cells/$(LIB)__$(1)/$(LIB)__$(1).func flow/lowswing/operating_points.py
+    cells/$(LIB)__$(1)/$(LIB)__$(1).func flow/lowswing/operating_points.py spec/corners.txt
 	@mkdir -p $$(@D)
 	$(COST) report/lowswing_$(1) -- python3 flow/lowswing/operating_points.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice cells/$(LIB)__$(1) \
 	  --report $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }

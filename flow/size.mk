@@ -1,7 +1,7 @@
-# CS-CMOS sizing: shsize extracts VT of M1/M2 at tt/ss/ff, sizes M3/M4/M5 so that the static
-# Vx sits on |VT1| + VT2 at each diode's binding corner, and writes a report per gate plus
-# the library cell's schematic cells/<cell>/<cell>.spice from the hand-written topology
-# study/cs/<gate>.spice (committed; generated_files_equal checks it).
+# CS-CMOS sizing: shsize extracts VT of M1/M2 at the corners spec/corners.txt marks `sizing`,
+# sizes M3/M4/M5 so that the static Vx sits on |VT1| + VT2 at each diode's binding corner, and
+# writes a report per gate plus the library cell's schematic cells/<cell>/<cell>.spice from the
+# hand-written topology study/cs/<gate>.spice (committed; generated_files_equal checks it).
 SHSIZE := $(BUILD)/tool/shsize
 CS_GATES := cs_inv_1 cs_nand2_1
 CS_MIRROR := cells/$(LIB)__biasmirror_1/$(LIB)__biasmirror_1.spice
@@ -16,7 +16,7 @@ $(SHSIZE): $(SHGEN)
 	@touch $@
 
 define CS_SIZE
-$(BUILD)/reports/size_$(1).md cells/$(LIB)__$(1)/$(LIB)__$(1).spice &: study/cs/$(1).spice $(CS_MIRROR) $(SHSIZE)
+$(BUILD)/reports/size_$(1).md cells/$(LIB)__$(1)/$(LIB)__$(1).spice &: study/cs/$(1).spice $(CS_MIRROR) $(SHSIZE) spec/corners.txt
 	@mkdir -p $(BUILD)/reports $(BUILD)/size/$(1) cells/$(LIB)__$(1)
 	$(COST) size/$(1) -- $(SHSIZE) --mirror $(CS_MIRROR) --work $(BUILD)/size/$(1) --report $(BUILD)/reports/size_$(1).md \
 	  --sized cells/$(LIB)__$(1)/$(LIB)__$(1).spice --name $(LIB)__$(1) $$<
@@ -41,7 +41,7 @@ CS_FLOP_REPORTS := $(CS_FLOPS:%=$(BUILD)/reports/cs_flop_cs_%.md)
 all: $(CS_FLOP_REPORTS)
 define CS_FLOP_REPORT
 $(BUILD)/reports/cs_flop_cs_$(1).md: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
-    $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md flow/cs/flop_vx.py
+    $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md flow/cs/flop_vx.py spec/corners.txt
 	@mkdir -p $$(@D)
 	$(COST) report/cs_flop_$(1) -- python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
 	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $$@ >$$@.log 2>&1 \

@@ -1,8 +1,9 @@
 # Characterisation / Liberty checks (area char).
-set(CHAR_LIBS
-  lib/sky130_sh_sc_12t__tt_025C_1v80.lib
-  lib/sky130_sh_sc_12t__ss_100C_1v60.lib
-  lib/sky130_sh_sc_12t__ff_n40C_1v95.lib)
+# The Liberty files: one per corner spec/corners.txt marks `char`.
+include(${CMAKE_CURRENT_LIST_DIR}/spec.cmake)
+sh_spec(CHAR_CORNERS corners --use char)
+list(TRANSFORM CHAR_CORNERS PREPEND lib/${SPEC_LIB}__ OUTPUT_VARIABLE CHAR_LIBS)
+list(TRANSFORM CHAR_LIBS APPEND .lib)
 # OpenSTA reads each file and times a chain of library cells.
 sh_check(char_sta python3 tests/checks/char_sta.py ${CHAR_LIBS})
 sh_check(char_sta_planted bash tests/checks/char_sta_planted.sh)

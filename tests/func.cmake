@@ -1,5 +1,6 @@
 # func: behavioural Verilog (lib/sky130_sh_sc_12t.v) and its agreement with the layout.
 set(C ${CMAKE_CURRENT_SOURCE_DIR}/checks)
+include(${CMAKE_CURRENT_LIST_DIR}/spec.cmake)  # the typical corner's section (SPEC_TYPICAL_SECTION)
 sh_check(func_verilog_fresh bash ${C}/func_verilog_fresh.sh)
 sh_check(func_verilog_ports python3 ${C}/func_verilog_ports.py)
 sh_check(func_spice python3 ${C}/func_spice.py)
@@ -15,7 +16,8 @@ sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
 # layout-pending cells).
 # Only the layout-pending cells: a cell with a layout is tied to its schematic by LVS, and its
 # extraction is checked at tt and ss by func_spice.
-sh_check(func_schematics python3 ${C}/func_spice.py --schematics --pending-only --corners tt --out ${BUILD}/func_schematics)
+sh_check(func_schematics python3 ${C}/func_spice.py --schematics --pending-only --corners ${SPEC_TYPICAL_SECTION}
+  --out ${BUILD}/func_schematics)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)
 # CS-CMOS: the extracted cs_dfbbp_1 (VBP from an extracted biasmirror_1) with SET_B and RESET_B swapped.

@@ -12,7 +12,8 @@ sh_check(size_mirror python3 tests/checks/size_mirror.py ${X}__biasmirror_1.pex.
 sh_check(size_mirror_planted bash tests/checks/size_mirror_planted.sh)
 # Removing the only contact of an M5 gate finger must fail LVS.
 sh_check(gen_no_vbp_contact tests/checks/gen_no_vbp_contact.sh cs_inv_1)
-# Reduced-swing outputs (cells with a .swing) are accepted by every logic input of the library.
+# Reduced-swing outputs (cells with rows in spec/swings.txt) are accepted by every logic input of
+# the library. Planted: a copy of spec/ (SH_SPEC_ROOT) states a VOH of 0.75 V for cs_inv_1.
 sh_check(swing_accept python3 tests/checks/swing_accept.py)
 sh_check(swing_accept_planted bash tests/checks/swing_accept_planted.sh)
 # A row of every cell (one biasmirror_1, taps and fill in the middle): the VBP track is one net

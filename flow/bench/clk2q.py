@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Flop timing bench: one subckt (ours or the kit's), one corner, one common ngspice bench.
 
-  clk2q.py --netlist FILE --cell NAME --corner tt_025C_1v80 --out RESULT.csv
+  clk2q.py --netlist FILE --cell NAME --corner CORNER --out RESULT.csv
            [--source extracted|schematic|kit] [--func CELL_DIR] [--vbp SPEC]
            [--slew 0.1] [--loads 5,15] [--step 5] [--work DIR] [--plant-clock-shift NS]
 
@@ -29,8 +29,9 @@ the .subckt pin order does not matter. Any other pin is an error.
                         pin fed the current the bias cell's schematic states (mirror-iref).
 The VBP voltage reached is reported (column vbp_v).
 
-Corners: NAME like tt_025C_1v80 = model section tt, 25 C, 1.80 V (n40C = -40 C); models
-$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
+Corners: a corner of spec/corners.txt (its model section, temperature and VDD), else a name
+in the kit's scheme SECTION_TEMPC_VvVV (section, temperature in C with `n` for minus, VDD with
+`v` for the point); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
 
 --plant-clock-shift NS (test use only): the DUT's clock edges come NS later than the
 reference clock the measurement triggers on, i.e. a bench whose clock edge is misplaced.
@@ -54,6 +55,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
 import hang_guard  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
 from ngspice_threads import one_thread  # noqa: E402
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
@@ -80,9 +83,16 @@ class DutError(Exception):
 
 
 def parse_corner(name):
+    """(section, temperature, VDD): the spec's corner of that name, else read from the name."""
+    try:
+        k = next((c for c in spec.load().corners if c.name == name), None)
+    except spec.SpecError as e:
+        raise BenchError(str(e))
+    if k:
+        return k.section, k.temp, k.vdd
     m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
     if not m:
-        raise BenchError(f"corner {name!r}: expected SECTION_TEMPC_VvVV, e.g. tt_025C_1v80")
+        raise BenchError(f"corner {name!r}: not in spec/corners.txt nor of the form SECTION_TEMPC_VvVV")
     temp = -int(m.group(3)) if m.group(2) else int(m.group(3))
     return m.group(1), float(temp), float(f"{m.group(4)}.{m.group(5)}")
 
@@ -215,8 +225,8 @@ def schedule(r):
 
 
 def out_high(a, outs, vdd):
-    """High level of each output: VDD, or the VOH stated in the cell's .swing at this corner
-    (reduced-swing CS-CMOS outputs). Output slews are 20-80 % of it."""
+    """High level of each output: VDD, or the VOH spec/swings.txt states for the cell at this
+    corner (reduced-swing outputs). Output slews are 20-80 % of it."""
     try:
         sw = cellfunc.read_swing(a.func, outs) if a.func else None
     except cellfunc.FuncError as e:

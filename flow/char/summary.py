@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Short characterisation report: a cell's delay at the middle point of its tt tables,
-next to the kit cell's delay interpolated at the same slew/load.
-usage: summary.py OUT.txt OUR.lib CELL KIT.lib KITCELL"""
+"""Short characterisation report: a cell's delay at the middle point of its tables at the
+typical corner (spec/corners.txt), next to the kit cell's delay interpolated at the same slew/load.
+usage: summary.py OUT.txt OUR.lib CELL KIT.lib KITCELL   (both Liberty files of that corner)"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import liberty  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
 
 
 def delays(lib, cell, slew=None, load=None):
@@ -29,12 +31,13 @@ def main():
         return 2
     out, ours, cell, kit, kcell = sys.argv[1:]
     try:
+        corner = spec.load().typical().name
         arc, slew, load, r, f = delays(liberty.parse(ours), cell)
         karc, _, _, kr, kf = delays(liberty.parse(kit), kcell, slew, load)
-    except liberty.LibertyError as e:
+    except (liberty.LibertyError, spec.SpecError) as e:
         print(f"summary: {e}", file=sys.stderr)
         return 1
-    text = (f"Characterisation summary (tt_025C_1v80), middle table point: input slew {slew:g} ns, load {load:g} pF\n"
+    text = (f"Characterisation summary ({corner}), middle table point: input slew {slew:g} ns, load {load:g} pF\n"
             f"{cell} {arc}: cell_rise {r * 1000:.1f} ps, cell_fall {f * 1000:.1f} ps, mean {(r + f) * 500:.1f} ps"
             f"  [{os.path.basename(ours)}]\n"
             f"{kcell} {karc}: cell_rise {kr * 1000:.1f} ps, cell_fall {kf * 1000:.1f} ps, mean {(kr + kf) * 500:.1f} ps"

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Static Vx of every gate inside a CS-CMOS flop (extracted) at tt and ss, against the bands
-that shsize predicted for the CS inverter and NAND2 (build/reports/size_cs_*.md) and the
-condition Vx <= |VT1| + VT2 (+10 mV).
+"""Static Vx of every gate inside a CS-CMOS flop (extracted) at the corners spec/corners.txt marks
+`vx`, against the bands that shsize predicted for the CS inverter and NAND2
+(build/reports/size_cs_*.md) and the condition Vx <= |VT1| + VT2 (+10 mV).
 
 The gates are found in the netlist itself: each node X is the drain of pfets gated by VBP
 (M5 and its fingers); the gate's output N is the gate of the pfet from X to VGND (M3); the
@@ -21,8 +21,9 @@ import tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
 from ngspice_threads import one_thread  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
 
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010
 HOLD = 20e-9
 MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
@@ -137,11 +138,16 @@ def main():
             ("capture 0, CLK high", {"CLK": 1, "D": 0, "RESET_B": 1, "SET_B": 1}),
             ("capture 0, CLK low", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 1})]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    try:
+        corners = spec.load().corners_for("vx")
+    except spec.SpecError as e:
+        die(str(e))
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         one_thread(tmp)
-        for cname, (sec, temp, vdd) in CORNERS.items():
-            d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp}", mt, ft,
+        for pvt in corners:
+            cname, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
+            d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp:g}", mt, ft,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
                  "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
                                     "VPWR": "vdd"}[p] for p in mports) + f" {mname}"]

@@ -21,6 +21,10 @@ empty model.
 """
 import os
 import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
+import spec  # noqa: E402
 
 # Supply and bias pins: never logic inputs; the Verilog lists them under USE_POWER_PINS
 # in this order (the kit's order, VBP appended).
@@ -316,26 +320,21 @@ def uses_vbp(cell_dir):
     return any(f and f[0][0] in "xXmM" and "VBP" in f[1:5] for f in (ln.split() for ln in lines))
 
 
-def read_swing(cell_dir, outputs, path=None):
-    """The stated output swing of a reduced-swing cell, cells/<c>/<c>.swing (lines
-    `CORNER PIN VOL_MAX VOH_MIN`, volts): {corner: {pin: (vol_max, voh_min)}}, or None when
-    the cell has no .swing (full swing). `path` overrides the file (test-only)."""
+def read_swing(cell_dir, outputs):
+    """The stated output swing of a reduced-swing cell, its rows in spec/swings.txt (a planted
+    copy's under $SH_SPEC_ROOT): {corner: {pin: (vol_max, voh_min)}} in volts, or None for a
+    full-swing cell (no rows)."""
     name = os.path.basename(os.path.normpath(cell_dir))
-    path = path or os.path.join(cell_dir, name + ".swing")
-    if not os.path.exists(path):
-        return None
+    try:
+        rows = spec.load().swing(name)
+    except spec.SpecError as e:
+        raise FuncError(str(e))
     sw = {}
-    for n, ln in enumerate(open(path), 1):
-        f = ln.split("#", 1)[0].split()
-        if not f:
-            continue
-        try:
-            if len(f) != 4 or f[1] not in outputs:
-                raise ValueError
-            sw.setdefault(f[0], {})[f[1]] = (float(f[2]), float(f[3]))
-        except ValueError:
-            raise FuncError(f"{path}:{n}: expected 'CORNER OUTPUT_PIN VOL_MAX VOH_MIN'")
-    return sw
+    for w in rows:
+        if w.pin not in outputs:
+            raise FuncError(f"{w.where}: {w.pin} is not an output of {name} ({', '.join(outputs)})")
+        sw.setdefault(w.corner, {})[w.pin] = (w.vol_max, w.voh_min)
+    return sw or None
 
 
 MIRROR = "sky130_sh_sc_12t__biasmirror_1"  # the row bias cell

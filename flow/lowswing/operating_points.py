@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Static operating points of a CSL or CBL cell (extracted) at tt, ss and ff, for its datasheet
-and the issue's figures: the output levels and the cell's own supply current in every held
-state.
+"""Static operating points of a CSL or CBL cell (extracted) at the corners spec/corners.txt marks
+`ops`, for its datasheet and the issue's figures: the output levels and the cell's own supply
+current in every held state.
 
 The cell is biased as in a row: VBP from an extracted biasmirror_1 fed the IREF its schematic
 states (a CBL cell does not use VBP; the mirror is there all the same). The cell has its own
@@ -26,11 +26,11 @@ from ngspice_threads import one_thread  # noqa: E402
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
 import kitmodels  # noqa: E402
+import spec  # noqa: E402
 from cellfunc import FuncError, load_cell, mirror_iref  # noqa: E402
 
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60),
-           "ff_n40C_1v95": ("ff", -40, 1.95)}
 HOLD = 20e-9
 CLOAD = "5f"
 
@@ -80,7 +80,8 @@ def main():
     try:
         cell = load_cell(cdir)
         iref = mirror_iref(os.path.join(REPO, "cells"))
-    except FuncError as e:
+        corners = spec.load().corners_for("ops")
+    except (FuncError, spec.SpecError) as e:
         die(str(e))
     ct, mt = read(net), read(mir)
     cname, ports = subckt(net, ct)
@@ -90,12 +91,13 @@ def main():
     rows, data = [], []
     with tempfile.TemporaryDirectory() as tmp:
         one_thread(tmp)
-        for corner, (sec, temp, vdd) in CORNERS.items():
+        for pvt in corners:
+            corner, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
             try:
                 models = kitmodels.fet_models(sec)
             except (OSError, ValueError) as e:
                 die(str(e))
-            d = [f"* operating points {cname} {corner}", *models, f".temp {temp}", mt, ct,
+            d = [f"* operating points {cname} {corner}", *models, f".temp {temp:g}", mt, ct,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
                  "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
                                     "VPWR": "vdd"}[p] for p in mports) + f" {mname}",

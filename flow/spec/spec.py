@@ -7,6 +7,7 @@ usage: spec.py lib
        spec.py cells [--release R] [--kind K] [--with VIEW] [--without VIEW] [--full]
        spec.py cell NAME FIELD
        spec.py block KEY
+       spec.py swings [--full]        the reduced-swing cells (rows in swings.txt)
 Each command prints its answer on one line, names separated by spaces. A malformed spec file
 gives one line naming the file, the line and the cause, and exit 2.
 """
@@ -51,6 +52,21 @@ class Corner:
         self.rc, self.role, self.uses = f[4], f[5], set(f[6].split(","))
 
 
+class Swing:
+    """A reduced-swing cell's stated output levels on one pin at one corner (volts). `text` keeps
+    the two figures as written, for the datasheets."""
+    def __init__(self, f, where):
+        self.cell, self.corner, self.pin = f[:3]
+        self.where = where
+        try:
+            self.vol_max, self.voh_min = float(f[3]), float(f[4])
+        except ValueError:
+            raise SpecError(f"{where}: vol_max and voh_min must be numbers")
+        if self.vol_max >= self.voh_min:
+            raise SpecError(f"{where}: vol_max {f[3]} is not below voh_min {f[4]}")
+        self.text = (f[3], f[4])
+
+
 class Cell:
     def __init__(self, lib, f, where):
         self.short, self.style, self.function, self.kind, self.release = f[:5]
@@ -88,8 +104,25 @@ class Spec:
         self.faults = [(r[0], r[1], t) for _, r, t in rows(os.path.join(d, "faults.txt"), 2, text=True)]
         self.figures = [(r[0], r[1], r[2], r[3], r[4], t) for _, r, t in rows(os.path.join(d, "figures.txt"), 5, text=True)]
         self.block = {r[0]: (r[1], r[2]) for _, r, _ in rows(os.path.join(d, "block.txt"), 3, text=True)}
+        p = os.path.join(d, "swings.txt")
+        self.swings, seen = [], set()
+        corners, cells = {c.name for c in self.corners}, {c.short for c in self.cells}
+        for i, r, _ in rows(p, 5):
+            w = Swing(r, f"{p}:{i}")
+            if w.corner not in corners:
+                raise SpecError(f"{p}:{i}: corner {w.corner} is not in corners.txt")
+            if w.cell not in cells:
+                raise SpecError(f"{p}:{i}: cell {w.cell} is not in cells.txt")
+            if (w.cell, w.corner, w.pin) in seen:
+                raise SpecError(f"{p}:{i}: a second row for {w.cell} {w.pin} at {w.corner}")
+            seen.add((w.cell, w.corner, w.pin))
+            self.swings.append(w)
 
     def corners_for(self, use=None, role=None):
+        # A step no corner names is a misspelling (it would select no corner at all).
+        uses = set().union(*(c.uses for c in self.corners))
+        if use is not None and use not in uses:
+            raise SpecError(f"{self.dir}/corners.txt: no corner is used by {use!r} (uses: {', '.join(sorted(uses))})")
         return [c for c in self.corners if (use is None or use in c.uses) and (role is None or c.role == role)]
 
     def typical(self):
@@ -104,6 +137,15 @@ class Spec:
                 return c
         raise SpecError(f"{self.dir}/corners.txt: no corner {name}")
 
+    def swing_cells(self):
+        """The reduced-swing cells (short names), in the order of swings.txt."""
+        return list(dict.fromkeys(w.cell for w in self.swings))
+
+    def swing(self, name):
+        """A cell's stated swing rows (full or short name), in file order; [] for a full-swing cell."""
+        short = name[len(self.lib) + 2:] if name.startswith(self.lib + "__") else name
+        return [w for w in self.swings if w.cell == short]
+
     def cell(self, name):
         for c in self.cells:
             if name in (c.name, c.short):
@@ -114,8 +156,10 @@ class Spec:
 _cached = None
 
 
-def load(root=ROOT):
+def load(root=None):
+    """The spec under `root`, else under $SH_SPEC_ROOT (a planted copy), else this repository's."""
     global _cached
+    root = root or os.environ.get("SH_SPEC_ROOT") or ROOT
     if root != ROOT:
         return Spec(root)
     if _cached is None:
@@ -141,7 +185,7 @@ def main(argv):
             pos.append(args[i])
             i += 1
     try:
-        s = load(os.environ.get("SH_SPEC_ROOT", ROOT))
+        s = load()
         if cmd == "lib":
             out = [s.lib]
         elif cmd == "corners":
@@ -159,6 +203,8 @@ def main(argv):
             if v is None:
                 raise SpecError(f"no field {pos[1]} for a cell")
             out = [",".join(sorted(v)) if isinstance(v, set) else str(v)]
+        elif cmd == "swings":
+            out = [f"{s.lib}__{c}" if opts.get("full") else c for c in s.swing_cells()]
         elif cmd == "block" and len(pos) == 1:
             if pos[0] not in s.block:
                 raise SpecError(f"{s.dir}/block.txt: no key {pos[0]}")

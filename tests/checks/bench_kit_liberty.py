@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Validates the flop timing bench (flow/bench/clk2q.py) against an independent reference:
-the kit's own Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib). The bench runs on kit flops at
-tt with the kit's layout extracted with C ($BUILD/bench/kitext/<cell>.pex.spice, built by
-`make clk2q`), and every arc it measures (CLK->Q rise/fall, RESET_B/SET_B->Q, Q_N) must lie
-within 25 % of the Liberty table interpolated (bilinear, as STA does) at the bench's slew
-and loads. The Liberty is post-layout, hence the extracted netlist: the kit's pre-layout
+the kit's own Liberty of the typical corner (spec/corners.txt; the kit names its Liberty files
+by the same corners). The bench runs on kit flops at that corner with the kit's layout extracted
+with C ($BUILD/bench/kitext/<cell>.pex.spice, built by `make clk2q`), and every arc it measures
+(CLK->Q rise/fall, RESET_B/SET_B->Q, Q_N) must lie within 25 % of the Liberty table interpolated
+(bilinear, as STA does) at the bench's slew and loads. The Liberty is post-layout, hence the extracted netlist: the kit's pre-layout
 SPICE netlist is far faster than its Liberty for flops (see build/reports/clk2q_*.md).
 
   bench_kit_liberty.py [--cells dfrtp_1,...] [--tag NAME] [--plant-clock-shift NS]
@@ -26,9 +26,15 @@ sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 import liberty  # noqa: E402
 sys.path.insert(0, os.path.join(REPO, "flow", "machine"))
 from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 
 KIT = "sky130_fd_sc_hd"
-CORNER = "tt_025C_1v80"
+try:
+    CORNER = spec.load().typical().name
+except spec.SpecError as e:
+    print(f"bench_kit_liberty: error: {e}")
+    sys.exit(2)
 WINDOW = 0.25
 
 

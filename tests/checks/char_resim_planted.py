@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Planted faults for char_resim, each on a copy of the tt Liberty file (in $BUILD) that
-must fail the re-simulation check:
+"""Planted faults for char_resim, each on a copy of the typical corner's Liberty file (in $BUILD)
+that must fail the re-simulation check:
   halved_delay   the first combinational cell_rise table, every value halved;
   halved_clk2q   a flop's CLK->Q cell_rise table, every value halved;
   early_setup    a flop's setup tables lowered by 0.1 ns (optimistic setup)."""
@@ -11,8 +11,13 @@ import sys
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
 from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "spec"))
+import spec  # noqa: E402
 
-src = "lib/sky130_sh_sc_12t__tt_025C_1v80.lib"
+try:
+    src = f"lib/sky130_sh_sc_12t__{spec.load().typical().name}.lib"
+except spec.SpecError as e:
+    sys.exit(f"char_resim_planted: {e}")
 FLOP = "sky130_sh_sc_12t__dfrtp_1"
 dst_dir = os.path.join(os.environ.get("BUILD", "build"), "char_planted")
 NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"

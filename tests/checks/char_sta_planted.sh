@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Planted faults for char_sta, on copies of the tt Liberty file in $BUILD: (1) cut off in
+# Planted faults for char_sta, on copies of the typical corner's Liberty file in $BUILD: (1) cut off in
 # the middle (as a crashed writer would leave it), (2) well-formed text whose tables
 # name a template that does not exist (only OpenSTA notices). Each must fail the check.
 set -u
-src="lib/sky130_sh_sc_12t__tt_025C_1v80.lib"
+typ=$(python3 flow/spec/spec.py corners --role typical) || exit 1
+src="lib/sky130_sh_sc_12t__$typ.lib"
 dir="$BUILD/char_planted"
 mkdir -p "$dir"
 [ -f "$src" ] || { echo "char_sta_planted: $src missing"; exit 1; }

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Planted fault for char_yosys: a copy of the tt Liberty file whose flops lost their ff
+# Planted fault for char_yosys: a copy of the typical corner's Liberty file whose flops lost their ff
 # group (as a writer that dropped sequential data would leave it) must fail the check:
 # Yosys then has no flop to map the design's registers to.
 set -u
-src="${CHAR_YOSYS_SRC:-lib/sky130_sh_sc_12t__tt_025C_1v80.lib}"
+typ=$(python3 flow/spec/spec.py corners --role typical) || exit 1
+src="${CHAR_YOSYS_SRC:-lib/sky130_sh_sc_12t__$typ.lib}"
 dir="$BUILD/char_planted"
 mkdir -p "$dir"
 [ -f "$src" ] || { echo "char_yosys_planted: $src missing"; exit 1; }

@@ -38,6 +38,8 @@ INV = f"{LIB}__inv_1"
 CHECKS = os.path.join(REPO, "tests", "checks")
 sys.path.insert(0, os.path.join(REPO, "flow", "machine"))
 from hang_guard import MACHINE_FAULT_EXIT  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 
 
 def die(msg):
@@ -51,6 +53,13 @@ def read(path):
             return f.read()
     except OSError as e:
         die(f"{path}: cannot read ({e.strerror})")
+
+
+def typical_section():
+    try:
+        return spec.load().typical().section
+    except spec.SpecError as e:
+        die(str(e))
 
 
 def write(path, text):
@@ -187,8 +196,9 @@ def main():
         src = dut_netlist(cell)
         bad = os.path.join(d, os.path.basename(src))
         write(bad, swap_nets(read(src), src, a, b))
-        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"),
-                       "--cells", short, "--corners", "tt", "--out", os.path.join(d, "run"),
+        # One corner is enough to catch a swap: the typical one (func_spice names corners by section).
+        rc, out = run([sys.executable, os.path.join(CHECKS, "func_spice.py"), "--cells", short,
+                       "--corners", typical_section(), "--out", os.path.join(d, "run"),
                        "--netlist", f"{short}={bad}"])
         want = f"MISMATCH {cell}"
     elif kind == "ports":

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Functional agreement: the Magic-extracted netlist with parasitic C
 (build/ext/<cell>.pex.spice), simulated in ngspice, must give the outputs the behavioural
-Verilog model gives (Icarus), for the same input vectors, at corners tt and ss.
+Verilog model gives (Icarus), for the same input vectors, at the corners spec/corners.txt
+marks `func`.
 
 Per logic cell (a cell with a .func file):
   * Cells with inputs: a seeded random vector file (every input combination in shuffled
@@ -9,8 +10,8 @@ Per logic cell (a cell with a .func file):
     build/func/<cell>/vectors.txt. Icarus runs the Verilog model on it twice (without and
     with USE_POWER_PINS, supplies tied 1/0; both must agree) to give the expected outputs.
     ngspice drives the same vectors as PWL sources (period 2 ns; for a cell biased from VBP
-    or of reduced swing (a .swing file) 10 ns, or 20 ns for a flop; 100 ps edges), each output
-    loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
+    or of reduced swing (rows in spec/swings.txt) 10 ns, or 20 ns for a flop; 100 ps edges),
+    each output loaded with 5 fF, and samples the outputs 10 ps before the end of each period.
     Logic levels: v >= 0.8*VDD is 1, v <= 0.2*VDD is 0, anything between is X (a failure).
   * Sequential cells (an `ff` line in the .func): 48 seeded random steps (func_seq.py), redrawn
     until the model's outputs show capture of 0 and of 1, assertion of each asynchronous
@@ -21,12 +22,12 @@ Per logic cell (a cell with a .func file):
   * Cells without inputs (tie cells): Icarus gives the constant; ngspice .op with a load
     current of 0 and of 10 uA on each output (drawn out of a 1 output, pushed into a 0
     output). Limits: a 1 output >= 0.95*VDD, a 0 output <= 0.05*VDD, at both loads.
-Corners: tt = 1.80 V, 25 C; ss = 1.60 V, 100 C; models
-$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>. VPWR=VPB=VDD,
+Corners (--corners, by model section): VDD and temperature from spec/corners.txt; models
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <section>. VPWR=VPB=VDD,
 VGND=VNB=0, VBP = 0.5*VDD (a level distinct from both rails, so a VBP short would show).
 A cell biased from VBP (a device terminal on VBP: the low-noise families) gets VBP from an
 extracted biasmirror_1 fed its IREF instead, as in a row; its outputs are judged against the
-swing stated in cells/<c>/<c>.swing (lines `CORNER PIN VOL_MAX VOH_MIN`, volts): 1 if
+swing stated in spec/swings.txt (its rows `CELL CORNER PIN VOL_MAX VOH_MIN`, volts): 1 if
 v >= VOH_MIN, 0 if v <= VOL_MAX, X between.
 
 --schematics checks the hand schematics (cells/<c>/<c>.spice, the subckt itself is the DUT);
@@ -62,14 +63,22 @@ import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "machine"))
 import hang_guard  # noqa: E402
 from ngspice_threads import one_thread  # noqa: E402
+sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "spec"))
+import spec  # noqa: E402
 
-CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
+# The corners of spec/corners.txt marked `func`, keyed by model section (--corners tt,ss).
+try:
+    FUNC_CORNERS = spec.load().corners_for("func")
+except spec.SpecError as e:
+    print(f"func_spice: {e}")
+    sys.exit(2)
+CORNERS = {c.section: (c.vdd, c.temp) for c in FUNC_CORNERS}
 HI_FRAC, LO_FRAC = 0.8, 0.2          # transient logic thresholds
 TIE_HI_FRAC, TIE_LO_FRAC = 0.95, 0.05  # tie-cell DC limits
 TIE_LOAD = 10e-6                     # A
 VBP_FRAC = 0.5
 MIRROR = "sky130_sh_sc_12t__biasmirror_1"   # the row bias cell (extracted netlist in --ext)
-CORNER_NAMES = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+CORNER_NAMES = {c.section: c.name for c in FUNC_CORNERS}
 PERIOD, EDGE, SAMPLE_BEFORE = 2e-9, 100e-12, 10e-12
 # A biased cell's rising edge is IB-limited (~C * Vx / IB: a few ns at 10 uA): longer steps.
 # A biased flop's clock-to-Q passes several such edges (3-6 ns at ss): 20 ns steps, so the
@@ -83,7 +92,7 @@ MAX_STEP, BIASED_MAX_STEP = 20e-12, 100e-12
 def slow_edges(cell):
     """A low-noise cell (biased from VBP, or reduced-swing like CBL): its rising edges are
     limited by one gate's bias current, so it gets the longer steps."""
-    return uses_vbp(cell) or os.path.exists(os.path.join(REPO, "cells", cell.name, cell.name + ".swing"))
+    return uses_vbp(cell) or bool(spec.load().swing(cell.name))
 
 
 def period_of(cell):
@@ -214,7 +223,7 @@ def stated_swing(cell, corner):
     at = sw.get(CORNER_NAMES[corner], {})
     missing = [o[0] for o in cell.outputs if o[0] not in at]
     if missing:
-        raise CheckError(f"cells/{cell.name}/{cell.name}.swing: no swing for {' '.join(missing)} at {CORNER_NAMES[corner]}")
+        raise CheckError(f"spec/swings.txt: no swing for {cell.name} {' '.join(missing)} at {CORNER_NAMES[corner]}")
     return at
 
 
@@ -376,7 +385,7 @@ def main():
     ap.add_argument("--pending-only", action="store_true",
                     help="with --schematics: only the cells whose layout is pending (no .mag)")
     ap.add_argument("--cells", help="comma list (short names like inv_1 allowed)")
-    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--out", default=os.path.join(BUILD, "func"))
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)

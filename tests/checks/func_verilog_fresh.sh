@@ -9,7 +9,9 @@ file=${1:-$REPO/lib/$LIB.v}
 [ -f "$file" ] || { echo "func_verilog_fresh: $file: missing (run make verilog)"; exit 2; }
 out=$BUILD/func_fresh/$LIB.v
 mkdir -p "$BUILD/func_fresh"
-python3 "$REPO/flow/func/verilog_gen.py" --liberty "$REPO/lib/${LIB}__tt_025C_1v80.lib" "$out" $LIB "$REPO"/cells/${LIB}__* || exit 2
+# Specify values from the typical corner's Liberty file, as make writes them (flow/func.mk).
+typ=$(python3 "$REPO/flow/spec/spec.py" corners --role typical) || exit 2
+python3 "$REPO/flow/func/verilog_gen.py" --liberty "$REPO/lib/${LIB}__$typ.lib" "$out" $LIB "$REPO"/cells/${LIB}__* || exit 2
 if cmp -s "$out" "$file"; then
   echo "func_verilog_fresh: $file equals a fresh generation"
 else

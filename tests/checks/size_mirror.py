@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """biasmirror_1 DC test: VBP and the current mirrored into each of N CS-CMOS inverters
 (N = 1, 8 and 64, every other one with its output low; 64 is the library's stated maximum per bias cell, one row segment of a
-block) at tt/ss/ff. The mirror and the gate may be extracted netlists (ports are connected by
-name). Limits (README): every gate's IB within 10 % of the IB stated in the gate's schematic
-(`cs-ib:`), M5's headroom loss included; VPWR - VBP between 0.5 V and 1.5 V (the diode on, not
-collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw no DC gate current).
+block) at the corners spec/corners.txt marks `mirror`. The mirror and the gate may be extracted
+netlists (ports are connected by name). Limits (README): every gate's IB within 10 % of the IB
+stated in the gate's schematic (`cs-ib:`), M5's headroom loss included; VPWR - VBP between 0.5 V
+and 1.5 V (the diode on, not collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw
+no DC gate current).
 usage: size_mirror.py MIRROR.spice GATE.spice GATE_SCHEMATIC.spice"""
 import os, re, subprocess, sys, tempfile
 
@@ -15,8 +16,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
 from cellfunc import FuncError, mirror_iref  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "spec"))
+import spec  # noqa: E402
 
-CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60), ("ff", -40, 1.95)]
 NS = (1, 8, 64)
 IB_TOL = 0.10
 
@@ -54,7 +56,8 @@ mname, mports = subckt(mir, mt)
 gname, gports = subckt(gate, gt)
 try:
     iref = mirror_iref("cells")
-except FuncError as e:
+    CORNERS = [(c.section, c.temp, c.vdd) for c in spec.load().corners_for("mirror")]
+except (FuncError, spec.SpecError) as e:
     die(str(e))
 ib = value(gsch, read(gsch), "cs-ib")
 lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
@@ -71,7 +74,7 @@ fails = 0
 with tempfile.TemporaryDirectory() as tmp:
     one_thread(tmp)
     for sec, temp, vdd in CORNERS:
-        d = [f"* size_mirror {sec}", *kitmodels.fet_models(sec, lib), f".temp {temp}", mt, gt, f"Vdd vdd 0 {vdd}"]
+        d = [f"* size_mirror {sec}", *kitmodels.fet_models(sec, lib), f".temp {temp:g}", mt, gt, f"Vdd vdd 0 {vdd}"]
         pr = []
         for n in NS:
             d += [f"Iref{n} vdd iref{n} {iref}",

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Static Vx of a CS-CMOS gate at tt and ss against the band and the condition
-Vx <= |VT1| + VT2 (+10 mV) predicted in build/reports/size_<cell>.md. The gate, the driver
-and the mirror may be schematics or extracted netlists (ports are read from each .subckt
-line; node X is the drain of the pfet whose gate is VBP, i.e. M5). Inputs that are high are
-driven by a CS-CMOS inverter (a real CS high level ~Vx, not VDD); everything is biased from
+"""Static Vx of a CS-CMOS gate at the corners spec/corners.txt marks `vx` against the band and
+the condition Vx <= |VT1| + VT2 (+10 mV) predicted in build/reports/size_<cell>.md. The gate,
+the driver and the mirror may be schematics or extracted netlists (ports are read from each
+.subckt line; node X is the drain of the pfet whose gate is VBP, i.e. M5). Inputs that are high
+are driven by a CS-CMOS inverter (a real CS high level ~Vx, not VDD); everything is biased from
 one biasmirror_1 fed its IREF.
 usage: size_vx.py REPORT.md GATE.spice DRIVER_INV.spice MIRROR.spice"""
 import os, re, subprocess, sys, tempfile
@@ -15,8 +15,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import kitmodels  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "func"))
 from cellfunc import FuncError, mirror_iref  # noqa: E402  (IREF: the mirror's hand schematic)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "spec"))
+import spec  # noqa: E402
 
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 TOL = 0.010  # simulator/step tolerance above the condition
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR", "VBP"}
 
@@ -63,7 +64,8 @@ def main():
     mname, mports, mtext = subckt(mir)
     try:
         iref = mirror_iref("cells")
-    except FuncError as e:
+        corners = spec.load().corners_for("vx")
+    except (FuncError, spec.SpecError) as e:
         die(str(e))
     xnode = m5_drain(gate, gtext)
     m = re.search(r"output `(\S+)`", open(rep).read())
@@ -78,8 +80,9 @@ def main():
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         one_thread(tmp)
-        for cname, (sec, temp, vdd) in CORNERS.items():
-            d = [f"* size_vx {gname} {cname}", *kitmodels.fet_models(sec, lib), f".temp {temp}",
+        for pvt in corners:
+            cname, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
+            d = [f"* size_vx {gname} {cname}", *kitmodels.fet_models(sec, lib), f".temp {temp:g}",
                  mtext, dtext if dname != gname else "", gtext,
                  f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref}",
                  f"Xbm " + " ".join({"IREF": "iref", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd",

@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 """Reduced-swing outputs are accepted by the library's inputs.
 
-For every cell with a stated swing (cells/<c>/<c>.swing: `CORNER PIN VOL_MAX VOH_MIN`) and
-every corner there (tt, ss), every combinational logic cell of the library (the receivers,
-extracted netlists) is driven in DC with all its inputs at the stated levels: logic 0 at
-VOL_MAX and logic 1 at VOH_MIN of the weakest stated swing at that corner, in every input
-combination. Each receiver output must then be its .func value at the receiver's own
+For every cell with a stated swing (its rows in spec/swings.txt: `CELL CORNER PIN VOL_MAX
+VOH_MIN`) and every corner spec/corners.txt marks `swing`, every combinational logic cell of
+the library (the receivers, extracted netlists) is driven in DC with all its inputs at the
+stated levels: logic 0 at VOL_MAX and logic 1 at VOH_MIN of the weakest stated swing at that
+corner, in every input combination. Each receiver output must then be its .func value at the receiver's own
 levels: a full-swing cell <= 0.2*VDD / >= 0.8*VDD, a reduced-swing cell within its own
 stated VOL_MAX / VOH_MIN. A receiver biased from VBP gets VBP from an extracted
 biasmirror_1. The supply current each receiver draws at those input levels is printed: a
 static CMOS gate whose pfet sees VDD - VOH_MIN conducts a crowbar current (the price of
 driving it from a reduced swing), which the datasheets state.
-usage: swing_accept.py [--ext DIR] [--swing CELL=FILE]   (--swing: test-only, read CELL's stated
-swing from FILE)        exit 0 all accepted, 1 a failure, 2 bad input
+usage: swing_accept.py [--ext DIR]   (the planted test gives a spec copy through $SH_SPEC_ROOT)
+exit 0 all accepted, 1 a failure, 2 bad input
 """
 import argparse
 import itertools
@@ -32,10 +32,11 @@ from cellfunc import FuncError, evaluate, load_cell, read_subckt_pins, read_swin
 
 sys.path.insert(0, os.path.join(os.environ.get("REPO", os.getcwd()), "flow", "char"))
 import kitmodels  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
+import spec  # noqa: E402
 
 LIB = "sky130_sh_sc_12t"
 MIRROR = LIB + "__biasmirror_1"
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60)}
 HI_FRAC, LO_FRAC = 0.8, 0.2
 
 
@@ -46,9 +47,7 @@ class CheckError(Exception):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--ext", default=os.path.join(BUILD, "ext"))
-    ap.add_argument("--swing", action="append", default=[], metavar="CELL=FILE")
     a = ap.parse_args()
-    override = dict(s.split("=", 1) for s in a.swing)
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     cdir = os.path.join(REPO, "cells")
     try:
@@ -58,7 +57,7 @@ def main():
             c = load_cell(d)
             if not c.is_logic:
                 continue
-            sw = read_swing(d, [o[0] for o in c.outputs], override.get(name))
+            sw = read_swing(d, [o[0] for o in c.outputs])
             if sw:
                 swings[name] = sw
             # Receivers: the laid-out combinational cells (a layout-pending cell, with no .mag and
@@ -66,10 +65,11 @@ def main():
             if not c.is_sequential and c.inputs and os.path.exists(os.path.join(d, name + ".mag")):
                 cells.append(c)
         if not swings:
-            raise CheckError(f"{cdir}: no cell states a reduced swing (.swing)")
+            raise CheckError(f"{cdir}: no cell states a reduced swing (spec/swings.txt)")
         iref = mirror_iref(cdir)
         fails = 0
-        for corner, (sec, temp, vdd) in CORNERS.items():
+        for pvt in spec.load().corners_for("swing"):
+            corner, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
             levels = [s[corner][p] for s in swings.values() for p in s.get(corner, {})]
             if not levels:
                 continue
@@ -77,7 +77,7 @@ def main():
             voh = min(v[1] for v in levels)
             print(f"{corner}: inputs at logic 0 = {vol:.3f} V, logic 1 = {voh:.3f} V (weakest stated swing)")
             mnet = os.path.join(a.ext, MIRROR + ".pex.spice")
-            deck = [f"* swing_accept {corner}", *kitmodels.fet_models(sec, lib), f".temp {temp}",
+            deck = [f"* swing_accept {corner}", *kitmodels.fet_models(sec, lib), f".temp {temp:g}",
                     f'.include "{os.path.abspath(mnet)}"', f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
                     "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
                                        "VPWR": "vdd"}[p] for p in read_subckt_pins(mnet, MIRROR)) + f" {MIRROR}",
@@ -126,7 +126,7 @@ def main():
             return 1
         print("swing_accept: every logic input of the library accepts the stated reduced swings")
         return 0
-    except (CheckError, FuncError, OSError) as e:
+    except (CheckError, FuncError, spec.SpecError, OSError) as e:
         print(f"swing_accept: {e}")
         return 2
 

@@ -1,14 +1,29 @@
 #include "char/corner.hpp"
 
+#include <map>
+#include <mutex>
+#include <stdexcept>
+
+#include "spec/spec.hpp"
+
 namespace sh::chr {
 
-const std::vector<Corner>& corners() {
-    static const std::vector<Corner> c{
-        {"tt_025C_1v80", "tt", 25.0, 1.80},
-        {"ss_100C_1v60", "ss", 100.0, 1.60},
-        {"ff_n40C_1v95", "ff", -40.0, 1.95},
-    };
-    return c;
+const std::vector<Corner>& corners(const std::string& use) {
+    static std::mutex mu;
+    static std::map<std::string, std::vector<Corner>> cache;  // map nodes stay put: references hold
+    std::lock_guard<std::mutex> l(mu);
+    auto it = cache.find(use);
+    if (it != cache.end()) return it->second;
+    std::vector<Corner> v;
+    for (auto& k : spec::corners_for(use)) v.push_back({k.name, k.section, k.temp_c, k.vdd});
+    return cache.emplace(use, v).first->second;
+}
+
+size_t typical_index(const std::vector<Corner>& k) {
+    const auto& t = spec::typical();
+    for (size_t i = 0; i < k.size(); ++i)
+        if (k[i].name == t.name) return i;
+    throw std::runtime_error(spec::dir() + "/corners.txt: the typical corner " + t.name + " is not among this step's corners");
 }
 
 const std::vector<double>& slew_index() {

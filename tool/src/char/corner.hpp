@@ -1,4 +1,4 @@
-// Process/voltage/temperature corners and the NLDM grid used for every cell.
+// Process/voltage/temperature corners (from spec/corners.txt) and the NLDM grid used for every cell.
 #pragma once
 #include <string>
 #include <vector>
@@ -6,12 +6,15 @@
 namespace sh::chr {
 
 struct Corner {
-    std::string name;     // e.g. tt_025C_1v80 (file and library suffix)
+    std::string name;     // file and library suffix
     std::string section;  // section of sky130.lib.spice
     double temp_c, vdd;
 };
 
-const std::vector<Corner>& corners();
+// The corners a step runs at (spec/corners.txt `uses`: char, sizing), in the spec's order.
+const std::vector<Corner>& corners(const std::string& use);
+// Index in `k` of the spec's typical corner (the one a one-corner step takes).
+size_t typical_index(const std::vector<Corner>& k);
 
 // Input slew (20-80 %, ns) and output load (pF) indices. Geometric steps of ~2.5x cover
 // a fast on-chip edge up to a badly loaded net, and loads from one small gate pin

@@ -1,6 +1,6 @@
 // shchar: characterisation front end. Runs every (cell, corner) job not already done
 // (results cached in WORK/<corner>/<cell>.res, keyed by a hash of the inputs), in
-// parallel, then writes one Liberty file per corner.
+// parallel, then writes one Liberty file per corner (the corners spec/corners.txt marks `char`).
 //   shchar --lib NAME --cells DIR --ext DIR --lef FILE --work DIR --out DIR [--jobs N] [--only-corner C] CELL...
 // --only-corner runs the jobs of one corner and writes no Liberty (bench development).
 #include <algorithm>
@@ -20,6 +20,7 @@
 #include "char/characterize.hpp"
 #include "char/corner.hpp"
 #include "char/result.hpp"
+#include "spec/spec.hpp"
 #include "write/liberty.hpp"
 #include "write/mag.hpp"
 
@@ -62,7 +63,11 @@ int main(int argc, char** argv) {
     std::vector<std::string> skipped;
     std::vector<Job> todo;
     std::vector<std::vector<CellResult>> results;
+    std::vector<Corner> K;
     try {
+        K = corners("char");
+        if (opt.count("only-corner") && std::none_of(K.begin(), K.end(), [&](const Corner& k) { return k.name == opt["only-corner"]; }))
+            throw std::runtime_error("--only-corner " + opt["only-corner"] + ": not a char corner of " + sh::spec::dir() + "/corners.txt");
         if (!fs::exists(spice_lib)) throw std::runtime_error(spice_lib + ": SKY130 ngspice models not found (PDK_ROOT?)");
         for (auto& n : names) {
             CellInfo c = load_cell(opt["cells"], opt["ext"], opt["lef"], n);
@@ -73,9 +78,9 @@ int main(int argc, char** argv) {
                 skipped.push_back(n);
                 continue;
             }
-            // A reduced-swing cell (a stated swing, cells/<c>/<c>.swing: CBL) has no bench for
-            // levels other than the rails yet: left out and named, like the VBP-biased cells.
-            if (fs::exists(fs::path(opt["cells"]) / n / (n + ".swing"))) {
+            // A reduced-swing cell (rows in spec/swings.txt: CBL) has no bench for levels other
+            // than the rails yet: left out and named, like the VBP-biased cells.
+            if (n.rfind(opt["lib"] + "__", 0) == 0 && sh::spec::swing_cells().count(n.substr(opt["lib"].size() + 2))) {
                 std::printf("shchar: warning: %s not characterised: reduced swing (no bench for its levels yet)\n", n.c_str());
                 skipped.push_back(n);
                 continue;
@@ -87,15 +92,15 @@ int main(int argc, char** argv) {
             }
             cells.push_back(c);
         }
-        results.assign(cells.size(), std::vector<CellResult>(corners().size()));
-        for (size_t k = 0; k < corners().size(); ++k)
+        results.assign(cells.size(), std::vector<CellResult>(K.size()));
+        for (size_t k = 0; k < K.size(); ++k)
             for (size_t c = 0; c < cells.size(); ++c) {
                 if (cells[c].kind == CellKind::physical) continue;
-                if (opt.count("only-corner") && corners()[k].name != opt["only-corner"]) continue;
-                std::string res = opt["work"] + "/" + corners()[k].name + "/" + cells[c].name + ".res";
+                if (opt.count("only-corner") && K[k].name != opt["only-corner"]) continue;
+                std::string res = opt["work"] + "/" + K[k].name + "/" + cells[c].name + ".res";
                 CellResult r;
                 bool ok = false;
-                try { ok = read_result(res, r) && r.key == job_key(cells[c], corners()[k]); } catch (const std::exception&) { ok = false; }
+                try { ok = read_result(res, r) && r.key == job_key(cells[c], K[k]); } catch (const std::exception&) { ok = false; }
                 if (ok) results[c][k] = r;
                 else todo.push_back({c, k, res});
             }
@@ -109,7 +114,7 @@ int main(int argc, char** argv) {
     size_t nchar = 0;
     for (auto& c : cells) nchar += c.kind != CellKind::physical;
     std::printf("shchar: %zu cells (%zu to simulate) x %zu corners: %zu jobs to run, %zu cached; %u in parallel\n",
-                cells.size(), nchar, corners().size(), todo.size(), nchar * corners().size() - todo.size(), jobs);
+                cells.size(), nchar, K.size(), todo.size(), nchar * K.size() - todo.size(), jobs);
     std::fflush(stdout);
 
     std::atomic<size_t> next{0}, done{0};
@@ -119,7 +124,7 @@ int main(int argc, char** argv) {
         for (size_t j; (j = next++) < todo.size();) {
             const Job& job = todo[j];
             const CellInfo& c = cells[job.cell];
-            const Corner& k = corners()[job.corner];
+            const Corner& k = K[job.corner];
             double ts = elapsed();
             try {
                 Paths p{spice_lib, fs::absolute(opt["work"] + "/work/" + k.name + "/" + c.name).string()};
@@ -152,18 +157,18 @@ int main(int argc, char** argv) {
     try {
         // The function must not depend on the corner.
         for (size_t c = 0; c < cells.size(); ++c)
-            for (size_t k = 1; k < corners().size(); ++k)
+            for (size_t k = 1; k < K.size(); ++k)
                 for (size_t f = 0; f < results[c][k].funcs.size(); ++f)
                     if (results[c][k].funcs[f].func != results[c][0].funcs[f].func)
                         throw std::runtime_error(cells[c].schematic + ": function of " + results[c][k].funcs[f].pin + " differs between corners (" +
                                                  results[c][0].funcs[f].func + " vs " + results[c][k].funcs[f].func + ")");
         fs::create_directories(opt["out"]);
-        for (size_t k = 0; k < corners().size(); ++k) {
+        for (size_t k = 0; k < K.size(); ++k) {
             std::vector<sh::write::LibCell> lc;
             for (size_t c = 0; c < cells.size(); ++c) lc.push_back({cells[c], results[c][k]});
-            std::string name = opt["lib"] + "__" + corners()[k].name;
+            std::string name = opt["lib"] + "__" + K[k].name;
             std::string path = opt["out"] + "/" + name + ".lib";
-            sh::write::write_file_atomic(path, sh::write::liberty_text(name, corners()[k], lc, skipped));
+            sh::write::write_file_atomic(path, sh::write::liberty_text(name, K[k], lc, skipped));
             std::printf("shchar: wrote %s\n", path.c_str());
         }
     } catch (const std::exception& e) {

@@ -72,7 +72,8 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
     using clock = std::chrono::steady_clock;
     const auto t0 = clock::now();
     auto el = [&] { return std::chrono::duration<double>(clock::now() - t0).count(); };
-    const auto& K = chr::corners();
+    const auto& K = chr::corners("sizing");
+    const size_t T = chr::typical_index(K);  // "tt" below: the spec's typical corner
     const std::string cell = g.sub.name;
     SizeResult R;
 
@@ -119,7 +120,7 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
     };
     // Output state of each input combination, from a mid-size variant at tt.
     {
-        auto p = static_points(g, m, {variant({0.42, 0.5}, {0.42, 0.5})}, K[0], o.work, cell + "_states", o.lib)[0];
+        auto p = static_points(g, m, {variant({0.42, 0.5}, {0.42, 0.5})}, K[T], o.work, cell + "_states", o.lib)[0];
         for (unsigned r = 0; r < p.size(); ++r) (p[r].vout > 0.5 * p[r].vx ? R.high_rows : R.low_rows).push_back(r);
         if (R.low_rows.empty() || R.high_rows.empty())
             throw std::runtime_error(g.sub.file + ": output never low or never high in the static states");
@@ -171,7 +172,7 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
     // its channel-length modulation costs ~10 % of IB there.
     constexpr double kExceed = 0.005;
     R.m3 = R.m4 = {0.42, 0.5};
-    size_t k3 = 0, k4 = 0;
+    size_t k3 = T, k4 = T;
     std::vector<std::vector<StaticPoint>> at;
     for (int it = 0;; ++it) {
         if (it >= 8) throw std::runtime_error(g.sub.file + ": sizing does not converge");
@@ -187,7 +188,7 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
                      R.m5.w, R.m5.l, el());
         at = evaluate("pass" + tag);
         // 4b. W5 for the chosen IB at tt (mean over both states).
-        const double ib_tt = 0.5 * (mean_state(at[0], true, true) + mean_state(at[0], false, true));
+        const double ib_tt = 0.5 * (mean_state(at[T], true, true) + mean_state(at[T], false, true));
         const Geom w5{round_w5(R.m5.w * g.ib / ib_tt), R.m5.l};
         size_t n3 = k3, n4 = k4;
         double e3 = kExceed, e4 = kExceed;
@@ -197,8 +198,8 @@ SizeResult size_gate(const CsGate& g, const Mirror& m, const SizeOptions& o) {
             if (d3 > e3) e3 = d3, n3 = c;
             if (d4 > e4) e4 = d4, n4 = c;
         }
-        std::fprintf(stderr, "%s: pass %d: IB at tt %.2f uA; binding corners low %s, high %s\n", cell.c_str(), it + 1,
-                     ib_tt * 1e6, K[n3].name.c_str(), K[n4].name.c_str());
+        std::fprintf(stderr, "%s: pass %d: IB at %s %.2f uA; binding corners low %s, high %s\n", cell.c_str(), it + 1,
+                     K[T].section.c_str(), ib_tt * 1e6, K[n3].name.c_str(), K[n4].name.c_str());
         const bool w5_same = std::fabs(w5.w - R.m5.w) < 1e-9;
         if (w5_same && n3 == k3 && n4 == k4) break;
         R.m5 = w5, k3 = n3, k4 = n4;

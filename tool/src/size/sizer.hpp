@@ -23,7 +23,7 @@ struct StateVx {                   // one output state at one corner
 };
 
 struct SizeResult {
-    std::vector<CornerVt> vt;                     // per corner (chr::corners() order)
+    std::vector<CornerVt> vt;                     // per corner (chr::corners("sizing") order)
     Geom m3, m4, m5;
     struct Cand { Geom g; double vx, ib; };
     std::vector<Cand> sweep3, sweep4;             // tt candidates: geometry, Vx, IB

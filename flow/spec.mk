@@ -1,0 +1,17 @@
+# The spec's answers the Makefile needs (spec/, read by flow/spec/spec.py, its one reader): the
+# corners each step runs at and the reduced-swing cells. Every area .mk that needs them includes
+# this file first (the top Makefile includes the areas in name order), hence the guard.
+ifndef SPEC_MK
+SPEC_MK := 1
+# $(call spec_query,ARGS): spec.py's answer; a malformed spec (its one line on stderr) stops make.
+spec_query = $(strip $(eval spec_answer := $(shell python3 flow/spec/spec.py $(1)))$(if $(filter 0,$(.SHELLSTATUS)),$(spec_answer),$(error flow/spec/spec.py $(1) failed (the line above))))
+SPEC_FILES := spec/corners.txt spec/swings.txt
+# The corner a one-corner step takes (the typical Liberty feeds the Verilog and the summary).
+SPEC_TYPICAL := $(call spec_query,corners --role typical)
+# Full names of the reduced-swing cells (rows in spec/swings.txt).
+SPEC_SWING_CELLS := $(call spec_query,swings --full)
+# $(call spec_corners,USE): the corners a step runs at.
+spec_corners = $(call spec_query,corners --use $(1))
+# $(call spec_libs,USE): `SECTION=lib/<lib>__<corner>.lib` for every corner of USE.
+spec_libs = $(join $(addsuffix =,$(call spec_query,corners --use $(1) --field section)),$(patsubst %,lib/$(LIB)__%.lib,$(call spec_corners,$(1))))
+endif

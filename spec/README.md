@@ -8,6 +8,9 @@ them with what the build made and what this run's checks found (`build/reports/u
 Every file: one row a line, columns split on whitespace, `#` starts a comment, `-` is an empty column.
 A last column may be free text after `|`.
 
+A planted fault reads a copy: `SH_SPEC_ROOT` names a folder holding `spec/` (every reader, make and
+CMake through `flow/spec/spec.py`); the C++ tool also takes `SH_SPEC_DIR`, the spec folder itself.
+
 | file | one row is |
 |---|---|
 | `library.txt` | a figure of the template or the library (`name value unit | source`) |
@@ -17,5 +20,5 @@ A last column may be free text after `|`.
 | `usecases.txt` | a use case of the brief: the checks that show it met |
 | `faults.txt` | a planted fault the brief names: the check that must catch it |
 | `figures.txt` | a figure with its limit: the checks that hold it, or where it is measured |
-| `swings.txt` | a reduced-swing cell's stated output levels per corner |
+| `swings.txt` | a reduced-swing cell's stated output levels on one pin at one corner (`cell corner pin vol_max voh_min`, V); a cell with rows is a reduced-swing cell |
 | `block.txt` | the routed block's constraints: SDC values and timing derates |

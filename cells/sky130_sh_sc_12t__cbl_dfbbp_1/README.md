@@ -81,7 +81,7 @@ From the hand schematic `sky130_sh_sc_12t__cbl_dfbbp_1.spice` (38 devices).
 
 ## Bias and output swing
 
-Stated output swing (`sky130_sh_sc_12t__cbl_dfbbp_1.swing`), judged by the functional check and accepted by every logic input of the library (`swing_accept`). The outputs are not restored to full swing: the high level is the family's (the VOH below), not VPWR.
+Stated output swing (`spec/swings.txt`), judged by the functional check and accepted by every logic input of the library (`swing_accept`). The outputs are not restored to full swing: the high level is the family's (the VOH below), not VPWR.
 
 | Corner | Pin | VOL max (V) | VOH min (V) |
 |---|---|---|---|

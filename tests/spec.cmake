@@ -17,3 +17,13 @@ sh_spec(SPEC_LIB lib)
 sh_spec(SPEC_TYPICAL corners --role typical)
 sh_spec(SPEC_TYPICAL_SECTION corners --role typical --field section)
 
+# The template the generator draws equals spec/library.txt; a copy with one figure one step off
+# must fail, naming the figure.
+sh_check(spec_template python3 tests/checks/spec_template.py)
+sh_check(spec_template_planted bash tests/checks/spec_template_planted.sh)
+# Corners appear in one place: no corner name outside spec/ but in generated files and docs. The
+# planted case (a corner name in a .mk file) is scanned explicitly and must be found.
+sh_check(spec_corners_one_place bash tests/checks/spec_corners_one_place.sh)
+sh_check(spec_corners_one_place_planted bash tests/checks/expect_fail.sh
+  -p "CORNER NAME tests/cases/spec_planted/corner_name.mk:2:"
+  -- bash tests/checks/spec_corners_one_place.sh tests/cases/spec_planted)

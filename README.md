@@ -94,15 +94,21 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `cells/<cell>/`: one folder per cell, as in the skywater-pdk libraries. Each holds:
   - the hand schematic `<cell>.spice`, which is the LVS reference;
   - the function `<cell>.func` (a bias cell lists its analog pins there: `analog IREF`);
-  - for a reduced-swing cell, its stated output swing `<cell>.swing`;
   - the generated `.mag` source;
   - a generated `README.md` datasheet.
+- `spec/`: the brief as data (`spec/README.md`), read through `flow/spec/spec.py` (Python, make, CMake)
+  and `tool/src/spec/` (C++). Among its files: `corners.txt`, the PVT corners (model section,
+  temperature, VDD) and the steps that run at each, and `swings.txt`, the stated output swing of each
+  reduced-swing cell per corner and pin. No other source file writes a corner name
+  (`spec_corners_one_place`), and `shgen template` must give the template figures of `library.txt`
+  (`spec_template`).
 - `lib/`: the library views. All are generated and committed, and a test checks that they equal what
   `make` regenerates:
   - `sky130_sh_sc_12t.lef` (SITE `unitsh12t` and the macros);
-  - `sky130_sh_sc_12t__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`;
-  - `sky130_sh_sc_12t.v` (behavioural Verilog with specify blocks). Its path delays come from the tt
-    Liberty file at 0.06 ns and 5 fF. Each timing check takes the largest value of its table, with a floor
+  - `sky130_sh_sc_12t__<corner>.lib`, one per corner `spec/corners.txt` marks `char`
+    (`tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95`);
+  - `sky130_sh_sc_12t.v` (behavioural Verilog with specify blocks). Its path delays come from the
+    Liberty file of the typical corner (tt) at 0.06 ns and 5 fF. Each timing check takes the largest value of its table, with a floor
     of 0. Icarus (`-gspecify`) uses the path delays but does not support the timing checks; it warns and
     ignores them.
   - `sky130_sh_sc_12t.cdl`.
@@ -266,7 +272,7 @@ low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx,
 - **Limits (`size_mirror`).** Up to 64 CS gates per bias cell. Each gate's IB must be within 10 % of
   the stated 10 uA at tt, ss and ff. VPWR - VBP must be between 0.5 and 1.5 V. VBP must agree within
   2 mV for 1, 8 and 64 gates.
-- **Stated swing (`cells/<c>/<c>.swing`).** VOL <= 0.05 V at tt and ss. VOH >= 1.15 V at tt and
+- **Stated swing (`spec/swings.txt`).** VOL <= 0.05 V at tt and ss. VOH >= 1.15 V at tt and
   >= 1.30 V at ss.
   - Measured on the extracted inverter: 1.244 V at tt and 1.381 V at ss.
   - Every logic input of the library accepts these levels (`swing_accept`). A static inverter driven at
@@ -299,8 +305,8 @@ draws its load current in both states, so the supply current does not follow the
   (about 5.5 uA at ss and 15 uA at ff for 10 uA at tt). `cbl_inv_1`, `cbl_nand2_1`.
 - **Sizes.** Pull-down W 2.00 (inverter) and 3.00 per stack device (NAND2), L 0.15: VOL about 10 mV and
   the input threshold about 0.72 V. The diode's L of 1.50 sets VOH about 0.35 V above the family's VIH.
-- **Stated swing (`.swing`).** VOL <= 0.05 V; VOH >= 1.10 V at tt; VOH >= 1.20 V (CSL) and >= 1.00 V
-  (CBL) at ss. The outputs are not restored to full swing. `swing_accept` shows every logic input of
+- **Stated swing (`spec/swings.txt`).** VOL <= 0.05 V; VOH >= 1.10 V at tt; VOH >= 1.20 V (CSL) and
+  >= 1.00 V (CBL) at ss. The outputs are not restored to full swing. `swing_accept` shows every logic input of
   the library accepts the weakest of these levels. A static gate driven at a reduced high level draws a
   crowbar current, which it prints: at 1.10 V (tt) inv_1 draws 5.4 uA and nand2_1 8.2 uA, at 1.00 V
   (ss) 2.9 and 4.4 uA. Only laid-out cells are receivers; a layout-pending cell counts as a driver. At ff, outside the stated corners, a CSL high level of about 1.06 V

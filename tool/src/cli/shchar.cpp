@@ -66,6 +66,7 @@ int main(int argc, char** argv) {
     std::vector<Corner> K;
     try {
         K = corners("char");
+        sh::spec::swing_cells();  // read (and checked) up front, whether or not a cell needs it
         if (opt.count("only-corner") && std::none_of(K.begin(), K.end(), [&](const Corner& k) { return k.name == opt["only-corner"]; }))
             throw std::runtime_error("--only-corner " + opt["only-corner"] + ": not a char corner of " + sh::spec::dir() + "/corners.txt");
         if (!fs::exists(spice_lib)) throw std::runtime_error(spice_lib + ": SKY130 ngspice models not found (PDK_ROOT?)");

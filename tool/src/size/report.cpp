@@ -7,6 +7,8 @@
 #include <sstream>
 #include <tuple>
 
+#include "spec/spec.hpp"
+
 namespace sh::size {
 namespace {
 
@@ -96,11 +98,19 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
           << f("%.3f", L.hi + r.margin) << " | " << f("%.3f", H.lo - r.margin) << ".." << f("%.3f", H.hi + r.margin) << " | "
           << f("%.2f", -0.5 * (L.ib + H.ib) * 1e6) << " |\n";
     }
+    // The notes name the spec's slow (hot) corner and the corner where Vx out high is lowest.
+    const spec::Corner* slow = nullptr;
+    for (auto& k : spec::corners())
+        if (k.role == "slow") slow = &k;
+    size_t hlow = 0;
+    for (size_t i = 1; i < K.size(); ++i)
+        if (r.high[i].lo < r.high[hlow].lo) hlow = i;
     o << "\nBand over corners: out low " << f("%.3f", lmin - r.margin) << ".." << f("%.3f", lmax + r.margin)
       << " V, out high " << f("%.3f", hmin - r.margin) << ".." << f("%.3f", hmax + r.margin) << " V.\n\n"
       << "Away from the binding corner Vx falls below that corner's own target: the diode's VGS at IB and\n"
-      << "|VT1| + VT2 do not track across corners (at ss the diode loses mobility at 100 C while the VTs fall).\n"
-      << "The high output level equals Vx out high, so it is lowest at ff.\n\n"
+      << "|VT1| + VT2 do not track across corners"
+      << (slow ? " (at " + slow->section + " the diode loses mobility at " + f("%.0f", slow->temp_c) + " C while the VTs fall)" : "")
+      << ".\nThe high output level equals Vx out high, so it is lowest at " << K[hlow].section << ".\n\n"
       << "## Data\n\n```size-data\n";
     o << "cell " << c << "\nmargin " << f("%.4f", r.margin) << "\n";
     o << "size M3 " << g.dev("M3").name << " " << geom(r.m3) << "\nsize M4 " << g.dev("M4").name << " " << geom(r.m4)

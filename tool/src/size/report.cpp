@@ -7,6 +7,8 @@
 #include <sstream>
 #include <tuple>
 
+#include "spec/spec.hpp"
+
 namespace sh::size {
 namespace {
 
@@ -20,7 +22,9 @@ std::string geom(const Geom& g) { return f("%.2f", g.w) + "/" + f("%.2f", g.l); 
 }  // namespace
 
 std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
-    const auto& K = chr::corners();
+    const auto& K = chr::corners("sizing");
+    const size_t T = chr::typical_index(K);
+    const std::string& tt = K[T].section;
     std::ostringstream o;
     const std::string c = g.sub.name;
     o << "# CS-CMOS sizing: " << c << "\n\nWritten by `shsize` from `" << g.sub.file << "` and the bias mirror `"
@@ -52,8 +56,8 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
       << "with its justification there). The bias mirror's diode " << m.diode_dev().name << " is "
       << geom({m.diode_dev().w_um, m.diode_dev().l_um}) << " at IREF = " << f("%.1f", m.iref * 1e6)
       << " uA; M5 mirrors it at the same L. W5 starts at W_diode * IB / IREF and is widened until the gate draws\n"
-      << "IB at tt in its sized static states (mean of both): the condition leaves M5 only VDD - Vx of headroom\n"
-      << "(" << f("%.2f", r.vt[0].vdd - r.vt[0].vx_target) << " V at tt), and M5's channel-length modulation against the diode (VSD = VSG) costs\n"
+      << "IB at " << tt << " in its sized static states (mean of both): the condition leaves M5 only VDD - Vx of headroom\n"
+      << "(" << f("%.2f", r.vt[T].vdd - r.vt[T].vx_target) << " V at " << tt << "), and M5's channel-length modulation against the diode (VSD = VSG) costs\n"
       << "about 10 % of IB there. M5 = **" << geom(r.m5) << "**.\n\n"
       << "## Sizing M3 and M4\n\nStatic operating points of the whole gate (inputs at 0 / VDD, biased from\n"
       << "biasmirror_1) for each candidate geometry; a fine sweep (0.01 um steps) inside the bracketing pair\n"
@@ -61,11 +65,11 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
       << "Each diode is sized at its **binding corner**: the corner where its state's Vx stands highest above\n"
       << "that corner's own |VT1| + VT2. Above the condition the core crowbars during a transition (supply\n"
       << "current spikes: the noise this family exists to remove); below it only hysteresis and delay are\n"
-      << "added. Sizing starts at tt and moves to the worst corner while any corner exceeds its target by more\n"
+      << "added. Sizing starts at " << tt << " and moves to the worst corner while any corner exceeds its target by more\n"
       << "than 5 mV; so Vx sits on the condition at the binding corner and below it at the others.\n"
       << "Binding corner: M3 (out low) " << K[r.corner3].name << ", M4 (out high) " << K[r.corner4].name << ".\n\n"
       << "Admissible: IB >= 80 % of nominal (below that M5 is in triode and no longer a current source).\n\n"
-      << "Sweep at tt (first pass):\n\n"
+      << "Sweep at " << tt << " (first pass):\n\n"
       << "| candidate W/L | Vx out low, M3 = candidate (IB) | Vx out high, M4 = candidate (IB) |\n|---|---|---|\n";
     for (size_t i = 0; i < r.sweep3.size(); ++i)
         o << "| " << geom(r.sweep3[i].g) << " | " << f("%.3f", r.sweep3[i].vx) << " (" << f("%.2f", r.sweep3[i].ib * 1e6)
@@ -94,11 +98,19 @@ std::string report_md(const CsGate& g, const Mirror& m, const SizeResult& r) {
           << f("%.3f", L.hi + r.margin) << " | " << f("%.3f", H.lo - r.margin) << ".." << f("%.3f", H.hi + r.margin) << " | "
           << f("%.2f", -0.5 * (L.ib + H.ib) * 1e6) << " |\n";
     }
+    // The notes name the spec's slow (hot) corner and the corner where Vx out high is lowest.
+    const spec::Corner* slow = nullptr;
+    for (auto& k : spec::corners())
+        if (k.role == "slow") slow = &k;
+    size_t hlow = 0;
+    for (size_t i = 1; i < K.size(); ++i)
+        if (r.high[i].lo < r.high[hlow].lo) hlow = i;
     o << "\nBand over corners: out low " << f("%.3f", lmin - r.margin) << ".." << f("%.3f", lmax + r.margin)
       << " V, out high " << f("%.3f", hmin - r.margin) << ".." << f("%.3f", hmax + r.margin) << " V.\n\n"
       << "Away from the binding corner Vx falls below that corner's own target: the diode's VGS at IB and\n"
-      << "|VT1| + VT2 do not track across corners (at ss the diode loses mobility at 100 C while the VTs fall).\n"
-      << "The high output level equals Vx out high, so it is lowest at ff.\n\n"
+      << "|VT1| + VT2 do not track across corners"
+      << (slow ? " (at " + slow->section + " the diode loses mobility at " + f("%.0f", slow->temp_c) + " C while the VTs fall)" : "")
+      << ".\nThe high output level equals Vx out high, so it is lowest at " << K[hlow].section << ".\n\n"
       << "## Data\n\n```size-data\n";
     o << "cell " << c << "\nmargin " << f("%.4f", r.margin) << "\n";
     o << "size M3 " << g.dev("M3").name << " " << geom(r.m3) << "\nsize M4 " << g.dev("M4").name << " " << geom(r.m4)
@@ -126,7 +138,7 @@ std::string sized_schematic(const CsGate& g, const SizeResult& r, const std::str
     set(g.dev("M4").name, r.m4);
     set(g.dev("M5").name, r.m5);
     return "* GENERATED by shsize from " + g.sub.file + " (do not edit): M3 " + geom(r.m3) + ", M4 " + geom(r.m4) + ", M5 " +
-           geom(r.m5) + ", sized at " + chr::corners()[r.corner3].name + " (M3) and " + chr::corners()[r.corner4].name +
+           geom(r.m5) + ", sized at " + chr::corners("sizing")[r.corner3].name + " (M3) and " + chr::corners("sizing")[r.corner4].name +
            " (M4).\n" + t;
 }
 

@@ -143,9 +143,9 @@ def weaken_load(text, path):
 
 
 def dut_netlist(cell):
-    """The netlist a fault is planted in: the cell's extraction, or its hand schematic while its
-    layout is pending (no .mag, so no extraction)."""
-    if os.path.exists(os.path.join(REPO, "cells", cell, f"{cell}.mag")):
+    """The netlist a fault is planted in: the cell's extraction, or its hand schematic while the
+    spec has its layout pending (so no extraction)."""
+    if spec.load().cell(cell).has("mag"):
         return os.path.join(BUILD, "ext", f"{cell}.pex.spice")
     return os.path.join(REPO, "cells", cell, f"{cell}.spice")
 

@@ -8,11 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 # The brief as data (spec/, read by flow/spec/spec.py): library name, corners, cells, limits.
-SPEC := python3 flow/spec/spec.py
-LIB := $(shell $(SPEC) lib)
-ifeq ($(LIB),)
-$(error spec/library.txt: no library name (run `$(SPEC) lib` to see why))
-endif
+include flow/spec.mk
 BUILD := build
 JOBS ?= $(shell nproc)
 # Independent targets side by side on every core (the README's commands stay `make`, `make test`).
@@ -31,14 +27,6 @@ GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / (5 * 1048576)); print (n < 
 GEN_SLOT := flow/machine/slot.sh $(BUILD)/slots/gen $(GEN_SLOTS)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-# The cells come from the spec (spec/cells.txt): those whose layout is built, and the brief's
-# cells whose layout is still pending (a hand schematic and .func, no .mag and no views; only the
-# Verilog and the schematic-level function check see them; why, in the spec and `make unmet`).
-CELLS := $(sort $(shell $(SPEC) cells --with mag --full))
-LAYOUT_PENDING_CELLS := $(sort $(shell $(SPEC) cells --release brief --without mag --full))
-ifeq ($(CELLS),)
-$(error spec/cells.txt: no cell with a layout (run `$(SPEC) cells --with mag` to see why))
-endif
 # Row cells in LEF order: physical cells last.
 LOGIC_CELLS := $(filter-out %tapvpwrvgnd_1 %fill_1 %fill_2,$(CELLS))
 SCHEMATICS := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)

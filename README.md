@@ -58,7 +58,8 @@ the corners (section, temperature, VDD, the kit RC rules each is paired with in 
 which steps run at each), every cell of the brief and of the next release with its style, function,
 kind and the views not built yet (with why), the checks that prove each view, the use cases, the
 planted faults, the figures with their limits, the block's constraints and the stated swings.
-`flow/spec/spec.py` is its one reader; the Makefile, the C++ tool, the scripts and CMake all ask it.
+`flow/spec/spec.py` is its reader for the scripts, the Makefile (`flow/spec.mk`) and CMake (`tests/spec.cmake`);
+the C++ tool reads the corners and swings with `tool/src/spec/`.
 
 - **Nothing is skipped silently.** The cell lists of the Makefile and of every check that loops over
   cells come from `spec/cells.txt`. A cell whose layout the spec says is built but whose `.mag` (or
@@ -161,7 +162,6 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
   the script `csl_cbl_check.py` that reproduces its tables at schematic level).
 - `doc/`: generator statistics and the library index.
-- `spec/`: the brief as data (above); `flow/spec/`: its reader and the unmet list.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
 

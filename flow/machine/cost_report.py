@@ -52,6 +52,7 @@ class Rec:
         self.stage = f[0]
         self.wall, self.user, self.sys = float(f[1]), float(f[2]), float(f[3])
         self.exit = int(f[4])
+        self.rss = float(f[6]) if len(f) > 6 else 0.0  # MB, largest single process
         self.cpu = self.user + self.sys
         parts = self.stage.split("/")
         self.kind = parts[0]
@@ -139,7 +140,8 @@ def main():
             c_shell = proc_times(a.shell_pid)[0] if a.shell_pid else 0.0
             run_cpu, run_wall = c_make + own + c_shell, age
             # The totals the unmet list compares with the CI-time figure (flow/spec/unmet.py).
-            with open(os.path.join(a.cost, "run_total.tsv"), "w") as f:
+            # (beside the table, not among the stage records it reads)
+            with open(os.path.join(os.path.dirname(os.path.abspath(a.out)), "ci_total.txt"), "w") as f:
                 f.write(f"{len(os.sched_getaffinity(0))}\t{run_wall:.1f}\t{run_cpu:.1f}\n")
         except (OSError, IndexError, ValueError) as e:
             L.append(f"(whole-run figures unavailable: {e})")
@@ -164,14 +166,16 @@ def main():
     kinds = {}
     for r in recs:
         kinds.setdefault(r.kind, []).append(r)
-    L += ["", "## By kind of stage", "", "| kind | stages | CPU s | wall s (sum) | longest stage (wall s) |",
-          "|---|---|---|---|---|"]
+    L += ["", "## By kind of stage", "",
+          "| kind | stages | CPU s | wall s (sum) | longest stage (wall s) | peak RSS of one process (MB) |",
+          "|---|---|---|---|---|---|"]
     for k in sorted(kinds, key=lambda k: -sum(r.cpu for r in kinds[k])):
         rs = kinds[k]
         top = max(rs, key=lambda r: r.wall)
+        big = max(rs, key=lambda r: r.rss)
         L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
-                 f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) |")
-    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | |")
+                 f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
+    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
 
     corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
     if corners:
@@ -197,11 +201,13 @@ def main():
                 if c in cells:
                     cells[c]["report"] = cells[c].get("report", 0.0) + r.cpu
     cols = ("gen", "views", "char", "bench", "png", "report")
-    L += ["", "## Per cell (CPU s; a cell without gen is layout-pending: its schematic is benched)", "", "| cell | " + " | ".join(cols) + " | total |",
-          "|---|" + "---|" * (len(cols) + 1)]
+    gen_rss = {short(r.cell): r.rss for r in recs if r.kind == "gen" and r.cell}
+    L += ["", "## Per cell (CPU s; a cell without gen is layout-pending: its schematic is benched)", "",
+          "| cell | " + " | ".join(cols) + " | total | gen peak RSS (MB) |",
+          "|---|" + "---|" * (len(cols) + 2)]
     for c in sorted(cells, key=lambda c: -sum(cells[c].values())):
         L.append(f"| {c} | " + " | ".join(f"{cells[c].get(k, 0):.0f}" for k in cols)
-                 + f" | {sum(cells[c].values()):.0f} |")
+                 + f" | {sum(cells[c].values()):.0f} | {gen_rss.get(c, 0):.0f} |")
 
     # Projection. A cell counts as measured once it is laid out (a generation record); a
     # layout-pending cell's schematic bench counts with the rest.

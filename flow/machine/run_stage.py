@@ -4,9 +4,9 @@
 usage: run_stage.py COSTDIR STAGE -- CMD [ARG...]
 
 Writes COSTDIR/STAGE.tsv (STAGE may hold '/': gen/<cell>, char/<corner>/<cell>, check/<name>):
-one line `stage  wall_s  user_s  sys_s  exit  start_epoch`. CPU is the kernel's account of
-CMD and every descendant it waited for (getrusage RUSAGE_CHILDREN), so a check that runs
-ngspice side by side counts all of them. Exits with CMD's status, stdio untouched; when the
+one line `stage  wall_s  user_s  sys_s  exit  start_epoch  peak_rss_mb`. CPU is the kernel's
+account of CMD and every descendant it waited for (getrusage RUSAGE_CHILDREN), so a check that
+runs ngspice side by side counts all of them; peak RSS is the largest of any one of them. Exits with CMD's status, stdio untouched; when the
 Makefile set SH_RUN_START, a progress line (elapsed, stage, wall, CPU) goes to stderr.
 cost_report.py reads the records into build/reports/ci_cost.md.
 """
@@ -37,7 +37,7 @@ def main(argv):
     path = os.path.join(costdir, stage + ".tsv")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     line = (f"{stage}\t{wall:.2f}\t{after.ru_utime - before.ru_utime:.2f}\t"
-            f"{after.ru_stime - before.ru_stime:.2f}\t{rc}\t{start:.2f}\n")
+            f"{after.ru_stime - before.ru_stime:.2f}\t{rc}\t{start:.2f}\t{after.ru_maxrss / 1024:.0f}\n")
     tmp = f"{path}.{os.getpid()}.part"
     with open(tmp, "w") as f:
         f.write(line)

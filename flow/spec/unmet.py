@@ -8,7 +8,7 @@ usage: unmet.py [--root DIR] [--ctest-xml FILE] [--cost FILE] [--out FILE] [--re
 --root: where spec/, cells/ and lib/ are (default: the repository). --ctest-xml: this run's
 ctest results (JUnit, `ctest --output-junit`; default build/reports/ctest.xml); without it no
 check ran, and nothing that needs one is met. --cost: the run's totals from cost_report.py
-(default build/cost/run_total.tsv), for the CI-time figure. --release: exit 1 ("release
+(default build/reports/ci_total.txt), for the CI-time figure. --release: exit 1 ("release
 refused") while the list holds a row. Exit 2 on a malformed spec or results file.
 """
 import argparse
@@ -177,7 +177,7 @@ def main():
     a = ap.parse_args()
     build = os.environ.get("BUILD", os.path.join(REPO, "build"))
     xml = a.ctest_xml or os.path.join(build, "reports", "ctest.xml")
-    cost = a.cost or os.path.join(build, "cost", "run_total.tsv")
+    cost = a.cost or os.path.join(build, "reports", "ci_total.txt")
     try:
         s = spec.load(os.path.abspath(a.root))
         results = check_results(xml)

@@ -14,3 +14,10 @@ sh_check(gen_cut_node ${C}/gen_cut_node.sh both dfrtp_1 M1)
 # CSL (issue 5): the only poly contact of one current-source finger on VBP left out must fail
 # LVS. (CBL's counterpart, its tie-low node cut, waits for the CBL layouts.)
 sh_check(gen_no_vbp_contact_csl ${C}/gen_no_vbp_contact.sh csl_inv_1)
+# Determinism (issue 14): a static flop and a composed flop generated again on one core equal the
+# committed .mag that make generated on every core. Planted: a different CP-SAT worker count (the
+# setting a machine-dependent tool would change) must make inv_1 differ.
+sh_check(gen_deterministic_static ${C}/gen_deterministic.sh dfrtp_1)
+sh_check(gen_deterministic_composed ${C}/gen_deterministic.sh cs_dfrtp_1)
+sh_check(gen_deterministic_planted ${C}/expect_fail.sh -p "inv_1: DIFFERS on CPU" --
+  ${C}/gen_deterministic.sh inv_1 --workers 1)

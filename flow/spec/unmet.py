@@ -106,7 +106,31 @@ def ci_time(path, limit_min):
     return how, est > limit_min
 
 
-def unmet_rows(root, s, results, cost):
+def gen_cost(s, costdir, figure, limit):
+    """(measured text, over the limit?) for a generation figure, from make's records of each
+    laid-out cell's `shgen cell` (build/cost/gen/<cell>.tsv: CPU = user + sys, peak RSS)."""
+    flops = figure == "gen_cpu_flop"
+    cells = [c for c in s.cells if c.has("mag") and (figure == "gen_peak_rss" or (c.kind == "flop") == flops)]
+    got = {}
+    for c in cells:
+        t = read(os.path.join(costdir, "gen", c.name + ".tsv"))
+        if not t:
+            continue
+        f = t.split("\t")
+        if figure == "gen_peak_rss" and len(f) < 7:
+            continue  # a record written before peak memory was recorded
+        try:
+            got[c.short] = float(f[6]) if figure == "gen_peak_rss" else float(f[2]) + float(f[3])
+        except (IndexError, ValueError):
+            raise spec.SpecError(f"{costdir}/gen/{c.name}.tsv: malformed cost record")
+    if not got:
+        return "not measured (no generation records: run make)", True
+    over = sorted((v, k) for k, v in got.items() if v > limit)
+    worst = max((v, k) for k, v in got.items())
+    return (f"{len(over)} of {len(got)} cells over (worst {worst[1]} {worst[0]:.0f})", bool(over))
+
+
+def unmet_rows(root, s, results, cost, costdir):
     rows = []
     ran = results or {}
 
@@ -156,6 +180,8 @@ def unmet_rows(root, s, results, cost):
         if how.startswith("measure:"):
             if how == "measure:ci_2core_wall":
                 got, over = ci_time(cost, float(limit))
+            elif how in ("measure:gen_cpu_flop", "measure:gen_cpu_gate", "measure:gen_peak_rss"):
+                got, over = gen_cost(s, costdir, how.split(":")[1], float(limit))
             else:
                 got, over = f"no measurement named {how}", True
             if over:
@@ -181,7 +207,7 @@ def main():
     try:
         s = spec.load(os.path.abspath(a.root))
         results = check_results(xml)
-        rows = unmet_rows(os.path.abspath(a.root), s, results, cost)
+        rows = unmet_rows(os.path.abspath(a.root), s, results, cost, os.path.join(build, "cost"))
     except spec.SpecError as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2

@@ -3,10 +3,12 @@
 //   shgen max-tap-pitch                    tap cell pitch limit in um (LU.2/LU.3)
 //   shgen cell [options] SCHEMATIC OUT.mag one cell's .mag from its hand schematic
 //   shgen lef OUT.lef MACRO.lef...         library LEF from per-cell MACRO files (cell --lef)
-//   shgen bench OUT.md SCHEMATIC...        generation statistics per cell (make bench-gen)
+//   shgen bench OUT.md SCHEMATIC...        one process, cell after cell: devices, widths, solve times (doc/bench_gen.md)
 // Test-only options of `cell`: --plant-cut NET, --plant-no-vbp-contact, --no-sharing, --no-seed,
-// --route-budget S (CP-SAT deterministic seconds), --access-track NET=T (route the cell as a slice:
+// --route-budget S (CP-SAT deterministic seconds), --workers N (CP-SAT workers of a whole-cell
+// synthesis: another count gives another layout, the determinism check's planted fault), --access-track NET=T (route the cell as a slice:
 // one access point of NET on track T).
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -31,7 +33,7 @@ const char* kSite = "unitsh12t";
 
 int usage() {
     std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--plant-cut NET] [--plant-no-vbp-contact] [--no-sharing] [--no-seed] "
-                 "[--route-budget S] [--access-track NET=T]... SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
+                 "[--route-budget S] [--workers N] [--access-track NET=T]... SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
     return 2;
 }
 
@@ -87,6 +89,7 @@ int main(int argc, char** argv) {
                 else if (a == "--no-seed") opt.route_seed = false;
                 else if (a == "--route-budget" && i + 1 < argc) opt.route_det_limit = std::stod(argv[++i]);
                 else if (a == "--place-budget" && i + 1 < argc) opt.place_det_limit = std::stod(argv[++i]);
+                else if (a == "--workers" && i + 1 < argc) opt.workers = std::max(1, std::stoi(argv[++i]));
                 else if (a == "--lef" && i + 1 < argc) lef_out = argv[++i];
                 else if (a == "--access-track" && i + 1 < argc) {  // NET=T: as a slice of a composed cell sees it
                     std::string v = argv[++i];

@@ -256,9 +256,18 @@ Two checks show the limit is real:
    naming the cell and the cause, exit 1, and no output. A solver stopped by the hang guard (below,
    "No result depends on seconds") is a machine fault instead: exit 75, no output, the stage named.
 
-`make bench-gen` prints each cell's devices, width in sites beside its lower bound, and solve times, plus
-the whole library's generation time. It writes them to `build/reports/bench_gen.md`; the copy from the
-last run on an 8-core machine is in `doc/bench_gen.md`.
+`make bench-gen` generates every cell of the brief again (the layout-pending ones included) into
+`build/bench_gen/`, one `shgen cell` process a cell under the generator's memory slots, and writes
+`build/reports/bench_gen.md`: each cell's CPU time and peak memory beside the spec's limits
+(`gen_cpu_flop`, `gen_cpu_gate`, `gen_peak_rss`: 60 and 10 CPU-s, 1 GB; issue 14) and its width beside
+today's LEF, with the whole library's generation CPU. `make`'s own generation records the same
+figures for the cost table, and the unmet list holds each limit the laid-out cells miss. An older
+statistics table (devices, widths against the lower bound, solve times) is in `doc/bench_gen.md`.
+
+**Determinism.** `gen_deterministic_static` and `gen_deterministic_composed` generate dfrtp_1 and
+cs_dfrtp_1 again pinned to one CPU and compare the bytes with the committed `.mag`, which `make`
+generated on every core. Planted: `--workers 1` (a CP-SAT worker count other than the tool's fixed
+one, as a machine-dependent setting would give) makes inv_1 differ.
 
 ## Low-noise cells: CS-CMOS (issue 4)
 

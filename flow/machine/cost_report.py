@@ -40,7 +40,7 @@ KIND_TITLE = {
     "views": "Magic views (GDS, extraction)", "lef": "library LEF", "size": "CS-CMOS sizing (shsize)",
     "char": "characterisation (shchar)", "bench": "flop timing bench (clk2q)", "block": "routed block",
     "report": "reports", "docs": "datasheets and index", "verilog": "Verilog model", "png": "layout pictures",
-    "check": "checks (ctest)",
+    "check": "checks (ctest)", "bench_gen": "bench-gen (every cell generated again, pending included)",
 }
 
 
@@ -145,7 +145,8 @@ def main():
                 f.write(f"{len(os.sched_getaffinity(0))}\t{run_wall:.1f}\t{run_cpu:.1f}\n")
         except (OSError, IndexError, ValueError) as e:
             L.append(f"(whole-run figures unavailable: {e})")
-    rec_cpu = sum(r.cpu for r in recs)
+    # bench-gen is not part of a build or CI run: its records feed only the projection.
+    rec_cpu = sum(r.cpu for r in recs if r.kind != "bench_gen")
     if run_cpu is not None:
         L.append(f"**This `make test` run: {run_wall:.0f} s wall ({fmt_min(run_wall)} min), {run_cpu:.0f} CPU-s "
                  f"({fmt_min(run_cpu)} CPU-min).** The stages below account for {rec_cpu:.0f} CPU-s of it "
@@ -175,7 +176,8 @@ def main():
         big = max(rs, key=lambda r: r.rss)
         L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
                  f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
-    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
+    run = [r for r in recs if r.kind != "bench_gen"]
+    L.append(f"| **all recorded but bench-gen** | {len(run)} | {rec_cpu:.0f} | {sum(r.wall for r in run):.0f} | | |")
 
     corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
     if corners:
@@ -212,6 +214,8 @@ def main():
     # Projection. A cell counts as measured once it is laid out (a generation record); a
     # layout-pending cell's schematic bench counts with the rest.
     per_cell = {c: sum(v.values()) for c, v in cells.items() if "gen" in v}
+    # `make bench-gen` (not part of CI) measures the generation of pending cells too.
+    bench_gen = {short(r.stage.split("/")[-1]): r.cpu for r in recs if r.kind == "bench_gen" and r.exit == 0}
     measured_cells = sum(per_cell.values())
     checks = sum(r.cpu for r in recs if r.kind == "check")
     fixed = rec_cpu - measured_cells - checks
@@ -225,6 +229,9 @@ def main():
         for n in names:
             m, rule = model_of(n, per_cell)
             cost = per_cell.get(m, 0.0) if m else 0.0
+            if m and m != n and n in bench_gen:  # its own generation, measured by make bench-gen
+                cost += bench_gen[n] - cells[m].get("gen", 0.0)
+                rule += "; generation measured (bench-gen)"
             proj.setdefault(group, []).append((n, m, rule, cost))
             L.append(f"| {n} | {m or '-'} | {rule} | {cost:.0f} |")
     brief_cells = sum(x[3] for x in proj["brief"])

@@ -13,6 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
+from run_stage import Record  # noqa: E402
 
 
 def macro_widths(path):
@@ -51,9 +52,9 @@ def main():
         c = s.cell(name)
         lim = limit["gen_cpu_flop"] if c.kind == "flop" else limit["gen_cpu_gate"]
         try:
-            f = open(os.path.join(a.cost, name + ".tsv")).read().split("\t")
-            cpu, rc, rss = float(f[2]) + float(f[3]), int(f[4]), float(f[6])
-        except (OSError, IndexError, ValueError):
+            r = Record(os.path.join(a.cost, name + ".tsv"))
+            cpu, rc, rss = r.cpu, r.exit, r.rss
+        except ValueError:
             L.append(f"| {c.short} | | not run | {lim:g} | | | | no record |")
             over += 1
             continue

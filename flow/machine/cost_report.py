@@ -22,6 +22,7 @@ import os
 import sys
 
 from hang_guard import MACHINE_FAULT_EXIT
+from run_stage import Record
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
@@ -44,16 +45,9 @@ KIND_TITLE = {
 }
 
 
-class Rec:
-    def __init__(self, line, path):
-        f = line.rstrip("\n").split("\t")
-        if len(f) < 5:
-            raise ValueError(f"{path}: malformed cost record")
-        self.stage = f[0]
-        self.wall, self.user, self.sys = float(f[1]), float(f[2]), float(f[3])
-        self.exit = int(f[4])
-        self.rss = float(f[6]) if len(f) > 6 else 0.0  # MB, largest single process
-        self.cpu = self.user + self.sys
+class Rec(Record):
+    def __init__(self, path):
+        super().__init__(path)
         parts = self.stage.split("/")
         self.kind = parts[0]
         # A library cell's own stage: gen/, views/, png/<cell>; char/, bench/<corner>/<cell>
@@ -66,9 +60,7 @@ class Rec:
 def read_records(costdir):
     recs = []
     for path in sorted(glob.glob(os.path.join(costdir, "**", "*.tsv"), recursive=True)):
-        with open(path) as f:
-            line = f.readline()
-        recs.append(Rec(line, path))
+        recs.append(Rec(path))
     return recs
 
 

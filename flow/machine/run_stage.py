@@ -17,6 +17,23 @@ import sys
 import time
 
 
+class Record:
+    """One stage's record, as main() writes it (the one reader of the format)."""
+
+    def __init__(self, path):
+        try:
+            with open(path) as f:
+                fields = f.readline().rstrip("\n").split("\t")
+            self.stage = fields[0]
+            self.wall, self.user, self.sys = (float(x) for x in fields[1:4])
+            self.exit = int(fields[4])
+        except (OSError, IndexError, ValueError):
+            raise ValueError(f"{path}: malformed or missing cost record")
+        # Peak RSS (MB, largest single process); 0 in a record written before it was kept.
+        self.rss = float(fields[6]) if len(fields) > 6 else 0.0
+        self.cpu = self.user + self.sys
+
+
 def main(argv):
     if len(argv) < 4 or argv[2] != "--":
         print("usage: run_stage.py COSTDIR STAGE -- CMD [ARG...]", file=sys.stderr)

@@ -19,6 +19,8 @@ import xml.etree.ElementTree as ET
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
+from run_stage import Record  # noqa: E402
 
 REPO = spec.ROOT
 
@@ -113,16 +115,16 @@ def gen_cost(s, costdir, figure, limit):
     cells = [c for c in s.cells if c.has("mag") and (figure == "gen_peak_rss" or (c.kind == "flop") == flops)]
     got = {}
     for c in cells:
-        t = read(os.path.join(costdir, "gen", c.name + ".tsv"))
-        if not t:
+        path = os.path.join(costdir, "gen", c.name + ".tsv")
+        if not os.path.isfile(path):
             continue
-        f = t.split("\t")
-        if figure == "gen_peak_rss" and len(f) < 7:
-            continue  # a record written before peak memory was recorded
         try:
-            got[c.short] = float(f[6]) if figure == "gen_peak_rss" else float(f[2]) + float(f[3])
-        except (IndexError, ValueError):
-            raise spec.SpecError(f"{costdir}/gen/{c.name}.tsv: malformed cost record")
+            r = Record(path)
+        except ValueError as e:
+            raise spec.SpecError(str(e))
+        if figure == "gen_peak_rss" and not r.rss:
+            continue  # a record written before peak memory was recorded
+        got[c.short] = r.rss if figure == "gen_peak_rss" else r.cpu
     if not got:
         return "not measured (no generation records: run make)", True
     over = sorted((v, k) for k, v in got.items() if v > limit)

@@ -64,7 +64,8 @@ def main():
         bad = []
         if rc != 0:
             log = os.path.join(a.dir, name + ".log")
-            last = (open(log).read().strip().splitlines() or ["?"])[-1] if os.path.exists(log) else "?"
+            said = [ln for ln in open(log).read().splitlines() if ln.startswith("shgen:")] if os.path.exists(log) else []
+            last = said[-1] if said else "?"  # the generator's own error line, not the progress line
             bad.append(f"generation failed: {last}")
         if cpu > lim:
             bad.append("CPU over")

@@ -237,7 +237,11 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
     Placement pl;
     pl.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     // First: a solve stopped by the guard says nothing about the cell.
-    solve::check_hang_guard("placement of " + cell, pl.solve_seconds, opt.time_limit_s);
+    solve::check_hang_guard("placement of " + cell, pl.solve_seconds, opt.time_limit_s,
+                            resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
+                            resp.deterministic_time(), opt.deterministic_limit);
+    if (getenv("SH_DEBUG")) fprintf(stderr, "placer: status %d, deterministic time %g of %g\n", static_cast<int>(resp.status()),
+                                    resp.deterministic_time(), opt.deterministic_limit);
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(cell + (resp.status() == CpSolverStatus::INFEASIBLE
                                              ? std::string(": placement is infeasible (no legal placement exists)")

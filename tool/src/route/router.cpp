@@ -455,7 +455,11 @@ Solution route(const Problem& P) {
     Solution sol;
     sol.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     // First: a solve stopped by the guard says nothing about the cell.
-    solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s);
+    solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s,
+                            resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
+                            resp.deterministic_time(), P.deterministic_limit);
+    if (getenv("SH_DEBUG")) fprintf(stderr, "router: status %d, deterministic time %g of %g\n", static_cast<int>(resp.status()),
+                                    resp.deterministic_time(), P.deterministic_limit);
     if (resp.status() == CpSolverStatus::INFEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (routing model infeasible)");
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)

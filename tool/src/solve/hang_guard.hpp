@@ -31,9 +31,12 @@ inline double hang_guard_s() {
     return 7200;
 }
 
-// Throws MachineFault when a solve of `stage` ran into the guard.
-inline void check_hang_guard(const std::string& stage, double seconds, double guard_s) {
-    if (seconds < guard_s) return;
+// Throws MachineFault when a solve of `stage` ran into the guard: it took the guard's time, or it
+// stopped unproven before spending its deterministic budget, which only the wall-clock limit does
+// (CP-SAT may stop a little before the limit when the next step would not fit in it).
+inline void check_hang_guard(const std::string& stage, double seconds, double guard_s, bool proven,
+                             double det_spent, double det_budget) {
+    if (seconds < guard_s && (proven || det_spent >= det_budget)) return;
     std::ostringstream m;
     m << "machine fault: " << stage << " still running after the " << guard_s
       << " s hang guard (SH_HANG_GUARD_S); the machine is too slow or too loaded. "

@@ -86,7 +86,8 @@ but gives the same layouts, Liberty files and verdicts.
   `SH_HANG_GUARD_S`, 7200 s for one tool run by default (a whole CI run has 3600 s). It sits in
   `flow/machine/hang_guard.py` (ngspice in `func_spice`, the clk2q bench and `char_resim`, Yosys in
   `char_yosys`, OpenSTA in `char_sta`) and `tool/src/solve/hang_guard.hpp` (the generator's CP-SAT
-  placement and routing). Hitting it is a **machine fault**: one line
+  placement and routing; a solve that stops unproven before spending its deterministic budget was
+  stopped by the guard, since nothing else stops it early). Hitting it is a **machine fault**: one line
   `machine fault: <stage> still running after the N s hang guard ...`, exit 75, no output written,
   never a failed cell or a check verdict. A planted-fault harness that sees exit 75 reports a machine
   fault, not a catch. The cost table lists machine faults apart from failures.

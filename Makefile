@@ -22,8 +22,9 @@ ifndef SH_RUN_START
 export SH_RUN_START := $(shell date +%s)
 endif
 COST = python3 $(CURDIR)/flow/machine/run_stage.py $(COST_DIR)
-# The layout generator peaks at 4.5 GB (dfbbp_1): at most one generator job per 5 GiB of memory.
-GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / (5 * 1048576)); print (n < 1 ? 1 : n)}' /proc/meminfo)
+# One `shgen cell` stays under 1 GiB (spec/figures.txt gen_peak_rss, measured by make bench-gen):
+# at most one generator job per 1 GiB of memory.
+GEN_SLOTS ?= $(shell awk '/^MemTotal/ {n = int($$2 / 1048576); print (n < 1 ? 1 : n)}' /proc/meminfo)
 GEN_SLOT := flow/machine/slot.sh $(BUILD)/slots/gen $(GEN_SLOTS)
 SHGEN := $(BUILD)/tool/shgen
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

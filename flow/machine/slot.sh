@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # slot.sh DIR N CMD [ARG...]: run CMD holding one of N slots (lock files DIR/slot<i>), waiting
 # for a free one. `make -j` runs jobs side by side on every core; this bounds how many of one
-# memory-heavy kind (the layout generator, up to 4.5 GB each) run at once. Waiting is not
+# memory-heavy kind (the layout generator, under 1 GiB each) run at once. Waiting is not
 # timed and decides nothing: it only orders the jobs.
 set -u
 [ $# -ge 3 ] || { echo "usage: slot.sh DIR N CMD [ARG...]" >&2; exit 2; }

@@ -4,7 +4,6 @@
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
-#include <future>
 #include <map>
 #include <cmath>
 #include <numeric>
@@ -34,7 +33,6 @@ bool supply_like(const std::string& n) { return is_rail(n) || n == "VBP" || n ==
 const int kTrackPreference[] = {5, 4, 6, 3, 7, 2, 8, 1};
 constexpr int kMet2Tracks = 8;
 constexpr double kSlicePlaceBudget = 3, kSliceRouteBudget = 3;  // CP-SAT deterministic seconds
-constexpr int kSliceWorkers = 1;
 
 struct Group {
     std::vector<int> devs;          // schematic device indices
@@ -259,9 +257,11 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
     if (opt.plant_no_vbp_contact && first_vbp < 0) fail(sc.name, "--plant-no-vbp-contact: no VBP gate");
     if (!opt.plant_cut.empty() && std::none_of(gs.begin(), gs.end(), [&](auto& g) { return g.nets.count(opt.plant_cut) > 0; }))
         fail(sc.name, "--plant-cut: no net " + opt.plant_cut);
+    auto memo = std::make_shared<place::PlacementMemo>();  // placements are the same under every track set
     for (int rotate = 0; rotate < kMet2Tracks && slices.empty(); ++rotate) {
         track = assign_tracks(sc.name, gs, ord, shared, rotate);
-        std::vector<std::future<Cell>> jobs;
+        std::vector<Subckt> subs;
+        std::vector<SynthOptions> opts;
         const auto t0 = std::chrono::steady_clock::now();
         for (int k = 0; k < G; ++k) {
             Subckt s = slice_subckt(sc, gs[ord[k]], k, shared);
@@ -280,18 +280,21 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             // A slice is a few gates: a smaller solver budget than a whole cell's.
             so.place_det_limit = std::min(opt.place_det_limit, kSlicePlaceBudget);
             so.route_det_limit = std::min(opt.route_det_limit, kSliceRouteBudget);
-            so.workers = kSliceWorkers;  // slices run side by side: fewer threads each
             // Test-only damage goes to the one slice it concerns (a shared net is cut on met2).
             so.plant_cut = shared.count(opt.plant_cut) || !gs[ord[k]].nets.count(opt.plant_cut) ? "" : opt.plant_cut;
             so.plant_no_vbp_contact = opt.plant_no_vbp_contact && k == first_vbp;
             so.access_track.clear();
             for (auto& n : s.ports) if (shared.count(n)) so.access_track[n] = track.at(n);
-            jobs.push_back(std::async(std::launch::async, [s, so, &t, &reps, k]() { return synthesize(s, t, so, &reps[k]); }));
+            so.memo = memo;
+            subs.push_back(s);
+            opts.push_back(so);
         }
+        // One slice after another: one solver model in memory at a time, and the memo's
+        // placements reused in slice order.
         std::vector<Cell> got;
         for (int k = 0; k < G; ++k) {
             try {
-                got.push_back(jobs[k].get());
+                got.push_back(synthesize(subs[k], t, opts[k], &reps[k]));
                 const double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
                 std::fprintf(stderr, "%s: slice %d of %d: %d devices, %d sites (%.0f s elapsed)\n", sc.name.c_str(), k + 1, G,
                              reps[k].devices, reps[k].sites, el);

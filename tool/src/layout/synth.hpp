@@ -6,6 +6,8 @@
 #include <string>
 #include "layout/geometry.hpp"
 #include "netlist/spice.hpp"
+#include <memory>
+#include "place/memo.hpp"
 #include "place/placer.hpp"
 #include "route/router.hpp"
 #include "template/template12t.hpp"
@@ -21,13 +23,15 @@ struct SynthReport {
 };
 
 struct SynthOptions {
-    double place_det_limit = 10, route_det_limit = 8;  // CP-SAT deterministic time budgets
-    int workers = 8;             // fixed, not the machine's core count: results must not depend on it
+    // CP-SAT deterministic time budgets: at most these, and less for fewer fingers (synth.cpp)
+    double place_det_limit = 10, route_det_limit = 8;
+    int workers = 1;             // fixed, not the machine's core count: results must not depend on it
     bool route_seed = true;      // seed routing with the constructive router
     bool no_sharing = false;     // test-only: forbid diffusion sharing (the Euler check must catch it)
     std::string plant_cut;       // test-only: drop the routed metal of this net
     bool plant_no_vbp_contact = false;  // test-only: the first VBP gate loses its poly contact
     std::map<std::string, int> access_track;  // nets reached from outside (a slice): one access point on this track
+    std::shared_ptr<place::PlacementMemo> memo;  // shared by the slices of a composed cell (none: one of its own)
 };
 
 // Finger widths the template's rows hold (for folding devices into units).

@@ -8,6 +8,8 @@
 
 #include "ortools/sat/cp_model.h"
 #include "ortools/sat/cp_model.pb.h"
+#include "ortools/sat/cp_model_solver.h"
+#include "ortools/sat/model.h"
 #include "ortools/sat/sat_parameters.pb.h"
 #include "solve/hang_guard.hpp"
 #include "solve/reproducible.hpp"
@@ -24,7 +26,7 @@ using operations_research::sat::LinearExpr;
 
 using netlist::is_rail;
 
-Placement place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt) {
+std::vector<Placement> place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt) {
     const int U = static_cast<int>(units.size());
     if (U == 0) throw std::runtime_error(cell + ": no devices to place");
     // First gate at column h + 2 keeps diffusion half a diff/tap.3 from the cell edge;
@@ -229,35 +231,61 @@ Placement place_units(const std::string& cell, const std::vector<Unit>& units, c
                 m.AddEquality(pos[i], pos[j]).OnlyEnforceIf(al);
                 aligned += al;
             }
+    // Left to right: the unit that can go furthest left first, at its leftmost column. A first
+    // placement is then found at once, as a row is filled by hand.
+    m.AddDecisionStrategy(pos, operations_research::sat::DecisionStrategyProto::CHOOSE_LOWEST_MIN,
+                          operations_research::sat::DecisionStrategyProto::SELECT_MIN_VALUE);
     m.Minimize(100000 * width + 1000 * (islands[0] + islands[1]) + 200 * density + 10 * wiring - 5 * aligned);
 
     const auto params = solve::reproducible(opt.deterministic_limit, opt.time_limit_s, opt.workers);
+    // Every improving solution is kept: a placement that the router rejects is followed by the
+    // next best one the same search found, instead of a new search.
+    auto read = [&](const operations_research::sat::CpSolverResponse& r) {
+        Placement pl;
+        for (int i = 0; i < U; ++i)
+            pl.at.push_back({static_cast<int>(SolutionIntegerValue(r, pos[i])), SolutionBooleanValue(r, flip[i])});
+        pl.sites = static_cast<int>(SolutionIntegerValue(r, width));
+        for (int row = 0; row < 2; ++row) {
+            int isl = 0, any = 0;
+            for (int j = 0; j < U; ++j)
+                if (static_cast<int>(units[j].row) == row) { any = 1; isl += !SolutionBooleanValue(r, has_left[j]); }
+            pl.breaks[row] = any ? isl - 1 : 0;
+        }
+        return pl;
+    };
+    std::vector<Placement> found;
+    operations_research::sat::Model model;
+    model.Add(operations_research::sat::NewSatParameters(params));
+    model.Add(operations_research::sat::NewFeasibleSolutionObserver(
+        [&](const operations_research::sat::CpSolverResponse& r) { found.push_back(read(r)); }));
     auto t0 = std::chrono::steady_clock::now();
-    auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
-    Placement pl;
-    pl.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    auto resp = operations_research::sat::SolveCpModel(m.Build(), &model);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     // First: a solve stopped by the guard says nothing about the cell.
-    solve::check_hang_guard("placement of " + cell, pl.solve_seconds, opt.time_limit_s,
+    solve::check_hang_guard("placement of " + cell, seconds, opt.time_limit_s,
                             resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
                             resp.deterministic_time(), opt.deterministic_limit);
-    if (getenv("SH_DEBUG")) fprintf(stderr, "placer: status %d, deterministic time %g of %g\n", static_cast<int>(resp.status()),
-                                    resp.deterministic_time(), opt.deterministic_limit);
+    if (getenv("SH_DEBUG")) fprintf(stderr, "placer: status %d, deterministic time %g of %g, %zu solutions\n", static_cast<int>(resp.status()),
+                                    resp.deterministic_time(), opt.deterministic_limit, found.size());
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(cell + (resp.status() == CpSolverStatus::INFEASIBLE
                                              ? std::string(": placement is infeasible (no legal placement exists)")
                                              : ": placement found no solution within its deterministic budget of " +
                                                    std::to_string(opt.deterministic_limit)));
-    pl.optimal = resp.status() == CpSolverStatus::OPTIMAL;
-    for (int i = 0; i < U; ++i)
-        pl.at.push_back({static_cast<int>(SolutionIntegerValue(resp, pos[i])), SolutionBooleanValue(resp, flip[i])});
-    pl.sites = static_cast<int>(SolutionIntegerValue(resp, width));
-    for (int r = 0; r < 2; ++r) {
-        int isl = 0, any = 0;
-        for (int j = 0; j < U; ++j)
-            if (static_cast<int>(units[j].row) == r) { any = 1; isl += !SolutionBooleanValue(resp, has_left[j]); }
-        pl.breaks[r] = any ? isl - 1 : 0;
+    // Best first: the final response, then the earlier solutions from the latest back.
+    std::vector<Placement> out{read(resp)};
+    out[0].optimal = resp.status() == CpSolverStatus::OPTIMAL;
+    for (auto it = found.rbegin(); it != found.rend(); ++it) {
+        bool seen = false;
+        for (auto& q : out) {
+            bool same = true;
+            for (int i = 0; i < U && same; ++i) same = q.at[i].col == it->at[i].col && q.at[i].flip == it->at[i].flip;
+            seen = seen || same;
+        }
+        if (!seen) out.push_back(*it);
     }
-    return pl;
+    for (auto& q : out) q.solve_seconds = seconds;
+    return out;
 }
 
 }  // namespace sh::place

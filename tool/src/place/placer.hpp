@@ -41,8 +41,9 @@ struct PlaceOptions {
     long poly_space_nm = 210;                 // poly.2
 };
 
+// The placements the search found, best first (the last one it found, then the earlier ones).
 // Throws "<cell>: <cause>" when no placement is found in the deterministic budget,
 // solve::MachineFault when the hang guard stopped the solver.
-Placement place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt);
+std::vector<Placement> place_units(const std::string& cell, const std::vector<Unit>& units, const PlaceOptions& opt);
 
 }  // namespace sh::place

@@ -1,6 +1,7 @@
 #include "route/maze.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <queue>
 #include <cstdio>
 #include <cstdlib>
@@ -33,6 +34,8 @@ std::vector<int> assign_gate_tracks(const Problem& P, const Occupancy& o) {
             BoolVar b = m.NewBoolVar();
             sel[i][t] = b;
             opts.push_back(b);
+            // A net joined from outside on one track: its pads near that track.
+            if (auto at = P.access_track.find(P.gates[i].net); at != P.access_track.end()) cost += LinearExpr(b) * std::abs(t - at->second);
         }
         if (opts.empty()) return {};
         m.AddExactlyOne(opts);
@@ -79,7 +82,7 @@ std::vector<int> assign_gate_tracks(const Problem& P, const Occupancy& o) {
 
 namespace {
 
-enum Lay { LI = 0, M1 = 1 };
+enum Lay { LI = 0, M1 = 1, kSink = 2 };
 struct State { int lay, c, t; bool operator<(const State& o) const { return std::tie(lay, c, t) < std::tie(o.lay, o.c, o.t); } };
 
 class Maze {
@@ -124,7 +127,23 @@ public:
             }
         }
         for (auto& p : P.ports)
-            if (!add_access(p)) { if (getenv("SH_DEBUG")) fprintf(stderr, "maze: no access for %s\n", p.c_str()); return std::nullopt; }
+            if (!add_access(p)) {
+                if (getenv("SH_DEBUG")) {
+                    fprintf(stderr, "maze: no access for %s; pads:", p.c_str());
+                    for (auto& [v, n] : pads) fprintf(stderr, " %s@%d,%d", n.c_str(), v.c, v.t);
+                    for (auto& [n, nodes] : sol.li) {
+                        fprintf(stderr, "\n  %s li:", n.c_str());
+                        for (auto& v : nodes) fprintf(stderr, " %d,%d", v.c, v.t);
+                        fprintf(stderr, " m1:");
+                        for (auto& v : sol.m1[n]) fprintf(stderr, " %d,%d", v.c, v.t);
+                        fprintf(stderr, " via:");
+                        for (auto& v : sol.via[n]) fprintf(stderr, " %d,%d", v.c, v.t);
+                    }
+                    fprintf(stderr, "\n");
+                }
+                return std::nullopt;
+            }
+        for (auto& n : order) trim(n);
         sol.gate_track = gate_track;
         return sol;
     }
@@ -135,6 +154,29 @@ private:
     std::vector<int> gate_track;
     std::map<Node, std::string> pads, li, m1, via;  // li: fixed straps and pads only
     std::map<Node, std::map<std::string, int>> li_use, m1_use, via_use;  // routed metal, possibly shared
+    // Where each net joined from outside reaches its track: its mcon and via1 will sit there, so
+    // other nets' met1 beside it and vias around it are contested like overlaps.
+    std::map<Node, std::string> acc_res;
+    int near_access(const std::string& n, const Node& v, int dc_max, int dt_max) const {
+        int k = 0;
+        for (auto& [w, m] : acc_res)
+            if (m != n && std::abs(w.c - v.c) <= dc_max && std::abs(w.t - v.t) <= dt_max) ++k;
+        return k;
+    }
+    // What stands in the way of an access point of net n at v (access_ok's rules, counted):
+    // other access points around it, other nets' met1 beside it, any via around it (mcon.2).
+    int access_clash(const std::string& n, const Node& v) const {
+        int k = near_access(n, v, 1, 1);
+        for (int dc = -1; dc <= 1; ++dc) {
+            k += others(m1_use, {v.c + dc, v.t}, n);
+            for (int dt = -1; dt <= 1; ++dt) {
+                auto it = via_use.find({v.c + dc, v.t + dt});
+                if (it == via_use.end()) continue;
+                for (auto& [m, c] : it->second) if (c > 0 && (m != n || dc || dt)) ++k;
+            }
+        }
+        return k;
+    }
     std::map<std::pair<int, Node>, double> hist;  // history cost per (layer, node)
     double pres = 0.5;
     std::set<std::string> routed;
@@ -183,6 +225,7 @@ private:
     double price(int lay, const std::string& n, const Node& v, double base) const {
         const auto& use = lay == 0 ? li_use : m1_use;
         int k = others(use, v, n) + others(use, {v.c - 1, v.t}, n) + others(use, {v.c + 1, v.t}, n);
+        if (lay == 1) k += near_access(n, v, 1, 0);
         auto h = hist.find({lay, v});
         return base * (1.0 + (h == hist.end() ? 0.0 : h->second)) * (1.0 + pres * k);
     }
@@ -194,6 +237,7 @@ private:
                 if (it == via_use.end()) continue;
                 for (auto& [m, c] : it->second) if (c > 0 && (m != n || dc || dt)) ++k;
             }
+        k += near_access(n, v, 1, 1);
         auto h = hist.find({2, v});
         return 6.0 * (1.0 + (h == hist.end() ? 0.0 : h->second)) * (1.0 + pres * k);
     }
@@ -208,6 +252,7 @@ private:
                     if (lay == 0) {  // fixed metal of other nets beside a routed node
                         for (Node w : {Node{v.c - 1, v.t}, Node{v.c + 1, v.t}}) if (!free_for(li, w, n)) ++k;
                     }
+                    if (lay == 1) k += near_access(n, v, 1, 0);
                     if (k) { bad.push_back({lay, v}); break; }
                 }
         }
@@ -221,13 +266,18 @@ private:
                         if (it == via_use.end()) continue;
                         for (auto& [m, cc] : it->second) if (cc > 0 && (m != n || dc || dt)) ++k;
                     }
+                k += near_access(n, v, 1, 1);
                 if (k) { bad.push_back({2, v}); break; }
             }
+        for (auto& [v, n] : acc_res)  // an access point beside another's, other nets' met1, any via
+            if (access_clash(n, v)) bad.push_back({3, v});
         return bad;
     }
 
     // A* (Dijkstra) from the net's tree to any node of the target set.
-    bool connect(const std::string& n, const std::set<Node>& target) {
+    // With end_cost, reaching a target node costs that much more (a virtual sink behind the
+    // targets), so the search weighs where it ends, not only the way there.
+    bool connect(const std::string& n, const std::set<Node>& target, const std::function<double(const Node&)>& end_cost = nullptr) {
         std::map<State, double> dist;
         std::map<State, State> prev;
         using QE = std::pair<double, State>;
@@ -238,7 +288,13 @@ private:
             auto [d, s] = q.top();
             q.pop();
             if (d != dist[s]) continue;
-            if (s.lay == LI && target.count({s.c, s.t}) && d > 0) { commit(n, s, prev); return true; }
+            if (s.lay == kSink) { commit(n, {LI, s.c, s.t}, prev); return true; }
+            if (s.lay == LI && target.count({s.c, s.t}) && d > 0) {
+                if (!end_cost) { commit(n, s, prev); return true; }
+                const State sink{kSink, s.c, s.t};
+                const double e = d + end_cost({s.c, s.t});
+                if (auto it = dist.find(sink); it == dist.end() || e < it->second) { dist[sink] = e; q.push({e, sink}); }
+            }
             auto relax = [&](State t, double w) {
                 auto it = dist.find(t);
                 if (it == dist.end() || d + w < it->second) { dist[t] = d + w; prev[t] = s; q.push({d + w, t}); }
@@ -310,12 +366,98 @@ private:
             add_group(groups[best]);
             done[best] = true;
         }
+        // A cell port with too few points open from above (a lone poly pad) grows them inside the
+        // negotiation too, so that other nets make room.
+        if (P.ports.count(n) && !P.access_track.count(n)) {
+            const int want = P.access_count(n);
+            auto point = [&](const Node& v) { return v.t <= kViaTrackHi && !O.licon.count(v) && !pads.count(v); };
+            auto [lo, hi] = box(n);
+            for (int round = 0; round < want; ++round) {
+                int have = 0;
+                for (auto& v : sol.li[n]) have += point(v) && !access_clash(n, v);
+                if (have >= want) break;
+                std::set<Node> targets;
+                for (int c = std::max(1, lo); c <= std::min(P.cols - 1, hi); ++c)
+                    for (int t = kLiTrackLo; t <= kViaTrackHi; ++t) {
+                        const Node v{c, t};
+                        if (point(v) && !sol.li[n].count(v) && li_ok(n, v)) targets.insert(v);
+                    }
+                auto end_cost = [&](const Node& v) { return 4.0 * pres * access_clash(n, v); };
+                if (targets.empty() || !connect(n, targets, end_cost)) break;  // add_access tries its stubs
+            }
+            // Its points are held like a slice's: other nets' met1 and vias are priced away from them.
+            int held = 0;
+            for (auto& v : sol.li[n])
+                if (held < want && point(v) && !access_clash(n, v) && !acc_res.count(v)) { acc_res[v] = n; ++held; }
+        }
+        // A net joined from outside on one track (a slice's met2 net) reaches that track inside
+        // the negotiation, where its access point will be, not only in a stub grown afterwards.
+        if (auto at = P.access_track.find(n); at != P.access_track.end()) {
+            std::set<Node> on_track;
+            bool there = false;
+            for (int c = 1; c <= P.cols - 1; ++c) {
+                const Node v{c, at->second};
+                if (v.t > kViaTrackHi || O.licon.count(v) || pads.count(v) || !li_ok(n, v)) continue;
+                on_track.insert(v);
+                if (sol.li[n].count(v) && !there && !access_clash(n, v)) { there = true; acc_res[v] = n; }
+            }
+            // Points clear of the other nets' metal and access points first.
+            std::set<Node> clear;
+            for (auto& v : on_track) if (!access_clash(n, v)) clear.insert(v);
+            if (!there && !on_track.empty()) {
+                auto end_cost = [&](const Node& v) {
+                    const int k = access_clash(n, v);
+                    auto h = hist.find({3, v});
+                    return 4.0 * (1.0 + (h == hist.end() ? 0.0 : h->second)) * (1.0 + pres * k) - 4.0;
+                };
+                if (!(!clear.empty() && connect(n, clear, end_cost)) && !connect(n, on_track, end_cost)) return false;
+                for (auto& v : on_track) if (sol.li[n].count(v)) { acc_res[v] = n; break; }
+            }
+        }
         return true;
+    }
+    // Drops dead ends: metal that leads to no terminal (a track point reached before another
+    // became the access point) carries no flow, and the model rejects it.
+    void trim(const std::string& n) {
+        std::set<Node> keep;  // terminals: straps, chosen pads, access points
+        for (int i : get(O.straps_of, n))
+            for (int t = P.straps[i].t_lo; t <= P.straps[i].t_hi; ++t) keep.insert({P.straps[i].c, t});
+        for (int i : get(O.gates_of, n)) keep.insert({P.gates[i].c, gate_track[i]});
+        if (auto it = sol.access.find(n); it != sol.access.end()) keep.insert(it->second.begin(), it->second.end());
+        auto& li_n = sol.li[n];
+        auto& m1_n = sol.m1[n];
+        auto& via_n = sol.via[n];
+        auto& le = sol.li_edges[n];
+        auto& me = sol.m1_edges[n];
+        for (bool changed = true; changed;) {
+            changed = false;
+            std::map<Node, int> deg_li, deg_m1;
+            for (auto& [a, b] : le) { ++deg_li[a]; ++deg_li[b]; }
+            for (auto& [a, b] : me) { ++deg_m1[a]; ++deg_m1[b]; }
+            for (auto& v : via_n) { ++deg_li[v]; ++deg_m1[v]; }
+            for (auto v : std::vector<Node>(li_n.begin(), li_n.end())) {
+                if (keep.count(v) || O.fixed.count(v) || deg_li[v] > 1) continue;
+                li_n.erase(v);
+                if (auto u = li_use.find(v); u != li_use.end()) u->second.erase(n);
+                for (auto it = le.begin(); it != le.end();) it = it->first == v || it->second == v ? le.erase(it) : std::next(it);
+                if (via_n.erase(v)) if (auto u = via_use.find(v); u != via_use.end()) u->second.erase(n);
+                changed = true;
+            }
+            for (auto v : std::vector<Node>(m1_n.begin(), m1_n.end())) {
+                if (deg_m1[v] > 1) continue;
+                m1_n.erase(v);
+                if (auto u = m1_use.find(v); u != m1_use.end()) u->second.erase(n);
+                for (auto it = me.begin(); it != me.end();) it = it->first == v || it->second == v ? me.erase(it) : std::next(it);
+                if (via_n.erase(v)) if (auto u = via_use.find(v); u != via_use.end()) u->second.erase(n);
+                changed = true;
+            }
+        }
     }
     void rip(const std::string& n) {
         for (auto* use : {&li_use, &m1_use, &via_use})
             for (auto& [v, users] : *use) users.erase(n);
         sol.li.erase(n); sol.m1.erase(n); sol.via.erase(n); sol.li_edges.erase(n); sol.m1_edges.erase(n);
+        for (auto it = acc_res.begin(); it != acc_res.end();) it = it->second == n ? acc_res.erase(it) : std::next(it);
         routed.erase(n);
     }
     bool access_ok(const std::string& n, const Node& v) const {
@@ -331,11 +473,20 @@ private:
         }
         return true;
     }
+    bool on_wire(const std::string& n, const Node& v) const {
+        auto it = sol.li_edges.find(n);
+        if (it == sol.li_edges.end()) return false;
+        for (auto& [a, b] : it->second) if (a == v || b == v) return true;
+        return O.fixed.count(v) > 0;
+    }
     // Chooses the port's access points, growing short li1 stubs when too few exist.
     bool add_access(const std::string& n) {
         for (int round = 0; round < 8; ++round) {
             std::vector<Node> acc;
             for (auto& v : sol.li[n]) if (access_ok(n, v)) acc.push_back(v);
+            // Points on a li1 wire first: a lone via landing may have no room to grow to li.6's
+            // area once the cell's via stack is drawn on it.
+            std::stable_sort(acc.begin(), acc.end(), [&](const Node& a, const Node& b) { return on_wire(n, a) > on_wire(n, b); });
             const int want = P.access_count(n);
             if (static_cast<int>(acc.size()) >= want) {
                 // Spread the chosen points: prefer different tracks.

@@ -24,6 +24,10 @@ using operations_research::sat::LinearExpr;
 
 namespace {
 
+// CP-SAT deterministic seconds for the check of the maze routing (all variables fixed: presolve
+// decides it, far below this).
+constexpr double kSeedCheckBudget = 5;
+
 using Edge = std::pair<Node, Node>;
 
 struct NetVars {
@@ -159,6 +163,7 @@ Solution route(const Problem& P) {
     if (tracks.empty()) throw std::runtime_error(P.cell + ": cannot be routed in the template (no legal set of poly-contact tracks)");
     std::optional<Solution> seed;
     if (!tracks.empty() && P.use_seed) seed = maze_route(P, occ, tracks);
+    if (P.maze_only && !seed) throw std::runtime_error(P.cell + ": cannot be routed by the maze router alone");
 
     CpModelBuilder m;
     std::map<std::string, NetVars> nets;
@@ -448,16 +453,37 @@ Solution route(const Problem& P) {
 
     if (getenv("SH_DEBUG")) fprintf(stderr, "router: pads %s, maze %s\n", tracks.empty() ? "none" : "ok", seed ? "ok" : "failed");
     if (seed) hint(m, P, *seed, nets, gsel, strap_of, gates_of);
-
-    const auto params = solve::reproducible(P.deterministic_limit, P.time_limit_s, P.workers);
+    const auto model = m.Build();
     auto t0 = std::chrono::steady_clock::now();
-    auto resp = operations_research::sat::SolveWithParameters(m.Build(), params);
+    operations_research::sat::CpSolverResponse resp;
+    bool kept = false;
+    // The maze routing is kept when the model accepts it as it is: every variable fixed to its
+    // hinted value, so the check is presolve alone (one worker, a small budget). The model is the
+    // judge of legality; the maze router only proposes.
+    if (seed) {
+        auto check = solve::reproducible(kSeedCheckBudget, P.time_limit_s, 1);
+        check.set_fix_variables_to_their_hinted_value(true);
+        resp = operations_research::sat::SolveWithParameters(model, check);
+        const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        solve::check_hang_guard("routing check of " + P.cell, s, P.time_limit_s,
+                                resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
+                                resp.deterministic_time(), kSeedCheckBudget);
+        kept = resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::FEASIBLE;
+        if (getenv("SH_DEBUG")) fprintf(stderr, "router: maze routing %s by the model\n", kept ? "kept" : "rejected");
+    }
+    if (P.maze_only && !kept) throw std::runtime_error(P.cell + ": cannot be routed by the maze router alone (the model rejects its routing)");
+    // Otherwise the model searches, from the maze routing where there is one.
+    if (!kept) {
+        const auto params = solve::reproducible(P.deterministic_limit, P.time_limit_s, P.workers);
+        resp = operations_research::sat::SolveWithParameters(model, params);
+    }
     Solution sol;
     sol.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     // First: a solve stopped by the guard says nothing about the cell.
-    solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s,
-                            resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
-                            resp.deterministic_time(), P.deterministic_limit);
+    if (!kept)
+        solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s,
+                                resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
+                                resp.deterministic_time(), P.deterministic_limit);
     if (getenv("SH_DEBUG")) fprintf(stderr, "router: status %d, deterministic time %g of %g\n", static_cast<int>(resp.status()),
                                     resp.deterministic_time(), P.deterministic_limit);
     if (resp.status() == CpSolverStatus::INFEASIBLE)
@@ -465,7 +491,8 @@ Solution route(const Problem& P) {
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (solver time-out: no routing found within the budget)");
     sol.seeded = seed.has_value();
-    sol.optimal = resp.status() == CpSolverStatus::OPTIMAL;
+    sol.kept_seed = kept;
+    sol.optimal = !kept && resp.status() == CpSolverStatus::OPTIMAL;
     for (auto& [n, nv] : nets) {
         for (auto& [v, b] : nv.li) if (SolutionBooleanValue(resp, b)) sol.li[n].insert(v);
         for (auto& [v, b] : nv.m1) if (SolutionBooleanValue(resp, b)) sol.m1[n].insert(v);

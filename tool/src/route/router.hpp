@@ -39,6 +39,9 @@ struct Problem {
     double deterministic_limit = 30;     // CP-SAT deterministic time: the real, reproducible budget
     int workers = 8;
     bool use_seed = true;
+    // The cheap test of a placement: the maze routing, kept only when the model accepts it as it
+    // is; no search of the model's own.
+    bool maze_only = false;
 };
 
 struct Solution {
@@ -49,6 +52,7 @@ struct Solution {
     double solve_seconds = 0;
     bool optimal = false;
     bool seeded = false;                              // the constructive router found a routing first
+    bool kept_seed = false;                           // ... and the model accepted it unchanged
 };
 
 // Throws "<cell>: <cause>" if the cell cannot be routed in the time limit.

@@ -95,7 +95,7 @@ views: mag $(GDS) $(EXT) lef cdl
 
 # After the checks: the cost table (every stage's CPU and wall time, the projection for the
 # whole brief), then ctest's summary line again, so that the run ends with it.
-test: all
+test: all bench-gen-pending
 	cmake -S tests -B $(BUILD)/tests >/dev/null
 	@set -o pipefail; mkdir -p $(BUILD)/reports; \
 	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS) --output-junit $(abspath $(BUILD))/reports/ctest.xml) 2>&1 \

@@ -19,3 +19,9 @@ bench-gen: $(BENCH_GEN_CELLS:%=$(BENCH_GEN_DIR)/%.mag)
 	python3 flow/machine/bench_gen_report.py --cost $(COST_DIR)/bench_gen --dir $(BENCH_GEN_DIR) \
 	  --lef lib/$(LIB).lef --out $(BUILD)/reports/bench_gen.md $(BENCH_GEN_CELLS)
 	@cat $(BUILD)/reports/bench_gen.md
+
+# The layout-pending cells' generation runs in `make test` too (their CPU, memory and width feed
+# the unmet list: every cell of the brief is measured, issue 14); the laid-out cells' are make's own.
+.PHONY: bench-gen-pending
+BENCH_GEN_PENDING := $(filter $(LAYOUT_PENDING_CELLS),$(BENCH_GEN_CELLS))
+bench-gen-pending: $(BENCH_GEN_PENDING:%=$(BENCH_GEN_DIR)/%.mag)

@@ -16,8 +16,8 @@ sh_check(gen_cut_node ${C}/gen_cut_node.sh both dfrtp_1 M1)
 sh_check(gen_no_vbp_contact_csl ${C}/gen_no_vbp_contact.sh csl_inv_1)
 # Determinism (issue 14): a static flop and a composed flop generated again on one core equal the
 # committed .mag that make generated on every core. Planted: a different CP-SAT worker count (the
-# setting a machine-dependent tool would change) must make inv_1 differ.
+# setting a machine-dependent tool would change: two instead of one) must make nand2_1 differ.
 sh_check(gen_deterministic_static ${C}/gen_deterministic.sh dfrtp_1)
 sh_check(gen_deterministic_composed ${C}/gen_deterministic.sh cs_dfrtp_1)
-sh_check(gen_deterministic_planted ${C}/expect_fail.sh -p "inv_1: DIFFERS on CPU" --
-  ${C}/gen_deterministic.sh inv_1 --workers 1)
+sh_check(gen_deterministic_planted ${C}/expect_fail.sh -p "nand2_1: DIFFERS on CPU" --
+  ${C}/gen_deterministic.sh nand2_1 --workers 2)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The generator's statistics (`make bench-gen`): each cell's `shgen cell` CPU time and peak memory
 beside the spec's limits (gen_cpu_flop, gen_cpu_gate, gen_peak_rss in spec/figures.txt), and its
-width beside today's LEF.
+width beside the library LEF's and its limit (spec/widths.txt: its width before issue 14).
 
 usage: bench_gen_report.py --cost DIR --dir GENDIR --lef LIB.lef --out FILE CELL...
 DIR holds run_stage.py's records (<cell>.tsv), GENDIR the generated <cell>.mag/.lef/.log.
@@ -45,8 +45,8 @@ def main():
     L = ["# Generator statistics (make bench-gen)", "",
          f"One `shgen cell` process a cell; limits from spec/figures.txt: a flop <= {limit['gen_cpu_flop']:g} CPU-s, "
          f"any other cell <= {limit['gen_cpu_gate']:g} CPU-s, peak memory <= {limit['gen_peak_rss']:g} MB.", "",
-         "| cell | layout | CPU s | limit | peak RSS (MB) | width (sites) | today (sites) | verdict |",
-         "|---|---|---|---|---|---|---|---|"]
+         "| cell | layout | CPU s | limit | peak RSS (MB) | width (sites) | library LEF (sites) | width limit (sites) | verdict |",
+         "|---|---|---|---|---|---|---|---|---|"]
     total, over = 0.0, 0
     for name in a.cells:
         c = s.cell(name)
@@ -55,7 +55,7 @@ def main():
             r = Record(os.path.join(a.cost, name + ".tsv"))
             cpu, rc, rss = r.cpu, r.exit, r.rss
         except ValueError:
-            L.append(f"| {c.short} | | not run | {lim:g} | | | | no record |")
+            L.append(f"| {c.short} | | not run | {lim:g} | | | | | no record |")
             over += 1
             continue
         total += cpu
@@ -71,11 +71,13 @@ def main():
             bad.append("CPU over")
         if rss > limit["gen_peak_rss"]:
             bad.append("memory over")
-        if w and t and w > t + 1e-6:
-            bad.append("wider than today")
+        wl = s.widths.get(c.short)
+        if w and (wl is None or round(w / site) > wl):
+            bad.append("wider than its limit")
         over += bool(bad)
         L.append(f"| {c.short} | {'built' if c.has('mag') else 'pending'} | {cpu:.1f} | {lim:g} | {rss:.0f} | "
-                 f"{round(w / site) if w else '-'} | {round(t / site) if t else '-'} | {'; '.join(bad) or 'ok'} |")
+                 f"{round(w / site) if w else '-'} | {round(t / site) if t else '-'} | {wl if wl is not None else '-'} | "
+                 f"{'; '.join(bad) or 'ok'} |")
     L += ["", f"Whole library: {total:.0f} CPU-s over {len(a.cells)} cells; {over} over a limit or failed.", ""]
     with open(a.out + ".part", "w") as f:
         f.write("\n".join(L))

@@ -105,6 +105,15 @@ class Spec:
         self.faults = [(r[0], r[1], t) for _, r, t in rows(os.path.join(d, "faults.txt"), 2, text=True)]
         self.figures = [(r[0], r[1], r[2], r[3], r[4], t) for _, r, t in rows(os.path.join(d, "figures.txt"), 5, text=True)]
         self.block = {r[0]: (r[1], r[2]) for _, r, _ in rows(os.path.join(d, "block.txt"), 3, text=True)}
+        p = os.path.join(d, "widths.txt")
+        self.widths = {}  # cell (short name) -> the most sites its layout may take
+        for i, r, _ in rows(p, 2, text=True):
+            if r[0] not in {c.short for c in self.cells}:
+                raise SpecError(f"{p}:{i}: cell {r[0]} is not in cells.txt")
+            try:
+                self.widths[r[0]] = int(r[1])
+            except ValueError:
+                raise SpecError(f"{p}:{i}: sites must be a whole number")
         p = os.path.join(d, "swings.txt")
         self.swings, seen = [], set()
         corners, cells = {c.name for c in self.corners}, {c.short for c in self.cells}

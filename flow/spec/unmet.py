@@ -108,28 +108,67 @@ def ci_time(path, limit_min):
     return how, est > limit_min
 
 
+def gen_record(s, c, costdir):
+    """The cost record of cell c's one `shgen cell`: make's generation for a laid-out cell
+    (build/cost/gen/), the generation make test runs of a layout-pending one (build/cost/bench_gen/),
+    or None."""
+    path = os.path.join(costdir, "gen" if c.has("mag") else "bench_gen", c.name + ".tsv")
+    if not os.path.isfile(path):
+        return None
+    try:
+        return Record(path)
+    except ValueError as e:
+        raise spec.SpecError(str(e))
+
+
+def gen_width(c, costdir, site):
+    """Sites of cell c's generated layout (its LEF MACRO from make or from the pending cells'
+    generation), or None."""
+    build = os.path.dirname(os.path.abspath(costdir))
+    path = os.path.join(build, "lef" if c.has("mag") else "bench_gen", c.name + ".lef")
+    try:
+        m = re.search(r"^\s*SIZE ([\d.]+) BY", open(path).read(), re.M)
+    except OSError:
+        return None
+    return round(float(m.group(1)) / site) if m else None
+
+
 def gen_cost(s, costdir, figure, limit):
-    """(measured text, over the limit?) for a generation figure, from make's records of each
-    laid-out cell's `shgen cell` (build/cost/gen/<cell>.tsv: CPU = user + sys, peak RSS)."""
+    """(measured text, over the limit?) for a generation figure over every cell of the brief with a
+    schematic, the layout-pending ones included: CPU (user + sys) and peak RSS of each cell's one
+    `shgen cell`, its width against spec/widths.txt. A cell not measured, or whose generation
+    failed, counts as over."""
     flops = figure == "gen_cpu_flop"
-    cells = [c for c in s.cells if c.has("mag") and (figure == "gen_peak_rss" or (c.kind == "flop") == flops)]
-    got = {}
+    cells = [c for c in s.cells if c.release == "brief" and c.has("schematic")]
+    if figure in ("gen_cpu_flop", "gen_cpu_gate"):
+        cells = [c for c in cells if (c.kind == "flop") == flops]
+    got, missing, failed = {}, [], []
     for c in cells:
-        path = os.path.join(costdir, "gen", c.name + ".tsv")
-        if not os.path.isfile(path):
+        if figure == "gen_width":
+            w = gen_width(c, costdir, float(s.library["site_width"][0]))
+            if w is None or c.short not in s.widths:
+                missing.append(c.short)
+            else:
+                got[c.short] = w - s.widths[c.short]  # sites over the cell's own limit
             continue
-        try:
-            r = Record(path)
-        except ValueError as e:
-            raise spec.SpecError(str(e))
-        if figure == "gen_peak_rss" and not r.rss:
-            continue  # a record written before peak memory was recorded
+        r = gen_record(s, c, costdir)
+        if r is None or (figure == "gen_peak_rss" and not r.rss):
+            missing.append(c.short)
+            continue
+        if r.exit != 0:
+            failed.append(c.short)
         got[c.short] = r.rss if figure == "gen_peak_rss" else r.cpu
-    if not got:
-        return "not measured (no generation records: run make)", True
+    if not got and not failed:
+        return "not measured (no generation records: run make test)", True
     over = sorted((v, k) for k, v in got.items() if v > limit)
-    worst = max((v, k) for k, v in got.items())
-    return (f"{len(over)} of {len(got)} cells over (worst {worst[1]} {worst[0]:.0f})", bool(over))
+    worst = max((v, k) for k, v in got.items()) if got else (0, "-")
+    what = "sites over its spec/widths.txt limit" if figure == "gen_width" else ""
+    text = f"{len(over)} of {len(cells)} cells over (worst {worst[1]} {worst[0]:.0f}{' ' + what if what else ''})"
+    if failed:
+        text += f"; generation failed: {', '.join(failed)}"
+    if missing:
+        text += f"; not measured: {', '.join(missing)}"
+    return text, bool(over or failed or missing)
 
 
 def unmet_rows(root, s, results, cost, costdir):
@@ -182,7 +221,7 @@ def unmet_rows(root, s, results, cost, costdir):
         if how.startswith("measure:"):
             if how == "measure:ci_2core_wall":
                 got, over = ci_time(cost, float(limit))
-            elif how in ("measure:gen_cpu_flop", "measure:gen_cpu_gate", "measure:gen_peak_rss"):
+            elif how in ("measure:gen_cpu_flop", "measure:gen_cpu_gate", "measure:gen_peak_rss", "measure:gen_width"):
                 got, over = gen_cost(s, costdir, how.split(":")[1], float(limit))
             else:
                 got, over = f"no measurement named {how}", True

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Planted fault for geom_lef.py: a LEF copy with one signal-pin rectangle moved off its shape.
 
-The first RECT of the first signal pin (in LEF order) is moved 0.5 um right in a copy under
-$BUILD/faults/geom_lef/; passes only if geom_lef.py fails and names that pin.
+The first RECT of the first signal pin (in LEF order) is moved right in a copy under
+$BUILD/faults/geom_lef/, by the first multiple of 0.5 um that takes it clear of every shape of that
+pin (a pin with a long wire would still cover a rectangle moved 0.5 um along it); passes only if
+geom_lef.py fails and names that pin.
 usage: geom_lef_planted.py LEF GDSDIR
 """
 import os
@@ -24,7 +26,18 @@ m, p, s = target
 with open(lef) as f:
     lines = f.read().split("\n")
 x0, y0, x1, y1 = s.coords
-moved = f"RECT {x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f} ;"
+
+
+def clear(dx):
+    """The rectangle moved by dx touches no RECT of the pin on its layer."""
+    return all(q.kind != "RECT" or q.layer != s.layer or x1 + dx < q.coords[0] or q.coords[2] < x0 + dx
+               or y1 < q.coords[1] or q.coords[3] < y0 for q in p.shapes)
+
+
+dx = next((k * 0.5 for k in range(1, 200) if clear(k * 0.5)), None)
+if dx is None:
+    sys.exit(f"geom_lef_planted: {lef}: no shift of {m.name} PIN {p.name} clears its shapes")
+moved = f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
 indent = lines[s.line - 1][:len(lines[s.line - 1]) - len(lines[s.line - 1].lstrip())]
 assert lines[s.line - 1].strip().startswith("RECT"), lines[s.line - 1]
 lines[s.line - 1] = indent + moved

@@ -211,10 +211,12 @@ long gap(const Rect& a, const Rect& b) {  // Euclidean gap between rectangles (0
     return static_cast<long>(std::ceil(std::sqrt(double(dx) * dx + double(dy) * dy)));
 }
 
+}  // namespace
+
 // li1 to add at an access node so that its li1 piece reaches li.6's area: nothing if other
 // li1 already joins the node (a strap or a wire), else the node grown one way (right, left,
 // up, down) with li.3 to every other li1 shape; empty optional if no way is clear.
-std::optional<Rect> landing(const Cell& c, const Rect& node, long space, long min_area) {
+std::optional<Rect> li_landing(const Cell& c, const Rect& node, long space, long min_area) {
     std::vector<Rect> li = c.on(Layer::locali);
     for (auto& r : li)
         if (touch(r, node) && !(r.x1 >= node.x1 && r.x2 <= node.x2 && r.y1 >= node.y1 && r.y2 <= node.y2))
@@ -231,8 +233,6 @@ std::optional<Rect> landing(const Cell& c, const Rect& node, long space, long mi
     }
     return std::nullopt;
 }
-
-}  // namespace
 
 bool needs_slices(const Subckt& sc, const tmpl::Template& t) {
     return static_cast<int>(place::make_units(sc, row_limits(t)).size()) > kMaxFlatUnits;
@@ -279,6 +279,7 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             SynthOptions so = opt;
             // A slice is a few gates: a smaller solver budget than a whole cell's.
             so.place_det_limit = std::min(opt.place_det_limit, kSlicePlaceBudget);
+            so.place_det_floor = so.place_det_limit;
             so.route_det_limit = std::min(opt.route_det_limit, kSliceRouteBudget);
             // Test-only damage goes to the one slice it concerns (a shared net is cut on met2).
             so.plant_cut = shared.count(opt.plant_cut) || !gs[ord[k]].nets.count(opt.plant_cut) ? "" : opt.plant_cut;
@@ -384,7 +385,7 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             // The access node may be a lone li1 landing (reached on met1 inside the slice): then
             // it is grown to li.6's area, toward whichever side keeps li.3 from other li1.
             const Rect node{x - cut / 2, yy - cut / 2, x + cut / 2, yy + cut / 2};
-            if (const auto li = landing(c, node, t.rules.nm("li.3"), t.rules.nm("li.6"))) {
+            if (const auto li = li_landing(c, node, t.rules.nm("li.3"), t.rules.nm("li.6"))) {
                 c.add(Layer::locali, *li);
                 met2_of[n].push_back({Layer::locali, *li});
             } else {

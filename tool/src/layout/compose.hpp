@@ -4,6 +4,7 @@
 // the nets between slices run on horizontal met2 tracks with one via stack per slice.
 // A composed cell wider than the tap pitch carries tap columns between its slices.
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,10 @@ namespace sh::layout {
 
 // Above this many fingers a cell is composed from slices.
 constexpr int kMaxFlatUnits = 40;
+
+// li1 to add at an access node so that its li1 piece reaches li.6's area (the node itself when
+// other li1 joins it already), or nothing if no way is clear of other li1 by `space`.
+std::optional<Rect> li_landing(const Cell& c, const Rect& node, long space, long min_area);
 
 bool needs_slices(const netlist::Subckt& sc, const tmpl::Template& t);
 

@@ -10,6 +10,7 @@
 #include <cstdio>
 #include <cstdlib>
 
+#include "layout/compose.hpp"
 #include "layout/frame.hpp"
 #include "place/euler.hpp"
 #include "route/grid.hpp"
@@ -36,14 +37,19 @@ constexpr long kPolyPadHalfH = kHalf + 80;   // licon.8a
 constexpr size_t kMazeCandidates = 8;
 // Above this many fingers a placement the maze router cannot route is given up at once.
 constexpr size_t kMaxSearchUnits = 16;
-// CP-SAT budgets grow with the fingers to place and route, up to the options' limits: a gate
-// is proven optimal (or routed) long before a flop's budget.
-// A route search has a floor: a slice of two devices with three nets held to their met2 tracks
-// needs about as much search as a gate of ten.
-constexpr double kPlaceBudgetPerUnit = 0.4, kMinPlaceBudget = 1;
-constexpr double kRouteBudgetPerUnit = 0.25, kMinRouteBudget = 3;
-double budget(double limit, double per_unit, double floor, size_t units) {
-    return std::min(limit, std::max(floor, per_unit * static_cast<double>(units)));
+// CP-SAT budgets grow with the devices to place and route, up to the options' limits: a gate
+// is proven optimal (or routed) long before a flop's budget. A placement's search space grows
+// faster than its device count: its budget grows with the square (a NAND2 of four devices 1, a
+// flop of 26 or more the whole 10); a route search only runs on a small cell, and has a floor (a
+// slice of two devices with three nets held to their met2 tracks needs about as much as a gate).
+constexpr double kPlaceBudgetPerDevice2 = 0.015;
+constexpr double kRouteBudgetPerDevice = 0.25, kMinRouteBudget = 3;
+double place_budget(double limit, double floor, size_t devices) {
+    const double d = static_cast<double>(devices);
+    return std::min(limit, std::max(floor, kPlaceBudgetPerDevice2 * d * d));
+}
+double route_budget(double limit, size_t devices) {
+    return std::min(limit, std::max(kMinRouteBudget, kRouteBudgetPerDevice * static_cast<double>(devices)));
 }
 constexpr long kM1PadHalfW = kHalf + 60, kM1PadHalfH = kHalf + 30;  // met1.4/met1.5 around mcon
 
@@ -112,7 +118,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     auto units = place::make_units(sc, lim);
     auto memo = opt.memo ? opt.memo : std::make_shared<place::PlacementMemo>();
     place::PlaceOptions popt;
-    popt.deterministic_limit = budget(opt.place_det_limit, kPlaceBudgetPerUnit, kMinPlaceBudget, units.size());
+    popt.deterministic_limit = place_budget(opt.place_det_limit, opt.place_det_floor, sc.devices.size());
     popt.no_sharing = opt.no_sharing;
     popt.workers = opt.workers;
     popt.poly_space_nm = t.rules.nm("poly.2");
@@ -182,7 +188,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         route::Problem rp;
         rp.cell = sc.name;
         rp.cols = 2 * sites;
-        rp.deterministic_limit = budget(opt.route_det_limit, kRouteBudgetPerUnit, kMinRouteBudget, units.size());
+        rp.deterministic_limit = route_budget(opt.route_det_limit, sc.devices.size());
         rp.use_seed = opt.route_seed;
         rp.maze_only = maze_only;
         rp.workers = opt.workers;
@@ -454,6 +460,17 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             if (gate_area > 0) c.gate_area.emplace_back(port, gate_area);
             if (drives) c.diff_area.emplace_back(port, diff_area);
         }
+        // A slice's met2 net gets a via stack on its access point, and its li1 there must reach
+        // li.6's area (compose draws the landing): a lone via landing boxed in by other nets
+        // cannot, and the slice could not be joined.
+        for (auto& [net, tr] : opt.access_track) {
+            auto acc = sol.access.find(net);
+            if (acc == sol.access.end() || acc->second.empty()) continue;
+            const route::Node& v = acc->second.front();
+            const Rect node{col_x(v.c) - kHalf, track_y(v.t) - kHalf, col_x(v.c) + kHalf, track_y(v.t) + kHalf};
+            if (!li_landing(c, node, t.rules.nm("li.3"), t.rules.nm("li.6")))
+                fail(sc.name, "cannot be routed in the template (the li1 landing of net " + net + " cannot reach li.6 area)");
+        }
         if (rep) {
             rep->devices = static_cast<int>(sc.devices.size());
             rep->units = static_cast<int>(units.size());
@@ -504,8 +521,9 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         } catch (const std::runtime_error& e) {
             const std::string why = e.what();
             if (why.find("cannot be routed") == std::string::npos) throw;
-            // Wider placements only once a second search found none as narrow that routes.
-            if (attempt >= 1)
+            // Wider placements only once a second search found none as narrow that routes, or
+            // when none as narrow even has legal poly-contact tracks (no router can mend that).
+            if (attempt >= 1 || all_pads)
                 for (size_t k = 0; k < tries; ++k)
                     if (cands[k].sites != pl.sites)
                         if (auto c = maze(k)) return *c;

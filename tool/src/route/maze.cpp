@@ -73,6 +73,7 @@ std::vector<int> assign_gate_tracks(const Problem& P, const Occupancy& o) {
     params.set_num_workers(1);
     params.set_random_seed(1);
     auto r = operations_research::sat::SolveWithParameters(m.Build(), params);
+    if (getenv("SH_DEBUG")) fprintf(stderr, "pads: status %d, deterministic time %g\n", static_cast<int>(r.status()), r.deterministic_time());
     if (r.status() != CpSolverStatus::OPTIMAL && r.status() != CpSolverStatus::FEASIBLE) return {};
     std::vector<int> out;
     for (auto& s : sel)

@@ -474,15 +474,19 @@ Solution route(const Problem& P) {
     if (P.maze_only && !kept) throw std::runtime_error(P.cell + ": cannot be routed by the maze router alone (the model rejects its routing)");
     // Otherwise the model searches, from the maze routing where there is one.
     if (!kept) {
-        const auto params = solve::reproducible(P.deterministic_limit, P.time_limit_s, P.workers);
+        // The search is for a legal routing where the maze router found none: it stops at the
+        // first one (the rest of the budget would only shorten wires in a cell this small).
+        auto params = solve::reproducible(P.deterministic_limit, P.time_limit_s, P.workers);
+        params.set_stop_after_first_solution(true);
         resp = operations_research::sat::SolveWithParameters(model, params);
     }
     Solution sol;
     sol.solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     // First: a solve stopped by the guard says nothing about the cell.
-    if (!kept)
+    if (!kept)  // a routing found ends the search as surely as a proof
         solve::check_hang_guard("routing of " + P.cell, sol.solve_seconds, P.time_limit_s,
-                                resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE,
+                                resp.status() == CpSolverStatus::OPTIMAL || resp.status() == CpSolverStatus::INFEASIBLE ||
+                                    resp.status() == CpSolverStatus::FEASIBLE,
                                 resp.deterministic_time(), P.deterministic_limit);
     if (getenv("SH_DEBUG")) fprintf(stderr, "router: status %d, deterministic time %g of %g\n", static_cast<int>(resp.status()),
                                     resp.deterministic_time(), P.deterministic_limit);

@@ -278,7 +278,9 @@ private:
     // A* (Dijkstra) from the net's tree to any node of the target set.
     // With end_cost, reaching a target node costs that much more (a virtual sink behind the
     // targets), so the search weighs where it ends, not only the way there.
-    bool connect(const std::string& n, const std::set<Node>& target, const std::function<double(const Node&)>& end_cost = nullptr) {
+    // With li_end, a target counts only when reached along li1 (not a lone via landing).
+    bool connect(const std::string& n, const std::set<Node>& target, const std::function<double(const Node&)>& end_cost = nullptr,
+                 bool li_end = false) {
         std::map<State, double> dist;
         std::map<State, State> prev;
         using QE = std::pair<double, State>;
@@ -290,7 +292,8 @@ private:
             q.pop();
             if (d != dist[s]) continue;
             if (s.lay == kSink) { commit(n, {LI, s.c, s.t}, prev); return true; }
-            if (s.lay == LI && target.count({s.c, s.t}) && d > 0) {
+            auto by_via = [&]() { auto p = prev.find(s); return p != prev.end() && p->second.lay != LI; };
+            if (s.lay == LI && target.count({s.c, s.t}) && d > 0 && !(li_end && by_via())) {
                 if (!end_cost) { commit(n, s, prev); return true; }
                 const State sink{kSink, s.c, s.t};
                 const double e = d + end_cost({s.c, s.t});
@@ -384,7 +387,7 @@ private:
                         if (point(v) && !sol.li[n].count(v) && li_ok(n, v)) targets.insert(v);
                     }
                 auto end_cost = [&](const Node& v) { return 4.0 * pres * access_clash(n, v); };
-                if (targets.empty() || !connect(n, targets, end_cost)) break;  // add_access tries its stubs
+                if (targets.empty() || !connect(n, targets, end_cost, true)) break;  // add_access tries its stubs
             }
             // Its points are held like a slice's: other nets' met1 and vias are priced away from them.
             int held = 0;
@@ -463,6 +466,9 @@ private:
     }
     bool access_ok(const std::string& n, const Node& v) const {
         if (v.t > kViaTrackHi || O.licon.count(v) || pads.count(v) || !P.access_on(n, v.t)) return false;
+        // A cell port's point is on a li1 wire: a lone via landing is below li.6's area, and only a
+        // slice's point (joined from outside) gets a landing grown by compose.
+        if (!P.access_track.count(n) && !on_wire(n, v)) return false;
         for (int c = v.c - 1; c <= v.c + 1; ++c) if (others(m1_use, {c, v.t}, n)) return false;
         for (int dc = -1; dc <= 1; ++dc)
             for (int dt = -1; dt <= 1; ++dt)

@@ -325,6 +325,13 @@ Solution route(const Problem& P) {
                     auto o = via_occ.find({v.c + dc, v.t + dt});
                     if (o != via_occ.end()) m.AddLessOrEqual(LinearExpr(a) + o->second, 1);
                 }
+            // A cell port's point lies on a li1 wire (or a strap): a lone via landing is below
+            // li.6's area. A slice's point (joined from outside) gets its landing grown by compose.
+            if (!P.access_track.count(n) && !fixed.count(v)) {
+                std::vector<BoolVar> wire{a.Not()};
+                for (auto& [e, b] : nv.li_e) if (e.first == v || e.second == v) wire.push_back(b);
+                m.AddBoolOr(wire);
+            }
             nv.acc[v] = a;
         }
         if (static_cast<int>(nv.acc.size()) < P.access_count(n))

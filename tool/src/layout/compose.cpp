@@ -32,7 +32,7 @@ bool supply_like(const std::string& n) { return is_rail(n) || n == "VBP" || n ==
 // band) are where li1 of any net most easily reaches; mcon may sit on tracks 1..8 only.
 const int kTrackPreference[] = {5, 4, 6, 3, 7, 2, 8, 1};
 constexpr int kMet2Tracks = 8;
-constexpr double kSlicePlaceBudget = 3, kSliceRouteBudget = 3;  // CP-SAT deterministic seconds
+constexpr double kSlicePlaceBudget = 2, kSliceRouteBudget = 3;  // CP-SAT deterministic seconds
 
 struct Group {
     std::vector<int> devs;          // schematic device indices

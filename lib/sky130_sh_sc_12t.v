@@ -57,7 +57,7 @@ module sky130_sh_sc_12t__buf_2 (
     assign X = A;
 `endif
     specify
-        (A => X) = (0.0989, 0.1131);
+        (A => X) = (0.0990, 0.1132);
     endspecify
 endmodule
 `endcelldefine
@@ -976,21 +976,21 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.2998, 0.3596);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3600, 0.3600);
-        (negedge SET_B => (Q : SET_B)) = (0.4951, 0.4951);
-        (posedge CLK => (Q_N : D)) = (0.5030, 0.4568);
-        (negedge RESET_B => (Q_N : RESET_B)) = (0.5063, 0.5063);
-        (negedge SET_B => (Q_N : SET_B)) = (0.2178, 0.2178);
-        $setup(D, posedge CLK, 0.6191, notifier);
-        $hold(posedge CLK, D, 0.2192, notifier);
+        (posedge CLK => (Q : D)) = (0.3161, 0.3629);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3306, 0.3306);
+        (negedge SET_B => (Q : SET_B)) = (0.4490, 0.4490);
+        (posedge CLK => (Q_N : D)) = (0.4870, 0.4504);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.4564, 0.4564);
+        (negedge SET_B => (Q_N : SET_B)) = (0.2064, 0.2064);
+        $setup(D, posedge CLK, 0.6455, notifier);
+        $hold(posedge CLK, D, 0.2500, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1006, notifier);
-        $width(negedge RESET_B, 0.2958, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1313, notifier);
+        $width(negedge RESET_B, 0.2623, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge SET_B, posedge CLK, 0.3335, notifier);
-        $width(negedge SET_B, 0.2910, 0, notifier);
-        $width(posedge CLK, 0.1904, 0, notifier);
+        $width(negedge SET_B, 0.2623, 0, notifier);
+        $width(posedge CLK, 0.1856, 0, notifier);
         $width(negedge CLK, 0.1713, 0, notifier);
     endspecify
 endmodule
@@ -1049,15 +1049,15 @@ module sky130_sh_sc_12t__dfrtp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3265, 0.3745);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3387, 0.3387);
-        $setup(D, posedge CLK, 0.5532, notifier);
-        $hold(posedge CLK, D, 0.2632, notifier);
+        (posedge CLK => (Q : D)) = (0.2933, 0.3403);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3438, 0.3438);
+        $setup(D, posedge CLK, 0.6587, notifier);
+        $hold(posedge CLK, D, 0.2588, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1313, notifier);
-        $width(negedge RESET_B, 0.2335, 0, notifier);
-        $width(posedge CLK, 0.1521, 0, notifier);
-        $width(negedge CLK, 0.1713, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1357, notifier);
+        $width(negedge RESET_B, 0.2575, 0, notifier);
+        $width(posedge CLK, 0.1329, 0, notifier);
+        $width(negedge CLK, 0.1760, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -1115,15 +1115,15 @@ module sky130_sh_sc_12t__dfstp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3342, 0.3489);
-        (negedge SET_B => (Q : SET_B)) = (0.3238, 0.3238);
-        $setup(D, posedge CLK, 0.5356, notifier);
-        $hold(posedge CLK, D, 0.2720, notifier);
+        (posedge CLK => (Q : D)) = (0.3276, 0.3407);
+        (negedge SET_B => (Q : SET_B)) = (0.3146, 0.3146);
+        $setup(D, posedge CLK, 0.4302, notifier);
+        $hold(posedge CLK, D, 0.2764, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3950, notifier);
-        $width(negedge SET_B, 0.1665, 0, notifier);
-        $width(posedge CLK, 0.1713, 0, notifier);
-        $width(negedge CLK, 0.1952, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3643, notifier);
+        $width(negedge SET_B, 0.1617, 0, notifier);
+        $width(posedge CLK, 0.1617, 0, notifier);
+        $width(negedge CLK, 0.1904, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -1198,7 +1198,7 @@ module sky130_sh_sc_12t__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        (A => Y) = (0.0641, 0.0466);
+        (A => Y) = (0.0641, 0.0467);
     endspecify
 endmodule
 `endcelldefine
@@ -1233,8 +1233,8 @@ module sky130_sh_sc_12t__nand2_1 (
     assign Y = ~(A & B);
 `endif
     specify
-        (A => Y) = (0.0724, 0.0633);
-        (B => Y) = (0.0802, 0.0659);
+        (A => Y) = (0.0785, 0.0688);
+        (B => Y) = (0.0860, 0.0711);
     endspecify
 endmodule
 `endcelldefine

@@ -7,210 +7,210 @@ rect -38 380 1786 854
 << pwell >>
 rect 0 0 1748 312
 << scnmos >>
-rect 127 72 517 156
-rect 721 72 751 200
-rect 813 72 843 200
+rect 905 72 935 200
+rect 997 72 1027 200
+rect 1231 72 1621 156
 << scpmos >>
-rect 962 452 1062 676
-rect 1146 452 1246 676
-rect 1330 452 1430 676
-rect 1514 452 1614 676
-rect 629 508 659 676
-rect 721 508 751 676
-rect 283 592 361 676
+rect 134 452 234 676
+rect 318 452 418 676
+rect 502 452 602 676
+rect 686 452 786 676
+rect 997 508 1027 676
+rect 1089 508 1119 676
+rect 1387 592 1465 676
 << ndiff >>
-rect 67 72 127 85
-rect 517 72 577 85
-rect 665 72 721 85
-rect 751 72 813 200
-rect 843 72 899 85
-rect 67 85 75 119
-rect 109 85 127 119
-rect 517 85 535 119
-rect 569 85 577 119
-rect 665 85 673 119
-rect 707 85 721 119
-rect 843 85 857 119
-rect 891 85 899 119
-rect 67 119 127 156
-rect 517 119 577 156
-rect 665 119 721 153
-rect 843 119 899 153
-rect 665 153 673 187
-rect 707 153 721 187
-rect 843 153 857 187
-rect 891 153 899 187
-rect 665 187 721 200
-rect 843 187 899 200
+rect 849 72 905 85
+rect 935 72 997 200
+rect 1027 72 1083 85
+rect 1171 72 1231 85
+rect 1621 72 1681 85
+rect 849 85 857 119
+rect 891 85 905 119
+rect 1027 85 1041 119
+rect 1075 85 1083 119
+rect 1171 85 1179 119
+rect 1213 85 1231 119
+rect 1621 85 1639 119
+rect 1673 85 1681 119
+rect 849 119 905 153
+rect 1027 119 1083 153
+rect 1171 119 1231 156
+rect 1621 119 1681 156
+rect 849 153 857 187
+rect 891 153 905 187
+rect 1027 153 1041 187
+rect 1075 153 1083 187
+rect 849 187 905 200
+rect 1027 187 1083 200
 << pdiff >>
-rect 895 452 962 493
-rect 1062 452 1146 493
-rect 1246 452 1330 493
-rect 1430 452 1514 493
-rect 1614 452 1681 493
-rect 895 493 903 527
-rect 937 493 962 527
-rect 1062 493 1087 527
-rect 1121 493 1146 527
-rect 1246 493 1271 527
-rect 1305 493 1330 527
-rect 1430 493 1455 527
-rect 1489 493 1514 527
-rect 1614 493 1639 527
-rect 1673 493 1681 527
-rect 573 508 629 561
-rect 659 508 721 561
-rect 751 508 807 561
-rect 895 527 962 561
-rect 1062 527 1146 561
-rect 1246 527 1330 561
-rect 1430 527 1514 561
-rect 1614 527 1681 561
-rect 573 561 581 595
-rect 615 561 629 595
-rect 659 561 673 595
-rect 707 561 721 595
-rect 751 561 765 595
-rect 799 561 807 595
-rect 895 561 903 595
-rect 937 561 962 595
-rect 1062 561 1087 595
-rect 1121 561 1146 595
-rect 1246 561 1271 595
-rect 1305 561 1330 595
-rect 1430 561 1455 595
-rect 1489 561 1514 595
-rect 1614 561 1639 595
-rect 1673 561 1681 595
-rect 205 592 283 629
-rect 361 592 439 629
-rect 573 595 629 629
-rect 659 595 721 629
-rect 751 595 807 629
-rect 895 595 962 629
-rect 1062 595 1146 629
-rect 1246 595 1330 629
-rect 1430 595 1514 629
-rect 1614 595 1681 629
-rect 205 629 213 663
-rect 247 629 283 663
-rect 361 629 397 663
-rect 431 629 439 663
-rect 573 629 581 663
-rect 615 629 629 663
-rect 659 629 673 663
-rect 707 629 721 663
-rect 751 629 765 663
-rect 799 629 807 663
-rect 895 629 903 663
-rect 937 629 962 663
-rect 1062 629 1087 663
-rect 1121 629 1146 663
-rect 1246 629 1271 663
-rect 1305 629 1330 663
-rect 1430 629 1455 663
-rect 1489 629 1514 663
-rect 1614 629 1639 663
-rect 1673 629 1681 663
-rect 205 663 283 676
-rect 361 663 439 676
-rect 573 663 629 676
-rect 659 663 721 676
-rect 751 663 807 676
-rect 895 663 962 676
-rect 1062 663 1146 676
-rect 1246 663 1330 676
-rect 1430 663 1514 676
-rect 1614 663 1681 676
+rect 67 452 134 493
+rect 234 452 318 493
+rect 418 452 502 493
+rect 602 452 686 493
+rect 786 452 853 493
+rect 67 493 75 527
+rect 109 493 134 527
+rect 234 493 259 527
+rect 293 493 318 527
+rect 418 493 443 527
+rect 477 493 502 527
+rect 602 493 627 527
+rect 661 493 686 527
+rect 786 493 811 527
+rect 845 493 853 527
+rect 941 508 997 561
+rect 1027 508 1089 561
+rect 1119 508 1175 561
+rect 67 527 134 561
+rect 234 527 318 561
+rect 418 527 502 561
+rect 602 527 686 561
+rect 786 527 853 561
+rect 67 561 75 595
+rect 109 561 134 595
+rect 234 561 259 595
+rect 293 561 318 595
+rect 418 561 443 595
+rect 477 561 502 595
+rect 602 561 627 595
+rect 661 561 686 595
+rect 786 561 811 595
+rect 845 561 853 595
+rect 941 561 949 595
+rect 983 561 997 595
+rect 1027 561 1041 595
+rect 1075 561 1089 595
+rect 1119 561 1133 595
+rect 1167 561 1175 595
+rect 1309 592 1387 629
+rect 1465 592 1543 629
+rect 67 595 134 629
+rect 234 595 318 629
+rect 418 595 502 629
+rect 602 595 686 629
+rect 786 595 853 629
+rect 941 595 997 629
+rect 1027 595 1089 629
+rect 1119 595 1175 629
+rect 67 629 75 663
+rect 109 629 134 663
+rect 234 629 259 663
+rect 293 629 318 663
+rect 418 629 443 663
+rect 477 629 502 663
+rect 602 629 627 663
+rect 661 629 686 663
+rect 786 629 811 663
+rect 845 629 853 663
+rect 941 629 949 663
+rect 983 629 997 663
+rect 1027 629 1041 663
+rect 1075 629 1089 663
+rect 1119 629 1133 663
+rect 1167 629 1175 663
+rect 1309 629 1317 663
+rect 1351 629 1387 663
+rect 1465 629 1501 663
+rect 1535 629 1543 663
+rect 67 663 134 676
+rect 234 663 318 676
+rect 418 663 502 676
+rect 602 663 686 676
+rect 786 663 853 676
+rect 941 663 997 676
+rect 1027 663 1089 676
+rect 1119 663 1175 676
+rect 1309 663 1387 676
+rect 1465 663 1543 676
 << poly >>
-rect 127 46 517 72
-rect 721 46 751 72
-rect 813 46 843 72
-rect 127 156 517 221
-rect 721 200 751 273
-rect 813 200 843 409
-rect 127 221 305 238
-rect 339 221 517 238
-rect 283 238 305 255
-rect 339 238 361 255
-rect 283 255 361 592
-rect 709 273 763 289
-rect 709 289 719 323
-rect 753 289 763 323
-rect 709 323 763 339
-rect 721 339 751 508
-rect 962 341 1062 357
-rect 1146 341 1246 357
-rect 1330 341 1430 357
-rect 1514 341 1614 357
-rect 962 357 995 391
-rect 1029 357 1062 391
-rect 1146 357 1179 391
-rect 1213 357 1246 391
-rect 1330 357 1363 391
-rect 1397 357 1430 391
-rect 1514 357 1547 391
-rect 1581 357 1614 391
-rect 962 391 1062 452
-rect 1146 391 1246 452
-rect 1330 391 1430 452
-rect 1514 391 1614 452
-rect 617 409 671 425
-rect 801 409 855 425
-rect 617 425 627 459
-rect 661 425 671 459
-rect 801 425 811 459
-rect 845 425 855 459
-rect 617 459 671 475
-rect 801 459 855 475
-rect 629 475 659 508
-rect 283 676 361 702
-rect 629 676 659 702
-rect 721 676 751 702
-rect 962 676 1062 702
-rect 1146 676 1246 702
-rect 1330 676 1430 702
-rect 1514 676 1614 702
+rect 905 46 935 72
+rect 997 46 1027 72
+rect 1231 46 1621 72
+rect 1231 156 1621 221
+rect 905 200 935 409
+rect 997 200 1027 273
+rect 1231 221 1409 238
+rect 1443 221 1621 238
+rect 1387 238 1409 255
+rect 1443 238 1465 255
+rect 1387 255 1465 592
+rect 985 273 1039 289
+rect 985 289 995 323
+rect 1029 289 1039 323
+rect 985 323 1039 339
+rect 997 339 1027 508
+rect 134 341 234 357
+rect 318 341 418 357
+rect 502 341 602 357
+rect 686 341 786 357
+rect 134 357 167 391
+rect 201 357 234 391
+rect 318 357 351 391
+rect 385 357 418 391
+rect 502 357 535 391
+rect 569 357 602 391
+rect 686 357 719 391
+rect 753 357 786 391
+rect 134 391 234 452
+rect 318 391 418 452
+rect 502 391 602 452
+rect 686 391 786 452
+rect 893 409 947 425
+rect 1077 409 1131 425
+rect 893 425 903 459
+rect 937 425 947 459
+rect 1077 425 1087 459
+rect 1121 425 1131 459
+rect 893 459 947 475
+rect 1077 459 1131 475
+rect 1089 475 1119 508
+rect 134 676 234 702
+rect 318 676 418 702
+rect 502 676 602 702
+rect 686 676 786 702
+rect 997 676 1027 702
+rect 1089 676 1119 702
+rect 1387 676 1465 702
 << ndiffc >>
-rect 75 85 109 119
-rect 535 85 569 119
-rect 673 85 707 119
 rect 857 85 891 119
-rect 673 153 707 187
+rect 1041 85 1075 119
+rect 1179 85 1213 119
+rect 1639 85 1673 119
 rect 857 153 891 187
+rect 1041 153 1075 187
 << pdiffc >>
-rect 903 493 937 527
-rect 1087 493 1121 527
-rect 1271 493 1305 527
-rect 1455 493 1489 527
-rect 1639 493 1673 527
-rect 581 561 615 595
-rect 673 561 707 595
-rect 765 561 799 595
-rect 903 561 937 595
-rect 1087 561 1121 595
-rect 1271 561 1305 595
-rect 1455 561 1489 595
-rect 1639 561 1673 595
-rect 213 629 247 663
-rect 397 629 431 663
-rect 581 629 615 663
-rect 673 629 707 663
-rect 765 629 799 663
-rect 903 629 937 663
-rect 1087 629 1121 663
-rect 1271 629 1305 663
-rect 1455 629 1489 663
-rect 1639 629 1673 663
+rect 75 493 109 527
+rect 259 493 293 527
+rect 443 493 477 527
+rect 627 493 661 527
+rect 811 493 845 527
+rect 75 561 109 595
+rect 259 561 293 595
+rect 443 561 477 595
+rect 627 561 661 595
+rect 811 561 845 595
+rect 949 561 983 595
+rect 1041 561 1075 595
+rect 1133 561 1167 595
+rect 75 629 109 663
+rect 259 629 293 663
+rect 443 629 477 663
+rect 627 629 661 663
+rect 811 629 845 663
+rect 949 629 983 663
+rect 1041 629 1075 663
+rect 1133 629 1167 663
+rect 1317 629 1351 663
+rect 1501 629 1535 663
 << polycont >>
-rect 305 221 339 255
-rect 719 289 753 323
-rect 995 357 1029 391
-rect 1179 357 1213 391
-rect 1363 357 1397 391
-rect 1547 357 1581 391
-rect 627 425 661 459
-rect 811 425 845 459
+rect 1409 221 1443 255
+rect 995 289 1029 323
+rect 167 357 201 391
+rect 351 357 385 391
+rect 535 357 569 391
+rect 719 357 753 391
+rect 903 425 937 459
+rect 1087 425 1121 459
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -232,84 +232,83 @@ rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1748 17
-rect 75 17 109 85
-rect 213 17 247 629
 rect 857 17 891 85
-rect 535 69 569 85
-rect 673 69 707 85
-rect 75 119 109 135
-rect 535 119 569 289
-rect 673 119 707 153
+rect 1501 17 1535 629
+rect 1639 17 1673 85
+rect 1041 69 1075 85
+rect 1179 69 1213 85
 rect 857 119 891 153
-rect 673 187 707 221
+rect 1041 119 1075 153
+rect 1179 119 1213 289
+rect 1639 119 1673 135
 rect 857 187 891 203
-rect 289 221 305 255
-rect 339 221 443 255
-rect 489 289 569 323
-rect 703 289 719 323
-rect 753 289 799 323
-rect 489 323 523 561
-rect 765 323 799 391
-rect 995 341 1029 357
-rect 1179 341 1213 357
-rect 1363 341 1397 357
-rect 1547 341 1581 357
-rect 979 357 995 391
-rect 1029 357 1045 391
-rect 1163 357 1179 391
-rect 1213 357 1229 391
-rect 1347 357 1363 391
-rect 1397 357 1413 391
-rect 1531 357 1547 391
-rect 1581 357 1597 391
-rect 995 391 1029 697
-rect 1179 391 1213 697
-rect 1363 391 1397 697
-rect 1547 391 1581 697
-rect 581 425 627 459
-rect 661 425 811 459
-rect 845 425 861 459
-rect 1087 459 1121 493
-rect 1455 459 1489 493
-rect 903 477 937 493
-rect 1271 477 1305 493
-rect 1639 477 1673 493
-rect 673 527 707 561
-rect 903 527 937 561
-rect 1087 527 1121 561
-rect 1271 527 1305 561
-rect 1455 527 1489 561
-rect 1639 527 1673 561
-rect 581 545 615 561
-rect 765 545 799 561
-rect 489 561 535 595
-rect 569 561 581 595
-rect 799 561 811 595
-rect 489 595 523 629
-rect 581 595 615 629
-rect 673 595 707 629
-rect 765 595 799 629
-rect 903 595 937 629
-rect 1087 595 1121 629
-rect 1271 595 1305 629
-rect 1455 595 1489 629
-rect 1639 595 1673 629
-rect 397 613 431 629
-rect 431 629 523 663
-rect 213 663 247 679
-rect 397 663 431 679
-rect 581 663 615 679
-rect 673 663 707 679
-rect 765 663 799 679
-rect 903 663 937 799
-rect 1087 663 1121 679
-rect 1271 663 1305 799
-rect 1455 663 1489 679
-rect 1639 663 1673 799
-rect 995 731 1029 747
-rect 1179 731 1213 747
-rect 1363 731 1397 747
-rect 1547 731 1581 747
+rect 1041 187 1075 221
+rect 1305 221 1409 255
+rect 1443 221 1459 255
+rect 903 289 995 323
+rect 1029 289 1045 323
+rect 1179 289 1259 323
+rect 1225 323 1259 561
+rect 167 341 201 357
+rect 351 341 385 357
+rect 535 341 569 357
+rect 719 341 753 357
+rect 151 357 167 391
+rect 201 357 217 391
+rect 335 357 351 391
+rect 385 357 401 391
+rect 519 357 535 391
+rect 569 357 585 391
+rect 703 357 719 391
+rect 753 357 769 391
+rect 167 391 201 697
+rect 351 391 385 697
+rect 535 391 569 697
+rect 719 391 753 697
+rect 887 425 903 459
+rect 937 425 1087 459
+rect 1121 425 1167 459
+rect 259 459 293 493
+rect 627 459 661 493
+rect 75 477 109 493
+rect 443 477 477 493
+rect 811 477 845 493
+rect 75 527 109 561
+rect 259 527 293 561
+rect 443 527 477 561
+rect 627 527 661 561
+rect 811 527 845 561
+rect 1041 527 1075 561
+rect 949 545 983 561
+rect 1133 545 1167 561
+rect 937 561 949 595
+rect 1167 561 1179 595
+rect 1213 561 1259 595
+rect 75 595 109 629
+rect 259 595 293 629
+rect 443 595 477 629
+rect 627 595 661 629
+rect 811 595 845 629
+rect 949 595 983 629
+rect 1041 595 1075 629
+rect 1133 595 1167 629
+rect 1225 595 1259 629
+rect 1317 613 1351 629
+rect 1225 629 1317 663
+rect 75 663 109 799
+rect 259 663 293 679
+rect 443 663 477 799
+rect 627 663 661 679
+rect 811 663 845 799
+rect 949 663 983 679
+rect 1041 663 1075 679
+rect 1133 663 1167 679
+rect 1317 663 1351 679
+rect 1501 663 1535 679
+rect 167 731 201 747
+rect 351 731 385 747
+rect 535 731 569 747
+rect 719 731 753 747
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -350,17 +349,17 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
-rect 443 221 477 255
-rect 673 221 707 255
-rect 1087 425 1121 459
-rect 1455 425 1489 459
-rect 673 493 707 527
-rect 535 561 569 595
-rect 811 561 845 595
-rect 995 697 1029 731
-rect 1179 697 1213 731
-rect 1363 697 1397 731
-rect 1547 697 1581 731
+rect 1041 221 1075 255
+rect 1271 221 1305 255
+rect 259 425 293 459
+rect 627 425 661 459
+rect 1041 493 1075 527
+rect 903 561 937 595
+rect 1179 561 1213 595
+rect 167 697 201 731
+rect 351 697 385 731
+rect 535 697 569 731
+rect 719 697 753 731
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -403,62 +402,62 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1748 17
 rect 0 17 1748 48
-rect 431 215 489 221
-rect 661 215 719 221
-rect 431 221 443 255
-rect 477 221 489 224
-rect 661 221 673 224
-rect 707 221 719 255
-rect 477 224 673 252
-rect 477 252 489 255
-rect 661 252 673 255
-rect 431 255 489 261
-rect 661 255 719 261
-rect 676 261 704 487
-rect 1075 419 1133 425
-rect 1443 419 1501 425
-rect 1075 425 1087 459
-rect 1121 425 1133 428
-rect 1443 425 1455 428
-rect 1489 425 1501 459
-rect 1121 428 1455 456
-rect 1121 456 1133 459
-rect 1443 456 1455 459
-rect 1075 459 1133 465
-rect 1443 459 1501 465
-rect 1090 465 1118 564
-rect 661 487 719 493
-rect 661 493 673 527
-rect 707 493 719 527
-rect 661 527 719 533
-rect 523 555 581 561
-rect 799 555 857 561
-rect 523 561 535 595
-rect 569 561 581 564
-rect 799 561 811 564
-rect 845 561 857 564
-rect 569 564 811 592
-rect 845 564 1118 592
-rect 569 592 581 595
-rect 799 592 811 595
-rect 845 592 857 595
-rect 523 595 581 601
-rect 799 595 857 601
-rect 983 691 1041 695
-rect 1167 691 1225 695
-rect 1351 691 1409 695
-rect 1535 691 1593 695
+rect 1029 215 1087 221
+rect 1259 215 1317 221
+rect 1029 221 1041 255
+rect 1075 221 1087 224
+rect 1259 221 1271 224
+rect 1305 221 1317 255
+rect 1075 224 1271 252
+rect 1075 252 1087 255
+rect 1259 252 1271 255
+rect 1029 255 1087 261
+rect 1259 255 1317 261
+rect 1044 261 1072 487
+rect 247 419 305 425
+rect 615 419 673 425
+rect 247 425 259 459
+rect 293 425 305 428
+rect 615 425 627 428
+rect 661 425 673 459
+rect 293 428 627 456
+rect 293 456 305 459
+rect 615 456 627 459
+rect 247 459 305 465
+rect 615 459 673 465
+rect 630 465 658 564
+rect 1029 487 1087 493
+rect 1029 493 1041 527
+rect 1075 493 1087 527
+rect 1029 527 1087 533
+rect 891 555 949 561
+rect 1167 555 1225 561
+rect 891 561 903 564
+rect 937 561 949 564
+rect 1167 561 1179 564
+rect 1213 561 1225 595
+rect 630 564 903 592
+rect 937 564 1179 592
+rect 891 592 903 595
+rect 937 592 949 595
+rect 1167 592 1179 595
+rect 891 595 949 601
+rect 1167 595 1225 601
+rect 155 691 213 695
+rect 339 691 397 695
+rect 523 691 581 695
+rect 707 691 765 695
 rect 0 695 1748 697
-rect 0 697 995 731
-rect 1029 697 1179 731
-rect 1213 697 1363 731
-rect 1397 697 1547 731
-rect 1581 697 1748 731
+rect 0 697 167 731
+rect 201 697 351 731
+rect 385 697 535 731
+rect 569 697 719 731
+rect 753 697 1748 731
 rect 0 731 1748 733
-rect 983 733 1041 737
-rect 1167 733 1225 737
-rect 1351 733 1409 737
-rect 1535 733 1593 737
+rect 155 733 213 737
+rect 339 733 397 737
+rect 523 733 581 737
+rect 707 733 765 737
 rect 0 768 1748 799
 rect 0 799 29 833
 rect 63 799 121 833
@@ -492,17 +491,17 @@ flabel pwell s 0 0 1748 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 1786 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 A
+flabel locali s 903 289 937 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
-flabel locali s 581 425 615 459 0 FreeSans 200 0 0 0 B
+flabel locali s 949 425 983 459 0 FreeSans 200 0 0 0 B
 port 7 nsew signal input
-flabel locali s 351 221 385 255 0 FreeSans 200 0 0 0 Y
+flabel locali s 1041 221 1075 255 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
-flabel locali s 673 69 707 203 0 FreeSans 200 0 0 0 Y
+flabel locali s 1041 545 1075 679 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
-flabel locali s 673 545 707 679 0 FreeSans 200 0 0 0 Y
+flabel locali s 1393 221 1459 255 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
-flabel metal1 s 446 224 474 252 0 FreeSans 200 0 0 0 Y
+flabel metal1 s 1044 224 1072 252 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1748 816

@@ -3,439 +3,416 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 380 2522 854
+rect -38 380 2430 854
 << pwell >>
-rect 0 0 2484 312
+rect 0 0 2392 312
 << scnmos >>
-rect 215 72 245 200
-rect 445 72 475 156
-rect 675 72 705 156
-rect 767 72 797 156
-rect 997 72 1027 200
-rect 1089 72 1119 200
+rect 307 72 337 156
+rect 399 72 429 156
+rect 629 72 659 156
+rect 721 72 751 156
+rect 951 72 981 156
+rect 1043 72 1073 156
+rect 1273 72 1303 156
 rect 1365 72 1395 156
-rect 1457 72 1487 156
-rect 1687 72 1717 156
-rect 1779 72 1809 156
-rect 2009 72 2039 156
-rect 2101 72 2131 156
-rect 2331 72 2361 156
+rect 1595 72 1625 200
+rect 1687 72 1717 200
+rect 1917 72 1947 200
+rect 2147 72 2177 156
+rect 2239 72 2269 156
 << scpmos >>
-rect 1227 508 1257 676
-rect 2009 548 2039 676
-rect 2101 548 2131 676
-rect 2331 548 2361 676
-rect 215 592 245 676
-rect 307 592 337 676
-rect 583 592 613 676
-rect 675 592 705 676
-rect 905 592 935 676
-rect 997 592 1027 676
-rect 1457 592 1487 676
+rect 1917 508 1947 676
+rect 721 548 751 676
+rect 1273 548 1303 676
+rect 1365 548 1395 676
+rect 169 592 199 676
+rect 399 592 429 676
+rect 491 592 521 676
+rect 951 592 981 676
+rect 1043 592 1073 676
+rect 1595 592 1625 676
 rect 1687 592 1717 676
-rect 1779 592 1809 676
+rect 2147 592 2177 676
+rect 2239 592 2269 676
 << ndiff >>
-rect 159 72 215 85
-rect 245 72 301 85
-rect 389 72 445 85
-rect 475 72 531 85
-rect 619 72 675 85
-rect 705 72 767 85
-rect 797 72 853 85
-rect 941 72 997 85
-rect 1027 72 1089 85
-rect 1119 72 1175 85
-rect 1309 72 1365 85
-rect 1395 72 1457 85
-rect 1487 72 1543 85
-rect 1631 72 1687 85
-rect 1717 72 1779 156
-rect 1809 72 1865 85
-rect 1953 72 2009 85
-rect 2039 72 2101 85
-rect 2131 72 2187 85
-rect 2275 72 2331 85
-rect 2361 72 2417 85
-rect 159 85 167 119
-rect 201 85 215 119
-rect 245 85 259 119
-rect 293 85 301 119
-rect 389 85 397 119
-rect 431 85 445 119
-rect 475 85 489 119
-rect 523 85 531 119
-rect 619 85 627 119
-rect 661 85 675 119
-rect 705 85 719 119
-rect 753 85 767 119
-rect 797 85 811 119
-rect 845 85 853 119
-rect 941 85 949 119
-rect 983 85 997 119
-rect 1027 85 1041 119
-rect 1075 85 1089 119
-rect 1119 85 1133 119
-rect 1167 85 1175 119
-rect 1309 85 1317 119
+rect 251 72 307 85
+rect 337 72 399 85
+rect 429 72 485 85
+rect 573 72 629 85
+rect 659 72 721 85
+rect 751 72 807 85
+rect 895 72 951 85
+rect 981 72 1043 85
+rect 1073 72 1129 85
+rect 1217 72 1273 85
+rect 1303 72 1365 85
+rect 1395 72 1451 85
+rect 1539 72 1595 85
+rect 1625 72 1687 200
+rect 1717 72 1773 85
+rect 1861 72 1917 85
+rect 1947 72 2003 85
+rect 2091 72 2147 85
+rect 2177 72 2239 156
+rect 2269 72 2325 85
+rect 251 85 259 119
+rect 293 85 307 119
+rect 337 85 351 119
+rect 385 85 399 119
+rect 429 85 443 119
+rect 477 85 485 119
+rect 573 85 581 119
+rect 615 85 629 119
+rect 659 85 673 119
+rect 707 85 721 119
+rect 751 85 765 119
+rect 799 85 807 119
+rect 895 85 903 119
+rect 937 85 951 119
+rect 981 85 995 119
+rect 1029 85 1043 119
+rect 1073 85 1087 119
+rect 1121 85 1129 119
+rect 1217 85 1225 119
+rect 1259 85 1273 119
+rect 1303 85 1317 119
 rect 1351 85 1365 119
 rect 1395 85 1409 119
-rect 1443 85 1457 119
-rect 1487 85 1501 119
-rect 1535 85 1543 119
-rect 1631 85 1639 119
-rect 1673 85 1687 119
-rect 1809 85 1823 119
-rect 1857 85 1865 119
-rect 1953 85 1961 119
-rect 1995 85 2009 119
-rect 2039 85 2053 119
-rect 2087 85 2101 119
-rect 2131 85 2145 119
-rect 2179 85 2187 119
-rect 2275 85 2283 119
-rect 2317 85 2331 119
-rect 2361 85 2375 119
-rect 2409 85 2417 119
-rect 159 119 215 153
-rect 245 119 301 153
-rect 389 119 445 156
-rect 475 119 531 156
-rect 619 119 675 156
-rect 705 119 767 156
-rect 797 119 853 156
-rect 941 119 997 153
-rect 1027 119 1089 153
-rect 1119 119 1175 153
-rect 1309 119 1365 156
-rect 1395 119 1457 156
-rect 1487 119 1543 156
-rect 1631 119 1687 156
-rect 1809 119 1865 156
-rect 1953 119 2009 156
-rect 2039 119 2101 156
-rect 2131 119 2187 156
-rect 2275 119 2331 156
-rect 2361 119 2417 156
-rect 159 153 167 187
-rect 201 153 215 187
-rect 245 153 259 187
-rect 293 153 301 187
-rect 941 153 949 187
-rect 983 153 997 187
-rect 1027 153 1041 187
-rect 1075 153 1089 187
-rect 1119 153 1133 187
-rect 1167 153 1175 187
-rect 159 187 215 200
-rect 245 187 301 200
-rect 941 187 997 200
-rect 1027 187 1089 200
-rect 1119 187 1175 200
+rect 1443 85 1451 119
+rect 1539 85 1547 119
+rect 1581 85 1595 119
+rect 1717 85 1731 119
+rect 1765 85 1773 119
+rect 1861 85 1869 119
+rect 1903 85 1917 119
+rect 1947 85 1961 119
+rect 1995 85 2003 119
+rect 2091 85 2099 119
+rect 2133 85 2147 119
+rect 2269 85 2283 119
+rect 2317 85 2325 119
+rect 251 119 307 156
+rect 337 119 399 156
+rect 429 119 485 156
+rect 573 119 629 156
+rect 659 119 721 156
+rect 751 119 807 156
+rect 895 119 951 156
+rect 981 119 1043 156
+rect 1073 119 1129 156
+rect 1217 119 1273 156
+rect 1303 119 1365 156
+rect 1395 119 1451 156
+rect 1539 119 1595 153
+rect 1717 119 1773 153
+rect 1861 119 1917 153
+rect 1947 119 2003 153
+rect 2091 119 2147 156
+rect 2269 119 2325 156
+rect 1539 153 1547 187
+rect 1581 153 1595 187
+rect 1717 153 1731 187
+rect 1765 153 1773 187
+rect 1861 153 1869 187
+rect 1903 153 1917 187
+rect 1947 153 1961 187
+rect 1995 153 2003 187
+rect 1539 187 1595 200
+rect 1717 187 1773 200
+rect 1861 187 1917 200
+rect 1947 187 2003 200
 << pdiff >>
-rect 1171 508 1227 561
-rect 1257 508 1313 561
-rect 1953 548 2009 561
-rect 2039 548 2101 561
-rect 2131 548 2187 561
-rect 2275 548 2331 561
-rect 2361 548 2417 561
-rect 1171 561 1179 595
-rect 1213 561 1227 595
-rect 1257 561 1271 595
-rect 1305 561 1313 595
-rect 1953 561 1961 595
-rect 1995 561 2009 595
-rect 2039 561 2053 595
-rect 2087 561 2101 595
-rect 2131 561 2145 595
-rect 2179 561 2187 595
-rect 2275 561 2283 595
-rect 2317 561 2331 595
-rect 2361 561 2375 595
-rect 2409 561 2417 595
-rect 159 592 215 629
-rect 245 592 307 629
-rect 337 592 393 629
-rect 527 592 583 629
-rect 613 592 675 629
-rect 705 592 761 629
-rect 849 592 905 629
-rect 935 592 997 629
-rect 1027 592 1083 629
-rect 1401 592 1457 629
-rect 1487 592 1543 629
-rect 1631 592 1687 629
-rect 1717 592 1779 629
-rect 1809 592 1865 629
-rect 1171 595 1227 629
-rect 1257 595 1313 629
-rect 1953 595 2009 629
-rect 2039 595 2101 629
-rect 2131 595 2187 629
-rect 2275 595 2331 629
-rect 2361 595 2417 629
-rect 159 629 167 663
-rect 201 629 215 663
-rect 245 629 259 663
-rect 293 629 307 663
-rect 337 629 351 663
-rect 385 629 393 663
-rect 527 629 535 663
-rect 569 629 583 663
-rect 613 629 627 663
-rect 661 629 675 663
-rect 705 629 719 663
-rect 753 629 761 663
-rect 849 629 857 663
-rect 891 629 905 663
-rect 935 629 949 663
-rect 983 629 997 663
-rect 1027 629 1041 663
-rect 1075 629 1083 663
-rect 1171 629 1179 663
-rect 1213 629 1227 663
-rect 1257 629 1271 663
-rect 1305 629 1313 663
-rect 1401 629 1409 663
-rect 1443 629 1457 663
-rect 1487 629 1501 663
-rect 1535 629 1543 663
-rect 1631 629 1639 663
+rect 1861 508 1917 561
+rect 1947 508 2003 561
+rect 665 548 721 561
+rect 751 548 807 561
+rect 1217 548 1273 561
+rect 1303 548 1365 561
+rect 1395 548 1451 561
+rect 665 561 673 595
+rect 707 561 721 595
+rect 751 561 765 595
+rect 799 561 807 595
+rect 1217 561 1225 595
+rect 1259 561 1273 595
+rect 1303 561 1317 595
+rect 1351 561 1365 595
+rect 1395 561 1409 595
+rect 1443 561 1451 595
+rect 1861 561 1869 595
+rect 1903 561 1917 595
+rect 1947 561 1961 595
+rect 1995 561 2003 595
+rect 113 592 169 629
+rect 199 592 255 629
+rect 343 592 399 629
+rect 429 592 491 629
+rect 521 592 577 629
+rect 895 592 951 629
+rect 981 592 1043 629
+rect 1073 592 1129 629
+rect 1539 592 1595 629
+rect 1625 592 1687 629
+rect 1717 592 1773 629
+rect 2091 592 2147 629
+rect 2177 592 2239 629
+rect 2269 592 2325 629
+rect 665 595 721 629
+rect 751 595 807 629
+rect 1217 595 1273 629
+rect 1303 595 1365 629
+rect 1395 595 1451 629
+rect 1861 595 1917 629
+rect 1947 595 2003 629
+rect 113 629 121 663
+rect 155 629 169 663
+rect 199 629 213 663
+rect 247 629 255 663
+rect 343 629 351 663
+rect 385 629 399 663
+rect 429 629 443 663
+rect 477 629 491 663
+rect 521 629 535 663
+rect 569 629 577 663
+rect 665 629 673 663
+rect 707 629 721 663
+rect 751 629 765 663
+rect 799 629 807 663
+rect 895 629 903 663
+rect 937 629 951 663
+rect 981 629 995 663
+rect 1029 629 1043 663
+rect 1073 629 1087 663
+rect 1121 629 1129 663
+rect 1217 629 1225 663
+rect 1259 629 1273 663
+rect 1303 629 1317 663
+rect 1351 629 1365 663
+rect 1395 629 1409 663
+rect 1443 629 1451 663
+rect 1539 629 1547 663
+rect 1581 629 1595 663
+rect 1625 629 1639 663
 rect 1673 629 1687 663
 rect 1717 629 1731 663
-rect 1765 629 1779 663
-rect 1809 629 1823 663
-rect 1857 629 1865 663
-rect 1953 629 1961 663
-rect 1995 629 2009 663
-rect 2039 629 2053 663
-rect 2087 629 2101 663
-rect 2131 629 2145 663
-rect 2179 629 2187 663
-rect 2275 629 2283 663
-rect 2317 629 2331 663
-rect 2361 629 2375 663
-rect 2409 629 2417 663
-rect 159 663 215 676
-rect 245 663 307 676
-rect 337 663 393 676
-rect 527 663 583 676
-rect 613 663 675 676
-rect 705 663 761 676
-rect 849 663 905 676
-rect 935 663 997 676
-rect 1027 663 1083 676
-rect 1171 663 1227 676
-rect 1257 663 1313 676
-rect 1401 663 1457 676
-rect 1487 663 1543 676
-rect 1631 663 1687 676
-rect 1717 663 1779 676
-rect 1809 663 1865 676
-rect 1953 663 2009 676
-rect 2039 663 2101 676
-rect 2131 663 2187 676
-rect 2275 663 2331 676
-rect 2361 663 2417 676
+rect 1765 629 1773 663
+rect 1861 629 1869 663
+rect 1903 629 1917 663
+rect 1947 629 1961 663
+rect 1995 629 2003 663
+rect 2091 629 2099 663
+rect 2133 629 2147 663
+rect 2177 629 2191 663
+rect 2225 629 2239 663
+rect 2269 629 2283 663
+rect 2317 629 2325 663
+rect 113 663 169 676
+rect 199 663 255 676
+rect 343 663 399 676
+rect 429 663 491 676
+rect 521 663 577 676
+rect 665 663 721 676
+rect 751 663 807 676
+rect 895 663 951 676
+rect 981 663 1043 676
+rect 1073 663 1129 676
+rect 1217 663 1273 676
+rect 1303 663 1365 676
+rect 1395 663 1451 676
+rect 1539 663 1595 676
+rect 1625 663 1687 676
+rect 1717 663 1773 676
+rect 1861 663 1917 676
+rect 1947 663 2003 676
+rect 2091 663 2147 676
+rect 2177 663 2239 676
+rect 2269 663 2325 676
 << poly >>
-rect 215 46 245 72
-rect 445 46 475 72
-rect 675 46 705 72
-rect 767 46 797 72
-rect 997 46 1027 72
-rect 1089 46 1119 72
+rect 307 46 337 72
+rect 399 46 429 72
+rect 629 46 659 72
+rect 721 46 751 72
+rect 951 46 981 72
+rect 1043 46 1073 72
+rect 1273 46 1303 72
 rect 1365 46 1395 72
-rect 1457 46 1487 72
+rect 1595 46 1625 72
 rect 1687 46 1717 72
-rect 1779 46 1809 72
-rect 2009 46 2039 72
-rect 2101 46 2131 72
-rect 2331 46 2361 72
-rect 445 156 475 477
-rect 675 156 705 477
-rect 767 156 797 273
-rect 1365 156 1395 477
-rect 1457 156 1487 205
-rect 1687 156 1717 205
-rect 1779 156 1809 477
-rect 2009 156 2039 205
-rect 2101 156 2131 409
-rect 2331 156 2361 205
-rect 215 200 245 273
-rect 997 200 1027 477
-rect 1089 200 1119 341
-rect 1445 205 1499 221
-rect 1675 205 1729 221
-rect 1997 205 2051 221
-rect 2319 205 2373 221
-rect 1445 221 1455 255
-rect 1489 221 1499 255
-rect 1675 221 1685 255
-rect 1719 221 1729 255
-rect 1997 221 2007 255
-rect 2041 221 2051 255
-rect 2319 221 2329 255
-rect 2363 221 2373 255
-rect 1445 255 1499 271
-rect 1675 255 1729 271
-rect 1997 255 2051 271
-rect 2319 255 2373 271
-rect 1687 271 1717 592
-rect 2009 271 2039 548
-rect 2331 271 2361 548
-rect 203 273 257 289
-rect 571 273 625 289
-rect 755 273 809 289
-rect 893 273 947 289
-rect 203 289 213 323
-rect 247 289 257 323
-rect 571 289 581 323
-rect 615 289 625 323
-rect 755 289 765 323
-rect 799 289 809 323
-rect 893 289 903 323
-rect 937 289 947 323
-rect 203 323 257 339
-rect 571 323 625 339
-rect 755 323 809 339
-rect 893 323 947 339
-rect 215 339 245 592
-rect 583 339 613 592
-rect 905 339 935 592
-rect 1077 341 1131 357
-rect 1215 341 1269 357
-rect 1445 341 1499 357
-rect 1077 357 1087 391
-rect 1121 357 1131 391
-rect 1215 357 1225 391
-rect 1259 357 1269 391
-rect 1445 357 1455 391
-rect 1489 357 1499 391
-rect 1077 391 1131 407
-rect 1215 391 1269 407
-rect 1445 391 1499 407
-rect 1227 407 1257 508
-rect 1457 407 1487 592
-rect 2089 409 2143 425
-rect 2089 425 2099 459
-rect 2133 425 2143 459
-rect 2089 459 2143 475
-rect 2101 475 2131 548
-rect 295 477 349 493
-rect 433 477 487 493
-rect 663 477 717 493
-rect 985 477 1039 493
-rect 1353 477 1407 493
-rect 1767 477 1821 493
-rect 295 493 305 527
-rect 339 493 349 527
-rect 433 493 443 527
-rect 477 493 487 527
-rect 663 493 673 527
-rect 707 493 717 527
-rect 985 493 995 527
-rect 1029 493 1039 527
-rect 1353 493 1363 527
-rect 1397 493 1407 527
-rect 1767 493 1777 527
-rect 1811 493 1821 527
-rect 295 527 349 543
-rect 433 527 487 543
-rect 663 527 717 543
-rect 985 527 1039 543
-rect 1353 527 1407 543
-rect 1767 527 1821 543
-rect 307 543 337 592
-rect 675 543 705 592
-rect 997 543 1027 592
-rect 1779 543 1809 592
-rect 215 676 245 702
-rect 307 676 337 702
-rect 583 676 613 702
-rect 675 676 705 702
-rect 905 676 935 702
-rect 997 676 1027 702
-rect 1227 676 1257 702
-rect 1457 676 1487 702
+rect 1917 46 1947 72
+rect 2147 46 2177 72
+rect 2239 46 2269 72
+rect 307 156 337 341
+rect 399 156 429 205
+rect 629 156 659 205
+rect 721 156 751 341
+rect 951 156 981 477
+rect 1043 156 1073 341
+rect 1273 156 1303 205
+rect 1365 156 1395 341
+rect 2147 156 2177 409
+rect 2239 156 2269 205
+rect 1595 200 1625 273
+rect 1687 200 1717 409
+rect 1917 200 1947 341
+rect 157 205 211 221
+rect 387 205 441 221
+rect 617 205 671 221
+rect 1261 205 1315 221
+rect 2227 205 2281 221
+rect 157 221 167 255
+rect 201 221 211 255
+rect 387 221 397 255
+rect 431 221 441 255
+rect 617 221 627 255
+rect 661 221 671 255
+rect 1261 221 1271 255
+rect 1305 221 1315 255
+rect 2227 221 2237 255
+rect 2271 221 2281 255
+rect 157 255 211 271
+rect 387 255 441 271
+rect 617 255 671 271
+rect 1261 255 1315 271
+rect 2227 255 2281 271
+rect 169 271 199 592
+rect 1273 271 1303 548
+rect 2239 271 2269 592
+rect 1583 273 1637 289
+rect 1583 289 1593 323
+rect 1627 289 1637 323
+rect 1583 323 1637 339
+rect 1595 339 1625 592
+rect 295 341 349 357
+rect 479 341 533 357
+rect 709 341 763 357
+rect 1031 341 1085 357
+rect 1353 341 1407 357
+rect 1905 341 1959 357
+rect 295 357 305 391
+rect 339 357 349 391
+rect 479 357 489 391
+rect 523 357 533 391
+rect 709 357 719 391
+rect 753 357 763 391
+rect 1031 357 1041 391
+rect 1075 357 1085 391
+rect 1353 357 1363 391
+rect 1397 357 1407 391
+rect 1905 357 1915 391
+rect 1949 357 1959 391
+rect 295 391 349 407
+rect 479 391 533 407
+rect 709 391 763 407
+rect 1031 391 1085 407
+rect 1353 391 1407 407
+rect 1905 391 1959 407
+rect 491 407 521 592
+rect 721 407 751 548
+rect 1043 407 1073 592
+rect 1365 407 1395 548
+rect 1917 407 1947 508
+rect 1675 409 1729 425
+rect 2135 409 2189 425
+rect 1675 425 1685 459
+rect 1719 425 1729 459
+rect 2135 425 2145 459
+rect 2179 425 2189 459
+rect 1675 459 1729 475
+rect 2135 459 2189 475
+rect 1687 475 1717 592
+rect 2147 475 2177 592
+rect 387 477 441 493
+rect 939 477 993 493
+rect 387 493 397 527
+rect 431 493 441 527
+rect 939 493 949 527
+rect 983 493 993 527
+rect 387 527 441 543
+rect 939 527 993 543
+rect 399 543 429 592
+rect 951 543 981 592
+rect 169 676 199 702
+rect 399 676 429 702
+rect 491 676 521 702
+rect 721 676 751 702
+rect 951 676 981 702
+rect 1043 676 1073 702
+rect 1273 676 1303 702
+rect 1365 676 1395 702
+rect 1595 676 1625 702
 rect 1687 676 1717 702
-rect 1779 676 1809 702
-rect 2009 676 2039 702
-rect 2101 676 2131 702
-rect 2331 676 2361 702
+rect 1917 676 1947 702
+rect 2147 676 2177 702
+rect 2239 676 2269 702
 << ndiffc >>
-rect 167 85 201 119
 rect 259 85 293 119
-rect 397 85 431 119
-rect 489 85 523 119
-rect 627 85 661 119
-rect 719 85 753 119
-rect 811 85 845 119
-rect 949 85 983 119
-rect 1041 85 1075 119
-rect 1133 85 1167 119
+rect 351 85 385 119
+rect 443 85 477 119
+rect 581 85 615 119
+rect 673 85 707 119
+rect 765 85 799 119
+rect 903 85 937 119
+rect 995 85 1029 119
+rect 1087 85 1121 119
+rect 1225 85 1259 119
 rect 1317 85 1351 119
 rect 1409 85 1443 119
-rect 1501 85 1535 119
-rect 1639 85 1673 119
-rect 1823 85 1857 119
+rect 1547 85 1581 119
+rect 1731 85 1765 119
+rect 1869 85 1903 119
 rect 1961 85 1995 119
-rect 2053 85 2087 119
-rect 2145 85 2179 119
+rect 2099 85 2133 119
 rect 2283 85 2317 119
-rect 2375 85 2409 119
-rect 167 153 201 187
-rect 259 153 293 187
-rect 949 153 983 187
-rect 1041 153 1075 187
-rect 1133 153 1167 187
+rect 1547 153 1581 187
+rect 1731 153 1765 187
+rect 1869 153 1903 187
+rect 1961 153 1995 187
 << pdiffc >>
-rect 1179 561 1213 595
-rect 1271 561 1305 595
+rect 673 561 707 595
+rect 765 561 799 595
+rect 1225 561 1259 595
+rect 1317 561 1351 595
+rect 1409 561 1443 595
+rect 1869 561 1903 595
 rect 1961 561 1995 595
-rect 2053 561 2087 595
-rect 2145 561 2179 595
-rect 2283 561 2317 595
-rect 2375 561 2409 595
-rect 167 629 201 663
-rect 259 629 293 663
+rect 121 629 155 663
+rect 213 629 247 663
 rect 351 629 385 663
+rect 443 629 477 663
 rect 535 629 569 663
-rect 627 629 661 663
-rect 719 629 753 663
-rect 857 629 891 663
-rect 949 629 983 663
-rect 1041 629 1075 663
-rect 1179 629 1213 663
-rect 1271 629 1305 663
+rect 673 629 707 663
+rect 765 629 799 663
+rect 903 629 937 663
+rect 995 629 1029 663
+rect 1087 629 1121 663
+rect 1225 629 1259 663
+rect 1317 629 1351 663
 rect 1409 629 1443 663
-rect 1501 629 1535 663
+rect 1547 629 1581 663
 rect 1639 629 1673 663
 rect 1731 629 1765 663
-rect 1823 629 1857 663
+rect 1869 629 1903 663
 rect 1961 629 1995 663
-rect 2053 629 2087 663
-rect 2145 629 2179 663
+rect 2099 629 2133 663
+rect 2191 629 2225 663
 rect 2283 629 2317 663
-rect 2375 629 2409 663
 << polycont >>
-rect 1455 221 1489 255
-rect 1685 221 1719 255
-rect 2007 221 2041 255
-rect 2329 221 2363 255
-rect 213 289 247 323
-rect 581 289 615 323
-rect 765 289 799 323
-rect 903 289 937 323
-rect 1087 357 1121 391
-rect 1225 357 1259 391
-rect 1455 357 1489 391
-rect 2099 425 2133 459
-rect 305 493 339 527
-rect 443 493 477 527
-rect 673 493 707 527
-rect 995 493 1029 527
-rect 1363 493 1397 527
-rect 1777 493 1811 527
+rect 167 221 201 255
+rect 397 221 431 255
+rect 627 221 661 255
+rect 1271 221 1305 255
+rect 2237 221 2271 255
+rect 1593 289 1627 323
+rect 305 357 339 391
+rect 489 357 523 391
+rect 719 357 753 391
+rect 1041 357 1075 391
+rect 1363 357 1397 391
+rect 1915 357 1949 391
+rect 1685 425 1719 459
+rect 2145 425 2179 459
+rect 397 493 431 527
+rect 949 493 983 527
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -463,178 +440,178 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2421 17
-rect 2455 -17 2484 17
-rect 397 17 431 85
-rect 1041 17 1075 85
-rect 1639 17 1673 85
-rect 2053 17 2087 85
-rect 2375 17 2409 85
-rect 167 69 201 85
+rect 2363 -17 2392 17
+rect 673 17 707 85
+rect 1317 17 1351 85
+rect 1731 17 1765 85
+rect 1961 17 1995 85
+rect 2099 17 2133 85
 rect 259 69 293 85
-rect 489 69 523 85
-rect 627 69 661 85
-rect 719 69 753 85
-rect 811 69 845 85
-rect 949 69 983 85
-rect 1133 69 1167 85
-rect 1317 69 1351 85
+rect 351 69 385 85
+rect 443 69 477 85
+rect 581 69 615 85
+rect 765 69 799 85
+rect 903 69 937 85
+rect 995 69 1029 85
+rect 1087 69 1121 85
+rect 1225 69 1259 85
 rect 1409 69 1443 85
-rect 1501 69 1535 85
-rect 1823 69 1857 85
-rect 1961 69 1995 85
-rect 2145 69 2179 85
+rect 1547 69 1581 85
+rect 1869 69 1903 85
 rect 2283 69 2317 85
-rect 293 85 305 119
-rect 523 85 627 119
-rect 937 85 949 119
-rect 1225 85 1317 119
-rect 1535 85 1547 119
-rect 1811 85 1823 119
-rect 167 119 201 153
-rect 259 119 293 153
-rect 397 119 431 135
-rect 489 119 523 153
-rect 627 119 661 135
-rect 719 119 753 221
-rect 811 119 845 221
-rect 949 119 983 153
-rect 1041 119 1075 153
-rect 1133 119 1167 153
+rect 29 85 213 119
+rect 247 85 259 119
+rect 569 85 581 119
+rect 1121 85 1133 119
+rect 2225 85 2283 119
+rect 29 119 63 357
+rect 259 119 293 135
+rect 351 119 385 153
+rect 443 119 477 153
+rect 581 119 615 135
+rect 673 119 707 135
+rect 765 119 799 153
+rect 903 119 937 221
+rect 995 119 1029 221
+rect 1087 119 1121 135
 rect 1225 119 1259 153
 rect 1317 119 1351 135
 rect 1409 119 1443 153
-rect 1501 119 1535 135
-rect 1639 119 1673 135
-rect 1823 119 1857 135
+rect 1547 119 1581 153
+rect 1731 119 1765 153
+rect 1869 119 1903 153
 rect 1961 119 1995 153
-rect 2053 119 2087 135
-rect 2145 119 2179 357
-rect 2283 119 2317 153
-rect 2375 119 2409 135
-rect 75 153 167 187
-rect 75 187 109 289
-rect 167 187 201 203
-rect 259 187 293 203
-rect 949 187 983 203
-rect 1041 187 1075 203
-rect 1133 187 1167 221
-rect 351 221 627 255
-rect 661 221 753 255
-rect 1225 221 1455 255
-rect 1489 221 1593 255
-rect 1669 221 1685 255
-rect 1719 221 1735 255
-rect 1903 221 2007 255
-rect 2041 221 2057 255
-rect 2313 221 2329 255
-rect 2363 221 2455 255
-rect 351 255 385 289
-rect 1225 255 1259 289
-rect 1685 255 1719 289
-rect 1777 255 1811 289
-rect 2421 255 2455 323
-rect 75 289 155 323
-rect 197 289 213 323
-rect 247 289 385 323
-rect 565 289 581 323
-rect 615 289 765 323
-rect 799 289 903 323
-rect 937 289 1259 323
-rect 1443 289 1719 323
-rect 1777 289 2087 323
-rect 2283 289 2329 323
-rect 121 323 155 357
-rect 1317 323 1351 357
-rect 2053 323 2087 425
-rect 2283 323 2317 425
-rect 121 357 201 391
-rect 397 357 845 391
-rect 1071 357 1087 391
-rect 1121 357 1225 391
-rect 1259 357 1351 391
-rect 1439 357 1455 391
-rect 1489 357 1535 391
-rect 1777 357 1995 391
-rect 167 391 201 493
-rect 397 391 431 493
-rect 811 391 845 425
-rect 1087 391 1121 425
+rect 2099 119 2133 135
+rect 2283 119 2317 135
+rect 1581 153 1673 187
+rect 1547 187 1581 203
+rect 1639 187 1673 221
+rect 1731 187 1765 203
+rect 1869 187 1903 221
+rect 1961 187 1995 203
+rect 151 221 167 255
+rect 201 221 339 255
+rect 381 221 397 255
+rect 431 221 569 255
+rect 611 221 627 255
+rect 661 221 673 255
+rect 707 221 903 255
+rect 1255 221 1271 255
+rect 1305 221 1351 255
+rect 2145 221 2237 255
+rect 2271 221 2287 255
+rect 305 255 339 289
+rect 535 255 569 289
+rect 1317 255 1351 323
+rect 2145 255 2179 357
+rect 201 289 247 323
+rect 305 289 443 323
+rect 535 289 581 323
+rect 615 289 753 323
+rect 857 289 1133 323
+rect 1443 289 1593 323
+rect 1627 289 1643 323
+rect 1811 289 2041 323
+rect 213 323 247 425
+rect 535 323 569 357
+rect 719 323 753 357
+rect 857 323 891 357
+rect 1225 323 1259 357
+rect 2007 323 2041 357
+rect 29 357 155 391
+rect 289 357 305 391
+rect 339 357 355 391
+rect 473 357 489 391
+rect 523 357 569 391
+rect 703 357 719 391
+rect 753 357 769 391
+rect 1025 357 1041 391
+rect 1075 357 1259 391
+rect 1317 357 1363 391
+rect 1397 357 1915 391
+rect 1949 357 1965 391
+rect 2007 357 2179 391
+rect 121 391 155 493
+rect 305 391 339 493
+rect 949 391 983 425
+rect 1179 391 1213 425
 rect 1317 391 1351 425
-rect 1501 391 1535 425
-rect 1777 391 1811 493
-rect 1961 391 1995 425
-rect 903 425 1121 459
-rect 1317 425 1363 459
-rect 1455 425 1501 459
-rect 2053 425 2099 459
-rect 2133 425 2317 459
-rect 903 459 937 493
-rect 1179 459 1213 561
-rect 1455 459 1489 493
-rect 1961 459 1995 561
-rect 2283 459 2317 561
-rect 167 493 305 527
-rect 339 493 443 527
-rect 477 493 493 527
-rect 569 493 673 527
-rect 707 493 723 527
-rect 857 493 937 527
-rect 979 493 995 527
-rect 1029 493 1087 527
-rect 1347 493 1363 527
-rect 1397 493 1489 527
-rect 1761 493 1777 527
-rect 1811 493 1827 527
-rect 167 527 201 629
-rect 857 527 891 629
-rect 2145 527 2179 561
-rect 1271 545 1305 561
-rect 2053 545 2087 561
-rect 2375 545 2409 561
+rect 581 425 765 459
+rect 799 425 891 459
+rect 949 425 1075 459
+rect 1167 425 1225 459
+rect 1669 425 1685 459
+rect 1719 425 1765 459
+rect 1869 425 1915 459
+rect 2041 425 2087 459
+rect 2129 425 2145 459
+rect 2179 425 2317 459
+rect 581 459 615 493
+rect 765 459 799 561
+rect 857 459 891 493
+rect 1041 459 1075 493
+rect 1225 459 1259 561
+rect 1731 459 1765 493
+rect 1869 459 1903 561
+rect 2053 459 2087 493
+rect 2283 459 2317 493
+rect 121 493 247 527
+rect 305 493 397 527
+rect 431 493 615 527
+rect 857 493 949 527
+rect 983 493 999 527
+rect 1041 493 1121 527
+rect 1627 493 1673 527
+rect 1731 493 1777 527
+rect 2053 493 2191 527
+rect 213 527 247 561
+rect 1087 527 1121 561
+rect 1409 527 1443 561
+rect 1639 527 1673 629
+rect 2191 527 2225 629
+rect 673 545 707 561
+rect 1317 545 1351 561
+rect 1961 545 1995 561
+rect 213 595 247 629
+rect 351 595 385 629
 rect 443 595 477 629
-rect 627 595 661 629
-rect 719 595 753 629
-rect 949 595 983 629
-rect 1179 595 1213 629
-rect 1271 595 1305 629
+rect 535 595 569 629
+rect 673 595 707 629
+rect 765 595 799 629
+rect 903 595 937 629
+rect 995 595 1029 629
+rect 1087 595 1121 629
+rect 1225 595 1259 629
+rect 1317 595 1351 629
 rect 1409 595 1443 629
-rect 1639 595 1673 629
-rect 1823 595 1857 629
+rect 1869 595 1903 629
 rect 1961 595 1995 629
-rect 2053 595 2087 629
-rect 2145 595 2179 629
-rect 2283 595 2317 629
-rect 2375 595 2409 629
-rect 259 613 293 629
-rect 351 613 385 629
-rect 535 613 569 629
-rect 1041 613 1075 629
-rect 1501 613 1535 629
+rect 121 613 155 629
+rect 1547 613 1581 629
 rect 1731 613 1765 629
-rect 385 629 535 663
-rect 1535 629 1639 663
-rect 167 663 201 679
-rect 259 663 293 799
+rect 2099 613 2133 629
+rect 2283 613 2317 629
+rect 121 663 155 799
+rect 213 663 247 679
 rect 351 663 385 679
+rect 443 663 477 679
 rect 535 663 569 679
-rect 627 663 661 679
-rect 719 663 753 679
-rect 857 663 891 679
-rect 949 663 983 679
-rect 1041 663 1075 799
-rect 1179 663 1213 679
-rect 1271 663 1305 799
+rect 673 663 707 799
+rect 765 663 799 679
+rect 903 663 937 679
+rect 995 663 1029 679
+rect 1087 663 1121 679
+rect 1225 663 1259 679
+rect 1317 663 1351 799
 rect 1409 663 1443 679
-rect 1501 663 1535 679
+rect 1547 663 1581 799
 rect 1639 663 1673 679
 rect 1731 663 1765 799
-rect 1823 663 1857 679
-rect 1961 663 1995 679
-rect 2053 663 2087 799
-rect 2145 663 2179 679
-rect 2283 663 2317 679
-rect 2375 663 2409 799
+rect 1869 663 1903 679
+rect 1961 663 1995 799
+rect 2099 663 2133 799
+rect 2191 663 2225 679
+rect 2283 663 2317 799
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -661,8 +638,7 @@ rect 1995 799 2053 833
 rect 2087 799 2145 833
 rect 2179 799 2237 833
 rect 2271 799 2329 833
-rect 2363 799 2421 833
-rect 2455 799 2484 833
+rect 2363 799 2392 833
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -690,41 +666,48 @@ rect 2053 -17 2087 17
 rect 2145 -17 2179 17
 rect 2237 -17 2271 17
 rect 2329 -17 2363 17
-rect 2421 -17 2455 17
-rect 305 85 339 119
-rect 903 85 937 119
-rect 1547 85 1581 119
-rect 1777 85 1811 119
-rect 489 153 523 187
+rect 213 85 247 119
+rect 535 85 569 119
+rect 1133 85 1167 119
+rect 2191 85 2225 119
+rect 351 153 385 187
+rect 443 153 477 187
+rect 765 153 799 187
 rect 1225 153 1259 187
 rect 1409 153 1443 187
-rect 1961 153 1995 187
-rect 2283 153 2317 187
-rect 627 221 661 255
-rect 811 221 845 255
-rect 1133 221 1167 255
-rect 1593 221 1627 255
-rect 1777 221 1811 255
+rect 673 221 707 255
+rect 903 221 937 255
+rect 995 221 1029 255
+rect 1639 221 1673 255
 rect 1869 221 1903 255
-rect 1317 289 1351 323
+rect 167 289 201 323
+rect 443 289 477 323
+rect 581 289 615 323
+rect 1133 289 1167 323
+rect 1225 289 1259 323
 rect 1409 289 1443 323
-rect 2329 289 2363 323
-rect 2145 357 2179 391
-rect 811 425 845 459
-rect 1179 425 1213 459
-rect 1363 425 1397 459
-rect 1501 425 1535 459
-rect 1961 425 1995 459
-rect 535 493 569 527
-rect 1087 493 1121 527
-rect 2145 493 2179 527
+rect 1777 289 1811 323
+rect 857 357 891 391
+rect 949 357 983 391
+rect 213 425 247 459
+rect 765 425 799 459
+rect 1133 425 1167 459
+rect 1225 425 1259 459
+rect 1317 425 1351 459
+rect 1915 425 1949 459
+rect 2007 425 2041 459
+rect 1409 493 1443 527
+rect 1593 493 1627 527
+rect 1777 493 1811 527
+rect 2191 493 2225 527
+rect 2283 493 2317 527
+rect 213 561 247 595
+rect 351 561 385 595
 rect 443 561 477 595
-rect 627 561 661 595
-rect 719 561 753 595
-rect 949 561 983 595
-rect 1409 561 1443 595
-rect 1639 561 1673 595
-rect 1823 561 1857 595
+rect 535 561 569 595
+rect 903 561 937 595
+rect 995 561 1029 595
+rect 1087 561 1121 595
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -751,9 +734,8 @@ rect 2053 799 2087 833
 rect 2145 799 2179 833
 rect 2237 799 2271 833
 rect 2329 799 2363 833
-rect 2421 799 2455 833
 << metal1 >>
-rect 0 -48 2484 -17
+rect 0 -48 2392 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -780,210 +762,265 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2421 17
-rect 2455 -17 2484 17
-rect 0 17 2484 48
-rect 293 79 351 85
-rect 891 79 949 85
-rect 1535 79 1593 85
-rect 1765 79 1823 85
-rect 293 85 305 119
-rect 339 85 351 88
-rect 891 85 903 88
-rect 937 85 949 119
-rect 1535 85 1547 119
-rect 1581 85 1593 88
-rect 1765 85 1777 88
-rect 1811 85 1823 88
-rect 339 88 903 116
-rect 1581 88 1777 116
-rect 1811 88 2222 116
-rect 339 116 351 119
-rect 891 116 903 119
-rect 1581 116 1593 119
-rect 1765 116 1777 119
-rect 1811 116 1823 119
-rect 2194 116 2222 292
-rect 293 119 351 125
-rect 891 119 949 125
-rect 1535 119 1593 125
-rect 1765 119 1823 125
-rect 477 147 535 153
+rect 2363 -17 2392 17
+rect 0 17 2392 48
+rect 201 79 259 85
+rect 523 79 581 85
+rect 1121 79 1179 85
+rect 2179 79 2237 85
+rect 201 85 213 119
+rect 247 85 259 88
+rect 523 85 535 88
+rect 569 85 581 119
+rect 1121 85 1133 119
+rect 1167 85 1179 88
+rect 2179 85 2191 88
+rect 2225 85 2237 119
+rect 247 88 535 116
+rect 630 88 1072 116
+rect 1167 88 2191 116
+rect 247 116 259 119
+rect 523 116 535 119
+rect 630 116 658 156
+rect 1044 116 1072 156
+rect 1167 116 1179 119
+rect 2179 116 2191 119
+rect 201 119 259 125
+rect 523 119 581 125
+rect 1121 119 1179 125
+rect 2179 119 2237 125
+rect 2194 125 2222 487
+rect 339 147 397 153
+rect 431 147 489 153
+rect 753 147 811 153
 rect 1213 147 1271 153
 rect 1397 147 1455 153
-rect 1949 147 2007 153
-rect 2271 147 2329 153
+rect 339 153 351 156
+rect 385 153 397 187
+rect 431 153 443 187
 rect 477 153 489 187
-rect 523 153 535 187
+rect 753 153 765 187
+rect 799 153 811 187
 rect 1213 153 1225 156
 rect 1259 153 1271 187
-rect 1397 153 1409 156
-rect 1443 153 1455 156
-rect 1949 153 1961 187
-rect 1995 153 2007 187
-rect 2271 153 2283 187
-rect 2317 153 2329 156
+rect 1397 153 1409 187
+rect 1443 153 1455 187
+rect 170 156 351 184
+rect 584 156 658 184
 rect 1044 156 1225 184
-rect 1320 156 1409 184
-rect 1443 156 1900 184
-rect 2317 156 2360 187
-rect 1044 184 1072 428
+rect 1550 156 1808 184
+rect 170 184 198 283
+rect 339 184 351 187
+rect 584 184 612 283
 rect 1213 184 1225 187
-rect 1320 184 1348 283
-rect 1397 184 1409 187
-rect 1443 184 1455 187
-rect 1872 184 1900 215
-rect 477 187 535 193
+rect 1550 184 1578 224
+rect 1780 184 1808 283
+rect 339 187 397 193
+rect 431 187 489 193
+rect 753 187 811 193
 rect 1213 187 1271 193
 rect 1397 187 1455 193
-rect 1949 187 2007 193
-rect 2271 187 2360 193
-rect 492 193 520 224
-rect 1964 193 1992 419
-rect 2332 193 2360 283
-rect 615 215 673 221
-rect 799 215 857 221
-rect 1121 215 1179 221
-rect 1581 215 1639 221
-rect 1765 215 1823 221
+rect 446 193 474 224
+rect 768 193 796 419
+rect 1228 193 1256 283
+rect 1412 193 1440 224
+rect 661 215 719 221
+rect 891 215 949 221
+rect 983 215 1041 221
+rect 1627 215 1685 221
 rect 1857 215 1915 221
-rect 615 221 627 255
 rect 661 221 673 255
-rect 799 221 811 224
-rect 845 221 857 255
-rect 1121 221 1133 255
-rect 1167 221 1179 224
-rect 1581 221 1593 255
-rect 1627 221 1639 224
-rect 1765 221 1777 224
-rect 1811 221 1823 255
+rect 707 221 719 255
+rect 891 221 903 255
+rect 937 221 949 255
+rect 983 221 995 255
+rect 1029 221 1041 224
+rect 1627 221 1639 255
+rect 1673 221 1685 255
 rect 1857 221 1869 255
-rect 1903 221 1915 255
-rect 446 224 520 252
-rect 768 224 811 255
-rect 1167 224 1210 255
-rect 1627 224 1777 252
-rect 446 252 474 555
-rect 1627 252 1639 255
-rect 1765 252 1777 255
-rect 615 255 673 261
-rect 768 255 857 261
-rect 1121 255 1210 261
-rect 1581 255 1639 261
-rect 1765 255 1823 261
+rect 1903 221 1915 224
+rect 354 224 474 252
+rect 1029 224 1072 255
+rect 1412 224 1578 252
+rect 1903 224 2130 252
+rect 354 252 382 360
+rect 1504 252 1532 428
+rect 1903 252 1915 255
+rect 2102 252 2130 496
+rect 661 255 719 261
+rect 891 255 949 261
+rect 983 255 1072 261
+rect 1627 255 1685 261
 rect 1857 255 1915 261
-rect 630 261 658 555
-rect 768 261 796 360
-rect 1182 261 1210 419
-rect 1305 283 1363 289
+rect 676 261 704 360
+rect 906 261 934 292
+rect 1044 261 1072 428
+rect 1642 261 1670 360
+rect 155 283 213 289
+rect 431 283 489 289
+rect 569 283 627 289
+rect 1121 283 1179 289
+rect 1213 283 1271 289
 rect 1397 283 1455 289
-rect 2317 283 2375 289
-rect 1305 289 1317 323
-rect 1351 289 1363 323
+rect 1765 283 1823 289
+rect 155 289 167 323
+rect 201 289 213 323
+rect 431 289 443 323
+rect 477 289 489 323
+rect 569 289 581 323
+rect 615 289 627 323
+rect 1121 289 1133 323
+rect 1167 289 1179 323
+rect 1213 289 1225 323
+rect 1259 289 1271 323
 rect 1397 289 1409 323
 rect 1443 289 1455 323
-rect 2317 289 2329 323
-rect 2363 289 2375 323
-rect 2194 292 2268 320
-rect 2240 320 2268 564
-rect 1305 323 1363 329
+rect 1765 289 1777 323
+rect 1811 289 1823 323
+rect 906 292 980 320
+rect 952 320 980 351
+rect 155 323 213 329
+rect 431 323 489 329
+rect 569 323 627 329
+rect 1121 323 1179 329
+rect 1213 323 1271 329
 rect 1397 323 1455 329
-rect 2317 323 2375 329
+rect 1765 323 1823 329
+rect 446 329 474 360
+rect 1136 329 1164 360
 rect 1412 329 1440 360
-rect 2133 351 2191 357
-rect 2133 357 2145 391
-rect 2179 357 2191 391
-rect 722 360 796 388
-rect 1274 360 1440 388
-rect 722 388 750 555
-rect 1274 388 1302 496
-rect 2133 391 2191 397
-rect 2148 397 2176 487
-rect 799 419 857 425
-rect 1167 419 1225 425
-rect 1351 419 1409 425
-rect 1489 419 1547 425
-rect 1949 419 2007 425
+rect 845 351 903 357
+rect 937 351 995 357
+rect 845 357 857 391
+rect 891 357 903 391
+rect 937 357 949 391
+rect 983 357 995 391
+rect 124 360 382 388
+rect 446 360 704 388
+rect 1136 360 1440 388
+rect 1596 360 1670 388
+rect 1734 360 2038 388
+rect 124 388 152 496
+rect 1596 388 1624 487
+rect 1734 388 1762 428
+rect 2010 388 2038 419
+rect 845 391 903 397
+rect 937 391 995 397
+rect 860 397 888 496
+rect 201 419 259 425
+rect 753 419 811 425
+rect 1121 419 1179 425
+rect 1213 419 1271 425
+rect 1305 419 1363 425
+rect 1903 419 1961 425
+rect 1995 419 2053 425
+rect 201 425 213 459
+rect 247 425 259 428
+rect 753 425 765 459
 rect 799 425 811 459
-rect 845 425 857 428
-rect 1167 425 1179 459
-rect 1213 425 1225 459
+rect 1121 425 1133 459
+rect 1167 425 1179 428
+rect 1213 425 1225 428
+rect 1259 425 1271 459
+rect 1305 425 1317 459
 rect 1351 425 1363 459
-rect 1397 425 1409 428
-rect 1489 425 1501 459
-rect 1535 425 1547 428
+rect 1903 425 1915 459
 rect 1949 425 1961 459
 rect 1995 425 2007 459
-rect 845 428 888 459
+rect 2041 425 2053 459
+rect 247 428 428 456
 rect 998 428 1072 456
-rect 1397 428 1440 459
-rect 1535 428 1624 456
+rect 1167 428 1225 456
+rect 1412 428 1532 456
+rect 1688 428 1762 456
+rect 247 456 259 459
+rect 400 456 428 496
 rect 998 456 1026 496
-rect 1535 456 1547 459
-rect 1596 456 1624 496
-rect 799 459 888 465
-rect 1167 459 1225 465
-rect 1351 459 1440 465
-rect 1489 459 1547 465
-rect 1949 459 2007 465
-rect 860 465 888 496
-rect 1412 465 1440 555
-rect 1504 465 1532 632
-rect 523 487 581 493
-rect 1075 487 1133 493
-rect 2133 487 2191 493
-rect 523 493 535 527
-rect 569 493 581 527
-rect 1075 493 1087 527
-rect 1121 493 1133 496
-rect 2133 493 2145 496
+rect 1167 456 1179 459
+rect 1213 456 1225 459
+rect 1412 456 1440 487
+rect 1688 456 1716 632
+rect 201 459 259 465
+rect 753 459 811 465
+rect 1121 459 1179 465
+rect 1213 459 1271 465
+rect 1305 459 1363 465
+rect 1903 459 1961 465
+rect 1995 459 2053 465
+rect 1320 465 1348 496
+rect 1918 465 1946 496
+rect 1397 487 1455 493
+rect 1581 487 1639 493
+rect 1765 487 1823 493
+rect 2179 487 2237 493
+rect 2271 487 2329 493
+rect 1397 493 1409 527
+rect 1443 493 1455 527
+rect 1581 493 1593 527
+rect 1627 493 1639 527
+rect 1765 493 1777 527
+rect 1811 493 1823 496
 rect 2179 493 2191 527
-rect 860 496 1026 524
-rect 1121 496 1302 524
-rect 1596 496 2145 524
-rect 952 524 980 555
-rect 1121 524 1133 527
-rect 2133 524 2145 527
-rect 523 527 581 533
-rect 1075 527 1133 533
-rect 2133 527 2191 533
-rect 538 533 566 632
+rect 2225 493 2237 527
+rect 2271 493 2283 527
+rect 2317 493 2329 527
+rect 124 496 336 524
+rect 400 496 888 524
+rect 998 496 1348 524
+rect 1811 496 1854 527
+rect 1918 496 2130 524
+rect 308 524 336 555
+rect 446 524 474 555
+rect 998 524 1026 555
+rect 1397 527 1455 533
+rect 1581 527 1639 533
+rect 1765 527 1854 533
+rect 2179 527 2237 533
+rect 2271 527 2329 533
+rect 1596 533 1624 564
+rect 1826 533 1854 564
+rect 2286 533 2314 632
+rect 201 555 259 561
+rect 308 555 397 561
 rect 431 555 489 561
-rect 615 555 673 561
-rect 707 555 765 561
-rect 937 555 995 561
-rect 1397 555 1455 561
-rect 1627 555 1685 561
-rect 1811 555 1869 561
+rect 523 555 581 561
+rect 891 555 949 561
+rect 983 555 1041 561
+rect 1075 555 1133 561
+rect 201 561 213 595
+rect 247 561 259 595
+rect 308 561 351 592
+rect 385 561 397 595
 rect 431 561 443 595
 rect 477 561 489 595
-rect 615 561 627 595
-rect 661 561 673 595
-rect 707 561 719 595
-rect 753 561 765 595
+rect 523 561 535 595
+rect 569 561 581 595
+rect 891 561 903 595
 rect 937 561 949 595
 rect 983 561 995 595
-rect 1397 561 1409 595
-rect 1443 561 1455 595
-rect 1627 561 1639 595
-rect 1673 561 1685 564
-rect 1811 561 1823 564
-rect 1857 561 1869 564
-rect 1673 564 1823 592
-rect 1857 564 2268 592
-rect 1673 592 1685 595
-rect 1811 592 1823 595
-rect 1857 592 1869 595
+rect 1029 561 1041 595
+rect 1075 561 1087 595
+rect 1121 561 1133 564
+rect 1121 564 1624 592
+rect 1826 564 2130 592
+rect 339 592 351 595
+rect 1121 592 1133 595
+rect 2102 592 2130 632
+rect 201 595 259 601
+rect 339 595 397 601
 rect 431 595 489 601
-rect 615 595 673 601
-rect 707 595 765 601
-rect 937 595 995 601
-rect 1397 595 1455 601
-rect 1627 595 1685 601
-rect 1811 595 1869 601
-rect 538 632 1532 660
-rect 0 695 2484 733
-rect 0 768 2484 799
+rect 523 595 581 601
+rect 891 595 949 601
+rect 983 595 1041 601
+rect 1075 595 1133 601
+rect 216 601 244 632
+rect 538 601 566 632
+rect 906 601 934 632
+rect 216 632 566 660
+rect 906 632 1716 660
+rect 2102 632 2314 660
+rect 0 695 2392 733
+rect 0 768 2392 799
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -1010,42 +1047,41 @@ rect 1995 799 2053 833
 rect 2087 799 2145 833
 rect 2179 799 2237 833
 rect 2271 799 2329 833
-rect 2363 799 2421 833
-rect 2455 799 2484 833
-rect 0 833 2484 864
+rect 2363 799 2392 833
+rect 0 833 2392 864
 << labels >>
-flabel metal1 s 0 -48 2484 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 2392 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
-flabel metal1 s 0 768 2484 864 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 768 2392 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional abutment
-flabel metal1 s 0 695 2484 733 0 FreeSans 200 0 0 0 VBP
+flabel metal1 s 0 695 2392 733 0 FreeSans 200 0 0 0 VBP
 port 3 nsew signal input abutment
-flabel pwell s 0 0 2484 312 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 0 0 2392 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel nwell s -38 380 2522 854 0 FreeSans 200 0 0 0 VPB
+flabel nwell s -38 380 2430 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 2421 221 2455 255 0 FreeSans 200 0 0 0 CLK
+flabel locali s 1317 221 1351 255 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
-flabel locali s 719 561 753 595 0 FreeSans 200 0 0 0 D
+flabel locali s 351 561 385 595 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 811 69 845 135 0 FreeSans 200 0 0 0 D
+flabel locali s 443 69 477 135 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel metal1 s 722 360 750 388 0 FreeSans 200 0 0 0 D
+flabel metal1 s 124 360 152 388 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 1087 493 1121 527 0 FreeSans 200 0 0 0 RESET_B
+flabel locali s 1777 493 1811 527 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel locali s 1669 221 1735 255 0 FreeSans 200 0 0 0 RESET_B
+flabel locali s 2129 425 2195 459 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel metal1 s 1090 496 1118 524 0 FreeSans 200 0 0 0 RESET_B
+flabel metal1 s 1780 496 1808 524 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel locali s 1133 221 1167 255 0 FreeSans 200 0 0 0 Q
+flabel locali s 1869 221 1903 255 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
-flabel locali s 1179 545 1213 679 0 FreeSans 200 0 0 0 Q
+flabel locali s 1869 545 1903 679 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
-flabel metal1 s 1136 224 1164 252 0 FreeSans 200 0 0 0 Q
+flabel metal1 s 1872 224 1900 252 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 2484 816
+string FIXED_BBOX 0 0 2392 816
 string LEFclass CORE
 string LEFsite unitsh12t
 string LEFsymmetry X Y

@@ -48,12 +48,12 @@ rect 67 663 123 676
 rect 153 663 209 676
 << poly >>
 rect 123 46 153 72
-rect 123 202 153 341
-rect 111 341 165 357
-rect 111 357 121 391
-rect 155 357 165 391
-rect 111 391 165 407
-rect 123 407 153 476
+rect 123 202 153 273
+rect 111 273 165 289
+rect 111 289 121 323
+rect 155 289 165 323
+rect 111 323 165 339
+rect 123 339 153 476
 rect 123 676 153 702
 << ndiffc >>
 rect 75 85 109 119
@@ -68,7 +68,7 @@ rect 167 561 201 595
 rect 75 629 109 663
 rect 167 629 201 663
 << polycont >>
-rect 121 357 155 391
+rect 121 289 155 323
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -80,13 +80,9 @@ rect 75 119 109 153
 rect 167 119 201 153
 rect 75 187 109 203
 rect 167 187 201 221
-rect 167 221 247 255
-rect 213 255 247 425
-rect 75 289 109 357
-rect 75 357 121 391
-rect 155 357 171 391
-rect 167 425 247 459
-rect 167 459 201 493
+rect 29 289 121 323
+rect 155 289 171 323
+rect 167 391 201 493
 rect 75 477 109 493
 rect 75 527 109 561
 rect 167 527 201 561
@@ -102,6 +98,8 @@ rect 247 799 276 833
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
+rect 167 221 201 255
+rect 167 357 201 391
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -112,6 +110,15 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 276 17
 rect 0 17 276 48
+rect 155 215 213 221
+rect 155 221 167 255
+rect 201 221 213 255
+rect 155 255 213 261
+rect 170 261 198 351
+rect 155 351 213 357
+rect 155 357 167 391
+rect 201 357 213 391
+rect 155 391 213 397
 rect 0 695 276 733
 rect 0 768 276 799
 rect 0 799 29 833
@@ -130,9 +137,13 @@ flabel pwell s 0 0 276 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 314 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 75 289 109 323 0 FreeSans 200 0 0 0 A
+flabel locali s 29 289 63 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
 flabel locali s 167 221 201 255 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
+flabel locali s 167 477 201 679 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
+flabel metal1 s 170 224 198 252 0 FreeSans 200 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 276 816

@@ -53,18 +53,18 @@ rect 245 663 301 676
 << poly >>
 rect 123 46 153 72
 rect 215 46 245 72
-rect 123 200 153 273
-rect 215 200 245 409
-rect 111 273 165 289
-rect 111 289 121 323
-rect 155 289 165 323
-rect 111 323 165 339
-rect 123 339 153 508
-rect 203 409 257 425
-rect 203 425 213 459
-rect 247 425 257 459
-rect 203 459 257 475
-rect 215 475 245 508
+rect 123 200 153 409
+rect 215 200 245 273
+rect 203 273 257 289
+rect 203 289 213 323
+rect 247 289 257 323
+rect 203 323 257 339
+rect 215 339 245 508
+rect 111 409 165 425
+rect 111 425 121 459
+rect 155 425 165 459
+rect 111 459 165 475
+rect 123 475 153 508
 rect 123 676 153 702
 rect 215 676 245 702
 << ndiffc >>
@@ -80,28 +80,35 @@ rect 75 629 109 663
 rect 167 629 201 663
 rect 259 629 293 663
 << polycont >>
-rect 121 289 155 323
-rect 213 425 247 459
+rect 213 289 247 323
+rect 121 425 155 459
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
-rect 259 17 293 85
-rect 75 69 109 85
+rect 75 17 109 85
+rect 259 69 293 85
+rect 167 85 259 119
+rect 293 85 305 119
 rect 75 119 109 153
-rect 259 119 293 153
-rect 109 153 201 187
+rect 213 119 293 153
+rect 213 153 259 187
+rect 293 153 339 187
 rect 75 187 109 203
-rect 167 187 201 221
-rect 259 187 293 203
-rect 75 289 121 323
-rect 155 289 171 323
-rect 75 323 109 391
-rect 259 357 293 425
-rect 197 425 213 459
-rect 247 425 293 459
+rect 213 187 339 255
+rect 63 289 121 323
+rect 197 289 213 323
+rect 247 289 339 323
+rect 29 323 155 357
+rect 29 357 339 391
+rect 213 391 247 425
+rect 305 391 339 425
+rect 29 425 121 459
+rect 155 425 171 459
+rect 213 425 259 459
+rect 293 425 339 459
 rect 167 527 201 561
 rect 75 545 109 561
 rect 259 545 293 561
@@ -121,7 +128,10 @@ rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
-rect 167 221 201 255
+rect 305 85 339 119
+rect 29 289 63 323
+rect 121 289 155 323
+rect 259 425 293 459
 rect 167 493 201 527
 rect 29 799 63 833
 rect 121 799 155 833
@@ -135,14 +145,30 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
 rect 0 17 368 48
-rect 155 215 213 221
-rect 155 221 167 255
-rect 201 221 213 255
-rect 155 255 213 261
-rect 170 261 198 487
-rect 155 487 213 493
+rect 293 79 351 85
+rect 293 85 305 88
+rect 339 85 351 119
+rect 32 88 305 119
+rect 32 119 351 125
+rect 32 125 336 184
+rect 32 184 106 283
+rect 216 184 336 252
+rect 17 283 167 289
+rect 17 289 29 323
+rect 63 289 121 323
+rect 155 289 167 292
+rect 155 292 198 323
+rect 17 323 198 329
+rect 32 329 198 360
+rect 32 360 336 388
+rect 170 388 336 425
+rect 170 425 259 459
+rect 293 425 336 459
+rect 170 459 336 487
+rect 155 487 336 493
 rect 155 493 167 527
-rect 201 493 213 527
+rect 201 493 336 524
+rect 201 524 213 527
 rect 155 527 213 533
 rect 0 695 368 733
 rect 0 768 368 799
@@ -163,15 +189,17 @@ flabel pwell s 0 0 368 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 406 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 75 289 109 323 0 FreeSans 200 0 0 0 A
+flabel locali s 259 289 293 323 0 FreeSans 200 0 0 0 A
 port 6 nsew signal input
-flabel locali s 259 357 293 391 0 FreeSans 200 0 0 0 B
+flabel locali s 29 425 63 459 0 FreeSans 200 0 0 0 B
 port 7 nsew signal input
-flabel locali s 167 221 201 255 0 FreeSans 200 0 0 0 Y
+flabel locali s 167 85 201 119 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 flabel locali s 167 545 201 679 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
-flabel metal1 s 170 224 198 252 0 FreeSans 200 0 0 0 Y
+flabel locali s 29 289 63 323 0 FreeSans 200 0 0 0 Y
+port 8 nsew signal output
+flabel metal1 s 32 88 60 116 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 368 816

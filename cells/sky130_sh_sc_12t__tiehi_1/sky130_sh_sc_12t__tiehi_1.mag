@@ -82,10 +82,12 @@ rect 75 187 109 203
 rect 167 187 201 289
 rect 105 289 121 323
 rect 155 289 201 323
-rect 167 357 201 493
 rect 75 477 109 493
+rect 167 477 201 493
+rect 201 493 247 527
 rect 75 527 109 561
 rect 167 527 201 561
+rect 201 561 247 595
 rect 75 595 109 629
 rect 167 595 201 629
 rect 75 663 109 799
@@ -126,7 +128,7 @@ flabel pwell s 0 0 276 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 314 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 167 357 201 391 0 FreeSans 200 0 0 0 HI
+flabel locali s 213 493 247 527 0 FreeSans 200 0 0 0 HI
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 276 816

@@ -48,12 +48,12 @@ rect 67 663 123 676
 rect 153 663 209 676
 << poly >>
 rect 123 46 153 72
-rect 123 202 153 341
-rect 111 341 165 357
-rect 111 357 121 391
-rect 155 357 165 391
-rect 111 391 165 407
-rect 123 407 153 476
+rect 123 202 153 273
+rect 111 273 165 289
+rect 111 289 121 323
+rect 155 289 165 323
+rect 111 323 165 339
+rect 123 339 153 476
 rect 123 676 153 702
 << ndiffc >>
 rect 75 85 109 119
@@ -68,7 +68,7 @@ rect 167 561 201 595
 rect 75 629 109 663
 rect 167 629 201 663
 << polycont >>
-rect 121 357 155 391
+rect 121 289 155 323
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -78,12 +78,14 @@ rect 75 17 109 85
 rect 167 69 201 85
 rect 201 85 247 119
 rect 75 119 109 153
-rect 167 119 247 153
+rect 167 119 201 153
 rect 201 153 247 187
 rect 75 187 109 203
 rect 167 187 201 203
-rect 105 357 121 391
-rect 155 357 201 391
+rect 105 289 121 323
+rect 155 289 171 323
+rect 121 323 155 357
+rect 121 357 201 391
 rect 167 391 201 493
 rect 75 477 109 493
 rect 75 527 109 561

@@ -41,7 +41,7 @@ KIND_TITLE = {
     "views": "Magic views (GDS, extraction)", "lef": "library LEF", "size": "CS-CMOS sizing (shsize)",
     "char": "characterisation (shchar)", "bench": "flop timing bench (clk2q)", "block": "routed block",
     "report": "reports", "docs": "datasheets and index", "verilog": "Verilog model", "png": "layout pictures",
-    "check": "checks (ctest)", "bench_gen": "bench-gen (every cell generated again, pending included)",
+    "check": "checks (ctest)", "bench_gen": "generation of layout-pending cells (make test's bench-gen-pending)",
 }
 
 
@@ -137,8 +137,11 @@ def main():
                 f.write(f"{len(os.sched_getaffinity(0))}\t{run_wall:.1f}\t{run_cpu:.1f}\n")
         except (OSError, IndexError, ValueError) as e:
             L.append(f"(whole-run figures unavailable: {e})")
-    # bench-gen is not part of a build or CI run: its records feed only the projection.
-    rec_cpu = sum(r.cpu for r in recs if r.kind != "bench_gen")
+    # `make test` generates the layout-pending cells (bench-gen-pending): part of the run. A laid-out
+    # cell's bench-gen record comes from `make bench-gen` alone (it repeats make's generation): left out.
+    laid_out = {c.short for c in SPEC.cells if c.has("mag")}
+    recs = [r for r in recs if not (r.kind == "bench_gen" and short(r.stage.split("/")[-1]) in laid_out)]
+    rec_cpu = sum(r.cpu for r in recs)
     if run_cpu is not None:
         L.append(f"**This `make test` run: {run_wall:.0f} s wall ({fmt_min(run_wall)} min), {run_cpu:.0f} CPU-s "
                  f"({fmt_min(run_cpu)} CPU-min).** The stages below account for {rec_cpu:.0f} CPU-s of it "
@@ -168,8 +171,7 @@ def main():
         big = max(rs, key=lambda r: r.rss)
         L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
                  f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
-    run = [r for r in recs if r.kind != "bench_gen"]
-    L.append(f"| **all recorded but bench-gen** | {len(run)} | {rec_cpu:.0f} | {sum(r.wall for r in run):.0f} | | |")
+    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
 
     corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
     if corners:
@@ -206,11 +208,12 @@ def main():
     # Projection. A cell counts as measured once it is laid out (a generation record); a
     # layout-pending cell's schematic bench counts with the rest.
     per_cell = {c: sum(v.values()) for c, v in cells.items() if "gen" in v}
-    # `make bench-gen` (not part of CI) measures the generation of pending cells too.
+    # make test's bench-gen-pending measures the generation of pending cells too.
     bench_gen = {short(r.stage.split("/")[-1]): r.cpu for r in recs if r.kind == "bench_gen" and r.exit == 0}
     measured_cells = sum(per_cell.values())
     checks = sum(r.cpu for r in recs if r.kind == "check")
-    fixed = rec_cpu - measured_cells - checks
+    # (the pending cells' generation is in their projected cost, not in the fixed part)
+    fixed = rec_cpu - measured_cells - checks - sum(r.cpu for r in recs if r.kind == "bench_gen")
     L += ["", "## Projection for the whole brief", "",
           "Each cell costs what it cost here, or what its model cell cost (rule given). Checks grow with "
           "the library: their measured cost times (projected per-cell cost / measured per-cell cost). "
@@ -223,7 +226,7 @@ def main():
             cost = per_cell.get(m, 0.0) if m else 0.0
             if m and m != n and n in bench_gen:  # its own generation, measured by make bench-gen
                 cost += bench_gen[n] - cells[m].get("gen", 0.0)
-                rule += "; generation measured (bench-gen)"
+                rule += "; generation measured (bench-gen-pending)"
             proj.setdefault(group, []).append((n, m, rule, cost))
             L.append(f"| {n} | {m or '-'} | {rule} | {cost:.0f} |")
     brief_cells = sum(x[3] for x in proj["brief"])

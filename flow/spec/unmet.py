@@ -163,7 +163,8 @@ def gen_cost(s, costdir, figure, limit):
     over = sorted((v, k) for k, v in got.items() if v > limit)
     worst = max((v, k) for k, v in got.items()) if got else (0, "-")
     what = "sites over its spec/widths.txt limit" if figure == "gen_width" else ""
-    text = f"{len(over)} of {len(cells)} cells over (worst {worst[1]} {worst[0]:.0f}{' ' + what if what else ''})"
+    fmt = ".1f" if figure.startswith("gen_cpu") else ".0f"
+    text = f"{len(over)} of {len(cells)} cells over (worst {worst[1]} {worst[0]:{fmt}}{' ' + what if what else ''})"
     if failed:
         text += f"; generation failed: {', '.join(failed)}"
     if missing:

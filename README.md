@@ -29,7 +29,7 @@ same run was red after 83 minutes and 151 CPU-minutes.
 
 - **`make` and `make test` run in parallel**: `-j` from `nproc` (the Makefile sets it; the two commands
   stay as they are), every job in its own scratch folder, one thread per ngspice. Layout generator jobs
-  hold one of `GEN_SLOTS` slots (one per 5 GiB of memory: the generator peaks at 4.5 GB on dfbbp_1),
+  hold one of `GEN_SLOTS` slots (one per GiB of memory: one generator process stays under 1 GB),
   `flow/machine/slot.sh`. Characterisation is one make job per cell and corner, flops first.
 - **The cost table.** `make test` ends by printing `build/reports/ci_cost.md` (then ctest's summary line
   again): CPU and wall time of every stage (setup, tool build, each cell's generation, Magic views,
@@ -74,7 +74,11 @@ the C++ tool reads the corners and swings with `tool/src/spec/`.
   minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); and cell folders
   the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
   (`unmet_release` shows it refuses, allows a planted spec whose every row is met, and refuses again
-  when one check of that spec fails).
+  when one check of that spec fails). The generation limits (CPU, memory, width: below, "Generation
+  cost") are measured on every cell of the brief; `unmet_gen_limits` shows on made-up records that
+  every cell at its limit holds them and one cell one step past any of them (0.1 CPU-s, 1 MB, 1 site;
+  a laid-out and a pending cell) is a row naming it, as is a cell not measured or whose generation
+  failed.
 
 ## No result depends on seconds
 
@@ -207,7 +211,7 @@ Two checks show the limit is real:
    the row. A gate longer than 0.15 um spans more columns (see the CS-CMOS section below). A pfet on VGND
    (CS-CMOS M3) reaches the rail through a li1 strap down the cell, so no gate may stand within one
    column of that strap. A pfet gated by VBP is contacted to the VBP track.
-2. **Placement.** A CP-SAT model (OR-Tools) places the fingers.
+2. **Placement.** A CP-SAT model (OR-Tools, one worker) places the fingers.
    - It chooses each finger's gate column (0.23 um grid) and its orientation.
    - Fingers two columns apart share diffusion and must agree on that net and on width.
    - A diffusion break costs five columns (diff/tap.3 with licon.5a, licon.11 and poly.7 at both ends).
@@ -215,9 +219,15 @@ Two checks show the limit is real:
      Rules keep those contacts feasible.
    - No column cut may be crossed by more than five nets, so that the cell stays routable.
    - The objective puts width first, then breaks, routing density and wire span.
+   - It fills the row left to right first (a decision strategy on the columns), so a first placement
+     comes at once. Every improving placement the search finds is kept, best first: a placement the
+     router cannot route is followed by the next one of the same search, not by a new search.
+   - Its deterministic budget grows with the square of the device count (0.015 s per device², at
+     least 1 s, at most 10 s: a NAND2 1 s, a flop of 26 devices or more 10 s).
 3. **Euler bound.** Boost Graph computes the Euler lower bound on diffusion breaks per row. The test
    `gen_euler` asserts that the solver reaches it for every series-parallel cell.
-4. **Routing.** Routing is a second CP-SAT model on the li1/met1 grid.
+4. **Routing.** A negotiated-congestion (PathFinder) maze router proposes; a CP-SAT model on the
+   li1/met1 grid judges, and searches only where the maze router found nothing.
    - The grid has columns every 0.23 um and tracks every 0.34 um. li1 uses tracks 1–10, met1 tracks 1–9
      (track 10 is VBP, which the router never touches), and mcon tracks 1–8.
    - It chooses nodes, edges and vias per net, with one commodity flow per net to connect its terminals.
@@ -225,9 +235,20 @@ Two checks show the limit is real:
      against the li.5 end extension of contact straps.
    - It chooses a poly-contact track per gate piece, legal under licon.14.
    - Every input and output keeps two pin access points where an mcon can land from above.
-   - A negotiated-congestion (PathFinder) maze router seeds the model. CP-SAT then improves on the seed
-     within a deterministic time budget and `interleave_search`, so every machine generates the same
-     layout. A placement that cannot be routed is excluded and placed again.
+   - **The maze routing is kept when the model accepts it as it is**: every variable of the model fixed
+     to the maze routing's value (`fix_variables_to_their_hinted_value`), so presolve alone decides,
+     in milliseconds. The maze router negotiates access points as well as wires: a slice's met2 net
+     reaches its track inside the negotiation, a port with a lone poly pad grows its two points there,
+     and other nets' met1 and vias are priced away from them (mcon.2, met1.2). Dead ends are trimmed:
+     the model rejects metal that carries no flow.
+   - **Order of tries.** The placements of one search as narrow as its best, each with the maze router
+     alone; then, for a cell of at most 16 fingers (a gate, a slice), the model's own search on the
+     best (budget 0.25 s per device, at least 3 s, stopping at its first routing); then the wider
+     placements of that search once a second search found none as narrow that routes (at once when
+     none as narrow has legal poly-contact tracks). When nothing routes, those placements are excluded
+     and the cell is placed again, one site wider after two failures. On a flop the model's search cost
+     minutes and gigabytes and found nothing the next placement did not.
+   - Every budget is a deterministic count with one worker, so every machine generates the same layout.
    - **Shorter fingers.** Neighbouring gates need poly-contact tracks two apart (poly.2). Tall fingers in
      both rows can leave a single legal track between them (licon.14): a CSL NAND3's stack under its
      1.00 um load fingers. When every placement of a cell has failed on that, the cell is folded again
@@ -241,7 +262,11 @@ Two checks show the limit is real:
      pull-down that drive one node, or the two devices of a transmission gate.
    - **Order.** The slices are ordered along the row by a deterministic local search. It first minimises
      the number of nets crossing a slice, then the met2 length.
-   - **Joining.** Each slice is synthesised as a row cell (steps 1–4, with smaller solver budgets). Every
+   - **Joining.** Each slice is synthesised as a row cell (steps 1–4, a placement budget of 2 s), one
+     after another (one solver model in memory at a time). Slices that are the same gate on other nets
+     are placed once: the placer sees net names made canonical (`place/memo.cpp`), so a remembered
+     placement is the one a fresh search would give, whichever slice came first. A slice whose access
+     point is a lone via landing that cannot grow to li.6's area is rejected like an unroutable one. Every
      net that leaves a slice gets exactly one access point, on a met1 track assigned to that net
      (left-edge assignment over tracks 1–8). The router keeps other nets' access points off its eight
      neighbours. The slices abut, and each such net is joined by an mcon, via1 and a horizontal met2
@@ -257,18 +282,21 @@ Two checks show the limit is real:
    naming the cell and the cause, exit 1, and no output. A solver stopped by the hang guard (below,
    "No result depends on seconds") is a machine fault instead: exit 75, no output, the stage named.
 
-`make bench-gen` generates every cell of the brief again (the layout-pending ones included) into
-`build/bench_gen/`, one `shgen cell` process a cell under the generator's memory slots, and writes
-`build/reports/bench_gen.md`: each cell's CPU time and peak memory beside the spec's limits
-(`gen_cpu_flop`, `gen_cpu_gate`, `gen_peak_rss`: 60 and 10 CPU-s, 1 GB; issue 14) and its width beside
-today's LEF, with the whole library's generation CPU. `make`'s own generation records the same
-figures for the cost table, and the unmet list holds each limit the laid-out cells miss. An older
-statistics table (devices, widths against the lower bound, solve times) is in `doc/bench_gen.md`.
+**Generation cost (issue 14).** Limits in `spec/figures.txt`: one `shgen cell` of a flop at most
+60 CPU-s, of any other cell 10 CPU-s, at most 1 GB of memory, and no cell wider than before the rework
+(`spec/widths.txt`, figure `gen_width`). `make test` also generates the layout-pending cells
+(`bench-gen-pending`, into `build/bench_gen/`), so the unmet list measures every cell of the brief:
+the laid-out ones from `make`'s own generation records, the pending ones from these; a cell not
+measured, or whose generation failed, is a row. `make bench-gen` generates every cell again, one
+process a cell under the generator's memory slots, and writes `build/reports/bench_gen.md`: CPU and
+peak memory beside the limits, width beside the library LEF and the width limit, and the whole
+library's generation CPU. An older statistics table (devices, widths against the lower bound, solve
+times) is in `doc/bench_gen.md`.
 
 **Determinism.** `gen_deterministic_static` and `gen_deterministic_composed` generate dfrtp_1 and
 cs_dfrtp_1 again pinned to one CPU and compare the bytes with the committed `.mag`, which `make`
-generated on every core. Planted: `--workers 1` (a CP-SAT worker count other than the tool's fixed
-one, as a machine-dependent setting would give) makes inv_1 differ.
+generated on every core. Planted: `--workers 2` (a CP-SAT worker count other than the tool's fixed
+one, as a machine-dependent setting would give) makes nand2_1 differ.
 
 ## Low-noise cells: CS-CMOS (issue 4)
 
@@ -358,12 +386,13 @@ draws its load current in both states, so the supply current does not follow the
   all corners). 8 gates for dfbbp, 7 for the others, as in the CS flops.
 - **Layout status.** `csl_inv_1` is in the library with its layout (DRC, LVS, extraction checks). The
   other nine are in `LAYOUT_PENDING_CELLS`: their schematics are checked (`func_schematics`, the faults
-  below) and their Verilog is generated, but they have no layout in the library yet. The Makefile says
-  why for each:
-  - the flops route (csl_dfbbp_1 is 228 sites, 104.9 um, with short fingers), but each costs about
-    16 CPU-minutes to generate, which the 2-core CI budget does not hold;
-  - csl_nand2_1 routes only with short fingers, and then misses the Euler bound on breaks (6/4 against
-    1/0), which `gen_euler` rejects;
+  below) and their Verilog is generated, but they have no layout in the library yet. `spec/cells.txt`
+  says why for each:
+  - since issue 14 all six flops generate within the generator's limits (`make test` generates them,
+    `bench-gen-pending`): CSL 171 / 184 / 200 sites (dfrtp / dfstp / dfbbp), CBL 128 / 128 / 139; they
+    have not been through DRC, LVS and the other checks yet (issue 16);
+  - csl_nand2_1 routes only with short fingers (23 sites), and then misses the Euler bound on breaks
+    (3/0 against 1/0), which `gen_euler` rejects;
   - cbl_inv_1 and cbl_nand2_1 pass LVS, but Magic finds poly.4 where the load's long gate runs down to
     its poly-contact pad beside the n diffusion: the contact-track legality checks the gate body only
     down to the track, not to the pad's far edge.

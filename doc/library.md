@@ -5,15 +5,15 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 | Cell | Function | Size (um) | Sites | Area (um^2) | tt delay (ps) |
 |---|---|---|---|---|---|
 | [sky130_sh_sc_12t__biasmirror_1](../cells/sky130_sh_sc_12t__biasmirror_1/README.md) | `analog IREF` | 6.440 x 4.080 | 14 | 26.2752 | - |
-| [sky130_sh_sc_12t__buf_2](../cells/sky130_sh_sc_12t__buf_2/README.md) | `X = A` | 3.220 x 4.080 | 7 | 13.1376 | 156.7 |
+| [sky130_sh_sc_12t__buf_2](../cells/sky130_sh_sc_12t__buf_2/README.md) | `X = A` | 3.220 x 4.080 | 7 | 13.1376 | 156.9 |
 | [sky130_sh_sc_12t__cbl_dfbbp_1](../cells/sky130_sh_sc_12t__cbl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | layout pending | - | - | - |
 | [sky130_sh_sc_12t__cbl_dfrtp_1](../cells/sky130_sh_sc_12t__cbl_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | layout pending | - | - | - |
 | [sky130_sh_sc_12t__cbl_dfstp_1](../cells/sky130_sh_sc_12t__cbl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | layout pending | - | - | - |
 | [sky130_sh_sc_12t__cbl_inv_1](../cells/sky130_sh_sc_12t__cbl_inv_1/README.md) | `Y = !A` | layout pending | - | - | - |
 | [sky130_sh_sc_12t__cbl_nand2_1](../cells/sky130_sh_sc_12t__cbl_nand2_1/README.md) | `Y = !(A & B)` | layout pending | - | - | - |
-| [sky130_sh_sc_12t__cs_dfbbp_1](../cells/sky130_sh_sc_12t__cs_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 71.760 x 4.080 | 156 | 292.7808 | - |
-| [sky130_sh_sc_12t__cs_dfrtp_1](../cells/sky130_sh_sc_12t__cs_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 63.020 x 4.080 | 137 | 257.1216 | - |
-| [sky130_sh_sc_12t__cs_dfstp_1](../cells/sky130_sh_sc_12t__cs_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 62.100 x 4.080 | 135 | 253.3680 | - |
+| [sky130_sh_sc_12t__cs_dfbbp_1](../cells/sky130_sh_sc_12t__cs_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 71.300 x 4.080 | 155 | 290.9040 | - |
+| [sky130_sh_sc_12t__cs_dfrtp_1](../cells/sky130_sh_sc_12t__cs_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 61.640 x 4.080 | 134 | 251.4912 | - |
+| [sky130_sh_sc_12t__cs_dfstp_1](../cells/sky130_sh_sc_12t__cs_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 61.180 x 4.080 | 133 | 249.6144 | - |
 | [sky130_sh_sc_12t__cs_inv_1](../cells/sky130_sh_sc_12t__cs_inv_1/README.md) | `Y = !A` | 7.820 x 4.080 | 17 | 31.9056 | - |
 | [sky130_sh_sc_12t__cs_nand2_1](../cells/sky130_sh_sc_12t__cs_nand2_1/README.md) | `Y = !(A & B)` | 8.740 x 4.080 | 19 | 35.6592 | - |
 | [sky130_sh_sc_12t__csl_dfbbp_1](../cells/sky130_sh_sc_12t__csl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | layout pending | - | - | - |
@@ -21,13 +21,13 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 | [sky130_sh_sc_12t__csl_dfstp_1](../cells/sky130_sh_sc_12t__csl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | layout pending | - | - | - |
 | [sky130_sh_sc_12t__csl_inv_1](../cells/sky130_sh_sc_12t__csl_inv_1/README.md) | `Y = !A` | 7.360 x 4.080 | 16 | 30.0288 | - |
 | [sky130_sh_sc_12t__csl_nand2_1](../cells/sky130_sh_sc_12t__csl_nand2_1/README.md) | `Y = !(A & B)` | layout pending | - | - | - |
-| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 15.640 x 4.080 | 34 | 63.8112 | 560.9 |
-| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 12.420 x 4.080 | 27 | 50.6736 | 428.8 |
-| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 12.880 x 4.080 | 28 | 52.5504 | 401.0 |
+| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 14.260 x 4.080 | 31 | 58.1808 | 536.1 |
+| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 11.960 x 4.080 | 26 | 48.7968 | 404.4 |
+| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 12.420 x 4.080 | 27 | 50.6736 | 394.9 |
 | [sky130_sh_sc_12t__fill_1](../cells/sky130_sh_sc_12t__fill_1/README.md) | `-` | 0.460 x 4.080 | 1 | 1.8768 | - |
 | [sky130_sh_sc_12t__fill_2](../cells/sky130_sh_sc_12t__fill_2/README.md) | `-` | 0.920 x 4.080 | 2 | 3.7536 | - |
-| [sky130_sh_sc_12t__inv_1](../cells/sky130_sh_sc_12t__inv_1/README.md) | `Y = !A` | 1.380 x 4.080 | 3 | 5.6304 | 113.3 |
-| [sky130_sh_sc_12t__nand2_1](../cells/sky130_sh_sc_12t__nand2_1/README.md) | `Y = !(A & B)` | 1.840 x 4.080 | 4 | 7.5072 | 132.9 |
+| [sky130_sh_sc_12t__inv_1](../cells/sky130_sh_sc_12t__inv_1/README.md) | `Y = !A` | 1.380 x 4.080 | 3 | 5.6304 | 113.4 |
+| [sky130_sh_sc_12t__nand2_1](../cells/sky130_sh_sc_12t__nand2_1/README.md) | `Y = !(A & B)` | 1.840 x 4.080 | 4 | 7.5072 | 138.6 |
 | [sky130_sh_sc_12t__tapvpwrvgnd_1](../cells/sky130_sh_sc_12t__tapvpwrvgnd_1/README.md) | `-` | 0.460 x 4.080 | 1 | 1.8768 | - |
 | [sky130_sh_sc_12t__tiehi_1](../cells/sky130_sh_sc_12t__tiehi_1/README.md) | `HI = 1` | 1.380 x 4.080 | 3 | 5.6304 | - |
 | [sky130_sh_sc_12t__tielo_1](../cells/sky130_sh_sc_12t__tielo_1/README.md) | `LO = 0` | 1.380 x 4.080 | 3 | 5.6304 | - |

@@ -14,7 +14,7 @@ Q_N = IQ_N
 
 ## Size
 
-Size: 71.760 x 4.080 um (156 sites of 0.46 x 4.08 um), area 292.7808 um^2 (LEF SIZE).
+Size: 71.300 x 4.080 um (155 sites of 0.46 x 4.08 um), area 290.9040 um^2 (LEF SIZE).
 
 Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cs_dfbbp_1.png` (build/ is not committed).
 
@@ -114,8 +114,8 @@ Static operating points on the extracted layout (`cs_flop_cs_dfbbp_1.md`): 8 CS 
 
 | Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 78.1..78.7 |
-| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 74.1..74.4 |
+| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 78.1..78.2 |
+| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 74.2..74.4 |
 
 ## Timing and power
 

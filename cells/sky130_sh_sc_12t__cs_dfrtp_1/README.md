@@ -13,7 +13,7 @@ Q = IQ
 
 ## Size
 
-Size: 63.020 x 4.080 um (137 sites of 0.46 x 4.08 um), area 257.1216 um^2 (LEF SIZE).
+Size: 61.640 x 4.080 um (134 sites of 0.46 x 4.08 um), area 251.4912 um^2 (LEF SIZE).
 
 Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cs_dfrtp_1.png` (build/ is not committed).
 
@@ -100,7 +100,7 @@ Static operating points on the extracted layout (`cs_flop_cs_dfrtp_1.md`): 7 CS 
 
 | Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 68.2..68.7 |
+| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 68.2..68.6 |
 | ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 64.8..65.2 |
 
 ## Timing and power

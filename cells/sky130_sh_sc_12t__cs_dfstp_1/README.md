@@ -13,7 +13,7 @@ Q = IQ
 
 ## Size
 
-Size: 62.100 x 4.080 um (135 sites of 0.46 x 4.08 um), area 253.3680 um^2 (LEF SIZE).
+Size: 61.180 x 4.080 um (133 sites of 0.46 x 4.08 um), area 249.6144 um^2 (LEF SIZE).
 
 Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cs_dfstp_1.png` (build/ is not committed).
 
@@ -101,7 +101,7 @@ Static operating points on the extracted layout (`cs_flop_cs_dfstp_1.md`): 7 CS 
 | Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
 |---|---|---|---|
 | tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 68.4..68.7 |
-| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 64.9..65.1 |
+| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 64.8..65.1 |
 
 ## Timing and power
 

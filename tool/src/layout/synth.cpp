@@ -283,18 +283,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             for (auto& st : rp.straps) fprintf(stderr, "strap %s c%d t%d-%d\n", st.net.c_str(), st.c, st.t_lo, st.t_hi);
         }
         auto sol = route::route(rp);
-        if (getenv("SH_DEBUG"))
-            for (auto& [net, nodes] : sol.li) {
-                fprintf(stderr, "routed %s li:", net.c_str());
-                for (auto& v : nodes) fprintf(stderr, " %d,%d", v.c, v.t);
-                fprintf(stderr, " m1:");
-                for (auto& v : sol.m1[net]) fprintf(stderr, " %d,%d", v.c, v.t);
-                fprintf(stderr, " via:");
-                for (auto& v : sol.via[net]) fprintf(stderr, " %d,%d", v.c, v.t);
-                fprintf(stderr, " access:");
-                for (auto& v : sol.access[net]) fprintf(stderr, " %d,%d", v.c, v.t);
-                fprintf(stderr, "\n");
-            }
+        if (getenv("SH_DEBUG")) route::print_routing(sol);
 
         // Test-only damage: the named net loses its routed metal (straps and pads stay).
         if (!opt.plant_cut.empty()) {

@@ -132,15 +132,8 @@ public:
                 if (getenv("SH_DEBUG")) {
                     fprintf(stderr, "maze: no access for %s; pads:", p.c_str());
                     for (auto& [v, n] : pads) fprintf(stderr, " %s@%d,%d", n.c_str(), v.c, v.t);
-                    for (auto& [n, nodes] : sol.li) {
-                        fprintf(stderr, "\n  %s li:", n.c_str());
-                        for (auto& v : nodes) fprintf(stderr, " %d,%d", v.c, v.t);
-                        fprintf(stderr, " m1:");
-                        for (auto& v : sol.m1[n]) fprintf(stderr, " %d,%d", v.c, v.t);
-                        fprintf(stderr, " via:");
-                        for (auto& v : sol.via[n]) fprintf(stderr, " %d,%d", v.c, v.t);
-                    }
                     fprintf(stderr, "\n");
+                    print_routing(sol);
                 }
                 return std::nullopt;
             }

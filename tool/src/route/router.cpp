@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdio>
 #include <stdexcept>
 #include <cstdlib>
 
@@ -516,6 +517,22 @@ Solution route(const Problem& P) {
         for (auto& [t, b] : gsel[i]) if (SolutionBooleanValue(resp, b)) sol.gate_track.push_back(t);
     prune_unreachable(P, sol, strap_of, gates_of);
     return sol;
+}
+
+void print_routing(const Solution& s) {
+    for (auto& [net, nodes] : s.li) {
+        fprintf(stderr, "routed %s li:", net.c_str());
+        for (auto& v : nodes) fprintf(stderr, " %d,%d", v.c, v.t);
+        for (auto [name, layer] : {std::pair{" m1:", &s.m1}, std::pair{" via:", &s.via}}) {
+            fprintf(stderr, "%s", name);
+            if (auto it = layer->find(net); it != layer->end())
+                for (auto& v : it->second) fprintf(stderr, " %d,%d", v.c, v.t);
+        }
+        fprintf(stderr, " access:");
+        if (auto it = s.access.find(net); it != s.access.end())
+            for (auto& v : it->second) fprintf(stderr, " %d,%d", v.c, v.t);
+        fprintf(stderr, "\n");
+    }
 }
 
 }  // namespace sh::route

@@ -58,4 +58,7 @@ struct Solution {
 // Throws "<cell>: <cause>" if the cell cannot be routed in the time limit.
 Solution route(const Problem& p);
 
+// SH_DEBUG: each net's li1, met1, via (and access) nodes on stderr, one line a net.
+void print_routing(const Solution& s);
+
 }  // namespace sh::route

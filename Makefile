@@ -93,13 +93,16 @@ views: mag $(GDS) $(EXT) lef cdl
 # LS_REPORTS).
 -include $(filter-out flow/doc.mk,$(wildcard flow/*.mk)) flow/doc.mk
 
-# After the checks: the cost table (every stage's CPU and wall time, the projection for the
-# whole brief), then ctest's summary line again, so that the run ends with it.
+# After the checks: the generator's statistics (every cell of the brief: CPU, memory, width beside
+# its limits), the cost table (every stage's CPU and wall time, the projection for the whole
+# brief), then ctest's summary line again, so that the run ends with it.
 test: all bench-gen-pending
 	cmake -S tests -B $(BUILD)/tests >/dev/null
 	@set -o pipefail; mkdir -p $(BUILD)/reports; \
 	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS) --output-junit $(abspath $(BUILD))/reports/ctest.xml) 2>&1 \
 	    | tee $(BUILD)/reports/ctest.txt; rc=$$?; \
+	  python3 flow/machine/bench_gen_report.py --cost $(COST_DIR)/bench_gen --dir $(BENCH_GEN_DIR) --lef lib/$(LIB).lef \
+	    --from-make $(BUILD) --out $(BUILD)/reports/generation.md $(BENCH_GEN_CELLS) && cat $(BUILD)/reports/generation.md; \
 	  python3 flow/machine/cost_report.py --cost $(COST_DIR) --make-pid $$PPID --shell-pid $$$$ \
 	    --out $(BUILD)/reports/ci_cost.md && cat $(BUILD)/reports/ci_cost.md; \
 	  grep -E '^[0-9]+% tests passed' $(BUILD)/reports/ctest.txt | tail -1; exit $$rc

@@ -3,8 +3,10 @@
 beside the spec's limits (gen_cpu_flop, gen_cpu_gate, gen_peak_rss in spec/figures.txt), and its
 width beside the library LEF's and its limit (spec/widths.txt: its width before issue 14).
 
-usage: bench_gen_report.py --cost DIR --dir GENDIR --lef LIB.lef --out FILE CELL...
-DIR holds run_stage.py's records (<cell>.tsv), GENDIR the generated <cell>.mag/.lef/.log.
+usage: bench_gen_report.py --cost DIR --dir GENDIR --lef LIB.lef --out FILE [--from-make MAKEDIR] CELL...
+DIR holds run_stage.py's records (<cell>.tsv), GENDIR the generated <cell>.mag/.lef/.log. With
+--from-make (`make test`), a laid-out cell is read from make's own generation instead (records in
+DIR/../gen, its MACRO in MAKEDIR/lef, its log in MAKEDIR/gen): no cell is generated twice.
 """
 import argparse
 import os
@@ -32,6 +34,7 @@ def main():
     ap.add_argument("--dir", required=True)
     ap.add_argument("--lef", required=True)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--from-make", metavar="MAKEDIR")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args()
     try:
@@ -42,7 +45,8 @@ def main():
         print(f"bench_gen_report: {e}", file=sys.stderr)
         return 2
     today = macro_widths(a.lef)
-    L = ["# Generator statistics (make bench-gen)", "",
+    title = "make's generation and make test's bench-gen-pending" if a.from_make else "make bench-gen"
+    L = [f"# Generator statistics ({title})", "",
          f"One `shgen cell` process a cell; limits from spec/figures.txt: a flop <= {limit['gen_cpu_flop']:g} CPU-s, "
          f"any other cell <= {limit['gen_cpu_gate']:g} CPU-s, peak memory <= {limit['gen_peak_rss']:g} MB.", "",
          "| cell | layout | CPU s | limit | peak RSS (MB) | width (sites) | library LEF (sites) | width limit (sites) | verdict |",
@@ -51,19 +55,23 @@ def main():
     for name in a.cells:
         c = s.cell(name)
         lim = limit["gen_cpu_flop"] if c.kind == "flop" else limit["gen_cpu_gate"]
+        make = a.from_make and c.has("mag")
+        cost = os.path.join(os.path.dirname(os.path.abspath(a.cost)), "gen") if make else a.cost
+        gendir = os.path.join(a.from_make, "lef") if make else a.dir
+        logdir = os.path.join(a.from_make, "gen") if make else a.dir
         try:
-            r = Record(os.path.join(a.cost, name + ".tsv"))
+            r = Record(os.path.join(cost, name + ".tsv"))
             cpu, rc, rss = r.cpu, r.exit, r.rss
         except ValueError:
             L.append(f"| {c.short} | | not run | {lim:g} | | | | | no record |")
             over += 1
             continue
         total += cpu
-        w = macro_widths(os.path.join(a.dir, name + ".lef")).get(name)
+        w = macro_widths(os.path.join(gendir, name + ".lef")).get(name)
         t = today.get(name)
         bad = []
         if rc != 0:
-            log = os.path.join(a.dir, name + ".log")
+            log = os.path.join(logdir, name + ".log")
             said = [ln for ln in open(log).read().splitlines() if ln.startswith("shgen:")] if os.path.exists(log) else []
             last = said[-1] if said else "?"  # the generator's own error line, not the progress line
             bad.append(f"generation failed: {last}")

@@ -287,7 +287,9 @@ Two checks show the limit is real:
 (`spec/widths.txt`, figure `gen_width`). `make test` also generates the layout-pending cells
 (`bench-gen-pending`, into `build/bench_gen/`), so the unmet list measures every cell of the brief:
 the laid-out ones from `make`'s own generation records, the pending ones from these; a cell not
-measured, or whose generation failed, is a row. `make bench-gen` generates every cell again, one
+measured, or whose generation failed, is a row. `make test` prints the table of every cell
+(`build/reports/generation.md`: CPU and peak memory beside the limits, width beside the library LEF and
+its width limit) from those records, generating nothing twice. `make bench-gen` generates every cell again, one
 process a cell under the generator's memory slots, and writes `build/reports/bench_gen.md`: CPU and
 peak memory beside the limits, width beside the library LEF and the width limit, and the whole
 library's generation CPU. An older statistics table (devices, widths against the lower bound, solve

@@ -23,9 +23,10 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
 **How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
-8-core machine (`taskset -c 0,1`), at 68c1575: **green, 75/75 checks, 27.9 min of wall time,
-55.3 CPU-minutes** (user + sys, the kernel's account of every process). Before this (741fffc), the
-same run was red after 83 minutes and 151 CPU-minutes.
+8-core machine (`taskset -c 0,1`), at 23f7820 (issue 14): **green, 87/87 checks, 20.7 min of wall
+time, 40.8 CPU-minutes** (user + sys, the kernel's account of every process). Before the generator's
+rework (58aa0b3) the same run took 30.0 min and 59.4 CPU-minutes; before issue 12 (741fffc) it was red
+after 83 minutes and 151 CPU-minutes.
 
 - **`make` and `make test` run in parallel**: `-j` from `nproc` (the Makefile sets it; the two commands
   stay as they are), every job in its own scratch folder, one thread per ngspice. Layout generator jobs
@@ -36,14 +37,16 @@ same run was red after 83 minutes and 151 CPU-minutes.
   characterisation per cell and corner with a sum per corner, each bench, the block steps, the reports,
   each check), the whole run's wall and CPU from the kernel, and a projection for the whole brief from
   the measured per-cell costs. `make cost` rewrites it from the records so far (`build/cost/`).
-- **Where the 55 CPU-minutes go** (that 2-core run): layout generation 1500 CPU-s (dfbbp_1 369,
-  dfstp_1 264, the CS flops 157–185 each), the 75 checks 819 (drc_arrays 174 s of wall time the
-  longest), characterisation 640 (208 / 206 / 227 at tt / ss / ff; dfbbp_1 69–82 per corner), the
-  clk2q benches 121, the tool build 83, CS sizing 64.
-- **Projection** (same table): the brief's 27 cells about 87 CPU-minutes, 43 min on 2 cores with
+- **Where the 41 CPU-minutes go** (that 2-core run): the 87 checks 793 CPU-s (drc_arrays 221 s of
+  wall time the longest), characterisation 746 (239 / 246 / 260 at tt / ss / ff; dfbbp_1 79–98 per
+  corner), layout generation 231 (the static flops 34–37 each, the CS flops 37–40), the nine
+  layout-pending cells' generation 157 (the CSL flops 27–38), the clk2q benches 158, the tool build 103.
+  Layout generation was 1500–1572 CPU-s before issue 14 (dfbbp_1 alone 369–474).
+- **Projection** (same table): the brief's 27 cells about 52 CPU-minutes, 26 min on 2 cores with
   perfect overlap; with the next release (scan flops, a 2x drive of each flop; 42 cells) about
-  168 CPU-minutes, 84 min: over the budget. Cells not laid out yet are costed as the CS-CMOS cell of the
-  same function, and the low-noise cells have no characterisation yet, so both figures are low.
+  95 CPU-minutes, 47 min. Cells not laid out yet are costed as the CS-CMOS cell of the same function
+  (with their own generation, measured), and the low-noise cells have no characterisation yet, so both
+  figures are low.
 
 What keeps it down:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`)

@@ -7,6 +7,7 @@
 #include <optional>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 #include <cstdio>
 #include <cstdlib>
 
@@ -343,20 +344,17 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             net_shapes[rp.gates[k].net].push_back({Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf}});
         }
         auto node_rect = [](const route::Node& v, long h) { return Rect{col_x(v.c) - h, track_y(v.t) - h, col_x(v.c) + h, track_y(v.t) + h}; };
-        for (auto& [net, nodes] : sol.li)
-            for (auto& v : nodes) put(net, Layer::locali, node_rect(v, kLiHalf));
-        for (auto& [net, es] : sol.li_edges)
-            for (auto& [a, b] : es) {
-                Rect ra = node_rect(a, kLiHalf), rb = node_rect(b, kLiHalf);
-                put(net, Layer::locali, {std::min(ra.x1, rb.x1), std::min(ra.y1, rb.y1), std::max(ra.x2, rb.x2), std::max(ra.y2, rb.y2)});
-            }
-        for (auto& [net, nodes] : sol.m1)
-            for (auto& v : nodes) put(net, Layer::metal1, node_rect(v, kM1Half));
-        for (auto& [net, es] : sol.m1_edges)
-            for (auto& [a, b] : es) {
-                Rect ra = node_rect(a, kM1Half), rb = node_rect(b, kM1Half);
-                put(net, Layer::metal1, {std::min(ra.x1, rb.x1), std::min(ra.y1, rb.y1), std::max(ra.x2, rb.x2), std::max(ra.y2, rb.y2)});
-            }
+        // Each routed layer: a square per node, a bar per edge (li1, then met1).
+        for (auto [layer, half, nodes_of, edges_of] : {std::tuple{Layer::locali, kLiHalf, &sol.li, &sol.li_edges},
+                                                        std::tuple{Layer::metal1, kM1Half, &sol.m1, &sol.m1_edges}}) {
+            for (auto& [net, nodes] : *nodes_of)
+                for (auto& v : nodes) put(net, layer, node_rect(v, half));
+            for (auto& [net, es] : *edges_of)
+                for (auto& [a, b] : es) {
+                    Rect ra = node_rect(a, half), rb = node_rect(b, half);
+                    put(net, layer, {std::min(ra.x1, rb.x1), std::min(ra.y1, rb.y1), std::max(ra.x2, rb.x2), std::max(ra.y2, rb.y2)});
+                }
+        }
         for (auto& [net, nodes] : sol.via)
             for (auto& v : nodes) {
                 c.add(Layer::viali, node_rect(v, kHalf));
@@ -502,22 +500,24 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         for (size_t k = 0; k < tries; ++k)
             if (cands[k].sites == pl.sites)
                 if (auto c = maze(k)) return *c;
-        try {
-            // The model's own search only for a small cell (a gate, a slice): on a flop it costs
-            // minutes and gigabytes, and the next placement is cheaper.
-            if (units.size() > kMaxSearchUnits) throw std::runtime_error(sc.name + ": cannot be routed by the maze router alone (no search on a cell this large)");
-            return draw(pl, false);
-        } catch (const std::runtime_error& e) {
-            const std::string why = e.what();
-            if (why.find("cannot be routed") == std::string::npos) throw;
-            // Wider placements only once a second search found none as narrow that routes, or
-            // when none as narrow even has legal poly-contact tracks (no router can mend that).
-            if (attempt >= 1 || all_pads)
-                for (size_t k = 0; k < tries; ++k)
-                    if (cands[k].sites != pl.sites)
-                        if (auto c = maze(k)) return *c;
-            throw;
+        // The model's own search only for a small cell (a gate, a slice): on a flop it costs
+        // minutes and gigabytes, and the next placement is cheaper. Its failure is the attempt's.
+        std::string why = sc.name + ": cannot be routed by the maze router alone (no search on a cell this large)";
+        if (units.size() <= kMaxSearchUnits) {
+            try {
+                return draw(pl, false);
+            } catch (const std::runtime_error& e) {
+                why = e.what();
+                if (why.find("cannot be routed") == std::string::npos) throw;
+            }
         }
+        // Wider placements only once a second search found none as narrow that routes, or
+        // when none as narrow even has legal poly-contact tracks (no router can mend that).
+        if (attempt >= 1 || all_pads)
+            for (size_t k = 0; k < tries; ++k)
+                if (cands[k].sites != pl.sites)
+                    if (auto c = maze(k)) return *c;
+        throw std::runtime_error(why);
     } catch (const std::runtime_error& e) {
         const std::string why = e.what();
         // Out of placements with the widest fingers and the contact band is what failed:

@@ -101,8 +101,8 @@ test: all bench-gen-pending
 	@set -o pipefail; mkdir -p $(BUILD)/reports; \
 	  (cd $(BUILD)/tests && ctest --output-on-failure -j $(JOBS) --output-junit $(abspath $(BUILD))/reports/ctest.xml) 2>&1 \
 	    | tee $(BUILD)/reports/ctest.txt; rc=$$?; \
-	  python3 flow/machine/bench_gen_report.py --cost $(COST_DIR)/bench_gen --dir $(BENCH_GEN_DIR) --lef lib/$(LIB).lef \
-	    --from-make $(BUILD) --out $(BUILD)/reports/generation.md $(BENCH_GEN_CELLS) && cat $(BUILD)/reports/generation.md; \
+	  python3 flow/machine/bench_gen_report.py --build $(BUILD) --lef lib/$(LIB).lef --from-make \
+	    --out $(BUILD)/reports/generation.md $(BENCH_GEN_CELLS) && cat $(BUILD)/reports/generation.md; \
 	  python3 flow/machine/cost_report.py --cost $(COST_DIR) --make-pid $$PPID --shell-pid $$$$ \
 	    --out $(BUILD)/reports/ci_cost.md && cat $(BUILD)/reports/ci_cost.md; \
 	  grep -E '^[0-9]+% tests passed' $(BUILD)/reports/ctest.txt | tail -1; exit $$rc

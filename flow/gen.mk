@@ -16,8 +16,8 @@ endef
 $(foreach c,$(BENCH_GEN_CELLS),$(eval $(call BENCH_GEN,$(c))))
 bench-gen: $(BENCH_GEN_CELLS:%=$(BENCH_GEN_DIR)/%.mag)
 	@mkdir -p $(BUILD)/reports
-	python3 flow/machine/bench_gen_report.py --cost $(COST_DIR)/bench_gen --dir $(BENCH_GEN_DIR) \
-	  --lef lib/$(LIB).lef --out $(BUILD)/reports/bench_gen.md $(BENCH_GEN_CELLS)
+	python3 flow/machine/bench_gen_report.py --build $(BUILD) --lef lib/$(LIB).lef \
+	  --out $(BUILD)/reports/bench_gen.md $(BENCH_GEN_CELLS)
 	@cat $(BUILD)/reports/bench_gen.md
 
 # The layout-pending cells' generation runs in `make test` too (their CPU, memory and width feed

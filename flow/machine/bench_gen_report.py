@@ -3,38 +3,27 @@
 beside the spec's limits (gen_cpu_flop, gen_cpu_gate, gen_peak_rss in spec/figures.txt), and its
 width beside the library LEF's and its limit (spec/widths.txt: its width before issue 14).
 
-usage: bench_gen_report.py --cost DIR --dir GENDIR --lef LIB.lef --out FILE [--from-make MAKEDIR] CELL...
-DIR holds run_stage.py's records (<cell>.tsv), GENDIR the generated <cell>.mag/.lef/.log. With
---from-make (`make test`), a laid-out cell is read from make's own generation instead (records in
-DIR/../gen, its MACRO in MAKEDIR/lef, its log in MAKEDIR/gen): no cell is generated twice.
+usage: bench_gen_report.py --build BUILD --lef LIB.lef --out FILE [--from-make] CELL...
+Each cell's record, MACRO and log are where `make bench-gen` left them under BUILD; with --from-make
+(`make test`), a laid-out cell's are make's own generation (gen_outputs.gen_files): no cell is
+generated twice.
 """
 import argparse
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
 from run_stage import Record  # noqa: E402
-
-
-def macro_widths(path):
-    """{macro: width um} of a LEF file ({} if it cannot be read)."""
-    try:
-        text = open(path).read()
-    except OSError:
-        return {}
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^MACRO (\S+)\n(?:(?!^END \1).*\n)*?\s*SIZE ([\d.]+) BY", text, re.M)}
+from gen_outputs import gen_files, macro_widths  # noqa: E402
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cost", required=True)
-    ap.add_argument("--dir", required=True)
+    ap.add_argument("--build", required=True)
     ap.add_argument("--lef", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--from-make", metavar="MAKEDIR")
+    ap.add_argument("--from-make", action="store_true")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args()
     try:
@@ -55,23 +44,19 @@ def main():
     for name in a.cells:
         c = s.cell(name)
         lim = limit["gen_cpu_flop"] if c.kind == "flop" else limit["gen_cpu_gate"]
-        make = a.from_make and c.has("mag")
-        cost = os.path.join(os.path.dirname(os.path.abspath(a.cost)), "gen") if make else a.cost
-        gendir = os.path.join(a.from_make, "lef") if make else a.dir
-        logdir = os.path.join(a.from_make, "gen") if make else a.dir
+        record, macro, log = gen_files(c, a.build, bench_every_cell=not a.from_make)
         try:
-            r = Record(os.path.join(cost, name + ".tsv"))
+            r = Record(record)
             cpu, rc, rss = r.cpu, r.exit, r.rss
         except ValueError:
             L.append(f"| {c.short} | | not run | {lim:g} | | | | | no record |")
             over += 1
             continue
         total += cpu
-        w = macro_widths(os.path.join(gendir, name + ".lef")).get(name)
+        w = macro_widths(macro).get(name)
         t = today.get(name)
         bad = []
         if rc != 0:
-            log = os.path.join(logdir, name + ".log")
             said = [ln for ln in open(log).read().splitlines() if ln.startswith("shgen:")] if os.path.exists(log) else []
             last = said[-1] if said else "?"  # the generator's own error line, not the progress line
             bad.append(f"generation failed: {last}")

@@ -21,6 +21,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
 from run_stage import Record  # noqa: E402
+from gen_outputs import gen_files, macro_widths  # noqa: E402
 
 REPO = spec.ROOT
 
@@ -108,11 +109,9 @@ def ci_time(path, limit_min):
     return how, est > limit_min
 
 
-def gen_record(s, c, costdir):
-    """The cost record of cell c's one `shgen cell`: make's generation for a laid-out cell
-    (build/cost/gen/), the generation make test runs of a layout-pending one (build/cost/bench_gen/),
-    or None."""
-    path = os.path.join(costdir, "gen" if c.has("mag") else "bench_gen", c.name + ".tsv")
+def gen_record(c, costdir):
+    """The cost record of cell c's one `shgen cell` (gen_outputs.gen_files), or None."""
+    path = gen_files(c, os.path.dirname(os.path.abspath(costdir)))[0]
     if not os.path.isfile(path):
         return None
     try:
@@ -122,15 +121,9 @@ def gen_record(s, c, costdir):
 
 
 def gen_width(c, costdir, site):
-    """Sites of cell c's generated layout (its LEF MACRO from make or from the pending cells'
-    generation), or None."""
-    build = os.path.dirname(os.path.abspath(costdir))
-    path = os.path.join(build, "lef" if c.has("mag") else "bench_gen", c.name + ".lef")
-    try:
-        m = re.search(r"^\s*SIZE ([\d.]+) BY", open(path).read(), re.M)
-    except OSError:
-        return None
-    return round(float(m.group(1)) / site) if m else None
+    """Sites of cell c's generated layout (its MACRO, gen_outputs.gen_files), or None."""
+    w = macro_widths(gen_files(c, os.path.dirname(os.path.abspath(costdir)))[1]).get(c.name)
+    return round(w / site) if w else None
 
 
 def gen_cost(s, costdir, figure, limit):
@@ -151,7 +144,7 @@ def gen_cost(s, costdir, figure, limit):
             else:
                 got[c.short] = w - s.widths[c.short]  # sites over the cell's own limit
             continue
-        r = gen_record(s, c, costdir)
+        r = gen_record(c, costdir)
         if r is None or (figure == "gen_peak_rss" and not r.rss):
             missing.append(c.short)
             continue

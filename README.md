@@ -165,7 +165,9 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   `flow/lowswing/nand_flop.py` writes a CSL or CBL flop from its gate-level description
   (`flow/lowswing/<function>.gates`) and the family's gates. `flow/machine/` is about the machine the
   run is on: the hang guard (`hang_guard.py`), the per-stage cost record (`run_stage.py`) and its table
-  (`cost_report.py`), and the slots that bound memory-heavy jobs (`slot.sh`).
+  (`cost_report.py`), where a cell's generation left its record, MACRO and log and the one reader of a
+  MACRO's width (`gen_outputs.py`, for the unmet list and the generator's statistics), and the slots
+  that bound memory-heavy jobs (`slot.sh`).
 - `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
 - `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
   the script `csl_cbl_check.py` that reproduces its tables at schematic level).

@@ -160,15 +160,8 @@ private:
     // What stands in the way of an access point of net n at v (access_ok's rules, counted):
     // other access points around it, other nets' met1 beside it, any via around it (mcon.2).
     int access_clash(const std::string& n, const Node& v) const {
-        int k = near_access(n, v, 1, 1);
-        for (int dc = -1; dc <= 1; ++dc) {
-            k += others(m1_use, {v.c + dc, v.t}, n);
-            for (int dt = -1; dt <= 1; ++dt) {
-                auto it = via_use.find({v.c + dc, v.t + dt});
-                if (it == via_use.end()) continue;
-                for (auto& [m, c] : it->second) if (c > 0 && (m != n || dc || dt)) ++k;
-            }
-        }
+        int k = near_access(n, v, 1, 1) + vias_around(n, v);
+        for (int dc = -1; dc <= 1; ++dc) k += others(m1_use, {v.c + dc, v.t}, n);
         return k;
     }
     std::map<std::pair<int, Node>, double> hist;  // history cost per (layer, node)
@@ -223,7 +216,9 @@ private:
         auto h = hist.find({lay, v});
         return base * (1.0 + (h == hist.end() ? 0.0 : h->second)) * (1.0 + pres * k);
     }
-    double via_price(const std::string& n, const Node& v) const {
+    // Vias an mcon of net n at v clashes with (mcon.2): every via in the eight neighbours, and
+    // another net's via on v itself.
+    int vias_around(const std::string& n, const Node& v) const {
         int k = 0;
         for (int dc = -1; dc <= 1; ++dc)
             for (int dt = -1; dt <= 1; ++dt) {
@@ -231,7 +226,10 @@ private:
                 if (it == via_use.end()) continue;
                 for (auto& [m, c] : it->second) if (c > 0 && (m != n || dc || dt)) ++k;
             }
-        k += near_access(n, v, 1, 1);
+        return k;
+    }
+    double via_price(const std::string& n, const Node& v) const {
+        const int k = vias_around(n, v) + near_access(n, v, 1, 1);
         auto h = hist.find({2, v});
         return 6.0 * (1.0 + (h == hist.end() ? 0.0 : h->second)) * (1.0 + pres * k);
     }
@@ -253,15 +251,7 @@ private:
         for (auto& [v, users] : via_use)
             for (auto& [n, c] : users) {
                 if (c <= 0) continue;
-                int k = 0;
-                for (int dc = -1; dc <= 1; ++dc)
-                    for (int dt = -1; dt <= 1; ++dt) {
-                        auto it = via_use.find({v.c + dc, v.t + dt});
-                        if (it == via_use.end()) continue;
-                        for (auto& [m, cc] : it->second) if (cc > 0 && (m != n || dc || dt)) ++k;
-                    }
-                k += near_access(n, v, 1, 1);
-                if (k) { bad.push_back({2, v}); break; }
+                if (vias_around(n, v) + near_access(n, v, 1, 1)) { bad.push_back({2, v}); break; }
             }
         for (auto& [v, n] : acc_res)  // an access point beside another's, other nets' met1, any via
             if (access_clash(n, v)) bad.push_back({3, v});

@@ -503,7 +503,6 @@ Solution route(const Problem& P) {
     if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
         throw std::runtime_error(P.cell + ": cannot be routed in the template (solver time-out: no routing found within the budget)");
     sol.seeded = seed.has_value();
-    sol.kept_seed = kept;
     sol.optimal = !kept && resp.status() == CpSolverStatus::OPTIMAL;
     for (auto& [n, nv] : nets) {
         for (auto& [v, b] : nv.li) if (SolutionBooleanValue(resp, b)) sol.li[n].insert(v);

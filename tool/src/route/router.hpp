@@ -52,7 +52,6 @@ struct Solution {
     double solve_seconds = 0;
     bool optimal = false;
     bool seeded = false;                              // the constructive router found a routing first
-    bool kept_seed = false;                           // ... and the model accepted it unchanged
 };
 
 // Throws "<cell>: <cause>" if the cell cannot be routed in the time limit.

@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "char/cell_bench.hpp"
 #include "char/deck.hpp"
 #include "char/ngspice.hpp"
 #include "char/sequential.hpp"
@@ -131,17 +132,15 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
     for (size_t a = arcs.size(); a-- > 0;) first_arc[arcs[a].in] = a;
     const auto& S = slew_index();
     const auto& L = load_index();
-    double tmax = 0;
-    for (double s : S) tmax = std::max(tmax, s / (kSlewHi - kSlewLo));
-    const double settle = 15.0;                   // ns after the slowest ramp for the output to settle
-    const double t1 = 0.2, W = 2 * tmax + settle; // ns
-    const double t2 = t1 + W, tstop = t2 + W;
+    const double settle = 15.0;  // ns after the ramp for the output to settle
+    // A run per (arc vector, slew, load): the input rises at t1 and falls a window W later;
+    // each edge's energy is integrated over its window, less the leakage at its start.
+    const double t1 = 0.2;
+    auto window = [&](size_t si) { return 2 * ramp_of(S[si]) + settle; };
     const size_t capS = std::min<size_t>(2, S.size() - 1);  // pin cap: moderate slew, smallest load
 
-    std::ostringstream tr;
-    tr << deck_header(c, k, p, "NLDM transient");
-    std::ostringstream meas;
-    auto m = [&](const std::string& s) { meas << ".meas tran " << s << "\n"; };
+    CellBench bench(c, k, p);
+    std::vector<Run> runs;
     const std::string h = fmt(kDelayTh * V), lo = fmt(kSlewLo * V), hi = fmt(kSlewHi * V);
     for (size_t a = 0; a < arcs.size(); ++a)
         for (size_t v = 0; v < arcs[a].vecs.size(); ++v)
@@ -149,35 +148,34 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
                 for (size_t li = 0; li < L.size(); ++li) {
                     const Vec& vec = arcs[a].vecs[v];
                     std::string id = "a" + std::to_string(a) + "v" + std::to_string(v) + "s" + std::to_string(si) + "l" + std::to_string(li);
-                    std::map<std::string, std::string> sig;
-                    for (size_t b = 0; b < n; ++b) sig[c.inputs[b]] = (vec.row0 >> b & 1) ? "vdd" + id : "0";
-                    sig[c.inputs[vec.in]] = "in" + id;
-                    tr << deck_instance(c, id, V, sig);
-                    double T = S[si] / (kSlewHi - kSlewLo);
-                    tr << "Vin" << id << " in" << id << " 0 PWL(0 0 " << fmt(t1) << "n 0 " << fmt(t1 + T) << "n " << fmt(V) << " "
-                       << fmt(t2) << "n " << fmt(V) << " " << fmt(t2 + T) << "n 0)\n";
-                    std::string out = "o" + id + "_" + arcs[a].out;
-                    tr << "Cl" << id << " " << out << " 0 " << fmt(L[li]) << "p\n";
+                    const double T = ramp_of(S[si]), W = window(si), t2 = t1 + W;
+                    Run run;
+                    run.load = L[li];
+                    run.tstop = t2 + W + 0.1;
+                    for (size_t b = 0; b < n; ++b) run.drv[c.inputs[b]].v0 = vec.row0 >> b & 1;
+                    // Each ramp starts 50 ps into its window: the leakage is read before it.
+                    run.drv[c.inputs[vec.in]] = Drive{false, {{t1 + 0.05 + T / 2, T}, {t2 + 0.05 + T / 2, T}}};
+                    const std::string in = node_in(c.inputs[vec.in]), out = node_out(arcs[a].out);
+                    auto m = [&](const std::string& x) { run.meas.push_back(x); };
                     for (int e = 0; e < 2; ++e) {  // e=0 input rise, e=1 input fall
                         std::string ie = e ? "FALL" : "RISE";
                         bool orise = (e == 0) == vec.positive;
                         std::string oe = orise ? "RISE" : "FALL";
                         std::string sfx = id + (e ? "f" : "r");
                         double ts = e ? t2 : t1;
-                        m("d" + sfx + " TRIG v(in" + id + ") VAL=" + h + " " + ie + "=1 TARG v(" + out + ") VAL=" + h + " " + oe + "=1");
-                        m("t" + sfx + " TRIG v(" + out + ") VAL=" + (orise ? lo : hi) + " " + oe + "=1 TARG v(" + out + ") VAL=" +
+                        m("d" + sfx + " TRIG " + in + " VAL=" + h + " " + ie + "=1 TARG " + out + " VAL=" + h + " " + oe + "=1");
+                        m("t" + sfx + " TRIG " + out + " VAL=" + (orise ? lo : hi) + " " + oe + "=1 TARG " + out + " VAL=" +
                           (orise ? hi : lo) + " " + oe + "=1");
-                        m("e" + sfx + " INTEG i(vdd" + id + ") FROM=" + fmt(ts) + "n TO=" + fmt(ts + W) + "n");
-                        m("q" + sfx + " FIND i(vdd" + id + ") AT=" + fmt(ts) + "n");
-                        m("f" + sfx + " FIND v(" + out + ") AT=" + fmt(ts + W) + "n");
+                        m("e" + sfx + " INTEG " + supply() + " FROM=" + sec(ts) + " TO=" + sec(ts + W));
+                        m(leakage_before("q" + sfx, ts));
+                        m("f" + sfx + " FIND " + out + " AT=" + sec(ts + W));
                         if (v == 0 && si == capS && li == 0 && first_arc[vec.in] == a)
-                            m("c" + sfx + " INTEG i(vin" + id + ") FROM=" + fmt(ts) + "n TO=" + fmt(ts + W) + "n");
+                            m("c" + sfx + " INTEG " + input_current(c.inputs[vec.in]) + " FROM=" + sec(ts) + " TO=" + sec(ts + W));
                     }
+                    runs.push_back(run);
                 }
-    // Max step bounds the error of .meas interpolation on the fastest edges.
-    tr << meas.str() << ".tran 1p " << fmt(tstop) << "n 0 10p\n.end\n";
-    auto res = run_ngspice(p.work, "tran", tr.str());
-    const std::string log = p.work + "/tran.log";
+    auto res = bench.run(runs, Accuracy::tables);
+    const std::string& log = bench.log();
 
     std::map<size_t, PinCap> caps;
     for (size_t a = 0; a < arcs.size(); ++a) {
@@ -199,6 +197,7 @@ CellResult characterize(const CellInfo& c, const Corner& k, const Paths& p) {
                         std::string sfx = id + (e ? "f" : "r");
                         bool orise = (e == 0) == arcs[a].vecs[v].positive;
                         double fin = need(res, "f" + sfx, log);
+                        const double W = window(si);
                         if (std::fabs(fin - (orise ? V : 0)) > 0.05 * V)
                             throw std::runtime_error(log + ": " + c.name + " " + ar.from + "->" + ar.to + " output not settled at the end of the " +
                                                      fmt(W) + " ns window (slew " + fmt(S[si]) + " ns, load " + fmt(L[li]) + " pF)");

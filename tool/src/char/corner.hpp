@@ -31,6 +31,6 @@ const std::vector<double>& constraint_slew_index();
 // Delay/slew thresholds (fraction of VDD).
 constexpr double kDelayTh = 0.5, kSlewLo = 0.2, kSlewHi = 0.8;
 // Bumped whenever benches or measurements change: invalidates cached results.
-constexpr const char* kBenchVersion = "bench-11";  // -11: results cached at full precision
+constexpr const char* kBenchVersion = "bench-12";  // -12: one ngspice session a flop and corner, seeded searches
 
 }  // namespace sh::chr

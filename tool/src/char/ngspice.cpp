@@ -15,6 +15,15 @@ std::string lower(std::string s) {
 }
 }  // namespace
 
+void scan_line(const std::string& line, std::map<std::string, double>& out, bool& fatal) {
+    static const std::regex re(R"(^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
+    std::smatch m;
+    if (std::regex_search(line, m, re)) out.emplace(lower(m[1].str()), std::stod(m[2].str()));
+    if (line.find("Error: no such") != std::string::npos || line.find("fatal") != std::string::npos ||
+        line.find("Could not find") != std::string::npos)
+        fatal = true;
+}
+
 std::map<std::string, double> run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
     std::string sp = dir + "/" + name + ".sp", log = dir + "/" + name + ".log";
     {
@@ -36,17 +45,10 @@ std::map<std::string, double> run_ngspice(const std::string& dir, const std::str
         throw std::runtime_error(log + ": ngspice failed (exit " + std::to_string(WIFEXITED(rc) ? WEXITSTATUS(rc) : -1) + ")");
     std::ifstream in(log);
     if (!in) throw std::runtime_error(log + ": ngspice wrote no log");
-    static const std::regex re(R"(^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
     std::map<std::string, double> out;
     std::string line;
     bool fatal = false;
-    while (std::getline(in, line)) {
-        std::smatch m;
-        if (std::regex_search(line, m, re)) out.emplace(lower(m[1].str()), std::stod(m[2].str()));
-        if (line.find("Error: no such") != std::string::npos || line.find("fatal") != std::string::npos ||
-            line.find("Could not find") != std::string::npos)
-            fatal = true;
-    }
+    while (std::getline(in, line)) scan_line(line, out, fatal);
     if (fatal) throw std::runtime_error(log + ": ngspice reported an error (model or netlist)");
     return out;
 }

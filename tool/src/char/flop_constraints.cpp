@@ -1,0 +1,385 @@
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+#include "char/cell_bench.hpp"
+#include "char/sequential.hpp"
+
+namespace sh::chr {
+namespace {
+
+bool have(const std::map<std::string, double>& r, const std::string& k, double& v) {
+    std::string l = k;
+    for (auto& ch : l) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    auto it = r.find(l);
+    if (it == r.end()) return false;
+    v = it->second;
+    return true;
+}
+
+enum class Kind { setup, hold, recovery, removal, width, window };
+
+// A search for the pass/fail border of one constraint in [span_lo, span_hi]. The bracket
+// [lo, hi] holds it once lo is seen to fail and hi to pass; an end seen on the wrong side
+// moves out by `grow` (doubling each time) toward the span's end.
+struct Probe {
+    Kind kind;
+    std::string pin;   // constrained pin (width: the pulsed pin)
+    bool pol = true;   // setup/hold: D's edge is a rise; width: a high pulse
+    size_t ci = 0, ri = 0;  // constrained / related slew index (width: ci only)
+    double lo = -kSearchLo, hi = kSearchHi;  // lo fails, hi passes (once seen)
+    double ref = 0;    // CLK->Q with a generous margin (at span_hi)
+    bool done = false;
+    // Kind::window: D valid from tc - (win_setup + x) to tc + (win_hold + x), x >= 0.
+    double win_setup = 0, win_hold = 0;
+    double span_lo = -kSearchLo, span_hi = kSearchHi;
+    bool lo_fails = false, hi_passes = false, top_seen = false;
+    bool lo_first = false;  // try lo alone first (most joint checks pass there)
+    double grow = 0;
+};
+
+// A probe's own time line: two preparation clock edges and a data edge, then the
+// critical edge at tc with room for the whole search span on either side.
+struct Timeline { double Tm, ta, tb, tc0, tc, tend; };
+
+// Only as long as the probe's current bracket and the offset x need.
+Timeline timeline_of(const Probe& pr, double x) {
+    const auto& CS = constraint_slew_index();
+    double extent = std::max({std::fabs(pr.lo), std::fabs(pr.hi), std::fabs(x)});
+    if (pr.kind == Kind::window) extent = std::max(std::fabs(pr.win_setup), std::fabs(pr.win_hold)) + pr.hi;
+    Timeline t;
+    t.Tm = std::max(ramp_of(CS[pr.ci]), ramp_of(CS[pr.ri]));
+    double G = t.Tm + 1.5;  // ns between preparation edges: ramp plus settling
+    t.ta = 0.1 + t.Tm / 2;
+    t.tb = t.ta + G;
+    t.tc0 = t.tb + G;
+    t.tc = t.tc0 + G + extent + t.Tm / 2;
+    t.tend = t.tc + extent + t.Tm + 2.5;
+    return t;
+}
+
+// What a probe checks at the end: 'd' right state and CLK->Q within the degrade limit,
+// 'f' right final state, 'm' the output never crosses 50 % away from the asserted level
+// (removal).
+struct Bench {
+    std::map<std::string, Drive> drv;
+    bool q;     // expected final state
+    char check;
+};
+
+Bench bench_of(const CellInfo& c, const Probe& pr, double x, const Timeline& t) {
+    const FlopSpec& f = c.flop;
+    const auto& CS = constraint_slew_index();
+    double rc = ramp_of(CS[pr.ci]), rr = ramp_of(CS[pr.ri]);
+    Bench b;
+    for (auto& in : c.inputs) b.drv[in].v0 = !(in == f.clock || in == f.data);
+    auto& C = b.drv[f.clock];
+    auto& D = b.drv[f.data];
+    bool is_clear = pr.pin == f.clear;
+    switch (pr.kind) {
+        case Kind::setup:
+        case Kind::window:
+            D.v0 = !pr.pol;
+            C.edges = {{t.ta, rr}, {t.tb, rr}, {t.tc, rr}};
+            D.edges = {{t.tc - x, rc}};
+            // A D pulse cannot be narrower than its ramp: the hold edge waits for that.
+            b.q = pr.pol;
+            b.check = 'd';
+            // The joint check asks for the right captured state only: the returning D edge
+            // lands during the output transition and moves CLK->Q either way, so a delay
+            // criterion there is not monotonic in the window.
+            if (pr.kind == Kind::window) {
+                D.edges = {{t.tc - (pr.win_setup + x), rc}, {t.tc + std::max(pr.win_hold + x, -(pr.win_setup + x) + rc + 0.01), rc}};
+                b.check = 'f';
+            }
+            break;
+        case Kind::hold:
+            D.v0 = pr.pol;
+            C.edges = {{t.ta, rr}, {t.tb, rr}, {t.tc, rr}};
+            D.edges = {{t.tc0, rc}, {t.tc + x, rc}};
+            b.q = !pr.pol;
+            b.check = 'd';
+            break;
+        case Kind::recovery:
+        case Kind::removal: {
+            auto& A = b.drv[pr.pin];
+            A.v0 = false;     // asserted from the start
+            D.v0 = is_clear;  // the edge would capture the opposite of the asserted state
+            C.edges = {{t.tc, rr}};
+            A.edges = {{pr.kind == Kind::recovery ? t.tc - x : t.tc + x, rc}};
+            b.q = pr.kind == Kind::recovery ? is_clear : !is_clear;
+            b.check = pr.kind == Kind::recovery ? 'd' : 'm';
+            break;
+        }
+        case Kind::width:
+            b.check = 'f';
+            if (pr.pin == f.clock && pr.pol) {  // high pulse captures D = 1
+                C.edges = {{t.ta, rc}, {t.tb, rc}, {t.tc, rc}, {t.tc + x, rc}};
+                D.edges = {{t.tc0, rc}};
+                b.q = true;
+            } else if (pr.pin == f.clock) {     // low pulse lets the master take D = 1
+                C.edges = {{t.ta, rc}, {t.tc, rc}, {t.tc + x, rc}};
+                D.edges = {{t.tb, rc}};
+                b.q = true;
+            } else {                             // async low pulse against the captured state
+                D.v0 = is_clear;
+                C.edges = {{t.ta, rc}, {t.tb, rc}};
+                b.drv[pr.pin].edges = {{t.tc, rc}, {t.tc + x, rc}};
+                b.q = !is_clear;
+            }
+            break;
+    }
+    return b;
+}
+
+// One batch, a run per (probe, offset): the final state right, and CLK->Q (ns, or -1).
+struct Outcome { bool state_ok; double delay; };
+
+std::vector<Outcome> run_probes(CellBench& fb, const std::vector<const Probe*>& probes, const std::vector<double>& xs) {
+    const CellInfo& c = fb.cell;
+    const FlopSpec& f = c.flop;
+    const double V = fb.corner.vdd;
+    const auto& o0 = f.outs.front();
+    std::vector<Run> runs;
+    std::vector<Bench> benches;
+    for (size_t i = 0; i < probes.size(); ++i) {
+        std::string id = "p" + std::to_string(i);
+        Timeline t = timeline_of(*probes[i], xs[i]);
+        Bench b = bench_of(c, *probes[i], xs[i], t);
+        Run run;
+        run.drv = b.drv;
+        run.load = kConstraintLoad;
+        run.tstop = t.tend + 0.1;
+        std::string out = node_out(o0.first);
+        bool lvl = out_level(o0, b.q);
+        run.meas.push_back("f_" + id + " FIND " + out + " AT=" + sec(t.tend));
+        if (b.check == 'd')
+            run.meas.push_back("d_" + id + " TRIG " + node_in(f.clock) + " VAL=" + fmt(V / 2) + " TD=" + sec(t.tc - t.Tm) + " RISE=1 TARG " + out +
+                               " VAL=" + fmt(V / 2) + " TD=" + sec(t.tc - t.Tm) + " " + (lvl ? "RISE" : "FALL") + "=1");
+        if (b.check == 'm')
+            run.meas.push_back("m_" + id + " " + (lvl ? "MIN " : "MAX ") + out + " FROM=" + sec(t.tc - t.Tm) + " TO=" + sec(t.tend));
+        runs.push_back(run);
+        benches.push_back(b);
+    }
+    auto res = fb.run(runs, Accuracy::probes);
+    std::vector<Outcome> out;
+    for (size_t i = 0; i < probes.size(); ++i) {
+        std::string id = "p" + std::to_string(i);
+        const Bench& b = benches[i];
+        bool lvl = out_level(o0, b.q);
+        double fin, v, dl = -1;
+        if (!have(res, "f_" + id, fin)) throw std::runtime_error(fb.log() + ": measurement f_" + id + " missing");
+        bool ok = std::fabs(fin - (lvl ? V : 0)) < 0.1 * V;
+        if (b.check == 'd') {
+            if (have(res, "d_" + id, v) && v > 0) dl = v * 1e9;
+            else ok = false;
+        }
+        // Removal: the clock edge must not switch the output (it never crosses 50 %). A
+        // dip short of that is no capture: dfstp_1 at ss dips 0.33 V on every clock edge
+        // while SET_B is low, however late SET_B is released.
+        if (b.check == 'm') ok = ok && have(res, "m_" + id, v) && (lvl ? v > kDelayTh * V : v < kDelayTh * V);
+        out.push_back({ok, dl});
+    }
+    return out;
+}
+
+// Pass: the right final state and, where the probe captures, CLK->Q at most kDegrade over
+// the reference (CLK->Q at span_hi).
+bool passes(const Probe& pr, const Outcome& o) {
+    return o.state_ok && (pr.ref <= 0 || o.delay <= (1 + kDegrade) * pr.ref);
+}
+
+// Every probe's border, all probes of a round in one batch. A probe's first round
+// simulates span_hi (the reference CLK->Q: it must pass, else the cell is broken or the
+// span too short) and whichever bracket ends are not yet known; then the bracket is halved
+// until it is at most `resolution` wide, and hi is the value. A probe whose lo is span_lo
+// and passes there has the value span_lo (passes across the whole span). The pass/fail
+// border is taken to be single. A probe that fails even at span_hi is an error unless
+// `report_only`; then its value becomes +infinity (more than the span).
+void search(CellBench& fb, std::vector<Probe*> probes, double resolution, bool report_only) {
+    const CellInfo& c = fb.cell;
+    for (int round = 0; round < 80; ++round) {
+        struct Ask { Probe* pr; double x; char end; };  // end: t(op of the span), h(i), l(o), m(id)
+        std::vector<Ask> asks;
+        for (Probe* pr : probes) {
+            if (pr->done) continue;
+            const bool wait_lo = pr->lo_first && !pr->lo_fails;  // lo alone first
+            if (!pr->top_seen && !wait_lo && pr->hi != pr->span_hi) asks.push_back({pr, pr->span_hi, 't'});
+            if (!pr->hi_passes && !wait_lo) asks.push_back({pr, pr->hi, pr->hi == pr->span_hi ? 't' : 'h'});
+            if (!pr->lo_fails) asks.push_back({pr, pr->lo, 'l'});
+            if (pr->lo_fails && pr->hi_passes) {
+                if (pr->hi - pr->lo <= resolution) { pr->done = true; continue; }
+                asks.push_back({pr, (pr->lo + pr->hi) / 2, 'm'});
+            }
+        }
+        if (asks.empty()) return;
+        std::vector<const Probe*> pp;
+        std::vector<double> xs;
+        for (auto& a : asks) { pp.push_back(a.pr); xs.push_back(a.x); }
+        auto res = run_probes(fb, pp, xs);
+        // The top of the span first: it gives the reference the other runs are judged by.
+        for (size_t i = 0; i < asks.size(); ++i) {
+            Probe& pr = *asks[i].pr;
+            if (asks[i].end != 't') continue;
+            if (!res[i].state_ok) {
+                if (!report_only)
+                    throw std::runtime_error(fb.log() + ": " + c.name + " constraint probe on " + pr.pin + " fails even at offset " +
+                                             fmt(pr.span_hi) + " ns");
+                pr.hi = std::numeric_limits<double>::infinity();
+                pr.done = true;
+                continue;
+            }
+            pr.top_seen = true;
+            if (res[i].delay > 0) pr.ref = res[i].delay;
+        }
+        for (size_t i = 0; i < asks.size(); ++i) {
+            Probe& pr = *asks[i].pr;
+            if (pr.done || asks[i].end == 't') continue;
+            const bool ok = passes(pr, res[i]);
+            const double x = asks[i].x;
+            if (asks[i].end == 'm') {
+                (ok ? pr.hi : pr.lo) = x;
+            } else if (asks[i].end == 'h') {
+                if (ok) pr.hi_passes = true;
+                else {  // the border is above: move the bracket up
+                    pr.lo = x, pr.lo_fails = true;
+                    pr.hi = std::min(pr.span_hi, x + pr.grow);
+                    pr.grow *= 2;
+                }
+            } else if (!ok) {
+                pr.lo_fails = true;
+            } else {  // lo passes: the border is below
+                pr.hi = x, pr.hi_passes = true;
+                if (x <= pr.span_lo) { pr.done = true; continue; }
+                pr.lo = std::max(pr.span_lo, x - pr.grow);
+                pr.grow *= 2;
+            }
+        }
+        for (Probe* pr : probes)  // a bracket grown to the top of the span: the top run passed
+            if (!pr->done && !pr->hi_passes && pr->hi == pr->span_hi && pr->top_seen) pr->hi_passes = true;
+    }
+    throw std::logic_error(fb.log() + ": constraint search did not converge");
+}
+
+// The first guess of a setup or hold value at (ci, ri) from the points already found: the
+// sum of the steps from the neighbours where both are known, else a straight line in
+// slew along the row or column (4x slew steps make the next step several times the last).
+double predict(const std::map<std::pair<size_t, size_t>, double>& found, size_t ci, size_t ri) {
+    const auto& CS = constraint_slew_index();
+    auto v = [&](size_t a, size_t b) { return found.at({a, b}); };
+    if (ci > 0 && ri > 0) return v(ci - 1, ri) + v(ci, ri - 1) - v(ci - 1, ri - 1);
+    auto line = [&](double y1, double y2, double s0, double s1, double s2) { return y2 + (y2 - y1) * (s2 - s1) / (s1 - s0); };
+    if (ci >= 2) return line(v(ci - 2, ri), v(ci - 1, ri), CS[ci - 2], CS[ci - 1], CS[ci]);
+    if (ri >= 2) return line(v(ci, ri - 2), v(ci, ri - 1), CS[ri - 2], CS[ri - 1], CS[ri]);
+    return ci > 0 ? v(ci - 1, ri) : v(ci, ri - 1);
+}
+
+}  // namespace
+
+void constraint_search(CellBench& fb, CellResult& r) {
+    const CellInfo& c = fb.cell;
+    const FlopSpec& f = c.flop;
+    const auto& CS = constraint_slew_index();
+    const size_t mid = CS.size() / 2;
+    std::vector<Probe> probes;
+    for (size_t ci = 0; ci < CS.size(); ++ci)
+        for (size_t ri = 0; ri < CS.size(); ++ri)
+            for (bool pol : {true, false}) {
+                probes.push_back({Kind::setup, f.data, pol, ci, ri});
+                probes.push_back({Kind::hold, f.data, pol, ci, ri});
+            }
+    // Recovery and removal: one value each, at the middle slews (scalar in the Liberty).
+    for (auto* a : {&f.clear, &f.preset}) {
+        if (a->empty()) continue;
+        probes.push_back({Kind::recovery, *a, true, mid, mid});
+        probes.push_back({Kind::removal, *a, true, mid, mid});
+    }
+    const double wmin = ramp_of(CS[0]) + 0.005;  // narrowest full-swing pulse
+    for (bool pol : {true, false}) {
+        Probe w{Kind::width, f.clock, pol, 0, 0, wmin, kSearchHi};
+        w.span_lo = wmin;
+        probes.push_back(w);
+    }
+    for (auto* a : {&f.clear, &f.preset})
+        if (!a->empty()) {
+            Probe w{Kind::width, *a, false, 0, 0, wmin, kSearchHi};
+            w.span_lo = wmin;
+            probes.push_back(w);
+        }
+
+    // Setup and hold tables in waves of equal ci + ri: the first point and the single values
+    // over the whole span, each later point from a bracket around its prediction.
+    for (size_t wave = 0; wave + 1 < 2 * CS.size(); ++wave) {
+        std::vector<Probe*> now;
+        for (auto& pr : probes) {
+            const bool grid = pr.kind == Kind::setup || pr.kind == Kind::hold;
+            if (grid ? pr.ci + pr.ri != wave : wave != 0) continue;
+            if (grid && wave > 0) {
+                std::map<std::pair<size_t, size_t>, double> found;
+                for (auto& q : probes)
+                    if (q.kind == pr.kind && q.pol == pr.pol && q.done) found[{q.ci, q.ri}] = q.hi;
+                double g = predict(found, pr.ci, pr.ri);
+                pr.lo = std::max(pr.span_lo, g - kSeedHalfWidth);
+                pr.hi = std::min(pr.span_hi, g + kSeedHalfWidth);
+                if (pr.lo >= pr.hi) pr.lo = pr.span_lo, pr.hi = pr.span_hi;  // predicted outside the span
+                pr.grow = 4 * kSeedHalfWidth;
+            }
+            now.push_back(&pr);
+        }
+        search(fb, now, kSearchResolution, false);
+    }
+
+    // Interdependence: is D, valid only from tc - setup(pol) to tc + hold(!pol), still
+    // captured? Where it is not, the smallest extra x >= 0 on both sides that makes it so
+    // is searched the same way.
+    auto find = [&](Kind kd, bool pol, size_t ci, size_t ri) -> Probe& {
+        for (auto& pr : probes)
+            if (pr.kind == kd && pr.pol == pol && pr.ci == ci && pr.ri == ri && pr.pin == f.data) return pr;
+        throw std::logic_error("probe missing");
+    };
+    std::vector<Probe> win;
+    for (size_t ci = 0; ci < CS.size(); ++ci)
+        for (size_t ri = 0; ri < CS.size(); ++ri)
+            for (bool pol : {true, false}) {
+                Probe w{Kind::window, f.data, pol, ci, ri, 0, kWindowGrowth};
+                w.win_setup = find(Kind::setup, pol, ci, ri).hi;
+                w.win_hold = find(Kind::hold, !pol, ci, ri).hi;
+                w.span_lo = 0;
+                w.span_hi = kWindowGrowth;
+                w.lo_first = true;
+                win.push_back(w);
+            }
+    std::vector<Probe*> wp;
+    for (auto& w : win) wp.push_back(&w);
+    search(fb, wp, kJointResolution, true);
+    // Reported, not folded into the tables: the growth differs from point to point, and
+    // interpolating grown values put setup 20 ps or more above the border between grid
+    // points (char_resim's 10 % bracket failed on it).
+    r.joint_total = static_cast<int>(win.size());
+    for (auto& w : win)
+        if (w.hi > 0) { ++r.joint_fail; r.joint_max = std::max(r.joint_max, w.hi); }
+
+    auto table = [&](Kind kd, const std::string& pin, bool pol) {
+        std::vector<double> t;
+        for (auto& pr : probes)
+            if (pr.kind == kd && pr.pin == pin && pr.pol == pol) t.push_back(pr.hi);
+        return t;  // probes were made index_1 (constrained slew) major
+    };
+    r.constraints.push_back({f.data, f.clock, "setup_rising", table(Kind::setup, f.data, true), table(Kind::setup, f.data, false)});
+    r.constraints.push_back({f.data, f.clock, "hold_rising", table(Kind::hold, f.data, true), table(Kind::hold, f.data, false)});
+    for (auto* a : {&f.clear, &f.preset}) {
+        if (a->empty()) continue;
+        r.constraints.push_back({*a, f.clock, "recovery_rising", table(Kind::recovery, *a, true), {}});
+        r.constraints.push_back({*a, f.clock, "removal_rising", table(Kind::removal, *a, true), {}});
+    }
+    PulseWidth cw{f.clock, -1, -1};
+    for (auto& pr : probes)
+        if (pr.kind == Kind::width && pr.pin == f.clock) (pr.pol ? cw.high : cw.low) = pr.hi;
+    r.pulses.push_back(cw);
+    for (auto& pr : probes)
+        if (pr.kind == Kind::width && pr.pin != f.clock) r.pulses.push_back({pr.pin, -1, pr.hi});
+}
+
+
+}  // namespace sh::chr

@@ -35,19 +35,21 @@ struct Probe {
     double win_setup = 0, win_hold = 0;
     double span_lo = -kSearchLo, span_hi = kSearchHi;
     bool lo_fails = false, hi_passes = false, top_seen = false;
-    bool lo_first = false;  // try lo alone first (most joint checks pass there)
     double grow = 0;
 };
 
 // A probe's own time line: two preparation clock edges and a data edge, then the
 // critical edge at tc with room for the whole search span on either side.
-struct Timeline { double Tm, ta, tb, tc0, tc, tend; };
+struct Timeline { double Tm, ta, tb, tc0, tc; };
 
-// Only as long as the probe's current bracket and the offset x need.
-Timeline timeline_of(const Probe& pr, double x) {
+// The same for every run of a probe up to the critical edge, with room for its whole span
+// before it (a run ends when its own last edge has settled): near the border CLK->Q
+// changes by ~1 ps per 10 ps of offset, so the run-to-run noise of a time line that moved
+// with the bracket (~1 % of CLK->Q) moved the border by tens of ps.
+Timeline timeline_of(const Probe& pr) {
     const auto& CS = constraint_slew_index();
-    double extent = std::max({std::fabs(pr.lo), std::fabs(pr.hi), std::fabs(x)});
-    if (pr.kind == Kind::window) extent = std::max(std::fabs(pr.win_setup), std::fabs(pr.win_hold)) + pr.hi;
+    double extent = std::max(std::fabs(pr.span_lo), std::fabs(pr.span_hi));
+    if (pr.kind == Kind::window) extent = std::max(std::fabs(pr.win_setup), std::fabs(pr.win_hold)) + pr.span_hi;
     Timeline t;
     t.Tm = std::max(ramp_of(CS[pr.ci]), ramp_of(CS[pr.ri]));
     double G = t.Tm + 1.5;  // ns between preparation edges: ramp plus settling
@@ -55,7 +57,6 @@ Timeline timeline_of(const Probe& pr, double x) {
     t.tb = t.ta + G;
     t.tc0 = t.tb + G;
     t.tc = t.tc0 + G + extent + t.Tm / 2;
-    t.tend = t.tc + extent + t.Tm + 2.5;
     return t;
 }
 
@@ -145,20 +146,26 @@ std::vector<Outcome> run_probes(CellBench& fb, const std::vector<const Probe*>& 
     std::vector<Bench> benches;
     for (size_t i = 0; i < probes.size(); ++i) {
         std::string id = "p" + std::to_string(i);
-        Timeline t = timeline_of(*probes[i], xs[i]);
+        Timeline t = timeline_of(*probes[i]);
         Bench b = bench_of(c, *probes[i], xs[i], t);
+        // The end: the last edge's ramp and 2.5 ns for the outputs to settle (simulation is
+        // causal, so a run's length does not move what is measured before its end).
+        double last = t.tc;
+        for (auto& [pin, d] : b.drv)
+            for (auto& e : d.edges) last = std::max(last, e.t50);
+        const double tend = last + t.Tm + 2.5;
         Run run;
         run.drv = b.drv;
         run.load = kConstraintLoad;
-        run.tstop = t.tend + 0.1;
+        run.tstop = tend + 0.1;
         std::string out = node_out(o0.first);
         bool lvl = out_level(o0, b.q);
-        run.meas.push_back("f_" + id + " FIND " + out + " AT=" + sec(t.tend));
+        run.meas.push_back("f_" + id + " FIND " + out + " AT=" + sec(tend));
         if (b.check == 'd')
             run.meas.push_back("d_" + id + " TRIG " + node_in(f.clock) + " VAL=" + fmt(V / 2) + " TD=" + sec(t.tc - t.Tm) + " RISE=1 TARG " + out +
                                " VAL=" + fmt(V / 2) + " TD=" + sec(t.tc - t.Tm) + " " + (lvl ? "RISE" : "FALL") + "=1");
         if (b.check == 'm')
-            run.meas.push_back("m_" + id + " " + (lvl ? "MIN " : "MAX ") + out + " FROM=" + sec(t.tc - t.Tm) + " TO=" + sec(t.tend));
+            run.meas.push_back("m_" + id + " " + (lvl ? "MIN " : "MAX ") + out + " FROM=" + sec(t.tc - t.Tm) + " TO=" + sec(tend));
         runs.push_back(run);
         benches.push_back(b);
     }
@@ -192,26 +199,26 @@ bool passes(const Probe& pr, const Outcome& o) {
 
 // Every probe's border, all probes of a round in one batch. A probe's first round
 // simulates span_hi (the reference CLK->Q: it must pass, else the cell is broken or the
-// span too short) and whichever bracket ends are not yet known; then the bracket is halved
-// until it is at most `resolution` wide, and hi is the value. A probe whose lo is span_lo
-// and passes there has the value span_lo (passes across the whole span). The pass/fail
-// border is taken to be single. A probe that fails even at span_hi is an error unless
-// `report_only`; then its value becomes +infinity (more than the span).
-void search(CellBench& fb, std::vector<Probe*> probes, double resolution, bool report_only) {
+// span too short) and whichever bracket ends are not yet known; an end seen on the wrong
+// side moves the bracket out. Then the bracket is halved until it is at most
+// `resolution` wide, and hi is the value. A probe whose lo is span_lo and passes there
+// has the value span_lo (passes across the whole span). The pass/fail border is taken to
+// be single; where two runs of a round disagree with that, the later border is kept. A
+// probe that fails even at span_hi is an error.
+void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
     const CellInfo& c = fb.cell;
     for (int round = 0; round < 80; ++round) {
-        struct Ask { Probe* pr; double x; char end; };  // end: t(op of the span), h(i), l(o), m(id)
+        struct Ask { Probe* pr; double x; char end; };  // end: t(op of the span), h(i), l(o), i(nside)
         std::vector<Ask> asks;
         for (Probe* pr : probes) {
             if (pr->done) continue;
-            const bool wait_lo = pr->lo_first && !pr->lo_fails;  // lo alone first
-            if (!pr->top_seen && !wait_lo && pr->hi != pr->span_hi) asks.push_back({pr, pr->span_hi, 't'});
-            if (!pr->hi_passes && !wait_lo) asks.push_back({pr, pr->hi, pr->hi == pr->span_hi ? 't' : 'h'});
+            if (!pr->top_seen && pr->hi != pr->span_hi) asks.push_back({pr, pr->span_hi, 't'});
+            if (!pr->hi_passes) asks.push_back({pr, pr->hi, pr->hi == pr->span_hi ? 't' : 'h'});
             if (!pr->lo_fails) asks.push_back({pr, pr->lo, 'l'});
-            if (pr->lo_fails && pr->hi_passes) {
-                if (pr->hi - pr->lo <= resolution) { pr->done = true; continue; }
-                asks.push_back({pr, (pr->lo + pr->hi) / 2, 'm'});
-            }
+            if (!pr->lo_fails || !pr->hi_passes) continue;
+            const double w = pr->hi - pr->lo;
+            if (w <= resolution * (1 + 1e-9)) { pr->done = true; continue; }
+            asks.push_back({pr, (pr->lo + pr->hi) / 2, 'i'});
         }
         if (asks.empty()) return;
         std::vector<const Probe*> pp;
@@ -222,40 +229,41 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution, bool r
         for (size_t i = 0; i < asks.size(); ++i) {
             Probe& pr = *asks[i].pr;
             if (asks[i].end != 't') continue;
-            if (!res[i].state_ok) {
-                if (!report_only)
-                    throw std::runtime_error(fb.log() + ": " + c.name + " constraint probe on " + pr.pin + " fails even at offset " +
-                                             fmt(pr.span_hi) + " ns");
-                pr.hi = std::numeric_limits<double>::infinity();
-                pr.done = true;
-                continue;
-            }
+            if (!res[i].state_ok)
+                throw std::runtime_error(fb.log() + ": " + c.name + " constraint probe on " + pr.pin + " fails even at offset " +
+                                         fmt(pr.span_hi) + " ns");
             pr.top_seen = true;
             if (res[i].delay > 0) pr.ref = res[i].delay;
+            if (pr.hi == pr.span_hi) pr.hi_passes = true;
         }
-        for (size_t i = 0; i < asks.size(); ++i) {
-            Probe& pr = *asks[i].pr;
-            if (pr.done || asks[i].end == 't') continue;
-            const bool ok = passes(pr, res[i]);
-            const double x = asks[i].x;
-            if (asks[i].end == 'm') {
-                (ok ? pr.hi : pr.lo) = x;
-            } else if (asks[i].end == 'h') {
-                if (ok) pr.hi_passes = true;
-                else {  // the border is above: move the bracket up
+        // Failing runs before passing ones: a pass at or below a failing run of the same
+        // round is dropped (the later border is kept).
+        for (int pass_now = 0; pass_now < 2; ++pass_now)
+            for (size_t i = 0; i < asks.size(); ++i) {
+                Probe& pr = *asks[i].pr;
+                if (pr.done || asks[i].end == 't') continue;
+                const bool ok = passes(pr, res[i]);
+                if (ok != (pass_now == 1)) continue;
+                const double x = asks[i].x;
+                if (ok && pr.lo_fails && x <= pr.lo) continue;
+                if (asks[i].end == 'i') {
+                    if (!ok && x > pr.lo) pr.lo = x;
+                    if (ok && x < pr.hi && x > pr.lo) pr.hi = x;
+                } else if (asks[i].end == 'h') {
+                    if (ok) { pr.hi_passes = true; continue; }
+                    // The border is above: move the bracket up.
                     pr.lo = x, pr.lo_fails = true;
                     pr.hi = std::min(pr.span_hi, x + pr.grow);
                     pr.grow *= 2;
+                } else if (!ok) {
+                    pr.lo_fails = true;
+                } else {  // lo passes: the border is below
+                    pr.hi = x, pr.hi_passes = true;
+                    if (x <= pr.span_lo) { pr.done = true; continue; }
+                    pr.lo = std::max(pr.span_lo, x - pr.grow);
+                    pr.grow *= 2;
                 }
-            } else if (!ok) {
-                pr.lo_fails = true;
-            } else {  // lo passes: the border is below
-                pr.hi = x, pr.hi_passes = true;
-                if (x <= pr.span_lo) { pr.done = true; continue; }
-                pr.lo = std::max(pr.span_lo, x - pr.grow);
-                pr.grow *= 2;
             }
-        }
         for (Probe* pr : probes)  // a bracket grown to the top of the span: the top run passed
             if (!pr->done && !pr->hi_passes && pr->hi == pr->span_hi && pr->top_seen) pr->hi_passes = true;
     }
@@ -273,6 +281,59 @@ double predict(const std::map<std::pair<size_t, size_t>, double>& found, size_t 
     if (ci >= 2) return line(v(ci - 2, ri), v(ci - 1, ri), CS[ci - 2], CS[ci - 1], CS[ci]);
     if (ri >= 2) return line(v(ci, ri - 2), v(ci, ri - 1), CS[ri - 2], CS[ri - 1], CS[ri]);
     return ci > 0 ? v(ci - 1, ri) : v(ci, ri - 1);
+}
+
+// Interdependence: is D, valid only from tc - setup(pol) to tc + hold(!pol), still
+// captured? Of the pairs that are not, only how many and the largest extra time x >= 0 on
+// both sides that makes them so are reported: every pair is tried at x = 0, those that
+// fail at the top of the span (kWindowGrowth) make the largest infinite, and otherwise
+// the largest is halved down to kJointResolution, each round trying only the pairs that
+// failed in the last round that had a failure (the others need less). Reported, not
+// folded into the tables: the growth differs from point to point, and interpolating
+// grown values put setup 20 ps or more above the border between grid points
+// (char_resim's 10 % bracket failed on it).
+void joint_check(CellBench& fb, const std::vector<Probe>& probes, CellResult& r) {
+    const FlopSpec& f = fb.cell.flop;
+    const auto& CS = constraint_slew_index();
+    auto found = [&](Kind kd, bool pol, size_t ci, size_t ri) {
+        for (auto& pr : probes)
+            if (pr.kind == kd && pr.pol == pol && pr.ci == ci && pr.ri == ri && pr.pin == f.data) return pr.hi;
+        throw std::logic_error("probe missing");
+    };
+    std::vector<Probe> win;
+    for (size_t ci = 0; ci < CS.size(); ++ci)
+        for (size_t ri = 0; ri < CS.size(); ++ri)
+            for (bool pol : {true, false}) {
+                Probe w{Kind::window, f.data, pol, ci, ri, 0, kWindowGrowth};
+                w.win_setup = found(Kind::setup, pol, ci, ri);
+                w.win_hold = found(Kind::hold, !pol, ci, ri);
+                w.span_lo = 0;
+                w.span_hi = kWindowGrowth;
+                win.push_back(w);
+            }
+    auto failing = [&](const std::vector<const Probe*>& pp, double x) {
+        std::vector<const Probe*> out;
+        auto res = run_probes(fb, pp, std::vector<double>(pp.size(), x));
+        for (size_t i = 0; i < pp.size(); ++i)
+            if (!res[i].state_ok) out.push_back(pp[i]);
+        return out;
+    };
+    std::vector<const Probe*> all;
+    for (auto& w : win) all.push_back(&w);
+    r.joint_total = static_cast<int>(win.size());
+    auto fail = failing(all, 0.0);
+    r.joint_fail = static_cast<int>(fail.size());
+    r.joint_max = 0;
+    if (fail.empty()) return;
+    if (!failing(fail, kWindowGrowth).empty()) { r.joint_max = std::numeric_limits<double>::infinity(); return; }
+    double lo = 0, hi = kWindowGrowth;
+    while (hi - lo > kJointResolution) {
+        const double x = (lo + hi) / 2;
+        auto still = failing(fail, x);
+        if (still.empty()) hi = x;
+        else lo = x, fail = still;
+    }
+    r.joint_max = hi;
 }
 
 }  // namespace
@@ -327,38 +388,10 @@ void constraint_search(CellBench& fb, CellResult& r) {
             }
             now.push_back(&pr);
         }
-        search(fb, now, kSearchResolution, false);
+        search(fb, now, kSearchResolution);
     }
 
-    // Interdependence: is D, valid only from tc - setup(pol) to tc + hold(!pol), still
-    // captured? Where it is not, the smallest extra x >= 0 on both sides that makes it so
-    // is searched the same way.
-    auto find = [&](Kind kd, bool pol, size_t ci, size_t ri) -> Probe& {
-        for (auto& pr : probes)
-            if (pr.kind == kd && pr.pol == pol && pr.ci == ci && pr.ri == ri && pr.pin == f.data) return pr;
-        throw std::logic_error("probe missing");
-    };
-    std::vector<Probe> win;
-    for (size_t ci = 0; ci < CS.size(); ++ci)
-        for (size_t ri = 0; ri < CS.size(); ++ri)
-            for (bool pol : {true, false}) {
-                Probe w{Kind::window, f.data, pol, ci, ri, 0, kWindowGrowth};
-                w.win_setup = find(Kind::setup, pol, ci, ri).hi;
-                w.win_hold = find(Kind::hold, !pol, ci, ri).hi;
-                w.span_lo = 0;
-                w.span_hi = kWindowGrowth;
-                w.lo_first = true;
-                win.push_back(w);
-            }
-    std::vector<Probe*> wp;
-    for (auto& w : win) wp.push_back(&w);
-    search(fb, wp, kJointResolution, true);
-    // Reported, not folded into the tables: the growth differs from point to point, and
-    // interpolating grown values put setup 20 ps or more above the border between grid
-    // points (char_resim's 10 % bracket failed on it).
-    r.joint_total = static_cast<int>(win.size());
-    for (auto& w : win)
-        if (w.hi > 0) { ++r.joint_fail; r.joint_max = std::max(r.joint_max, w.hi); }
+    joint_check(fb, probes, r);
 
     auto table = [&](Kind kd, const std::string& pin, bool pol) {
         std::vector<double> t;

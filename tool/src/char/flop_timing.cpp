@@ -62,10 +62,11 @@ std::string state_when(const CellInfo& c, const std::map<std::string, bool>& lv,
 // The time line of one run: a slot per event, the input ramp then time for the output to
 // settle (and its supply current to die out), 2.5 ns plus 30 ns per pF of load where an
 // output switches. Events whose energy and delay this run does not measure are fast
-// (the first slew): only the measured ones need the run's slew.
+// (the first slew): only the measured ones need the run's slew. A slot may hold two
+// events (below); both name it.
 struct Slot { size_t e; double start, ramp, len; bool measured; };
 
-std::vector<Slot> timeline(const std::vector<Event>& seq, size_t si, size_t li) {
+std::vector<Slot> timeline(const FlopSpec& f, const std::vector<Event>& seq, size_t si, size_t li) {
     const auto& S = slew_index();
     const auto& L = load_index();
     std::vector<Slot> out;
@@ -79,11 +80,23 @@ std::vector<Slot> timeline(const std::vector<Event>& seq, size_t si, size_t li) 
         bool measured = ev.tag == "clkq" || ev.tag == "async" || (li == 0 && !ev.tag.empty() && ev.tag != "init");
         bool switches = e == 0 || ev.q != prev;
         prev = ev.q;
+        // An unmeasured data edge goes with an unmeasured clock fall before it: the flop
+        // captures nothing while the clock falls, so the two need not wait for each other.
+        const Slot* host = out.empty() ? nullptr : &out.back();
+        if (!measured && host && !host->measured && ev.pin == f.data && seq[host->e].pin == f.clock && !seq[host->e].rise) {
+            Slot with = *host;
+            with.e = e;
+            out.push_back(with);
+            continue;
+        }
         double ramp = ramp_of(S[measured ? si : 0]);
         double len = ramp + 2.5 + (switches ? 30.0 * L[li] : 0.0);
         out.push_back({e, t, ramp, len, measured});
         t += len;
     }
+    // At larger loads nothing after the last measured event is needed.
+    if (li > 0)
+        while (!out.back().measured) out.pop_back();
     return out;
 }
 
@@ -104,7 +117,7 @@ void timing_bench(CellBench& b, CellResult& r) {
     for (size_t si = 0; si < S.size(); ++si)
         for (size_t li = 0; li < L.size(); ++li) {
             std::string id = "s" + std::to_string(si) + "l" + std::to_string(li);
-            const auto tl = timeline(seq, si, li);
+            const auto tl = timeline(f, seq, si, li);
             Run run;
             run.load = L[li];
             run.tstop = tl.back().start + tl.back().len + 0.1;
@@ -154,7 +167,7 @@ void timing_bench(CellBench& b, CellResult& r) {
             Run run;
             run.load = L[0];
             for (auto& in : c.inputs) run.drv[in].v0 = !(in == f.clock || in == f.data);
-            const auto tl = timeline(seq, 0, 0);  // every event, all at the first slew
+            const auto tl = timeline(f, seq, 0, 0);  // every event, all at the first slew
             for (size_t x = 0; x <= e; ++x) run.drv[seq[x].pin].edges.push_back({t50(tl[x]), tl[x].ramp});
             double end = tl[e].start + tl[e].len + kLeakSettle;
             run.tstop = end + 0.1;
@@ -190,7 +203,7 @@ void timing_bench(CellBench& b, CellResult& r) {
             bool prev = false;
             std::map<std::string, bool> lv;
             for (auto& in : c.inputs) lv[in] = !(in == f.clock || in == f.data);
-            for (auto& s : timeline(seq, si, li)) {
+            for (auto& s : timeline(f, seq, si, li)) {
                 const size_t e = s.e;
                 const Event& ev = seq[e];
                 std::string sx = std::to_string(e) + "_" + id;

@@ -459,7 +459,9 @@ expected way.
   - The LEF is compared with the layout: size against the prBoundary, and every pin shape must sit on
     labelled metal of its layer. Planted fault: a pin moved off its shape.
   - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell.
-  - The committed LEF, Liberty, Verilog, CDL, `.mag` and READMEs must equal their regenerated text.
+  - The committed LEF, Liberty, CDL, `.mag` and READMEs must equal their regenerated text
+    (`generated_files_equal`), and the committed Verilog a fresh generation (`func_verilog_fresh`,
+    the one check of it). Planted faults: a LEF rectangle moved; one Verilog expression inverted.
 - **CS-CMOS (`size_*`, `swing_*`).** These checks run on extracted netlists.
   - `size_vx_<gate>`: at tt and ss, Vx in both static states must stay inside the band from the shsize
     report and at most 10 mV above |VT1| + VT2. High inputs are driven by an extracted cs_inv_1, and the

@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
-"""Originality check: XOR each of our cells against every kit cell.
+"""Originality check: XOR each of our cells against every kit cell of a comparable width.
 
 For each of our GDS files, the layers diff 65/20, tap 65/44, poly 66/20, li1 67/20 and
-met1 68/20 are XORed against every cell of the reference kit GDS, with the kit cell
+met1 68/20 are XORed against the cells of the reference kit GDS, with the kit cell
 mirrored none / in X / in Y / both (about its own box) and its box aligned to ours on
 each of the four corners.  A cell whose XOR is empty on all five layers for some kit
 cell and placement is a copy: the check fails.  The closest kit cell (smallest summed
 XOR area) per cell is written to the report.
+
+Compared: the kit cells whose shapes on those five layers span a width within one site
+(0.46 um, ours and the kit's) of our cell's.  This cannot miss a copy: an empty XOR means
+the shapes are equal after a mirror and a shift, neither of which changes their extent, so
+a copied, renamed or moved kit cell spans exactly the kit cell's width.  Heights are not
+compared: every kit hd cell spans its 2.72 um row and every cell of ours our 4.08 um row,
+so no kit cell would be left to report the closest of.
 
 usage: geom_xor.py --kit KIT.gds --report OUT.txt (OURS.gds | GDSDIR)...
 """
@@ -28,6 +35,8 @@ LAYERS = [("diff", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("li1", 67, 20), 
 BOX_LAYERS = [(235, 4), (236, 0), (81, 4)]
 MIRRORS = ["none", "mirror-x", "mirror-y", "mirror-xy"]
 CORNERS = ["ll", "lr", "ul", "ur"]
+# How far a kit cell's width may be from ours for it to be compared: one site (um).
+COMPARABLE_WIDTH_UM = 0.46
 
 
 def die(msg):
@@ -67,6 +76,14 @@ def cell_regions(ly, cell, scale):
         r.merge()
         out.append(r)
     return out, cell_box(ly, cell).transformed(t)
+
+
+def shapes_width(regs):
+    """Width spanned by the shapes of all compared layers (dbu)."""
+    b = db.Box()
+    for r in regs:
+        b += r.bbox()
+    return b.width()
 
 
 def corner(b, c):
@@ -131,10 +148,10 @@ def main():
     kit_data = []
     for c in sorted(kit_cells, key=lambda c: c.name):
         regs, box = cell_regions(kit, c, 1.0)
-        kit_data.append((c.name, regs, [r.area() for r in regs], box))
+        kit_data.append((c.name, regs, [r.area() for r in regs], box, shapes_width(regs)))
     print(f"geom_xor: {len(kit_data)} kit cells loaded from {a.kit} ({time.time() - t0:.1f} s)", flush=True)
 
-    lines = [f"# closest {os.path.basename(a.kit)} cell per cell (XOR of "
+    lines = [f"# closest {os.path.basename(a.kit)} cell per cell, among those within one site of its width (XOR of "
              + ", ".join(f"{n} {l}/{d}" for n, l, d in LAYERS) + "; areas in um^2)"]
     copies = []
     for i, path in enumerate(a.ours, 1):
@@ -149,11 +166,19 @@ def main():
             name = tops[0]
         regs, obox = cell_regions(ly, cell, ly.dbu / ref_dbu)
         areas = [r.area() for r in regs]
+        width = shapes_width(regs)
+        comparable = [k for k in kit_data if abs(k[4] - width) * ref_dbu <= COMPARABLE_WIDTH_UM + 1e-9]
+        if not comparable:
+            lines.append(f"{name}: no kit cell within one site of its width "
+                         f"({width * ref_dbu:.3f} um): none can equal it")
+            print(f"geom_xor: cell {i} of {len(a.ours)} {name}: no kit cell of a comparable width "
+                  f"({time.time() - t0:.1f} s)", flush=True)
+            continue
         best = None  # (total, kitname, placement, per-layer)
         # Sum of |area differences| is a lower bound of the XOR area: try the
         # likeliest kit cells first and skip those that cannot beat the best so far.
-        order = sorted(kit_data, key=lambda k: sum(abs(x - y) for x, y in zip(areas, k[2])))
-        for kname, kregs, kareas, kbox in order:
+        order = sorted(comparable, key=lambda k: sum(abs(x - y) for x, y in zip(areas, k[2])))
+        for kname, kregs, kareas, kbox, _ in order:
             bound = sum(abs(x - y) for x, y in zip(areas, kareas))
             if best is not None and bound >= best[0]:
                 break
@@ -172,8 +197,8 @@ def main():
         total, kname, label, per = best
         detail = ", ".join(f"{n} {v * um2:.4f}" for (n, _, _), v in zip(LAYERS, per))
         own = sum(areas) * um2
-        lines.append(f"{name}: closest {kname} ({label}) XOR {total * um2:.4f} um^2 "
-                     f"of own {own:.4f} um^2 [{detail}]")
+        lines.append(f"{name}: closest {kname} of {len(comparable)} within one site of its width "
+                     f"({label}) XOR {total * um2:.4f} um^2 of own {own:.4f} um^2 [{detail}]")
         print(f"geom_xor: cell {i} of {len(a.ours)} {name}: closest {kname} XOR "
               f"{total * um2:.4f} um^2 ({time.time() - t0:.1f} s)", flush=True)
         if total == 0:

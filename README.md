@@ -458,7 +458,9 @@ expected way.
 - **Views (`geom_*`, `func_verilog_*`, `generated_files_equal`).**
   - The LEF is compared with the layout: size against the prBoundary, and every pin shape must sit on
     labelled metal of its layer. Planted fault: a pin moved off its shape.
-  - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell.
+  - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell. Each cell is XORed with the kit
+    cells whose shapes span a width within one site of its own: a copy, mirrored or moved, spans
+    exactly its kit cell's width. Planted fault: kit inv_1 and a mirrored, shifted nand2_1 under our names.
   - The committed LEF, Liberty, CDL, `.mag` and READMEs must equal their regenerated text
     (`generated_files_equal`), and the committed Verilog a fresh generation (`func_verilog_fresh`,
     the one check of it). Planted faults: a LEF rectangle moved; one Verilog expression inverted.
@@ -524,7 +526,7 @@ All reports are rebuilt under `build/reports/` and never committed:
 - `clk2q_tt_025C_1v80.md` and `clk2q_ss_100C_1v60.md`: our extracted flops beside the kit's SPICE and
   its extracted layout;
 - `block.txt`: the routed block's figures, checks, and per corner its worst slacks and rule violations;
-- `xor.txt`: the closest kit cell for each of our cells;
+- `xor.txt`: the closest kit cell for each of our cells, among those within one site of its width;
 - `lef_layout.txt`.
 
 Layout pictures are in `build/png/<cell>.png` (`make png`).

@@ -15,7 +15,14 @@ foreach path $env(TOPS) {
     set n [drc list count total]
     if {$n eq ""} { set n 0 }
     puts "DRCCOUNT $name $n"
-    foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why" }
+    # Listing takes a second on a large layout even with nothing to list.
+    if {$n != 0} {
+        foreach {why boxes} [drc listall why] { puts "  [llength $boxes] $why" }
+    }
     gds write [file rootname $path].gds
+    # `drc check` rechecks the area under the box in every loaded cell: the next layout,
+    # drawn at the same place, must not recheck this one.
+    load __drc_report_empty__
+    cellname delete $name
 }
 quit -noprompt

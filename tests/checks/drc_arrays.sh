@@ -18,35 +18,36 @@ tops=$(ls "$out"/sandwich_*.mag "$out"/abut_*.mag "$out"/taprow_fill.mag "$out"/
 [ -n "${DRC_ONLY:-}" ] && tops=$(echo "$tops" | grep -E "/(${DRC_ONLY})\.mag$")
 [ -n "$tops" ] || { echo "drc_arrays: no layout to check (DRC_ONLY='${DRC_ONLY:-}')"; exit 1; }
 cellpath=$(ls -d "$celldir"/*/)
-# One Magic per layout, JOBS side by side; their logs are joined in layout order.
+jobs=${JOBS:-$(nproc)}
+# One Magic per abutment piece (a Magic that has checked one large layout checks the next one
+# slower), the sandwiches and tap rows in one (Magic's start-up is most of a small layout's
+# check); JOBS side by side. Their reports are joined in layout order.
+for m in $tops; do
+  case $(basename "$m") in abut_*) echo "$m" > "$out/magic_job_$(basename "$m" .mag).txt";;
+                           *) echo "$m" >> "$out/magic_job_small.txt";; esac
+done
 export CELLPATH="$cellpath" repo out
-echo "$tops" | xargs -P "${JOBS:-$(nproc)}" -I{} sh -c 'n=$(basename {} .mag); cd "$out" && TOPS={} magic -dnull -noconsole \
-    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/drc_report.tcl" </dev/null >"magic_drc_$n.log" 2>&1' \
-  || { echo "drc_arrays: magic failed, see $out/magic_drc_*.log"; exit 1; }
-for m in $tops; do cat "$out/magic_drc_$(basename "$m" .mag).log"; done > "$out/magic_drc.log"
+ls "$out"/magic_job_*.txt | xargs -P "$jobs" -I{} sh -c 'j=$(basename {} .txt); cd "$out" && TOPS="$(cat {})" magic -dnull -noconsole \
+    -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/drc_report.tcl" </dev/null >"$j.log" 2>&1' \
+  || { echo "drc_arrays: magic failed, see $out/magic_job_*.log"; exit 1; }
+grep -hE '^(DRCCOUNT |  [0-9])' "$out"/magic_job_*.log > "$out/magic_drc.lines"
+for m in $tops; do awk -v n="$(basename "$m" .mag)" '/^DRCCOUNT /{on = ($2 == n)} on' "$out/magic_drc.lines"; done > "$out/magic_drc.log"
 fail=0
 report="$out/drc.txt"
 {
   echo "# Magic drc(full)"
-  grep -E '^(DRCCOUNT |  [0-9])' "$out/magic_drc.log"
+  cat "$out/magic_drc.log"
   echo "# KLayout $(basename "$deck") (feol, beol, offgrid)"
 } > "$report"
 n_magic=$(grep -c '^DRCCOUNT ' "$out/magic_drc.log")
-[ "$n_magic" -eq "$(echo "$tops" | wc -l)" ] || { echo "drc_arrays: magic reported $n_magic of $(echo "$tops" | wc -l) layouts, see $out/magic_drc.log"; exit 1; }
+[ "$n_magic" -eq "$(echo "$tops" | wc -l)" ] || { echo "drc_arrays: magic reported $n_magic of $(echo "$tops" | wc -l) layouts, see $out/magic_job_*.log"; exit 1; }
 grep '^DRCCOUNT ' "$out/magic_drc.log" | awk '$3 != 0 {bad=1} END {exit bad}' || fail=1
 for m in $tops; do
   [ -f "${m%.mag}.gds" ] || { echo "drc_arrays: ${m%.mag}.gds was not written"; exit 1; }
 done
-for m in $tops; do echo "${m%.mag}.gds $(basename "${m%.mag}")"; done | xargs -P "${JOBS:-$(nproc)}" -n 2 sh -c \
-  'klayout -b -r "$0" -rd input="$1" -rd top_cell="$2" -rd report="${1%.gds}.lyrdb" -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 >"${1%.gds}.klayout.log" 2>&1' "$deck"
-for m in $tops; do
-  r=${m%.mag}.lyrdb; top=$(basename "${m%.mag}")
-  [ -f "$r" ] || { echo "drc_arrays: KLayout wrote no report for $top, see ${m%.mag}.klayout.log"; exit 1; }
-  n=$(grep -c '<item>' "$r")
-  echo "KLAYOUT $top $n" >> "$report"
-  grep -o "<category>'[^']*'</category>" "$r" | sort | uniq -c | sed 's/^/  /' >> "$report"
-  [ "$n" -eq 0 ] || fail=1
-done
+# The KLayout deck once over all layouts side by side, its errors counted per layout.
+python3 "$repo/tests/checks/drc_klayout_layouts.py" "$deck" "$out" $(for m in $tops; do echo "${m%.mag}.gds"; done) >> "$report"
+case $? in 0) ;; 1) fail=1;; *) cat "$report"; echo "drc_arrays: the KLayout run failed"; exit 1;; esac
 cat "$report"
 [ $fail -eq 0 ] && echo "drc_arrays: clean" || echo "drc_arrays: DRC errors found"
 exit $fail

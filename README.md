@@ -423,8 +423,10 @@ expected way.
   - a row of fill with taps at the maximum pitch;
   - a row of inverters with taps at the maximum pitch.
 
-  The report is `build/checks/drc/drc.txt`, one count per layout and per rule. Planted fault: an li1 tab
-  that breaks li.3 (`planted_drc_spacing`).
+  The report is `build/checks/drc/drc.txt`, one count per layout and per rule. Magic runs once per
+  abutment piece and once for all the small layouts; the KLayout deck runs once, over all layouts placed
+  20 um apart in one GDS (its longest reach is 6.3 um), each error counted for the layout it lies in.
+  Planted fault: an li1 tab that breaks li.3 (`planted_drc_spacing`).
 - **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction with its hand schematic and
   requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
   ports. Planted faults:

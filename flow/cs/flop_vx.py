@@ -9,10 +9,11 @@ gate is an inverter or a NAND2 by the number of other pfets on X (its pull-ups).
 biased from an extracted biasmirror_1, is taken through held states (reset, set, capture 1
 and 0 with the clock low and high, each held 20 ns) and every X and N is read at the end of
 each hold: the state of each gate (N above half of Vx: output high) picks the band.
-usage: flop_vx.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md [--report OUT.md]
+usage: flop_vx.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md [--report OUT.md] [--typical]
 Check (no --report): exit 1 if a gate's Vx is off its band. With --report it writes the measured
 operating points (Vx per state, static current, per corner) for the cell's datasheet and exits 0
-whatever the Vx (the check is the ctest size_vx_<cell>); exit 2 on bad input either way."""
+whatever the Vx (the check is the ctest size_vx_<cell>); exit 2 on bad input either way.
+--typical: the typical corner only (a planted fault in one gate shows at every corner)."""
 import os
 import re
 import subprocess
@@ -113,8 +114,11 @@ def main():
             die("--report needs a file")
         report = args[i + 1]
         del args[i:i + 2]
+    typical_only = "--typical" in args
+    if typical_only:
+        args.remove("--typical")
     if len(args) != 4:
-        die("usage: flop_vx.py FLOP MIRROR REPORT_INV REPORT_NAND2 [--report OUT.md]")
+        die("usage: flop_vx.py FLOP MIRROR REPORT_INV REPORT_NAND2 [--report OUT.md] [--typical]")
     flop, mir, rinv, rnand = args
     points = []
     ft, mt = read(flop), read(mir)
@@ -139,7 +143,7 @@ def main():
             ("capture 0, CLK low", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 1})]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     try:
-        corners = spec.load().corners_for("vx")
+        corners = [spec.load().typical()] if typical_only else spec.load().corners_for("vx")
     except spec.SpecError as e:
         die(str(e))
     fails = 0

@@ -6,8 +6,10 @@ netlists (ports are connected by name). Limits (README): every gate's IB within 
 stated in the gate's schematic (`cs-ib:`), M5's headroom loss included; VPWR - VBP between 0.5 V
 and 1.5 V (the diode on, not collapsed); VBP equal within 2 mV for N = 1, 8, 64 (the gates draw
 no DC gate current).
-usage: size_mirror.py MIRROR.spice GATE.spice GATE_SCHEMATIC.spice"""
-import os, re, subprocess, sys, tempfile
+usage: size_mirror.py [--typical] [--gate-counts N,...] MIRROR.spice GATE.spice GATE_SCHEMATIC.spice
+  --typical, --gate-counts: only the typical corner, only these gate counts (a planted fault in the
+  mirror shows at every corner and whatever the number of gates it feeds)."""
+import argparse, os, re, subprocess, sys, tempfile
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow", "machine"))
 from ngspice_threads import one_thread  # noqa: E402
@@ -48,15 +50,25 @@ def value(path, text, key):
     return float(m.group(1)) * 1e-6
 
 
-if len(sys.argv) != 4:
-    die("usage: size_mirror.py MIRROR GATE GATE_SCHEMATIC")
-mir, gate, gsch = sys.argv[1:]
+ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+ap.add_argument("--typical", action="store_true")
+ap.add_argument("--gate-counts", default=",".join(map(str, NS)))
+ap.add_argument("mirror")
+ap.add_argument("gate")
+ap.add_argument("gate_schematic")
+a = ap.parse_args()
+mir, gate, gsch = a.mirror, a.gate, a.gate_schematic
+try:
+    NS = tuple(int(n) for n in a.gate_counts.split(","))
+except ValueError:
+    die(f"--gate-counts {a.gate_counts}: not a list of numbers")
 mt, gt = read(mir), read(gate)
 mname, mports = subckt(mir, mt)
 gname, gports = subckt(gate, gt)
 try:
     iref = mirror_iref("cells")
-    CORNERS = [(c.section, c.temp, c.vdd) for c in spec.load().corners_for("mirror")]
+    sp = spec.load()
+    CORNERS = [(c.section, c.temp, c.vdd) for c in ([sp.typical()] if a.typical else sp.corners_for("mirror"))]
 except (FuncError, spec.SpecError) as e:
     die(str(e))
 ib = value(gsch, read(gsch), "cs-ib")

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Planted fault: in an extracted CS flop, M3 and M4 of one gate (the two devices from its node X
 # to VGND; X is an M5 drain, M5 being gated by VBP) made 4x longer, so that gate's Vx rises
-# above its band and above |VT1|+VT2; size_vx_flop.py must report it. Damaged copy in build/.
+# above its band and above |VT1|+VT2; flop_vx.py must report it. Damaged copy in build/.
+# The damaged gate is weaker at every corner: the typical one shows it.
 # usage: size_vx_flop_planted.sh CELL   (e.g. cs_dfrtp_1)
 set -euo pipefail
 cell=$1; lib=sky130_sh_sc_12t
@@ -25,5 +26,5 @@ open(sys.argv[2], "w").write("".join(lines))
 print(f"planted: M3/M4 of node {x} made 4x longer")
 PY
 exec bash tests/checks/expect_fail.sh -p "FAIL .*(outside the predicted band|Vx exceeds)" -- \
-  python3 flow/cs/flop_vx.py "$d/${lib}__$cell.pex.spice" "$BUILD/ext/${lib}__biasmirror_1.pex.spice" \
+  python3 flow/cs/flop_vx.py --typical "$d/${lib}__$cell.pex.spice" "$BUILD/ext/${lib}__biasmirror_1.pex.spice" \
   "$BUILD/reports/size_cs_inv_1.md" "$BUILD/reports/size_cs_nand2_1.md"

@@ -11,7 +11,7 @@ cell=sky130_sh_sc_12t__$short
 out=$build/planted/cut_${mode}_${short}_$net; rm -rf "$out"; mkdir -p "$out/cells/$cell"
 "$build/tool/shgen" cell --plant-cut "$net" "$repo/cells/$cell/$cell.spice" "$out/cells/$cell/$cell.mag" 2>"$out/gen.log" \
   || { cat "$out/gen.log"; echo "gen_cut_node: generator failed"; exit 2; }
-"$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; lvs_rc=$?
+LVS_ONLY=$cell "$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; lvs_rc=$?
 cat "$out/lvs.log"
 if [ "$mode" != sim ]; then
   [ $lvs_rc -ne 0 ] && grep -q "$cell: FAIL" "$out/lvs.log" || { echo "gen_cut_node: LVS did NOT catch the cut node $net"; exit 1; }

@@ -11,7 +11,7 @@ out=$build/planted/no_vbp_contact_$short; rm -rf "$out"; mkdir -p "$out/cells/$c
   || { cat "$out/gen.log"; echo "gen_no_vbp_contact: generator failed"; exit 2; }
 cmp -s "$out/cells/$cell/$cell.mag" "$repo/cells/$cell/$cell.mag" \
   && { echo "gen_no_vbp_contact: the damaged layout equals the committed one"; exit 2; }
-"$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; rc=$?
+LVS_ONLY=$cell "$repo/tests/checks/lvs_cells.sh" "$out/cells" "$out/lvs" > "$out/lvs.log" 2>&1; rc=$?
 cat "$out/lvs.log"
 [ $rc -ne 0 ] && grep -q "$cell: FAIL" "$out/lvs.log" && { echo "gen_no_vbp_contact: LVS caught the missing M5 gate contact"; exit 0; }
 echo "gen_no_vbp_contact: LVS did NOT catch the missing M5 gate contact"; exit 1

@@ -4,6 +4,7 @@
 # (tap, fill), which netgen does not compare, must extract with no devices and
 # exactly the schematic's ports.
 # usage: lvs_cells.sh CELLDIR OUTDIR   (layouts from CELLDIR; schematics always from cells/)
+#        LVS_ONLY=REGEX lvs_cells.sh ...  planted-fault runs: only the damaged cells named by REGEX
 set -uo pipefail
 celldir=$(cd "${1:?usage: lvs_cells.sh CELLDIR OUTDIR}" && pwd) || exit 1
 out=${2:?usage: lvs_cells.sh CELLDIR OUTDIR}
@@ -22,6 +23,8 @@ for d in "$celldir"/*/; do
   d=$(basename "$d")
   grep -qw -- "$d" <<<"$cells $pending" || { echo "$d: FAIL a cell folder that spec/cells.txt does not list"; fail=1; }
 done
+# LVS_ONLY (planted-fault runs only): compare just the cells whose names match this regex.
+[ -n "${LVS_ONLY:-}" ] && cells=$(echo $cells | tr ' ' '\n' | grep -E "^(${LVS_ONLY})$")
 n=0; total=$(echo "$cells" | wc -w)
 for c in $cells; do
   n=$((n+1))

@@ -1,4 +1,5 @@
-# Flop timing bench (area bench): flow/bench/clk2q.py validated against the kit's Liberty.
+# Flop timing bench (area bench): flow/bench/clk2q.py validated against the kit's Liberty, on the
+# results make clk2q wrote for the kit's extracted flops at the typical corner.
 set(C ${CMAKE_CURRENT_SOURCE_DIR}/checks)
 sh_check(bench_kit_liberty python3 ${C}/bench_kit_liberty.py)
 # Planted fault: the clock edge moved by 0.15 ns must shift CLK->Q out of the same window

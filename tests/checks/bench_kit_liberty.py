@@ -9,7 +9,9 @@ SPICE netlist is far faster than its Liberty for flops (see build/reports/clk2q_
 
   bench_kit_liberty.py [--cells dfrtp_1,...] [--tag NAME] [--plant-clock-shift NS]
 
---plant-clock-shift is the planted fault: the bench's clock edge is moved by NS.
+The bench's results are those `make clk2q` wrote ($BUILD/bench/<corner>/kitext/<cell>.csv: the same
+bench, netlist and corner), checked here, not simulated again.
+--plant-clock-shift is the planted fault: the bench is run again with its clock edge moved by NS.
 Exit: 0 all within the window, 1 some arc out of the window (lines 'OUT OF WINDOW'),
 2 bad input or tool failure.
 """
@@ -58,15 +60,20 @@ def lib_table(lib, cell, frm, to, arc, edge):
 
 
 def bench(cell, a):
+    if not a.plant_clock_shift:
+        made = os.path.join(BUILD, "bench", CORNER, "kitext", f"{cell}.csv")
+        if not os.path.isfile(made):
+            return cell, None, f"{made}: missing (run make clk2q)"
+        with open(made, newline="") as f:
+            return cell, list(csv.DictReader(f)), None
     net = os.path.join(BUILD, "bench", "kitext", f"{cell}.pex.spice")
     if not os.path.isfile(net):
         return cell, None, f"{net}: missing (run make clk2q)"
     out = os.path.join(BUILD, "bench_check", a.tag, f"{cell}.csv")
     cmd = [sys.executable, os.path.join(REPO, "flow", "bench", "clk2q.py"), "--netlist", net,
            "--cell", cell, "--corner", CORNER, "--source", "kit", "--out", out,
-           "--work", os.path.join(BUILD, "bench_check", a.tag, "work", cell)]
-    if a.plant_clock_shift:
-        cmd += ["--plant-clock-shift", str(a.plant_clock_shift)]
+           "--work", os.path.join(BUILD, "bench_check", a.tag, "work", cell),
+           "--plant-clock-shift", str(a.plant_clock_shift)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode == MACHINE_FAULT_EXIT:  # a hang guard stopped the bench: not a result
         print(p.stdout.strip().splitlines()[-1], flush=True)

@@ -509,7 +509,8 @@ expected way.
 - **Generator (`gen_*`).** The Euler bound (planted fault: diffusion sharing switched off), the bad-input
   cases, and the cut-node faults.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
-  kit's extracted flops. The report is `build/reports/clk2q_<corner>.md`.
+  kit's extracted flops (the results `make clk2q` wrote at the typical corner; only the planted fault, a
+  clock edge moved by 0.15 ns, runs the bench again). The report is `build/reports/clk2q_<corner>.md`.
 - **CSL and CBL (issue 5).** csl_inv_1 goes through every check above (DRC, LVS, LEF, XOR, `func_spice`
   on the extraction at tt and ss judged against the stated swing, `swing_accept`, `vbp_row`); the
   layout-pending cells through `func_schematics` and `swing_accept` (as drivers).

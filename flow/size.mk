@@ -36,15 +36,18 @@ endef
 $(foreach f,$(CS_FLOPS),$(eval $(call CS_FLOP,$(f))))
 
 # CS flops' operating points on the extracted netlist (Vx of every gate per held state, static
-# current), for their datasheets; the ctest size_vx_<flop> checks the same run against the bands.
+# current), for their datasheets; the ctest size_vx_<flop> checks the same run against the bands
+# (its measured values, recorded with each corner's deck in cs_flop_cs_<flop>.vx.json).
 CS_FLOP_REPORTS := $(CS_FLOPS:%=$(BUILD)/reports/cs_flop_cs_%.md)
-all: $(CS_FLOP_REPORTS)
+all: $(CS_FLOP_REPORTS) $(CS_FLOPS:%=$(BUILD)/reports/cs_flop_cs_%.vx.json)
 define CS_FLOP_REPORT
-$(BUILD)/reports/cs_flop_cs_$(1).md: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
-    $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md flow/cs/flop_vx.py spec/corners.txt
+$(BUILD)/reports/cs_flop_cs_$(1).md $(BUILD)/reports/cs_flop_cs_$(1).vx.json &: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice \
+    $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md \
+    flow/cs/flop_vx.py spec/corners.txt
 	@mkdir -p $$(@D)
 	$(COST) report/cs_flop_$(1) -- python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
-	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $$@ >$$@.log 2>&1 \
-	  || { cat $$@.log; exit 1; }
+	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $(BUILD)/reports/cs_flop_cs_$(1).md \
+	  --record $(BUILD)/reports/cs_flop_cs_$(1).vx.json >$(BUILD)/reports/cs_flop_cs_$(1).md.log 2>&1 \
+	  || { cat $(BUILD)/reports/cs_flop_cs_$(1).md.log; exit 1; }
 endef
 $(foreach f,$(CS_FLOPS),$(eval $(call CS_FLOP_REPORT,$(f))))

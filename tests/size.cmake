@@ -24,8 +24,11 @@ sh_check(vbp_row_planted tests/checks/expect_fail.sh -p "FAIL: the VBP track is 
 # CS flops (extracted, biased from an extracted biasmirror_1): the Vx of every gate of the flop
 # through held states (reset, set, capture 0/1 with the clock high and low) at tt and ss, inside
 # the CS inverter's or NAND2's band and not above |VT1|+VT2. Planted: one gate's M3/M4 4x longer.
+# The values are those make measured for the datasheet (build/reports/cs_flop_<cell>.vx.json), used
+# only if recorded from the deck this check builds; the planted fault simulates its damaged copy.
 foreach(cell cs_dfrtp_1 cs_dfstp_1 cs_dfbbp_1)
   sh_check(size_vx_${cell} python3 flow/cs/flop_vx.py ${X}__${cell}.pex.spice
-    ${X}__biasmirror_1.pex.spice build/reports/size_cs_inv_1.md build/reports/size_cs_nand2_1.md)
+    ${X}__biasmirror_1.pex.spice build/reports/size_cs_inv_1.md build/reports/size_cs_nand2_1.md
+    --from-record build/reports/cs_flop_${cell}.vx.json)
 endforeach()
 sh_check(size_vx_planted_cs_dfbbp_1 bash tests/checks/size_vx_flop_planted.sh cs_dfbbp_1)

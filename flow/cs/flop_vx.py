@@ -9,11 +9,17 @@ gate is an inverter or a NAND2 by the number of other pfets on X (its pull-ups).
 biased from an extracted biasmirror_1, is taken through held states (reset, set, capture 1
 and 0 with the clock low and high, each held 20 ns) and every X and N is read at the end of
 each hold: the state of each gate (N above half of Vx: output high) picks the band.
-usage: flop_vx.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md [--report OUT.md] [--typical]
+usage: flop_vx.py FLOP.pex.spice MIRROR.pex.spice REPORT_INV.md REPORT_NAND2.md [--report OUT.md]
+                  [--record OUT.json | --from-record IN.json] [--typical]
 Check (no --report): exit 1 if a gate's Vx is off its band. With --report it writes the measured
 operating points (Vx per state, static current, per corner) for the cell's datasheet and exits 0
 whatever the Vx (the check is the ctest size_vx_<cell>); exit 2 on bad input either way.
+--record: also write the measured values with a hash of the deck of each corner (make, beside the
+datasheet's report); --from-record: judge those values instead of simulating again, refused
+unless every corner's deck is the one recorded (the check: make has run this very simulation).
 --typical: the typical corner only (a planted fault in one gate shows at every corner)."""
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -105,20 +111,56 @@ def write_report(path, fname, ngates, nstates, points, iref):
     os.replace(tmp, path)
 
 
+def option(args, name):
+    """The value of `name FILE` in args (removed from them), or None."""
+    if name not in args:
+        return None
+    i = args.index(name)
+    if i + 1 >= len(args):
+        die(f"{name} needs a file")
+    value = args[i + 1]
+    del args[i:i + 2]
+    return value
+
+
+def deck_sha(deck):
+    return hashlib.sha256(deck.encode()).hexdigest()
+
+
+def recorded_values(path, decks):
+    """Per corner the values `--record` wrote to path, from exactly these decks."""
+    try:
+        with open(path) as f:
+            rec = json.load(f)
+    except (OSError, ValueError) as e:
+        die(f"{path}: cannot read the record ({e}; run make)")
+    out = {}
+    for cname, deck in decks.items():
+        r = rec.get(cname)
+        if r is None or r.get("deck_sha256") != deck_sha(deck):
+            die(f"{path}: no record of this deck at {cname} (the netlists or the bench changed since: run make)")
+        out[cname] = r["values"]
+    return out
+
+
+def simulate(deck, cname, tmp):
+    sp = os.path.join(tmp, f"{cname}.sp")
+    open(sp, "w").write(deck)
+    p = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=tmp)
+    return dict((k.lower(), float(v)) for k, v in re.findall(r"^(p\d+_\d+|istat\d+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
+
+
 def main():
     args = sys.argv[1:]
-    report = None
-    if "--report" in args:
-        i = args.index("--report")
-        if i + 1 >= len(args):
-            die("--report needs a file")
-        report = args[i + 1]
-        del args[i:i + 2]
+    report = option(args, "--report")
+    record = option(args, "--record")
+    from_record = option(args, "--from-record")
     typical_only = "--typical" in args
     if typical_only:
         args.remove("--typical")
     if len(args) != 4:
-        die("usage: flop_vx.py FLOP MIRROR REPORT_INV REPORT_NAND2 [--report OUT.md] [--typical]")
+        die("usage: flop_vx.py FLOP MIRROR REPORT_INV REPORT_NAND2 [--report OUT.md] [--record OUT.json] "
+            "[--from-record IN.json] [--typical]")
     flop, mir, rinv, rnand = args
     points = []
     ft, mt = read(flop), read(mir)
@@ -146,47 +188,51 @@ def main():
         corners = [spec.load().typical()] if typical_only else spec.load().corners_for("vx")
     except spec.SpecError as e:
         die(str(e))
+    decks = {}
+    for pvt in corners:
+        cname, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
+        d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp:g}", mt, ft,
+             f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
+             "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
+                                "VPWR": "vdd"}[p] for p in mports) + f" {mname}"]
+        # The flop has its own supply source, so its static current is read apart from the mirror's.
+        d.append(f"Vddf vddf 0 {vdd}")
+        conn = {"VGND": "0", "VNB": "0", "VPB": "vddf", "VPWR": "vddf", "VBP": "vbp"}
+        for p in fports:
+            if p in ("CLK", "D", "RESET_B", "SET_B"):
+                pts = []
+                for k, (_, lv) in enumerate(seq):
+                    v = lv[p] * vdd
+                    pts += [f"{k * HOLD + (0.1e-9 if k else 0):.4g} {v}", f"{(k + 1) * HOLD:.4g} {v}"]
+                d.append(f"V{p} in_{p} 0 PWL({' '.join(pts)})")
+                conn[p] = f"in_{p}"
+            elif p not in conn:
+                conn[p] = f"out_{p}"
+                d.append(f"C{p} out_{p} 0 5f")
+        d.append("Xf " + " ".join(conn[p] for p in fports) + f" {fname}")
+        probes = [f"v(xf.{x})" for x, _, _ in gs] + [f"v(xf.{n})" if n not in fports else f"v({conn[n]})"
+                                                    for _, n, _ in gs]
+        meas = [f"meas tran istat{k} find i(Vddf) at={(k + 1) * HOLD - 0.1e-9:.4g}" for k in range(len(seq))]
+        for k in range(len(seq)):
+            for j, pr in enumerate(probes):
+                meas.append(f"meas tran p{k}_{j} find {pr} at={(k + 1) * HOLD - 0.1e-9:.4g}")
+        d += [".control", f"tran 20p {len(seq) * HOLD:.4g} 0 200p", *meas, ".endc", ".end"]
+        decks[cname] = "\n".join(d) + "\n"
+    # The check (ctest size_vx_<cell>) judges the very run make recorded for the datasheet.
+    measured = recorded_values(from_record, decks) if from_record else {}
     fails = 0
     with tempfile.TemporaryDirectory() as tmp:
         one_thread(tmp)
-        for pvt in corners:
-            cname, sec, temp, vdd = pvt.name, pvt.section, pvt.temp, pvt.vdd
-            d = [f"* flop_vx {fname} {cname}", f'.lib "{lib}" {sec}', f".temp {temp:g}", mt, ft,
-                 f"Vdd vdd 0 {vdd}", f"Iref vdd iref {iref:g}",
-                 "Xbm " + " ".join({"IREF": "iref", "VBP": "vbp", "VGND": "0", "VNB": "0", "VPB": "vdd",
-                                    "VPWR": "vdd"}[p] for p in mports) + f" {mname}"]
-            # The flop has its own supply source, so its static current is read apart from the mirror's.
-            d.append(f"Vddf vddf 0 {vdd}")
-            conn = {"VGND": "0", "VNB": "0", "VPB": "vddf", "VPWR": "vddf", "VBP": "vbp"}
-            for p in fports:
-                if p in ("CLK", "D", "RESET_B", "SET_B"):
-                    pts = []
-                    for k, (_, lv) in enumerate(seq):
-                        v = lv[p] * vdd
-                        pts += [f"{k * HOLD + (0.1e-9 if k else 0):.4g} {v}", f"{(k + 1) * HOLD:.4g} {v}"]
-                    d.append(f"V{p} in_{p} 0 PWL({' '.join(pts)})")
-                    conn[p] = f"in_{p}"
-                elif p not in conn:
-                    conn[p] = f"out_{p}"
-                    d.append(f"C{p} out_{p} 0 5f")
-            d.append("Xf " + " ".join(conn[p] for p in fports) + f" {fname}")
-            probes = [f"v(xf.{x})" for x, _, _ in gs] + [f"v(xf.{n})" if n not in fports else f"v({conn[n]})"
-                                                        for _, n, _ in gs]
-            meas = [f"meas tran istat{k} find i(Vddf) at={(k + 1) * HOLD - 0.1e-9:.4g}" for k in range(len(seq))]
-            for k in range(len(seq)):
-                for j, pr in enumerate(probes):
-                    meas.append(f"meas tran p{k}_{j} find {pr} at={(k + 1) * HOLD - 0.1e-9:.4g}")
-            d += [".control", f"tran 20p {len(seq) * HOLD:.4g} 0 200p", *meas, ".endc", ".end"]
-            sp = os.path.join(tmp, f"{cname}.sp")
-            open(sp, "w").write("\n".join(d) + "\n")
-            p = subprocess.run(["ngspice", "-b", sp], capture_output=True, text=True, cwd=tmp)
-            vals = dict((k.lower(), float(v)) for k, v in re.findall(r"^(p\d+_\d+|istat\d+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
+        for cname, deck in decks.items():
+            vals = measured[cname] if from_record else simulate(deck, cname, tmp)
+            measured[cname] = vals
+            where = f"the record {from_record}" if from_record else f"the deck: {tmp}/{cname}.sp"
             ng = len(gs)
             for k, (label, _) in enumerate(seq):
                 for j, (x, n, kind) in enumerate(gs):
                     vx, vn = vals.get(f"p{k}_{j}"), vals.get(f"p{k}_{j + ng}")
                     if vx is None or vn is None:
-                        die(f"{flop}: ngspice gave no value at {cname} (see the deck: {sp})")
+                        die(f"{flop}: ngspice gave no value at {cname} (see {where})")
                     state = "high" if vn > 0.5 * vx else "low"
                     b, t = band[kind]
                     lo, hi = b[(state, cname)]
@@ -200,12 +246,17 @@ def main():
                         if (vals[f"p{k}_{j + ng}"] > 0.5 * vals[f"p{k}_{j}"]) == (st == "high")] for st in ("low", "high")}
             ist = [-vals[f"istat{k}"] for k in range(len(seq)) if f"istat{k}" in vals]
             if len(ist) != len(seq):
-                die(f"{flop}: ngspice gave no supply current at {cname} (see the deck: {sp})")
+                die(f"{flop}: ngspice gave no supply current at {cname} (see {where})")
             points.append((cname, min(vxs["low"]), max(vxs["low"]), min(vxs["high"]), max(vxs["high"]),
                            min(ist) * 1e6, max(ist) * 1e6))
             print(f"{fname} {cname}: {ng} gates x {len(seq)} held states checked; Vx out low "
                   f"{min(vxs['low']):.3f}..{max(vxs['low']):.3f} V, out high {min(vxs['high']):.3f}..{max(vxs['high']):.3f} V; "
                   f"static current {min(ist) * 1e6:.1f}..{max(ist) * 1e6:.1f} uA ({ng} gates x IB)")
+    if record:
+        tmp = record + ".tmp"
+        with open(tmp, "w") as f:
+            json.dump({c: {"deck_sha256": deck_sha(decks[c]), "values": measured[c]} for c in decks}, f, indent=0)
+        os.replace(tmp, record)
     if report:
         write_report(report, fname, len(gs), len(seq), points, iref)
         print(f"flop_vx: wrote {report}")

@@ -474,8 +474,10 @@ expected way.
     the extracted flop by topology (an M5 drain X, its M3 and pull-ups). It holds the flop in each state
     (reset, set, capture 0 and 1 with the clock high and low) at tt and ss, with the bias from an
     extracted biasmirror_1. Every gate's Vx must be inside the inverter's or NAND2's band for the state
-    of its output, and not above |VT1| + VT2. Planted fault (`size_vx_planted_cs_dfbbp_1`): one gate's
-    M3 and M4 made 4x longer.
+    of its output, and not above |VT1| + VT2. The values judged are those make measured for the
+    datasheet (`build/reports/cs_flop_<cell>.vx.json`), taken only if recorded from the very deck the
+    check builds. Planted fault (`size_vx_planted_cs_dfbbp_1`, simulated at the typical corner): one
+    gate's M3 and M4 made 4x longer.
   - `size_mirror`: the bias cell's DC limits (above). Planted fault: the diode tripled.
   - `swing_accept`: every combinational logic cell is driven at the weakest stated swing and must give
     valid levels. Planted fault: a stated VOH of 0.75 V.

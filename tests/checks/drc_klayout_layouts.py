@@ -6,7 +6,7 @@ it, more than three times the deck's longest reach (dnwell.2, 6.3 um): no rule s
 at once, so each layout gets the errors a run of its own would give, and the deck's start-up
 (most of a small layout's run) is paid once. An error is counted for the layout that owns the
 cell it was found in, or, in the joining top cell, for the layout under it.
-Prints per layout, in the order given: "KLAYOUT <top> <errors>" and "  <count> '<rule>'".
+Prints per layout, in the order given: "KLAYOUT <top> <errors>" and "  <count> <rule>" per rule.
 Exit 0 when no layout has an error, 1 when one has, 2 when the run itself fails.
 
 usage: drc_klayout_layouts.py DECK OUTDIR LAYOUT.gds...   (the top cell of X.gds is X)
@@ -52,8 +52,8 @@ def join(paths, out_gds):
             die(f"{path}: database unit {src.dbu} um, not {joined.dbu} um like the others")
         if src.cell(name) is None:
             die(f"{path}: no top cell {name}")
-        copy = joined.create_cell(name)  # named apart from a cell of another layout
-        copy.copy_tree(src.cell(name))
+        copy = joined.create_cell(name)
+        copy.copy_tree(src.cell(name))  # its cells copied under names of their own (inv_1$3)
         b = copy.bbox()
         t = db.Trans(0, y - b.bottom)
         top.insert(db.CellInstArray(copy.cell_index(), t))

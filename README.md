@@ -51,7 +51,12 @@ after 83 minutes and 151 CPU-minutes.
 What keeps it down:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`)
   and runs one thread (below);
-- planted faults re-run only what they damage;
+- planted faults re-run only what they damage (one cell, one layout, the typical corner; `DRC_ONLY`,
+  `LVS_ONLY`);
+- a check reads what make has already simulated (the kit flops' clk2q results, the CS flops'
+  operating points) rather than simulating it again, and no two checks compare the same file;
+- the KLayout deck runs once over all DRC layouts; the XOR compares each cell only with the kit cells
+  within one site of its width;
 - `func_schematics` runs at tt only, and only on the layout-pending cells.
 
 ## What the library promises: `spec/` and the unmet list

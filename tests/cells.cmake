@@ -1,6 +1,7 @@
 # Cell-level layout checks: DRC on placed arrays, LVS per cell, planted faults.
 sh_check(drc_arrays tests/checks/drc_arrays.sh cells build/checks/drc)
-sh_check(lvs_cells tests/checks/lvs_cells.sh cells build/checks/lvs)
+# LVS of the extractions make wrote (build/ext: the same cell_views.tcl on the same .mag).
+sh_check(lvs_cells tests/checks/lvs_cells.sh cells build/checks/lvs build/ext)
 sh_check(latchup_limit tests/checks/latchup_limit.sh)
 sh_check(planted_drc_spacing bash -c "python3 tests/checks/plant.py spacing cells build/planted/spacing && DRC_ONLY=sandwich_sky130_sh_sc_12t__inv_1 tests/checks/expect_fail.sh -p 'DRCCOUNT sandwich_sky130_sh_sc_12t__inv_1 [1-9]' -p 'li.3' -p 'KLAYOUT sandwich_sky130_sh_sc_12t__inv_1 [1-9]' -- tests/checks/drc_arrays.sh build/planted/spacing build/checks/planted_drc")
 sh_check(planted_lvs_contact bash -c "python3 tests/checks/plant.py contact cells build/planted/contact && LVS_ONLY=sky130_sh_sc_12t__inv_1 tests/checks/expect_fail.sh -p 'inv_1: FAIL' -- tests/checks/lvs_cells.sh build/planted/contact build/checks/planted_lvs")

@@ -3,11 +3,14 @@
 # schematic uniquely in netgen (no property errors). Cells without devices
 # (tap, fill), which netgen does not compare, must extract with no devices and
 # exactly the schematic's ports.
-# usage: lvs_cells.sh CELLDIR OUTDIR   (layouts from CELLDIR; schematics always from cells/)
+# usage: lvs_cells.sh CELLDIR OUTDIR [EXTDIR]   (layouts from CELLDIR; schematics always from cells/)
+#        EXTDIR: the extractions make wrote from CELLDIR with the same flow/magic/cell_views.tcl
+#        (build/ext for cells/), compared instead of extracting each cell again
 #        LVS_ONLY=REGEX lvs_cells.sh ...  planted-fault runs: only the damaged cells named by REGEX
 set -uo pipefail
-celldir=$(cd "${1:?usage: lvs_cells.sh CELLDIR OUTDIR}" && pwd) || exit 1
-out=${2:?usage: lvs_cells.sh CELLDIR OUTDIR}
+celldir=$(cd "${1:?usage: lvs_cells.sh CELLDIR OUTDIR [EXTDIR]}" && pwd) || exit 1
+out=${2:?usage: lvs_cells.sh CELLDIR OUTDIR [EXTDIR]}
+made=${3:-}
 repo=${REPO:-$(pwd)}
 setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 [ -f "$setup" ] || { echo "lvs_cells: $setup: netgen setup missing"; exit 1; }
@@ -31,11 +34,16 @@ for c in $cells; do
   mag="$celldir/$c/$c.mag"; ref="$repo/cells/$c/$c.spice"
   [ -f "$mag" ] || { echo "[$n/$total] $c: FAIL $mag missing, but spec/cells.txt says its layout is built"; fail=1; continue; }
   [ -f "$ref" ] || { echo "lvs_cells: $ref: hand schematic missing"; fail=1; continue; }
-  mkdir -p "$out/scratch/$c"
-  ( cd "$out/scratch/$c" && CELL=$c MAG=$mag OUT=$out magic -dnull -noconsole \
-      -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/cell_views.tcl" </dev/null >magic.log 2>&1 )
-  lay="$out/ext/$c.lvs.spice"
-  [ -s "$lay" ] || { echo "[$n/$total] $c: FAIL extraction wrote nothing (see $out/scratch/$c/magic.log)"; fail=1; continue; }
+  if [ -n "$made" ]; then
+    lay="$made/$c.lvs.spice"
+    [ -s "$lay" ] || { echo "[$n/$total] $c: FAIL $lay missing (run make views)"; fail=1; continue; }
+  else
+    mkdir -p "$out/scratch/$c"
+    ( cd "$out/scratch/$c" && CELL=$c MAG=$mag OUT=$out magic -dnull -noconsole \
+        -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$repo/flow/magic/cell_views.tcl" </dev/null >magic.log 2>&1 )
+    lay="$out/ext/$c.lvs.spice"
+    [ -s "$lay" ] || { echo "[$n/$total] $c: FAIL extraction wrote nothing (see $out/scratch/$c/magic.log)"; fail=1; continue; }
+  fi
   if [ "$(devices "$ref")" -eq 0 ]; then
     if [ "$(devices "$lay")" -eq 0 ] && [ "$(ports "$lay")" = "$(ports "$ref")" ]; then
       echo "[$n/$total] $c: match (no devices; ports $(ports "$ref"))"

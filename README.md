@@ -432,8 +432,9 @@ expected way.
   abutment piece and once for all the small layouts; the KLayout deck runs once, over all layouts placed
   20 um apart in one GDS (its longest reach is 6.3 um), each error counted for the layout it lies in.
   Planted fault: an li1 tab that breaks li.3 (`planted_drc_spacing`).
-- **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction with its hand schematic and
-  requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
+- **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction (the one make wrote in
+  `build/ext`, used by every later step; a planted fault's damaged copy is extracted afresh) with its
+  hand schematic and requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
   ports. Planted faults:
   - inv_1's only poly contact removed;
   - a flop inner node cut by the generator (`gen_cut_node`, which also checks the cut in simulation);

@@ -12,7 +12,8 @@ Reads the records run_stage.py wrote (DIR/<stage>.tsv: wall, user, sys, exit) an
   * a projection for the whole brief (its 27 cells, then the next release's scan flops and a 2x
     drive of each flop) from the measured per-cell costs. A cell not measured yet costs what
     its model cell cost (the rule is printed beside it); the checks grow with the library, so
-    their measured cost is scaled by the ratio of projected to measured per-cell cost.
+    their measured cost is scaled by the ratio of projected to measured per-cell cost. The two
+    totals go to ci_projection.txt beside the table, for the unmet list (figure brief_cpu_projected).
 A record's stage names its kind by its first part: gen/<cell>, views/<cell>, char/<corner>/<cell>,
 bench/<corner>/<cell>, png/<cell>, check/<name>, block/<step>, report/<name>, size/<gate>, ...
 """
@@ -21,6 +22,7 @@ import glob
 import os
 import sys
 
+from char_jobs import char_jobs
 from hang_guard import MACHINE_FAULT_EXIT
 from run_stage import Record
 
@@ -120,6 +122,7 @@ def main():
     if not recs:
         print(f"cost_report: {a.cost}: no cost records (run make)", file=sys.stderr)
         return 2
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     L = ["# CI cost", ""]
     ncpu = os.cpu_count() or 1
     L.append(f"Machine: {len(os.sched_getaffinity(0))} usable cores of {ncpu}; `make -j` runs jobs side by side. "
@@ -173,15 +176,14 @@ def main():
                  f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
     L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
 
-    corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
-    if corners:
+    jobs = char_jobs(a.cost)
+    if jobs:
         L += ["", "## Characterisation per corner", "", "| corner | cells | CPU s | wall s (sum) | slowest cell (CPU s) |",
               "|---|---|---|---|---|"]
-        for c in corners:
-            rs = [r for r in recs if r.kind == "char" and r.corner == c]
-            top = max(rs, key=lambda r: r.cpu)
-            L.append(f"| {c} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | {sum(r.wall for r in rs):.0f} | "
-                     f"{short(top.cell)} ({top.cpu:.0f}) |")
+        for c in sorted(jobs):
+            top = max(jobs[c], key=lambda n: jobs[c][n].cpu)
+            L.append(f"| {c} | {len(jobs[c])} | {sum(r.cpu for r in jobs[c].values()):.0f} | "
+                     f"{sum(r.wall for r in jobs[c].values()):.0f} | {short(top)} ({jobs[c][top].cpu:.0f}) |")
 
     # Per cell.
     cells = {}
@@ -243,13 +245,16 @@ def main():
           f"{fmt_min(tot_b)} | {tot_b / 60 / BUDGET_CORES:.1f} |",
           f"| with the next release ({len(BRIEF) + len(NEXT)} cells) | {brief_cells + next_cells:.0f} | "
           f"{checks * scale_n:.0f} | {fixed:.0f} | {fmt_min(tot_n)} | {tot_n / 60 / BUDGET_CORES:.1f} |"]
+    # The totals the unmet list compares with figure brief_cpu_projected (flow/spec/unmet.py
+    # ci_projection): `library cells cpu_s`, computed here only.
+    with open(os.path.join(os.path.dirname(os.path.abspath(a.out)), "ci_projection.txt"), "w") as f:
+        f.write(f"brief\t{len(BRIEF)}\t{tot_b:.1f}\nnext\t{len(BRIEF) + len(NEXT)}\t{tot_n:.1f}\n")
 
     L += ["", "## Every stage", "", "| stage | wall s | CPU s | exit |", "|---|---|---|---|"]
     for r in sorted(recs, key=lambda r: (r.kind, -r.cpu)):
         L.append(f"| {r.stage} | {r.wall:.1f} | {r.cpu:.1f} | {r.exit} |")
     L.append("")
     tmp = a.out + ".part"
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(tmp, "w") as f:
         f.write("\n".join(L))
     os.replace(tmp, a.out)

@@ -3,13 +3,16 @@
 meet, one line each with the reason, then `unmet: N`. Computed, never typed: a cell's view counts
 only when its file exists and every check views.txt names for it passed in this run.
 
-usage: unmet.py [--root DIR] [--ctest-xml FILE] [--cost FILE] [--out FILE] [--release]
+usage: unmet.py [--root DIR] [--ctest-xml FILE] [--cost FILE] [--projection FILE] [--out FILE] [--release]
 
 --root: where spec/, cells/ and lib/ are (default: the repository). --ctest-xml: this run's
 ctest results (JUnit, `ctest --output-junit`; default build/reports/ctest.xml); without it no
 check ran, and nothing that needs one is met. --cost: the run's totals from cost_report.py
-(default build/reports/ci_total.txt), for the CI-time figure. --release: exit 1 ("release
-refused") while the list holds a row. Exit 2 on a malformed spec or results file.
+(default build/reports/ci_total.txt), for the CI-time figure. --projection: the cost table's
+projection (default build/reports/ci_projection.txt), for figure brief_cpu_projected. The
+characterisation figure (char_cpu) and the generation figures read the records in $BUILD/cost.
+--release: exit 1 ("release refused") while the list holds a row. Exit 2 on a malformed spec or
+results file.
 """
 import argparse
 import os
@@ -22,6 +25,7 @@ import spec  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "machine"))
 from run_stage import Record  # noqa: E402
 from gen_outputs import gen_files, macro_widths  # noqa: E402
+from char_jobs import char_jobs  # noqa: E402
 
 REPO = spec.ROOT
 
@@ -109,6 +113,54 @@ def ci_time(path, limit_min):
     return how, est > limit_min
 
 
+def char_cpu(s, costdir, limit):
+    """(measured text, over the limit?) for figure char_cpu: CPU (user + sys) of every
+    characterisation job recorded (char_jobs) at the spec's char corners, summed, with the sum
+    per corner. A cell with a Liberty view and no job record at one of them, or a failed job,
+    counts as over. Records keep 0.01 s: the sums are compared at that resolution."""
+    corners = [k.name for k in s.corners_for("char")]
+    try:
+        jobs = char_jobs(costdir)
+    except ValueError as e:
+        raise spec.SpecError(str(e))
+    jobs = {k: jobs.get(k, {}) for k in corners}
+    if not any(jobs.values()):
+        return "not measured (no characterisation records: run make)", True
+    per = {k: round(sum(r.cpu for r in jobs[k].values()), 2) for k in corners}
+    total = round(sum(per.values()), 2)
+    lib = s.lib + "__"
+    text = (f"{total:.2f} CPU-s in {sum(len(j) for j in jobs.values())} jobs ("
+            + ", ".join(f"{k} {per[k]:.2f}" for k in corners) + ")")
+    failed = [f"{n[len(lib):] if n.startswith(lib) else n} at {k}" for k in corners for n, r in sorted(jobs[k].items())
+              if r.exit != 0]
+    missing = [f"{c.short} at {k}" for c in s.cells if c.has("liberty") for k in corners if c.name not in jobs[k]]
+    if failed:
+        text += f"; job failed: {', '.join(failed)}"
+    if missing:
+        text += f"; not measured: {', '.join(missing)}"
+    return text, bool(total > limit or failed or missing)
+
+
+def ci_projection(path, limit_min):
+    """(measured text, over the limit?) for figure brief_cpu_projected: the whole brief's CPU in
+    the cost table's projection (cost_report.py writes `library cells cpu_s` rows beside it)."""
+    t = read(path)
+    if not t:
+        return "not measured (no projection: run make test or make cost)", True
+    rows = {}
+    for ln in t.splitlines():
+        f = ln.split()
+        try:
+            rows[f[0]] = (int(f[1]), float(f[2]))
+        except (IndexError, ValueError):
+            raise spec.SpecError(f"{path}: expected `library cells cpu_s` rows")
+    if "brief" not in rows:
+        raise spec.SpecError(f"{path}: no `brief` row")
+    cells, cpu = rows["brief"]
+    return (f"{cpu / 60:.1f} CPU-min ({cpu:.1f} CPU-s) projected for the brief's {cells} cells",
+            cpu / 60 > limit_min)
+
+
 def gen_record(c, costdir):
     """The cost record of cell c's one `shgen cell` (gen_outputs.gen_files), or None."""
     path = gen_files(c, os.path.dirname(os.path.abspath(costdir)))[0]
@@ -165,7 +217,23 @@ def gen_cost(s, costdir, figure, limit):
     return text, bool(over or failed or missing)
 
 
-def unmet_rows(root, s, results, cost, costdir):
+def figure_row(s, figure, cost, projection, costdir):
+    """The unmet row of a measured figure (a spec.figures entry, measure:NAME), or None when met."""
+    name, op, limit, unit, how, text = figure
+    if how == "measure:ci_2core_wall":
+        got, over = ci_time(cost, float(limit))
+    elif how == "measure:char_cpu":
+        got, over = char_cpu(s, costdir, float(limit))
+    elif how == "measure:brief_cpu_projected":
+        got, over = ci_projection(projection, float(limit))
+    elif how in ("measure:gen_cpu_flop", "measure:gen_cpu_gate", "measure:gen_peak_rss", "measure:gen_width"):
+        got, over = gen_cost(s, costdir, how.split(":")[1], float(limit))
+    else:
+        got, over = f"no measurement named {how}", True
+    return f"figure {name}: {got}, limit {op} {limit} {unit} | {text}" if over else None
+
+
+def unmet_rows(root, s, results, cost, costdir, projection):
     rows = []
     ran = results or {}
 
@@ -211,16 +279,12 @@ def unmet_rows(root, s, results, cost, costdir):
         bad = checks_short([check])
         if bad:
             rows.append(f"planted fault {name}: {bad[0]} | {text}")
-    for name, op, limit, unit, how, text in s.figures:
+    for fig in s.figures:
+        name, op, limit, unit, how, text = fig
         if how.startswith("measure:"):
-            if how == "measure:ci_2core_wall":
-                got, over = ci_time(cost, float(limit))
-            elif how in ("measure:gen_cpu_flop", "measure:gen_cpu_gate", "measure:gen_peak_rss", "measure:gen_width"):
-                got, over = gen_cost(s, costdir, how.split(":")[1], float(limit))
-            else:
-                got, over = f"no measurement named {how}", True
-            if over:
-                rows.append(f"figure {name}: {got}, limit {op} {limit} {unit} | {text}")
+            row = figure_row(s, fig, cost, projection, costdir)
+            if row:
+                rows.append(row)
             continue
         bad = checks_short(how.split(","))
         if bad:
@@ -233,16 +297,18 @@ def main():
     ap.add_argument("--root", default=REPO)
     ap.add_argument("--ctest-xml")
     ap.add_argument("--cost")
+    ap.add_argument("--projection")
     ap.add_argument("--out")
     ap.add_argument("--release", action="store_true")
     a = ap.parse_args()
     build = os.environ.get("BUILD", os.path.join(REPO, "build"))
     xml = a.ctest_xml or os.path.join(build, "reports", "ctest.xml")
     cost = a.cost or os.path.join(build, "reports", "ci_total.txt")
+    projection = a.projection or os.path.join(build, "reports", "ci_projection.txt")
     try:
         s = spec.load(os.path.abspath(a.root))
         results = check_results(xml)
-        rows = unmet_rows(os.path.abspath(a.root), s, results, cost, os.path.join(build, "cost"))
+        rows = unmet_rows(os.path.abspath(a.root), s, results, cost, os.path.join(build, "cost"), projection)
     except spec.SpecError as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2

@@ -8,7 +8,8 @@ Reads the records run_stage.py wrote (DIR/<stage>.tsv: wall, user, sys, exit) an
     that ran ctest (/proc/<pid>/stat: children's user + sys time, process start), so stages
     that no record covers still count;
   * CPU and wall per kind of stage (tool build, generation, Magic views, characterisation per
-    corner, benches, block, checks, ...) and every stage on its own line;
+    corner, benches, block, checks, ...) beside its budget (spec/budgets.txt), and every stage on
+    its own line;
   * a projection for the whole brief (its 27 cells, then the next release's scan flops and a 2x
     drive of each flop) from the measured per-cell costs. A cell not measured yet costs what
     its model cell cost (the rule is printed beside it); the checks grow with the library, so
@@ -36,6 +37,8 @@ NEXT = [c.short for c in SPEC.cells if c.release == "next"]
 # CI's budget: the spec's figure ci_2core_wall (minutes) on 2 cores.
 BUDGET_MIN = next(float(f[2]) for f in SPEC.figures if f[0] == "ci_2core_wall")
 BUDGET_CORES = 2
+# Each kind of stage's CPU-s budget (spec/budgets.txt).
+KIND_BUDGET = SPEC.budgets
 # Kinds of stage whose records are per cell (the cell is the last part of the stage name).
 PER_CELL = ("gen", "views", "char", "bench", "png")
 KIND_TITLE = {
@@ -107,6 +110,14 @@ def fmt_min(s):
     return f"{s / 60:.1f}"
 
 
+def budget_cells(kind, cpu):
+    """The budget and over-budget cells of a kind's row (kind None: every kind's budget summed)."""
+    b = sum(KIND_BUDGET.values()) if kind is None else KIND_BUDGET.get(kind)
+    if b is None:
+        return "- | no budget in spec/budgets.txt"
+    return f"{b:.0f} | " + (f"**over** by {cpu - b:.1f}" if round(cpu, 2) > b else "")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cost", required=True)
@@ -152,7 +163,8 @@ def main():
     else:
         L.append(f"Recorded stages: {rec_cpu:.0f} CPU-s ({fmt_min(rec_cpu)} CPU-min).")
     L.append(f"Budget: {BUDGET_MIN} min on {BUDGET_CORES} cores, at most {BUDGET_MIN * BUDGET_CORES} CPU-min "
-             "with perfect overlap.")
+             f"with perfect overlap; the budgets of the kinds of stage (spec/budgets.txt) sum to "
+             f"{sum(KIND_BUDGET.values()):.0f} CPU-s ({fmt_min(sum(KIND_BUDGET.values()))} CPU-min).")
     faults = [r for r in recs if r.exit == MACHINE_FAULT_EXIT]
     failed = [r for r in recs if r.exit not in (0, MACHINE_FAULT_EXIT)]
     if faults:
@@ -166,15 +178,23 @@ def main():
     for r in recs:
         kinds.setdefault(r.kind, []).append(r)
     L += ["", "## By kind of stage", "",
-          "| kind | stages | CPU s | wall s (sum) | longest stage (wall s) | peak RSS of one process (MB) |",
-          "|---|---|---|---|---|---|"]
+          "Budgets: each kind's CPU-s in spec/budgets.txt, sized for every cell of the brief; **over** where "
+          "this run's CPU exceeds one.", "",
+          "| kind | stages | CPU s | budget CPU s | over budget | wall s (sum) | longest stage (wall s) | "
+          "peak RSS of one process (MB) |",
+          "|---|---|---|---|---|---|---|---|"]
     for k in sorted(kinds, key=lambda k: -sum(r.cpu for r in kinds[k])):
         rs = kinds[k]
         top = max(rs, key=lambda r: r.wall)
         big = max(rs, key=lambda r: r.rss)
-        L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
+        cpu = sum(r.cpu for r in rs)
+        L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {cpu:.0f} | {budget_cells(k, cpu)} | "
                  f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
-    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
+    for k in KIND_BUDGET:
+        if k not in kinds:
+            L.append(f"| {KIND_TITLE.get(k, k)} | 0 | 0 | {budget_cells(k, 0.0)} | 0 | | |")
+    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {budget_cells(None, rec_cpu)} | "
+             f"{sum(r.wall for r in recs):.0f} | | |")
 
     jobs = char_jobs(a.cost)
     if jobs:

@@ -105,6 +105,21 @@ class Spec:
         self.faults = [(r[0], r[1], t) for _, r, t in rows(os.path.join(d, "faults.txt"), 2, text=True)]
         self.figures = [(r[0], r[1], r[2], r[3], r[4], t) for _, r, t in rows(os.path.join(d, "figures.txt"), 5, text=True)]
         self.block = {r[0]: (r[1], r[2]) for _, r, _ in rows(os.path.join(d, "block.txt"), 3, text=True)}
+        p = os.path.join(d, "budgets.txt")
+        self.budgets = {}  # kind of stage (the cost table's) -> CPU-s
+        cpu_figures = {f[0]: f[2] for f in self.figures if f[3] == "CPU-s"}
+        for i, r, _ in rows(p, 2, text=True):
+            if r[0] in self.budgets:
+                raise SpecError(f"{p}:{i}: a second row for {r[0]}")
+            v = r[1]
+            if v.startswith("figure:"):
+                if v[len("figure:"):] not in cpu_figures:
+                    raise SpecError(f"{p}:{i}: {v}: figures.txt has no figure of that name in CPU-s")
+                v = cpu_figures[v[len("figure:"):]]
+            try:
+                self.budgets[r[0]] = float(v)
+            except ValueError:
+                raise SpecError(f"{p}:{i}: the budget must be a number of CPU-s or figure:NAME")
         p = os.path.join(d, "widths.txt")
         self.widths = {}  # cell (short name) -> the most sites its layout may take
         for i, r, _ in rows(p, 2, text=True):

@@ -16,7 +16,8 @@ root=$out/root; mkdir -p "$root/spec" "$root/cells" || exit 2
 cp "$repo"/spec/*.txt "$root/spec/" && cp -r "$repo/lib" "$root/lib" && cp -r "$repo/cells/${lib}__fill_1" "$root/cells/" || exit 2
 grep -E '^(#|fill_1 )' "$repo/spec/cells.txt" >"$root/spec/cells.txt"
 grep -E '^(#|fill_1 )' "$repo/spec/widths.txt" >"$root/spec/widths.txt"
-for f in usecases faults figures swings; do grep '^#' "$repo/spec/$f.txt" >"$root/spec/$f.txt"; done
+# (budgets.txt is no row of the list, and its char budget names a figure: emptied with figures.txt)
+for f in usecases faults figures swings budgets; do grep '^#' "$repo/spec/$f.txt" >"$root/spec/$f.txt"; done
 checks=$(awk '!/^#/ && NF {print $2}' "$root/spec/views.txt" | tr ',' '\n' | sort -u)
 junit() {  # junit FAILED_CHECK: every check passed but FAILED_CHECK
   echo '<?xml version="1.0" encoding="UTF-8"?><testsuite name="planted">'

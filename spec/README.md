@@ -22,3 +22,4 @@ CMake through `flow/spec/spec.py`); the C++ tool also takes `SH_SPEC_DIR`, the s
 | `figures.txt` | a figure with its limit: the checks that hold it, or where it is measured |
 | `swings.txt` | a reduced-swing cell's stated output levels on one pin at one corner (`cell corner pin vol_max voh_min`, V); a cell with rows is a reduced-swing cell |
 | `block.txt` | the routed block's constraints: SDC values and timing derates |
+| `budgets.txt` | the CPU budget of a kind of stage in the cost table (`kind cpu_s | why`): CPU-s, or `figure:NAME`, the limit of a CPU-s figure; together at most the CI budget (`ci_2core_wall` on 2 cores, shown by `unmet_ci_budget`) |

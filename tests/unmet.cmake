@@ -8,3 +8,9 @@ sh_check(unmet_release bash ${C}/unmet_release.sh)
 # one step past any of them (laid-out or pending) is a row naming it, as is a cell not measured or
 # whose generation failed.
 sh_check(unmet_gen_limits python3 ${C}/unmet_gen_limits.py)
+# The CI-cost figures (issue 15) on made-up totals and records: ci_2core_wall (measured on 2 cores,
+# or CPU / 2 on more), char_cpu (every characterisation job, summed) and brief_cpu_projected (the
+# cost table's projection) each at its limit hold and one step past it is a row naming it, as is a
+# figure not measured, a missing or failed job; the budgets of spec/budgets.txt fit the CI budget,
+# and the cost table marks a kind just over its budget.
+sh_check(unmet_ci_budget python3 ${C}/unmet_ci_budget.py)

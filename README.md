@@ -37,6 +37,15 @@ after 83 minutes and 151 CPU-minutes.
   characterisation per cell and corner with a sum per corner, each bench, the block steps, the reports,
   each check), the whole run's wall and CPU from the kernel, and a projection for the whole brief from
   the measured per-cell costs. `make cost` rewrites it from the records so far (`build/cost/`).
+- **The budget (issue 15).** CI on 2 cores within 45 minutes (`spec/figures.txt` `ci_2core_wall`):
+  90 CPU-minutes with perfect overlap. Each kind of stage has a CPU budget (`spec/budgets.txt`, sized
+  for every cell of the brief): the checks 1300 CPU-s, characterisation 600 (the figure `char_cpu`:
+  every characterised cell at the three corners in 10 CPU-minutes), layout generation 600, the
+  pending cells' generation and the clk2q benches 250 each, the tool build, sizing and the block 150
+  each, the rest 10–100; 3770 CPU-s (62.8 CPU-min) in all, the rest of the 90 left for imperfect
+  overlap on 2 cores and time no record covers. The cost table's "By kind of stage" gives each
+  kind's budget beside its CPU and marks it **over** where the CPU exceeds it. The projection for the
+  whole brief may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
 - **Where the 41 CPU-minutes go** (that 2-core run): the 87 checks 793 CPU-s (drc_arrays 221 s of
   wall time the longest), characterisation 746 (239 / 246 / 260 at tt / ss / ff; dfbbp_1 79–98 per
   corner), layout generation 231 (the static flops 34–37 each, the CS flops 37–40), the nine
@@ -73,15 +82,23 @@ the C++ tool reads the corners and swings with `tool/src/spec/`.
   each pending view with why, and each view the spec says is built whose file is missing or one of whose
   checks (`spec/views.txt`) did not pass in this run (read from ctest's JUnit results,
   `build/reports/ctest.xml`); every use case, planted fault and figure whose checks did not all pass
-  (a check that does not exist yet is a row: "not built"); the CI time on 2 cores against its 60
-  minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); and cell folders
-  the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
+  (a check that does not exist yet is a row: "not built"); the CI time on 2 cores against its 45
+  minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); the
+  characterisation's CPU, every `shchar --only-corner` job summed, against its 600 CPU-s (with the
+  sum per corner; a cell with a Liberty view not measured at a corner, or a failed job, is a row);
+  the cost table's projection for the whole brief against its 80 CPU-minutes (`cost_report.py`
+  writes it to `build/reports/ci_projection.txt` beside the table; the list only reads it); and cell
+  folders the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
   (`unmet_release` shows it refuses, allows a planted spec whose every row is met, and refuses again
   when one check of that spec fails). The generation limits (CPU, memory, width: below, "Generation
   cost") are measured on every cell of the brief; `unmet_gen_limits` shows on made-up records that
   every cell at its limit holds them and one cell one step past any of them (0.1 CPU-s, 1 MB, 1 site;
   a laid-out and a pending cell) is a row naming it, as is a cell not measured or whose generation
-  failed.
+  failed. `unmet_ci_budget` does the same for the CI-cost figures: the 2-core time (measured on 2
+  cores, and on more from the CPU time or the wall time), the characterisation CPU (0.1 CPU-s past
+  at each corner, and on the job of a cell without Liberty; a job missing or failed) and the
+  projection (0.1 min past); it also shows the budgets fit the CI budget and the cost table marks a
+  kind 0.1 CPU-s over its budget.
 
 ## No result depends on seconds
 
@@ -581,7 +598,8 @@ with both setup and hold at their limits should add that x.
 **Cost.** `make` runs one job per cell and corner (`shchar --only-corner C CELL`, one ngspice thread),
 flops first, side by side with every other job; the Liberty rule then finds every result cached and
 only writes the three files. The cost table (`build/reports/ci_cost.md`) gives each job's CPU time and
-the sum per corner. About half of each flop job is the constraint bisection.
+the sum per corner. All jobs together may take at most 600 CPU-s (`spec/figures.txt` `char_cpu`,
+issue 15; 746 at 23f7820): the unmet list holds a row while they take more. About half of each flop job is the constraint bisection.
 
 **Checks.**
 - `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.

@@ -8,11 +8,13 @@ Reads the records run_stage.py wrote (DIR/<stage>.tsv: wall, user, sys, exit) an
     that ran ctest (/proc/<pid>/stat: children's user + sys time, process start), so stages
     that no record covers still count;
   * CPU and wall per kind of stage (tool build, generation, Magic views, characterisation per
-    corner, benches, block, checks, ...) and every stage on its own line;
+    corner, benches, block, checks, ...) beside its budget (spec/budgets.txt), and every stage on
+    its own line;
   * a projection for the whole brief (its 27 cells, then the next release's scan flops and a 2x
     drive of each flop) from the measured per-cell costs. A cell not measured yet costs what
     its model cell cost (the rule is printed beside it); the checks grow with the library, so
-    their measured cost is scaled by the ratio of projected to measured per-cell cost.
+    their measured cost is scaled by the ratio of projected to measured per-cell cost. The two
+    totals go to ci_projection.txt beside the table, for the unmet list (figure brief_cpu_projected).
 A record's stage names its kind by its first part: gen/<cell>, views/<cell>, char/<corner>/<cell>,
 bench/<corner>/<cell>, png/<cell>, check/<name>, block/<step>, report/<name>, size/<gate>, ...
 """
@@ -21,6 +23,7 @@ import glob
 import os
 import sys
 
+from char_jobs import char_jobs
 from hang_guard import MACHINE_FAULT_EXIT
 from run_stage import Record
 
@@ -34,6 +37,8 @@ NEXT = [c.short for c in SPEC.cells if c.release == "next"]
 # CI's budget: the spec's figure ci_2core_wall (minutes) on 2 cores.
 BUDGET_MIN = next(float(f[2]) for f in SPEC.figures if f[0] == "ci_2core_wall")
 BUDGET_CORES = 2
+# Each kind of stage's CPU-s budget (spec/budgets.txt).
+KIND_BUDGET = SPEC.budgets
 # Kinds of stage whose records are per cell (the cell is the last part of the stage name).
 PER_CELL = ("gen", "views", "char", "bench", "png")
 KIND_TITLE = {
@@ -105,6 +110,14 @@ def fmt_min(s):
     return f"{s / 60:.1f}"
 
 
+def budget_cells(kind, cpu):
+    """The budget and over-budget cells of a kind's row (kind None: every kind's budget summed)."""
+    b = sum(KIND_BUDGET.values()) if kind is None else KIND_BUDGET.get(kind)
+    if b is None:
+        return "- | no budget in spec/budgets.txt"
+    return f"{b:.0f} | " + (f"**over** by {cpu - b:.1f}" if round(cpu, 2) > b else "")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cost", required=True)
@@ -120,6 +133,7 @@ def main():
     if not recs:
         print(f"cost_report: {a.cost}: no cost records (run make)", file=sys.stderr)
         return 2
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     L = ["# CI cost", ""]
     ncpu = os.cpu_count() or 1
     L.append(f"Machine: {len(os.sched_getaffinity(0))} usable cores of {ncpu}; `make -j` runs jobs side by side. "
@@ -149,7 +163,8 @@ def main():
     else:
         L.append(f"Recorded stages: {rec_cpu:.0f} CPU-s ({fmt_min(rec_cpu)} CPU-min).")
     L.append(f"Budget: {BUDGET_MIN} min on {BUDGET_CORES} cores, at most {BUDGET_MIN * BUDGET_CORES} CPU-min "
-             "with perfect overlap.")
+             f"with perfect overlap; the budgets of the kinds of stage (spec/budgets.txt) sum to "
+             f"{sum(KIND_BUDGET.values()):.0f} CPU-s ({fmt_min(sum(KIND_BUDGET.values()))} CPU-min).")
     faults = [r for r in recs if r.exit == MACHINE_FAULT_EXIT]
     failed = [r for r in recs if r.exit not in (0, MACHINE_FAULT_EXIT)]
     if faults:
@@ -163,25 +178,32 @@ def main():
     for r in recs:
         kinds.setdefault(r.kind, []).append(r)
     L += ["", "## By kind of stage", "",
-          "| kind | stages | CPU s | wall s (sum) | longest stage (wall s) | peak RSS of one process (MB) |",
-          "|---|---|---|---|---|---|"]
+          "Budgets: each kind's CPU-s in spec/budgets.txt, sized for every cell of the brief; **over** where "
+          "this run's CPU exceeds one.", "",
+          "| kind | stages | CPU s | budget CPU s | over budget | wall s (sum) | longest stage (wall s) | "
+          "peak RSS of one process (MB) |",
+          "|---|---|---|---|---|---|---|---|"]
     for k in sorted(kinds, key=lambda k: -sum(r.cpu for r in kinds[k])):
         rs = kinds[k]
         top = max(rs, key=lambda r: r.wall)
         big = max(rs, key=lambda r: r.rss)
-        L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | "
+        cpu = sum(r.cpu for r in rs)
+        L.append(f"| {KIND_TITLE.get(k, k)} | {len(rs)} | {cpu:.0f} | {budget_cells(k, cpu)} | "
                  f"{sum(r.wall for r in rs):.0f} | {top.stage} ({top.wall:.0f}) | {big.rss:.0f} ({big.stage}) |")
-    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {sum(r.wall for r in recs):.0f} | | |")
+    for k in KIND_BUDGET:
+        if k not in kinds:
+            L.append(f"| {KIND_TITLE.get(k, k)} | 0 | 0 | {budget_cells(k, 0.0)} | 0 | | |")
+    L.append(f"| **all recorded** | {len(recs)} | {rec_cpu:.0f} | {budget_cells(None, rec_cpu)} | "
+             f"{sum(r.wall for r in recs):.0f} | | |")
 
-    corners = sorted({r.corner for r in recs if r.kind == "char" and r.corner})
-    if corners:
+    jobs = char_jobs(a.cost)
+    if jobs:
         L += ["", "## Characterisation per corner", "", "| corner | cells | CPU s | wall s (sum) | slowest cell (CPU s) |",
               "|---|---|---|---|---|"]
-        for c in corners:
-            rs = [r for r in recs if r.kind == "char" and r.corner == c]
-            top = max(rs, key=lambda r: r.cpu)
-            L.append(f"| {c} | {len(rs)} | {sum(r.cpu for r in rs):.0f} | {sum(r.wall for r in rs):.0f} | "
-                     f"{short(top.cell)} ({top.cpu:.0f}) |")
+        for c in sorted(jobs):
+            top = max(jobs[c], key=lambda n: jobs[c][n].cpu)
+            L.append(f"| {c} | {len(jobs[c])} | {sum(r.cpu for r in jobs[c].values()):.0f} | "
+                     f"{sum(r.wall for r in jobs[c].values()):.0f} | {short(top)} ({jobs[c][top].cpu:.0f}) |")
 
     # Per cell.
     cells = {}
@@ -243,13 +265,16 @@ def main():
           f"{fmt_min(tot_b)} | {tot_b / 60 / BUDGET_CORES:.1f} |",
           f"| with the next release ({len(BRIEF) + len(NEXT)} cells) | {brief_cells + next_cells:.0f} | "
           f"{checks * scale_n:.0f} | {fixed:.0f} | {fmt_min(tot_n)} | {tot_n / 60 / BUDGET_CORES:.1f} |"]
+    # The totals the unmet list compares with figure brief_cpu_projected (flow/spec/unmet.py
+    # ci_projection): `library cells cpu_s`, computed here only.
+    with open(os.path.join(os.path.dirname(os.path.abspath(a.out)), "ci_projection.txt"), "w") as f:
+        f.write(f"brief\t{len(BRIEF)}\t{tot_b:.1f}\nnext\t{len(BRIEF) + len(NEXT)}\t{tot_n:.1f}\n")
 
     L += ["", "## Every stage", "", "| stage | wall s | CPU s | exit |", "|---|---|---|---|"]
     for r in sorted(recs, key=lambda r: (r.kind, -r.cpu)):
         L.append(f"| {r.stage} | {r.wall:.1f} | {r.cpu:.1f} | {r.exit} |")
     L.append("")
     tmp = a.out + ".part"
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(tmp, "w") as f:
         f.write("\n".join(L))
     os.replace(tmp, a.out)

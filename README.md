@@ -37,6 +37,15 @@ after 83 minutes and 151 CPU-minutes.
   characterisation per cell and corner with a sum per corner, each bench, the block steps, the reports,
   each check), the whole run's wall and CPU from the kernel, and a projection for the whole brief from
   the measured per-cell costs. `make cost` rewrites it from the records so far (`build/cost/`).
+- **The budget (issue 15).** CI on 2 cores within 45 minutes (`spec/figures.txt` `ci_2core_wall`):
+  90 CPU-minutes with perfect overlap. Each kind of stage has a CPU budget (`spec/budgets.txt`, sized
+  for every cell of the brief): the checks 1300 CPU-s, characterisation 600 (the figure `char_cpu`:
+  every characterised cell at the three corners in 10 CPU-minutes), layout generation 600, the
+  pending cells' generation and the clk2q benches 250 each, the tool build, sizing and the block 150
+  each, the rest 10–100; 3770 CPU-s (62.8 CPU-min) in all, the rest of the 90 left for imperfect
+  overlap on 2 cores and time no record covers. The cost table's "By kind of stage" gives each
+  kind's budget beside its CPU and marks it **over** where the CPU exceeds it. The projection for the
+  whole brief may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
 - **Where the 41 CPU-minutes go** (that 2-core run): the 87 checks 793 CPU-s (drc_arrays 221 s of
   wall time the longest), characterisation 746 (239 / 246 / 260 at tt / ss / ff; dfbbp_1 79–98 per
   corner), layout generation 231 (the static flops 34–37 each, the CS flops 37–40), the nine
@@ -51,7 +60,12 @@ after 83 minutes and 151 CPU-minutes.
 What keeps it down:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`)
   and runs one thread (below);
-- planted faults re-run only what they damage;
+- planted faults re-run only what they damage (one cell, one layout, the typical corner; `DRC_ONLY`,
+  `LVS_ONLY`);
+- a check reads what make has already simulated (the kit flops' clk2q results, the CS flops'
+  operating points) rather than simulating it again, and no two checks compare the same file;
+- the KLayout deck runs once over all DRC layouts; the XOR compares each cell only with the kit cells
+  within one site of its width;
 - `func_schematics` runs at tt only, and only on the layout-pending cells.
 
 ## What the library promises: `spec/` and the unmet list
@@ -73,15 +87,23 @@ the C++ tool reads the corners and swings with `tool/src/spec/`.
   each pending view with why, and each view the spec says is built whose file is missing or one of whose
   checks (`spec/views.txt`) did not pass in this run (read from ctest's JUnit results,
   `build/reports/ctest.xml`); every use case, planted fault and figure whose checks did not all pass
-  (a check that does not exist yet is a row: "not built"); the CI time on 2 cores against its 60
-  minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); and cell folders
-  the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
+  (a check that does not exist yet is a row: "not built"); the CI time on 2 cores against its 45
+  minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); the
+  characterisation's CPU, every `shchar --only-corner` job summed, against its 600 CPU-s (with the
+  sum per corner; a cell with a Liberty view not measured at a corner, or a failed job, is a row);
+  the cost table's projection for the whole brief against its 80 CPU-minutes (`cost_report.py`
+  writes it to `build/reports/ci_projection.txt` beside the table; the list only reads it); and cell
+  folders the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
   (`unmet_release` shows it refuses, allows a planted spec whose every row is met, and refuses again
   when one check of that spec fails). The generation limits (CPU, memory, width: below, "Generation
   cost") are measured on every cell of the brief; `unmet_gen_limits` shows on made-up records that
   every cell at its limit holds them and one cell one step past any of them (0.1 CPU-s, 1 MB, 1 site;
   a laid-out and a pending cell) is a row naming it, as is a cell not measured or whose generation
-  failed.
+  failed. `unmet_ci_budget` does the same for the CI-cost figures: the 2-core time (measured on 2
+  cores, and on more from the CPU time or the wall time), the characterisation CPU (0.1 CPU-s past
+  at each corner, and on the job of a cell without Liberty; a job missing or failed) and the
+  projection (0.1 min past); it also shows the budgets fit the CI budget and the cost table marks a
+  kind 0.1 CPU-s over its budget.
 
 ## No result depends on seconds
 
@@ -423,10 +445,13 @@ expected way.
   - a row of fill with taps at the maximum pitch;
   - a row of inverters with taps at the maximum pitch.
 
-  The report is `build/checks/drc/drc.txt`, one count per layout and per rule. Planted fault: an li1 tab
-  that breaks li.3 (`planted_drc_spacing`).
-- **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction with its hand schematic and
-  requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
+  The report is `build/checks/drc/drc.txt`, one count per layout and per rule. Magic runs once per
+  abutment piece and once for all the small layouts; the KLayout deck runs once, over all layouts placed
+  20 um apart in one GDS (its longest reach is 6.3 um), each error counted for the layout it lies in.
+  Planted fault: an li1 tab that breaks li.3 (`planted_drc_spacing`).
+- **LVS (`lvs_cells`).** Netgen compares each cell's Magic extraction (the one make wrote in
+  `build/ext`, used by every later step; a planted fault's damaged copy is extracted afresh) with its
+  hand schematic and requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
   ports. Planted faults:
   - inv_1's only poly contact removed;
   - a flop inner node cut by the generator (`gen_cut_node`, which also checks the cut in simulation);
@@ -458,8 +483,12 @@ expected way.
 - **Views (`geom_*`, `func_verilog_*`, `generated_files_equal`).**
   - The LEF is compared with the layout: size against the prBoundary, and every pin shape must sit on
     labelled metal of its layer. Planted fault: a pin moved off its shape.
-  - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell.
-  - The committed LEF, Liberty, Verilog, CDL, `.mag` and READMEs must equal their regenerated text.
+  - A KLayout XOR shows that no cell equals any sky130_fd_sc_hd cell. Each cell is XORed with the kit
+    cells whose shapes span a width within one site of its own: a copy, mirrored or moved, spans
+    exactly its kit cell's width. Planted fault: kit inv_1 and a mirrored, shifted nand2_1 under our names.
+  - The committed LEF, Liberty, CDL, `.mag` and READMEs must equal their regenerated text
+    (`generated_files_equal`), and the committed Verilog a fresh generation (`func_verilog_fresh`,
+    the one check of it). Planted faults: a LEF rectangle moved; one Verilog expression inverted.
 - **CS-CMOS (`size_*`, `swing_*`).** These checks run on extracted netlists.
   - `size_vx_<gate>`: at tt and ss, Vx in both static states must stay inside the band from the shsize
     report and at most 10 mV above |VT1| + VT2. High inputs are driven by an extracted cs_inv_1, and the
@@ -468,8 +497,10 @@ expected way.
     the extracted flop by topology (an M5 drain X, its M3 and pull-ups). It holds the flop in each state
     (reset, set, capture 0 and 1 with the clock high and low) at tt and ss, with the bias from an
     extracted biasmirror_1. Every gate's Vx must be inside the inverter's or NAND2's band for the state
-    of its output, and not above |VT1| + VT2. Planted fault (`size_vx_planted_cs_dfbbp_1`): one gate's
-    M3 and M4 made 4x longer.
+    of its output, and not above |VT1| + VT2. The values judged are those make measured for the
+    datasheet (`build/reports/cs_flop_<cell>.vx.json`), taken only if recorded from the very deck the
+    check builds. Planted fault (`size_vx_planted_cs_dfbbp_1`, simulated at the typical corner): one
+    gate's M3 and M4 made 4x longer.
   - `size_mirror`: the bias cell's DC limits (above). Planted fault: the diode tripled.
   - `swing_accept`: every combinational logic cell is driven at the weakest stated swing and must give
     valid levels. Planted fault: a stated VOH of 0.75 V.
@@ -503,7 +534,8 @@ expected way.
 - **Generator (`gen_*`).** The Euler bound (planted fault: diffusion sharing switched off), the bad-input
   cases, and the cut-node faults.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
-  kit's extracted flops. The report is `build/reports/clk2q_<corner>.md`.
+  kit's extracted flops (the results `make clk2q` wrote at the typical corner; only the planted fault, a
+  clock edge moved by 0.15 ns, runs the bench again). The report is `build/reports/clk2q_<corner>.md`.
 - **CSL and CBL (issue 5).** csl_inv_1 goes through every check above (DRC, LVS, LEF, XOR, `func_spice`
   on the extraction at tt and ss judged against the stated swing, `swing_accept`, `vbp_row`); the
   layout-pending cells through `func_schematics` and `swing_accept` (as drivers).
@@ -522,7 +554,7 @@ All reports are rebuilt under `build/reports/` and never committed:
 - `clk2q_tt_025C_1v80.md` and `clk2q_ss_100C_1v60.md`: our extracted flops beside the kit's SPICE and
   its extracted layout;
 - `block.txt`: the routed block's figures, checks, and per corner its worst slacks and rule violations;
-- `xor.txt`: the closest kit cell for each of our cells;
+- `xor.txt`: the closest kit cell for each of our cells, among those within one site of its width;
 - `lef_layout.txt`.
 
 Layout pictures are in `build/png/<cell>.png` (`make png`).
@@ -581,7 +613,8 @@ with both setup and hold at their limits should add that x.
 **Cost.** `make` runs one job per cell and corner (`shchar --only-corner C CELL`, one ngspice thread),
 flops first, side by side with every other job; the Liberty rule then finds every result cached and
 only writes the three files. The cost table (`build/reports/ci_cost.md`) gives each job's CPU time and
-the sum per corner. About half of each flop job is the constraint bisection.
+the sum per corner. All jobs together may take at most 600 CPU-s (`spec/figures.txt` `char_cpu`,
+issue 15; 746 at 23f7820): the unmet list holds a row while they take more. About half of each flop job is the constraint bisection.
 
 **Checks.**
 - `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.

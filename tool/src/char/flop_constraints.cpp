@@ -22,7 +22,8 @@ enum class Kind { setup, hold, recovery, removal, width, window };
 
 // A search for the pass/fail border of one constraint in [span_lo, span_hi]. The bracket
 // [lo, hi] holds it once lo is seen to fail and hi to pass; an end seen on the wrong side
-// moves out by `grow` (doubling each time) toward the span's end.
+// moves out by `grow` (doubling each time) toward the span's end. A seeded search starts
+// from one predicted point.
 struct Probe {
     Kind kind;
     std::string pin;   // constrained pin (width: the pulsed pin)
@@ -35,6 +36,7 @@ struct Probe {
     double win_setup = 0, win_hold = 0;
     double span_lo = -kSearchLo, span_hi = kSearchHi;
     bool lo_fails = false, hi_passes = false, top_seen = false;
+    bool seeded = false;  // lo = hi = a prediction not simulated yet
     double grow = 0;
 };
 
@@ -213,6 +215,10 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
         for (Probe* pr : probes) {
             if (pr->done) continue;
             if (!pr->top_seen && pr->hi != pr->span_hi) asks.push_back({pr, pr->span_hi, 't'});
+            if (pr->seeded) {  // the prediction first, alone: it tells which end to look for
+                asks.push_back({pr, pr->lo, 's'});
+                continue;
+            }
             if (!pr->hi_passes) asks.push_back({pr, pr->hi, pr->hi == pr->span_hi ? 't' : 'h'});
             if (!pr->lo_fails) asks.push_back({pr, pr->lo, 'l'});
             if (!pr->lo_fails || !pr->hi_passes) continue;
@@ -246,7 +252,12 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
                 if (ok != (pass_now == 1)) continue;
                 const double x = asks[i].x;
                 if (ok && pr.lo_fails && x <= pr.lo) continue;
-                if (asks[i].end == 'i') {
+                if (asks[i].end == 's') {  // the border is within kSeedStep, or further out
+                    pr.seeded = false;
+                    if (ok) pr.hi_passes = true, pr.lo = std::max(pr.span_lo, x - pr.grow);
+                    else pr.lo_fails = true, pr.hi = std::min(pr.span_hi, x + pr.grow);
+                    pr.grow *= 2;
+                } else if (asks[i].end == 'i') {
                     if (!ok && x > pr.lo) pr.lo = x;
                     if (ok && x < pr.hi && x > pr.lo) pr.hi = x;
                 } else if (asks[i].end == 'h') {
@@ -381,10 +392,8 @@ void constraint_search(CellBench& fb, CellResult& r) {
                 for (auto& q : probes)
                     if (q.kind == pr.kind && q.pol == pr.pol && q.done) found[{q.ci, q.ri}] = q.hi;
                 double g = predict(found, pr.ci, pr.ri);
-                pr.lo = std::max(pr.span_lo, g - kSeedHalfWidth);
-                pr.hi = std::min(pr.span_hi, g + kSeedHalfWidth);
-                if (pr.lo >= pr.hi) pr.lo = pr.span_lo, pr.hi = pr.span_hi;  // predicted outside the span
-                pr.grow = 4 * kSeedHalfWidth;
+                if (g > pr.span_lo && g < pr.span_hi) pr.lo = pr.hi = g, pr.seeded = true;  // else the whole span
+                pr.grow = kSeedStep;
             }
             now.push_back(&pr);
         }

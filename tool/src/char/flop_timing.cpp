@@ -151,30 +151,33 @@ void timing_bench(CellBench& b, CellResult& r) {
             }
             runs.push_back(run);
         }
-    // Leakage: for the first time each quiet state is reached (fastest run), the events up
-    // to it, then kLeakSettle of nothing and the mean supply current over its last 100 ns.
-    // Internal nodes of series stacks settle through leakage: 2 ns after RESET_B falls,
-    // dfrtp_1 still draws 37 nA; after 1 us, 0.58 nA; its DC operating point is 0.53 nA.
+    // Leakage: one run at the fastest slew through the events, pausing kLeakSettle after the
+    // first time each quiet state is reached; the mean supply current over the pause's last
+    // 100 ns. Internal nodes of series stacks settle through leakage: 2 ns after RESET_B
+    // falls, dfrtp_1 still draws 37 nA; after 1 us, 0.58 nA; its DC operating point is 0.53 nA.
     std::vector<size_t> leak_events;
     {
         std::map<std::string, bool> lv;
         for (auto& in : c.inputs) lv[in] = !(in == f.clock || in == f.data);
         std::set<std::string> seen;
+        Run run;
+        run.load = L[0];
+        run.maxstep_ns = 2.0;
+        for (auto& in : c.inputs) run.drv[in].v0 = !(in == f.clock || in == f.data);
+        const auto tl = timeline(f, seq, 0, 0);  // every event, all at the first slew
+        double pause = 0;                        // of the pauses so far
         for (size_t e = 0; e < seq.size(); ++e) {
             lv[seq[e].pin] = seq[e].rise;
             if (!seen.insert(state_when(c, lv, seq[e].q)).second) continue;
+            for (size_t x = leak_events.empty() ? 0 : leak_events.back() + 1; x <= e; ++x)
+                run.drv[seq[x].pin].edges.push_back({t50(tl[x]) + pause, tl[x].ramp});
             leak_events.push_back(e);
-            Run run;
-            run.load = L[0];
-            for (auto& in : c.inputs) run.drv[in].v0 = !(in == f.clock || in == f.data);
-            const auto tl = timeline(f, seq, 0, 0);  // every event, all at the first slew
-            for (size_t x = 0; x <= e; ++x) run.drv[seq[x].pin].edges.push_back({t50(tl[x]), tl[x].ramp});
-            double end = tl[e].start + tl[e].len + kLeakSettle;
-            run.tstop = end + 0.1;
-            run.maxstep_ns = 2.0;
+            double end = tl[e].start + tl[e].len + pause + kLeakSettle;
             run.meas.push_back("l_" + std::to_string(e) + " AVG " + supply() + " FROM=" + sec(end - 100.0) + " TO=" + sec(end));
-            runs.push_back(run);
+            run.tstop = end + 0.1;
+            pause += kLeakSettle;
         }
+        runs.push_back(run);
     }
     auto res = b.run(runs, Accuracy::tables);
     const std::string& log = b.log();

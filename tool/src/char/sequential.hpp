@@ -21,9 +21,10 @@ namespace sh::chr {
 constexpr double kDegrade = 0.10;       // allowed CLK->Q push-out at a constraint
 constexpr double kSearchResolution = 0.005;  // ns: the search stops below this bracket
 constexpr double kSearchLo = 2.0, kSearchHi = 2.5;  // ns: offsets searched in [-lo, hi]
-// ns: half-width of the first bracket around a setup/hold value predicted from its
-// neighbours (an end on the wrong side moves out by twice, four times ... as much).
-constexpr double kSeedHalfWidth = 0.02;
+// ns: a setup/hold value predicted from its neighbours is simulated first; the other end of
+// the bracket is sought this far away, then twice, four times ... as far (the predictions
+// are mostly within 10-30 ps; a 10 ps bracket needs one halving to reach 5 ps).
+constexpr double kSeedStep = 0.01;
 constexpr double kWindowGrowth = 0.3;   // ns: the most extra time the joint check searches
 constexpr double kJointResolution = 0.02;   // ns: resolution of that extra time (reported only)
 constexpr double kConstraintLoad = 0.003;    // pF on every output of a constraint probe

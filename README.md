@@ -571,29 +571,47 @@ Layout pictures are in `build/png/<cell>.png` (`make png`).
   transient). Every ngspice runs one thread (`set num_threads=1` in `.spiceinit`): parallelism
   comes from jobs side by side.
 
-### Flops (`tool/src/char/sequential.cpp`)
+### One ngspice session per cell and corner (`tool/src/char/session.cpp`, `cell_bench.cpp`)
 
-One ngspice session per bench drives a single extracted flop through many runs (`alter`, `tran`,
-`meas`), because loading models costs more than one transient.
+Each job starts one `ngspice -p` on its extracted cell and sends it batches of runs through a pipe
+(`alter` of every input's PWL and the loads, `tran`, `meas`); the bisection reads one round's results
+before it writes the next. The transcript is `build/char/work/<corner>/<cell>/tran.log`, and
+`tran.cmd` holds every command sent (`ngspice -p tran.sp < tran.cmd` repeats the job). One instance
+at a time, combinational cells too: a deck of 98 instances side by side (nand2_1) steps all of them
+at the finest step any one needs.
+- Tables (delay, slew, energy, capacitance) run at reltol 1e-4, trtol 1, chgtol 1e-16, a 50 ps step
+  ceiling. Against a 2 ps ceiling at reltol 1e-5 the combinational tables are within 0.3 % (delay),
+  0.6 % (slew), 0.1 fJ (energy) and 1 % (capacitance); the old many-instance deck (10 ps ceiling,
+  default truncation) was 1.5 %, 13 %, 2.7 fJ and 1 % off.
+- An event's energy is the supply charge over its window less the leakage, now the mean supply
+  current over the 0.2 ns before the edge: trapezoidal integration rings in the branch currents of a
+  quiet circuit (+-0.6 uA from step to step on nand2_1), so the one-point reading used before was a
+  few fJ off.
 
-**Timing bench.** One run for each of the 7 x 7 (clock slew, load) points. The run walks the flop
-through these events:
+### Flops (`flop_timing.cpp`, `flop_constraints.cpp`)
+
+**Timing bench.** One run for each of the 7 x 7 (clock slew, load) points. At the smallest load the
+run walks the flop through these events, each at the run's slew:
 - capture of 1 and of 0 (CLK->Q rise and fall, `rising_edge`);
 - clock edges that change nothing (clock pin power);
 - data edges (data pin power);
 - assertion of SET_B and RESET_B (`preset`/`clear` arcs, indexed by that pin's slew), and their
   release.
-
-After every event the outputs must be at the level the `.func` gives. The pin capacitance is taken at
-slew 0.06 ns. Leakage is the mean supply current over the last 1 ns of each quiet state, with a `when`
-on the inputs and Q. When Q and Q_N switch together, the event's energy is split evenly between them.
+The runs at larger loads feed only the arc tables: they leave out the clock pair that changes nothing,
+drive every edge they do not measure at the fastest slew (a data edge together with the clock fall
+before it) and stop after the last measured event.
 
 **Constraints.** Setup and hold tables are 4 x 4: data slew x clock slew, each 0.025, 0.1, 0.4 and
 1.5 ns. Recovery and removal of SET_B and RESET_B are one value each, at 0.1 ns. Minimum pulse widths of
 CLK (high and low) and of SET_B and RESET_B (low) use 0.025 ns edges and are written as
 `min_pulse_width_high/low`. The outputs carry 3 fF.
-- Every value comes from a bisection to 5 ps over [-2, 2.5] ns, with all probes of a round as runs of
-  one session.
+- Every value comes from a bisection to 5 ps within [-2, 2.5] ns, all probes of a round one batch.
+  The first point of each table and the single values search the whole span; the other points go in
+  waves of equal distance from it. Each starts with one run at what its found neighbours predict
+  (mostly within 10-30 ps) and then seeks the bracket's other end 10, 30, 70 ... ps away. Every run of a probe shares
+  one time line up to the critical edge: near the border CLK->Q changes by about 1 ps per 10 ps of
+  offset, so a time line that moved with the bracket (as before issue 15) put about 1 % of noise on
+  CLK->Q and moved borders by tens of ps.
 - Pass criterion: the flop ends in the right state and, where the clock edge captures, CLK->Q is at
   most 10 % over its value with a 2.5 ns margin.
 - Removal passes when the clock edge does not switch the output, i.e. it never crosses 50 %.
@@ -603,8 +621,9 @@ CLK (high and low) and of SET_B and RESET_B (low) use 0.025 ns edges and are wri
 usual independent values, which the tables hold. Then D valid only from -setup to +hold (opposite
 edges) is checked for capture, with the right final state as the criterion. The delay criterion is not
 used there, because the returning D edge lands during the output transition and moves CLK->Q either
-way. Where a pair fails, the smallest extra time x >= 0 on both sides that makes it capture is searched
-the same way. Each flop's Liberty cell states how many pairs fail and the largest x.
+way. Where pairs fail, the largest of the smallest extra times x >= 0 on both sides that make them capture
+is searched by halving, trying only the pairs that failed in the last round that had a failure. Each
+flop's Liberty cell states how many pairs fail and the largest x.
 
 The x is not added to the tables. It differs from point to point, and interpolated grown values sat 20 ps
 or more above the true border between grid points, so they failed `char_resim`. A design that clocks D

@@ -15,7 +15,10 @@ import liberty  # noqa: E402
 
 def entries(g, path=()):
     """(kind, place, values) of every numeric table and attribute under group g."""
-    here = path + (f"{g.kind}({','.join(g.args)})",)
+    name = g.kind + "(" + ",".join(g.args) + ")"
+    if g.kind == "timing":  # a pin has several: name them by type and related pin
+        name = f"timing({g.attrs.get('timing_type', 'combinational')},{g.attrs.get('related_pin', '')})"
+    here = path + (name,)
     for k, v in g.attrs.items():
         if isinstance(v, str):
             try:
@@ -67,7 +70,7 @@ def main():
                 cells += ["0" if m == "abs" else "0 %", "", ""]
                 continue
             place, i, x, y = at
-            where = "/".join(p for p in place[1:] if not p.startswith(("timing()", "internal_power()")))
+            where = "/".join(p for p in place[1:] if not p.startswith("internal_power()"))
             cells += [f"{v:.4g}" if m == "abs" else f"{100 * v:.3g} %", f"{where}[{i}]", f"{x:.6g} -> {y:.6g}"]
         print(f"| {kind} | " + " | ".join(cells) + " |")
     return 0

@@ -57,7 +57,7 @@ module sky130_sh_sc_12t__buf_2 (
     assign X = A;
 `endif
     specify
-        (A => X) = (0.0990, 0.1132);
+        (A => X) = (0.0987, 0.1133);
     endspecify
 endmodule
 `endcelldefine
@@ -976,16 +976,16 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3161, 0.3629);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3306, 0.3306);
+        (posedge CLK => (Q : D)) = (0.3161, 0.3630);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3307, 0.3307);
         (negedge SET_B => (Q : SET_B)) = (0.4490, 0.4490);
         (posedge CLK => (Q_N : D)) = (0.4870, 0.4504);
         (negedge RESET_B => (Q_N : RESET_B)) = (0.4564, 0.4564);
         (negedge SET_B => (Q_N : SET_B)) = (0.2064, 0.2064);
-        $setup(D, posedge CLK, 0.6455, notifier);
-        $hold(posedge CLK, D, 0.2500, notifier);
+        $setup(D, posedge CLK, 0.6433, notifier);
+        $hold(posedge CLK, D, 0.2489, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1313, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1357, notifier);
         $width(negedge RESET_B, 0.2623, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge SET_B, posedge CLK, 0.3335, notifier);
@@ -1051,8 +1051,8 @@ module sky130_sh_sc_12t__dfrtp_1 (
     specify
         (posedge CLK => (Q : D)) = (0.2933, 0.3403);
         (negedge RESET_B => (Q : RESET_B)) = (0.3438, 0.3438);
-        $setup(D, posedge CLK, 0.6587, notifier);
-        $hold(posedge CLK, D, 0.2588, notifier);
+        $setup(D, posedge CLK, 0.6560, notifier);
+        $hold(posedge CLK, D, 0.2778, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge RESET_B, posedge CLK, 0.1357, notifier);
         $width(negedge RESET_B, 0.2575, 0, notifier);
@@ -1117,8 +1117,8 @@ module sky130_sh_sc_12t__dfstp_1 (
     specify
         (posedge CLK => (Q : D)) = (0.3276, 0.3407);
         (negedge SET_B => (Q : SET_B)) = (0.3146, 0.3146);
-        $setup(D, posedge CLK, 0.4302, notifier);
-        $hold(posedge CLK, D, 0.2764, notifier);
+        $setup(D, posedge CLK, 0.4409, notifier);
+        $hold(posedge CLK, D, 0.2744, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge SET_B, posedge CLK, 0.3643, notifier);
         $width(negedge SET_B, 0.1617, 0, notifier);
@@ -1198,7 +1198,7 @@ module sky130_sh_sc_12t__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        (A => Y) = (0.0641, 0.0467);
+        (A => Y) = (0.0642, 0.0467);
     endspecify
 endmodule
 `endcelldefine
@@ -1233,8 +1233,8 @@ module sky130_sh_sc_12t__nand2_1 (
     assign Y = ~(A & B);
 `endif
     specify
-        (A => Y) = (0.0785, 0.0688);
-        (B => Y) = (0.0860, 0.0711);
+        (A => Y) = (0.0786, 0.0688);
+        (B => Y) = (0.0861, 0.0710);
     endspecify
 endmodule
 `endcelldefine

@@ -29,10 +29,10 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | VBP | INPUT | ANALOG | - | - |
 | VNB | INOUT | GROUND | - | - |
 | VPB | INOUT | POWER | - | - |
-| CLK | INPUT | SIGNAL | 0.0020865 | 0.0020631 |
-| D | INPUT | SIGNAL | 0.0056902 | 0.0057731 |
-| RESET_B | INPUT | SIGNAL | 0.0060121 | 0.0059685 |
-| SET_B | INPUT | SIGNAL | 0.0043857 | 0.0043129 |
+| CLK | INPUT | SIGNAL | 0.0020877 | 0.0020507 |
+| D | INPUT | SIGNAL | 0.0056906 | 0.0057733 |
+| RESET_B | INPUT | SIGNAL | 0.0060224 | 0.0059413 |
+| SET_B | INPUT | SIGNAL | 0.0043789 | 0.0042878 |
 | Q | OUTPUT | SIGNAL | - | - |
 | Q_N | OUTPUT | SIGNAL | - | - |
 
@@ -83,25 +83,25 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 0.73478 |
-| ss | 4.5338 |
+| tt | 0.73473 |
+| ss | 4.5337 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
-| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -106.0 | -88.4 |
-| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 87.4 | 175.3 |
-| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 157.7 | 166.5 |
-| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 47.9 | 34.7 |
+| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -104.9 | -89.3 |
+| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 87.2 | 176.8 |
+| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 160.0 | 165.9 |
+| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 48.3 | 34.7 |
 | Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 418.5 | 644.8 |
 | Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 369.7 | 557.1 |
 | Q | RESET_B | clear | cell_fall | 0.15 | 0.0075 | 391.5 | 590.2 |
 | Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 508.4 | 784.4 |
-| Q_N | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 498.6 | 770.2 |
+| Q_N | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 498.6 | 770.1 |
 | Q_N | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 536.1 | 816.8 |
-| Q_N | RESET_B | preset | cell_rise | 0.15 | 0.0075 | 509.6 | 761.7 |
-| Q_N | SET_B | clear | cell_fall | 0.15 | 0.0075 | 260.0 | 359.6 |
+| Q_N | RESET_B | preset | cell_rise | 0.15 | 0.0075 | 509.6 | 761.6 |
+| Q_N | SET_B | clear | cell_fall | 0.15 | 0.0075 | 259.9 | 359.6 |
 | RESET_B | CLK | recovery_rising | rise_constraint |  |  | -84.0 | -101.6 |
-| RESET_B | CLK | removal_rising | rise_constraint |  |  | 131.3 | 179.7 |
+| RESET_B | CLK | removal_rising | rise_constraint |  |  | 135.7 | 179.7 |
 | SET_B | CLK | recovery_rising | rise_constraint |  |  | -220.2 | -281.7 |
 | SET_B | CLK | removal_rising | rise_constraint |  |  | 333.5 | 447.8 |
 

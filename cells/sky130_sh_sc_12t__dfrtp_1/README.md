@@ -28,9 +28,9 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | VBP | INPUT | ANALOG | - | - |
 | VNB | INOUT | GROUND | - | - |
 | VPB | INOUT | POWER | - | - |
-| CLK | INPUT | SIGNAL | 0.002077 | 0.0020487 |
-| D | INPUT | SIGNAL | 0.0066797 | 0.0067444 |
-| RESET_B | INPUT | SIGNAL | 0.0044283 | 0.0043494 |
+| CLK | INPUT | SIGNAL | 0.0020803 | 0.0020589 |
+| D | INPUT | SIGNAL | 0.0066802 | 0.0067446 |
+| RESET_B | INPUT | SIGNAL | 0.0044301 | 0.0043653 |
 | Q | OUTPUT | SIGNAL | - | - |
 
 VBP: not used (static CMOS).
@@ -75,14 +75,14 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 | Corner | Leakage (nW) |
 |---|---|
 | tt | 0.63486 |
-| ss | 4.0464 |
+| ss | 4.0465 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
-| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -106.0 | -88.4 |
-| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 87.4 | 157.7 |
-| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 162.1 | 175.3 |
-| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 65.4 | 61.0 |
+| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -104.9 | -84.3 |
+| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 87.9 | 159.2 |
+| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 164.4 | 176.5 |
+| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 65.3 | 59.8 |
 | Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 394.0 | 606.3 |
 | Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 346.9 | 520.0 |
 | Q | RESET_B | clear | cell_fall | 0.15 | 0.0075 | 404.4 | 602.4 |

@@ -28,9 +28,9 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | VBP | INPUT | ANALOG | - | - |
 | VNB | INOUT | GROUND | - | - |
 | VPB | INOUT | POWER | - | - |
-| CLK | INPUT | SIGNAL | 0.0021165 | 0.0020678 |
-| D | INPUT | SIGNAL | 0.0054847 | 0.005581 |
-| SET_B | INPUT | SIGNAL | 0.0036696 | 0.003548 |
+| CLK | INPUT | SIGNAL | 0.0020999 | 0.0020842 |
+| D | INPUT | SIGNAL | 0.0054848 | 0.0055813 |
+| SET_B | INPUT | SIGNAL | 0.0036596 | 0.0035807 |
 | Q | OUTPUT | SIGNAL | - | - |
 
 VBP: not used (static CMOS).
@@ -74,18 +74,18 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 
 | Corner | Leakage (nW) |
 |---|---|
-| tt | 0.55923 |
+| tt | 0.55919 |
 | ss | 3.5832 |
 
 | Pin | Related | Type | Table | Index 1 (ns) | Index 2 (pF or ns) | tt | ss |
 |---|---|---|---|---|---|---|---|
-| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -75.2 | -48.8 |
-| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 96.2 | 170.9 |
-| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 100.6 | 100.6 |
-| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 34.7 | 17.1 |
+| D | CLK | hold_rising | fall_constraint | 0.4 | 0.4 | -76.1 | -51.1 |
+| D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 96.0 | 170.0 |
+| D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 100.9 | 103.5 |
+| D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 35.1 | 18.3 |
 | Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 394.9 | 599.8 |
 | Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 381.2 | 576.5 |
-| Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 372.3 | 553.2 |
+| Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 372.3 | 553.3 |
 | SET_B | CLK | recovery_rising | rise_constraint |  |  | -237.8 | -312.5 |
 | SET_B | CLK | removal_rising | rise_constraint |  |  | 364.3 | 500.5 |
 

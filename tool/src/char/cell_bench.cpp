@@ -66,15 +66,18 @@ CellBench::CellBench(const CellInfo& c, const Corner& k, const Paths& p)
 std::map<std::string, double> CellBench::run(const std::vector<Run>& runs, Accuracy acc) {
     const double V = corner.vdd;
     std::ostringstream d;
-    // The deck header sets reltol=1e-4; each class sets all three it changes.
+    // Each class sets all three options any class changes.
     if (acc != acc_)
-        d << (acc == Accuracy::tables ? "option reltol=1e-4 chgtol=1e-16 trtol=1\n" : "option reltol=1e-3 chgtol=1e-14 trtol=1\n");
+        d << (acc == Accuracy::tables ? "option reltol=1e-4 chgtol=1e-16 trtol=1\n"
+              : acc == Accuracy::arcs ? "option reltol=3e-4 chgtol=1e-16 trtol=1\n"
+                                      : "option reltol=1e-3 chgtol=1e-14 trtol=1\n");
     acc_ = acc;
+    const bool fine = acc != Accuracy::probes;
     for (auto& r : runs) {
         for (auto& in : cell.inputs) d << "alter @vs_" << in << "[pwl] = [ " << pwl_values(in, r.drv.at(in), V) << " ]\n";
         for (auto& o : cell.outputs) d << "alter cl_" << o << " = " << fmt(r.load * 1e-12) << "\n";
         d << "tran 1e-12 " << sec(r.tstop) << " 0 "
-          << (r.maxstep_ns > 0 ? sec(r.maxstep_ns) : acc == Accuracy::tables ? "5e-11" : "1e-10") << "\n";
+          << (r.maxstep_ns > 0 ? sec(r.maxstep_ns) : fine ? "5e-11" : "1e-10") << "\n";
         for (auto& m : r.meas) d << "meas tran " << m << "\n";
         d << "destroy all\n";
     }

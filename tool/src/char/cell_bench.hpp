@@ -27,13 +27,16 @@ struct Run {
     double maxstep_ns = 0;             // 0: the accuracy class's step ceiling
 };
 
-// Transient accuracy. Tables (delay, slew, energy, capacitance): a 50 ps step ceiling with a tight truncation error
-// (trtol=1, chgtol=1e-16) keeps 20-80 % slews within ~2 % of a 10 ps ceiling at a fifth
-// of the cost. Constraint probes only compare a 50 % delay and a final level: reltol
+// Transient accuracy. Tables (delay, slew, energy, capacitance): a 50 ps step ceiling with a
+// tight truncation error (trtol=1, chgtol=1e-16) and reltol 1e-4 keeps delays within
+// 0.04 %, 20-80 % slews within 0.7 %, energies within 0.07 fJ and pin capacitance within
+// 0.8 % of a 2 ps ceiling at reltol 1e-5 (dfbbp_1, ss). Arcs (a flop's timing runs at the
+// larger loads: delay, slew and energy only) at reltol 3e-4: 0.1 %, 1.1 % and 0.26 fJ, in
+// four fifths of the time. Constraint probes only compare a 50 % delay and a final level: reltol
 // 1e-3, trtol=1 and a 100 ps ceiling keep CLK->Q within 0.3 % of a 10 ps ceiling. (A
 // 200 ps ceiling with the default trtol was 3 % fast and moved setup by 45 ps, since
 // near the border CLK->Q changes only ~1 % per 10 ps of setup.)
-enum class Accuracy { none, tables, probes };
+enum class Accuracy { none, tables, arcs, probes };
 
 class CellBench {
 public:

@@ -48,7 +48,7 @@ struct Timeline { double Tm, ta, tb, tc0, tc; };
 // before it (a run ends when its own last edge has settled): near the border CLK->Q
 // changes by ~1 ps per 10 ps of offset, so the run-to-run noise of a time line that moved
 // with the bracket (~1 % of CLK->Q) moved the border by tens of ps.
-Timeline timeline_of(const Probe& pr) {
+Timeline timeline_of(const FlopSpec& f, const Probe& pr) {
     const auto& CS = constraint_slew_index();
     double extent = std::max(std::fabs(pr.span_lo), std::fabs(pr.span_hi));
     if (pr.kind == Kind::window) extent = std::max(std::fabs(pr.win_setup), std::fabs(pr.win_hold)) + pr.span_hi;
@@ -58,7 +58,10 @@ Timeline timeline_of(const Probe& pr) {
     t.ta = 0.1 + t.Tm / 2;
     t.tb = t.ta + G;
     t.tc0 = t.tb + G;
-    t.tc = t.tc0 + G + extent + t.Tm / 2;
+    // Only hold and the clock's high pulse have an edge at tc0; the others start their span
+    // one gap earlier.
+    const bool uses_tc0 = pr.kind == Kind::hold || (pr.kind == Kind::width && pr.pol && pr.pin == f.clock);
+    t.tc = (uses_tc0 ? t.tc0 : t.tb) + G + extent + t.Tm / 2;
     return t;
 }
 
@@ -148,7 +151,7 @@ std::vector<Outcome> run_probes(CellBench& fb, const std::vector<const Probe*>& 
     std::vector<Bench> benches;
     for (size_t i = 0; i < probes.size(); ++i) {
         std::string id = "p" + std::to_string(i);
-        Timeline t = timeline_of(*probes[i]);
+        Timeline t = timeline_of(f, *probes[i]);
         Bench b = bench_of(c, *probes[i], xs[i], t);
         // The end: the last edge's ramp and 2.5 ns for the outputs to settle (simulation is
         // causal, so a run's length does not move what is measured before its end).

@@ -113,7 +113,7 @@ void timing_bench(CellBench& b, CellResult& r) {
     const size_t capS = std::min<size_t>(2, S.size() - 1);
     const std::string h = fmt(kDelayTh * V), lo = fmt(kSlewLo * V), hi = fmt(kSlewHi * V);
 
-    std::vector<Run> runs;
+    std::vector<Run> runs, arc_runs;  // arc_runs: the larger loads, arcs only
     for (size_t si = 0; si < S.size(); ++si)
         for (size_t li = 0; li < L.size(); ++li) {
             std::string id = "s" + std::to_string(si) + "l" + std::to_string(li);
@@ -149,7 +149,7 @@ void timing_bench(CellBench& b, CellResult& r) {
                     if (si == capS && li == 0) m("c_" + sx + " INTEG " + input_current(ev.pin) + " FROM=" + ts + " TO=" + te);
                 }
             }
-            runs.push_back(run);
+            (li == 0 ? runs : arc_runs).push_back(run);
         }
     // Leakage: one run at the fastest slew through the events, pausing kLeakSettle after the
     // first time each quiet state is reached; the mean supply current over the pause's last
@@ -180,6 +180,8 @@ void timing_bench(CellBench& b, CellResult& r) {
         runs.push_back(run);
     }
     auto res = b.run(runs, Accuracy::tables);
+    auto arc_res = b.run(arc_runs, Accuracy::arcs);
+    res.insert(arc_res.begin(), arc_res.end());
     const std::string& log = b.log();
 
     // Arcs: CLK -> each output (rising_edge), each async pin -> each output.

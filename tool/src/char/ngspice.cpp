@@ -15,6 +15,21 @@ std::string lower(std::string s) {
 }
 }  // namespace
 
+void write_deck(const std::string& dir, const std::string& name, const std::string& deck) {
+    const std::string sp = dir + "/" + name + ".sp";
+    {
+        std::ofstream o(sp);
+        o << deck;
+        if (!o) throw std::runtime_error(sp + ": cannot write deck");
+    }
+    // One thread per ngspice: parallelism comes from running jobs side by side. ngspice
+    // takes its OpenMP thread count from `num_threads` in .spiceinit (2 if unset), not
+    // from OMP_NUM_THREADS; two threads buy ~1.25x speed for 2x the CPU.
+    std::ofstream o(dir + "/.spiceinit");
+    o << "set num_threads=1\n";
+    if (!o) throw std::runtime_error(dir + "/.spiceinit: cannot write");
+}
+
 void scan_line(const std::string& line, std::map<std::string, double>& out, bool& fatal) {
     static const std::regex re(R"(^\s*([A-Za-z_][\w()#.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(\s|$))");
     std::smatch m;
@@ -25,20 +40,8 @@ void scan_line(const std::string& line, std::map<std::string, double>& out, bool
 }
 
 std::map<std::string, double> run_ngspice(const std::string& dir, const std::string& name, const std::string& deck) {
-    std::string sp = dir + "/" + name + ".sp", log = dir + "/" + name + ".log";
-    {
-        std::ofstream o(sp);
-        o << deck;
-        if (!o) throw std::runtime_error(sp + ": cannot write deck");
-    }
-    // One thread per ngspice: parallelism comes from running jobs side by side. ngspice
-    // takes its OpenMP thread count from `num_threads` in .spiceinit (2 if unset), not
-    // from OMP_NUM_THREADS; two threads buy ~1.25x speed for 2x the CPU.
-    {
-        std::ofstream o(dir + "/.spiceinit");
-        o << "set num_threads=1\n";
-        if (!o) throw std::runtime_error(dir + "/.spiceinit: cannot write");
-    }
+    std::string log = dir + "/" + name + ".log";
+    write_deck(dir, name, deck);
     std::string cmd = "cd '" + dir + "' && OMP_NUM_THREADS=1 ngspice -b '" + name + ".sp' >'" + name + ".log' 2>&1";
     int rc = std::system(cmd.c_str());
     if (rc == -1 || !WIFEXITED(rc) || WEXITSTATUS(rc) != 0)

@@ -10,6 +10,9 @@ namespace sh::chr {
 // values). Throws std::runtime_error naming the deck/log if ngspice fails.
 std::map<std::string, double> run_ngspice(const std::string& dir, const std::string& name, const std::string& deck);
 
+// Writes DIR/NAME.sp and the DIR/.spiceinit that gives ngspice one thread.
+void write_deck(const std::string& dir, const std::string& name, const std::string& deck);
+
 // One line of ngspice output: a `name = number` result goes into `out` (first one wins),
 // a model or netlist error sets `fatal`.
 void scan_line(const std::string& line, std::map<std::string, double>& out, bool& fatal);

@@ -36,18 +36,7 @@ void write_all(int fd, const std::string& s) {
 Session::Session(const std::string& dir, const std::string& name, const std::string& circuit)
     : dir_(dir), log_(dir + "/" + name + ".log"), cmd_(dir + "/" + name + ".cmd") {
     ignore_sigpipe();
-    const std::string sp = dir + "/" + name + ".sp";
-    {
-        std::ofstream o(sp);
-        o << circuit;
-        if (!o) throw std::runtime_error(sp + ": cannot write deck");
-    }
-    // One thread per ngspice (see run_ngspice).
-    {
-        std::ofstream o(dir + "/.spiceinit");
-        o << "set num_threads=1\n";
-        if (!o) throw std::runtime_error(dir + "/.spiceinit: cannot write");
-    }
+    write_deck(dir, name, circuit);
     std::ofstream(cmd_, std::ios::trunc);
     transcript_ = std::fopen(log_.c_str(), "w");
     if (!transcript_) throw std::runtime_error(log_ + ": cannot write");

@@ -976,16 +976,16 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3161, 0.3630);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3307, 0.3307);
-        (negedge SET_B => (Q : SET_B)) = (0.4490, 0.4490);
-        (posedge CLK => (Q_N : D)) = (0.4870, 0.4504);
+        (posedge CLK => (Q : D)) = (0.3161, 0.3628);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3306, 0.3306);
+        (negedge SET_B => (Q : SET_B)) = (0.4491, 0.4491);
+        (posedge CLK => (Q_N : D)) = (0.4870, 0.4505);
         (negedge RESET_B => (Q_N : RESET_B)) = (0.4564, 0.4564);
-        (negedge SET_B => (Q_N : SET_B)) = (0.2064, 0.2064);
+        (negedge SET_B => (Q_N : SET_B)) = (0.2063, 0.2063);
         $setup(D, posedge CLK, 0.6433, notifier);
         $hold(posedge CLK, D, 0.2489, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1357, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1401, notifier);
         $width(negedge RESET_B, 0.2623, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge SET_B, posedge CLK, 0.3335, notifier);
@@ -1049,7 +1049,7 @@ module sky130_sh_sc_12t__dfrtp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.2933, 0.3403);
+        (posedge CLK => (Q : D)) = (0.2933, 0.3402);
         (negedge RESET_B => (Q : RESET_B)) = (0.3438, 0.3438);
         $setup(D, posedge CLK, 0.6560, notifier);
         $hold(posedge CLK, D, 0.2778, notifier);

@@ -580,7 +580,9 @@ before it writes the next. The transcript is `build/char/work/<corner>/<cell>/tr
 at a time, combinational cells too: a deck of 98 instances side by side (nand2_1) steps all of them
 at the finest step any one needs.
 - Tables (delay, slew, energy, capacitance) run at reltol 1e-4, trtol 1, chgtol 1e-16, a 50 ps step
-  ceiling. Against a 2 ps ceiling at reltol 1e-5 the combinational tables are within 0.3 % (delay),
+  ceiling; a flop's timing runs at the larger loads, which give only delay, slew and energy, at
+  reltol 3e-4 (within 0.1 %, 1.1 % and 0.26 fJ of a 2 ps ceiling at reltol 1e-5 on dfbbp_1 at ss,
+  against 0.04 %, 0.7 % and 0.07 fJ at 1e-4, in four fifths of the time). Against a 2 ps ceiling at reltol 1e-5 the combinational tables are within 0.3 % (delay),
   0.6 % (slew), 0.1 fJ (energy) and 1 % (capacitance); the old many-instance deck (10 ps ceiling,
   default truncation) was 1.5 %, 13 %, 2.7 fJ and 1 % off.
 - An event's energy is the supply charge over its window less the leakage, now the mean supply
@@ -599,7 +601,8 @@ run walks the flop through these events, each at the run's slew:
   release.
 The runs at larger loads feed only the arc tables: they leave out the clock pair that changes nothing,
 drive every edge they do not measure at the fastest slew (a data edge together with the clock fall
-before it) and stop after the last measured event.
+before it) and stop after the last measured event. The leakage states come from one more run that
+pauses 2 us after each.
 
 **Constraints.** Setup and hold tables are 4 x 4: data slew x clock slew, each 0.025, 0.1, 0.4 and
 1.5 ns. Recovery and removal of SET_B and RESET_B are one value each, at 0.1 ns. Minimum pulse widths of

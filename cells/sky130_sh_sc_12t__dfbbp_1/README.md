@@ -92,16 +92,16 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 | D | CLK | hold_rising | rise_constraint | 0.4 | 0.4 | 87.2 | 176.8 |
 | D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 160.0 | 165.9 |
 | D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 48.3 | 34.7 |
-| Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 418.5 | 644.8 |
-| Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 369.7 | 557.1 |
-| Q | RESET_B | clear | cell_fall | 0.15 | 0.0075 | 391.5 | 590.2 |
+| Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 418.4 | 644.8 |
+| Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 369.8 | 557.2 |
+| Q | RESET_B | clear | cell_fall | 0.15 | 0.0075 | 391.4 | 590.1 |
 | Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 508.4 | 784.4 |
-| Q_N | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 498.6 | 770.1 |
+| Q_N | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 498.6 | 770.2 |
 | Q_N | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 536.1 | 816.8 |
-| Q_N | RESET_B | preset | cell_rise | 0.15 | 0.0075 | 509.6 | 761.6 |
-| Q_N | SET_B | clear | cell_fall | 0.15 | 0.0075 | 259.9 | 359.6 |
-| RESET_B | CLK | recovery_rising | rise_constraint |  |  | -84.0 | -101.6 |
-| RESET_B | CLK | removal_rising | rise_constraint |  |  | 135.7 | 179.7 |
+| Q_N | RESET_B | preset | cell_rise | 0.15 | 0.0075 | 509.5 | 761.6 |
+| Q_N | SET_B | clear | cell_fall | 0.15 | 0.0075 | 259.9 | 359.5 |
+| RESET_B | CLK | recovery_rising | rise_constraint |  |  | -79.6 | -106.0 |
+| RESET_B | CLK | removal_rising | rise_constraint |  |  | 140.1 | 179.7 |
 | SET_B | CLK | recovery_rising | rise_constraint |  |  | -220.2 | -281.7 |
 | SET_B | CLK | removal_rising | rise_constraint |  |  | 333.5 | 447.8 |
 

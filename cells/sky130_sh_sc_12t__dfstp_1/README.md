@@ -84,8 +84,8 @@ Middle point of each Liberty table, in ps; leakage in nW. Index 1 is the input s
 | D | CLK | setup_rising | fall_constraint | 0.4 | 0.4 | 100.9 | 103.5 |
 | D | CLK | setup_rising | rise_constraint | 0.4 | 0.4 | 35.1 | 18.3 |
 | Q | CLK | rising_edge | cell_fall | 0.15 | 0.0075 | 394.9 | 599.8 |
-| Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 381.2 | 576.5 |
-| Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 372.3 | 553.3 |
+| Q | CLK | rising_edge | cell_rise | 0.15 | 0.0075 | 381.3 | 576.6 |
+| Q | SET_B | preset | cell_rise | 0.15 | 0.0075 | 372.3 | 553.4 |
 | SET_B | CLK | recovery_rising | rise_constraint |  |  | -237.8 | -312.5 |
 | SET_B | CLK | removal_rising | rise_constraint |  |  | 364.3 | 500.5 |
 

@@ -31,6 +31,6 @@ const std::vector<double>& constraint_slew_index();
 // Delay/slew thresholds (fraction of VDD).
 constexpr double kDelayTh = 0.5, kSlewLo = 0.2, kSlewHi = 0.8;
 // Bumped whenever benches or measurements change: invalidates cached results.
-constexpr const char* kBenchVersion = "bench-13";  // -13: one ngspice session a cell and corner, seeded searches (issue 15)
+constexpr const char* kBenchVersion = "bench-14";  // -14: one ngspice session a cell and corner, seeded searches (issue 15)
 
 }  // namespace sh::chr

@@ -40,28 +40,34 @@ struct Probe {
     double grow = 0;
 };
 
-// A probe's own time line: two preparation clock edges and a data edge, then the
-// critical edge at tc with room for the whole search span on either side.
+// A run's time line: preparation edges at ta, tb (and tc0), then the edges that move with
+// the offset around the critical edge at tc.
 struct Timeline { double Tm, ta, tb, tc0, tc; };
 
-// The same for every run of a probe up to the critical edge, with room for its whole span
-// before it (a run ends when its own last edge has settled): near the border CLK->Q
-// changes by ~1 ps per 10 ps of offset, so the run-to-run noise of a time line that moved
-// with the bracket (~1 % of CLK->Q) moved the border by tens of ps.
-Timeline timeline_of(const FlopSpec& f, const Probe& pr) {
+// Every run of a probe has the same history up to its first edge that moves with the
+// offset x (the D edge of a setup run, its return for hold, the async edge for recovery and
+// removal), which comes one gap after the preparation edges; the critical clock edge tc
+// follows as x says. Near the border CLK->Q changes by ~1 ps per 10 ps of offset, so
+// run-to-run noise from a history that moved with the bracket (~1 % of CLK->Q) moved the
+// border by tens of ps; and no run waits through the whole span before tc.
+Timeline timeline_of(const FlopSpec& f, const Probe& pr, double x) {
     const auto& CS = constraint_slew_index();
-    double extent = std::max(std::fabs(pr.span_lo), std::fabs(pr.span_hi));
-    if (pr.kind == Kind::window) extent = std::max(std::fabs(pr.win_setup), std::fabs(pr.win_hold)) + pr.span_hi;
     Timeline t;
     t.Tm = std::max(ramp_of(CS[pr.ci]), ramp_of(CS[pr.ri]));
     double G = t.Tm + 1.5;  // ns between preparation edges: ramp plus settling
     t.ta = 0.1 + t.Tm / 2;
     t.tb = t.ta + G;
     t.tc0 = t.tb + G;
-    // Only hold and the clock's high pulse have an edge at tc0; the others start their span
-    // one gap earlier.
+    // Only hold and the clock's high pulse have an edge at tc0.
     const bool uses_tc0 = pr.kind == Kind::hold || (pr.kind == Kind::width && pr.pol && pr.pin == f.clock);
-    t.tc = (uses_tc0 ? t.tc0 : t.tb) + G + extent + t.Tm / 2;
+    double lead = 0;  // how long before tc the first edge that moves with x comes
+    switch (pr.kind) {
+        case Kind::setup: case Kind::recovery: lead = x; break;
+        case Kind::window: lead = pr.win_setup + x; break;
+        case Kind::hold: case Kind::removal: lead = -x; break;
+        case Kind::width: break;
+    }
+    t.tc = (uses_tc0 ? t.tc0 : t.tb) + G + t.Tm / 2 + std::max(lead, 0.0);
     return t;
 }
 
@@ -73,6 +79,20 @@ struct Bench {
     bool q;     // expected final state
     char check;
 };
+
+// The flop in state q before a setup or hold run's edges: held there by its clear (q = 0)
+// or preset (q = 1) pin from the start and released at ta, where it has that pin (one edge,
+// the latches stay put); else captured from D (= q from the start) by a clock pulse at
+// ta..tb.
+void prepare(Bench& b, const FlopSpec& f, bool q, const Timeline& t, double ramp) {
+    const std::string& pin = q ? f.preset : f.clear;
+    if (!pin.empty()) {
+        b.drv[pin] = Drive{false, {{t.ta, ramp}}};
+        return;
+    }
+    auto& C = b.drv[f.clock].edges;
+    C.insert(C.begin(), {{t.ta, ramp}, {t.tb, ramp}});
+}
 
 Bench bench_of(const CellInfo& c, const Probe& pr, double x, const Timeline& t) {
     const FlopSpec& f = c.flop;
@@ -87,7 +107,8 @@ Bench bench_of(const CellInfo& c, const Probe& pr, double x, const Timeline& t) 
         case Kind::setup:
         case Kind::window:
             D.v0 = !pr.pol;
-            C.edges = {{t.ta, rr}, {t.tb, rr}, {t.tc, rr}};
+            C.edges = {{t.tc, rr}};
+            prepare(b, f, !pr.pol, t, rr);
             D.edges = {{t.tc - x, rc}};
             // A D pulse cannot be narrower than its ramp: the hold edge waits for that.
             b.q = pr.pol;
@@ -102,7 +123,8 @@ Bench bench_of(const CellInfo& c, const Probe& pr, double x, const Timeline& t) 
             break;
         case Kind::hold:
             D.v0 = pr.pol;
-            C.edges = {{t.ta, rr}, {t.tb, rr}, {t.tc, rr}};
+            C.edges = {{t.tc, rr}};
+            prepare(b, f, pr.pol, t, rr);
             D.edges = {{t.tc0, rc}, {t.tc + x, rc}};
             b.q = !pr.pol;
             b.check = 'd';
@@ -151,14 +173,15 @@ std::vector<Outcome> run_probes(CellBench& fb, const std::vector<const Probe*>& 
     std::vector<Bench> benches;
     for (size_t i = 0; i < probes.size(); ++i) {
         std::string id = "p" + std::to_string(i);
-        Timeline t = timeline_of(f, *probes[i]);
+        Timeline t = timeline_of(f, *probes[i], xs[i]);
         Bench b = bench_of(c, *probes[i], xs[i], t);
-        // The end: the last edge's ramp and 2.5 ns for the outputs to settle (simulation is
-        // causal, so a run's length does not move what is measured before its end).
+        // The end: the last edge's ramp and time for the outputs to settle (simulation is
+        // causal, so a run's length does not move what is measured before its end): 1 ns
+        // where CLK->Q within 10 % of its reference has shown the capture, else 2.5 ns.
         double last = t.tc;
         for (auto& [pin, d] : b.drv)
             for (auto& e : d.edges) last = std::max(last, e.t50);
-        const double tend = last + t.Tm + 2.5;
+        const double tend = last + t.Tm + (b.check == 'd' ? 1.0 : 2.5);
         Run run;
         run.drv = b.drv;
         run.load = kConstraintLoad;
@@ -255,8 +278,9 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
                 if (ok != (pass_now == 1)) continue;
                 const double x = asks[i].x;
                 if (ok && pr.lo_fails && x <= pr.lo) continue;
-                if (asks[i].end == 's') {  // the border is within kSeedStep, or further out
+                if (asks[i].end == 's') {  // the border is within `grow`, or further out
                     pr.seeded = false;
+                    if (ok && x <= pr.span_lo) { pr.hi_passes = true, pr.done = true; continue; }
                     if (ok) pr.hi_passes = true, pr.lo = std::max(pr.span_lo, x - pr.grow);
                     else pr.lo_fails = true, pr.hi = std::min(pr.span_hi, x + pr.grow);
                     pr.grow *= 2;
@@ -299,10 +323,10 @@ double predict(const std::map<std::pair<size_t, size_t>, double>& found, size_t 
 
 // Interdependence: is D, valid only from tc - setup(pol) to tc + hold(!pol), still
 // captured? Of the pairs that are not, only how many and the largest extra time x >= 0 on
-// both sides that makes them so are reported: every pair is tried at x = 0, those that
-// fail at the top of the span (kWindowGrowth) make the largest infinite, and otherwise
-// the largest is halved down to kJointResolution, each round trying only the pairs that
-// failed in the last round that had a failure (the others need less). Reported, not
+// both sides that makes them so are reported: every pair is tried at x = 0, then the
+// largest is halved down to kJointResolution, each round trying only the pairs that
+// failed in the last round that had a failure (the others need less); if no round passed,
+// a pair failing at the top of the span (kWindowGrowth) makes it infinite. Reported, not
 // folded into the tables: the growth differs from point to point, and interpolating
 // grown values put setup 20 ps or more above the border between grid points
 // (char_resim's 10 % bracket failed on it).
@@ -339,15 +363,16 @@ void joint_check(CellBench& fb, const std::vector<Probe>& probes, CellResult& r)
     r.joint_fail = static_cast<int>(fail.size());
     r.joint_max = 0;
     if (fail.empty()) return;
-    if (!failing(fail, kWindowGrowth).empty()) { r.joint_max = std::numeric_limits<double>::infinity(); return; }
     double lo = 0, hi = kWindowGrowth;
+    bool passed = false;  // a round in which every pair passed (then the top passes too)
     while (hi - lo > kJointResolution) {
         const double x = (lo + hi) / 2;
         auto still = failing(fail, x);
-        if (still.empty()) hi = x;
+        if (still.empty()) hi = x, passed = true;
         else lo = x, fail = still;
     }
-    r.joint_max = hi;
+    if (!passed && !failing(fail, kWindowGrowth).empty()) r.joint_max = std::numeric_limits<double>::infinity();
+    else r.joint_max = hi;
 }
 
 }  // namespace
@@ -390,7 +415,11 @@ void constraint_search(CellBench& fb, CellResult& r) {
         for (auto& pr : probes) {
             const bool grid = pr.kind == Kind::setup || pr.kind == Kind::hold;
             if (grid ? pr.ci + pr.ri != wave : wave != 0) continue;
-            if (grid && wave > 0) {
+            if (!grid || wave == 0) {  // nothing to predict from: walk out from a typical value
+                pr.lo = pr.hi = pr.kind == Kind::width ? pr.span_lo : std::clamp(0.0, pr.span_lo, pr.span_hi);
+                pr.seeded = true;
+                pr.grow = kFirstStep;
+            } else {
                 std::map<std::pair<size_t, size_t>, double> found;
                 for (auto& q : probes)
                     if (q.kind == pr.kind && q.pol == pr.pol && q.done) found[{q.ci, q.ri}] = q.hi;

@@ -25,6 +25,9 @@ constexpr double kSearchLo = 2.0, kSearchHi = 2.5;  // ns: offsets searched in [
 // the bracket is sought this far away, then twice, four times ... as far (the predictions
 // are mostly within 10-30 ps; a 10 ps bracket needs one halving to reach 5 ps).
 constexpr double kSeedStep = 0.01;
+// ns: the first step out from a typical value (0, or a pulse's narrowest width) where there
+// is no neighbour to predict from; the values lie mostly within a few hundred ps of it.
+constexpr double kFirstStep = 0.04;
 constexpr double kWindowGrowth = 0.3;   // ns: the most extra time the joint check searches
 constexpr double kJointResolution = 0.02;   // ns: resolution of that extra time (reported only)
 constexpr double kConstraintLoad = 0.003;    // pF on every output of a constraint probe

@@ -608,13 +608,20 @@ pauses 2 us after each.
 1.5 ns. Recovery and removal of SET_B and RESET_B are one value each, at 0.1 ns. Minimum pulse widths of
 CLK (high and low) and of SET_B and RESET_B (low) use 0.025 ns edges and are written as
 `min_pulse_width_high/low`. The outputs carry 3 fF.
-- Every value comes from a bisection to 5 ps within [-2, 2.5] ns, all probes of a round one batch.
-  The first point of each table and the single values search the whole span; the other points go in
-  waves of equal distance from it. Each starts with one run at what its found neighbours predict
-  (mostly within 10-30 ps) and then seeks the bracket's other end 10, 30, 70 ... ps away. Every run of a probe shares
-  one time line up to the critical edge: near the border CLK->Q changes by about 1 ps per 10 ps of
-  offset, so a time line that moved with the bracket (as before issue 15) put about 1 % of noise on
-  CLK->Q and moved borders by tens of ps.
+- Every value comes from a bisection to 5 ps within [-2, 2.5] ns, all probes of a round one batch,
+  once a first run and a walk out from it (steps doubling) have found a passing and a failing
+  offset. The other points of a setup or hold table go in waves of equal distance from its first
+  point and start at what their found neighbours predict (mostly within 10-30 ps), walking out
+  10, 30, 70 ... ps; a table's first point and the single values start at 0 (a pulse at its
+  narrowest width) and walk out 40, 120, 280 ... ps.
+- Every run of a probe has the same history up to its first edge that moves with the offset, and
+  the critical clock edge follows: near the border CLK->Q changes by about 1 ps per 10 ps of
+  offset, so a history that moved with the bracket (as before issue 15) put about 1 % of noise on
+  CLK->Q and moved borders by tens of ps. A setup or hold run starts in its state held by the
+  flop's clear or preset pin and released (where it has that pin) rather than clocked in.
+- Where CLK->Q is slow to settle the border is noise: at ff, 1.5 ns slews, dfrtp_1's hold passes
+  and fails alternately over [-0.07, 0.06] ns in 10 ps steps (CLK->Q jumps by +-5 % from run to
+  run), and any change of the bench moves such a value within that band.
 - Pass criterion: the flop ends in the right state and, where the clock edge captures, CLK->Q is at
   most 10 % over its value with a 2.5 ns margin.
 - Removal passes when the clock edge does not switch the output, i.e. it never crosses 50 %.

@@ -983,15 +983,15 @@ module sky130_sh_sc_12t__dfbbp_1 (
         (negedge RESET_B => (Q_N : RESET_B)) = (0.4564, 0.4564);
         (negedge SET_B => (Q_N : SET_B)) = (0.2063, 0.2063);
         $setup(D, posedge CLK, 0.6433, notifier);
-        $hold(posedge CLK, D, 0.2489, notifier);
+        $hold(posedge CLK, D, 0.2500, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1401, notifier);
-        $width(negedge RESET_B, 0.2623, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1400, notifier);
+        $width(negedge RESET_B, 0.2617, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3335, notifier);
-        $width(negedge SET_B, 0.2623, 0, notifier);
-        $width(posedge CLK, 0.1856, 0, notifier);
-        $width(negedge CLK, 0.1713, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3350, notifier);
+        $width(negedge SET_B, 0.2617, 0, notifier);
+        $width(posedge CLK, 0.1867, 0, notifier);
+        $width(negedge CLK, 0.1717, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -1051,13 +1051,13 @@ module sky130_sh_sc_12t__dfrtp_1 (
     specify
         (posedge CLK => (Q : D)) = (0.2933, 0.3402);
         (negedge RESET_B => (Q : RESET_B)) = (0.3438, 0.3438);
-        $setup(D, posedge CLK, 0.6560, notifier);
-        $hold(posedge CLK, D, 0.2778, notifier);
+        $setup(D, posedge CLK, 0.6567, notifier);
+        $hold(posedge CLK, D, 0.2717, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1357, notifier);
-        $width(negedge RESET_B, 0.2575, 0, notifier);
-        $width(posedge CLK, 0.1329, 0, notifier);
-        $width(negedge CLK, 0.1760, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1400, notifier);
+        $width(negedge RESET_B, 0.2567, 0, notifier);
+        $width(posedge CLK, 0.1317, 0, notifier);
+        $width(negedge CLK, 0.1767, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -1117,13 +1117,13 @@ module sky130_sh_sc_12t__dfstp_1 (
     specify
         (posedge CLK => (Q : D)) = (0.3276, 0.3407);
         (negedge SET_B => (Q : SET_B)) = (0.3146, 0.3146);
-        $setup(D, posedge CLK, 0.4409, notifier);
-        $hold(posedge CLK, D, 0.2744, notifier);
+        $setup(D, posedge CLK, 0.4300, notifier);
+        $hold(posedge CLK, D, 0.2750, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3643, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3650, notifier);
         $width(negedge SET_B, 0.1617, 0, notifier);
         $width(posedge CLK, 0.1617, 0, notifier);
-        $width(negedge CLK, 0.1904, 0, notifier);
+        $width(negedge CLK, 0.1867, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -23,10 +23,13 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
 **How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
-8-core machine (`taskset -c 0,1`), at 23f7820 (issue 14): **green, 87/87 checks, 20.7 min of wall
-time, 40.8 CPU-minutes** (user + sys, the kernel's account of every process). Before the generator's
-rework (58aa0b3) the same run took 30.0 min and 59.4 CPU-minutes; before issue 12 (741fffc) it was red
-after 83 minutes and 151 CPU-minutes.
+8-core machine (`taskset -c 0,1`), at 804339c (issue 15): **green, 88/88 checks, 23.8 min of wall
+time, 46.1 CPU-minutes** (user + sys, the kernel's account of every process). At 23f7820 (issue 14) the
+same run took 20.7 min and 40.8 CPU-minutes, at 58aa0b3 30.0 min and 59.4, before issue 12 (741fffc)
+it was red after 83 minutes and 151 CPU-minutes. CPU time on this machine drifts with the load of
+its host: during the 804339c run the same compile of the tool took 189 CPU-s against 103 at 23f7820,
+and the old characteriser took 1263 CPU-s on 2 cores where it had taken 746, so compare figures taken
+at the same time (below, characterisation).
 
 - **`make` and `make test` run in parallel**: `-j` from `nproc` (the Makefile sets it; the two commands
   stay as they are), every job in its own scratch folder, one thread per ngspice. Layout generator jobs
@@ -46,20 +49,22 @@ after 83 minutes and 151 CPU-minutes.
   overlap on 2 cores and time no record covers. The cost table's "By kind of stage" gives each
   kind's budget beside its CPU and marks it **over** where the CPU exceeds it. The projection for the
   whole brief may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
-- **Where the 41 CPU-minutes go** (that 2-core run): the 87 checks 793 CPU-s (drc_arrays 221 s of
-  wall time the longest), characterisation 746 (239 / 246 / 260 at tt / ss / ff; dfbbp_1 79–98 per
-  corner), layout generation 231 (the static flops 34–37 each, the CS flops 37–40), the nine
-  layout-pending cells' generation 157 (the CSL flops 27–38), the clk2q benches 158, the tool build 103.
-  Layout generation was 1500–1572 CPU-s before issue 14 (dfbbp_1 alone 369–474).
-- **Projection** (same table): the brief's 27 cells about 52 CPU-minutes, 26 min on 2 cores with
+- **Where the 46 CPU-minutes go** (the 804339c run): the 88 checks 615 CPU-s (drc_arrays 86 s of
+  wall time the longest), characterisation 554 (182 / 179 / 194 at tt / ss / ff; dfbbp_1 70–76 per
+  corner), layout generation 420, the nine layout-pending cells' generation 253, the clk2q benches
+  277, CS-CMOS sizing 230, the tool build 189. At 23f7820 the checks took 793 and characterisation
+  746 (239 / 246 / 260; dfbbp_1 79–98), on a host that compiled the tool in 103 CPU-s.
+- **Projection** (same table): the brief's 27 cells about 63 CPU-minutes, 32 min on 2 cores with
   perfect overlap; with the next release (scan flops, a 2x drive of each flop; 42 cells) about
-  95 CPU-minutes, 47 min. Cells not laid out yet are costed as the CS-CMOS cell of the same function
+  113 CPU-minutes, 57 min. Cells not laid out yet are costed as the CS-CMOS cell of the same function
   (with their own generation, measured), and the low-noise cells have no characterisation yet, so both
   figures are low.
 
 What keeps it down:
 - every ngspice bench loads only the kit's FET models (`flow/char/kitmodels.py`, `chr::fet_models`)
   and runs one thread (below);
+- characterisation runs one ngspice session per cell and corner, one instance at a time, and seeds
+  each setup/hold search from its found neighbours ("Conventions used in characterisation");
 - planted faults re-run only what they damage (one cell, one layout, the typical corner; `DRC_ONLY`,
   `LVS_ONLY`);
 - a check reads what make has already simulated (the kit flops' clk2q results, the CS flops'
@@ -643,7 +648,11 @@ with both setup and hold at their limits should add that x.
 flops first, side by side with every other job; the Liberty rule then finds every result cached and
 only writes the three files. The cost table (`build/reports/ci_cost.md`) gives each job's CPU time and
 the sum per corner. All jobs together may take at most 600 CPU-s (`spec/figures.txt` `char_cpu`,
-issue 15; 746 at 23f7820): the unmet list holds a row while they take more. About half of each flop job is the constraint bisection.
+issue 15): the unmet list holds a row while they take more. At 804339c on 2 cores they took 554
+(182 / 179 / 194 at tt / ss / ff), 746 at 23f7820. Timed side by side at the same moment the new
+characteriser takes 0.53 of the old one's CPU (dfbbp_1 at tt: 71.5 against 135.4 CPU-s, one core
+each) and 0.53 for all 24 jobs on 2 cores each (673 against 1263, at bc9e9ae). About half of a flop
+job is the timing bench and half the constraint search (dfbbp_1 at tt: 50 runs in 33 s, 566 in 36 s).
 
 **Checks.**
 - `char_resim` re-simulates CLK->Q of every flop at an off-grid point, written independently in Python.

@@ -4,19 +4,11 @@
 #include <stdexcept>
 
 #include "char/cell_bench.hpp"
+#include "char/ngspice.hpp"
 #include "char/sequential.hpp"
 
 namespace sh::chr {
 namespace {
-
-bool have(const std::map<std::string, double>& r, const std::string& k, double& v) {
-    std::string l = k;
-    for (auto& ch : l) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-    auto it = r.find(l);
-    if (it == r.end()) return false;
-    v = it->second;
-    return true;
-}
 
 enum class Kind { setup, hold, recovery, removal, width, window };
 
@@ -227,9 +219,9 @@ bool passes(const Probe& pr, const Outcome& o) {
 
 // Every probe's border, all probes of a round in one batch. A probe's first round
 // simulates span_hi (the reference CLK->Q: it must pass, else the cell is broken or the
-// span too short) and whichever bracket ends are not yet known; an end seen on the wrong
-// side moves the bracket out. Then the bracket is halved until it is at most
-// `resolution` wide, and hi is the value. A probe whose lo is span_lo and passes there
+// span too short) and its starting point (seeded) or both bracket ends; an end seen on the
+// wrong side moves the bracket out by `grow`, doubling. Then the bracket is halved until it
+// is at most `resolution` wide, and hi is the value. A probe whose lo is span_lo and passes there
 // has the value span_lo (passes across the whole span). The pass/fail border is taken to
 // be single; where two runs of a round disagree with that, the later border is kept. A
 // probe that fails even at span_hi is an error.
@@ -266,7 +258,6 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
                                          fmt(pr.span_hi) + " ns");
             pr.top_seen = true;
             if (res[i].delay > 0) pr.ref = res[i].delay;
-            if (pr.hi == pr.span_hi) pr.hi_passes = true;
         }
         // Failing runs before passing ones: a pass at or below a failing run of the same
         // round is dropped (the later border is kept).
@@ -278,16 +269,15 @@ void search(CellBench& fb, std::vector<Probe*> probes, double resolution) {
                 if (ok != (pass_now == 1)) continue;
                 const double x = asks[i].x;
                 if (ok && pr.lo_fails && x <= pr.lo) continue;
-                if (asks[i].end == 's') {  // the border is within `grow`, or further out
+                char end = asks[i].end;
+                if (end == 's') {  // the prediction is the bracket's hi if it passes, its lo if not
                     pr.seeded = false;
-                    if (ok && x <= pr.span_lo) { pr.hi_passes = true, pr.done = true; continue; }
-                    if (ok) pr.hi_passes = true, pr.lo = std::max(pr.span_lo, x - pr.grow);
-                    else pr.lo_fails = true, pr.hi = std::min(pr.span_hi, x + pr.grow);
-                    pr.grow *= 2;
-                } else if (asks[i].end == 'i') {
+                    end = ok ? 'l' : 'h';
+                }
+                if (end == 'i') {
                     if (!ok && x > pr.lo) pr.lo = x;
                     if (ok && x < pr.hi && x > pr.lo) pr.hi = x;
-                } else if (asks[i].end == 'h') {
+                } else if (end == 'h') {
                     if (ok) { pr.hi_passes = true; continue; }
                     // The border is above: move the bracket up.
                     pr.lo = x, pr.lo_fails = true;
@@ -408,8 +398,8 @@ void constraint_search(CellBench& fb, CellResult& r) {
             probes.push_back(w);
         }
 
-    // Setup and hold tables in waves of equal ci + ri: the first point and the single values
-    // over the whole span, each later point from a bracket around its prediction.
+    // Setup and hold tables in waves of equal ci + ri: each later point starts at what its
+    // found neighbours predict, the first point and the single values at a typical value.
     for (size_t wave = 0; wave + 1 < 2 * CS.size(); ++wave) {
         std::vector<Probe*> now;
         for (auto& pr : probes) {

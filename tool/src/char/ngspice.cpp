@@ -56,10 +56,17 @@ std::map<std::string, double> run_ngspice(const std::string& dir, const std::str
     return out;
 }
 
-double need(const std::map<std::string, double>& r, const std::string& key, const std::string& log) {
+bool have(const std::map<std::string, double>& r, const std::string& key, double& v) {
     auto it = r.find(lower(key));
-    if (it == r.end()) throw std::runtime_error(log + ": measurement '" + key + "' missing (failed in ngspice)");
-    return it->second;
+    if (it == r.end()) return false;
+    v = it->second;
+    return true;
+}
+
+double need(const std::map<std::string, double>& r, const std::string& key, const std::string& log) {
+    double v;
+    if (!have(r, key, v)) throw std::runtime_error(log + ": measurement '" + key + "' missing (failed in ngspice)");
+    return v;
 }
 
 }  // namespace sh::chr

@@ -17,6 +17,8 @@ void write_deck(const std::string& dir, const std::string& name, const std::stri
 // a model or netlist error sets `fatal`.
 void scan_line(const std::string& line, std::map<std::string, double>& out, bool& fatal);
 
+// Fetch a result into v if it is there (a probe's missing delay is a verdict, not an error).
+bool have(const std::map<std::string, double>& r, const std::string& key, double& v);
 // Fetch a result or throw naming the log (a missing .meas means it failed in ngspice).
 double need(const std::map<std::string, double>& r, const std::string& key, const std::string& log);
 

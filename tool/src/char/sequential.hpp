@@ -5,7 +5,7 @@
 //    pin capacitance, state-dependent leakage, and the function after every event;
 //  - bisection of every constraint probe, the probes of a round one batch, for setup,
 //    hold, recovery and removal tables and minimum pulse widths (a setup or hold point
-//    from a bracket around what its found neighbours predict), then a check that the
+//    starting at what its found neighbours predict), then a check that the
 //    setup and hold found for each point also hold together (the interdependence).
 // All of it in one ngspice session for the cell and corner (cell_bench.hpp).
 // Pass criterion of a constraint: the flop ends in the right state and, where the

@@ -20,7 +20,7 @@ LS_REPORTS := $(LS_CELLS:%=$(BUILD)/reports/lowswing_%.md)
 all: $(LS_REPORTS)
 define LS_REPORT
 $(BUILD)/reports/lowswing_$(1).md: $(BUILD)/ext/$(LIB)__$(1).pex.spice $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
-    cells/$(LIB)__$(1)/$(LIB)__$(1).func flow/lowswing/operating_points.py spec/corners.txt
+    cells/$(LIB)__$(1)/$(LIB)__$(1).func flow/lowswing/operating_points.py flow/char/held_states.py spec/corners.txt
 	@mkdir -p $$(@D)
 	$(COST) report/lowswing_$(1) -- python3 flow/lowswing/operating_points.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice cells/$(LIB)__$(1) \
 	  --report $$@ >$$@.log 2>&1 || { cat $$@.log; exit 1; }

@@ -43,7 +43,7 @@ all: $(CS_FLOP_REPORTS) $(CS_FLOPS:%=$(BUILD)/reports/cs_flop_cs_%.vx.json)
 define CS_FLOP_REPORT
 $(BUILD)/reports/cs_flop_cs_$(1).md $(BUILD)/reports/cs_flop_cs_$(1).vx.json &: $(BUILD)/ext/$(LIB)__cs_$(1).pex.spice \
     $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md \
-    flow/cs/flop_vx.py spec/corners.txt
+    flow/cs/flop_vx.py flow/char/held_states.py spec/corners.txt
 	@mkdir -p $$(@D)
 	$(COST) report/cs_flop_$(1) -- python3 flow/cs/flop_vx.py $$< $(BUILD)/ext/$(LIB)__biasmirror_1.pex.spice \
 	  $(BUILD)/reports/size_cs_inv_1.md $(BUILD)/reports/size_cs_nand2_1.md --report $(BUILD)/reports/cs_flop_cs_$(1).md \

@@ -30,9 +30,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from ngspice_threads import one_thread  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+from held_states import HOLD, held_pwl  # noqa: E402
 
 TOL = 0.010
-HOLD = 20e-9
 MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
 
 
@@ -200,11 +201,7 @@ def main():
         conn = {"VGND": "0", "VNB": "0", "VPB": "vddf", "VPWR": "vddf", "VBP": "vbp"}
         for p in fports:
             if p in ("CLK", "D", "RESET_B", "SET_B"):
-                pts = []
-                for k, (_, lv) in enumerate(seq):
-                    v = lv[p] * vdd
-                    pts += [f"{k * HOLD + (0.1e-9 if k else 0):.4g} {v}", f"{(k + 1) * HOLD:.4g} {v}"]
-                d.append(f"V{p} in_{p} 0 PWL({' '.join(pts)})")
+                d.append(f"V{p} in_{p} 0 PWL({held_pwl([lv[p] for _, lv in seq], vdd)})")
                 conn[p] = f"in_{p}"
             elif p not in conn:
                 conn[p] = f"out_{p}"

@@ -28,10 +28,10 @@ sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
 import kitmodels  # noqa: E402
+from held_states import HOLD, held_pwl  # noqa: E402
 import spec  # noqa: E402
 from cellfunc import FuncError, load_cell, mirror_iref  # noqa: E402
 
-HOLD = 20e-9
 CLOAD = "5f"
 
 
@@ -105,11 +105,7 @@ def main():
             conn = {"VGND": "0", "VNB": "0", "VPB": "vddc", "VPWR": "vddc", "VBP": "vbp"}
             for p in ports:
                 if p in cell.inputs:
-                    pts = []
-                    for k, (_, lv) in enumerate(seq):
-                        v = lv[p] * vdd
-                        pts += [f"{k * HOLD + (0.1e-9 if k else 0):.4g} {v}", f"{(k + 1) * HOLD:.4g} {v}"]
-                    d.append(f"V{p} in_{p} 0 PWL({' '.join(pts)})")
+                    d.append(f"V{p} in_{p} 0 PWL({held_pwl([lv[p] for _, lv in seq], vdd)})")
                     conn[p] = f"in_{p}"
                 elif p in outs:
                     conn[p] = f"out_{p}"

@@ -9,15 +9,9 @@ sh_check(func_fault_fresh python3 ${C}/func_faults.py fresh)
 sh_check(func_fault_ports python3 ${C}/func_faults.py ports)
 sh_check(func_fault_verilog_inv python3 ${C}/func_faults.py verilog_inv)
 sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
-# The hand schematics themselves (cells/<c>/<c>.spice as the DUT) against the Verilog, at tt
-# and ss: proves the schematics of cells whose layout is still pending, flops included.
-# The hand schematics at tt only: LVS ties each to its layout, whose extraction func_spice
-# checks at tt and ss; this run catches a wrong schematic before layout (and for
-# layout-pending cells).
-# Only the layout-pending cells: a cell with a layout is tied to its schematic by LVS, and its
-# extraction is checked at tt and ss by func_spice.
-sh_check(func_schematics python3 ${C}/func_spice.py --schematics --pending-only --corners ${SPEC_TYPICAL_SECTION}
-  --out ${BUILD}/func_schematics)
+# The hand schematics are not simulated on their own: every cell of the brief has a layout (issue
+# 16), which LVS ties to its schematic and whose extraction func_spice checks at tt and ss.
+# (func_spice.py --schematics [--pending-only] still runs them, for a cell whose layout is pending.)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)
 # CS-CMOS: the extracted cs_dfbbp_1 (VBP from an extracted biasmirror_1) with SET_B and RESET_B swapped.

@@ -12,7 +12,7 @@ sh_check(gen_bad_timeout ${C}/gen_bad_input.sh cells/sky130_sh_sc_12t__buf_2/sky
 # One damaged generation, caught by LVS and by simulation against the Verilog model.
 sh_check(gen_cut_node ${C}/gen_cut_node.sh both dfrtp_1 M1)
 # CSL (issue 5): the only poly contact of one current-source finger on VBP left out must fail
-# LVS. (CBL's counterpart, its tie-low node cut, waits for the CBL layouts.)
+# LVS. (CBL's counterpart, cbl_inv_1's tie-low contact removed, is planted_lvs_tie_low in cells.cmake.)
 sh_check(gen_no_vbp_contact_csl ${C}/gen_no_vbp_contact.sh csl_inv_1)
 # Determinism (issue 14): a static flop and a composed flop generated again on one core equal the
 # committed .mag that make generated on every core. Planted: a different CP-SAT worker count (the

@@ -31,7 +31,7 @@ from ngspice_threads import one_thread  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
-from held_states import HOLD, held_pwl  # noqa: E402
+from held_states import HOLD, flop_states, held_pwl  # noqa: E402
 
 TOL = 0.010
 MIRROR_SCHEMATIC = "cells/sky130_sh_sc_12t__biasmirror_1/sky130_sh_sc_12t__biasmirror_1.spice"
@@ -94,7 +94,7 @@ def write_report(path, fname, ngates, nstates, points, iref):
     """Datasheet figures of a CS flop (read by flow/doc/gen_docs.py): a table and a data block."""
     L = [f"# CS flop operating points: {fname} (extracted)", "",
          f"{ngates} CS gates; bias from an extracted biasmirror_1 fed {iref * 1e6:g} uA; {nstates} held states "
-         "(reset/set where present, capture 0 and 1 with the clock high and low), each held "
+         "(reset/set where present, capture 0 and 1 with the clock low and high), each held "
          f"{HOLD * 1e9:g} ns. Vx is read on every gate's node X; the static current is the flop's own supply "
          "current (the mirror's not included).", "",
          "| Corner | Vx out low (V) | Vx out high (V) | Static current (uA) | Per gate (uA) |",
@@ -173,17 +173,7 @@ def main():
         die(f"{MIRROR_SCHEMATIC}: no 'mirror-iref:' header")
     iref = float(m.group(1)) * 1e-6
     gs = gates(flop, ft)
-    has = {p: p in fports for p in ("SET_B", "RESET_B")}
-    # Held states: (label, {pin: level}) with CLK, D and the active-low controls.
-    seq = []
-    if has["RESET_B"]:
-        seq.append(("reset", {"CLK": 0, "D": 0, "RESET_B": 0, "SET_B": 1}))
-    if has["SET_B"]:
-        seq.append(("set", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 0}))
-    seq += [("capture 1, CLK high", {"CLK": 1, "D": 1, "RESET_B": 1, "SET_B": 1}),
-            ("capture 1, CLK low", {"CLK": 0, "D": 1, "RESET_B": 1, "SET_B": 1}),
-            ("capture 0, CLK high", {"CLK": 1, "D": 0, "RESET_B": 1, "SET_B": 1}),
-            ("capture 0, CLK low", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 1})]
+    seq = flop_states(fports)
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     try:
         corners = [spec.load().typical()] if typical_only else spec.load().corners_for("vx")

@@ -179,7 +179,7 @@ def cell_doc(cdir, site, macros, libs, pending, size_dir=None):
     if "VBP" in spins:
         L += ["VBP: " + ("bias input, used by " + ", ".join(x["name"] for x in devs if "VBP" in
                                                             (x["d"], x["g"], x["s"], x["b"]))
-                         if uses_vbp else "not used (static CMOS)" if devs
+                         if uses_vbp else "not used by any device (the track only runs through for abutment)" if devs
                          else "feed-through track only (no devices)") + ".", ""]
 
     L += ["## Devices", "", f"From the hand schematic `{cell}.spice` ({len(devs)} devices).", ""]

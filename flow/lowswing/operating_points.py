@@ -7,7 +7,8 @@ The cell is biased as in a row: VBP from an extracted biasmirror_1 fed the IREF 
 states (a CBL cell does not use VBP; the mirror is there all the same). The cell has its own
 supply source, so its current is read apart from the mirror's. Held states, each HOLD long:
   combinational cell: every input combination (inputs at 0 / VDD);
-  flop: reset and set where present, capture 1 and 0 with the clock high and low.
+  flop: reset and set where present, capture 0 and 1 with the clock low and high
+  (held_states.flop_states).
 At the end of each hold every output and the supply current are read; an output level is
 classed low or high against half the highest output level seen.
 
@@ -28,7 +29,7 @@ sys.path.insert(0, os.path.join(REPO, "flow", "char"))
 sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
 import kitmodels  # noqa: E402
-from held_states import HOLD, held_pwl  # noqa: E402
+from held_states import HOLD, flop_states, held_pwl  # noqa: E402
 import spec  # noqa: E402
 from cellfunc import FuncError, load_cell, mirror_iref  # noqa: E402
 
@@ -60,16 +61,7 @@ def held_states(cell, ports):
     if not cell.ff:
         return [(" ".join(f"{p}={(k >> i) & 1}" for i, p in enumerate(ins)),
                  {p: (k >> i) & 1 for i, p in enumerate(ins)}) for k in range(1 << len(ins))]
-    seq = []
-    if "RESET_B" in ports:
-        seq.append(("reset", {"CLK": 0, "D": 0, "RESET_B": 0, "SET_B": 1}))
-    if "SET_B" in ports:
-        seq.append(("set", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 0}))
-    seq += [("capture 1, CLK high", {"CLK": 1, "D": 1, "RESET_B": 1, "SET_B": 1}),
-            ("capture 1, CLK low", {"CLK": 0, "D": 1, "RESET_B": 1, "SET_B": 1}),
-            ("capture 0, CLK high", {"CLK": 1, "D": 0, "RESET_B": 1, "SET_B": 1}),
-            ("capture 0, CLK low", {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 1})]
-    return [(lab, {p: v for p, v in lv.items() if p in ports}) for lab, lv in seq]
+    return flop_states(ports)
 
 
 def main():

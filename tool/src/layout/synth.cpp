@@ -234,13 +234,14 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             auto legal = [&](int tr) {
                 Rect pc{col_x(cg) - kHalf, track_y(tr) - kHalf, col_x(cg) + kHalf, track_y(tr) + kHalf};
                 for (auto& d : all_diff) if (dist(pc, d) < t.rules.nm("licon.14")) return false;
-                // A long gate's body runs at full width from its diffusion to the pad: it must keep
-                // poly.4 from every other diffusion it passes (the other row's, beside the column).
+                // A long gate's body runs at full width from its diffusion to the pad's far edge
+                // (the pad is drawn over the body): it must keep poly.4 from every other diffusion
+                // it passes (the other row's, beside the column).
                 for (int ui : {sg.n, sg.p}) {
                     if (ui < 0 || units[ui].l_nm <= 150) continue;
                     const long h = units[ui].l_nm / 2, y = track_y(tr);
-                    const Rect body = units[ui].row == Row::n ? Rect{col_x(cg) - h, kNDiffBottom, col_x(cg) + h, y}
-                                                              : Rect{col_x(cg) - h, y, col_x(cg) + h, kPDiffTop};
+                    const Rect body = units[ui].row == Row::n ? Rect{col_x(cg) - h, kNDiffBottom, col_x(cg) + h, y + kPolyPadHalfH}
+                                                              : Rect{col_x(cg) - h, y - kPolyPadHalfH, col_x(cg) + h, kPDiffTop};
                     for (auto& [uj, d] : diff_of_unit)
                         if (uj != static_cast<size_t>(ui) && dist(body, d) < t.rules.nm("poly.4")) return false;
                 }

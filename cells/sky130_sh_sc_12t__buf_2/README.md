@@ -30,7 +30,7 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | A | INPUT | SIGNAL | 0.0019138 | 0.0018902 |
 | X | OUTPUT | SIGNAL | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 

@@ -14,25 +14,27 @@ Q_N = IQ_N
 
 ## Size
 
-Size: layout pending (listed in LAYOUT_PENDING_CELLS; no LEF macro yet).
+Size: 63.940 x 4.080 um (139 sites of 0.46 x 4.08 um), area 260.8752 um^2 (LEF SIZE).
+
+Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cbl_dfbbp_1.png` (build/ is not committed).
 
 ## Pins
 
-Layout pending: pins from the schematic, signal direction from the .func.
+Direction and use from the LEF; capacitance (pF) from Liberty.
 
 | Pin | Direction | Use | Cap tt | Cap ss |
 |---|---|---|---|---|
+| VGND | INOUT | GROUND | - | - |
+| VPWR | INOUT | POWER | - | - |
+| VBP | INPUT | ANALOG | - | - |
 | CLK | INPUT | SIGNAL | - | - |
 | D | INPUT | SIGNAL | - | - |
 | RESET_B | INPUT | SIGNAL | - | - |
 | SET_B | INPUT | SIGNAL | - | - |
 | Q | OUTPUT | SIGNAL | - | - |
 | Q_N | OUTPUT | SIGNAL | - | - |
-| VGND | - | supply/bias | - | - |
-| VPWR | - | supply/bias | - | - |
-| VBP | - | supply/bias | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 
@@ -89,6 +91,14 @@ Stated output swing (`spec/swings.txt`), judged by the functional check and acce
 | tt_025C_1v80 | Q_N | 0.05 | 1.10 |
 | ss_100C_1v60 | Q | 0.05 | 1.00 |
 | ss_100C_1v60 | Q_N | 0.05 | 1.00 |
+
+Static operating points on the extracted layout (`lowswing_cbl_dfbbp_1.md`): bias from an extracted biasmirror_1 (VBP; a CBL cell does not use it), inputs at 0 / VDD, every held state (every input combination, or reset/set and capture 0/1 with the clock high and low). The static current is the cell's own supply current in those states.
+
+| Corner | VOL max (V) | VOH (V) | Static current (uA) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.009 | 1.142..1.142 | 78.93..81.16 |
+| ss_100C_1v60 | 0.009 | 1.050..1.050 | 43.34..44.66 |
+| ff_n40C_1v95 | 0.009 | 1.178..1.178 | 122.15..124.62 |
 
 ## Timing and power
 

@@ -13,23 +13,25 @@ Q = IQ
 
 ## Size
 
-Size: layout pending (listed in LAYOUT_PENDING_CELLS; no LEF macro yet).
+Size: 58.880 x 4.080 um (128 sites of 0.46 x 4.08 um), area 240.2304 um^2 (LEF SIZE).
+
+Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cbl_dfrtp_1.png` (build/ is not committed).
 
 ## Pins
 
-Layout pending: pins from the schematic, signal direction from the .func.
+Direction and use from the LEF; capacitance (pF) from Liberty.
 
 | Pin | Direction | Use | Cap tt | Cap ss |
 |---|---|---|---|---|
+| VGND | INOUT | GROUND | - | - |
+| VPWR | INOUT | POWER | - | - |
+| VBP | INPUT | ANALOG | - | - |
 | CLK | INPUT | SIGNAL | - | - |
 | D | INPUT | SIGNAL | - | - |
 | RESET_B | INPUT | SIGNAL | - | - |
 | Q | OUTPUT | SIGNAL | - | - |
-| VGND | - | supply/bias | - | - |
-| VPWR | - | supply/bias | - | - |
-| VBP | - | supply/bias | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 
@@ -79,6 +81,14 @@ Stated output swing (`spec/swings.txt`), judged by the functional check and acce
 |---|---|---|---|
 | tt_025C_1v80 | Q | 0.05 | 1.10 |
 | ss_100C_1v60 | Q | 0.05 | 1.00 |
+
+Static operating points on the extracted layout (`lowswing_cbl_dfrtp_1.md`): bias from an extracted biasmirror_1 (VBP; a CBL cell does not use it), inputs at 0 / VDD, every held state (every input combination, or reset/set and capture 0/1 with the clock high and low). The static current is the cell's own supply current in those states.
+
+| Corner | VOL max (V) | VOH (V) | Static current (uA) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.009 | 1.142..1.142 | 70.08..71.10 |
+| ss_100C_1v60 | 0.009 | 1.050..1.050 | 38.74..39.43 |
+| ff_n40C_1v95 | 0.009 | 1.178..1.178 | 108.50..109.60 |
 
 ## Timing and power
 

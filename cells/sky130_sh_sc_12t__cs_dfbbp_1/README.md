@@ -114,8 +114,8 @@ Static operating points on the extracted layout (`cs_flop_cs_dfbbp_1.md`): 8 CS 
 
 | Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 78.1..78.2 |
-| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 74.2..74.4 |
+| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 78.0..78.1 |
+| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 74.2..74.6 |
 
 ## Timing and power
 

@@ -100,8 +100,8 @@ Static operating points on the extracted layout (`cs_flop_cs_dfstp_1.md`): 7 CS 
 
 | Corner | Vx out low (V) | Vx out high (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 68.4..68.7 |
-| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 64.8..65.1 |
+| tt_025C_1v80 | 1.447..1.454 | 1.244..1.245 | 67.7..68.7 |
+| ss_100C_1v60 | 1.381..1.387 | 1.381..1.381 | 64.8..65.3 |
 
 ## Timing and power
 

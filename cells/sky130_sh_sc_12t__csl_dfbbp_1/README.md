@@ -14,23 +14,25 @@ Q_N = IQ_N
 
 ## Size
 
-Size: layout pending (listed in LAYOUT_PENDING_CELLS; no LEF macro yet).
+Size: 92.000 x 4.080 um (200 sites of 0.46 x 4.08 um), area 375.3600 um^2 (LEF SIZE).
+
+Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__csl_dfbbp_1.png` (build/ is not committed).
 
 ## Pins
 
-Layout pending: pins from the schematic, signal direction from the .func.
+Direction and use from the LEF; capacitance (pF) from Liberty.
 
 | Pin | Direction | Use | Cap tt | Cap ss |
 |---|---|---|---|---|
+| VGND | INOUT | GROUND | - | - |
+| VPWR | INOUT | POWER | - | - |
+| VBP | INPUT | ANALOG | - | - |
 | CLK | INPUT | SIGNAL | - | - |
 | D | INPUT | SIGNAL | - | - |
 | RESET_B | INPUT | SIGNAL | - | - |
 | SET_B | INPUT | SIGNAL | - | - |
 | Q | OUTPUT | SIGNAL | - | - |
 | Q_N | OUTPUT | SIGNAL | - | - |
-| VGND | - | supply/bias | - | - |
-| VPWR | - | supply/bias | - | - |
-| VBP | - | supply/bias | - | - |
 
 VBP: bias input, used by XL_N1, XL_N2, XL_N3, XL_N4, XL_QI, XL_QBI, XL_Q, XL_Q_N.
 
@@ -87,6 +89,14 @@ Stated output swing (`spec/swings.txt`), judged by the functional check and acce
 | tt_025C_1v80 | Q_N | 0.05 | 1.10 |
 | ss_100C_1v60 | Q | 0.05 | 1.20 |
 | ss_100C_1v60 | Q_N | 0.05 | 1.20 |
+
+Static operating points on the extracted layout (`lowswing_csl_dfbbp_1.md`): bias from an extracted biasmirror_1 (VBP; a CBL cell does not use it), inputs at 0 / VDD, every held state (every input combination, or reset/set and capture 0/1 with the clock high and low). The static current is the cell's own supply current in those states.
+
+| Corner | VOL max (V) | VOH (V) | Static current (uA) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.009 | 1.139..1.139 | 79.58..81.56 |
+| ss_100C_1v60 | 0.010 | 1.243..1.243 | 76.37..78.62 |
+| ff_n40C_1v95 | 0.008 | 1.058..1.058 | 81.51..83.23 |
 
 ## Timing and power
 

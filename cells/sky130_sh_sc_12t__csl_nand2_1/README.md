@@ -12,22 +12,24 @@ Y = !(A & B)
 
 ## Size
 
-Size: layout pending (listed in LAYOUT_PENDING_CELLS; no LEF macro yet).
+Size: 10.580 x 4.080 um (23 sites of 0.46 x 4.08 um), area 43.1664 um^2 (LEF SIZE).
+
+Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__csl_nand2_1.png` (build/ is not committed).
 
 ## Pins
 
-Layout pending: pins from the schematic, signal direction from the .func.
+Direction and use from the LEF; capacitance (pF) from Liberty.
 
 | Pin | Direction | Use | Cap tt | Cap ss |
 |---|---|---|---|---|
+| VGND | INOUT | GROUND | - | - |
+| VPWR | INOUT | POWER | - | - |
+| VBP | INPUT | ANALOG | - | - |
+| VNB | INOUT | GROUND | - | - |
+| VPB | INOUT | POWER | - | - |
 | A | INPUT | SIGNAL | - | - |
 | B | INPUT | SIGNAL | - | - |
 | Y | OUTPUT | SIGNAL | - | - |
-| VGND | - | supply/bias | - | - |
-| VNB | - | supply/bias | - | - |
-| VPB | - | supply/bias | - | - |
-| VPWR | - | supply/bias | - | - |
-| VBP | - | supply/bias | - | - |
 
 VBP: bias input, used by XMS.
 
@@ -50,6 +52,14 @@ Stated output swing (`spec/swings.txt`), judged by the functional check and acce
 |---|---|---|---|
 | tt_025C_1v80 | Y | 0.05 | 1.10 |
 | ss_100C_1v60 | Y | 0.05 | 1.20 |
+
+Static operating points on the extracted layout (`lowswing_csl_nand2_1.md`): bias from an extracted biasmirror_1 (VBP; a CBL cell does not use it), inputs at 0 / VDD, every held state (every input combination, or reset/set and capture 0/1 with the clock high and low). The static current is the cell's own supply current in those states.
+
+| Corner | VOL max (V) | VOH (V) | Static current (uA) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.006 | 1.139..1.139 | 9.50..10.26 |
+| ss_100C_1v60 | 0.009 | 1.243..1.243 | 9.13..9.83 |
+| ff_n40C_1v95 | 0.004 | 1.058..1.058 | 9.69..10.47 |
 
 ## Timing and power
 

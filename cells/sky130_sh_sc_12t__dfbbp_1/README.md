@@ -36,7 +36,7 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | Q | OUTPUT | SIGNAL | - | - |
 | Q_N | OUTPUT | SIGNAL | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 

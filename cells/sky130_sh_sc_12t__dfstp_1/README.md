@@ -33,7 +33,7 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | SET_B | INPUT | SIGNAL | 0.0036596 | 0.0035807 |
 | Q | OUTPUT | SIGNAL | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 

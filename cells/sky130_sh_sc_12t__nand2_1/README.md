@@ -31,7 +31,7 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | B | INPUT | SIGNAL | 0.0025842 | 0.0025367 |
 | Y | OUTPUT | SIGNAL | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 

@@ -29,7 +29,7 @@ Direction and use from the LEF; capacitance (pF) from Liberty.
 | VPB | INOUT | POWER | - | - |
 | HI | OUTPUT | SIGNAL | - | - |
 
-VBP: not used (static CMOS).
+VBP: not used by any device (the track only runs through for abutment).
 
 ## Devices
 

@@ -976,21 +976,21 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3161, 0.3628);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3306, 0.3306);
-        (negedge SET_B => (Q : SET_B)) = (0.4491, 0.4491);
-        (posedge CLK => (Q_N : D)) = (0.4870, 0.4505);
-        (negedge RESET_B => (Q_N : RESET_B)) = (0.4564, 0.4564);
-        (negedge SET_B => (Q_N : SET_B)) = (0.2063, 0.2063);
-        $setup(D, posedge CLK, 0.6433, notifier);
-        $hold(posedge CLK, D, 0.2500, notifier);
+        (posedge CLK => (Q : D)) = (0.3039, 0.3204);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3446, 0.3446);
+        (negedge SET_B => (Q : SET_B)) = (0.4604, 0.4604);
+        (posedge CLK => (Q_N : D)) = (0.4321, 0.4259);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.4614, 0.4614);
+        (negedge SET_B => (Q_N : SET_B)) = (0.2028, 0.2028);
+        $setup(D, posedge CLK, 0.6833, notifier);
+        $hold(posedge CLK, D, 0.2650, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1400, notifier);
-        $width(negedge RESET_B, 0.2617, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1300, notifier);
+        $width(negedge RESET_B, 0.2767, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3350, notifier);
-        $width(negedge SET_B, 0.2617, 0, notifier);
-        $width(posedge CLK, 0.1867, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3150, notifier);
+        $width(negedge SET_B, 0.2667, 0, notifier);
+        $width(posedge CLK, 0.1817, 0, notifier);
         $width(negedge CLK, 0.1717, 0, notifier);
     endspecify
 endmodule
@@ -1049,15 +1049,15 @@ module sky130_sh_sc_12t__dfrtp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.2933, 0.3402);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3438, 0.3438);
-        $setup(D, posedge CLK, 0.6567, notifier);
-        $hold(posedge CLK, D, 0.2717, notifier);
+        (posedge CLK => (Q : D)) = (0.2908, 0.3200);
+        (negedge RESET_B => (Q : RESET_B)) = (0.2743, 0.2743);
+        $setup(D, posedge CLK, 0.5817, notifier);
+        $hold(posedge CLK, D, 0.2383, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
         $removal(posedge RESET_B, posedge CLK, 0.1400, notifier);
-        $width(negedge RESET_B, 0.2567, 0, notifier);
-        $width(posedge CLK, 0.1317, 0, notifier);
-        $width(negedge CLK, 0.1767, 0, notifier);
+        $width(negedge RESET_B, 0.1917, 0, notifier);
+        $width(posedge CLK, 0.1267, 0, notifier);
+        $width(negedge CLK, 0.1617, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -1115,15 +1115,15 @@ module sky130_sh_sc_12t__dfstp_1 (
     assign Q = IQ;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3276, 0.3407);
-        (negedge SET_B => (Q : SET_B)) = (0.3146, 0.3146);
-        $setup(D, posedge CLK, 0.4300, notifier);
-        $hold(posedge CLK, D, 0.2750, notifier);
+        (posedge CLK => (Q : D)) = (0.2982, 0.2987);
+        (negedge SET_B => (Q : SET_B)) = (0.2830, 0.2830);
+        $setup(D, posedge CLK, 0.5017, notifier);
+        $hold(posedge CLK, D, 0.2517, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3650, notifier);
-        $width(negedge SET_B, 0.1617, 0, notifier);
-        $width(posedge CLK, 0.1617, 0, notifier);
-        $width(negedge CLK, 0.1867, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.3600, notifier);
+        $width(negedge SET_B, 0.1467, 0, notifier);
+        $width(posedge CLK, 0.1417, 0, notifier);
+        $width(negedge CLK, 0.1667, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

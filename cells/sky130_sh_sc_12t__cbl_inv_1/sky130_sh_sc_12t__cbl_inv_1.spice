@@ -1,4 +1,4 @@
-* sky130_sh_sc_12t__cbl_inv_1: CBL (current-balanced logic, Albuquerque et al.; ref 000
+* sky130_sh_sc_12t__cbl_inv_1: CBL (current-balanced logic, Albuquerque et al.; CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits
 * Sec. II-B, Fig. 3) inverter, Y = !A. Hand-written schematic (LVS reference); sizes from
 * study/csl/csl_cbl_notes.md. A pseudo-NMOS gate (load M1, pull-down M2) plus the balancing
 * nfet M3, so that iD2 + iD3 = IDD stays constant through a transition:

@@ -1,5 +1,5 @@
 * sky130_sh_sc_12t__cbl_nand2_1: CBL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS
-* reference); topology as cbl_inv_1 (ref 000 Fig. 3) with the pull-down M2 a series stack:
+* reference); topology as cbl_inv_1 (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 3) with the pull-down M2 a series stack:
 * M2A (output end, gate A) / M2B (rail end, gate B), 3.00/0.15 each (1.5x the inverter's W,
 * so either input's threshold stays at or below the inverter's). Load M1 (gate on the tie-low
 * node TL), balancing diode M3 and the tie-low MTP/MTN as in cbl_inv_1. VBP unused.

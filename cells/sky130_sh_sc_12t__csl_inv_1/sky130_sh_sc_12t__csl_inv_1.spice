@@ -1,4 +1,4 @@
-* sky130_sh_sc_12t__csl_inv_1: CSL (current-steering logic, Ng & Allstot; ref 000 Sec. II-A,
+* sky130_sh_sc_12t__csl_inv_1: CSL (current-steering logic, Ng & Allstot; CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. II-A,
 * Fig. 2) inverter, Y = !A. Hand-written schematic (LVS reference); sizes from
 * study/csl/csl_cbl_notes.md (checked there at tt/ss/ff with the row bias of biasmirror_1).
 *   MS  pfet VPWR->Y, gate VBP, 4.00/0.50: the current source IB. Same W/L as biasmirror_1's

@@ -1,5 +1,5 @@
 * sky130_sh_sc_12t__csl_nand2_1: CSL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS
-* reference); topology as csl_inv_1 (ref 000 Fig. 2) with the pull-down a series stack.
+* reference); topology as csl_inv_1 (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 2) with the pull-down a series stack.
 *   MS  pfet VPWR->Y, gate VBP, 4.00/0.50: the current source IB (one per gate, any fan-in).
 *   MNA (output end, gate A) / MNB (rail end, gate B), 3.00/0.15 each: 1.5x the inverter's
 *       W, so either input's threshold stays at or below the inverter's VIH.

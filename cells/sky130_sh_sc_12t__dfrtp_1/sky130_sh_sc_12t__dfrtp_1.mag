@@ -3,416 +3,411 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 380 2430 854
+rect -38 380 2154 854
 << pwell >>
-rect 0 0 2392 312
+rect 0 0 2116 312
 << scnmos >>
-rect 307 72 337 156
-rect 399 72 429 156
+rect 123 72 153 156
+rect 215 72 245 156
+rect 445 72 475 156
+rect 537 72 567 156
 rect 629 72 659 156
-rect 721 72 751 156
-rect 951 72 981 156
-rect 1043 72 1073 156
+rect 905 72 935 200
+rect 997 72 1027 200
 rect 1273 72 1303 156
 rect 1365 72 1395 156
-rect 1595 72 1625 200
-rect 1687 72 1717 200
-rect 1917 72 1947 200
-rect 2147 72 2177 156
-rect 2239 72 2269 156
+rect 1457 72 1487 156
+rect 1549 72 1579 156
+rect 1641 72 1671 156
+rect 1963 72 1993 200
 << scpmos >>
-rect 1917 508 1947 676
-rect 721 548 751 676
-rect 1273 548 1303 676
-rect 1365 548 1395 676
-rect 169 592 199 676
-rect 399 592 429 676
-rect 491 592 521 676
-rect 951 592 981 676
-rect 1043 592 1073 676
-rect 1595 592 1625 676
-rect 1687 592 1717 676
-rect 2147 592 2177 676
-rect 2239 592 2269 676
+rect 1963 508 1993 676
+rect 123 548 153 676
+rect 215 548 245 676
+rect 1733 548 1763 676
+rect 537 592 567 676
+rect 629 592 659 676
+rect 721 592 751 676
+rect 813 592 843 676
+rect 1089 592 1119 676
+rect 1181 592 1211 676
+rect 1273 592 1303 676
+rect 1365 592 1395 676
+rect 1457 592 1487 676
 << ndiff >>
-rect 251 72 307 85
-rect 337 72 399 85
-rect 429 72 485 85
-rect 573 72 629 85
-rect 659 72 721 85
-rect 751 72 807 85
-rect 895 72 951 85
-rect 981 72 1043 85
-rect 1073 72 1129 85
+rect 67 72 123 85
+rect 153 72 215 85
+rect 245 72 301 85
+rect 389 72 445 85
+rect 475 72 537 85
+rect 567 72 629 85
+rect 659 72 715 85
+rect 849 72 905 85
+rect 935 72 997 200
+rect 1027 72 1083 85
 rect 1217 72 1273 85
 rect 1303 72 1365 85
-rect 1395 72 1451 85
-rect 1539 72 1595 85
-rect 1625 72 1687 200
-rect 1717 72 1773 85
-rect 1861 72 1917 85
-rect 1947 72 2003 85
-rect 2091 72 2147 85
-rect 2177 72 2239 156
-rect 2269 72 2325 85
-rect 251 85 259 119
-rect 293 85 307 119
-rect 337 85 351 119
-rect 385 85 399 119
-rect 429 85 443 119
-rect 477 85 485 119
-rect 573 85 581 119
+rect 1395 72 1457 85
+rect 1487 72 1549 156
+rect 1579 72 1641 85
+rect 1671 72 1727 85
+rect 1907 72 1963 85
+rect 1993 72 2049 85
+rect 67 85 75 119
+rect 109 85 123 119
+rect 153 85 167 119
+rect 201 85 215 119
+rect 245 85 259 119
+rect 293 85 301 119
+rect 389 85 397 119
+rect 431 85 445 119
+rect 475 85 489 119
+rect 523 85 537 119
+rect 567 85 581 119
 rect 615 85 629 119
 rect 659 85 673 119
-rect 707 85 721 119
-rect 751 85 765 119
-rect 799 85 807 119
-rect 895 85 903 119
-rect 937 85 951 119
-rect 981 85 995 119
-rect 1029 85 1043 119
-rect 1073 85 1087 119
-rect 1121 85 1129 119
+rect 707 85 715 119
+rect 849 85 857 119
+rect 891 85 905 119
+rect 1027 85 1041 119
+rect 1075 85 1083 119
 rect 1217 85 1225 119
 rect 1259 85 1273 119
 rect 1303 85 1317 119
 rect 1351 85 1365 119
 rect 1395 85 1409 119
-rect 1443 85 1451 119
-rect 1539 85 1547 119
-rect 1581 85 1595 119
-rect 1717 85 1731 119
-rect 1765 85 1773 119
-rect 1861 85 1869 119
-rect 1903 85 1917 119
-rect 1947 85 1961 119
-rect 1995 85 2003 119
-rect 2091 85 2099 119
-rect 2133 85 2147 119
-rect 2269 85 2283 119
-rect 2317 85 2325 119
-rect 251 119 307 156
-rect 337 119 399 156
-rect 429 119 485 156
-rect 573 119 629 156
-rect 659 119 721 156
-rect 751 119 807 156
-rect 895 119 951 156
-rect 981 119 1043 156
-rect 1073 119 1129 156
+rect 1443 85 1457 119
+rect 1579 85 1593 119
+rect 1627 85 1641 119
+rect 1671 85 1685 119
+rect 1719 85 1727 119
+rect 1907 85 1915 119
+rect 1949 85 1963 119
+rect 1993 85 2007 119
+rect 2041 85 2049 119
+rect 67 119 123 156
+rect 153 119 215 156
+rect 245 119 301 156
+rect 389 119 445 156
+rect 475 119 537 156
+rect 567 119 629 156
+rect 659 119 715 156
+rect 849 119 905 153
+rect 1027 119 1083 153
 rect 1217 119 1273 156
 rect 1303 119 1365 156
-rect 1395 119 1451 156
-rect 1539 119 1595 153
-rect 1717 119 1773 153
-rect 1861 119 1917 153
-rect 1947 119 2003 153
-rect 2091 119 2147 156
-rect 2269 119 2325 156
-rect 1539 153 1547 187
-rect 1581 153 1595 187
-rect 1717 153 1731 187
-rect 1765 153 1773 187
-rect 1861 153 1869 187
-rect 1903 153 1917 187
-rect 1947 153 1961 187
-rect 1995 153 2003 187
-rect 1539 187 1595 200
-rect 1717 187 1773 200
-rect 1861 187 1917 200
-rect 1947 187 2003 200
+rect 1395 119 1457 156
+rect 1579 119 1641 156
+rect 1671 119 1727 156
+rect 1907 119 1963 153
+rect 1993 119 2049 153
+rect 849 153 857 187
+rect 891 153 905 187
+rect 1027 153 1041 187
+rect 1075 153 1083 187
+rect 1907 153 1915 187
+rect 1949 153 1963 187
+rect 1993 153 2007 187
+rect 2041 153 2049 187
+rect 849 187 905 200
+rect 1027 187 1083 200
+rect 1907 187 1963 200
+rect 1993 187 2049 200
 << pdiff >>
-rect 1861 508 1917 561
-rect 1947 508 2003 561
-rect 665 548 721 561
-rect 751 548 807 561
-rect 1217 548 1273 561
-rect 1303 548 1365 561
-rect 1395 548 1451 561
-rect 665 561 673 595
-rect 707 561 721 595
-rect 751 561 765 595
-rect 799 561 807 595
-rect 1217 561 1225 595
-rect 1259 561 1273 595
-rect 1303 561 1317 595
-rect 1351 561 1365 595
-rect 1395 561 1409 595
-rect 1443 561 1451 595
-rect 1861 561 1869 595
-rect 1903 561 1917 595
-rect 1947 561 1961 595
-rect 1995 561 2003 595
-rect 113 592 169 629
-rect 199 592 255 629
-rect 343 592 399 629
-rect 429 592 491 629
-rect 521 592 577 629
-rect 895 592 951 629
-rect 981 592 1043 629
-rect 1073 592 1129 629
-rect 1539 592 1595 629
-rect 1625 592 1687 629
-rect 1717 592 1773 629
-rect 2091 592 2147 629
-rect 2177 592 2239 629
-rect 2269 592 2325 629
-rect 665 595 721 629
-rect 751 595 807 629
-rect 1217 595 1273 629
-rect 1303 595 1365 629
-rect 1395 595 1451 629
-rect 1861 595 1917 629
-rect 1947 595 2003 629
-rect 113 629 121 663
-rect 155 629 169 663
-rect 199 629 213 663
-rect 247 629 255 663
-rect 343 629 351 663
-rect 385 629 399 663
-rect 429 629 443 663
-rect 477 629 491 663
-rect 521 629 535 663
-rect 569 629 577 663
-rect 665 629 673 663
+rect 1907 508 1963 561
+rect 1993 508 2049 561
+rect 67 548 123 561
+rect 153 548 215 561
+rect 245 548 301 561
+rect 1677 548 1733 561
+rect 1763 548 1819 561
+rect 67 561 75 595
+rect 109 561 123 595
+rect 153 561 167 595
+rect 201 561 215 595
+rect 245 561 259 595
+rect 293 561 301 595
+rect 1677 561 1685 595
+rect 1719 561 1733 595
+rect 1763 561 1777 595
+rect 1811 561 1819 595
+rect 1907 561 1915 595
+rect 1949 561 1963 595
+rect 1993 561 2007 595
+rect 2041 561 2049 595
+rect 481 592 537 629
+rect 567 592 629 629
+rect 659 592 721 629
+rect 751 592 813 629
+rect 843 592 899 629
+rect 1033 592 1089 629
+rect 1119 592 1181 629
+rect 1211 592 1273 629
+rect 1303 592 1365 629
+rect 1395 592 1457 629
+rect 1487 592 1543 629
+rect 67 595 123 629
+rect 153 595 215 629
+rect 245 595 301 629
+rect 1677 595 1733 629
+rect 1763 595 1819 629
+rect 1907 595 1963 629
+rect 1993 595 2049 629
+rect 67 629 75 663
+rect 109 629 123 663
+rect 153 629 167 663
+rect 201 629 215 663
+rect 245 629 259 663
+rect 293 629 301 663
+rect 481 629 489 663
+rect 523 629 537 663
+rect 567 629 581 663
+rect 615 629 629 663
+rect 659 629 673 663
 rect 707 629 721 663
 rect 751 629 765 663
-rect 799 629 807 663
-rect 895 629 903 663
-rect 937 629 951 663
-rect 981 629 995 663
-rect 1029 629 1043 663
-rect 1073 629 1087 663
-rect 1121 629 1129 663
-rect 1217 629 1225 663
+rect 799 629 813 663
+rect 843 629 857 663
+rect 891 629 899 663
+rect 1033 629 1041 663
+rect 1075 629 1089 663
+rect 1119 629 1133 663
+rect 1167 629 1181 663
+rect 1211 629 1225 663
 rect 1259 629 1273 663
 rect 1303 629 1317 663
 rect 1351 629 1365 663
 rect 1395 629 1409 663
-rect 1443 629 1451 663
-rect 1539 629 1547 663
-rect 1581 629 1595 663
-rect 1625 629 1639 663
-rect 1673 629 1687 663
-rect 1717 629 1731 663
-rect 1765 629 1773 663
-rect 1861 629 1869 663
-rect 1903 629 1917 663
-rect 1947 629 1961 663
-rect 1995 629 2003 663
-rect 2091 629 2099 663
-rect 2133 629 2147 663
-rect 2177 629 2191 663
-rect 2225 629 2239 663
-rect 2269 629 2283 663
-rect 2317 629 2325 663
-rect 113 663 169 676
-rect 199 663 255 676
-rect 343 663 399 676
-rect 429 663 491 676
-rect 521 663 577 676
-rect 665 663 721 676
-rect 751 663 807 676
-rect 895 663 951 676
-rect 981 663 1043 676
-rect 1073 663 1129 676
-rect 1217 663 1273 676
+rect 1443 629 1457 663
+rect 1487 629 1501 663
+rect 1535 629 1543 663
+rect 1677 629 1685 663
+rect 1719 629 1733 663
+rect 1763 629 1777 663
+rect 1811 629 1819 663
+rect 1907 629 1915 663
+rect 1949 629 1963 663
+rect 1993 629 2007 663
+rect 2041 629 2049 663
+rect 67 663 123 676
+rect 153 663 215 676
+rect 245 663 301 676
+rect 481 663 537 676
+rect 567 663 629 676
+rect 659 663 721 676
+rect 751 663 813 676
+rect 843 663 899 676
+rect 1033 663 1089 676
+rect 1119 663 1181 676
+rect 1211 663 1273 676
 rect 1303 663 1365 676
-rect 1395 663 1451 676
-rect 1539 663 1595 676
-rect 1625 663 1687 676
-rect 1717 663 1773 676
-rect 1861 663 1917 676
-rect 1947 663 2003 676
-rect 2091 663 2147 676
-rect 2177 663 2239 676
-rect 2269 663 2325 676
+rect 1395 663 1457 676
+rect 1487 663 1543 676
+rect 1677 663 1733 676
+rect 1763 663 1819 676
+rect 1907 663 1963 676
+rect 1993 663 2049 676
 << poly >>
-rect 307 46 337 72
-rect 399 46 429 72
+rect 123 46 153 72
+rect 215 46 245 72
+rect 445 46 475 72
+rect 537 46 567 72
 rect 629 46 659 72
-rect 721 46 751 72
-rect 951 46 981 72
-rect 1043 46 1073 72
+rect 905 46 935 72
+rect 997 46 1027 72
 rect 1273 46 1303 72
 rect 1365 46 1395 72
-rect 1595 46 1625 72
-rect 1687 46 1717 72
-rect 1917 46 1947 72
-rect 2147 46 2177 72
-rect 2239 46 2269 72
-rect 307 156 337 341
-rect 399 156 429 205
+rect 1457 46 1487 72
+rect 1549 46 1579 72
+rect 1641 46 1671 72
+rect 1963 46 1993 72
+rect 123 156 153 205
+rect 215 156 245 341
+rect 445 156 475 341
+rect 537 156 567 477
 rect 629 156 659 205
-rect 721 156 751 341
-rect 951 156 981 477
-rect 1043 156 1073 341
 rect 1273 156 1303 205
 rect 1365 156 1395 341
-rect 2147 156 2177 409
-rect 2239 156 2269 205
-rect 1595 200 1625 273
-rect 1687 200 1717 409
-rect 1917 200 1947 341
-rect 157 205 211 221
-rect 387 205 441 221
+rect 1457 156 1487 205
+rect 1549 156 1579 477
+rect 1641 156 1671 273
+rect 905 200 935 409
+rect 997 200 1027 273
+rect 1963 200 1993 341
+rect 111 205 165 221
 rect 617 205 671 221
 rect 1261 205 1315 221
-rect 2227 205 2281 221
-rect 157 221 167 255
-rect 201 221 211 255
-rect 387 221 397 255
-rect 431 221 441 255
+rect 1445 205 1499 221
+rect 111 221 121 255
+rect 155 221 165 255
 rect 617 221 627 255
 rect 661 221 671 255
 rect 1261 221 1271 255
 rect 1305 221 1315 255
-rect 2227 221 2237 255
-rect 2271 221 2281 255
-rect 157 255 211 271
-rect 387 255 441 271
+rect 1445 221 1455 255
+rect 1489 221 1499 255
+rect 111 255 165 271
 rect 617 255 671 271
 rect 1261 255 1315 271
-rect 2227 255 2281 271
-rect 169 271 199 592
-rect 1273 271 1303 548
-rect 2239 271 2269 592
-rect 1583 273 1637 289
-rect 1583 289 1593 323
-rect 1627 289 1637 323
-rect 1583 323 1637 339
-rect 1595 339 1625 592
-rect 295 341 349 357
-rect 479 341 533 357
-rect 709 341 763 357
-rect 1031 341 1085 357
+rect 1445 255 1499 271
+rect 123 271 153 548
+rect 1273 271 1303 592
+rect 1457 271 1487 592
+rect 801 273 855 289
+rect 985 273 1039 289
+rect 1629 273 1683 289
+rect 801 289 811 323
+rect 845 289 855 323
+rect 985 289 995 323
+rect 1029 289 1039 323
+rect 1629 289 1639 323
+rect 1673 289 1683 323
+rect 801 323 855 339
+rect 985 323 1039 339
+rect 1629 323 1683 339
+rect 813 339 843 592
+rect 203 341 257 357
+rect 433 341 487 357
+rect 617 341 671 357
+rect 1169 341 1223 357
 rect 1353 341 1407 357
-rect 1905 341 1959 357
-rect 295 357 305 391
-rect 339 357 349 391
-rect 479 357 489 391
-rect 523 357 533 391
-rect 709 357 719 391
-rect 753 357 763 391
-rect 1031 357 1041 391
-rect 1075 357 1085 391
+rect 1951 341 2005 357
+rect 203 357 213 391
+rect 247 357 257 391
+rect 433 357 443 391
+rect 477 357 487 391
+rect 617 357 627 391
+rect 661 357 671 391
+rect 1169 357 1179 391
+rect 1213 357 1223 391
 rect 1353 357 1363 391
 rect 1397 357 1407 391
-rect 1905 357 1915 391
-rect 1949 357 1959 391
-rect 295 391 349 407
-rect 479 391 533 407
-rect 709 391 763 407
-rect 1031 391 1085 407
+rect 1951 357 1961 391
+rect 1995 357 2005 391
+rect 203 391 257 407
+rect 433 391 487 407
+rect 617 391 671 407
+rect 1169 391 1223 407
 rect 1353 391 1407 407
-rect 1905 391 1959 407
-rect 491 407 521 592
-rect 721 407 751 548
-rect 1043 407 1073 592
-rect 1365 407 1395 548
-rect 1917 407 1947 508
-rect 1675 409 1729 425
-rect 2135 409 2189 425
-rect 1675 425 1685 459
-rect 1719 425 1729 459
-rect 2135 425 2145 459
-rect 2179 425 2189 459
-rect 1675 459 1729 475
-rect 2135 459 2189 475
-rect 1687 475 1717 592
-rect 2147 475 2177 592
-rect 387 477 441 493
-rect 939 477 993 493
-rect 387 493 397 527
-rect 431 493 441 527
-rect 939 493 949 527
-rect 983 493 993 527
-rect 387 527 441 543
-rect 939 527 993 543
-rect 399 543 429 592
-rect 951 543 981 592
-rect 169 676 199 702
-rect 399 676 429 702
-rect 491 676 521 702
+rect 1951 391 2005 407
+rect 215 407 245 548
+rect 629 407 659 592
+rect 1181 407 1211 592
+rect 1963 407 1993 508
+rect 893 409 947 425
+rect 1721 409 1775 425
+rect 893 425 903 459
+rect 937 425 947 459
+rect 1721 425 1731 459
+rect 1765 425 1775 459
+rect 893 459 947 475
+rect 1721 459 1775 475
+rect 1733 475 1763 548
+rect 525 477 579 493
+rect 709 477 763 493
+rect 1077 477 1131 493
+rect 1353 477 1407 493
+rect 1537 477 1591 493
+rect 525 493 535 527
+rect 569 493 579 527
+rect 709 493 719 527
+rect 753 493 763 527
+rect 1077 493 1087 527
+rect 1121 493 1131 527
+rect 1353 493 1363 527
+rect 1397 493 1407 527
+rect 1537 493 1547 527
+rect 1581 493 1591 527
+rect 525 527 579 543
+rect 709 527 763 543
+rect 1077 527 1131 543
+rect 1353 527 1407 543
+rect 1537 527 1591 543
+rect 537 543 567 592
+rect 721 543 751 592
+rect 1089 543 1119 592
+rect 1365 543 1395 592
+rect 123 676 153 702
+rect 215 676 245 702
+rect 537 676 567 702
+rect 629 676 659 702
 rect 721 676 751 702
-rect 951 676 981 702
-rect 1043 676 1073 702
+rect 813 676 843 702
+rect 1089 676 1119 702
+rect 1181 676 1211 702
 rect 1273 676 1303 702
 rect 1365 676 1395 702
-rect 1595 676 1625 702
-rect 1687 676 1717 702
-rect 1917 676 1947 702
-rect 2147 676 2177 702
-rect 2239 676 2269 702
+rect 1457 676 1487 702
+rect 1733 676 1763 702
+rect 1963 676 1993 702
 << ndiffc >>
+rect 75 85 109 119
+rect 167 85 201 119
 rect 259 85 293 119
-rect 351 85 385 119
-rect 443 85 477 119
+rect 397 85 431 119
+rect 489 85 523 119
 rect 581 85 615 119
 rect 673 85 707 119
-rect 765 85 799 119
-rect 903 85 937 119
-rect 995 85 1029 119
-rect 1087 85 1121 119
+rect 857 85 891 119
+rect 1041 85 1075 119
 rect 1225 85 1259 119
 rect 1317 85 1351 119
 rect 1409 85 1443 119
-rect 1547 85 1581 119
-rect 1731 85 1765 119
-rect 1869 85 1903 119
-rect 1961 85 1995 119
-rect 2099 85 2133 119
-rect 2283 85 2317 119
-rect 1547 153 1581 187
-rect 1731 153 1765 187
-rect 1869 153 1903 187
-rect 1961 153 1995 187
+rect 1593 85 1627 119
+rect 1685 85 1719 119
+rect 1915 85 1949 119
+rect 2007 85 2041 119
+rect 857 153 891 187
+rect 1041 153 1075 187
+rect 1915 153 1949 187
+rect 2007 153 2041 187
 << pdiffc >>
-rect 673 561 707 595
-rect 765 561 799 595
-rect 1225 561 1259 595
-rect 1317 561 1351 595
-rect 1409 561 1443 595
-rect 1869 561 1903 595
-rect 1961 561 1995 595
-rect 121 629 155 663
-rect 213 629 247 663
-rect 351 629 385 663
-rect 443 629 477 663
-rect 535 629 569 663
+rect 75 561 109 595
+rect 167 561 201 595
+rect 259 561 293 595
+rect 1685 561 1719 595
+rect 1777 561 1811 595
+rect 1915 561 1949 595
+rect 2007 561 2041 595
+rect 75 629 109 663
+rect 167 629 201 663
+rect 259 629 293 663
+rect 489 629 523 663
+rect 581 629 615 663
 rect 673 629 707 663
 rect 765 629 799 663
-rect 903 629 937 663
-rect 995 629 1029 663
-rect 1087 629 1121 663
+rect 857 629 891 663
+rect 1041 629 1075 663
+rect 1133 629 1167 663
 rect 1225 629 1259 663
 rect 1317 629 1351 663
 rect 1409 629 1443 663
-rect 1547 629 1581 663
-rect 1639 629 1673 663
-rect 1731 629 1765 663
-rect 1869 629 1903 663
-rect 1961 629 1995 663
-rect 2099 629 2133 663
-rect 2191 629 2225 663
-rect 2283 629 2317 663
+rect 1501 629 1535 663
+rect 1685 629 1719 663
+rect 1777 629 1811 663
+rect 1915 629 1949 663
+rect 2007 629 2041 663
 << polycont >>
-rect 167 221 201 255
-rect 397 221 431 255
+rect 121 221 155 255
 rect 627 221 661 255
 rect 1271 221 1305 255
-rect 2237 221 2271 255
-rect 1593 289 1627 323
-rect 305 357 339 391
-rect 489 357 523 391
-rect 719 357 753 391
-rect 1041 357 1075 391
+rect 1455 221 1489 255
+rect 811 289 845 323
+rect 995 289 1029 323
+rect 1639 289 1673 323
+rect 213 357 247 391
+rect 443 357 477 391
+rect 627 357 661 391
+rect 1179 357 1213 391
 rect 1363 357 1397 391
-rect 1915 357 1949 391
-rect 1685 425 1719 459
-rect 2145 425 2179 459
-rect 397 493 431 527
-rect 949 493 983 527
+rect 1961 357 1995 391
+rect 903 425 937 459
+rect 1731 425 1765 459
+rect 535 493 569 527
+rect 719 493 753 527
+rect 1087 493 1121 527
+rect 1363 493 1397 527
+rect 1547 493 1581 527
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -437,181 +432,145 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2237 17
-rect 2271 -17 2329 17
-rect 2363 -17 2392 17
+rect 2087 -17 2116 17
+rect 167 17 201 85
 rect 673 17 707 85
-rect 1317 17 1351 85
-rect 1731 17 1765 85
-rect 1961 17 1995 85
-rect 2099 17 2133 85
+rect 1041 17 1075 85
+rect 1593 17 1627 85
+rect 1915 17 1949 85
+rect 75 69 109 85
 rect 259 69 293 85
-rect 351 69 385 85
-rect 443 69 477 85
+rect 397 69 431 85
+rect 489 69 523 85
 rect 581 69 615 85
-rect 765 69 799 85
-rect 903 69 937 85
-rect 995 69 1029 85
-rect 1087 69 1121 85
+rect 857 69 891 85
 rect 1225 69 1259 85
+rect 1317 69 1351 85
 rect 1409 69 1443 85
-rect 1547 69 1581 85
-rect 1869 69 1903 85
-rect 2283 69 2317 85
-rect 29 85 213 119
-rect 247 85 259 119
-rect 569 85 581 119
-rect 1121 85 1133 119
-rect 2225 85 2283 119
-rect 29 119 63 357
-rect 259 119 293 135
-rect 351 119 385 153
-rect 443 119 477 153
-rect 581 119 615 135
+rect 1685 69 1719 85
+rect 2007 69 2041 85
+rect 293 85 305 119
+rect 891 85 949 119
+rect 1167 85 1225 119
+rect 75 119 109 153
+rect 167 119 201 135
+rect 259 119 293 289
+rect 397 119 431 289
+rect 489 119 523 221
+rect 581 119 615 153
 rect 673 119 707 135
-rect 765 119 799 153
-rect 903 119 937 221
-rect 995 119 1029 221
-rect 1087 119 1121 135
-rect 1225 119 1259 153
-rect 1317 119 1351 135
+rect 857 119 891 153
+rect 1041 119 1075 153
+rect 1225 119 1259 135
+rect 1317 119 1351 153
 rect 1409 119 1443 153
-rect 1547 119 1581 153
-rect 1731 119 1765 153
-rect 1869 119 1903 153
-rect 1961 119 1995 153
-rect 2099 119 2133 135
-rect 2283 119 2317 135
-rect 1581 153 1673 187
-rect 1547 187 1581 203
-rect 1639 187 1673 221
-rect 1731 187 1765 203
-rect 1869 187 1903 221
-rect 1961 187 1995 203
-rect 151 221 167 255
-rect 201 221 339 255
-rect 381 221 397 255
-rect 431 221 569 255
+rect 1593 119 1627 135
+rect 1685 119 1719 221
+rect 1915 119 1949 153
+rect 2007 119 2041 153
+rect 765 153 857 187
+rect 765 187 799 221
+rect 857 187 891 203
+rect 1041 187 1075 203
+rect 1915 187 1949 203
+rect 2007 187 2041 289
+rect 105 221 121 255
+rect 155 221 201 255
+rect 489 221 569 255
 rect 611 221 627 255
-rect 661 221 673 255
-rect 707 221 903 255
-rect 1255 221 1271 255
-rect 1305 221 1351 255
-rect 2145 221 2237 255
-rect 2271 221 2287 255
-rect 305 255 339 289
+rect 661 221 719 255
+rect 753 221 799 255
+rect 1167 221 1271 255
+rect 1305 221 1321 255
+rect 1439 221 1455 255
+rect 1489 221 1685 255
+rect 167 255 201 323
 rect 535 255 569 289
-rect 1317 255 1351 323
-rect 2145 255 2179 357
-rect 201 289 247 323
-rect 305 289 443 323
-rect 535 289 581 323
-rect 615 289 753 323
-rect 857 289 1133 323
-rect 1443 289 1593 323
-rect 1627 289 1643 323
-rect 1811 289 2041 323
-rect 213 323 247 425
-rect 535 323 569 357
-rect 719 323 753 357
-rect 857 323 891 357
-rect 1225 323 1259 357
-rect 2007 323 2041 357
-rect 29 357 155 391
-rect 289 357 305 391
-rect 339 357 355 391
-rect 473 357 489 391
-rect 523 357 569 391
-rect 703 357 719 391
-rect 753 357 769 391
-rect 1025 357 1041 391
-rect 1075 357 1259 391
-rect 1317 357 1363 391
-rect 1397 357 1915 391
-rect 1949 357 1965 391
-rect 2007 357 2179 391
-rect 121 391 155 493
-rect 305 391 339 493
-rect 949 391 983 425
-rect 1179 391 1213 425
-rect 1317 391 1351 425
-rect 581 425 765 459
-rect 799 425 891 459
-rect 949 425 1075 459
-rect 1167 425 1225 459
-rect 1669 425 1685 459
-rect 1719 425 1765 459
-rect 1869 425 1915 459
-rect 2041 425 2087 459
-rect 2129 425 2145 459
-rect 2179 425 2317 459
-rect 581 459 615 493
-rect 765 459 799 561
-rect 857 459 891 493
-rect 1041 459 1075 493
-rect 1225 459 1259 561
-rect 1731 459 1765 493
-rect 1869 459 1903 561
-rect 2053 459 2087 493
-rect 2283 459 2317 493
-rect 121 493 247 527
-rect 305 493 397 527
-rect 431 493 615 527
-rect 857 493 949 527
-rect 983 493 999 527
-rect 1041 493 1121 527
-rect 1627 493 1673 527
-rect 1731 493 1777 527
-rect 2053 493 2191 527
-rect 213 527 247 561
-rect 1087 527 1121 561
-rect 1409 527 1443 561
-rect 1639 527 1673 629
-rect 2191 527 2225 629
-rect 673 545 707 561
-rect 1317 545 1351 561
-rect 1961 545 1995 561
-rect 213 595 247 629
-rect 351 595 385 629
-rect 443 595 477 629
-rect 535 595 569 629
+rect 569 289 811 323
+rect 845 289 937 323
+rect 979 289 995 323
+rect 1029 289 1045 323
+rect 1351 289 1639 323
+rect 1673 289 1765 323
+rect 2007 289 2087 323
+rect 75 323 109 357
+rect 903 323 937 425
+rect 995 323 1029 493
+rect 1731 323 1765 357
+rect 2053 323 2087 425
+rect 75 357 213 391
+rect 247 357 443 391
+rect 477 357 627 391
+rect 661 357 811 391
+rect 1133 357 1179 391
+rect 1213 357 1363 391
+rect 1397 357 1413 391
+rect 1731 357 1961 391
+rect 1995 357 2011 391
+rect 75 391 109 561
+rect 1133 391 1167 425
+rect 1731 391 1765 425
+rect 293 425 385 459
+rect 887 425 903 459
+rect 937 425 953 459
+rect 1715 425 1731 459
+rect 1765 425 1781 459
+rect 2007 425 2087 459
+rect 259 459 293 561
+rect 351 459 385 493
+rect 719 459 753 493
+rect 2007 459 2041 561
+rect 351 493 535 527
+rect 569 493 585 527
+rect 703 493 719 527
+rect 753 493 891 527
+rect 995 493 1087 527
+rect 1121 493 1363 527
+rect 1397 493 1547 527
+rect 1581 493 1597 527
+rect 857 527 891 561
+rect 1685 527 1719 561
+rect 167 545 201 561
+rect 1777 545 1811 561
+rect 1915 545 1949 561
+rect 75 595 109 629
+rect 167 595 201 629
+rect 259 595 293 629
+rect 397 595 431 629
+rect 581 595 615 629
 rect 673 595 707 629
-rect 765 595 799 629
-rect 903 595 937 629
-rect 995 595 1029 629
-rect 1087 595 1121 629
+rect 857 595 891 629
+rect 1133 595 1167 629
 rect 1225 595 1259 629
 rect 1317 595 1351 629
-rect 1409 595 1443 629
-rect 1869 595 1903 629
-rect 1961 595 1995 629
-rect 121 613 155 629
-rect 1547 613 1581 629
-rect 1731 613 1765 629
-rect 2099 613 2133 629
-rect 2283 613 2317 629
-rect 121 663 155 799
-rect 213 663 247 679
-rect 351 663 385 679
-rect 443 663 477 679
-rect 535 663 569 679
-rect 673 663 707 799
-rect 765 663 799 679
-rect 903 663 937 679
-rect 995 663 1029 679
-rect 1087 663 1121 679
+rect 1501 595 1535 629
+rect 1685 595 1719 629
+rect 1777 595 1811 629
+rect 1915 595 1949 629
+rect 2007 595 2041 629
+rect 489 613 523 629
+rect 765 613 799 629
+rect 1041 613 1075 629
+rect 1409 613 1443 629
+rect 397 629 489 663
+rect 75 663 109 679
+rect 167 663 201 799
+rect 259 663 293 679
+rect 489 663 523 679
+rect 581 663 615 679
+rect 673 663 707 679
+rect 765 663 799 799
+rect 857 663 891 679
+rect 1041 663 1075 799
+rect 1133 663 1167 679
 rect 1225 663 1259 679
-rect 1317 663 1351 799
-rect 1409 663 1443 679
-rect 1547 663 1581 799
-rect 1639 663 1673 679
-rect 1731 663 1765 799
-rect 1869 663 1903 679
-rect 1961 663 1995 799
-rect 2099 663 2133 799
-rect 2191 663 2225 679
-rect 2283 663 2317 799
+rect 1317 663 1351 679
+rect 1409 663 1443 799
+rect 1501 663 1535 679
+rect 1685 663 1719 679
+rect 1777 663 1811 799
+rect 1915 663 1949 799
+rect 2007 663 2041 679
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -635,10 +594,7 @@ rect 1719 799 1777 833
 rect 1811 799 1869 833
 rect 1903 799 1961 833
 rect 1995 799 2053 833
-rect 2087 799 2145 833
-rect 2179 799 2237 833
-rect 2271 799 2329 833
-rect 2363 799 2392 833
+rect 2087 799 2116 833
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -663,51 +619,34 @@ rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 2053 -17 2087 17
-rect 2145 -17 2179 17
-rect 2237 -17 2271 17
-rect 2329 -17 2363 17
-rect 213 85 247 119
-rect 535 85 569 119
+rect 305 85 339 119
+rect 949 85 983 119
 rect 1133 85 1167 119
-rect 2191 85 2225 119
-rect 351 153 385 187
-rect 443 153 477 187
-rect 765 153 799 187
-rect 1225 153 1259 187
+rect 75 153 109 187
+rect 581 153 615 187
+rect 1317 153 1351 187
 rect 1409 153 1443 187
-rect 673 221 707 255
-rect 903 221 937 255
-rect 995 221 1029 255
-rect 1639 221 1673 255
-rect 1869 221 1903 255
-rect 167 289 201 323
-rect 443 289 477 323
-rect 581 289 615 323
-rect 1133 289 1167 323
-rect 1225 289 1259 323
-rect 1409 289 1443 323
-rect 1777 289 1811 323
-rect 857 357 891 391
-rect 949 357 983 391
-rect 213 425 247 459
-rect 765 425 799 459
+rect 719 221 753 255
+rect 1133 221 1167 255
+rect 1685 221 1719 255
+rect 75 289 109 323
+rect 259 289 293 323
+rect 397 289 431 323
+rect 535 289 569 323
+rect 1317 289 1351 323
+rect 811 357 845 391
+rect 259 425 293 459
+rect 719 425 753 459
 rect 1133 425 1167 459
-rect 1225 425 1259 459
-rect 1317 425 1351 459
-rect 1915 425 1949 459
-rect 2007 425 2041 459
-rect 1409 493 1443 527
-rect 1593 493 1627 527
-rect 1777 493 1811 527
-rect 2191 493 2225 527
-rect 2283 493 2317 527
-rect 213 561 247 595
-rect 351 561 385 595
-rect 443 561 477 595
-rect 535 561 569 595
-rect 903 561 937 595
-rect 995 561 1029 595
-rect 1087 561 1121 595
+rect 1685 493 1719 527
+rect 397 561 431 595
+rect 581 561 615 595
+rect 673 561 707 595
+rect 857 561 891 595
+rect 1133 561 1167 595
+rect 1225 561 1259 595
+rect 1317 561 1351 595
+rect 1501 561 1535 595
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -731,11 +670,8 @@ rect 1777 799 1811 833
 rect 1869 799 1903 833
 rect 1961 799 1995 833
 rect 2053 799 2087 833
-rect 2145 799 2179 833
-rect 2237 799 2271 833
-rect 2329 799 2363 833
 << metal1 >>
-rect 0 -48 2392 -17
+rect 0 -48 2116 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -759,268 +695,160 @@ rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2053 17
-rect 2087 -17 2145 17
-rect 2179 -17 2237 17
-rect 2271 -17 2329 17
-rect 2363 -17 2392 17
-rect 0 17 2392 48
-rect 201 79 259 85
-rect 523 79 581 85
+rect 2087 -17 2116 17
+rect 0 17 2116 48
+rect 293 79 351 85
+rect 937 79 995 85
 rect 1121 79 1179 85
-rect 2179 79 2237 85
-rect 201 85 213 119
-rect 247 85 259 88
-rect 523 85 535 88
-rect 569 85 581 119
-rect 1121 85 1133 119
-rect 1167 85 1179 88
-rect 2179 85 2191 88
-rect 2225 85 2237 119
-rect 247 88 535 116
-rect 630 88 1072 116
-rect 1167 88 2191 116
-rect 247 116 259 119
-rect 523 116 535 119
-rect 630 116 658 156
-rect 1044 116 1072 156
-rect 1167 116 1179 119
-rect 2179 116 2191 119
-rect 201 119 259 125
-rect 523 119 581 125
+rect 293 85 305 119
+rect 339 85 351 88
+rect 937 85 949 119
+rect 983 85 995 88
+rect 1121 85 1133 88
+rect 1167 85 1179 119
+rect 339 88 888 116
+rect 983 88 1133 116
+rect 339 116 351 119
+rect 860 116 888 156
+rect 983 116 995 119
+rect 1121 116 1133 119
+rect 293 119 351 125
+rect 937 119 995 125
 rect 1121 119 1179 125
-rect 2179 119 2237 125
-rect 2194 125 2222 487
-rect 339 147 397 153
-rect 431 147 489 153
-rect 753 147 811 153
-rect 1213 147 1271 153
+rect 63 147 121 153
+rect 569 147 627 153
+rect 1305 147 1363 153
 rect 1397 147 1455 153
-rect 339 153 351 156
-rect 385 153 397 187
-rect 431 153 443 187
-rect 477 153 489 187
-rect 753 153 765 187
-rect 799 153 811 187
-rect 1213 153 1225 156
-rect 1259 153 1271 187
+rect 63 153 75 187
+rect 109 153 121 187
+rect 569 153 581 187
+rect 615 153 627 156
+rect 1305 153 1317 156
+rect 1351 153 1363 187
 rect 1397 153 1409 187
 rect 1443 153 1455 187
-rect 170 156 351 184
-rect 584 156 658 184
-rect 1044 156 1225 184
-rect 1550 156 1808 184
-rect 170 184 198 283
-rect 339 184 351 187
-rect 584 184 612 283
-rect 1213 184 1225 187
-rect 1550 184 1578 224
-rect 1780 184 1808 283
-rect 339 187 397 193
-rect 431 187 489 193
-rect 753 187 811 193
-rect 1213 187 1271 193
+rect 615 156 658 187
+rect 860 156 1164 184
+rect 1228 156 1317 184
+rect 1136 184 1164 215
+rect 1228 184 1256 292
+rect 1305 184 1317 187
+rect 63 187 121 193
+rect 569 187 658 193
+rect 1305 187 1363 193
 rect 1397 187 1455 193
-rect 446 193 474 224
-rect 768 193 796 419
-rect 1228 193 1256 283
-rect 1412 193 1440 224
-rect 661 215 719 221
-rect 891 215 949 221
-rect 983 215 1041 221
-rect 1627 215 1685 221
-rect 1857 215 1915 221
-rect 661 221 673 255
+rect 78 193 106 283
+rect 630 193 658 496
+rect 1412 193 1440 360
+rect 707 215 765 221
+rect 1121 215 1179 221
+rect 1673 215 1731 221
 rect 707 221 719 255
-rect 891 221 903 255
-rect 937 221 949 255
-rect 983 221 995 255
-rect 1029 221 1041 224
-rect 1627 221 1639 255
+rect 753 221 765 255
+rect 1121 221 1133 255
+rect 1167 221 1179 255
 rect 1673 221 1685 255
-rect 1857 221 1869 255
-rect 1903 221 1915 224
-rect 354 224 474 252
-rect 1029 224 1072 255
-rect 1412 224 1578 252
-rect 1903 224 2130 252
-rect 354 252 382 360
-rect 1504 252 1532 428
-rect 1903 252 1915 255
-rect 2102 252 2130 496
-rect 661 255 719 261
-rect 891 255 949 261
-rect 983 255 1072 261
-rect 1627 255 1685 261
-rect 1857 255 1915 261
-rect 676 261 704 360
-rect 906 261 934 292
-rect 1044 261 1072 428
-rect 1642 261 1670 360
-rect 155 283 213 289
-rect 431 283 489 289
-rect 569 283 627 289
-rect 1121 283 1179 289
-rect 1213 283 1271 289
-rect 1397 283 1455 289
-rect 1765 283 1823 289
-rect 155 289 167 323
-rect 201 289 213 323
+rect 1719 221 1731 255
+rect 707 255 765 261
+rect 1121 255 1179 261
+rect 1673 255 1731 261
+rect 722 261 750 419
+rect 1688 261 1716 487
+rect 63 283 121 289
+rect 247 283 305 289
+rect 385 283 443 289
+rect 523 283 581 289
+rect 1305 283 1363 289
+rect 63 289 75 323
+rect 109 289 121 323
+rect 247 289 259 323
+rect 293 289 305 323
+rect 385 289 397 323
 rect 431 289 443 323
-rect 477 289 489 323
+rect 523 289 535 323
 rect 569 289 581 323
-rect 615 289 627 323
-rect 1121 289 1133 323
-rect 1167 289 1179 323
-rect 1213 289 1225 323
-rect 1259 289 1271 323
-rect 1397 289 1409 323
-rect 1443 289 1455 323
-rect 1765 289 1777 323
-rect 1811 289 1823 323
-rect 906 292 980 320
-rect 952 320 980 351
-rect 155 323 213 329
-rect 431 323 489 329
-rect 569 323 627 329
-rect 1121 323 1179 329
-rect 1213 323 1271 329
-rect 1397 323 1455 329
-rect 1765 323 1823 329
-rect 446 329 474 360
-rect 1136 329 1164 360
-rect 1412 329 1440 360
-rect 845 351 903 357
-rect 937 351 995 357
-rect 845 357 857 391
-rect 891 357 903 391
-rect 937 357 949 391
-rect 983 357 995 391
-rect 124 360 382 388
-rect 446 360 704 388
-rect 1136 360 1440 388
-rect 1596 360 1670 388
-rect 1734 360 2038 388
-rect 124 388 152 496
-rect 1596 388 1624 487
-rect 1734 388 1762 428
-rect 2010 388 2038 419
-rect 845 391 903 397
-rect 937 391 995 397
-rect 860 397 888 496
-rect 201 419 259 425
-rect 753 419 811 425
+rect 1305 289 1317 292
+rect 1351 289 1363 323
+rect 1228 292 1317 320
+rect 1228 320 1256 555
+rect 1305 320 1317 323
+rect 63 323 121 329
+rect 247 323 305 329
+rect 385 323 443 329
+rect 523 323 581 329
+rect 1305 323 1363 329
+rect 262 329 290 419
+rect 400 329 428 555
+rect 538 329 566 555
+rect 799 351 857 357
+rect 799 357 811 391
+rect 845 357 857 360
+rect 845 360 888 391
+rect 1320 360 1440 388
+rect 1320 388 1348 555
+rect 799 391 888 397
+rect 860 397 888 428
+rect 247 419 305 425
+rect 707 419 765 425
 rect 1121 419 1179 425
-rect 1213 419 1271 425
-rect 1305 419 1363 425
-rect 1903 419 1961 425
-rect 1995 419 2053 425
-rect 201 425 213 459
-rect 247 425 259 428
+rect 247 425 259 459
+rect 293 425 305 459
+rect 707 425 719 459
 rect 753 425 765 459
-rect 799 425 811 459
-rect 1121 425 1133 459
-rect 1167 425 1179 428
-rect 1213 425 1225 428
-rect 1259 425 1271 459
-rect 1305 425 1317 459
-rect 1351 425 1363 459
-rect 1903 425 1915 459
-rect 1949 425 1961 459
-rect 1995 425 2007 459
-rect 2041 425 2053 459
-rect 247 428 428 456
-rect 998 428 1072 456
-rect 1167 428 1225 456
-rect 1412 428 1532 456
-rect 1688 428 1762 456
-rect 247 456 259 459
-rect 400 456 428 496
-rect 998 456 1026 496
-rect 1167 456 1179 459
-rect 1213 456 1225 459
-rect 1412 456 1440 487
-rect 1688 456 1716 632
-rect 201 459 259 465
-rect 753 459 811 465
+rect 1121 425 1133 428
+rect 1167 425 1179 459
+rect 860 428 1133 456
+rect 1121 456 1133 459
+rect 247 459 305 465
+rect 707 459 765 465
 rect 1121 459 1179 465
-rect 1213 459 1271 465
-rect 1305 459 1363 465
-rect 1903 459 1961 465
-rect 1995 459 2053 465
-rect 1320 465 1348 496
-rect 1918 465 1946 496
-rect 1397 487 1455 493
-rect 1581 487 1639 493
-rect 1765 487 1823 493
-rect 2179 487 2237 493
-rect 2271 487 2329 493
-rect 1397 493 1409 527
-rect 1443 493 1455 527
-rect 1581 493 1593 527
-rect 1627 493 1639 527
-rect 1765 493 1777 527
-rect 1811 493 1823 496
-rect 2179 493 2191 527
-rect 2225 493 2237 527
-rect 2271 493 2283 527
-rect 2317 493 2329 527
-rect 124 496 336 524
-rect 400 496 888 524
-rect 998 496 1348 524
-rect 1811 496 1854 527
-rect 1918 496 2130 524
-rect 308 524 336 555
-rect 446 524 474 555
-rect 998 524 1026 555
-rect 1397 527 1455 533
-rect 1581 527 1639 533
-rect 1765 527 1854 533
-rect 2179 527 2237 533
-rect 2271 527 2329 533
-rect 1596 533 1624 564
-rect 1826 533 1854 564
-rect 2286 533 2314 632
-rect 201 555 259 561
-rect 308 555 397 561
-rect 431 555 489 561
-rect 523 555 581 561
-rect 891 555 949 561
-rect 983 555 1041 561
-rect 1075 555 1133 561
-rect 201 561 213 595
-rect 247 561 259 595
-rect 308 561 351 592
+rect 1673 487 1731 493
+rect 1673 493 1685 527
+rect 1719 493 1731 527
+rect 630 496 704 524
+rect 676 524 704 555
+rect 1673 527 1731 533
+rect 385 555 443 561
+rect 538 555 627 561
+rect 661 555 719 561
+rect 845 555 903 561
+rect 1121 555 1179 561
+rect 1213 555 1271 561
+rect 1305 555 1363 561
+rect 1489 555 1547 561
 rect 385 561 397 595
 rect 431 561 443 595
-rect 477 561 489 595
-rect 523 561 535 595
-rect 569 561 581 595
-rect 891 561 903 595
-rect 937 561 949 595
-rect 983 561 995 595
-rect 1029 561 1041 595
-rect 1075 561 1087 595
+rect 538 561 581 592
+rect 615 561 627 595
+rect 661 561 673 595
+rect 707 561 719 595
+rect 845 561 857 595
+rect 891 561 903 564
 rect 1121 561 1133 564
-rect 1121 564 1624 592
-rect 1826 564 2130 592
-rect 339 592 351 595
+rect 1167 561 1179 595
+rect 1213 561 1225 595
+rect 1259 561 1271 595
+rect 1305 561 1317 595
+rect 1351 561 1363 564
+rect 1489 561 1501 564
+rect 1535 561 1547 595
+rect 891 564 1133 592
+rect 1351 564 1501 592
+rect 569 592 581 595
+rect 891 592 903 595
 rect 1121 592 1133 595
-rect 2102 592 2130 632
-rect 201 595 259 601
-rect 339 595 397 601
-rect 431 595 489 601
-rect 523 595 581 601
-rect 891 595 949 601
-rect 983 595 1041 601
-rect 1075 595 1133 601
-rect 216 601 244 632
-rect 538 601 566 632
-rect 906 601 934 632
-rect 216 632 566 660
-rect 906 632 1716 660
-rect 2102 632 2314 660
-rect 0 695 2392 733
-rect 0 768 2392 799
+rect 1351 592 1363 595
+rect 1489 592 1501 595
+rect 385 595 443 601
+rect 569 595 627 601
+rect 661 595 719 601
+rect 845 595 903 601
+rect 1121 595 1179 601
+rect 1213 595 1271 601
+rect 1305 595 1363 601
+rect 1489 595 1547 601
+rect 0 695 2116 733
+rect 0 768 2116 799
 rect 0 799 29 833
 rect 63 799 121 833
 rect 155 799 213 833
@@ -1044,44 +872,33 @@ rect 1719 799 1777 833
 rect 1811 799 1869 833
 rect 1903 799 1961 833
 rect 1995 799 2053 833
-rect 2087 799 2145 833
-rect 2179 799 2237 833
-rect 2271 799 2329 833
-rect 2363 799 2392 833
-rect 0 833 2392 864
+rect 2087 799 2116 833
+rect 0 833 2116 864
 << labels >>
-flabel metal1 s 0 -48 2392 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 2116 48 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
-flabel metal1 s 0 768 2392 864 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 768 2116 864 0 FreeSans 200 0 0 0 VPWR
 port 2 nsew power bidirectional abutment
-flabel metal1 s 0 695 2392 733 0 FreeSans 200 0 0 0 VBP
+flabel metal1 s 0 695 2116 733 0 FreeSans 200 0 0 0 VBP
 port 3 nsew signal input abutment
-flabel pwell s 0 0 2392 312 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 0 0 2116 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel nwell s -38 380 2430 854 0 FreeSans 200 0 0 0 VPB
+flabel nwell s -38 380 2154 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 1317 221 1351 255 0 FreeSans 200 0 0 0 CLK
+flabel locali s 167 221 201 255 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
-flabel locali s 351 561 385 595 0 FreeSans 200 0 0 0 D
+flabel locali s 397 153 431 187 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 443 69 477 135 0 FreeSans 200 0 0 0 D
+flabel locali s 489 613 523 679 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel metal1 s 124 360 152 388 0 FreeSans 200 0 0 0 D
+flabel metal1 s 400 292 428 320 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 1777 493 1811 527 0 FreeSans 200 0 0 0 RESET_B
+flabel locali s 995 357 1029 391 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel locali s 2129 425 2195 459 0 FreeSans 200 0 0 0 RESET_B
-port 8 nsew signal input
-flabel metal1 s 1780 496 1808 524 0 FreeSans 200 0 0 0 RESET_B
-port 8 nsew signal input
-flabel locali s 1869 221 1903 255 0 FreeSans 200 0 0 0 Q
-port 9 nsew signal output
-flabel locali s 1869 545 1903 679 0 FreeSans 200 0 0 0 Q
-port 9 nsew signal output
-flabel metal1 s 1872 224 1900 252 0 FreeSans 200 0 0 0 Q
+flabel locali s 2007 221 2041 255 0 FreeSans 200 0 0 0 Q
 port 9 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 2392 816
+string FIXED_BBOX 0 0 2116 816
 string LEFclass CORE
 string LEFsite unitsh12t
 string LEFsymmetry X Y

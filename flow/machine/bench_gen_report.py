@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The generator's statistics (`make bench-gen`): each cell's `shgen cell` CPU time and peak memory
 beside the spec's limits (gen_cpu_flop, gen_cpu_gate, gen_peak_rss in spec/figures.txt), and its
-width beside the library LEF's and its limit (spec/widths.txt: its width before issue 14).
+width beside the generator's lower bound (place::width_lower_bound, from its report line), the library
+LEF's and its limit (spec/widths.txt: its width before issue 14).
 
 usage: bench_gen_report.py --build BUILD --lef LIB.lef --out FILE [--from-make] CELL...
 Each cell's record, MACRO and log are where `make bench-gen` left them under BUILD; with --from-make
@@ -15,7 +16,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec"))
 import spec  # noqa: E402
 from run_stage import Record  # noqa: E402
-from gen_outputs import gen_files, macro_widths  # noqa: E402
+from gen_outputs import gen_files, macro_widths, width_bound  # noqa: E402
 
 
 def main():
@@ -38,8 +39,9 @@ def main():
     L = [f"# Generator statistics ({title})", "",
          f"One `shgen cell` process a cell; limits from spec/figures.txt: a flop <= {limit['gen_cpu_flop']:g} CPU-s, "
          f"any other cell <= {limit['gen_cpu_gate']:g} CPU-s, peak memory <= {limit['gen_peak_rss']:g} MB.", "",
-         "| cell | layout | CPU s | limit | peak RSS (MB) | width (sites) | library LEF (sites) | width limit (sites) | verdict |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         "| cell | layout | CPU s | limit | peak RSS (MB) | width (sites) | lower bound (sites) | library LEF (sites) "
+         "| width limit (sites) | verdict |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     total, over = 0.0, 0
     for name in a.cells:
         c = s.cell(name)
@@ -49,7 +51,7 @@ def main():
             r = Record(record)
             cpu, rc, rss = r.cpu, r.exit, r.rss
         except ValueError:
-            L.append(f"| {c.short} | | not run | {lim:g} | | | | | no record |")
+            L.append(f"| {c.short} | | not run | {lim:g} | | | | | | no record |")
             over += 1
             continue
         total += cpu
@@ -68,8 +70,10 @@ def main():
         if w and (wl is None or round(w / site) > wl):
             bad.append("wider than its limit")
         over += bool(bad)
+        lb = width_bound(log)
         L.append(f"| {c.short} | {'built' if c.has('mag') else 'pending'} | {cpu:.1f} | {lim:g} | {rss:.0f} | "
-                 f"{round(w / site) if w else '-'} | {round(t / site) if t else '-'} | {wl if wl is not None else '-'} | "
+                 f"{round(w / site) if w else '-'} | {lb if lb is not None else '-'} | {round(t / site) if t else '-'} | "
+                 f"{wl if wl is not None else '-'} | "
                  f"{'; '.join(bad) or 'ok'} |")
     L += ["", f"Whole library: {total:.0f} CPU-s over {len(a.cells)} cells; {over} over a limit or failed.", ""]
     with open(a.out + ".part", "w") as f:

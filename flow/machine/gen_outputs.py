@@ -19,6 +19,16 @@ def gen_files(cell, build, bench_every_cell=False):
             os.path.join(d, cell.name + ".log"))
 
 
+def width_bound(log):
+    """The generator's lower bound on the cell's width in sites (its report line in `log`), or None."""
+    try:
+        text = open(log).read()
+    except OSError:
+        return None
+    m = re.search(r"; width lower bound (\d+) sites$", text, re.M)
+    return int(m.group(1)) if m else None
+
+
 def macro_widths(path):
     """{macro: width um} of a LEF file ({} if it cannot be read)."""
     try:

@@ -1,4 +1,4 @@
-* cbl_inv_1: CBL (current-balanced logic, Albuquerque et al.; ref 000 Sec. II-B, Fig. 3)
+* cbl_inv_1: CBL (current-balanced logic, Albuquerque et al.; CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. II-B, Fig. 3)
 * inverter, Y = !A. Hand-written topology for sky130_sh_sc_12t (checked by
 * study/csl/csl_cbl_check.py at tt/ss/ff).
 * A pseudo-NMOS inverter (load M1, pull-down M2) plus the balancing nfet M3:
@@ -12,7 +12,7 @@
 *       (~5 uA ss .. ~15 uA ff for ~10 uA tt) instead of IREF.
 *   M2  nfet Y->VGND, gate A, 2.00/0.15: pull-down, takes ILOAD at VDS ~10 mV when A high.
 *   M3  nfet Y->VGND, gate = drain = Y, 0.42/1.50: the balancing device. When M2 turns off
-*       M3 takes over ILOAD (iD2 + iD3 = IDD ~ const, ref 000 Fig. 3(b)), and it clamps VOH
+*       M3 takes over ILOAD (iD2 + iD3 = IDD ~ const, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 3(b)), and it clamps VOH
 *       at its VGS(ILOAD) ~1.1 V, which keeps M1 saturated. M3 is "matched" to M2 in
 *       current (it carries the same ILOAD in the other state), not in W/L: an M3 equal to
 *       M2 would give VOH = the VGS at which the next M2 just carries ILOAD in saturation,

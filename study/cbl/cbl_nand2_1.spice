@@ -1,4 +1,4 @@
-* cbl_nand2_1: CBL 2-input NAND, Y = !(A & B) (see cbl_inv_1.spice, ref 000 Fig. 3).
+* cbl_nand2_1: CBL 2-input NAND, Y = !(A & B) (see cbl_inv_1.spice, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 3).
 * Pseudo-NMOS load M1 (gate VGND) and balancing diode M3 as in the inverter; the pull-down
 * M2 becomes the series stack M2A (output end) / M2B (rail end), W 3.00 each (1.5x the
 * inverter's) so either input's threshold stays close to the inverter's. VBP unused.

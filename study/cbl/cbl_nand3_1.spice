@@ -1,4 +1,4 @@
-* cbl_nand3_1: CBL 3-input NAND, Y = !(A & B & C) (see cbl_inv_1.spice, ref 000 Fig. 3).
+* cbl_nand3_1: CBL 3-input NAND, Y = !(A & B & C) (see cbl_inv_1.spice, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 3).
 * Load M1 (gate VGND) and balancing diode M3 as in the inverter; series pull-down
 * M2A (output end) / M2B / M2C (rail end), W 2.00 each (the inverter's; see csl_nand3_1.spice
 * for why not 4.00: VOL 26/16/36 mV and VIH 0.82/0.77/0.86 V at tt/ss/ff). VBP unused.

@@ -1,5 +1,5 @@
 * cs_nand2_1: CS-CMOS 2-input NAND, Y = !(A & B) (hand-written topology, see cs_inv_1.spice
-* for the CS-CMOS topology from ref 000 Sec. III; shsize writes the sized library cell). The core is the static nand2: parallel
+* for the CS-CMOS topology from CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. III; shsize writes the sized library cell). The core is the static nand2: parallel
 * pfets Y<-X (their sources joined at X), series nfets Y->NAB->VGND. The paper's inverter
 * analysis is applied to the device that switches: M1 = the pfet of input A (source X,
 * VSB = VPWR - Vx), M2 = the rail-end nfet of input B (source VGND; the output-end nfet's

@@ -1,4 +1,4 @@
-* csl_inv_1: CSL (current-steering logic, Ng & Allstot 1997; ref 000 Sec. II-A, Fig. 2)
+* csl_inv_1: CSL (current-steering logic, Ng & Allstot 1997; CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. II-A, Fig. 2)
 * inverter, Y = !A. Hand-written topology for sky130_sh_sc_12t (sizes checked by
 * study/csl/csl_cbl_check.py at tt/ss/ff with the row bias from biasmirror_1).
 *   MS  pfet VPWR->Y, gate VBP, L 0.50: the current source IB (mirror of biasmirror_1's MPD,

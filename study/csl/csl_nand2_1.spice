@@ -1,5 +1,5 @@
 * csl_nand2_1: CSL 2-input NAND, Y = !(A & B) (see csl_inv_1.spice for the CSL topology,
-* ref 000 Fig. 2). The pull-down network is the series stack MNA (output end) / MNB (rail
+* CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 2). The pull-down network is the series stack MNA (output end) / MNB (rail
 * end); the current source MS and the level-setting diode MD are the inverter's, unchanged:
 * one IB per gate whatever the fan-in, VOH set by MD alone.
 *   MNA, MNB W 3.00 each (1.5x the inverter's 2.00): the stack's effective W/L stays near

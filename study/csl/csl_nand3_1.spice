@@ -1,4 +1,4 @@
-* csl_nand3_1: CSL 3-input NAND, Y = !(A & B & C) (see csl_inv_1.spice, ref 000 Fig. 2).
+* csl_nand3_1: CSL 3-input NAND, Y = !(A & B & C) (see csl_inv_1.spice, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 2).
 * Series pull-down MNA (output end) / MNB / MNC (rail end), current source MS and diode MD
 * as in the inverter.
 *   MNA..MNC W 2.00 each (the inverter's). W 4.00 (VIH within ~0.05 V of the inverter's)

@@ -3,7 +3,7 @@
 # `unmet.py --release` refuses. (2) A planted root whose spec holds one built cell (fill_1) with
 # every view present and every check of views.txt passed in its ctest results: the list is
 # empty and the release is allowed. (3) The same with one of those checks failed: refused,
-# naming the cell, the view and the check.
+# naming the cell, each view that check proves and the check.
 set -uo pipefail
 repo=${REPO:-$(pwd)}; build=${BUILD:-$repo/build}
 u="python3 $repo/flow/spec/unmet.py"
@@ -32,6 +32,8 @@ $u --root "$root" --ctest-xml "$out/all_passed.xml" --cost /dev/null --release >
 [ $rc -eq 0 ] && grep -q "^unmet: 0$" "$out/met.log" && grep -q "^release: the unmet list is empty" "$out/met.log" \
   || { cat "$out/met.log"; echo "unmet_release: a fully met planted spec was refused (exit $rc)"; exit 1; }
 $u --root "$root" --ctest-xml "$out/lvs_failed.xml" --cost /dev/null --release >"$out/lvs.log" 2>&1; rc=$?
-[ $rc -eq 1 ] && grep -q "^cell fill_1: mag not proven: lvs_cells failed" "$out/lvs.log" && grep -q "^unmet: 1$" "$out/lvs.log" \
+# lvs_cells proves two views (views.txt: schematic and mag): a row for each.
+[ $rc -eq 1 ] && grep -q "^cell fill_1: mag not proven: lvs_cells failed" "$out/lvs.log" \
+  && grep -q "^cell fill_1: schematic not proven: lvs_cells failed" "$out/lvs.log" && grep -q "^unmet: 2$" "$out/lvs.log" \
   || { cat "$out/lvs.log"; echo "unmet_release: a failed lvs_cells did not make fill_1 unmet (exit $rc)"; exit 1; }
 echo "unmet_release: refused with rows (none.log: $(tail -1 "$out/none.log")), allowed with none, refused on one failed check"

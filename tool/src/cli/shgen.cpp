@@ -44,23 +44,10 @@ std::string report_line(const std::string& name, const sh::layout::SynthReport& 
       << "); place " << r.place_s << " s" << (r.place_optimal ? "" : " (not proven optimal)") << ", route "
       << r.route_s << " s" << (r.route_optimal ? "" : " (not proven optimal)") << (r.route_seeded ? ", seeded" : ", unseeded");
     if (r.slices) o << "; composed of " << r.slices << " slices joined on met2, " << r.taps << " tap columns";
+    o << "; width lower bound " << r.width_bound << " sites";
     return o.str();
 }
 
-// Fewest sites a row can take: gate columns start at 3, fingers sharing
-// diffusion are 2 columns apart, each Euler-bound break adds 3 more, and the
-// right edge needs 2 * sites >= last column + 3.
-int width_lower_bound(const std::vector<sh::place::Unit>& units) {
-    int best = 3;
-    for (auto row : {sh::place::Row::n, sh::place::Row::p}) {
-        int k = 0;
-        for (auto& u : units) k += u.row == row;
-        if (!k) continue;
-        int last = 3 + 2 * (k - 1) + 3 * sh::place::euler_break_lower_bound(units, row);
-        best = std::max(best, (last + 3 + 1) / 2);
-    }
-    return best;
-}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -133,8 +120,7 @@ int main(int argc, char** argv) {
                 if (sc.devices.empty()) continue;
                 sh::layout::SynthReport r;
                 auto c = sh::layout::generate(sc, t, {}, &r);
-                const sh::place::RowLimits lim = sh::layout::row_limits(t);
-                int lb = width_lower_bound(sh::place::make_units(sc, lim));
+                const int lb = r.width_bound;
                 double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
                 std::fprintf(stderr, "[%d/%d] %s  %.1f s elapsed\n", i - 2, total, sc.name.c_str(), el);
                 char row[512];

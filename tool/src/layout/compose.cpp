@@ -12,6 +12,7 @@
 #include <stdexcept>
 
 #include "layout/frame.hpp"
+#include "place/euler.hpp"
 #include "layout/generate.hpp"
 #include "place/units.hpp"
 #include "route/grid.hpp"
@@ -468,6 +469,7 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
         rep->sites = static_cast<int>(c.width / Template::kSite);
         rep->slices = G;
         rep->taps = taps;
+        rep->width_bound = place::width_lower_bound(place::make_units(sc, row_limits(t)));
     }
     return c;
 }

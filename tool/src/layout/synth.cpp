@@ -36,12 +36,13 @@ constexpr long kPolyPadHalfW = kHalf + 50;   // licon.8: poly around a poly cont
 constexpr long kPolyPadHalfH = kHalf + 80;   // licon.8a
 // Placements of one search tried with the maze router before the model's search.
 constexpr size_t kMazeCandidates = 8;
-// Above this many fingers a placement the maze router cannot route is given up at once.
+// Above this many fingers the routing model's own search is not run: a placement the maze router
+// cannot route is given up at once, and the search's wider placements come before a second search.
 constexpr size_t kMaxSearchUnits = 16;
 // CP-SAT budgets grow with the devices to place and route, up to the options' limits: a gate
 // is proven optimal (or routed) long before a flop's budget. A placement's search space grows
 // faster than its device count: its budget grows with the square (a NAND2 of four devices 1, a
-// flop of 26 or more the whole 10); a route search only runs on a small cell, and has a floor (a
+// flop of 24 or more the whole 8); a route search only runs on a small cell, and has a floor (a
 // slice of two devices with three nets held to their met2 tracks needs about as much as a gate).
 constexpr double kPlaceBudgetPerDevice2 = 0.015;
 constexpr double kRouteBudgetPerDevice = 0.25, kMinRouteBudget = 3;
@@ -468,6 +469,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             rep->breaks[1] = pl.breaks[1];
             rep->euler_bound[0] = place::euler_break_lower_bound(units, Row::n);
             rep->euler_bound[1] = place::euler_break_lower_bound(units, Row::p);
+            rep->width_bound = place::width_lower_bound(units);
             rep->place_s = pl.solve_seconds;
             rep->route_s = sol.solve_seconds;
             rep->place_optimal = pl.optimal;
@@ -513,8 +515,11 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
             }
         }
         // Wider placements only once a second search found none as narrow that routes, or
-        // when none as narrow even has legal poly-contact tracks (no router can mend that).
-        if (attempt >= 1 || all_pads)
+        // when none as narrow even has legal poly-contact tracks (no router can mend that), or
+        // on a cell too large for the model's search: there a second search costs a whole
+        // placement budget (most of a flop's generation), the maze router on a wider
+        // placement of this one well under a second.
+        if (attempt >= 1 || all_pads || units.size() > kMaxSearchUnits)
             for (size_t k = 0; k < tries; ++k)
                 if (cands[k].sites != pl.sites)
                     if (auto c = maze(k)) return *c;

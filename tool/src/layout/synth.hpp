@@ -19,12 +19,13 @@ struct SynthReport {
     int breaks[2] = {0, 0}, euler_bound[2] = {0, 0};
     double place_s = 0, route_s = 0;
     int slices = 0, taps = 0;  // composed cells: slices in the row, tap columns among them
+    int width_bound = 0;       // place::width_lower_bound of the whole cell's fingers (sites)
     bool place_optimal = false, route_optimal = false, route_seeded = false;
 };
 
 struct SynthOptions {
     // CP-SAT deterministic time budgets: at most these, and less for fewer fingers (synth.cpp)
-    double place_det_limit = 10, route_det_limit = 8;
+    double place_det_limit = 8, route_det_limit = 8;
     double place_det_floor = 1;  // ... and at least this (a slice, whose width adds to its cell's, gets its whole budget)
     int workers = 1;             // fixed, not the machine's core count: results must not depend on it
     bool route_seed = true;      // seed routing with the constructive router

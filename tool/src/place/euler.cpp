@@ -1,5 +1,6 @@
 #include "place/euler.hpp"
 
+#include <algorithm>
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/connected_components.hpp>
 #include <map>
@@ -45,6 +46,19 @@ int euler_break_lower_bound(const std::vector<Unit>& units, Row row) {
     int trails = 0;
     for (long w : widths) trails += trails_of(units, row, w);
     return trails == 0 ? 0 : trails - 1;
+}
+
+int width_lower_bound(const std::vector<Unit>& units) {
+    int best = 3;  // the placer's narrowest cell
+    for (auto row : {Row::n, Row::p}) {
+        int cols = 0, k = 0;
+        for (auto& u : units)
+            if (u.row == row) cols += 2 * u.h, ++k;
+        if (!k) continue;
+        cols += 4 + 3 * euler_break_lower_bound(units, row);
+        best = std::max(best, (cols + 1) / 2);
+    }
+    return best;
 }
 
 }  // namespace sh::place

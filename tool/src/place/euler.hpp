@@ -8,4 +8,10 @@
 
 namespace sh::place {
 int euler_break_lower_bound(const std::vector<Unit>& units, Row row);
+
+// Fewest sites a cell of these fingers can take in the template: in each row a finger takes
+// 2h columns, sharing fingers stand h + h' apart, each Euler-bound break adds 3 columns, and
+// the outer gates keep 2 columns to the cell edge (h + 2 from it). Rows that long gates keep
+// apart and tap columns only add to it.
+int width_lower_bound(const std::vector<Unit>& units);
 }

@@ -68,16 +68,19 @@ std::vector<Placement> place_units(const std::string& cell, const std::vector<Un
             BoolVar before = m.NewBoolVar();  // i left of j
             m.AddGreaterOrEqual(pos[j], pos[i] + hh).OnlyEnforceIf(before);
             m.AddGreaterOrEqual(pos[i], pos[j] + hh).OnlyEnforceIf(before.Not());
-            for (int d : {hh + 1, hh + 2}) {
-                m.AddNotEqual(pos[j], pos[i] + d);
-                m.AddNotEqual(pos[i], pos[j] + d);
-            }
+            // Two gates closer than a diffusion break (hh + 3) and not sharing: one column more
+            // than sharing never fits; two more only with a unit of h = 1 between them sharing
+            // with both (three gates in one island), asked of it below.
+            m.AddNotEqual(pos[j], pos[i] + hh + 1);
+            m.AddNotEqual(pos[i], pos[j] + hh + 1);
         }
+    std::vector<std::vector<BoolVar>> next_to(U, std::vector<BoolVar>(U));  // [i][j]: j right next to i
     for (int i = 0; i < U; ++i)
         for (int j = 0; j < U; ++j) {
             if (i == j || units[i].row != units[j].row) continue;
             // a: unit j stands right next to unit i, sharing diffusion.
             BoolVar a = m.NewBoolVar();
+            next_to[i][j] = a;
             const int hh = units[i].h + units[j].h;
             m.AddEquality(pos[j], pos[i] + hh).OnlyEnforceIf(a);
             m.AddNotEqual(pos[j], pos[i] + hh).OnlyEnforceIf(a.Not());
@@ -90,6 +93,23 @@ std::vector<Placement> place_units(const std::string& cell, const std::vector<Un
                         m.AddBoolOr({a.Not(), fi ? flip[i].Not() : flip[i], fj ? flip[j].Not() : flip[j]});
                 }
             left_partners[j].push_back(a);
+        }
+    // Unit j two columns further right of unit i than sharing would put it: only as the third
+    // gate of one island, with a unit of h = 1 right next to i (that unit then stands at sharing
+    // distance from j too, so it shares with both or j cannot stand there).
+    for (int i = 0; i < U; ++i)
+        for (int j = 0; j < U; ++j) {
+            if (i == j || units[i].row != units[j].row) continue;
+            std::vector<BoolVar> middles;
+            for (int k = 0; k < U; ++k)
+                if (k != i && k != j && units[k].row == units[i].row && units[k].h == 1) middles.push_back(next_to[i][k]);
+            const int d = units[i].h + units[j].h + 2;
+            if (middles.empty()) { m.AddNotEqual(pos[j], pos[i] + d); continue; }
+            BoolVar at = m.NewBoolVar();
+            m.AddEquality(pos[j], pos[i] + d).OnlyEnforceIf(at);
+            m.AddNotEqual(pos[j], pos[i] + d).OnlyEnforceIf(at.Not());
+            middles.push_back(at.Not());
+            m.AddBoolOr(middles);
         }
     LinearExpr islands[2];
     for (int j = 0; j < U; ++j) {

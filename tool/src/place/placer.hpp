@@ -2,7 +2,8 @@
 // grid) in its row and an orientation. Gates two columns apart share the
 // diffusion between them and must agree on that net (and on width); a
 // diffusion break needs five columns from gate to gate (diff/tap.3 with
-// licon.5a/licon.11/poly.7 at both island ends), so three and four are not used.
+// licon.5a/licon.11/poly.7 at both island ends), so three columns are never
+// used and four only between the first and third gates of one island.
 // Objective: cell width first, then diffusion breaks, then estimated wiring
 // (net spans in slots) and gate alignment of complementary pairs.
 #pragma once

@@ -29,7 +29,7 @@ struct Mirror {
 double parse_value(const std::string& s);
 
 // Header lines `* cs-roles: M1=<inst> ... M5=<inst>` and `* cs-ib: <value>`; checks the
-// topology of ref 000 (M5 VPWR->X gate VBP, M1 source X, M3 pfet X->VGND and M4 nfet
+// topology of CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits (M5 VPWR->X gate VBP, M1 source X, M3 pfet X->VGND and M4 nfet
 // X->VGND both gated by the output). Throws "<file>: <cause>".
 CsGate read_cs_gate(const std::string& path);
 Mirror read_mirror(const std::string& path);

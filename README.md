@@ -71,7 +71,6 @@ What keeps it down:
   operating points) rather than simulating it again, and no two checks compare the same file;
 - the KLayout deck runs once over all DRC layouts; the XOR compares each cell only with the kit cells
   within one site of its width;
-- `func_schematics` runs at tt only, and only on the layout-pending cells.
 
 ## What the library promises: `spec/` and the unmet list
 
@@ -245,7 +244,10 @@ Two checks show the limit is real:
    column of that strap. A pfet gated by VBP is contacted to the VBP track.
 2. **Placement.** A CP-SAT model (OR-Tools, one worker) places the fingers.
    - It chooses each finger's gate column (0.23 um grid) and its orientation.
-   - Fingers two columns apart share diffusion and must agree on that net and on width.
+   - Fingers two columns apart share diffusion and must agree on that net and on width. An island may
+     hold any number of fingers: gates four columns apart are the first and third of one island, with a
+     finger between them sharing with both (before issue 16 the model forbade four columns outright,
+     so no island held more than two fingers and every longer chain cost a break).
    - A diffusion break costs five columns (diff/tap.3 with licon.5a, licon.11 and poly.7 at both ends).
    - Columns whose n and p gates are on different nets, as in transmission gates, get two poly contacts.
      Rules keep those contacts feasible.
@@ -255,7 +257,8 @@ Two checks show the limit is real:
      comes at once. Every improving placement the search finds is kept, best first: a placement the
      router cannot route is followed by the next one of the same search, not by a new search.
    - Its deterministic budget grows with the square of the device count (0.015 s per device², at
-     least 1 s, at most 10 s: a NAND2 1 s, a flop of 26 devices or more 10 s).
+     least 1 s, at most 8 s: a NAND2 1 s, a flop of 24 devices or more 8 s; the static flops' last
+     improving placements come before 8 s, so 10 s gave the same layouts at a fifth more CPU).
 3. **Euler bound.** Boost Graph computes the Euler lower bound on diffusion breaks per row. The test
    `gen_euler` asserts that the solver reaches it for every series-parallel cell.
 4. **Routing.** A negotiated-congestion (PathFinder) maze router proposes; a CP-SAT model on the
@@ -277,7 +280,9 @@ Two checks show the limit is real:
      alone; then, for a cell of at most 16 fingers (a gate, a slice), the model's own search on the
      best (budget 0.25 s per device, at least 3 s, stopping at its first routing); then the wider
      placements of that search once a second search found none as narrow that routes (at once when
-     none as narrow has legal poly-contact tracks). When nothing routes, those placements are excluded
+     none as narrow has legal poly-contact tracks, and on a cell of more than 16 fingers, where a second
+     search would cost a whole placement budget while the maze router tries a placement in under a
+     second). When nothing routes, those placements are excluded
      and the cell is placed again, one site wider after two failures. On a flop the model's search cost
      minutes and gigabytes and found nothing the next placement did not.
    - Every budget is a deterministic count with one worker, so every machine generates the same layout.
@@ -320,8 +325,12 @@ Two checks show the limit is real:
 (`bench-gen-pending`, into `build/bench_gen/`), so the unmet list measures every cell of the brief:
 the laid-out ones from `make`'s own generation records, the pending ones from these; a cell not
 measured, or whose generation failed, is a row. `make test` prints the table of every cell
-(`build/reports/generation.md`: CPU and peak memory beside the limits, width beside the library LEF and
-its width limit) from those records, generating nothing twice. `make bench-gen` generates every cell again, one
+(`build/reports/generation.md`: CPU and peak memory beside the limits, width beside its lower bound, the
+library LEF and its width limit) from those records, generating nothing twice. The lower bound
+(`place::width_lower_bound`, printed on each generator report line) counts, in each row, two columns
+per finger of L 0.15 (more for a longer gate), three more per break the Euler bound demands and two
+at each cell edge; it leaves out the rows that long gates keep apart and the tap columns of a wide
+cell, so the low-noise cells sit well above it. `make bench-gen` generates every cell again, one
 process a cell under the generator's memory slots, and writes `build/reports/bench_gen.md`: CPU and
 peak memory beside the limits, width beside the library LEF and the width limit, and the whole
 library's generation CPU. An older statistics table (devices, widths against the lower bound, solve
@@ -393,10 +402,10 @@ bias from biasmirror_1). Both are a single nfet pull-down network on the output 
 a long diode-connected nfet (0.42/1.50) that takes the load current while the output is high. Each gate
 draws its load current in both states, so the supply current does not follow the logic.
 
-- **CSL** (current-steering logic, ref 000 Sec. II-A): the load is a pfet current source on VBP,
+- **CSL** (current-steering logic, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. II-A): the load is a pfet current source on VBP,
   4.00/0.50, the same W/L as biasmirror_1's diode, so IB = IREF = 10 uA from the row's bias cell and
   track. `csl_inv_1`, `csl_nand2_1`.
-- **CBL** (current-balanced logic, ref 000 Sec. II-B): a pseudo-NMOS gate. The load is a pfet 0.42/1.10
+- **CBL** (current-balanced logic, CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. II-B): a pseudo-NMOS gate. The load is a pfet 0.42/1.10
   with its gate held low; the balancing nfet M3 (the diode) takes the load current when the pull-down M2
   turns off, so iD2 + iD3 stays constant. M3 is matched to M2 in current, not in W/L: an M3 equal to M2
   leaves no valid high level. The load's gate is on a tie-low node TL inside the cell (a diode-connected
@@ -460,7 +469,9 @@ expected way.
   ports. Planted faults:
   - inv_1's only poly contact removed;
   - a flop inner node cut by the generator (`gen_cut_node`, which also checks the cut in simulation);
-  - the only poly contact of one M5 finger of cs_inv_1 left out by the generator (`gen_no_vbp_contact`).
+  - the only poly contact of one M5 finger of cs_inv_1 left out by the generator (`gen_no_vbp_contact`);
+  - the only poly contact of cbl_inv_1's load gate (its tie-low node TL) removed in a copy of the
+    committed layout (`planted_lvs_tie_low`, `tests/checks/plant.py tie_low`).
 - **Function (`func_spice`).** Icarus runs the Verilog model and ngspice runs the extracted netlist
   (with parasitic C) on the same random vectors, at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C).
   - Outputs are sampled at the end of each vector: at or above 0.8·VDD reads 1, at or below 0.2·VDD
@@ -470,10 +481,10 @@ expected way.
   - The tie cells get a DC test at 0 and 10 uA load: HI ≥ 0.95·VDD and LO ≤ 0.05·VDD.
   - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
     swapped on dfrtp_1; a cut inner node.
-  - `func_schematics` runs the same vectors on the hand schematics of the layout-pending cells, at tt
-    only. A cell with a layout is left to LVS, which ties its schematic to the layout, and to
-    `func_spice`, which checks the extraction at both corners. This run catches a wrong schematic
-    before its layout exists.
+  - The hand schematics are not simulated on their own: every cell of the brief has a layout (issue
+    16), which LVS ties to its schematic and whose extraction this check runs at both corners
+    (`spec/views.txt` credits the schematic view to `lvs_cells` and `func_spice`).
+    `func_spice.py --schematics --pending-only` still runs the schematics of layout-pending cells.
 - **Liberty (`char_*`).**
   - OpenSTA reads all three Liberty files. It times a path through an inverter chain, and for each flop a
     flop -> 2 inverters -> flop path whose checks use the library setup and hold times. Planted faults: a
@@ -541,15 +552,14 @@ expected way.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
   kit's extracted flops (the results `make clk2q` wrote at the typical corner; only the planted fault, a
   clock edge moved by 0.15 ns, runs the bench again). The report is `build/reports/clk2q_<corner>.md`.
-- **CSL and CBL (issue 5).** csl_inv_1 goes through every check above (DRC, LVS, LEF, XOR, `func_spice`
-  on the extraction at tt and ss judged against the stated swing, `swing_accept`, `vbp_row`); the
-  layout-pending cells through `func_schematics` and `swing_accept` (as drivers).
-  Planted faults, each caught:
-  - `func_fault_{csl,cbl}_weak_load`: the load pfet of the inverter (extracted csl_inv_1; cbl_inv_1's
-    hand schematic) made 4x longer; its high level falls below the stated swing;
-  - `func_fault_{csl,cbl}_dfbbp_setreset`: SET_B and RESET_B swapped in the flop (on its hand schematic
-    while its layout is pending);
+- **CSL and CBL (issues 5, 16).** All ten cells go through every check above (DRC, LVS, LEF, XOR,
+  `func_spice` on the extraction at tt and ss judged against the stated swing, `swing_accept`,
+  `vbp_row`). Planted faults, each caught:
+  - `func_fault_{csl,cbl}_weak_load`: the load pfet of the extracted csl_inv_1 / cbl_inv_1 made 4x
+    longer; its high level falls below the stated swing;
+  - `func_fault_{csl,cbl}_dfbbp_setreset`: SET_B and RESET_B swapped in the extracted flop;
   - `gen_no_vbp_contact_csl`: one CSL load finger's only poly contact left out fails LVS;
+  - `planted_lvs_tie_low`: cbl_inv_1's load-gate poly contact removed fails LVS.
 
 ## Reading the reports
 

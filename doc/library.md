@@ -6,24 +6,24 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 |---|---|---|---|---|---|
 | [sky130_sh_sc_12t__biasmirror_1](../cells/sky130_sh_sc_12t__biasmirror_1/README.md) | `analog IREF` | 6.440 x 4.080 | 14 | 26.2752 | - |
 | [sky130_sh_sc_12t__buf_2](../cells/sky130_sh_sc_12t__buf_2/README.md) | `X = A` | 3.220 x 4.080 | 7 | 13.1376 | 156.9 |
-| [sky130_sh_sc_12t__cbl_dfbbp_1](../cells/sky130_sh_sc_12t__cbl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 63.940 x 4.080 | 139 | 260.8752 | - |
-| [sky130_sh_sc_12t__cbl_dfrtp_1](../cells/sky130_sh_sc_12t__cbl_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 58.880 x 4.080 | 128 | 240.2304 | - |
-| [sky130_sh_sc_12t__cbl_dfstp_1](../cells/sky130_sh_sc_12t__cbl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 58.880 x 4.080 | 128 | 240.2304 | - |
+| [sky130_sh_sc_12t__cbl_dfbbp_1](../cells/sky130_sh_sc_12t__cbl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 55.200 x 4.080 | 120 | 225.2160 | - |
+| [sky130_sh_sc_12t__cbl_dfrtp_1](../cells/sky130_sh_sc_12t__cbl_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 50.140 x 4.080 | 109 | 204.5712 | - |
+| [sky130_sh_sc_12t__cbl_dfstp_1](../cells/sky130_sh_sc_12t__cbl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 50.140 x 4.080 | 109 | 204.5712 | - |
 | [sky130_sh_sc_12t__cbl_inv_1](../cells/sky130_sh_sc_12t__cbl_inv_1/README.md) | `Y = !A` | 5.520 x 4.080 | 12 | 22.5216 | - |
-| [sky130_sh_sc_12t__cbl_nand2_1](../cells/sky130_sh_sc_12t__cbl_nand2_1/README.md) | `Y = !(A & B)` | 8.740 x 4.080 | 19 | 35.6592 | - |
-| [sky130_sh_sc_12t__cs_dfbbp_1](../cells/sky130_sh_sc_12t__cs_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 71.300 x 4.080 | 155 | 290.9040 | - |
-| [sky130_sh_sc_12t__cs_dfrtp_1](../cells/sky130_sh_sc_12t__cs_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 61.640 x 4.080 | 134 | 251.4912 | - |
-| [sky130_sh_sc_12t__cs_dfstp_1](../cells/sky130_sh_sc_12t__cs_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 61.180 x 4.080 | 133 | 249.6144 | - |
+| [sky130_sh_sc_12t__cbl_nand2_1](../cells/sky130_sh_sc_12t__cbl_nand2_1/README.md) | `Y = !(A & B)` | 7.360 x 4.080 | 16 | 30.0288 | - |
+| [sky130_sh_sc_12t__cs_dfbbp_1](../cells/sky130_sh_sc_12t__cs_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 70.380 x 4.080 | 153 | 287.1504 | - |
+| [sky130_sh_sc_12t__cs_dfrtp_1](../cells/sky130_sh_sc_12t__cs_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 61.180 x 4.080 | 133 | 249.6144 | - |
+| [sky130_sh_sc_12t__cs_dfstp_1](../cells/sky130_sh_sc_12t__cs_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 60.720 x 4.080 | 132 | 247.7376 | - |
 | [sky130_sh_sc_12t__cs_inv_1](../cells/sky130_sh_sc_12t__cs_inv_1/README.md) | `Y = !A` | 7.820 x 4.080 | 17 | 31.9056 | - |
 | [sky130_sh_sc_12t__cs_nand2_1](../cells/sky130_sh_sc_12t__cs_nand2_1/README.md) | `Y = !(A & B)` | 8.740 x 4.080 | 19 | 35.6592 | - |
-| [sky130_sh_sc_12t__csl_dfbbp_1](../cells/sky130_sh_sc_12t__csl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 92.000 x 4.080 | 200 | 375.3600 | - |
-| [sky130_sh_sc_12t__csl_dfrtp_1](../cells/sky130_sh_sc_12t__csl_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 78.660 x 4.080 | 171 | 320.9328 | - |
-| [sky130_sh_sc_12t__csl_dfstp_1](../cells/sky130_sh_sc_12t__csl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 84.640 x 4.080 | 184 | 345.3312 | - |
+| [sky130_sh_sc_12t__csl_dfbbp_1](../cells/sky130_sh_sc_12t__csl_dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 71.300 x 4.080 | 155 | 290.9040 | - |
+| [sky130_sh_sc_12t__csl_dfrtp_1](../cells/sky130_sh_sc_12t__csl_dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 63.940 x 4.080 | 139 | 260.8752 | - |
+| [sky130_sh_sc_12t__csl_dfstp_1](../cells/sky130_sh_sc_12t__csl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 63.940 x 4.080 | 139 | 260.8752 | - |
 | [sky130_sh_sc_12t__csl_inv_1](../cells/sky130_sh_sc_12t__csl_inv_1/README.md) | `Y = !A` | 7.360 x 4.080 | 16 | 30.0288 | - |
-| [sky130_sh_sc_12t__csl_nand2_1](../cells/sky130_sh_sc_12t__csl_nand2_1/README.md) | `Y = !(A & B)` | 10.580 x 4.080 | 23 | 43.1664 | - |
-| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 14.260 x 4.080 | 31 | 58.1808 | 536.1 |
-| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 11.960 x 4.080 | 26 | 48.7968 | 404.4 |
-| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 12.420 x 4.080 | 27 | 50.6736 | 394.9 |
+| [sky130_sh_sc_12t__csl_nand2_1](../cells/sky130_sh_sc_12t__csl_nand2_1/README.md) | `Y = !(A & B)` | 9.200 x 4.080 | 20 | 37.5360 | - |
+| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 13.340 x 4.080 | 29 | 54.4272 | 519.5 |
+| [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 10.580 x 4.080 | 23 | 43.1664 | 373.0 |
+| [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 11.040 x 4.080 | 24 | 45.0432 | 350.4 |
 | [sky130_sh_sc_12t__fill_1](../cells/sky130_sh_sc_12t__fill_1/README.md) | `-` | 0.460 x 4.080 | 1 | 1.8768 | - |
 | [sky130_sh_sc_12t__fill_2](../cells/sky130_sh_sc_12t__fill_2/README.md) | `-` | 0.920 x 4.080 | 2 | 3.7536 | - |
 | [sky130_sh_sc_12t__inv_1](../cells/sky130_sh_sc_12t__inv_1/README.md) | `Y = !A` | 1.380 x 4.080 | 3 | 5.6304 | 113.4 |

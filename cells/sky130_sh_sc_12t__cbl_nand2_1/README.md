@@ -1,6 +1,6 @@
 # sky130_sh_sc_12t__cbl_nand2_1
 
-CBL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS reference); topology as cbl_inv_1 (ref 000 Fig. 3) with the pull-down M2 a series stack: M2A (output end, gate A) / M2B (rail end, gate B), 3.00/0.15 each (1.5x the inverter's W, so either input's threshold stays at or below the inverter's). Load M1 (gate on the tie-low node TL), balancing diode M3 and the tie-low MTP/MTN as in cbl_inv_1. VBP unused. cbl-iload: 10u  (at tt)
+CBL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS reference); topology as cbl_inv_1 (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 3) with the pull-down M2 a series stack: M2A (output end, gate A) / M2B (rail end, gate B), 3.00/0.15 each (1.5x the inverter's W, so either input's threshold stays at or below the inverter's). Load M1 (gate on the tie-low node TL), balancing diode M3 and the tie-low MTP/MTN as in cbl_inv_1. VBP unused. cbl-iload: 10u  (at tt)
 
 ## Function
 
@@ -12,7 +12,7 @@ Y = !(A & B)
 
 ## Size
 
-Size: 8.740 x 4.080 um (19 sites of 0.46 x 4.08 um), area 35.6592 um^2 (LEF SIZE).
+Size: 7.360 x 4.080 um (16 sites of 0.46 x 4.08 um), area 30.0288 um^2 (LEF SIZE).
 
 Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__cbl_nand2_1.png` (build/ is not committed).
 
@@ -59,9 +59,9 @@ Static operating points on the extracted layout (`lowswing_cbl_nand2_1.md`): bia
 
 | Corner | VOL max (V) | VOH (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 0.006 | 1.142..1.142 | 9.59..10.60 |
+| tt_025C_1v80 | 0.006 | 1.142..1.142 | 9.60..10.60 |
 | ss_100C_1v60 | 0.005 | 1.050..1.050 | 5.25..5.91 |
-| ff_n40C_1v95 | 0.006 | 1.178..1.178 | 15.00..16.12 |
+| ff_n40C_1v95 | 0.006 | 1.178..1.178 | 15.01..16.12 |
 
 ## Timing and power
 

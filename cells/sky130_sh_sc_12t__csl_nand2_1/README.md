@@ -1,6 +1,6 @@
 # sky130_sh_sc_12t__csl_nand2_1
 
-CSL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS reference); topology as csl_inv_1 (ref 000 Fig. 2) with the pull-down a series stack. MS  pfet VPWR->Y, gate VBP, 4.00/0.50: the current source IB (one per gate, any fan-in). MNA (output end, gate A) / MNB (rail end, gate B), 3.00/0.15 each: 1.5x the inverter's W, so either input's threshold stays at or below the inverter's VIH. MD  nfet diode Y->VGND, 0.42/1.50: sets VOH as in csl_inv_1. csl-ib: 10u
+CSL 2-input NAND, Y = !(A & B). Hand-written schematic (LVS reference); topology as csl_inv_1 (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Fig. 2) with the pull-down a series stack. MS  pfet VPWR->Y, gate VBP, 4.00/0.50: the current source IB (one per gate, any fan-in). MNA (output end, gate A) / MNB (rail end, gate B), 3.00/0.15 each: 1.5x the inverter's W, so either input's threshold stays at or below the inverter's VIH. MD  nfet diode Y->VGND, 0.42/1.50: sets VOH as in csl_inv_1. csl-ib: 10u
 
 ## Function
 
@@ -12,7 +12,7 @@ Y = !(A & B)
 
 ## Size
 
-Size: 10.580 x 4.080 um (23 sites of 0.46 x 4.08 um), area 43.1664 um^2 (LEF SIZE).
+Size: 9.200 x 4.080 um (20 sites of 0.46 x 4.08 um), area 37.5360 um^2 (LEF SIZE).
 
 Layout picture: `make png` writes `build/png/sky130_sh_sc_12t__csl_nand2_1.png` (build/ is not committed).
 
@@ -57,9 +57,9 @@ Static operating points on the extracted layout (`lowswing_csl_nand2_1.md`): bia
 
 | Corner | VOL max (V) | VOH (V) | Static current (uA) |
 |---|---|---|---|
-| tt_025C_1v80 | 0.006 | 1.139..1.139 | 9.50..10.26 |
-| ss_100C_1v60 | 0.009 | 1.243..1.243 | 9.13..9.83 |
-| ff_n40C_1v95 | 0.004 | 1.058..1.058 | 9.69..10.47 |
+| tt_025C_1v80 | 0.006 | 1.139..1.139 | 9.50..10.27 |
+| ss_100C_1v60 | 0.009 | 1.243..1.243 | 9.13..9.88 |
+| ff_n40C_1v95 | 0.004 | 1.058..1.058 | 9.68..10.47 |
 
 ## Timing and power
 

@@ -53,7 +53,7 @@ Sizing rationale
   (5.3-5.9 uA ss, 9.6-10.6 tt, 15-16 ff), so ss is ~1.5x slower and ff burns 1.6x. L 1.10 sets
   ~10 uA at tt; at VOH ~1.1 V the load is in weak triode -> ratio ~0.91 (0.97 with VOH 0.9 V,
   but NMH would drop to ~0.1 V).
-* CBL M3 "matched to M2": ref 000 only says iD2 + iD3 = IDD with M2, M3 matched. Read literally
+* CBL M3 "matched to M2": CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits only says iD2 + iD3 = IDD with M2, M3 matched. Read literally
   (equal W/L, M3 diode on Y) the high level would be exactly the VGS at which the next M2
   carries ILOAD in saturation, leaving no low level. So M3 is matched in *current* (it carries
   ILOAD when M2 is off; IDD stays ILOAD) and is ~1/50 of M2's W/L. If the original paper's M3

@@ -23,8 +23,11 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
 **How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
-8-core machine (`taskset -c 0,1`), at 804339c (issue 15): **green, 88/88 checks, 23.8 min of wall
-time, 46.1 CPU-minutes** (user + sys, the kernel's account of every process). At 23f7820 (issue 14) the
+8-core machine (`taskset -c 0,1`), at 7abf5f4 (issue 16, all 27 cells of the brief laid out):
+**green, 88/88 checks, 17.6 min of wall time, 34.5 CPU-minutes** (user + sys, the kernel's account of
+every process; checks 615 CPU-s, drc_arrays 230 s of wall time the longest, characterisation 398,
+generation 293). At 804339c (issue 15) the same run took 23.8 min and 46.1 CPU-minutes on a busier
+host (its tool build 189 CPU-s against 130 at 7abf5f4). At 23f7820 (issue 14) the
 same run took 20.7 min and 40.8 CPU-minutes, at 58aa0b3 30.0 min and 59.4, before issue 12 (741fffc)
 it was red after 83 minutes and 151 CPU-minutes. CPU time on this machine drifts with the load of
 its host: during the 804339c run the same compile of the tool took 189 CPU-s against 103 at 23f7820,
@@ -427,18 +430,36 @@ draws its load current in both states, so the supply current does not follow the
   from the family's inverter and NAND2 and the NAND3 of `study/<family>/` (stack W 2.00: the 4.00 of the
   first study leaves no poly-contact band in the row, and 2.00 keeps VOL <= 36 mV and VIH <= 0.86 V at
   all corners). 8 gates for dfbbp, 7 for the others, as in the CS flops.
-- **Layout status.** `csl_inv_1` is in the library with its layout (DRC, LVS, extraction checks). The
-  other nine are in `LAYOUT_PENDING_CELLS`: their schematics are checked (`func_schematics`, the faults
-  below) and their Verilog is generated, but they have no layout in the library yet. `spec/cells.txt`
-  says why for each:
-  - since issue 14 all six flops generate within the generator's limits (`make test` generates them,
-    `bench-gen-pending`): CSL 171 / 184 / 200 sites (dfrtp / dfstp / dfbbp), CBL 128 / 128 / 139; they
-    have not been through DRC, LVS and the other checks yet (issue 16);
-  - csl_nand2_1 routes only with short fingers (23 sites), and then misses the Euler bound on breaks
-    (3/0 against 1/0), which `gen_euler` rejects;
-  - cbl_inv_1 and cbl_nand2_1 pass LVS, but Magic finds poly.4 where the load's long gate runs down to
-    its poly-contact pad beside the n diffusion: the contact-track legality checks the gate body only
-    down to the track, not to the pad's far edge.
+- **Layouts (issue 16).** All ten cells are laid out by the generator and pass every library check:
+  Magic drc(full) and the kit's KLayout deck between taps and in the abutment array, netgen LVS unique
+  against the hand schematic, LEF against layout, XOR against the kit, `vbp_row`, and `func_spice` on
+  the extraction at tt and ss against the Verilog model, outputs judged against the stated swing. The
+  flops are composed of slices (`compose.cpp`: a gate's stack, load and diode in one) with tap columns,
+  since they are wider than the tap pitch. Widths (sites of 0.46 um; `make test` at 7abf5f4 on 8 cores, `generation.md`), beside
+  the generator's lower bound, which ignores the long gates that keep a gate's rows apart:
+
+  | cell | sites | lower bound | area (um^2) |
+  |---|---|---|---|
+  | csl_inv_1 / csl_nand2_1 | 16 / 20 | 10 / 14 | 30.03 / 37.54 |
+  | cbl_inv_1 / cbl_nand2_1 | 12 / 16 | 11 / 15 | 22.52 / 30.03 |
+  | csl_dfrtp_1 / dfstp_1 / dfbbp_1 | 139 / 139 / 155 | 74 / 76 / 80 | 260.88 / 260.88 / 290.90 |
+  | cbl_dfrtp_1 / dfstp_1 / dfbbp_1 | 109 / 109 / 120 | 75 / 77 / 83 | 204.57 / 204.57 / 225.22 |
+
+  For comparison: our static dfbbp_1 29 sites (54.43 um^2), cs_dfbbp_1 153 (287.15 um^2), and the kit's
+  sky130_fd_sc_hd__dfbbp_1 32.53 um^2. A low-noise flop pays for its eight constant-current gates: each
+  gate's load, diode and stack stand side by side, because a long gate (the CSL source's L 0.50, the
+  CBL load's 1.10, the diode's 1.50) shares its columns with no gate of the other row.
+- **Operating points on the extraction** (`build/reports/lowswing_<cell>.md`, the same run): VOL at most
+  10 mV everywhere; VOH 1.139 / 1.243 / 1.058 V (CSL) and 1.142 / 1.050 / 1.178 V (CBL) at tt / ss / ff,
+  against the stated 1.10 / 1.20 (CSL) and 1.10 / 1.00 (CBL) at tt / ss. Static current of one gate
+  (inv_1, nand2_1) 9.1-10.5 uA (CSL, every corner; IB from the mirror) and 9.6-10.6 / 5.3-5.9 /
+  15.0-16.1 uA (CBL at tt / ss / ff: the load follows the corner); the flops draw 64.8-80.6 uA (CSL,
+  every corner) and 68.3-81.1 / 37.4-44.6 / 106.4-124.6 uA (CBL), moving by at most 5.1 % from one
+  held state to another.
+- **Clock-to-Q on the extraction at tt** (`make clk2q`, 0.1 ns edges, 5 fF, the same run), Q rise / fall
+  in ps: csl_dfrtp_1 2716 / 1826, csl_dfstp_1 3243 / 2094, csl_dfbbp_1 3351 / 1784; cbl_dfrtp_1
+  2193 / 1504, cbl_dfstp_1 2564 / 1668, cbl_dfbbp_1 2849 / 1507; cs_dfbbp_1 2897 / 1820; our static
+  dfbbp_1 319 / 336. Reported, not judged: no check holds these against a limit or a second bench.
 - **Not characterised** in the Liberty files (no bench for reduced levels yet): they are named in each
   file's header.
 - **Operating points.** `flow/lowswing/operating_points.py` holds every extracted CSL and CBL cell in

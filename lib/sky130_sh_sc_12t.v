@@ -976,22 +976,22 @@ module sky130_sh_sc_12t__dfbbp_1 (
     assign Q_N = IQ_N;
 `endif
     specify
-        (posedge CLK => (Q : D)) = (0.3039, 0.3204);
-        (negedge RESET_B => (Q : RESET_B)) = (0.3446, 0.3446);
-        (negedge SET_B => (Q : SET_B)) = (0.4604, 0.4604);
-        (posedge CLK => (Q_N : D)) = (0.4321, 0.4259);
-        (negedge RESET_B => (Q_N : RESET_B)) = (0.4614, 0.4614);
-        (negedge SET_B => (Q_N : SET_B)) = (0.2028, 0.2028);
-        $setup(D, posedge CLK, 0.6833, notifier);
-        $hold(posedge CLK, D, 0.2650, notifier);
+        (posedge CLK => (Q : D)) = (0.3062, 0.3403);
+        (negedge RESET_B => (Q : RESET_B)) = (0.3065, 0.3065);
+        (negedge SET_B => (Q : SET_B)) = (0.4136, 0.4136);
+        (posedge CLK => (Q_N : D)) = (0.4481, 0.4237);
+        (negedge RESET_B => (Q_N : RESET_B)) = (0.4133, 0.4133);
+        (negedge SET_B => (Q_N : SET_B)) = (0.1925, 0.1925);
+        $setup(D, posedge CLK, 0.6433, notifier);
+        $hold(posedge CLK, D, 0.2517, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge RESET_B, posedge CLK, 0.1300, notifier);
-        $width(negedge RESET_B, 0.2767, 0, notifier);
+        $removal(posedge RESET_B, posedge CLK, 0.1150, notifier);
+        $width(negedge RESET_B, 0.2367, 0, notifier);
         $recovery(posedge SET_B, posedge CLK, 0.0000, notifier);
-        $removal(posedge SET_B, posedge CLK, 0.3150, notifier);
-        $width(negedge SET_B, 0.2667, 0, notifier);
-        $width(posedge CLK, 0.1817, 0, notifier);
-        $width(negedge CLK, 0.1717, 0, notifier);
+        $removal(posedge SET_B, posedge CLK, 0.2650, notifier);
+        $width(negedge SET_B, 0.2317, 0, notifier);
+        $width(posedge CLK, 0.1617, 0, notifier);
+        $width(negedge CLK, 0.1817, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

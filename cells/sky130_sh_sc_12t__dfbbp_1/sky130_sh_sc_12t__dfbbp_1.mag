@@ -7,14 +7,14 @@ rect -38 380 2706 854
 << pwell >>
 rect 0 0 2668 312
 << scnmos >>
-rect 123 72 153 156
-rect 215 72 245 156
-rect 445 72 475 156
-rect 537 72 567 156
-rect 767 72 797 200
-rect 859 72 889 200
-rect 1135 72 1165 156
-rect 1227 72 1257 156
+rect 169 72 199 156
+rect 261 72 291 156
+rect 491 72 521 156
+rect 583 72 613 156
+rect 813 72 843 200
+rect 905 72 935 200
+rect 1181 72 1211 156
+rect 1273 72 1303 156
 rect 1503 72 1533 156
 rect 1595 72 1625 156
 rect 1687 72 1717 156
@@ -26,33 +26,33 @@ rect 2469 72 2499 200
 << scpmos >>
 rect 2239 508 2269 676
 rect 2331 508 2361 676
-rect 123 548 153 676
-rect 215 548 245 676
-rect 445 592 475 676
-rect 675 592 705 676
-rect 951 592 981 676
-rect 1043 592 1073 676
-rect 1135 592 1165 676
-rect 1227 592 1257 676
-rect 1319 592 1349 676
-rect 1411 592 1441 676
-rect 1503 592 1533 676
+rect 169 548 199 676
+rect 261 548 291 676
+rect 491 592 521 676
+rect 721 592 751 676
+rect 997 592 1027 676
+rect 1089 592 1119 676
+rect 1181 592 1211 676
+rect 1273 592 1303 676
+rect 1365 592 1395 676
+rect 1595 592 1625 676
+rect 1687 592 1717 676
 rect 1779 592 1809 676
 rect 1871 592 1901 676
 rect 1963 592 1993 676
 << ndiff >>
-rect 67 72 123 85
-rect 153 72 215 85
-rect 245 72 301 85
-rect 389 72 445 85
-rect 475 72 537 85
-rect 567 72 623 85
-rect 711 72 767 85
-rect 797 72 859 200
-rect 889 72 945 85
-rect 1079 72 1135 85
-rect 1165 72 1227 85
-rect 1257 72 1313 85
+rect 113 72 169 85
+rect 199 72 261 85
+rect 291 72 347 85
+rect 435 72 491 85
+rect 521 72 583 85
+rect 613 72 669 85
+rect 757 72 813 85
+rect 843 72 905 200
+rect 935 72 991 85
+rect 1125 72 1181 85
+rect 1211 72 1273 85
+rect 1303 72 1359 85
 rect 1447 72 1503 85
 rect 1533 72 1595 156
 rect 1625 72 1687 85
@@ -64,28 +64,28 @@ rect 2177 72 2239 85
 rect 2269 72 2325 85
 rect 2413 72 2469 85
 rect 2499 72 2555 85
-rect 67 85 75 119
-rect 109 85 123 119
-rect 153 85 167 119
-rect 201 85 215 119
-rect 245 85 259 119
-rect 293 85 301 119
-rect 389 85 397 119
-rect 431 85 445 119
-rect 475 85 489 119
-rect 523 85 537 119
-rect 567 85 581 119
-rect 615 85 623 119
-rect 711 85 719 119
-rect 753 85 767 119
-rect 889 85 903 119
-rect 937 85 945 119
-rect 1079 85 1087 119
-rect 1121 85 1135 119
-rect 1165 85 1179 119
-rect 1213 85 1227 119
-rect 1257 85 1271 119
-rect 1305 85 1313 119
+rect 113 85 121 119
+rect 155 85 169 119
+rect 199 85 213 119
+rect 247 85 261 119
+rect 291 85 305 119
+rect 339 85 347 119
+rect 435 85 443 119
+rect 477 85 491 119
+rect 521 85 535 119
+rect 569 85 583 119
+rect 613 85 627 119
+rect 661 85 669 119
+rect 757 85 765 119
+rect 799 85 813 119
+rect 935 85 949 119
+rect 983 85 991 119
+rect 1125 85 1133 119
+rect 1167 85 1181 119
+rect 1211 85 1225 119
+rect 1259 85 1273 119
+rect 1303 85 1317 119
+rect 1351 85 1359 119
 rect 1447 85 1455 119
 rect 1489 85 1503 119
 rect 1625 85 1639 119
@@ -102,17 +102,17 @@ rect 2413 85 2421 119
 rect 2455 85 2469 119
 rect 2499 85 2513 119
 rect 2547 85 2555 119
-rect 67 119 123 156
-rect 153 119 215 156
-rect 245 119 301 156
-rect 389 119 445 156
-rect 475 119 537 156
-rect 567 119 623 156
-rect 711 119 767 153
-rect 889 119 945 153
-rect 1079 119 1135 156
-rect 1165 119 1227 156
-rect 1257 119 1313 156
+rect 113 119 169 156
+rect 199 119 261 156
+rect 291 119 347 156
+rect 435 119 491 156
+rect 521 119 583 156
+rect 613 119 669 156
+rect 757 119 813 153
+rect 935 119 991 153
+rect 1125 119 1181 156
+rect 1211 119 1273 156
+rect 1303 119 1359 156
 rect 1447 119 1503 156
 rect 1625 119 1687 156
 rect 1809 119 1865 156
@@ -121,10 +121,10 @@ rect 2177 119 2239 153
 rect 2269 119 2325 153
 rect 2413 119 2469 153
 rect 2499 119 2555 153
-rect 711 153 719 187
-rect 753 153 767 187
-rect 889 153 903 187
-rect 937 153 945 187
+rect 757 153 765 187
+rect 799 153 813 187
+rect 935 153 949 187
+rect 983 153 991 187
 rect 1999 153 2007 187
 rect 2041 153 2055 187
 rect 2177 153 2191 187
@@ -135,8 +135,8 @@ rect 2413 153 2421 187
 rect 2455 153 2469 187
 rect 2499 153 2513 187
 rect 2547 153 2555 187
-rect 711 187 767 200
-rect 889 187 945 200
+rect 757 187 813 200
+rect 935 187 991 200
 rect 1999 187 2055 200
 rect 2177 187 2239 200
 rect 2269 187 2325 200
@@ -146,74 +146,74 @@ rect 2499 187 2555 200
 rect 2183 508 2239 561
 rect 2269 508 2331 561
 rect 2361 508 2417 561
-rect 67 548 123 561
-rect 153 548 215 561
-rect 245 548 301 561
-rect 67 561 75 595
-rect 109 561 123 595
-rect 153 561 167 595
-rect 201 561 215 595
-rect 245 561 259 595
-rect 293 561 301 595
+rect 113 548 169 561
+rect 199 548 261 561
+rect 291 548 347 561
+rect 113 561 121 595
+rect 155 561 169 595
+rect 199 561 213 595
+rect 247 561 261 595
+rect 291 561 305 595
+rect 339 561 347 595
 rect 2183 561 2191 595
 rect 2225 561 2239 595
 rect 2269 561 2283 595
 rect 2317 561 2331 595
 rect 2361 561 2375 595
 rect 2409 561 2417 595
-rect 389 592 445 629
-rect 475 592 531 629
-rect 619 592 675 629
-rect 705 592 761 629
-rect 895 592 951 629
-rect 981 592 1043 629
-rect 1073 592 1135 629
-rect 1165 592 1227 629
-rect 1257 592 1319 629
-rect 1349 592 1411 629
-rect 1441 592 1503 629
-rect 1533 592 1589 629
-rect 1723 592 1779 629
+rect 435 592 491 629
+rect 521 592 577 629
+rect 665 592 721 629
+rect 751 592 807 629
+rect 941 592 997 629
+rect 1027 592 1089 629
+rect 1119 592 1181 629
+rect 1211 592 1273 629
+rect 1303 592 1365 629
+rect 1395 592 1451 629
+rect 1539 592 1595 629
+rect 1625 592 1687 629
+rect 1717 592 1779 629
 rect 1809 592 1871 629
 rect 1901 592 1963 629
 rect 1993 592 2049 629
-rect 67 595 123 629
-rect 153 595 215 629
-rect 245 595 301 629
+rect 113 595 169 629
+rect 199 595 261 629
+rect 291 595 347 629
 rect 2183 595 2239 629
 rect 2269 595 2331 629
 rect 2361 595 2417 629
-rect 67 629 75 663
-rect 109 629 123 663
-rect 153 629 167 663
-rect 201 629 215 663
-rect 245 629 259 663
-rect 293 629 301 663
-rect 389 629 397 663
-rect 431 629 445 663
-rect 475 629 489 663
-rect 523 629 531 663
-rect 619 629 627 663
-rect 661 629 675 663
-rect 705 629 719 663
-rect 753 629 761 663
-rect 895 629 903 663
-rect 937 629 951 663
-rect 981 629 995 663
-rect 1029 629 1043 663
-rect 1073 629 1087 663
-rect 1121 629 1135 663
-rect 1165 629 1179 663
-rect 1213 629 1227 663
-rect 1257 629 1271 663
-rect 1305 629 1319 663
-rect 1349 629 1363 663
-rect 1397 629 1411 663
-rect 1441 629 1455 663
-rect 1489 629 1503 663
-rect 1533 629 1547 663
-rect 1581 629 1589 663
-rect 1723 629 1731 663
+rect 113 629 121 663
+rect 155 629 169 663
+rect 199 629 213 663
+rect 247 629 261 663
+rect 291 629 305 663
+rect 339 629 347 663
+rect 435 629 443 663
+rect 477 629 491 663
+rect 521 629 535 663
+rect 569 629 577 663
+rect 665 629 673 663
+rect 707 629 721 663
+rect 751 629 765 663
+rect 799 629 807 663
+rect 941 629 949 663
+rect 983 629 997 663
+rect 1027 629 1041 663
+rect 1075 629 1089 663
+rect 1119 629 1133 663
+rect 1167 629 1181 663
+rect 1211 629 1225 663
+rect 1259 629 1273 663
+rect 1303 629 1317 663
+rect 1351 629 1365 663
+rect 1395 629 1409 663
+rect 1443 629 1451 663
+rect 1539 629 1547 663
+rect 1581 629 1595 663
+rect 1625 629 1639 663
+rect 1673 629 1687 663
+rect 1717 629 1731 663
 rect 1765 629 1779 663
 rect 1809 629 1823 663
 rect 1857 629 1871 663
@@ -227,22 +227,22 @@ rect 2269 629 2283 663
 rect 2317 629 2331 663
 rect 2361 629 2375 663
 rect 2409 629 2417 663
-rect 67 663 123 676
-rect 153 663 215 676
-rect 245 663 301 676
-rect 389 663 445 676
-rect 475 663 531 676
-rect 619 663 675 676
-rect 705 663 761 676
-rect 895 663 951 676
-rect 981 663 1043 676
-rect 1073 663 1135 676
-rect 1165 663 1227 676
-rect 1257 663 1319 676
-rect 1349 663 1411 676
-rect 1441 663 1503 676
-rect 1533 663 1589 676
-rect 1723 663 1779 676
+rect 113 663 169 676
+rect 199 663 261 676
+rect 291 663 347 676
+rect 435 663 491 676
+rect 521 663 577 676
+rect 665 663 721 676
+rect 751 663 807 676
+rect 941 663 997 676
+rect 1027 663 1089 676
+rect 1119 663 1181 676
+rect 1211 663 1273 676
+rect 1303 663 1365 676
+rect 1395 663 1451 676
+rect 1539 663 1595 676
+rect 1625 663 1687 676
+rect 1717 663 1779 676
 rect 1809 663 1871 676
 rect 1901 663 1963 676
 rect 1993 663 2049 676
@@ -250,14 +250,14 @@ rect 2183 663 2239 676
 rect 2269 663 2331 676
 rect 2361 663 2417 676
 << poly >>
-rect 123 46 153 72
-rect 215 46 245 72
-rect 445 46 475 72
-rect 537 46 567 72
-rect 767 46 797 72
-rect 859 46 889 72
-rect 1135 46 1165 72
-rect 1227 46 1257 72
+rect 169 46 199 72
+rect 261 46 291 72
+rect 491 46 521 72
+rect 583 46 613 72
+rect 813 46 843 72
+rect 905 46 935 72
+rect 1181 46 1211 72
+rect 1273 46 1303 72
 rect 1503 46 1533 72
 rect 1595 46 1625 72
 rect 1687 46 1717 72
@@ -266,174 +266,166 @@ rect 2055 46 2085 72
 rect 2147 46 2177 72
 rect 2239 46 2269 72
 rect 2469 46 2499 72
-rect 123 156 153 409
-rect 215 156 245 205
-rect 445 156 475 205
-rect 537 156 567 341
-rect 1135 156 1165 341
-rect 1227 156 1257 205
-rect 1503 156 1533 205
-rect 1595 156 1625 477
+rect 169 156 199 409
+rect 261 156 291 205
+rect 491 156 521 205
+rect 583 156 613 341
+rect 1181 156 1211 205
+rect 1273 156 1303 477
+rect 1503 156 1533 477
+rect 1595 156 1625 205
 rect 1687 156 1717 341
-rect 1779 156 1809 205
-rect 767 200 797 273
-rect 859 200 889 477
-rect 2055 200 2085 273
-rect 2147 200 2177 409
-rect 2239 200 2269 273
-rect 2469 200 2499 409
-rect 203 205 257 221
-rect 433 205 487 221
-rect 1031 205 1085 221
-rect 1215 205 1269 221
-rect 1491 205 1545 221
-rect 1767 205 1821 221
-rect 203 221 213 255
-rect 247 221 257 255
-rect 433 221 443 255
-rect 477 221 487 255
-rect 1031 221 1041 255
-rect 1075 221 1085 255
-rect 1215 221 1225 255
-rect 1259 221 1269 255
-rect 1491 221 1501 255
-rect 1535 221 1545 255
-rect 1767 221 1777 255
-rect 1811 221 1821 255
-rect 203 255 257 271
-rect 433 255 487 271
-rect 1031 255 1085 271
-rect 1215 255 1269 271
-rect 1491 255 1545 271
-rect 1767 255 1821 271
-rect 215 271 245 548
-rect 1043 271 1073 592
-rect 1227 271 1257 592
-rect 1779 271 1809 592
-rect 755 273 809 289
-rect 2043 273 2097 289
-rect 2227 273 2281 289
-rect 755 289 765 323
-rect 799 289 809 323
-rect 2043 289 2053 323
-rect 2087 289 2097 323
-rect 2227 289 2237 323
-rect 2271 289 2281 323
-rect 755 323 809 339
-rect 2043 323 2097 339
-rect 2227 323 2281 339
-rect 2239 339 2269 508
-rect 525 341 579 357
-rect 939 341 993 357
-rect 1123 341 1177 357
-rect 1307 341 1361 357
-rect 1491 341 1545 357
+rect 1779 156 1809 477
+rect 813 200 843 273
+rect 905 200 935 409
+rect 2055 200 2085 477
+rect 2147 200 2177 273
+rect 2239 200 2269 409
+rect 2469 200 2499 273
+rect 249 205 303 221
+rect 479 205 533 221
+rect 1169 205 1223 221
+rect 1353 205 1407 221
+rect 1583 205 1637 221
+rect 1859 205 1913 221
+rect 249 221 259 255
+rect 293 221 303 255
+rect 479 221 489 255
+rect 523 221 533 255
+rect 1169 221 1179 255
+rect 1213 221 1223 255
+rect 1353 221 1363 255
+rect 1397 221 1407 255
+rect 1583 221 1593 255
+rect 1627 221 1637 255
+rect 1859 221 1869 255
+rect 1903 221 1913 255
+rect 249 255 303 271
+rect 479 255 533 271
+rect 1169 255 1223 271
+rect 1353 255 1407 271
+rect 1583 255 1637 271
+rect 1859 255 1913 271
+rect 261 271 291 548
+rect 1365 271 1395 592
+rect 1595 271 1625 592
+rect 1871 271 1901 592
+rect 801 273 855 289
+rect 985 273 1039 289
+rect 2135 273 2189 289
+rect 2319 273 2373 289
+rect 2457 273 2511 289
+rect 801 289 811 323
+rect 845 289 855 323
+rect 985 289 995 323
+rect 1029 289 1039 323
+rect 2135 289 2145 323
+rect 2179 289 2189 323
+rect 2319 289 2329 323
+rect 2363 289 2373 323
+rect 2457 289 2467 323
+rect 2501 289 2511 323
+rect 801 323 855 339
+rect 985 323 1039 339
+rect 2135 323 2189 339
+rect 2319 323 2373 339
+rect 2457 323 2511 339
+rect 997 339 1027 592
+rect 2331 339 2361 508
+rect 571 341 625 357
+rect 1169 341 1223 357
 rect 1675 341 1729 357
-rect 1859 341 1913 357
-rect 525 357 535 391
-rect 569 357 579 391
-rect 939 357 949 391
-rect 983 357 993 391
-rect 1123 357 1133 391
-rect 1167 357 1177 391
-rect 1307 357 1317 391
-rect 1351 357 1361 391
-rect 1491 357 1501 391
-rect 1535 357 1545 391
+rect 1951 341 2005 357
+rect 571 357 581 391
+rect 615 357 625 391
+rect 1169 357 1179 391
+rect 1213 357 1223 391
 rect 1675 357 1685 391
 rect 1719 357 1729 391
-rect 1859 357 1869 391
-rect 1903 357 1913 391
-rect 525 391 579 407
-rect 939 391 993 407
-rect 1123 391 1177 407
-rect 1307 391 1361 407
-rect 1491 391 1545 407
+rect 1951 357 1961 391
+rect 1995 357 2005 391
+rect 571 391 625 407
+rect 1169 391 1223 407
 rect 1675 391 1729 407
-rect 1859 391 1913 407
-rect 951 407 981 592
-rect 1319 407 1349 592
-rect 1503 407 1533 592
-rect 1871 407 1901 592
-rect 111 409 165 425
-rect 663 409 717 425
-rect 2135 409 2189 425
-rect 2319 409 2373 425
-rect 2457 409 2511 425
-rect 111 425 121 459
-rect 155 425 165 459
-rect 663 425 673 459
-rect 707 425 717 459
-rect 2135 425 2145 459
-rect 2179 425 2189 459
-rect 2319 425 2329 459
-rect 2363 425 2373 459
-rect 2457 425 2467 459
-rect 2501 425 2511 459
-rect 111 459 165 475
-rect 663 459 717 475
-rect 2135 459 2189 475
-rect 2319 459 2373 475
-rect 2457 459 2511 475
-rect 123 475 153 548
-rect 675 475 705 592
-rect 2331 475 2361 508
-rect 433 477 487 493
-rect 847 477 901 493
-rect 1123 477 1177 493
-rect 1399 477 1453 493
-rect 1583 477 1637 493
-rect 1951 477 2005 493
-rect 433 493 443 527
-rect 477 493 487 527
-rect 847 493 857 527
-rect 891 493 901 527
-rect 1123 493 1133 527
-rect 1167 493 1177 527
-rect 1399 493 1409 527
-rect 1443 493 1453 527
-rect 1583 493 1593 527
-rect 1627 493 1637 527
-rect 1951 493 1961 527
-rect 1995 493 2005 527
-rect 433 527 487 543
-rect 847 527 901 543
-rect 1123 527 1177 543
-rect 1399 527 1453 543
-rect 1583 527 1637 543
-rect 1951 527 2005 543
-rect 445 543 475 592
-rect 1135 543 1165 592
-rect 1411 543 1441 592
-rect 1963 543 1993 592
-rect 123 676 153 702
-rect 215 676 245 702
-rect 445 676 475 702
-rect 675 676 705 702
-rect 951 676 981 702
-rect 1043 676 1073 702
-rect 1135 676 1165 702
-rect 1227 676 1257 702
-rect 1319 676 1349 702
-rect 1411 676 1441 702
-rect 1503 676 1533 702
+rect 1951 391 2005 407
+rect 1181 407 1211 592
+rect 1687 407 1717 592
+rect 1963 407 1993 592
+rect 157 409 211 425
+rect 893 409 947 425
+rect 2227 409 2281 425
+rect 157 425 167 459
+rect 201 425 211 459
+rect 893 425 903 459
+rect 937 425 947 459
+rect 2227 425 2237 459
+rect 2271 425 2281 459
+rect 157 459 211 475
+rect 893 459 947 475
+rect 2227 459 2281 475
+rect 169 475 199 548
+rect 2239 475 2269 508
+rect 479 477 533 493
+rect 709 477 763 493
+rect 1077 477 1131 493
+rect 1261 477 1315 493
+rect 1491 477 1545 493
+rect 1767 477 1821 493
+rect 2043 477 2097 493
+rect 479 493 489 527
+rect 523 493 533 527
+rect 709 493 719 527
+rect 753 493 763 527
+rect 1077 493 1087 527
+rect 1121 493 1131 527
+rect 1261 493 1271 527
+rect 1305 493 1315 527
+rect 1491 493 1501 527
+rect 1535 493 1545 527
+rect 1767 493 1777 527
+rect 1811 493 1821 527
+rect 2043 493 2053 527
+rect 2087 493 2097 527
+rect 479 527 533 543
+rect 709 527 763 543
+rect 1077 527 1131 543
+rect 1261 527 1315 543
+rect 1491 527 1545 543
+rect 1767 527 1821 543
+rect 2043 527 2097 543
+rect 491 543 521 592
+rect 721 543 751 592
+rect 1089 543 1119 592
+rect 1273 543 1303 592
+rect 1779 543 1809 592
+rect 169 676 199 702
+rect 261 676 291 702
+rect 491 676 521 702
+rect 721 676 751 702
+rect 997 676 1027 702
+rect 1089 676 1119 702
+rect 1181 676 1211 702
+rect 1273 676 1303 702
+rect 1365 676 1395 702
+rect 1595 676 1625 702
+rect 1687 676 1717 702
 rect 1779 676 1809 702
 rect 1871 676 1901 702
 rect 1963 676 1993 702
 rect 2239 676 2269 702
 rect 2331 676 2361 702
 << ndiffc >>
-rect 75 85 109 119
-rect 167 85 201 119
-rect 259 85 293 119
-rect 397 85 431 119
-rect 489 85 523 119
-rect 581 85 615 119
-rect 719 85 753 119
-rect 903 85 937 119
-rect 1087 85 1121 119
-rect 1179 85 1213 119
-rect 1271 85 1305 119
+rect 121 85 155 119
+rect 213 85 247 119
+rect 305 85 339 119
+rect 443 85 477 119
+rect 535 85 569 119
+rect 627 85 661 119
+rect 765 85 799 119
+rect 949 85 983 119
+rect 1133 85 1167 119
+rect 1225 85 1259 119
+rect 1317 85 1351 119
 rect 1455 85 1489 119
 rect 1639 85 1673 119
 rect 1823 85 1857 119
@@ -442,35 +434,35 @@ rect 2191 85 2225 119
 rect 2283 85 2317 119
 rect 2421 85 2455 119
 rect 2513 85 2547 119
-rect 719 153 753 187
-rect 903 153 937 187
+rect 765 153 799 187
+rect 949 153 983 187
 rect 2007 153 2041 187
 rect 2191 153 2225 187
 rect 2283 153 2317 187
 rect 2421 153 2455 187
 rect 2513 153 2547 187
 << pdiffc >>
-rect 75 561 109 595
-rect 167 561 201 595
-rect 259 561 293 595
+rect 121 561 155 595
+rect 213 561 247 595
+rect 305 561 339 595
 rect 2191 561 2225 595
 rect 2283 561 2317 595
 rect 2375 561 2409 595
-rect 75 629 109 663
-rect 167 629 201 663
-rect 259 629 293 663
-rect 397 629 431 663
-rect 489 629 523 663
-rect 627 629 661 663
-rect 719 629 753 663
-rect 903 629 937 663
-rect 995 629 1029 663
-rect 1087 629 1121 663
-rect 1179 629 1213 663
-rect 1271 629 1305 663
-rect 1363 629 1397 663
-rect 1455 629 1489 663
+rect 121 629 155 663
+rect 213 629 247 663
+rect 305 629 339 663
+rect 443 629 477 663
+rect 535 629 569 663
+rect 673 629 707 663
+rect 765 629 799 663
+rect 949 629 983 663
+rect 1041 629 1075 663
+rect 1133 629 1167 663
+rect 1225 629 1259 663
+rect 1317 629 1351 663
+rect 1409 629 1443 663
 rect 1547 629 1581 663
+rect 1639 629 1673 663
 rect 1731 629 1765 663
 rect 1823 629 1857 663
 rect 1915 629 1949 663
@@ -479,33 +471,31 @@ rect 2191 629 2225 663
 rect 2283 629 2317 663
 rect 2375 629 2409 663
 << polycont >>
-rect 213 221 247 255
-rect 443 221 477 255
-rect 1041 221 1075 255
-rect 1225 221 1259 255
-rect 1501 221 1535 255
-rect 1777 221 1811 255
-rect 765 289 799 323
-rect 2053 289 2087 323
-rect 2237 289 2271 323
-rect 535 357 569 391
-rect 949 357 983 391
-rect 1133 357 1167 391
-rect 1317 357 1351 391
-rect 1501 357 1535 391
+rect 259 221 293 255
+rect 489 221 523 255
+rect 1179 221 1213 255
+rect 1363 221 1397 255
+rect 1593 221 1627 255
+rect 1869 221 1903 255
+rect 811 289 845 323
+rect 995 289 1029 323
+rect 2145 289 2179 323
+rect 2329 289 2363 323
+rect 2467 289 2501 323
+rect 581 357 615 391
+rect 1179 357 1213 391
 rect 1685 357 1719 391
-rect 1869 357 1903 391
-rect 121 425 155 459
-rect 673 425 707 459
-rect 2145 425 2179 459
-rect 2329 425 2363 459
-rect 2467 425 2501 459
-rect 443 493 477 527
-rect 857 493 891 527
-rect 1133 493 1167 527
-rect 1409 493 1443 527
-rect 1593 493 1627 527
-rect 1961 493 1995 527
+rect 1961 357 1995 391
+rect 167 425 201 459
+rect 903 425 937 459
+rect 2237 425 2271 459
+rect 489 493 523 527
+rect 719 493 753 527
+rect 1087 493 1121 527
+rect 1271 493 1305 527
+rect 1501 493 1535 527
+rect 1777 493 1811 527
+rect 2053 493 2087 527
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -537,188 +527,184 @@ rect 2363 -17 2421 17
 rect 2455 -17 2513 17
 rect 2547 -17 2605 17
 rect 2639 -17 2668 17
-rect 167 17 201 85
-rect 903 17 937 85
+rect 213 17 247 85
+rect 949 17 983 85
 rect 1639 17 1673 85
 rect 2191 17 2225 85
 rect 2513 17 2547 85
-rect 75 69 109 85
-rect 259 69 293 85
-rect 397 69 431 85
-rect 489 69 523 85
-rect 581 69 615 85
-rect 719 69 753 85
-rect 1087 69 1121 85
-rect 1179 69 1213 85
-rect 1271 69 1305 85
+rect 121 69 155 85
+rect 305 69 339 85
+rect 443 69 477 85
+rect 535 69 569 85
+rect 627 69 661 85
+rect 765 69 799 85
+rect 1133 69 1167 85
+rect 1225 69 1259 85
+rect 1317 69 1351 85
 rect 1455 69 1489 85
 rect 1823 69 1857 85
 rect 2007 69 2041 85
 rect 2283 69 2317 85
 rect 2421 69 2455 85
-rect 753 85 811 119
-rect 1029 85 1087 119
-rect 1305 85 1363 119
-rect 1489 85 1581 119
-rect 1811 85 1823 119
-rect 75 119 109 221
-rect 167 119 201 135
-rect 259 119 293 153
-rect 397 119 431 153
-rect 489 119 523 153
-rect 581 119 615 221
-rect 719 119 753 153
-rect 903 119 937 153
-rect 995 119 1029 221
-rect 1087 119 1121 135
-rect 1179 119 1213 153
-rect 1271 119 1305 135
+rect 661 85 673 119
+rect 799 85 857 119
+rect 1351 85 1363 119
+rect 1489 85 1547 119
+rect 1731 85 1823 119
+rect 121 119 155 153
+rect 213 119 247 135
+rect 305 119 339 153
+rect 443 119 477 153
+rect 535 119 569 153
+rect 627 119 661 135
+rect 765 119 799 153
+rect 949 119 983 153
+rect 1133 119 1167 153
+rect 1225 119 1259 153
+rect 1317 119 1351 135
 rect 1455 119 1489 135
-rect 1547 119 1581 153
 rect 1639 119 1673 135
+rect 1731 119 1765 221
 rect 1823 119 1857 135
 rect 2007 119 2041 153
 rect 2191 119 2225 153
 rect 2283 119 2317 153
 rect 2421 119 2455 153
 rect 2513 119 2547 153
-rect 1915 153 2007 187
-rect 2041 153 2133 187
-rect 719 187 753 203
-rect 903 187 937 203
-rect 1915 187 1949 221
-rect 2007 187 2041 203
-rect 2099 187 2133 221
+rect 765 187 799 203
+rect 949 187 983 203
+rect 1041 187 1075 221
+rect 2007 187 2041 221
 rect 2191 187 2225 203
 rect 2283 187 2317 221
-rect 2421 187 2455 289
+rect 2421 187 2455 221
 rect 2513 187 2547 203
-rect 75 221 213 255
-rect 247 221 443 255
-rect 477 221 493 255
-rect 581 221 661 255
-rect 1029 221 1041 255
-rect 1075 221 1091 255
-rect 1133 221 1225 255
-rect 1259 221 1275 255
-rect 1443 221 1501 255
-rect 1535 221 1551 255
-rect 1761 221 1777 255
-rect 1811 221 1949 255
-rect 75 255 109 357
-rect 443 255 477 289
-rect 627 255 661 357
-rect 811 255 845 289
-rect 1133 255 1167 289
-rect 443 289 535 323
-rect 749 289 765 323
-rect 799 289 845 323
-rect 995 289 1167 323
-rect 1259 289 2053 323
-rect 2087 289 2237 323
-rect 2271 289 2287 323
-rect 2421 289 2593 323
-rect 259 323 293 425
-rect 995 323 1029 357
-rect 1961 323 1995 493
-rect 2559 323 2593 493
-rect 167 357 201 425
-rect 397 357 535 391
-rect 569 357 585 391
-rect 627 357 811 391
-rect 937 357 949 391
-rect 983 357 1029 391
-rect 1121 357 1133 391
-rect 1167 357 1317 391
-rect 1351 357 1367 391
-rect 1485 357 1501 391
-rect 1535 357 1551 391
-rect 1627 357 1685 391
+rect 247 221 259 255
+rect 293 221 309 255
+rect 473 221 489 255
+rect 523 221 539 255
+rect 1041 221 1179 255
+rect 1213 221 1363 255
+rect 1397 221 1413 255
+rect 1577 221 1593 255
+rect 1627 221 1673 255
+rect 1853 221 1869 255
+rect 1903 221 1919 255
+rect 259 255 293 289
+rect 489 255 523 289
+rect 673 255 707 289
+rect 1639 255 1673 289
+rect 1869 255 1903 289
+rect 213 289 581 323
+rect 673 289 811 323
+rect 845 289 861 323
+rect 937 289 995 323
+rect 1029 289 1087 323
+rect 1179 289 1535 323
+rect 1639 289 2145 323
+rect 2179 289 2195 323
+rect 2283 289 2329 323
+rect 2363 289 2467 323
+rect 2501 289 2517 323
+rect 213 323 247 357
+rect 765 323 799 493
+rect 1179 323 1213 357
+rect 1501 323 1535 357
+rect 2283 323 2317 357
+rect 29 357 247 391
+rect 565 357 581 391
+rect 615 357 673 391
+rect 949 357 1179 391
+rect 1213 357 1229 391
+rect 1501 357 1685 391
 rect 1719 357 1735 391
-rect 1853 357 1869 391
-rect 1903 357 1919 391
+rect 1945 357 1961 391
+rect 1995 357 2011 391
 rect 2133 357 2317 391
-rect 397 391 431 425
-rect 811 391 845 425
-rect 1501 391 1535 425
-rect 1869 391 1903 493
-rect 2283 391 2317 425
-rect 105 425 121 459
-rect 155 425 201 459
-rect 259 425 431 459
-rect 569 425 673 459
-rect 707 425 719 459
-rect 811 425 1363 459
-rect 1501 425 1581 459
-rect 2099 425 2145 459
-rect 2179 425 2195 459
-rect 2317 425 2329 459
-rect 2363 425 2467 459
-rect 2501 425 2517 459
-rect 259 459 293 561
-rect 351 459 385 493
-rect 1547 459 1581 493
+rect 2375 357 2421 391
+rect 29 391 63 561
+rect 305 391 339 425
+rect 581 391 615 425
+rect 949 391 983 425
+rect 1271 391 1305 425
+rect 1961 391 1995 425
+rect 2375 391 2409 561
+rect 121 425 167 459
+rect 201 425 247 459
+rect 305 425 431 459
+rect 535 425 615 459
+rect 887 425 903 459
+rect 937 425 983 459
+rect 1271 425 1397 459
+rect 1535 425 2041 459
+rect 2099 425 2237 459
+rect 2271 425 2287 459
+rect 305 459 339 561
+rect 397 459 431 493
+rect 535 459 569 493
+rect 1041 459 1075 493
+rect 1179 459 1213 493
+rect 1363 459 1397 493
+rect 2007 459 2041 493
 rect 2099 459 2133 493
-rect 351 493 443 527
-rect 477 493 493 527
-rect 841 493 857 527
-rect 891 493 1133 527
-rect 1167 493 1409 527
-rect 1443 493 1455 527
-rect 1547 493 1593 527
-rect 1627 493 1823 527
-rect 1857 493 1903 527
-rect 1945 493 1961 527
-rect 1995 493 2011 527
-rect 2467 493 2593 527
-rect 75 527 109 561
+rect 397 493 489 527
+rect 523 493 569 527
+rect 661 493 719 527
+rect 753 493 983 527
+rect 1041 493 1087 527
+rect 1121 493 1137 527
+rect 1179 493 1271 527
+rect 1305 493 1321 527
+rect 1363 493 1501 527
+rect 1535 493 1551 527
+rect 1761 493 1777 527
+rect 1811 493 1915 527
+rect 2007 493 2053 527
+rect 2087 493 2133 527
+rect 949 527 983 629
+rect 1915 527 1949 629
 rect 2191 527 2225 561
-rect 2467 527 2501 561
-rect 167 545 201 561
+rect 121 545 155 561
+rect 213 545 247 561
 rect 2283 545 2317 561
-rect 2375 545 2409 561
-rect 2409 561 2501 595
-rect 75 595 109 629
-rect 167 595 201 629
-rect 259 595 293 629
-rect 397 595 431 629
-rect 489 595 523 629
-rect 719 595 753 629
-rect 811 595 845 629
-rect 995 595 1029 629
-rect 1179 595 1213 629
-rect 1271 595 1305 629
-rect 1363 595 1397 629
-rect 1639 595 1673 629
+rect 29 561 121 595
+rect 121 595 155 629
+rect 213 595 247 629
+rect 305 595 339 629
+rect 443 595 477 629
+rect 535 595 569 629
+rect 857 595 891 629
+rect 1041 595 1075 629
+rect 1225 595 1259 629
+rect 1317 595 1351 629
+rect 1409 595 1443 629
+rect 1547 595 1581 629
 rect 1731 595 1765 629
-rect 1915 595 1949 629
 rect 2191 595 2225 629
 rect 2283 595 2317 629
 rect 2375 595 2409 629
-rect 627 613 661 629
-rect 903 613 937 629
-rect 1087 613 1121 629
-rect 1455 613 1489 629
-rect 1547 613 1581 629
+rect 673 613 707 629
+rect 765 613 799 629
+rect 1133 613 1167 629
+rect 1639 613 1673 629
 rect 1823 613 1857 629
 rect 2007 613 2041 629
-rect 811 629 903 663
-rect 1581 629 1673 663
-rect 75 663 109 679
-rect 167 663 201 799
-rect 259 663 293 679
-rect 397 663 431 679
-rect 489 663 523 679
-rect 627 663 661 799
-rect 719 663 753 679
-rect 903 663 937 679
-rect 995 663 1029 679
-rect 1087 663 1121 799
-rect 1179 663 1213 679
-rect 1271 663 1305 679
-rect 1363 663 1397 679
-rect 1455 663 1489 799
+rect 799 629 891 663
+rect 121 663 155 679
+rect 213 663 247 799
+rect 305 663 339 679
+rect 443 663 477 679
+rect 535 663 569 679
+rect 673 663 707 799
+rect 765 663 799 679
+rect 949 663 983 679
+rect 1041 663 1075 679
+rect 1133 663 1167 799
+rect 1225 663 1259 679
+rect 1317 663 1351 679
+rect 1409 663 1443 679
 rect 1547 663 1581 679
+rect 1639 663 1673 799
 rect 1731 663 1765 679
 rect 1823 663 1857 799
 rect 1915 663 1949 679
@@ -786,49 +772,46 @@ rect 2329 -17 2363 17
 rect 2421 -17 2455 17
 rect 2513 -17 2547 17
 rect 2605 -17 2639 17
-rect 811 85 845 119
-rect 995 85 1029 119
+rect 673 85 707 119
+rect 857 85 891 119
 rect 1363 85 1397 119
-rect 1777 85 1811 119
-rect 259 153 293 187
-rect 397 153 431 187
-rect 489 153 523 187
-rect 1179 153 1213 187
-rect 1547 153 1581 187
-rect 811 221 845 255
-rect 995 221 1029 255
-rect 1409 221 1443 255
-rect 2099 221 2133 255
+rect 1547 85 1581 119
+rect 121 153 155 187
+rect 305 153 339 187
+rect 443 153 477 187
+rect 535 153 569 187
+rect 1041 153 1075 187
+rect 1133 153 1167 187
+rect 1225 153 1259 187
+rect 213 221 247 255
+rect 673 221 707 255
+rect 1731 221 1765 255
+rect 2007 221 2041 255
 rect 2283 221 2317 255
-rect 259 289 293 323
-rect 535 289 569 323
-rect 1225 289 1259 323
-rect 75 357 109 391
-rect 811 357 845 391
-rect 903 357 937 391
-rect 1087 357 1121 391
-rect 1593 357 1627 391
+rect 2421 221 2455 255
+rect 581 289 615 323
+rect 903 289 937 323
+rect 1087 289 1121 323
+rect 305 357 339 391
+rect 673 357 707 391
+rect 1271 357 1305 391
 rect 2099 357 2133 391
-rect 535 425 569 459
-rect 719 425 753 459
-rect 1363 425 1397 459
-rect 2283 425 2317 459
-rect 75 493 109 527
-rect 1455 493 1489 527
-rect 1823 493 1857 527
-rect 2099 493 2133 527
+rect 2421 357 2455 391
+rect 1041 425 1075 459
+rect 1179 425 1213 459
+rect 1501 425 1535 459
+rect 627 493 661 527
+rect 1915 493 1949 527
 rect 2191 493 2225 527
-rect 397 561 431 595
-rect 489 561 523 595
-rect 719 561 753 595
-rect 811 561 845 595
-rect 995 561 1029 595
-rect 1179 561 1213 595
-rect 1271 561 1305 595
-rect 1363 561 1397 595
-rect 1639 561 1673 595
+rect 443 561 477 595
+rect 535 561 569 595
+rect 857 561 891 595
+rect 1041 561 1075 595
+rect 1225 561 1259 595
+rect 1317 561 1351 595
+rect 1409 561 1443 595
+rect 1547 561 1581 595
 rect 1731 561 1765 595
-rect 1915 561 1949 595
 rect 29 799 63 833
 rect 121 799 155 833
 rect 213 799 247 833
@@ -891,266 +874,259 @@ rect 2455 -17 2513 17
 rect 2547 -17 2605 17
 rect 2639 -17 2668 17
 rect 0 17 2668 48
-rect 799 79 857 85
-rect 983 79 1041 85
+rect 661 79 719 85
+rect 845 79 903 85
 rect 1351 79 1409 85
-rect 1765 79 1823 85
-rect 799 85 811 119
-rect 845 85 857 88
-rect 983 85 995 88
-rect 1029 85 1041 88
+rect 1535 79 1593 85
+rect 661 85 673 88
+rect 707 85 719 119
+rect 845 85 857 119
+rect 891 85 903 88
 rect 1351 85 1363 119
 rect 1397 85 1409 88
-rect 1765 85 1777 88
-rect 1811 85 1823 88
-rect 262 88 612 116
-rect 845 88 995 116
-rect 1029 88 1302 116
-rect 1397 88 1777 116
-rect 1811 88 2544 116
-rect 262 116 290 147
-rect 584 116 612 156
-rect 845 116 857 119
-rect 983 116 995 119
-rect 1029 116 1041 119
-rect 1274 116 1302 156
+rect 1535 85 1547 119
+rect 1581 85 1593 88
+rect 32 88 673 116
+rect 891 88 1164 116
+rect 1397 88 1486 116
+rect 1581 88 1946 116
+rect 32 116 60 496
+rect 661 116 673 119
+rect 891 116 903 119
+rect 1136 116 1164 147
 rect 1397 116 1409 119
-rect 1765 116 1777 119
-rect 1811 116 1823 119
-rect 2516 116 2544 360
-rect 799 119 857 125
-rect 983 119 1041 125
+rect 1458 116 1486 156
+rect 1581 116 1593 119
+rect 1918 116 1946 156
+rect 661 119 719 125
+rect 845 119 903 125
 rect 1351 119 1409 125
-rect 1765 119 1823 125
-rect 247 147 305 153
-rect 385 147 443 153
-rect 477 147 535 153
-rect 1167 147 1225 153
-rect 1535 147 1593 153
-rect 247 153 259 187
+rect 1535 119 1593 125
+rect 109 147 167 153
+rect 293 147 351 153
+rect 431 147 489 153
+rect 523 147 581 153
+rect 1029 147 1087 153
+rect 1121 147 1179 153
+rect 1213 147 1271 153
+rect 109 153 121 187
+rect 155 153 167 156
 rect 293 153 305 187
-rect 385 153 397 156
+rect 339 153 351 187
 rect 431 153 443 187
 rect 477 153 489 187
 rect 523 153 535 187
+rect 569 153 581 156
+rect 1029 153 1041 156
+rect 1075 153 1087 187
+rect 1121 153 1133 187
 rect 1167 153 1179 187
 rect 1213 153 1225 187
-rect 1535 153 1547 187
-rect 1581 153 1593 187
-rect 354 156 397 187
-rect 584 156 1118 184
-rect 1274 156 1440 184
-rect 1090 184 1118 351
-rect 1412 184 1440 215
-rect 247 187 305 193
-rect 354 187 443 193
-rect 477 187 535 193
-rect 1167 187 1225 193
-rect 1535 187 1593 193
-rect 262 193 290 283
-rect 354 193 382 496
-rect 492 193 520 224
-rect 1182 193 1210 224
-rect 1550 193 1578 292
-rect 799 215 857 221
-rect 983 215 1041 221
-rect 1397 215 1455 221
-rect 2087 215 2145 221
+rect 1259 153 1271 156
+rect 155 156 244 184
+rect 569 156 612 187
+rect 860 156 1041 184
+rect 1259 156 1394 184
+rect 1458 156 1578 184
+rect 1918 156 2544 184
+rect 155 184 167 187
+rect 216 184 244 215
+rect 860 184 888 224
+rect 1029 184 1041 187
+rect 1259 184 1271 187
+rect 1366 184 1394 428
+rect 1550 184 1578 224
+rect 2516 184 2544 632
+rect 109 187 167 193
+rect 293 187 351 193
+rect 431 187 489 193
+rect 523 187 612 193
+rect 1029 187 1087 193
+rect 1121 187 1179 193
+rect 1213 187 1271 193
+rect 308 193 336 351
+rect 446 193 474 555
+rect 584 193 612 224
+rect 1136 193 1164 224
+rect 201 215 259 221
+rect 661 215 719 221
+rect 1719 215 1777 221
+rect 1995 215 2053 221
 rect 2271 215 2329 221
-rect 799 221 811 224
-rect 845 221 857 255
-rect 983 221 995 255
-rect 1029 221 1041 255
-rect 1397 221 1409 255
-rect 1443 221 1455 255
-rect 2087 221 2099 255
-rect 2133 221 2145 255
-rect 2271 221 2283 224
+rect 2409 215 2467 221
+rect 201 221 213 255
+rect 247 221 259 255
+rect 661 221 673 224
+rect 707 221 719 255
+rect 1719 221 1731 224
+rect 1765 221 1777 255
+rect 1995 221 2007 255
+rect 2041 221 2053 255
+rect 2271 221 2283 255
 rect 2317 221 2329 255
-rect 446 224 811 252
-rect 1182 224 1256 252
-rect 2194 224 2283 252
-rect 446 252 474 360
-rect 799 252 811 255
-rect 1228 252 1256 283
-rect 2194 252 2222 487
-rect 2271 252 2283 255
-rect 799 255 857 261
-rect 983 255 1041 261
-rect 1397 255 1455 261
-rect 2087 255 2145 261
+rect 2409 221 2421 255
+rect 2455 221 2467 255
+rect 584 224 673 252
+rect 814 224 888 252
+rect 998 224 1302 252
+rect 1550 224 1731 252
+rect 661 252 673 255
+rect 814 252 842 292
+rect 998 252 1026 360
+rect 1274 252 1302 351
+rect 1596 252 1624 496
+rect 1719 252 1731 255
+rect 201 255 259 261
+rect 661 255 719 261
+rect 1719 255 1777 261
+rect 1995 255 2053 261
 rect 2271 255 2329 261
-rect 998 261 1026 428
-rect 2102 261 2130 351
-rect 247 283 305 289
-rect 523 283 581 289
-rect 1213 283 1271 289
-rect 247 289 259 323
-rect 293 289 305 323
-rect 523 289 535 323
-rect 569 289 581 292
-rect 1213 289 1225 323
-rect 1259 289 1271 323
-rect 569 292 612 323
-rect 722 292 934 320
-rect 1412 292 1716 320
-rect 722 320 750 360
-rect 906 320 934 351
-rect 1412 320 1440 360
-rect 1688 320 1716 496
-rect 247 323 305 329
-rect 523 323 612 329
-rect 1213 323 1271 329
-rect 584 329 612 360
-rect 1228 329 1256 496
-rect 63 351 121 357
-rect 799 351 857 357
-rect 891 351 949 357
-rect 1075 351 1133 357
-rect 1581 351 1639 357
+rect 2409 255 2467 261
+rect 2010 261 2038 360
+rect 2286 261 2314 428
+rect 2424 261 2452 351
+rect 569 283 627 289
+rect 891 283 949 289
+rect 1075 283 1133 289
+rect 569 289 581 323
+rect 615 289 627 323
+rect 891 289 903 323
+rect 937 289 949 323
+rect 1075 289 1087 323
+rect 1121 289 1133 292
+rect 768 292 842 320
+rect 1121 292 1210 320
+rect 768 320 796 360
+rect 1121 320 1133 323
+rect 1182 320 1210 419
+rect 569 323 627 329
+rect 891 323 949 329
+rect 1075 323 1133 329
+rect 584 329 612 428
+rect 906 329 934 360
+rect 293 351 351 357
+rect 661 351 719 357
+rect 1259 351 1317 357
 rect 2087 351 2145 357
-rect 63 357 75 391
-rect 109 357 121 391
-rect 799 357 811 391
-rect 845 357 857 391
-rect 891 357 903 391
-rect 937 357 949 391
-rect 1075 357 1087 391
-rect 1121 357 1133 391
-rect 1581 357 1593 391
-rect 1627 357 1639 391
-rect 2087 357 2099 391
+rect 2409 351 2467 357
+rect 293 357 305 391
+rect 339 357 351 391
+rect 661 357 673 391
+rect 707 357 719 360
+rect 1259 357 1271 391
+rect 1305 357 1317 391
+rect 2087 357 2099 360
 rect 2133 357 2145 391
-rect 446 360 520 388
-rect 584 360 750 388
-rect 1366 360 1440 388
-rect 2378 360 2544 388
-rect 492 388 520 419
-rect 1366 388 1394 419
-rect 2378 388 2406 632
-rect 63 391 121 397
-rect 799 391 857 397
-rect 891 391 949 397
-rect 1075 391 1133 397
-rect 1581 391 1639 397
+rect 2409 357 2421 391
+rect 2455 357 2467 391
+rect 707 360 796 388
+rect 860 360 934 388
+rect 998 360 1072 388
+rect 2010 360 2099 388
+rect 707 388 719 391
+rect 860 388 888 496
+rect 1044 388 1072 419
+rect 2010 388 2038 496
+rect 2087 388 2099 391
+rect 293 391 351 397
+rect 661 391 719 397
+rect 1259 391 1317 397
 rect 2087 391 2145 397
-rect 78 397 106 487
-rect 814 397 842 428
-rect 1596 397 1624 428
-rect 492 419 581 425
-rect 707 419 765 425
-rect 1351 419 1409 425
-rect 2271 419 2329 425
-rect 492 425 535 459
-rect 569 425 581 459
-rect 707 425 719 459
-rect 753 425 765 459
-rect 1351 425 1363 459
-rect 1397 425 1409 459
-rect 2271 425 2283 459
-rect 2317 425 2329 459
-rect 814 428 934 456
-rect 998 428 1118 456
-rect 1550 428 1624 456
-rect 906 456 934 564
-rect 1090 456 1118 564
-rect 1550 456 1578 496
-rect 492 459 581 465
-rect 707 459 765 465
-rect 1351 459 1409 465
-rect 2271 459 2329 465
-rect 492 465 520 555
-rect 722 465 750 496
-rect 2286 465 2314 564
-rect 63 487 121 493
-rect 1443 487 1501 493
-rect 1811 487 1869 493
-rect 2087 487 2145 493
+rect 2409 391 2467 397
+rect 1029 419 1087 425
+rect 1167 419 1225 425
+rect 1489 419 1547 425
+rect 1029 425 1041 459
+rect 1075 425 1087 459
+rect 1167 425 1179 459
+rect 1213 425 1225 459
+rect 1489 425 1501 428
+rect 1535 425 1547 459
+rect 584 428 750 456
+rect 1366 428 1501 456
+rect 2194 428 2314 456
+rect 722 456 750 496
+rect 1366 456 1394 496
+rect 1489 456 1501 459
+rect 2194 456 2222 487
+rect 1029 459 1087 465
+rect 1167 459 1225 465
+rect 1489 459 1547 465
+rect 1044 465 1072 496
+rect 615 487 673 493
+rect 1903 487 1961 493
 rect 2179 487 2237 493
-rect 63 493 75 527
-rect 109 493 121 527
-rect 1443 493 1455 527
-rect 1489 493 1501 496
-rect 1811 493 1823 527
-rect 1857 493 1869 496
-rect 2087 493 2099 496
-rect 2133 493 2145 527
+rect 615 493 627 527
+rect 661 493 673 527
+rect 1903 493 1915 527
+rect 1949 493 1961 496
 rect 2179 493 2191 527
 rect 2225 493 2237 527
-rect 354 496 428 524
-rect 722 496 842 524
-rect 1228 496 1302 524
-rect 1489 496 1578 524
-rect 1642 496 1716 524
-rect 1857 496 2099 524
-rect 400 524 428 555
-rect 814 524 842 555
-rect 1274 524 1302 555
-rect 1489 524 1501 527
-rect 1642 524 1670 555
-rect 1857 524 1869 527
-rect 2087 524 2099 527
-rect 63 527 121 533
-rect 1443 527 1501 533
-rect 1811 527 1869 533
-rect 2087 527 2145 533
+rect 32 496 244 524
+rect 722 496 888 524
+rect 952 496 1256 524
+rect 1320 496 1394 524
+rect 1458 496 1670 524
+rect 1949 496 2038 524
+rect 216 524 244 564
+rect 952 524 980 564
+rect 1228 524 1256 555
+rect 1320 524 1348 555
+rect 1458 524 1486 555
+rect 1642 524 1670 564
+rect 1949 524 1961 527
+rect 615 527 673 533
+rect 1903 527 1961 533
 rect 2179 527 2237 533
-rect 385 555 443 561
-rect 477 555 535 561
-rect 707 555 765 561
-rect 799 555 857 561
-rect 983 555 1041 561
-rect 1167 555 1225 561
-rect 1259 555 1317 561
-rect 1351 555 1409 561
-rect 1627 555 1685 561
+rect 630 533 658 564
+rect 431 555 489 561
+rect 523 555 581 561
+rect 845 555 903 561
+rect 1029 555 1087 561
+rect 1213 555 1271 561
+rect 1305 555 1363 561
+rect 1397 555 1486 561
+rect 1535 555 1593 561
 rect 1719 555 1777 561
-rect 1903 555 1961 561
-rect 385 561 397 595
 rect 431 561 443 595
 rect 477 561 489 595
 rect 523 561 535 595
-rect 707 561 719 595
-rect 753 561 765 595
-rect 799 561 811 595
+rect 569 561 581 564
 rect 845 561 857 595
-rect 983 561 995 564
+rect 891 561 903 564
 rect 1029 561 1041 595
-rect 1167 561 1179 564
+rect 1075 561 1087 595
 rect 1213 561 1225 595
 rect 1259 561 1271 595
 rect 1305 561 1317 595
 rect 1351 561 1363 595
 rect 1397 561 1409 595
-rect 1627 561 1639 595
-rect 1673 561 1685 595
-rect 1719 561 1731 595
+rect 1443 561 1486 592
+rect 1535 561 1547 595
+rect 1581 561 1593 595
+rect 1719 561 1731 564
 rect 1765 561 1777 595
-rect 1903 561 1915 595
-rect 1949 561 1961 564
-rect 906 564 995 592
-rect 1090 564 1179 592
-rect 1949 564 2314 592
-rect 983 592 995 595
-rect 1090 592 1118 632
-rect 1167 592 1179 595
-rect 1949 592 1961 595
-rect 385 595 443 601
-rect 477 595 535 601
-rect 707 595 765 601
-rect 799 595 857 601
-rect 983 595 1041 601
-rect 1167 595 1225 601
-rect 1259 595 1317 601
-rect 1351 595 1409 601
-rect 1627 595 1685 601
+rect 216 564 382 592
+rect 569 564 658 592
+rect 891 564 980 592
+rect 1642 564 1731 592
+rect 354 592 382 632
+rect 569 592 581 595
+rect 891 592 903 595
+rect 1443 592 1455 595
+rect 1719 592 1731 595
+rect 431 595 489 601
+rect 523 595 581 601
+rect 845 595 903 601
+rect 1029 595 1087 601
+rect 1213 595 1271 601
+rect 1305 595 1363 601
+rect 1397 595 1455 601
+rect 1535 595 1593 601
 rect 1719 595 1777 601
-rect 1903 595 1961 601
-rect 722 601 750 632
-rect 1366 601 1394 632
-rect 1734 601 1762 632
-rect 722 632 1118 660
-rect 1366 632 2406 660
+rect 1044 601 1072 632
+rect 1550 601 1578 632
+rect 354 632 2544 660
 rect 0 695 2668 733
 rect 0 768 2668 799
 rect 0 799 29 833
@@ -1195,33 +1171,29 @@ flabel pwell s 0 0 2668 312 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell s -38 380 2706 854 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel locali s 167 357 201 391 0 FreeSans 200 0 0 0 CLK
+flabel locali s 121 425 155 459 0 FreeSans 200 0 0 0 CLK
 port 6 nsew signal input
-flabel locali s 397 153 431 187 0 FreeSans 200 0 0 0 D
+flabel locali s 443 153 477 187 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 397 613 431 679 0 FreeSans 200 0 0 0 D
+flabel locali s 443 613 477 679 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel metal1 s 354 156 382 184 0 FreeSans 200 0 0 0 D
+flabel metal1 s 446 156 474 184 0 FreeSans 200 0 0 0 D
 port 7 nsew signal input
-flabel locali s 1455 493 1489 527 0 FreeSans 200 0 0 0 RESET_B
+flabel locali s 949 425 983 459 0 FreeSans 200 0 0 0 RESET_B
 port 8 nsew signal input
-flabel locali s 1669 357 1735 391 0 FreeSans 200 0 0 0 RESET_B
-port 8 nsew signal input
-flabel metal1 s 1458 496 1486 524 0 FreeSans 200 0 0 0 RESET_B
-port 8 nsew signal input
-flabel locali s 1823 493 1857 527 0 FreeSans 200 0 0 0 SET_B
-port 9 nsew signal input
-flabel locali s 2129 425 2195 459 0 FreeSans 200 0 0 0 SET_B
-port 9 nsew signal input
-flabel metal1 s 1826 496 1854 524 0 FreeSans 200 0 0 0 SET_B
+flabel locali s 1823 289 1857 323 0 FreeSans 200 0 0 0 SET_B
 port 9 nsew signal input
 flabel locali s 2191 493 2225 527 0 FreeSans 200 0 0 0 Q
 port 10 nsew signal output
 flabel locali s 2283 69 2317 203 0 FreeSans 200 0 0 0 Q
 port 10 nsew signal output
-flabel metal1 s 2194 224 2222 252 0 FreeSans 200 0 0 0 Q
+flabel metal1 s 2194 428 2222 456 0 FreeSans 200 0 0 0 Q
 port 10 nsew signal output
-flabel locali s 2421 221 2455 255 0 FreeSans 200 0 0 0 Q_N
+flabel locali s 2375 493 2409 527 0 FreeSans 200 0 0 0 Q_N
+port 11 nsew signal output
+flabel locali s 2421 69 2455 203 0 FreeSans 200 0 0 0 Q_N
+port 11 nsew signal output
+flabel metal1 s 2424 224 2452 252 0 FreeSans 200 0 0 0 Q_N
 port 11 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 2668 816

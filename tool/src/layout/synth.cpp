@@ -42,7 +42,7 @@ constexpr size_t kMaxSearchUnits = 16;
 // CP-SAT budgets grow with the devices to place and route, up to the options' limits: a gate
 // is proven optimal (or routed) long before a flop's budget. A placement's search space grows
 // faster than its device count: its budget grows with the square (a NAND2 of four devices 1, a
-// flop of 24 or more the whole 8); a route search only runs on a small cell, and has a floor (a
+// flop of 20 or more the whole 6); a route search only runs on a small cell, and has a floor (a
 // slice of two devices with three nets held to their met2 tracks needs about as much as a gate).
 constexpr double kPlaceBudgetPerDevice2 = 0.015;
 constexpr double kRouteBudgetPerDevice = 0.25, kMinRouteBudget = 3;

@@ -25,7 +25,7 @@ struct SynthReport {
 
 struct SynthOptions {
     // CP-SAT deterministic time budgets: at most these, and less for fewer fingers (synth.cpp)
-    double place_det_limit = 8, route_det_limit = 8;
+    double place_det_limit = 6, route_det_limit = 8;
     double place_det_floor = 1;  // ... and at least this (a slice, whose width adds to its cell's, gets its whole budget)
     int workers = 1;             // fixed, not the machine's core count: results must not depend on it
     bool route_seed = true;      // seed routing with the constructive router

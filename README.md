@@ -260,8 +260,10 @@ Two checks show the limit is real:
      comes at once. Every improving placement the search finds is kept, best first: a placement the
      router cannot route is followed by the next one of the same search, not by a new search.
    - Its deterministic budget grows with the square of the device count (0.015 s per device², at
-     least 1 s, at most 8 s: a NAND2 1 s, a flop of 24 devices or more 8 s; the static flops' last
-     improving placements come before 8 s, so 10 s gave the same layouts at a fifth more CPU).
+     least 1 s, at most 6 s: a NAND2 1 s, a flop of 20 devices or more 6 s). At 6, 8 and 10 s
+     dfrtp_1 and dfstp_1 get byte-identical layouts and dfbbp_1 one of the same width and breaks; 8 s
+     cost dfbbp_1 64.7 CPU-s in a CI run on all eight cores of this machine (7323ec7; 45.5 on two
+     cores at 7abf5f4), over its limit of 60.
 3. **Euler bound.** Boost Graph computes the Euler lower bound on diffusion breaks per row. The test
    `gen_euler` asserts that the solver reaches it for every series-parallel cell.
 4. **Routing.** A negotiated-congestion (PathFinder) maze router proposes; a CP-SAT model on the

@@ -21,7 +21,7 @@ One folder per cell under `cells/`, each with a README. Size and area from the L
 | [sky130_sh_sc_12t__csl_dfstp_1](../cells/sky130_sh_sc_12t__csl_dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 63.940 x 4.080 | 139 | 260.8752 | - |
 | [sky130_sh_sc_12t__csl_inv_1](../cells/sky130_sh_sc_12t__csl_inv_1/README.md) | `Y = !A` | 7.360 x 4.080 | 16 | 30.0288 | - |
 | [sky130_sh_sc_12t__csl_nand2_1](../cells/sky130_sh_sc_12t__csl_nand2_1/README.md) | `Y = !(A & B)` | 9.200 x 4.080 | 20 | 37.5360 | - |
-| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 13.340 x 4.080 | 29 | 54.4272 | 519.5 |
+| [sky130_sh_sc_12t__dfbbp_1](../cells/sky130_sh_sc_12t__dfbbp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B preset=!SET_B clear_preset_var1=L clear_preset_var2=L; Q = IQ; Q_N = IQ_N` | 13.340 x 4.080 | 29 | 54.4272 | 496.6 |
 | [sky130_sh_sc_12t__dfrtp_1](../cells/sky130_sh_sc_12t__dfrtp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D clear=!RESET_B; Q = IQ` | 10.580 x 4.080 | 23 | 43.1664 | 373.0 |
 | [sky130_sh_sc_12t__dfstp_1](../cells/sky130_sh_sc_12t__dfstp_1/README.md) | `ff IQ IQ_N clocked_on=CLK next_state=D preset=!SET_B; Q = IQ` | 11.040 x 4.080 | 24 | 45.0432 | 350.4 |
 | [sky130_sh_sc_12t__fill_1](../cells/sky130_sh_sc_12t__fill_1/README.md) | `-` | 0.460 x 4.080 | 1 | 1.8768 | - |

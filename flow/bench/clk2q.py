@@ -3,7 +3,7 @@
 
   clk2q.py --netlist FILE --cell NAME --corner CORNER --out RESULT.csv
            [--source extracted|schematic|kit] [--func CELL_DIR] [--vbp SPEC]
-           [--slew 0.1] [--loads 5,15] [--step 5] [--work DIR] [--plant-clock-shift NS]
+           [--slew 0.1] [--loads 5,15] [--step 5] [--work DIR]
 
 Measures, at every load, for every output (Q, Q_N):
   * clock-to-output, rise and fall: 50 % of the clock's active edge to 50 % of the output;
@@ -32,9 +32,6 @@ The VBP voltage reached is reported (column vbp_v).
 Corners: a corner of spec/corners.txt (its model section, temperature and VDD), else a name
 in the kit's scheme SECTION_TEMPC_VvVV (section, temperature in C with `n` for minus, VDD with
 `v` for the point); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
-
---plant-clock-shift NS (test use only): the DUT's clock edges come NS later than the
-reference clock the measurement triggers on, i.e. a bench whose clock edge is misplaced.
 
 Exit: 0 measured; 1 the DUT did not switch as a flop must (message names the arc);
 2 bad input or tool failure (one line naming the file and cause). The CSV is written
@@ -172,11 +169,10 @@ class Wave:
         if level != self.ev[-1][1]:
             self.ev.append((t, level))
 
-    def pwl(self, vdd, slew, shift=0.0):
+    def pwl(self, vdd, slew):
         full = slew / 0.6  # 0-100 % ramp
         pts = [(0.0, self.ev[0][1] * vdd)]
         for t, lv in self.ev[1:]:
-            t += shift
             pts.append((t - full / 2, (1 - lv) * vdd))
             pts.append((t + full / 2, lv * vdd))
         return " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts)
@@ -269,7 +265,7 @@ def bias_lines(spec, vdd, where):
     return [f"Vvbp vbp 0 {v:.6g}"], [], f"{v:.3f} V"
 
 
-def build_deck(a, pins, r, corner, loads, shift):
+def build_deck(a, pins, r, corner, loads):
     section, temp, vdd = corner
     w, arcs, tend = schedule(r)
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
@@ -286,15 +282,8 @@ def build_deck(a, pins, r, corner, loads, shift):
     if "VBP" in pins:
         bl, inc, vbp_label = bias_lines(a.vbp, vdd, a.netlist)
         L += [f'.include "{os.path.abspath(f)}"' for f in inc] + bl
-    clk, _ = pin_of(r, "clock")
     for p, wave in w.items():
-        if p == clk:
-            continue
         L.append(f"V{p} in_{p} 0 PWL({wave.pwl(vdd, a.slew)})")
-    # Measurement reference for the clock; the DUT's own clock source is shifted only in
-    # the planted-fault run.
-    L.append(f"Vref_clk ref_clk 0 PWL({w[clk].pwl(vdd, a.slew)})")
-    L.append(f"Vdut_clk dut_clk 0 PWL({w[clk].pwl(vdd, a.slew, shift)})")
     outs = [p for p, (k, _) in r.items() if k == "out"]
     for li, cl in enumerate(loads):
         nets = []
@@ -303,8 +292,6 @@ def build_deck(a, pins, r, corner, loads, shift):
                 nets.append(SUPPLY[p])
             elif p == "VBP":
                 nets.append("vbp")
-            elif p == clk:
-                nets.append("dut_clk")
             elif r[p][0] == "out":
                 nets.append(f"o{li}_{p}")
             else:
@@ -314,7 +301,7 @@ def build_deck(a, pins, r, corner, loads, shift):
     high = out_high(a, outs, vdd)
     meas, plan = [], []
     for ai, (name, trig, t, tcheck, tedge, exp) in enumerate(arcs):
-        tnode = "ref_clk" if trig == clk else f"in_{trig}"
+        tnode = f"in_{trig}"
         tw = t - 0.5   # window opens before the trigger's ramp
         for li in range(len(loads)):
             for o, oe in exp.items():
@@ -348,7 +335,7 @@ def run(a):
         loads = [float(x) for x in a.loads.split(",")]
     except ValueError:
         raise BenchError(f"--loads {a.loads}: expected fF values like 5,15")
-    deck, plan, vbp_label, vdd, arcs = build_deck(a, pins, r, corner, loads, a.plant_clock_shift)
+    deck, plan, vbp_label, vdd, arcs = build_deck(a, pins, r, corner, loads)
     high = out_high(a, sorted({row[3] for row in plan}), vdd)
     os.makedirs(a.work, exist_ok=True)
     with open(os.path.join(a.work, "bench.spice"), "w") as f:
@@ -414,7 +401,6 @@ def main():
     ap.add_argument("--work", help="scratch folder (default: next to --out)")
     ap.add_argument("--step", type=float, default=STEP,
                     help="clock cycle, ns; every bench time scales with it (IB-limited CS-CMOS cells)")
-    ap.add_argument("--plant-clock-shift", type=float, default=0.0, help=argparse.SUPPRESS)
     a = ap.parse_args()
     if a.step <= 0:
         print(f"clk2q: error: --step {a.step}: must be positive", file=sys.stderr)

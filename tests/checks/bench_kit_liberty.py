@@ -7,11 +7,12 @@ with C ($BUILD/bench/kitext/<cell>.pex.spice, built by `make clk2q`), and every 
 (bilinear, as STA does) at the bench's slew and loads. The Liberty is post-layout, hence the extracted netlist: the kit's pre-layout
 SPICE netlist is far faster than its Liberty for flops (see build/reports/clk2q_*.md).
 
-  bench_kit_liberty.py [--cells dfrtp_1,...] [--tag NAME] [--plant-clock-shift NS]
+  bench_kit_liberty.py [--cells dfrtp_1,...] [--tag NAME] [--bench CLK2Q.py]
 
 The bench's results are those `make clk2q` wrote ($BUILD/bench/<corner>/kitext/<cell>.csv: the same
 bench, netlist and corner), checked here, not simulated again.
---plant-clock-shift is the planted fault: the bench is run again with its clock edge moved by NS.
+--bench runs that copy of the bench again instead (the planted fault: a damaged copy of flow/,
+tests/cases/planted/clk2q_clock_late.patch, made by tests/checks/patched_copy.sh).
 Exit: 0 all within the window, 1 some arc out of the window (lines 'OUT OF WINDOW'),
 2 bad input or tool failure.
 """
@@ -60,7 +61,7 @@ def lib_table(lib, cell, frm, to, arc, edge):
 
 
 def bench(cell, a):
-    if not a.plant_clock_shift:
+    if not a.bench:
         made = os.path.join(BUILD, "bench", CORNER, "kitext", f"{cell}.csv")
         if not os.path.isfile(made):
             return cell, None, f"{made}: missing (run make clk2q)"
@@ -70,10 +71,9 @@ def bench(cell, a):
     if not os.path.isfile(net):
         return cell, None, f"{net}: missing (run make clk2q)"
     out = os.path.join(BUILD, "bench_check", a.tag, f"{cell}.csv")
-    cmd = [sys.executable, os.path.join(REPO, "flow", "bench", "clk2q.py"), "--netlist", net,
+    cmd = [sys.executable, a.bench, "--netlist", net,
            "--cell", cell, "--corner", CORNER, "--source", "kit", "--out", out,
-           "--work", os.path.join(BUILD, "bench_check", a.tag, "work", cell),
-           "--plant-clock-shift", str(a.plant_clock_shift)]
+           "--work", os.path.join(BUILD, "bench_check", a.tag, "work", cell)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode == MACHINE_FAULT_EXIT:  # a hang guard stopped the bench: not a result
         print(p.stdout.strip().splitlines()[-1], flush=True)
@@ -88,8 +88,10 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cells", default="dfrtp_1,dfstp_1,dfbbp_1")
     ap.add_argument("--tag", default="kit")
-    ap.add_argument("--plant-clock-shift", type=float, default=0.0)
+    ap.add_argument("--bench", help="a copy of flow/bench/clk2q.py to run again (a planted fault)")
     a = ap.parse_args()
+    if a.bench and not os.path.isfile(a.bench):
+        die(f"{a.bench}: bench missing")
     libpath = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                            "libs.ref", KIT, "lib", f"{KIT}__{CORNER}.lib")
     try:
@@ -105,7 +107,7 @@ def main():
         results = list(ex.map(lambda c: bench(c, a), names))
     bad = 0
     print(f"bench vs {os.path.basename(libpath)} (window +-{WINDOW:.0%})"
-          + (f"  [planted clock shift {a.plant_clock_shift:g} ns]" if a.plant_clock_shift else ""))
+          + (f"  [bench {a.bench}]" if a.bench else ""))
     for cell, rows, err in results:
         if err:
             die(err)

@@ -4,10 +4,12 @@
 //   shgen cell [options] SCHEMATIC OUT.mag one cell's .mag from its hand schematic
 //   shgen lef OUT.lef MACRO.lef...         library LEF from per-cell MACRO files (cell --lef)
 //   shgen bench OUT.md SCHEMATIC...        one process, cell after cell: devices, widths, solve times (doc/bench_gen.md)
-// Test-only options of `cell`: --plant-cut NET, --plant-no-vbp-contact, --no-sharing, --no-seed,
-// --route-budget S (CP-SAT deterministic seconds), --workers N (CP-SAT workers of a whole-cell
-// synthesis: another count gives another layout, the determinism check's planted fault), --access-track NET=T (route the cell as a slice:
-// one access point of NET on track T).
+// Options of `cell`: --lef MACRO.lef (its LEF MACRO too); --place-budget S and --route-budget S
+// (the CP-SAT deterministic budgets' upper limits: smaller ones give up sooner, larger ones may
+// find other layouts); --workers N (CP-SAT workers of a whole-cell synthesis: the library is
+// generated with the default, and another count gives another layout); --access-track NET=T
+// (route the cell as a slice of a composed cell sees it: one access point of NET on track T).
+// Planted layout faults are patches applied to a copy of the tool (tests/cases/gen/*.patch).
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -32,7 +34,7 @@ namespace {
 const char* kSite = "unitsh12t";
 
 int usage() {
-    std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--plant-cut NET] [--plant-no-vbp-contact] [--no-sharing] [--no-seed] "
+    std::cerr << "usage: shgen template | max-tap-pitch | cell [--lef MACRO.lef] [--place-budget S] "
                  "[--route-budget S] [--workers N] [--access-track NET=T]... SCHEMATIC OUT.mag | lef OUT.lef MACRO.lef... | bench OUT.md SCHEMATIC...\n";
     return 2;
 }
@@ -70,11 +72,7 @@ int main(int argc, char** argv) {
             std::string lef_out;
             for (int i = 2; i < argc; ++i) {
                 std::string a = argv[i];
-                if (a == "--plant-cut" && i + 1 < argc) opt.plant_cut = argv[++i];
-                else if (a == "--no-sharing") opt.no_sharing = true;
-                else if (a == "--plant-no-vbp-contact") opt.plant_no_vbp_contact = true;
-                else if (a == "--no-seed") opt.route_seed = false;
-                else if (a == "--route-budget" && i + 1 < argc) opt.route_det_limit = std::stod(argv[++i]);
+                if (a == "--route-budget" && i + 1 < argc) opt.route_det_limit = std::stod(argv[++i]);
                 else if (a == "--place-budget" && i + 1 < argc) opt.place_det_limit = std::stod(argv[++i]);
                 else if (a == "--workers" && i + 1 < argc) opt.workers = std::max(1, std::stoi(argv[++i]));
                 else if (a == "--lef" && i + 1 < argc) lef_out = argv[++i];

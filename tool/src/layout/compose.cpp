@@ -252,12 +252,6 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
     std::vector<SynthReport> reps(G);
     std::map<std::string, int> track;
     std::string last_error;
-    int first_vbp = -1;
-    for (int k = 0; k < G && first_vbp < 0; ++k)
-        for (int i : gs[ord[k]].devs) if (sc.devices[i].g == "VBP") first_vbp = k;
-    if (opt.plant_no_vbp_contact && first_vbp < 0) fail(sc.name, "--plant-no-vbp-contact: no VBP gate");
-    if (!opt.plant_cut.empty() && std::none_of(gs.begin(), gs.end(), [&](auto& g) { return g.nets.count(opt.plant_cut) > 0; }))
-        fail(sc.name, "--plant-cut: no net " + opt.plant_cut);
     auto memo = std::make_shared<place::PlacementMemo>();  // placements are the same under every track set
     for (int rotate = 0; rotate < kMet2Tracks && slices.empty(); ++rotate) {
         track = assign_tracks(sc.name, gs, ord, shared, rotate);
@@ -282,9 +276,6 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             so.place_det_limit = std::min(opt.place_det_limit, kSlicePlaceBudget);
             so.place_det_floor = so.place_det_limit;
             so.route_det_limit = std::min(opt.route_det_limit, kSliceRouteBudget);
-            // Test-only damage goes to the one slice it concerns (a shared net is cut on met2).
-            so.plant_cut = shared.count(opt.plant_cut) || !gs[ord[k]].nets.count(opt.plant_cut) ? "" : opt.plant_cut;
-            so.plant_no_vbp_contact = opt.plant_no_vbp_contact && k == first_vbp;
             so.access_track.clear();
             for (auto& n : s.ports) if (shared.count(n)) so.access_track[n] = track.at(n);
             so.memo = memo;
@@ -403,7 +394,7 @@ Cell compose(const Subckt& sc, const tmpl::Template& t, const SynthOptions& opt,
             lo = std::min(lo, x);
             hi = std::max(hi, x);
         }
-        if (hi > lo && n != opt.plant_cut) {
+        if (hi > lo) {
             Rect wire{lo, y - m2w / 2, hi, y + m2w / 2};
             c.add(Layer::metal2, wire);
             met2_of[n].push_back({Layer::metal2, wire});

@@ -121,7 +121,6 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
     auto memo = opt.memo ? opt.memo : std::make_shared<place::PlacementMemo>();
     place::PlaceOptions popt;
     popt.deterministic_limit = place_budget(opt.place_det_limit, opt.place_det_floor, sc.devices.size());
-    popt.no_sharing = opt.no_sharing;
     popt.workers = opt.workers;
     popt.poly_space_nm = t.rules.nm("poly.2");
     // One placement drawn and routed (the maze routing alone when maze_only); throws
@@ -191,7 +190,6 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         rp.cell = sc.name;
         rp.cols = 2 * sites;
         rp.deterministic_limit = route_budget(opt.route_det_limit, sc.devices.size());
-        rp.use_seed = opt.route_seed;
         rp.maze_only = maze_only;
         rp.workers = opt.workers;
         rp.access_track = opt.access_track;
@@ -288,21 +286,6 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
         auto sol = route::route(rp);
         if (getenv("SH_DEBUG")) route::print_routing(sol);
 
-        // Test-only damage: the named net loses its routed metal (straps and pads stay).
-        if (!opt.plant_cut.empty()) {
-            if (!sol.li.count(opt.plant_cut)) fail(sc.name, "--plant-cut: no routed net " + opt.plant_cut);
-            std::set<route::Node> keep;
-            for (auto& st : rp.straps) if (st.net == opt.plant_cut) for (int tr = st.t_lo; tr <= st.t_hi; ++tr) keep.insert({st.c, tr});
-            for (size_t k = 0; k < rp.gates.size(); ++k) if (rp.gates[k].net == opt.plant_cut) keep.insert({rp.gates[k].c, sol.gate_track[k]});
-            std::set<route::Node> li_kept;
-            for (auto& v : sol.li[opt.plant_cut]) if (keep.count(v)) li_kept.insert(v);
-            sol.li[opt.plant_cut] = li_kept;
-            std::set<std::pair<route::Node, route::Node>> e_kept;
-            for (auto& e : sol.li_edges[opt.plant_cut]) if (keep.count(e.first) && keep.count(e.second) && e.first.c == e.second.c) e_kept.insert(e);
-            sol.li_edges[opt.plant_cut] = e_kept;
-            sol.m1.erase(opt.plant_cut); sol.m1_edges.erase(opt.plant_cut); sol.via.erase(opt.plant_cut);
-        }
-
         // Poly: gate columns (as wide as the gate is long) and contact pads.
         const long endcap = t.rules.nm("poly.8");
         for (auto [cg, tr] : vbp_stubs) pieces.push_back({cg, -1, slot_gates[cg].p});
@@ -323,9 +306,7 @@ Cell synthesize(const netlist::Subckt& sc, const Template& t, const SynthOptions
                 c.add(Layer::poly, {x - hp, y, x + hp, std::max(y + kPolyPadHalfH, kPDiffTop + endcap)});
             }
             c.add(Layer::poly, {x - kPolyPadHalfW, y - kPolyPadHalfH, x + kPolyPadHalfW, y + kPolyPadHalfH});
-            // Test-only damage: the first VBP gate loses its only poly contact (LVS must see it).
-            if (!(stub && opt.plant_no_vbp_contact && k == rp.gates.size()))
-                c.add(Layer::polycont, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
+            c.add(Layer::polycont, {x - kHalf, y - kHalf, x + kHalf, y + kHalf});
             c.add(Layer::locali, {x - kPadHalfW, y - kLiHalf, x + kPadHalfW, y + kLiHalf});
         }
 

@@ -28,10 +28,6 @@ struct SynthOptions {
     double place_det_limit = 6, route_det_limit = 8;
     double place_det_floor = 1;  // ... and at least this (a slice, whose width adds to its cell's, gets its whole budget)
     int workers = 1;             // fixed, not the machine's core count: results must not depend on it
-    bool route_seed = true;      // seed routing with the constructive router
-    bool no_sharing = false;     // test-only: forbid diffusion sharing (the Euler check must catch it)
-    std::string plant_cut;       // test-only: drop the routed metal of this net
-    bool plant_no_vbp_contact = false;  // test-only: the first VBP gate loses its poly contact
     std::map<std::string, int> access_track;  // nets reached from outside (a slice): one access point on this track
     std::shared_ptr<place::PlacementMemo> memo;  // shared by the slices of a composed cell (none: one of its own)
 };

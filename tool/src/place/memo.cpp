@@ -30,7 +30,7 @@ std::vector<Placement> PlacementMemo::place(const std::string& cell, const std::
             << ' ' << u.h << ';';
     }
     key << '|' << opt.deterministic_limit << ' ' << opt.workers << ' ' << opt.narrow_w_nm << ' ' << opt.min_sites << ' '
-        << opt.no_sharing << ' ' << opt.max_density << ' ' << opt.poly_space_nm << '|';
+        << opt.max_density << ' ' << opt.poly_space_nm << '|';
     for (auto& ex : opt.exclude) {
         for (int c : ex) key << c << ',';
         key << ';';

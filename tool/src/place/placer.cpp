@@ -84,7 +84,7 @@ std::vector<Placement> place_units(const std::string& cell, const std::vector<Un
             const int hh = units[i].h + units[j].h;
             m.AddEquality(pos[j], pos[i] + hh).OnlyEnforceIf(a);
             m.AddNotEqual(pos[j], pos[i] + hh).OnlyEnforceIf(a.Not());
-            if (units[i].w_nm != units[j].w_nm || opt.no_sharing) { m.FixVariable(a, false); continue; }
+            if (units[i].w_nm != units[j].w_nm) { m.FixVariable(a, false); continue; }
             for (int fi = 0; fi < 2; ++fi)
                 for (int fj = 0; fj < 2; ++fj) {
                     const std::string& rn = fi ? units[i].left : units[i].right;

@@ -37,7 +37,6 @@ struct PlaceOptions {
     long narrow_w_nm = 420;                   // widest finger that leaves tracks 3 and 7 to poly contacts
     std::vector<std::vector<int>> exclude;    // gate columns of placements that failed to route
     int min_sites = 0;                        // widen the cell on a retry
-    bool no_sharing = false;                  // test-only: every finger its own island
     int max_density = 5;                      // nets crossing any column cut
     long poly_space_nm = 210;                 // poly.2
 };

@@ -163,7 +163,7 @@ Solution route(const Problem& P) {
     auto tracks = assign_gate_tracks(P, occ);
     if (tracks.empty()) throw std::runtime_error(P.cell + ": cannot be routed in the template (no legal set of poly-contact tracks)");
     std::optional<Solution> seed;
-    if (!tracks.empty() && P.use_seed) seed = maze_route(P, occ, tracks);
+    if (!tracks.empty()) seed = maze_route(P, occ, tracks);
     if (P.maze_only && !seed) throw std::runtime_error(P.cell + ": cannot be routed by the maze router alone");
 
     CpModelBuilder m;

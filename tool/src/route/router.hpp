@@ -38,7 +38,6 @@ struct Problem {
     double time_limit_s = solve::hang_guard_s();   // hang guard only: hitting it is a machine fault
     double deterministic_limit = 30;     // CP-SAT deterministic time: the real, reproducible budget
     int workers = 8;
-    bool use_seed = true;
     // The cheap test of a placement: the maze routing, kept only when the model accepts it as it
     // is; no search of the model's own.
     bool maze_only = false;

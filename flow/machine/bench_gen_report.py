@@ -2,7 +2,7 @@
 """The generator's statistics (`make bench-gen`): each cell's `shgen cell` CPU time and peak memory
 beside the spec's limits (gen_cpu_flop, gen_cpu_gate, gen_peak_rss in spec/figures.txt), and its
 width beside the generator's lower bound (place::width_lower_bound, from its report line), the library
-LEF's and its limit (spec/widths.txt: its width before issue 14).
+LEF's and its limit (spec/widths.txt).
 
 usage: bench_gen_report.py --build BUILD --lef LIB.lef --out FILE [--from-make] CELL...
 Each cell's record, MACRO and log are where `make bench-gen` left them under BUILD; with --from-make

@@ -19,14 +19,28 @@ def gen_files(cell, build, bench_every_cell=False):
             os.path.join(d, cell.name + ".log"))
 
 
-def width_bound(log):
-    """The generator's lower bound on the cell's width in sites (its report line in `log`), or None."""
+# `shgen cell`'s report line (tool/src/cli/shgen.cpp report_line): cell, devices, sites, breaks n/p,
+# Euler bound n/p, and at its end the width lower bound.
+REPORT = re.compile(r"^(\S+): (\d+) devices, \d+ fingers, (\d+) sites; breaks n/p (\d+)/(\d+) "
+                    r"\(Euler bound (\d+)/(\d+)\).*?(?:; width lower bound (\d+) sites)?$", re.M)
+
+
+def report_lines(log):
+    """Every generator report line of `log`: dicts with cell, devices, sites, breaks (n, p),
+    euler (n, p) and width_bound (None where the line has none). [] if the log cannot be read."""
     try:
         text = open(log).read()
     except OSError:
-        return None
-    m = re.search(r"; width lower bound (\d+) sites$", text, re.M)
-    return int(m.group(1)) if m else None
+        return []
+    return [{"cell": m.group(1), "devices": int(m.group(2)), "sites": int(m.group(3)),
+             "breaks": (int(m.group(4)), int(m.group(5))), "euler": (int(m.group(6)), int(m.group(7))),
+             "width_bound": int(m.group(8)) if m.group(8) else None} for m in REPORT.finditer(text)]
+
+
+def width_bound(log):
+    """The generator's lower bound on the cell's width in sites (its report line in `log`), or None."""
+    lines = report_lines(log)
+    return lines[-1]["width_bound"] if lines else None
 
 
 def macro_widths(path):

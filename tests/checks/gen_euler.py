@@ -8,14 +8,14 @@ usage: gen_euler.py [LOG...]
 """
 import glob
 import os
-import re
 import sys
 
 REPO = os.environ.get("REPO", os.getcwd())
 BUILD = os.environ.get("BUILD", os.path.join(REPO, "build"))
 sys.path.insert(0, os.path.join(REPO, "flow", "spec"))
 import spec  # noqa: E402
-LINE = re.compile(r"^(\S+): (\d+) devices, \d+ fingers, (\d+) sites; breaks n/p (\d+)/(\d+) \(Euler bound (\d+)/(\d+)\)")
+sys.path.insert(0, os.path.join(REPO, "flow", "machine"))
+from gen_outputs import report_lines  # noqa: E402
 
 
 def sequential(cell):
@@ -36,12 +36,12 @@ def main():
             return 1
     checked = fails = 0
     for log in logs:
-        for line in open(log):
-            m = LINE.match(line)
-            if not m:
-                continue
-            cell = m.group(1)
-            bn, bp, en, ep = (int(m.group(i)) for i in range(4, 8))
+        if not os.path.isfile(log):
+            print(f"gen_euler: {log}: cannot read the generator log")
+            return 2
+        for r in report_lines(log):
+            cell = r["cell"]
+            (bn, bp), (en, ep) = r["breaks"], r["euler"]
             if sequential(cell):
                 print(f"{cell}: flop (not series-parallel), breaks {bn}/{bp}, Euler bound {en}/{ep}: not asserted")
                 continue

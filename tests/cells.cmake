@@ -5,7 +5,7 @@ sh_check(lvs_cells tests/checks/lvs_cells.sh cells build/checks/lvs build/ext)
 sh_check(latchup_limit tests/checks/latchup_limit.sh)
 sh_check(planted_drc_spacing bash -c "python3 tests/checks/plant.py spacing cells build/planted/spacing && DRC_ONLY=sandwich_sky130_sh_sc_12t__inv_1 tests/checks/expect_fail.sh -p 'DRCCOUNT sandwich_sky130_sh_sc_12t__inv_1 [1-9]' -p 'li.3' -p 'KLAYOUT sandwich_sky130_sh_sc_12t__inv_1 [1-9]' -- tests/checks/drc_arrays.sh build/planted/spacing build/checks/planted_drc")
 sh_check(planted_lvs_contact bash -c "python3 tests/checks/plant.py contact cells build/planted/contact && LVS_ONLY=sky130_sh_sc_12t__inv_1 tests/checks/expect_fail.sh -p 'inv_1: FAIL' -- tests/checks/lvs_cells.sh build/planted/contact build/checks/planted_lvs")
-# CBL (issue 16): the only poly contact of cbl_inv_1's load gate removed in a copy (its tie-low
+# CBL: the only poly contact of cbl_inv_1's load gate removed in a copy (its tie-low
 # node TL no longer reaches the load): LVS must fail on that cell.
 sh_check(planted_lvs_tie_low bash -c "python3 tests/checks/plant.py tie_low cells build/planted/tie_low && LVS_ONLY=sky130_sh_sc_12t__cbl_inv_1 tests/checks/expect_fail.sh -p 'cbl_inv_1: FAIL' -- tests/checks/lvs_cells.sh build/planted/tie_low build/checks/planted_lvs_tie_low")
 sh_check(generated_files_equal tests/checks/generated_equal.sh)

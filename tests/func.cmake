@@ -9,14 +9,13 @@ sh_check(func_fault_fresh python3 ${C}/func_faults.py fresh)
 sh_check(func_fault_ports python3 ${C}/func_faults.py ports)
 sh_check(func_fault_verilog_inv python3 ${C}/func_faults.py verilog_inv)
 sh_check(func_fault_netlist_gate python3 ${C}/func_faults.py netlist_gate)
-# The hand schematics are not simulated on their own: every cell of the brief has a layout (issue
-# 16), which LVS ties to its schematic and whose extraction func_spice checks at tt and ss.
+# The hand schematics are not simulated on their own: every cell of the release has a layout, which LVS ties to its schematic and whose extraction func_spice checks at tt and ss.
 # (func_spice.py --schematics [--pending-only] still runs them, for a cell whose layout is pending.)
 sh_check(func_fault_dfbbp_setreset python3 ${C}/func_faults.py dfbbp_setreset)
 sh_check(func_fault_dfrtp_dclk python3 ${C}/func_faults.py dfrtp_dclk)
 # CS-CMOS: the extracted cs_dfbbp_1 (VBP from an extracted biasmirror_1) with SET_B and RESET_B swapped.
 sh_check(func_fault_cs_dfbbp_setreset python3 ${C}/func_faults.py cs_dfbbp_setreset)
-# CSL and CBL (issue 5): SET_B and RESET_B swapped in each extracted *_dfbbp_1, and a weakened
+# CSL and CBL: SET_B and RESET_B swapped in each extracted *_dfbbp_1, and a weakened
 # load (4x longer) in the extracted inverter, whose high level then misses the stated swing.
 foreach(fam csl cbl)
   sh_check(func_fault_${fam}_dfbbp_setreset python3 ${C}/func_faults.py ${fam}_dfbbp_setreset)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The unmet list gates a release. (1) With no check results every row of the brief is unmet:
+# The unmet list gates a release. (1) With no check results every row of the spec is unmet:
 # `unmet.py --release` refuses. (2) A planted root whose spec holds one built cell (fill_1) with
 # every view present and every check of views.txt passed in its ctest results: the list is
 # empty and the release is allowed. (3) The same with one of those checks failed: refused,

@@ -16,19 +16,19 @@ make setup && make          # builds the tool, every cell, every view, the route
 make setup && make test     # all of the above, then every check (ctest); .ci/run runs this
 ```
 
-`make unmet` prints what the brief asks that this build and the last `make test` do not meet (below,
+`make unmet` prints what the spec (`spec/`) promises that this build and the last `make test` do not meet (below,
 "What the library promises"); `.ci/run` prints it last. `make release` refuses while it holds a row.
 
 `make setup` runs `flow/setup.sh`. That script checks the tools and the PDK and pip-installs any Python
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
 **How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
-8-core machine (`taskset -c 0,1`), at 7abf5f4 (issue 16, all 27 cells of the brief laid out):
+8-core machine (`taskset -c 0,1`), at 7abf5f4 (all 27 cells of the release laid out):
 **green, 88/88 checks, 17.6 min of wall time, 34.5 CPU-minutes** (user + sys, the kernel's account of
 every process; checks 615 CPU-s, drc_arrays 230 s of wall time the longest, characterisation 398,
-generation 293). At 804339c (issue 15) the same run took 23.8 min and 46.1 CPU-minutes on a busier
-host (its tool build 189 CPU-s against 130 at 7abf5f4). At 23f7820 (issue 14) the
-same run took 20.7 min and 40.8 CPU-minutes, at 58aa0b3 30.0 min and 59.4, before issue 12 (741fffc)
+generation 293). At 804339c the same run took 23.8 min and 46.1 CPU-minutes on a busier
+host (its tool build 189 CPU-s against 130 at 7abf5f4). At 23f7820 the
+same run took 20.7 min and 40.8 CPU-minutes, at 58aa0b3 30.0 min and 59.4, at 741fffc
 it was red after 83 minutes and 151 CPU-minutes. CPU time on this machine drifts with the load of
 its host: during the 804339c run the same compile of the tool took 189 CPU-s against 103 at 23f7820,
 and the old characteriser took 1263 CPU-s on 2 cores where it had taken 746, so compare figures taken
@@ -41,23 +41,23 @@ at the same time (below, characterisation).
 - **The cost table.** `make test` ends by printing `build/reports/ci_cost.md` (then ctest's summary line
   again): CPU and wall time of every stage (setup, tool build, each cell's generation, Magic views,
   characterisation per cell and corner with a sum per corner, each bench, the block steps, the reports,
-  each check), the whole run's wall and CPU from the kernel, and a projection for the whole brief from
+  each check), the whole run's wall and CPU from the kernel, and a projection for every cell of the release from
   the measured per-cell costs. `make cost` rewrites it from the records so far (`build/cost/`).
-- **The budget (issue 15).** CI on 2 cores within 45 minutes (`spec/figures.txt` `ci_2core_wall`):
+- **The budget.** CI on 2 cores within 45 minutes (`spec/figures.txt` `ci_2core_wall`):
   90 CPU-minutes with perfect overlap. Each kind of stage has a CPU budget (`spec/budgets.txt`, sized
-  for every cell of the brief): the checks 1300 CPU-s, characterisation 600 (the figure `char_cpu`:
+  for every cell of the release): the checks 1300 CPU-s, characterisation 600 (the figure `char_cpu`:
   every characterised cell at the three corners in 10 CPU-minutes), layout generation 600, the
   pending cells' generation and the clk2q benches 250 each, the tool build, sizing and the block 150
   each, the rest 10–100; 3770 CPU-s (62.8 CPU-min) in all, the rest of the 90 left for imperfect
   overlap on 2 cores and time no record covers. The cost table's "By kind of stage" gives each
   kind's budget beside its CPU and marks it **over** where the CPU exceeds it. The projection for the
-  whole brief may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
+  whole release may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
 - **Where the 46 CPU-minutes go** (the 804339c run): the 88 checks 615 CPU-s (drc_arrays 86 s of
   wall time the longest), characterisation 554 (182 / 179 / 194 at tt / ss / ff; dfbbp_1 70–76 per
   corner), layout generation 420, the nine layout-pending cells' generation 253, the clk2q benches
   277, CS-CMOS sizing 230, the tool build 189. At 23f7820 the checks took 793 and characterisation
   746 (239 / 246 / 260; dfbbp_1 79–98), on a host that compiled the tool in 103 CPU-s.
-- **Projection** (same table): the brief's 27 cells about 63 CPU-minutes, 32 min on 2 cores with
+- **Projection** (same table): the release's 27 cells about 63 CPU-minutes, 32 min on 2 cores with
   perfect overlap; with the next release (scan flops, a 2x drive of each flop; 42 cells) about
   113 CPU-minutes, 57 min. Cells not laid out yet are costed as the CS-CMOS cell of the same function
   (with their own generation, measured), and the low-noise cells have no characterisation yet, so both
@@ -77,9 +77,9 @@ What keeps it down:
 
 ## What the library promises: `spec/` and the unmet list
 
-`spec/` is the brief as data, one file a concept (`spec/README.md`): the library's template figures,
+`spec/` is the specification as data, one file a concept (`spec/README.md`): the library's template figures,
 the corners (section, temperature, VDD, the kit RC rules each is paired with in the block flow, and
-which steps run at each), every cell of the brief and of the next release with its style, function,
+which steps run at each), every cell of this release (`brief` in `spec/cells.txt`) and of the next with its style, function,
 kind and the views not built yet (with why), the checks that prove each view, the use cases, the
 planted faults, the figures with their limits, the block's constraints and the stated swings.
 `flow/spec/spec.py` is its reader for the scripts, the Makefile (`flow/spec.mk`) and CMake (`tests/spec.cmake`);
@@ -98,12 +98,12 @@ the C++ tool reads the corners and swings with `tool/src/spec/`.
   minutes (measured, or on more cores the CPU time / 2, the least 2 cores could take); the
   characterisation's CPU, every `shchar --only-corner` job summed, against its 600 CPU-s (with the
   sum per corner; a cell with a Liberty view not measured at a corner, or a failed job, is a row);
-  the cost table's projection for the whole brief against its 80 CPU-minutes (`cost_report.py`
+  the cost table's projection for the whole release against its 80 CPU-minutes (`cost_report.py`
   writes it to `build/reports/ci_projection.txt` beside the table; the list only reads it); and cell
   folders the spec does not list. It ends with `unmet: N`. `make release` exits 1 while N > 0
   (`unmet_release` shows it refuses, allows a planted spec whose every row is met, and refuses again
   when one check of that spec fails). The generation limits (CPU, memory, width: below, "Generation
-  cost") are measured on every cell of the brief; `unmet_gen_limits` shows on made-up records that
+  cost") are measured on every cell of the release; `unmet_gen_limits` shows on made-up records that
   every cell at its limit holds them and one cell one step past any of them (0.1 CPU-s, 1 MB, 1 site;
   a laid-out and a pending cell) is a row naming it, as is a cell not measured or whose generation
   failed. `unmet_ci_budget` does the same for the CI-cost figures: the 2-core time (measured on 2
@@ -161,7 +161,7 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
   - the function `<cell>.func` (a bias cell lists its analog pins there: `analog IREF`);
   - the generated `.mag` source;
   - a generated `README.md` datasheet.
-- `spec/`: the brief as data (`spec/README.md`), read through `flow/spec/spec.py` (Python, make, CMake)
+- `spec/`: the specification as data (`spec/README.md`), read through `flow/spec/spec.py` (Python, make, CMake)
   and `tool/src/spec/` (C++). Among its files: `corners.txt`, the PVT corners (model section,
   temperature, VDD) and the steps that run at each, and `swings.txt`, the stated output swing of each
   reduced-swing cell per corner and pin. No other source file writes a corner name
@@ -249,7 +249,7 @@ Two checks show the limit is real:
    - It chooses each finger's gate column (0.23 um grid) and its orientation.
    - Fingers two columns apart share diffusion and must agree on that net and on width. An island may
      hold any number of fingers: gates four columns apart are the first and third of one island, with a
-     finger between them sharing with both (before issue 16 the model forbade four columns outright,
+     finger between them sharing with both (until 7abf5f4 the model forbade four columns outright,
      so no island held more than two fingers and every longer chain cost a break).
    - A diffusion break costs five columns (diff/tap.3 with licon.5a, licon.11 and poly.7 at both ends).
    - Columns whose n and p gates are on different nets, as in transmission gates, get two poly contacts.
@@ -324,10 +324,10 @@ Two checks show the limit is real:
    naming the cell and the cause, exit 1, and no output. A solver stopped by the hang guard (below,
    "No result depends on seconds") is a machine fault instead: exit 75, no output, the stage named.
 
-**Generation cost (issue 14).** Limits in `spec/figures.txt`: one `shgen cell` of a flop at most
+**Generation cost.** Limits in `spec/figures.txt`: one `shgen cell` of a flop at most
 60 CPU-s, of any other cell 10 CPU-s, at most 1 GB of memory, and no cell wider than before the rework
 (`spec/widths.txt`, figure `gen_width`). `make test` also generates the layout-pending cells
-(`bench-gen-pending`, into `build/bench_gen/`), so the unmet list measures every cell of the brief:
+(`bench-gen-pending`, into `build/bench_gen/`), so the unmet list measures every cell of the release:
 the laid-out ones from `make`'s own generation records, the pending ones from these; a cell not
 measured, or whose generation failed, is a row. `make test` prints the table of every cell
 (`build/reports/generation.md`: CPU and peak memory beside the limits, width beside its lower bound, the
@@ -346,7 +346,7 @@ cs_dfrtp_1 again pinned to one CPU and compare the bytes with the committed `.ma
 generated on every core. Planted: `--workers 2` (a CP-SAT worker count other than the tool's fixed
 one, as a machine-dependent setting would give) makes nand2_1 differ.
 
-## Low-noise cells: CS-CMOS (issue 4)
+## Low-noise cells: CS-CMOS
 
 CS-CMOS (ref. 000 in `../shared/references/`) keeps the CMOS core of a gate, with its pull-up pfets'
 sources on a node X. A pfet M5 on VBP sources a constant IB into X. In each static state IB leaves
@@ -400,7 +400,7 @@ low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx,
   cycle (`clk2q.py --step 20`). Their output slews are taken between 20 % and 80 % of the stated VOH.
   Each is compared with the kit cell of the same function (cs_dfbbp_1 with sky130_fd_sc_hd__dfbbp_1).
 
-## Low-noise cells: CSL and CBL (issue 5)
+## Low-noise cells: CSL and CBL
 
 The two rival families, sized for SKY130 in `study/csl/csl_cbl_notes.md` (schematic level, kit FET models,
 bias from biasmirror_1). Both are a single nfet pull-down network on the output with a load from VPWR and
@@ -432,7 +432,7 @@ draws its load current in both states, so the supply current does not follow the
   from the family's inverter and NAND2 and the NAND3 of `study/<family>/` (stack W 2.00: the 4.00 of the
   first study leaves no poly-contact band in the row, and 2.00 keeps VOL <= 36 mV and VIH <= 0.86 V at
   all corners). 8 gates for dfbbp, 7 for the others, as in the CS flops.
-- **Layouts (issue 16).** All ten cells are laid out by the generator and pass every library check:
+- **Layouts.** All ten cells are laid out by the generator and pass every library check:
   Magic drc(full) and the kit's KLayout deck between taps and in the abutment array, netgen LVS unique
   against the hand schematic, LEF against layout, XOR against the kit, `vbp_row`, and `func_spice` on
   the extraction at tt and ss against the Verilog model, outputs judged against the stated swing. The
@@ -491,8 +491,10 @@ expected way.
   hand schematic and requires "Circuits match uniquely" with no property errors. Cells without devices must have identical
   ports. Planted faults:
   - inv_1's only poly contact removed;
-  - a flop inner node cut by the generator (`gen_cut_node`, which also checks the cut in simulation);
-  - the only poly contact of one M5 finger of cs_inv_1 left out by the generator (`gen_no_vbp_contact`);
+  - a flop inner node (dfrtp_1's M1) left unrouted by a patched copy of the generator (`gen_cut_node`,
+    which also checks the cut in simulation);
+  - the only poly contact of one M5 finger of cs_inv_1 left out by a patched copy of the generator
+    (`gen_no_vbp_contact`);
   - the only poly contact of cbl_inv_1's load gate (its tie-low node TL) removed in a copy of the
     committed layout (`planted_lvs_tie_low`, `tests/checks/plant.py tie_low`).
 - **Function (`func_spice`).** Icarus runs the Verilog model and ngspice runs the extracted netlist
@@ -504,8 +506,8 @@ expected way.
   - The tie cells get a DC test at 0 and 10 uA load: HI ≥ 0.95·VDD and LO ≤ 0.05·VDD.
   - Planted faults: inverted Verilog; a moved gate; SET_B and RESET_B swapped on dfbbp_1; D and CLK
     swapped on dfrtp_1; a cut inner node.
-  - The hand schematics are not simulated on their own: every cell of the brief has a layout (issue
-    16), which LVS ties to its schematic and whose extraction this check runs at both corners
+  - The hand schematics are not simulated on their own: every cell of the release has a layout,
+    which LVS ties to its schematic and whose extraction this check runs at both corners
     (`spec/views.txt` credits the schematic view to `lvs_cells` and `func_spice`).
     `func_spice.py --schematics --pending-only` still runs the schematics of layout-pending cells.
 - **Liberty (`char_*`).**
@@ -570,12 +572,17 @@ expected way.
     under `build/planted/block_spec/`, each with one value one step (one unit in its last digit) above or
     below, an RC pair moved to each neighbouring kit RC corner, must each fail `block_spec` naming that
     value alone (32 cases; the one real run is compared, nothing is placed or routed again).
-- **Generator (`gen_*`).** The Euler bound (planted fault: diffusion sharing switched off), the bad-input
-  cases, and the cut-node faults.
+- **Generator (`gen_*`).** The Euler bound (planted fault: a copy of the generator that never shares
+  diffusion), the bad-input cases (the solver budget case: `--place-budget 0.001`, too small for any
+  placement), and the cut-node and missing-contact faults. A planted generator fault is a patch, a
+  deliberate test bug described in its first lines (`tests/cases/gen/*.patch`), applied to a copy of
+  `tool/` and built apart (`tests/checks/patched_shgen.sh`, once per patch and tool source; about 80
+  CPU-s each): `shgen` itself has no option that plants a fault.
 - **Flop timing (`bench_*`).** The clock-to-Q bench is checked against the kit's own Liberty on the
   kit's extracted flops (the results `make clk2q` wrote at the typical corner; only the planted fault, a
-  clock edge moved by 0.15 ns, runs the bench again). The report is `build/reports/clk2q_<corner>.md`.
-- **CSL and CBL (issues 5, 16).** All ten cells go through every check above (DRC, LVS, LEF, XOR,
+  copy of `flow/` patched to drive the clock pin 0.15 ns late, `tests/cases/planted/clk2q_clock_late.patch`,
+  runs the bench again). The report is `build/reports/clk2q_<corner>.md`.
+- **CSL and CBL.** All ten cells go through every check above (DRC, LVS, LEF, XOR,
   `func_spice` on the extraction at tt and ss judged against the stated swing, `swing_accept`,
   `vbp_row`). Planted faults, each caught:
   - `func_fault_{csl,cbl}_weak_load`: the load pfet of the extracted csl_inv_1 / cbl_inv_1 made 4x
@@ -654,7 +661,7 @@ CLK (high and low) and of SET_B and RESET_B (low) use 0.025 ns edges and are wri
   narrowest width) and walk out 40, 120, 280 ... ps.
 - Every run of a probe has the same history up to its first edge that moves with the offset, and
   the critical clock edge follows: near the border CLK->Q changes by about 1 ps per 10 ps of
-  offset, so a history that moved with the bracket (as before issue 15) put about 1 % of noise on
+  offset, so a history that moved with the bracket (as before 804339c) put about 1 % of noise on
   CLK->Q and moved borders by tens of ps. A setup or hold run starts in its state held by the
   flop's clear or preset pin and released (where it has that pin) rather than clocked in.
 - Where CLK->Q is slow to settle the border is noise: at ff, 1.5 ns slews, dfrtp_1's hold passes
@@ -680,8 +687,8 @@ with both setup and hold at their limits should add that x.
 **Cost.** `make` runs one job per cell and corner (`shchar --only-corner C CELL`, one ngspice thread),
 flops first, side by side with every other job; the Liberty rule then finds every result cached and
 only writes the three files. The cost table (`build/reports/ci_cost.md`) gives each job's CPU time and
-the sum per corner. All jobs together may take at most 600 CPU-s (`spec/figures.txt` `char_cpu`,
-issue 15): the unmet list holds a row while they take more. At 804339c on 2 cores they took 554
+the sum per corner. All jobs together may take at most 600 CPU-s (`spec/figures.txt` `char_cpu`):
+the unmet list holds a row while they take more. At 804339c on 2 cores they took 554
 (182 / 179 / 194 at tt / ss / ff), 746 at 23f7820. Timed side by side at the same moment the new
 characteriser takes 0.53 of the old one's CPU (dfbbp_1 at tt: 71.5 against 135.4 CPU-s, one core
 each) and 0.53 for all 24 jobs on 2 cores each (673 against 1263, at bc9e9ae). About half of a flop

@@ -9,8 +9,7 @@
 
 Files: `study/csl/csl_{inv,nand2,nand3}_1.spice`, `study/cbl/cbl_{inv,nand2,nand3}_1.spice`,
 level restorer `study/csl/csl2cmos_1.spice`, check script `study/csl/csl_cbl_check.py`
-(the brief named `study/csl_cbl_check.py` / `study/csl_cbl_notes.md`; new files were to be made
-only under `study/csl/` and `study/cbl/`, so they live in `study/csl/`). Reproduce with
+(the study's files live under `study/csl/` and `study/cbl/`). Reproduce with
 `python3 study/csl/csl_cbl_check.py --out study/csl/csl_cbl_results.md` (~2 min, ngspice pinned
 to cores 2-7; prints `error: ...` and exits 1 on any failure, the --out file is written
 atomically). Every bench uses the kit FET models (flow/char/kitmodels), the row bias from

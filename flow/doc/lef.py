@@ -3,8 +3,10 @@ import re
 from docerr import DocError, read_text
 
 
-def parse(path):
-    """Returns (site_w, site_h) of the first SITE, {macro: {"size": (w, h), "pins": [(name, dir, use)]}}."""
+def parse(path, need_site=True):
+    """Returns (site_w, site_h) of the first SITE, {macro: {"size": (w, h), "pins": [(name, dir, use)]}}.
+    need_site=False reads a cell LEF whose SITE is in a separate technology LEF (the kit's):
+    the site is then None."""
     site, macros, macro, pin = None, {}, None, None
     for n, raw in enumerate(read_text(path).splitlines(), 1):
         w = raw.split("#", 1)[0].replace(";", " ").split()
@@ -32,7 +34,9 @@ def parse(path):
             elif pin is None and w[1] in macros and macros[w[1]] is macro:
                 macro = None
     if not isinstance(site, tuple):
-        raise DocError(f"{path}: no SITE with a SIZE")
+        if need_site:
+            raise DocError(f"{path}: no SITE with a SIZE")
+        site = None
     for name, m in macros.items():
         if m["size"] is None:
             raise DocError(f"{path}: MACRO {name} has no SIZE")

@@ -47,6 +47,7 @@ KIND_TITLE = {
     "char": "characterisation (shchar)", "bench": "flop timing bench (clk2q)", "block": "routed block",
     "report": "reports", "docs": "datasheets and index", "verilog": "Verilog model", "png": "layout pictures",
     "check": "checks (ctest)", "bench_gen": "generation of layout-pending cells (make test's bench-gen-pending)",
+    "compare": "comparison report (flow/report, one ngspice session per corner)",
 }
 
 

@@ -73,8 +73,9 @@ def flop_text(cell, bias="fet", ib=10e-6):
     return s, ports, extra, gates, probes, bg
 
 
-def deck(cell, period=50e-9, tr=0.1e-9, cl="5f", ncyc=4, corner="tt_025C_1v80", vbp="mirror",
+def deck(cell, period=50e-9, tr=0.1e-9, cl="5f", ncyc=4, corner=None, vbp="mirror",
          bias="fet", vbp_value=None, tstep="5p", extra_lines="", probes_extra=()):
+    corner = corner or c.TYPICAL
     sec, temp, vdd = c.CORNERS[corner]
     s, ports, extra, gates, probes, bg = flop_text(cell, bias)
     t0 = 10e-9
@@ -146,11 +147,12 @@ def stats(x, m):
 
 
 
-def plain_deck(text, stim, probes, tstop, corner="tt_025C_1v80", vbp="mirror", vbp_value=None,
+def plain_deck(text, stim, probes, tstop, corner=None, vbp="mirror", vbp_value=None,
                cl="5f", tstep="2p", title="flop bench"):
     """A deck of one flop subckt `text` (ports VGND VPWR VBP CLK D RESET_B SET_B Q Q_N, as the
     extracted netlists), biased from the extracted mirror (or an ideal VBP), inputs from `stim`
     (dict pin -> source spec), 5 fF on Q and Q_N; writes the probed node voltages."""
+    corner = corner or c.TYPICAL
     sec, temp, vdd = c.CORNERS[corner]
     name, ports = c.subckt_ports(text)
     conn = {"VGND": "0", "VPWR": "vdd", "VBP": "vbp", "Q": "Q", "Q_N": "Q_N"}

@@ -29,8 +29,12 @@ import kitmodels  # noqa: E402
 
 SCRATCH = os.path.join(ROOT, "build", "study_flops")
 LIB = "sky130_sh_sc_12t__"
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.80), "ss_100C_1v60": ("ss", 100, 1.60),
-           "ff_n40C_1v95": ("ff", -40, 1.95)}
+sys.path.insert(0, os.path.join(ROOT, "flow", "spec"))
+import spec  # noqa: E402
+
+# The corners of spec/corners.txt: name -> (model section, temperature, VDD); TYPICAL, the typical one.
+CORNERS = {k.name: (k.section, k.temp, k.vdd) for k in spec.load().corners}
+TYPICAL = spec.load().typical().name
 
 
 def fet_models(section):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Finding 4: why cs_dfbbp_1 still captures a rising D ~1 ns after the clock edge.
 
-Extracted cs_dfbbp_1, tt_025C_1v80, 5 fF on Q and Q_N, input edges 0.1 ns, bias from the
+Extracted cs_dfbbp_1, the typical corner (tt), 5 fF on Q and Q_N, input edges 0.1 ns, bias from the
 extracted biasmirror_1 (10 uA). Reset at the start (Q = 0), CLK rises at 10 ns (falls at 20 ns),
 D changes at 10 ns + delta. "Captured" = Q has the new D at 19.5 ns. The last delta that is
 still captured (bisection to 10 ps) is the hold limit (positive = D may change that long after

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Finding 3: why cs_dfbbp_1's Q_N answers RESET_B slowly.
 
-Extracted cs_dfbbp_1, tt_025C_1v80, 5 fF on Q and Q_N, input edges 0.1 ns, bias from the
+Extracted cs_dfbbp_1, the typical corner (tt), 5 fF on Q and Q_N, input edges 0.1 ns, bias from the
 extracted biasmirror_1 (10 uA). D = 1; a clock edge at 10 ns captures Q = 1 (clock-to-Q measured
 there for comparison); RESET_B falls at 30 ns with CLK low (case clk0: CLK falls at 20 ns) or
 with CLK high (case clk1). Times from RESET_B at 0.9 V to each node of the reset path crossing

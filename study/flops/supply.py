@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Finding 1: why the supply current of the current-steered flops is not constant.
 
-Extracted cs_dfbbp_1, csl_dfbbp_1, cbl_dfbbp_1 at tt_025C_1v80, clock 20 MHz (D toggles every
+Extracted cs_dfbbp_1, csl_dfbbp_1, cbl_dfbbp_1 at the typical corner (tt), clock 20 MHz (D toggles every
 cycle, a quarter period after the falling clock edge, so Q toggles every cycle), 5 fF on Q and
 Q_N, bias from the extracted biasmirror_1 fed IREF = 10 uA. One ideal VDD source feeds flop +
 mirror + IREF; its current is split into branches (see bench.py). Variants:
@@ -45,7 +45,7 @@ RUNS = [("cs_dfbbp_1", "base", {}), ("cs_dfbbp_1", "edge1n", {"tr": 1e-9}),
 
 def vbp_dc():
     """The mirror's VBP with 10 uA, alone (the flop's VBP pin draws no DC current)."""
-    sec, temp, vdd = c.CORNERS["tt_025C_1v80"]
+    sec, temp, vdd = c.CORNERS[c.TYPICAL]
     deck = "\n".join(["* mirror DC", c.fet_models(sec), f".temp {temp}",
                       f'.include "{c.pex_path("biasmirror_1")}"', f"Vdd vdd 0 {vdd}",
                       "Iref vdd iref 10u", f"Xbias 0 vdd vbp 0 vdd iref {c.LIB}biasmirror_1",

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Committed generated files (.mag, LEF, Liberty, CDL, READMEs) must equal what
+# Committed generated files (.mag, LEF, Liberty, CDL, READMEs, the comparison report) must equal what
 # `make` just regenerated in the work tree. The committed text is read from git HEAD, or
 # from OVERRIDE_ROOT/<path> where that file exists (planted-fault test). Not the Verilog
 # (lib/*.v): func_verilog_fresh compares the committed one with a fresh generation, and no
@@ -9,7 +9,7 @@ set -uo pipefail
 repo=${REPO:-$(pwd)}; cd "$repo" || exit 1
 override=${1:-}
 git rev-parse HEAD >/dev/null 2>&1 || { echo "generated_equal: $repo is not a git checkout with a commit"; exit 1; }
-files=$(git ls-files 'cells/*/*.mag' 'lib/*.lef' 'lib/*.lib' 'lib/*.cdl' 'cells/*/README.md' 'doc/library.md')
+files=$(git ls-files 'cells/*/*.mag' 'lib/*.lef' 'lib/*.lib' 'lib/*.cdl' 'cells/*/README.md' 'doc/library.md' 'doc/report.md')
 [ -n "$files" ] || { echo "generated_equal: no committed generated files found"; exit 1; }
 fail=0; n=0
 for f in $files; do

@@ -200,7 +200,10 @@ The build never compiles with `-march=native`: gcc 12 miscompiles under it on so
 - `study/cs/`: the hand-written CS-CMOS gate topologies that `shsize` sizes into library cells.
 - `study/csl/`, `study/cbl/`: the CSL and CBL topologies and their sizing study (`csl_cbl_notes.md`, with
   the script `csl_cbl_check.py` that reproduces its tables at schematic level).
-- `doc/`: generator statistics and the library index.
+- `study/flops/`: why the current-steered flops miss their design intent (`causes.md`, with the benches
+  that show each cause on the extracted netlists).
+- `doc/`: the comparison report (`report.md`, its plots in `report/`), the library index and generator
+  statistics.
 - `tests/`: the checks. `tests/<area>.cmake` registers them; `tests/checks/` holds the scripts.
   `tests/cases/` holds inputs the project wrote itself.
 
@@ -467,6 +470,41 @@ draws its load current in both states, so the supply current does not follow the
 - **Operating points.** `flow/lowswing/operating_points.py` holds every extracted CSL and CBL cell in
   each state at tt, ss and ff, with VBP from an extracted biasmirror_1, and reads the output levels and
   the cell's own supply current (`build/reports/lowswing_<cell>.md`, in the datasheets).
+
+## The comparison report (`make report`, `doc/report.md`)
+
+The answer the library exists for (use case UC3): the four dfbbp_1 topologies (static CMOS, CS-CMOS,
+CSL, CBL), the reset and set flops of each style, and the kit's sky130_fd_sc_hd__dfbbp_1, every one its
+layout extracted with C (the kit's by the clk2q bench's Magic run), side by side at the three corners.
+`make report` (part of `make`) regenerates `doc/report.md` and its plot `doc/report/ripple_<corner>.png`;
+both are committed, and `generated_files_equal` holds the committed report equal to the fresh one.
+
+- **One ngspice session per corner** (`flow/report/bench.py`, driving `ngspice -p` through pipes,
+  `flow/report/session.py`; the conversation is kept in `build/report/work_<corner>/session.cmd`). Each
+  flop is a circuit of its own in the session, run after run with its sources altered: the held states
+  (static current and output levels; a CSL or CBL output short of its stated swing fails the run), the
+  delays (CLK, SET_B, RESET_B to Q and Q_N), setup and hold for both D edges by bisection, toggling at
+  50 MHz (average and peak-to-peak supply current, energy per cycle). At the typical corner the dfbbp_1
+  flops are also swept in clock rate and, the biased ones, in reference current (the ripple at equal
+  average current), and every flop runs behind a bond-wire package with and without decoupling
+  (`doc/report.md`, "How it was measured", states every condition). The low-noise flops' supply
+  current includes an extracted biasmirror_1 and its reference.
+- **Thresholds differ from `make clk2q`'s**: the report's delays end at half the output's own high level,
+  the clk2q bench's at half VDD, so a reduced-swing output's delay differs between the two (csl_dfbbp_1's
+  CLK->Q rise at tt: 2934 ps here, 3351 ps there).
+- **The words that judge** (the verdict, the papers' claims beside SKY130) are computed from the figures
+  (`flow/report/claims.py`); the causes of each design-intent miss come from `study/flops/causes.md`, a
+  separate set of benches run at b083530, and are marked *(study)* where quoted.
+- **Independent check** (`report_compare`, `tests/checks/report_indep.py`, written apart from
+  `flow/report/`): its own decks re-measure at tt one figure of each kind (csl_dfbbp_1's CLK->Q rise and
+  fall, cs_dfbbp_1's setup D fall and hold D rise, dfrtp_1's least and greatest static current with their
+  states, cbl_dfbbp_1's average and peak-to-peak current and energy per cycle, dfbbp_1's VDD bounce behind
+  10 nH and 1 pF) and compares them with the report's cells (10 %, 15 % for leakage, 30 ps floor for
+  setup and hold). Damaged copies of the report (a figure x2, a rise and a fall swapped, a least and a
+  greatest swapped, a table removed) must fail it, each for its named reason. The stated-swing gate has
+  cases 1 mV past the high and the low level (one row of one flop changed in a copy of `spec/swings.txt`)
+  that must fail, and one 1 mV inside that must pass.
+- **Cost**: the three sessions are the cost table's `compare` kind (budget 600 CPU-s).
 
 ## Checks (`make test`, ctest)
 

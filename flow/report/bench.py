@@ -442,8 +442,9 @@ class Bench:
             w.set(k * P + 0.9 * P, d=(k + 1) % 2)
         return w
 
-    def toggle(self, rate, extra=(), package=None, step=None):
-        """Toggling at `rate`; package: None (ideal supply) or the wires' L (H)."""
+    def toggle(self, rate, extra=(), package=None, step=None, wave=None):
+        """Toggling at `rate`; package: None (ideal supply) or the wires' L (H); wave: a file that
+        gets the supply current's waveform (the report's plot)."""
         f, P = self.f, 1.0 / rate
         settle = SETTLE if package is None else max(SETTLE, math.ceil(RING_DOWNS * 2 * 2 * package / (2 * PKG_R) / P))
         ncyc = settle + MEASURE + 1
@@ -460,6 +461,8 @@ class Bench:
                   f"meas tran vgx max v(gndc) from={fmt(t0)} to={fmt(t1)}",
                   f"meas tran vgn min v(gndc) from={fmt(t0)} to={fmt(t1)}"]
         what = f"toggling at {rate / 1e6:g} MHz" + ("" if package is None else " behind the package")
+        if wave:
+            m.append(f"wrdata {wave} i(vsup)")
         vals = self.tran(w, t1 + 0.05 * P, m, what, extra, step=step)
         # Q crosses its half level once per cycle: MEASURE crossings inside the window, the next
         # one beyond it (the run ends before it).
@@ -467,6 +470,8 @@ class Bench:
             return None
         r = {"rate_hz": rate, "average_a": -vals["ia"], "pp_a": vals["imx"] - vals["imn"],
              "energy_j": -vals["ia"] * self.vdd * P}
+        if wave:
+            r.update(wave=os.path.abspath(os.path.join(self.work, wave)), window_s=[t0, t1])
         if package is not None:
             r["vdd_pp_v"] = self.need(vals, "vdx", "no on-chip VDD") - self.need(vals, "vdn", "no on-chip VDD")
             r["gnd_pp_v"] = self.need(vals, "vgx", "no on-chip ground") - self.need(vals, "vgn", "no on-chip ground")
@@ -478,7 +483,8 @@ class Bench:
         rates = (RATES_LOW if f.reduced else RATES_FULL) if sweep else (MAIN_RATE,)
         out = []
         for r in rates:
-            t = self.toggle(r)
+            wave = f"{f.short}_supply.txt" if sweep and r == MAIN_RATE else None
+            t = self.toggle(r, wave=wave)
             out.append(dict(t or {"rate_hz": r, "fails": True}, iref_a=self.iref if f.biased else None))
             if r == MAIN_RATE:
                 if t is None:

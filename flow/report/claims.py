@@ -10,6 +10,7 @@ RING = "Design of Ring Oscillator Using CS-CMOS for Mixed Signal SoCs"
 
 
 def sig(x, n=3):
+    """x to n significant digits, never in exponent form (every figure of the report)."""
     if x == 0:
         return "0"
     d = max(0, n - 1 - int(math.floor(math.log10(abs(x)))))
@@ -207,7 +208,7 @@ def intent(corners, tt):
             f"- **CS-CMOS: Vx differs between the output states.** The output's high level is Vx with the output "
             f"high ({lv:.3f} V here); with the output low Vx is 1.447..1.454 V, +0.206 V *(study, reset state)*. "
             "Two different diodes set it: M3, a pfet, with the output low; M4, an nfet, with it high. The sizing "
-            "matched them at ss_100C_1v60 (+0.003 V); they part at every other condition (+0.363 V at ff) "
+            "matched them at the slow corner (+0.003 V); they part at every other condition (+0.363 V at ff) "
             "*(study)*. No re-sizing holds across corners; a pfet of M3's size gated by the gate's input, in "
             "place of M4, makes Vx equal within 1 mV at tt, ss, ff, sf and fs *(study: the four inverters, DC "
             "only)*.")

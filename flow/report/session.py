@@ -96,10 +96,9 @@ class Session:
             self.p.stdin.close()
         except (BrokenPipeError, OSError):
             pass
-        try:
-            self.p.wait(timeout=60)
-        except subprocess.TimeoutExpired:
-            self.p.kill()
+        self.p.wait()  # the hang guard, still armed, stops an ngspice that does not quit
         self.guard.cancel()
+        if self.timed_out:
+            raise hang_guard.fault(self.stage)
         self.cmd.close()
         self.log.close()

@@ -22,6 +22,7 @@ import lef  # noqa: E402
 from docerr import DocError  # noqa: E402
 import spec  # noqa: E402
 import claims  # noqa: E402
+from claims import sig  # noqa: E402
 
 STYLE_NAMES = {"static": "static CMOS", "cs": "CS-CMOS", "csl": "CSL", "cbl": "CBL", "kit": "kit (sky130_fd_sc_hd)"}
 FUNCTIONS = ("dfbbp_1", "dfrtp_1", "dfstp_1")
@@ -32,14 +33,6 @@ CONSTRAINT_COLS = ("setup D rise", "setup D fall", "hold D rise", "hold D fall")
 
 class WriteError(Exception):
     pass
-
-
-def sig(x, n=3):
-    """x to n significant digits, never in exponent form."""
-    if x == 0:
-        return "0"
-    d = max(0, n - 1 - int(math.floor(math.log10(abs(x)))))
-    return f"{x:.{d}f}"
 
 
 def ps(x):
@@ -210,7 +203,62 @@ def ripple_section(c, png_dir, md_dir):
     out += lines
     png = plot_ripple(flops, c["corner"], png_dir)
     out += ["", f"![p-p against average supply current, {c['corner']}]({os.path.relpath(png, md_dir)})"]
+    png = plot_supply(flops, c["corner"], png_dir)
+    rate = flops[0]["toggle"]["rate_hz"] / 1e6
+    out += ["", f"The supply current itself over two cycles at {rate:g} MHz (Q rises at the first rising clock "
+            "edge, falls at the second):", "",
+            f"![supply current over two clock cycles, {c['corner']}]({os.path.relpath(png, md_dir)})"]
     return out
+
+
+def read_wave(f):
+    """(t - t0 in ns, supply current in uA) over the toggling window of a flop's waveform file."""
+    t = f["toggle"]
+    if "wave" not in t:
+        raise WriteError(f"flop {f['short']}: no supply waveform in its results")
+    t0, t1 = t["window_s"]
+    xs, ys = [], []
+    try:
+        with open(t["wave"]) as fh:
+            for ln in fh:
+                v = ln.split()
+                if len(v) < 2:
+                    continue
+                x, y = float(v[0]), float(v[1])
+                if t0 <= x <= t1:
+                    xs.append((x - t0) * 1e9)
+                    ys.append(-y * 1e6)
+    except (OSError, ValueError) as e:
+        raise WriteError(f"{t['wave']}: cannot read ({e})")
+    if len(xs) < 10:
+        raise WriteError(f"{t['wave']}: fewer than 10 points in the toggling window")
+    return xs, ys
+
+
+def plot_supply(flops, corner, png_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    for f in flops:
+        xs, ys = read_wave(f)
+        ax.plot(xs, ys, lw=0.8, label=f"{f['short']} ({STYLE_NAMES[f['style']].split(' (')[0]})")
+    ax.set_xlabel("time in the window (ns)")
+    ax.set_ylabel("supply current (uA)")
+    ax.set_title(f"Supply current while Q toggles, {corner}", fontsize=10)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    return save(fig, plt, png_dir, f"supply_{corner}.png")
+
+
+def save(fig, plt, png_dir, name):
+    os.makedirs(png_dir, exist_ok=True)
+    path = os.path.join(png_dir, name)
+    fig.savefig(path + ".tmp.png", metadata={"Software": None})
+    plt.close(fig)
+    os.replace(path + ".tmp.png", path)
+    return path
 
 
 def package_section(c):
@@ -238,6 +286,7 @@ def plot_ripple(flops, corner, png_dir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
     fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     for f in flops:
         pts = sorted(sweep_points(f), key=lambda p: p["average_a"])
@@ -247,18 +296,18 @@ def plot_ripple(flops, corner, png_dir):
                 label=f"{f['short']} ({STYLE_NAMES[f['style']].split(' (')[0]})", ms=4)
     ax.set_xscale("log")
     ax.set_yscale("log")
+    plain = matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}")
+    for axis in (ax.xaxis, ax.yaxis):  # 1, 2, 5 per decade, written out
+        axis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+        axis.set_major_formatter(plain)
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("average supply current (uA)")
     ax.set_ylabel("peak-to-peak (uA)")
     ax.set_title(f"Supply current ripple against its average, {corner}", fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    os.makedirs(png_dir, exist_ok=True)
-    path = os.path.join(png_dir, f"ripple_{corner}.png")
-    fig.savefig(path + ".tmp.png", metadata={"Software": None})
-    plt.close(fig)
-    os.replace(path + ".tmp.png", path)
-    return path
+    return save(fig, plt, png_dir, f"ripple_{corner}.png")
 
 
 # ---------------------------------------------------------------- the whole report

@@ -31,6 +31,9 @@ SCRATCH = os.path.join(ROOT, "build", "study_flops")
 LIB = "sky130_sh_sc_12t__"
 sys.path.insert(0, os.path.join(ROOT, "flow", "spec"))
 import spec  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "flow", "machine"))
+import hang_guard  # noqa: E402
+from ngspice_threads import one_thread  # noqa: E402
 
 # The corners of spec/corners.txt: name -> (model section, temperature, VDD); TYPICAL, the typical one.
 CORNERS = {k.name: (k.section, k.temp, k.vdd) for k in spec.load().corners}
@@ -104,14 +107,16 @@ def split_supply(text, newname, groups, bias_gate=("VBP",), body_class=None):
     return head + "\n" + body, ports, extra
 
 
-def run(deck, folder, timeout=1800):
+def run(deck, folder):
+    """Run a deck in its own folder under SCRATCH, one thread; the hang guard is the only time
+    limit (flow/machine/hang_guard.py)."""
     d = os.path.join(SCRATCH, folder)
     os.makedirs(d, exist_ok=True)
+    one_thread(d)
     with open(os.path.join(d, "deck.spice"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, env=env, capture_output=True,
-                       text=True, timeout=timeout)
+    r = hang_guard.run(["ngspice", "-b", "deck.spice"], f"ngspice in {d}", cwd=d,
+                       capture_output=True, text=True)
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     out = os.path.join(d, "out.txt")
@@ -232,3 +237,24 @@ def lowswing_named(cell, gates_file="flow/lowswing/dfbbp.gates"):
     if bias != "VBP":
         ren[bias] = "TL"
     return rename(t, ren), sorted(desc), ("TL" if bias != "VBP" else "VBP")
+
+
+def plot_nodes(d, t0, nodes, until_ns, xlabel, title, path, ncol=4, mark=None):
+    """Node voltages from t0 - 0.5 ns to t0 + until_ns (a study figure, 80 dpi)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = (d["time"] - t0) * 1e9
+    w = (t > -0.5) & (t < until_ns)
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    for n in nodes:
+        ax.plot(t[w], d[n][w], label=n, lw=1)
+    if mark is not None:
+        ax.axhline(mark, color="grey", lw=0.5, ls=":")
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("V")
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7, ncol=ncol)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)

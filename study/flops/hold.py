@@ -112,21 +112,8 @@ def main():
 
 
 def plot(d, tc, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t = (d["time"] - tc) * 1e9
-    w = (t > -0.5) & (t < 3)
-    fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    for n in ("CLK", "CLKN", "CLKI", "D", "M1", "M2"):
-        ax.plot(t[w], d[n][w], label=n, lw=1)
-    ax.set_xlabel("ns after CLK rises through 0.9 V")
-    ax.set_ylabel("V")
-    ax.set_title("cs_dfbbp_1 extracted, tt: rising D at the hold limit; CLKI rises at IB", fontsize=9)
-    ax.legend(fontsize=7, ncol=6)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    c.plot_nodes(d, tc, ("CLK", "CLKN", "CLKI", "D", "M1", "M2"), 3, "ns after CLK rises through 0.9 V",
+                 "cs_dfbbp_1 extracted, tt: rising D at the hold limit; CLKI rises at IB", path, ncol=6)
 
 
 if __name__ == "__main__":

@@ -88,22 +88,8 @@ def main():
 
 
 def plot(d, t0, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t = (d["time"] - t0) * 1e9
-    w = (t > -0.5) & (t < 6)
-    fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    for n in ("RESET_B", "SFB", "S1", "S2", "Q_N", "Q", "X_SFB"):
-        ax.plot(t[w], d[n][w], label=n, lw=1)
-    ax.axhline(0.9, color="grey", lw=0.5, ls=":")
-    ax.set_xlabel("ns after RESET_B falls through 0.9 V")
-    ax.set_ylabel("V")
-    ax.set_title("cs_dfbbp_1 extracted, tt, reset with CLK low: SFB and Q_N rise at IB", fontsize=9)
-    ax.legend(fontsize=7, ncol=4)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    c.plot_nodes(d, t0, ("RESET_B", "SFB", "S1", "S2", "Q_N", "Q", "X_SFB"), 6, "ns after RESET_B falls through 0.9 V",
+                 "cs_dfbbp_1 extracted, tt, reset with CLK low: SFB and Q_N rise at IB", path, mark=0.9)
 
 
 if __name__ == "__main__":

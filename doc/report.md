@@ -186,6 +186,10 @@ The papers compare the supply current's peak-to-peak ripple of CMOS and CS-CMOS 
 
 ![p-p against average supply current, tt_025C_1v80](report/ripple_tt_025C_1v80.png)
 
+The supply current itself over two cycles at 50 MHz (Q rises at the first rising clock edge, falls at the second):
+
+![supply current over two clock cycles, tt_025C_1v80](report/supply_tt_025C_1v80.png)
+
 ### Supply bounce behind a package
 
 The external supply reaches the chip through a bond wire on VDD and one on ground (each L in series with 0.5 ohm); between the on-chip rails, either only their own capacitance (1 pF: a small block's wells, wiring and idle gates) or a 10 pF decap. L is 10 nH, where the 2005 comparison of CMOS, CSL and CBL found CSL the noisier; the dfbbp_1 flops behind both capacitances, the reset and set flops behind 1 pF. Inputs and loads sit on the on-chip ground. Q toggles at every edge of a 50 MHz clock, from the periodic steady state (three ring-down times of the wires, 2L/R, settle first); peak-to-peak of the on-chip VDD and ground, at tt_025C_1v80. The two are equal: the wires and the rails form one series loop, and the flop's inputs and loads return to the on-chip ground.
@@ -438,7 +442,7 @@ Their figures are for 180 nm (and 90 and 45 nm) gates or ring oscillators, conte
 Each cause was found, and each fix tried where it says so, with the benches of study/flops/causes.md (its scripts, run at b083530 on the extracted netlists at tt_025C_1v80); the figures quoted from there carry *(study)*, the others are this report's.
 
 - **CS-CMOS: the supply current is not constant.** cs_dfbbp_1 draws 98.1 uA on average with 68.1 uA peak-to-peak at 50 MHz. Its bias part is constant (78.1 uA held with Q high and with Q low *(study)*); the rest are displacement currents about 0.1 ns after each input edge into capacitance to VPWR: the pfets' n-well junctions and gate-to-well capacitance (-18..26 uA of the spike) and the extracted wiring to VPWR (-9..14 uA) *(study)*. CS-CMOS steers the bias current (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. III) but says nothing of charge on capacitance to the supply; a CS gate's falling edges are fast (nfet pull-downs, not limited by IB), and the 0.1 ns full-swing inputs bring their own charge. With every M5 an ideal 10 uA source the spikes stay (72..139 uA); with 1 ns input edges the peak-to-peak falls from 75 to 24 uA *(study, 20 MHz)*. VBP's kick-back through M5 is a smaller share (the M5 sum moves 8.8 uA p-p, 1.9 with an ideal VBP *(study)*). Fix, not built: the signal pfets' wells off the measured VPWR (a well pin on a quiet supply, or wells on each gate's X), wiring away from the rail, local decoupling, VBP decoupled at the mirror.
-- **CS-CMOS: Vx differs between the output states.** The output's high level is Vx with the output high (1.244 V here); with the output low Vx is 1.447..1.454 V, +0.206 V *(study, reset state)*. Two different diodes set it: M3, a pfet, with the output low; M4, an nfet, with it high. The sizing matched them at ss_100C_1v60 (+0.003 V); they part at every other condition (+0.363 V at ff) *(study)*. No re-sizing holds across corners; a pfet of M3's size gated by the gate's input, in place of M4, makes Vx equal within 1 mV at tt, ss, ff, sf and fs *(study: the four inverters, DC only)*.
+- **CS-CMOS: Vx differs between the output states.** The output's high level is Vx with the output high (1.244 V here); with the output low Vx is 1.447..1.454 V, +0.206 V *(study, reset state)*. Two different diodes set it: M3, a pfet, with the output low; M4, an nfet, with it high. The sizing matched them at the slow corner (+0.003 V); they part at every other condition (+0.363 V at ff) *(study)*. No re-sizing holds across corners; a pfet of M3's size gated by the gate's input, in place of M4, makes Vx equal within 1 mV at tt, ss, ff, sf and fs *(study: the four inverters, DC only)*.
 - **CS-CMOS: Q_N answers RESET_B late**: 3591 ps against 2554 ps from CLK to a rising Q. Two IB-limited rises and a slow fall in series: SFB rises at IB and through the open transmission gate charges S1 as well, S2 falls as S1 ramps through its threshold, then Q_N rises at IB. Three times the M5 width on SFB and Q_N: 1.94 ns instead of 3.94 ns *(study, CLK low)*, at 20 uA more per gate.
 - **CS-CMOS: a rising D is captured late**: hold D rise 1009 ps and setup D rise -832 ps. The master's input transmission gate closes through its pfet, gated by CLKI, a CS inverter whose rise is limited by IB: 0.92 ns after the clock edge CLKI is at 0.42 V and the pfet still passes a full-swing D *(study)*. A D at a CS gate's high level (1.244 V) is captured only up to 0.14 ns, and with that pfet gated by CLK instead the limit is -0.13 ns *(study; setup and clock-to-Q not re-checked)*.
 - **CSL and CBL: the supply current is not constant either** (43.1 and 26.2 uA peak-to-peak). The same displacement currents (CSL's CLK pin has 1.13 fF to VPWR: 20 uA at its edges *(study)*); CSL's 4 um loads kick VBP through their gate-drain capacitance (load sum 74.6..87.0 uA, 77.9..79.8 with an ideal VBP *(study)*); CBL's pseudo-NMOS loads work in triode, about 9.3 uA with their output high and 11.3 uA with it low, so the sum moves while an edge's outputs overlap *(study)*. Fix, not built: a cascode or VBP decoupling for CSL; a CBL load that stays in saturation at its high level.

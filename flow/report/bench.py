@@ -260,7 +260,9 @@ class Bench:
 
     def tran(self, waves, tend, meas, what, extra=(), step=None):
         step = step or self.f.step_max
-        cmds = list(extra) + waves.alters(self.vdd) + [f"tran {fmt(step)} {fmt(tend)} 0 {fmt(step)}"] + meas
+        # destroy: ngspice keeps every run's vectors; the session makes hundreds of runs.
+        cmds = ["destroy all"] + list(extra) + waves.alters(self.vdd) + [
+            f"tran {fmt(step)} {fmt(tend)} 0 {fmt(step)}"] + meas
         vals, _ = self.s.run("\n".join(cmds), f"{self.f.short}: {what}")
         return vals
 

@@ -201,8 +201,10 @@ def ripple_section(c, png_dir, md_dir):
                              f"{rf['short']} at {near['rate_hz'] / 1e6:g} MHz, {ua(near['average_a'])} uA with "
                              f"{ua(near['pp_a'])} uA p-p against {ua(p0['pp_a'])} uA p-p.")
     out += lines
-    png = plot_ripple(flops, c["corner"], png_dir)
-    out += ["", f"![p-p against average supply current, {c['corner']}]({os.path.relpath(png, md_dir)})"]
+    png = plot_ripple(flops, [f for f in c["flops"] if f not in flops], c["corner"], png_dir)
+    out += ["", "In the plot the reset and set flops (dfrtp_1, dfstp_1) of each style are their one toggling point, "
+            "in their style's colour.", "",
+            f"![p-p against average supply current, {c['corner']}]({os.path.relpath(png, md_dir)})"]
     png = plot_supply(flops, c["corner"], png_dir)
     rate = flops[0]["toggle"]["rate_hz"] / 1e6
     out += ["", f"The supply current itself over two cycles at {rate:g} MHz (Q rises at the first rising clock "
@@ -282,18 +284,29 @@ def package_section(c):
     return out
 
 
-def plot_ripple(flops, corner, png_dir):
+def plot_ripple(flops, others, corner, png_dir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import matplotlib.ticker
     fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    color = {}
     for f in flops:
         pts = sorted(sweep_points(f), key=lambda p: p["average_a"])
         if not pts:
             continue
-        ax.plot([p["average_a"] * 1e6 for p in pts], [p["pp_a"] * 1e6 for p in pts], "o-",
-                label=f"{f['short']} ({STYLE_NAMES[f['style']].split(' (')[0]})", ms=4)
+        line, = ax.plot([p["average_a"] * 1e6 for p in pts], [p["pp_a"] * 1e6 for p in pts], "o-",
+                        label=f"{f['short']} ({STYLE_NAMES[f['style']].split(' (')[0]})", ms=4)
+        color[f["style"]] = line.get_color()
+    # The reset and set flops: their one toggling point, in their style's colour.
+    for fn, mk in (("dfrtp_1", "s"), ("dfstp_1", "^")):
+        shown = False
+        for f in others:
+            if f["short"].endswith(fn) and f["style"] in color:
+                t = f["toggle"]
+                ax.plot([t["average_a"] * 1e6], [t["pp_a"] * 1e6], mk, ms=5, mfc="none", color=color[f["style"]],
+                        label=None if shown else f"{fn} of each style, {t['rate_hz'] / 1e6:g} MHz")
+                shown = True
     ax.set_xscale("log")
     ax.set_yscale("log")
     plain = matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}")

@@ -23,10 +23,12 @@ make setup && make test     # all of the above, then every check (ctest); .ci/ru
 package that is missing. It then configures the C++ tool. Running it twice is harmless.
 
 **How long CI takes.** `.ci/run` on a fresh clone with an empty HOME, pinned to 2 cores of this
-8-core machine (`taskset -c 0,1`), at 7abf5f4 (all 27 cells of the release laid out):
-**green, 88/88 checks, 17.6 min of wall time, 34.5 CPU-minutes** (user + sys, the kernel's account of
-every process; checks 615 CPU-s, drc_arrays 230 s of wall time the longest, characterisation 398,
-generation 293). At 804339c the same run took 23.8 min and 46.1 CPU-minutes on a busier
+8-core machine (`taskset -c 0,1`), at f5d5a04 (all 27 cells laid out, the comparison report):
+**green, 99/99 checks, 25.1 min of wall time, 49.4 CPU-minutes** (user + sys, the kernel's account of
+every process; checks 965 CPU-s, drc_arrays 279 s of wall time the longest, the comparison report 491
+(265 / 113 / 112 at tt / ss / ff; its ngspice sessions then kept every run's vectors, up to 989 MB;
+the commit after it frees them: 395 CPU-s and 254 MB on 8 cores), characterisation 462, generation 304).
+At 7abf5f4, before the report, the same run took 17.6 min and 34.5 CPU-minutes. At 804339c the same run took 23.8 min and 46.1 CPU-minutes on a busier
 host (its tool build 189 CPU-s against 130 at 7abf5f4). At 23f7820 the
 same run took 20.7 min and 40.8 CPU-minutes, at 58aa0b3 30.0 min and 59.4, at 741fffc
 it was red after 83 minutes and 151 CPU-minutes. CPU time on this machine drifts with the load of
@@ -47,8 +49,8 @@ at the same time (below, characterisation).
   90 CPU-minutes with perfect overlap. Each kind of stage has a CPU budget (`spec/budgets.txt`, sized
   for every cell of the release): the checks 1300 CPU-s, characterisation 600 (the figure `char_cpu`:
   every characterised cell at the three corners in 10 CPU-minutes), layout generation 600, the
-  pending cells' generation and the clk2q benches 250 each, the tool build, sizing and the block 150
-  each, the rest 10–100; 3770 CPU-s (62.8 CPU-min) in all, the rest of the 90 left for imperfect
+  pending cells' generation and the clk2q benches 250 each, the comparison report 600, the tool build,
+  sizing and the block 150 each, the rest 10–100; 4370 CPU-s (72.8 CPU-min) in all, the rest of the 90 left for imperfect
   overlap on 2 cores and time no record covers. The cost table's "By kind of stage" gives each
   kind's budget beside its CPU and marks it **over** where the CPU exceeds it. The projection for the
   whole release may take at most 80 CPU-minutes (figure `brief_cpu_projected`).
@@ -504,7 +506,10 @@ both are committed, and `generated_files_equal` holds the committed report equal
   greatest swapped, a table removed) must fail it, each for its named reason. The stated-swing gate has
   cases 1 mV past the high and the low level (one row of one flop changed in a copy of `spec/swings.txt`)
   that must fail, and one 1 mV inside that must pass.
-- **Cost**: the three sessions are the cost table's `compare` kind (budget 600 CPU-s).
+- **Cost**: the three sessions are the cost table's `compare` kind (budget 600 CPU-s): 395 CPU-s on 8
+  cores with each run's vectors freed before the next (tt 226, ss 82, ff 87; tt holds the sweeps and the
+  package runs), 491 in the 2-core CI at f5d5a04, which kept them. The checks add about 95 CPU-s (`report_compare` and
+  three planted copies that each re-run it).
 
 ## Checks (`make test`, ctest)
 

@@ -184,6 +184,8 @@ The papers compare the supply current's peak-to-peak ripple of CMOS and CS-CMOS 
 - cbl_dfbbp_1's least average, 80.4 uA, is outside dfbbp_1's sweep (3.28-52.7 uA): nearest, dfbbp_1 at 800 MHz, 52.7 uA with 165 uA p-p against 26.2 uA p-p.
 - cbl_dfbbp_1's least average, 80.4 uA, is outside sky130_fd_sc_hd__dfbbp_1's sweep (3.16-50.5 uA): nearest, sky130_fd_sc_hd__dfbbp_1 at 800 MHz, 50.5 uA with 149 uA p-p against 26.2 uA p-p.
 
+In the plot the reset and set flops (dfrtp_1, dfstp_1) of each style are their one toggling point, in their style's colour.
+
 ![p-p against average supply current, tt_025C_1v80](report/ripple_tt_025C_1v80.png)
 
 The supply current itself over two cycles at 50 MHz (Q rises at the first rising clock edge, falls at the second):

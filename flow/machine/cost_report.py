@@ -10,7 +10,7 @@ Reads the records run_stage.py wrote (DIR/<stage>.tsv: wall, user, sys, exit) an
   * CPU and wall per kind of stage (tool build, generation, Magic views, characterisation per
     corner, benches, block, checks, ...) beside its budget (spec/budgets.txt), and every stage on
     its own line;
-  * a projection for the whole brief (its 27 cells, then the next release's scan flops and a 2x
+  * a projection for the whole release (`brief` in spec/cells.txt: its 27 cells, then the next release's scan flops and a 2x
     drive of each flop) from the measured per-cell costs. A cell not measured yet costs what
     its model cell cost (the rule is printed beside it); the checks grow with the library, so
     their measured cost is scaled by the ratio of projected to measured per-cell cost. The two
@@ -179,7 +179,7 @@ def main():
     for r in recs:
         kinds.setdefault(r.kind, []).append(r)
     L += ["", "## By kind of stage", "",
-          "Budgets: each kind's CPU-s in spec/budgets.txt, sized for every cell of the brief; **over** where "
+          "Budgets: each kind's CPU-s in spec/budgets.txt, sized for every cell of this release; **over** where "
           "this run's CPU exceeds one.", "",
           "| kind | stages | CPU s | budget CPU s | over budget | wall s (sum) | longest stage (wall s) | "
           "peak RSS of one process (MB) |",
@@ -237,7 +237,7 @@ def main():
     checks = sum(r.cpu for r in recs if r.kind == "check")
     # (the pending cells' generation is in their projected cost, not in the fixed part)
     fixed = rec_cpu - measured_cells - checks - sum(r.cpu for r in recs if r.kind == "bench_gen")
-    L += ["", "## Projection for the whole brief", "",
+    L += ["", "## Projection for the whole release", "",
           "Each cell costs what it cost here, or what its model cell cost (rule given). Checks grow with "
           "the library: their measured cost times (projected per-cell cost / measured per-cell cost). "
           "Everything else (tool, LEF, Liberty assembly, block, reports, docs) as measured.", "",
@@ -262,7 +262,7 @@ def main():
           "|---|---|---|---|---|---|",
           f"| measured here ({len(per_cell)} cells) | {measured_cells:.0f} | {checks:.0f} | {fixed:.0f} | "
           f"{fmt_min(rec_cpu)} | {rec_cpu / 60 / BUDGET_CORES:.1f} |",
-          f"| the brief ({len(BRIEF)} cells) | {brief_cells:.0f} | {checks * scale_b:.0f} | {fixed:.0f} | "
+          f"| this release ({len(BRIEF)} cells) | {brief_cells:.0f} | {checks * scale_b:.0f} | {fixed:.0f} | "
           f"{fmt_min(tot_b)} | {tot_b / 60 / BUDGET_CORES:.1f} |",
           f"| with the next release ({len(BRIEF) + len(NEXT)} cells) | {brief_cells + next_cells:.0f} | "
           f"{checks * scale_n:.0f} | {fixed:.0f} | {fmt_min(tot_n)} | {tot_n / 60 / BUDGET_CORES:.1f} |"]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The unmet list: every row of the brief (spec/) that this build and this run's checks do not
+"""The unmet list: every row of the specification (spec/) that this build and this run's checks do not
 meet, one line each with the reason, then `unmet: N`. Computed, never typed: a cell's view counts
 only when its file exists and every check views.txt names for it passed in this run.
 
@@ -157,7 +157,7 @@ def ci_projection(path, limit_min):
     if "brief" not in rows:
         raise spec.SpecError(f"{path}: no `brief` row")
     cells, cpu = rows["brief"]
-    return (f"{cpu / 60:.1f} CPU-min ({cpu:.1f} CPU-s) projected for the brief's {cells} cells",
+    return (f"{cpu / 60:.1f} CPU-min ({cpu:.1f} CPU-s) projected for this release's {cells} cells",
             cpu / 60 > limit_min)
 
 
@@ -312,7 +312,7 @@ def main():
     except spec.SpecError as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
-    head = [f"# Unmet: what the brief (spec/) asks that this build and run do not meet",
+    head = [f"# Unmet: what the specification (spec/) asks that this build and run do not meet",
             f"# checks from {xml}" + ("" if results is not None else " (missing: no check ran)")]
     text = "\n".join(head + rows + [f"unmet: {len(rows)}"]) + "\n"
     if a.out:

@@ -124,7 +124,7 @@ def main():
     shutil.rmtree(os.path.dirname(empty), ignore_errors=True)
     expect("no records", "char_cpu", True, "not measured", costdir=empty)
 
-    # brief_cpu_projected: the cost table's projection for the brief.
+    # brief_cpu_projected: the cost table's projection for this release.
     L = limit["brief_cpu_projected"]
     for cpu, what in ((L, "projection at the limit"), (L + 0.1, "projection 0.1 CPU-min past")):
         path = os.path.join(out, "projection", f"{cpu:.1f}.txt")
@@ -158,7 +158,7 @@ def main():
         ok = row[3] == f"{budgets[kind]:.0f}" and (row[4] == "**over** by 0.1" if over else row[4] == "")
         verdict(f"table: {kind} {'0.1 CPU-s past' if over else 'at'} its budget", ok,
                 f"budget {row[3]!r}, over {row[4]!r}")
-    brief = table_row(text, f"the brief ({sum(c.release == 'brief' for c in s.cells)} cells)") or [""] * 5
+    brief = table_row(text, f"this release ({sum(c.release == 'brief' for c in s.cells)} cells)") or [""] * 5
     got = unmet.ci_projection(os.path.join(out, "table", "reports", "ci_projection.txt"), limit["brief_cpu_projected"])
     verdict("the unmet list reads the projection the table shows", got[0].startswith(f"{brief[4]} CPU-min"),
             f"table {brief[4]!r} CPU-min, ci_projection.txt {got[0]!r}")

@@ -353,7 +353,7 @@ one, as a machine-dependent setting would give) makes nand2_1 differ.
 
 ## Low-noise cells: CS-CMOS
 
-CS-CMOS (ref. 000 in `../shared/references/`) keeps the CMOS core of a gate, with its pull-up pfets'
+CS-CMOS (CS-CMOS: A Low Noise Logic Family for Mixed Signal Integrated Circuits, Sec. III, Fig. 4) keeps the CMOS core of a gate, with its pull-up pfets'
 sources on a node X. A pfet M5 on VBP sources a constant IB into X. In each static state IB leaves
 through a diode-connected device gated by the gate's own output: M3 (pfet X -> VGND) when the output is
 low, M4 (nfet X -> VGND) when it is high. The high output level is therefore Vx, not VDD.

@@ -169,13 +169,17 @@ class Wave:
         if level != self.ev[-1][1]:
             self.ev.append((t, level))
 
-    def pwl(self, vdd, slew):
+    def points(self, vdd, slew):
+        """[(time in ns, volts)]: each change a linear ramp centred on its time."""
         full = slew / 0.6  # 0-100 % ramp
         pts = [(0.0, self.ev[0][1] * vdd)]
         for t, lv in self.ev[1:]:
             pts.append((t - full / 2, (1 - lv) * vdd))
             pts.append((t + full / 2, lv * vdd))
-        return " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts)
+        return pts
+
+    def pwl(self, vdd, slew):
+        return " ".join(f"{t:.6g}n {v:.6g}" for t, v in self.points(vdd, slew))
 
 
 def schedule(r):
@@ -231,8 +235,9 @@ def out_high(a, outs, vdd):
     return {o: at[o][1] if o in at else vdd for o in outs}
 
 
-def bias_lines(spec, vdd, where):
-    """(netlist lines, include files, label) driving net vbp."""
+def bias_lines(spec, vdd, where, supply=SUPPLY):
+    """(netlist lines, include files, label) driving net vbp. supply: the net of each supply pin
+    (the bias cell's, and the IREF source's from VPWR's)."""
     if spec.startswith("cell="):
         parts = spec[5:].split(":")
         if len(parts) not in (2, 3):
@@ -246,14 +251,14 @@ def bias_lines(spec, vdd, where):
         for p in pins:
             if p == pin:
                 nets.append("vbp")
-            elif p in SUPPLY:
-                nets.append(SUPPLY[p])
+            elif p in supply:
+                nets.append(supply[p])
             elif p == "IREF":  # the mirror's reference current, as its schematic states it
                 try:
                     iref = cellfunc.mirror_iref(os.path.join(REPO, "cells"))
                 except cellfunc.FuncError as e:
                     raise BenchError(str(e))
-                lines.append(f"Iref vdd iref {iref:g}")
+                lines.append(f"Iref {supply['VPWR']} iref {iref:g}")
                 nets.append("iref")
             else:
                 raise BenchError(f"{f}: bias cell {c} pin {p} is neither {pin}, IREF nor a supply")

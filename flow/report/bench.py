@@ -163,7 +163,7 @@ def models(section, netlists):
         raise BenchError(str(e))
 
 
-def deck(f, corner, mirror, iref, package):
+def deck(f, corner, mirror, package):
     """The flop's circuit. Ideal: source vsup straight on the rails (vdd, 0). Package: vsup
     behind R + L on each rail (on-chip vddc, gndc), decap cdec between them."""
     section, temp, vdd = corner
@@ -177,21 +177,13 @@ def deck(f, corner, mirror, iref, package):
               f"Lg gndc gw {PKG_L[0]:g}", f"Rg gw 0 {PKG_R:g}", f"Cdec vddc gndc {DECAP[0]:g}"]
     else:
         L += [f"Vsup vdd 0 {vdd:g}"]
-    if f.biased:
+    if f.biased:  # the mirror fed its stated IREF (Iref, Xbias), as the clk2q bench biases a flop
         try:
-            mpins = cellfunc.read_subckt_pins(mirror, cellfunc.MIRROR)
-        except cellfunc.FuncError as e:
+            lines, _, _ = clk2q.bias_lines(f"cell={os.path.abspath(mirror)}:{cellfunc.MIRROR}", vdd, f.netlist,
+                                           supply={p: n for p, n in nets.items() if p != "VBP"})
+        except clk2q.BenchError as e:
             raise BenchError(str(e))
-        mnets = []
-        for p in mpins:
-            if p == "IREF":
-                mnets.append("iref")
-            elif p in nets:
-                mnets.append(nets[p])
-            else:
-                raise BenchError(f"{mirror}: bias cell pin {p} is neither IREF, VBP nor a supply")
-        L += [f'.include "{os.path.abspath(mirror)}"', f"Iref {vd} iref {iref:g}",
-              f"Xbias {' '.join(mnets)} {cellfunc.MIRROR}"]
+        L += [f'.include "{os.path.abspath(mirror)}"'] + lines
     elif "VBP" in f.pins:
         L.append(f"Vvbp vbp {gd} 0")
     for p in f.inputs:
@@ -225,11 +217,7 @@ class Waves:
     def alters(self, vdd):
         out = []
         for p, wave in self.w.items():
-            pts = [(0.0, wave.ev[0][1] * vdd)]
-            full = SLEW / 0.6 * 1e9  # ns, 0-100 % ramp
-            for t, lv in wave.ev[1:]:
-                pts += [(t - full / 2, (1 - lv) * vdd), (t + full / 2, lv * vdd)]
-            vals = " ".join(f"{fmt(t * 1e-9)} {fmt(v)}" for t, v in pts)
+            vals = " ".join(f"{fmt(t * 1e-9)} {fmt(v)}" for t, v in wave.points(vdd, SLEW * 1e9))
             out.append(f"alter @v{p.lower()}[pwl] = [ {vals} ]")
         return out
 
@@ -249,14 +237,12 @@ class Bench:
         self.s, self.f, self.corner = sess, f, corner
         self.vdd = corner[2]
         self.mirror, self.iref, self.work = mirror, iref, work
-        self.circuit = None
 
     def load(self, package):
         name = f"{self.f.short}_{'pkg' if package else 'ideal'}.cir"
         with open(os.path.join(self.work, name), "w") as fh:
-            fh.write(deck(self.f, self.corner, self.mirror, self.iref, package))
+            fh.write(deck(self.f, self.corner, self.mirror, package))
         self.s.run(f"source {name}", f"loading {name}")
-        self.circuit = package
 
     def tran(self, waves, tend, meas, what, extra=(), step=None):
         step = step or self.f.step_max
@@ -265,9 +251,6 @@ class Bench:
             f"tran {fmt(step)} {fmt(tend)} 0 {fmt(step)}"] + meas
         vals, _ = self.s.run("\n".join(cmds), f"{self.f.short}: {what}")
         return vals
-
-    def meas(self, cmds, what):
-        return self.s.run("\n".join(cmds), f"{self.f.short}: {what}")[0]
 
     def need(self, vals, key, what):
         if key not in vals:

@@ -82,10 +82,6 @@ def load(paths):
     return corners
 
 
-def by_short(corner, short):
-    return next((f for f in corner["flops"] if f["short"] == short), None)
-
-
 # ---------------------------------------------------------------- per corner
 
 def corner_section(c, swings):
